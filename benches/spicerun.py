@@ -1,0 +1,100 @@
+"""Runs ngspice decks for the command benches, under sign-off or by hand.
+
+Under `signoff run` or `signoff sim` the corner's models come in $SIGNOFF_HEADER, the listed
+cells in $SIGNOFF_NETLIST and the run folder in $SIGNOFF_DIR. By hand, the header comes
+from build/corners (see corners.py), the cells are every spice/*.spice but the top level, and
+the run folder is build/work/BENCH/CORNER.
+"""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP_LEVELS = ("ribspur_top",)
+
+
+class SimulationError(RuntimeError):
+    """ngspice failed, or printed an error."""
+
+
+class Sim:
+    def __init__(self, bench, corner=None):
+        self.corner = corner or os.environ.get("SIGNOFF_CORNER", "tt")
+        self.vdd = float(os.environ.get("SIGNOFF_VDD", {"tt": 1.8, "ss": 1.71, "ff": 1.89}.get(self.corner, 1.8)))
+        self.temp = float(os.environ.get("SIGNOFF_TEMP", {"tt": 27, "ss": 125, "ff": -40}.get(self.corner, 27)))
+        self.seed = os.environ.get("SIGNOFF_SEED") or None
+        if "SIGNOFF_HEADER" in os.environ:
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.dir = Path(os.environ["SIGNOFF_DIR"])
+        else:
+            self.dir = ROOT / "build" / "work" / bench / self.corner
+            self.dir.mkdir(parents=True, exist_ok=True)
+            self.header = ROOT / "build" / "corners" / f"{self.corner}.spice"
+            if not self.header.exists():
+                subprocess.run([sys.executable, str(ROOT / "benches" / "corners.py"),
+                                str(self.header.parent)], check=True)
+            self.netlist = self.dir / "cells.spice"
+            cells = sorted(p for p in (ROOT / "spice").glob("*.spice") if p.stem not in TOP_LEVELS)
+            self.netlist.write_text("".join(p.read_text() + "\n" for p in cells))
+        self.dir.mkdir(parents=True, exist_ok=True)
+
+    def deck(self, title, body, top=False):
+        """A whole deck: title, models, cells (and the top level if asked), then the body."""
+        lines = [f"* {title}", f".include {self.header}", f".include {self.netlist}"]
+        if top:
+            lines += [f".include {ROOT / 'spice' / name}.spice" for name in TOP_LEVELS]
+        return "\n".join(lines) + "\n" + body.strip() + "\n.end\n"
+
+    def run(self, name, title, body, top=False, timeout=None):
+        """Write NAME.sp in the run folder, run it in batch mode and return the log text."""
+        deck = self.dir / f"{name}.sp"
+        log = self.dir / f"{name}.log"
+        deck.write_text(self.deck(title, body, top))
+        with open(log, "w") as out:
+            proc = subprocess.run(["ngspice", "-b", deck.name], cwd=self.dir, stdout=out,
+                                  stderr=subprocess.STDOUT, timeout=timeout)
+        text = log.read_text(errors="replace")
+        bad = [line for line in text.splitlines() if is_error(line)]
+        if proc.returncode != 0 or bad:
+            raise SimulationError(f"{deck}: exit {proc.returncode}; " + "; ".join(bad[:5]))
+        return text
+
+    def path(self, name):
+        return self.dir / name
+
+
+ERROR = re.compile(r"^\s*(error|fatal)\b|\berror:|simulation interrupted|timestep too small|"
+                   r"could not find a valid modelname|singular matrix", re.IGNORECASE)
+
+
+def is_error(line):
+    return bool(ERROR.search(line))
+
+
+def control(*commands):
+    """A control block that runs one thread and writes wrdata with one time column and names."""
+    return "\n".join([".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                      "option numdgt=9", *commands, "quit", ".endc"])
+
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.exists():
+        raise FileNotFoundError(path)
+    with open(path) as handle:
+        names = handle.readline().split()
+        data = np.loadtxt(handle, ndmin=2)
+    if not names or data.size == 0 or data.shape[1] != len(names):
+        raise ValueError(f"{path}: no data, or columns do not match the header")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def figure(name, value, digits=4):
+    """Print one figure for sign-off as 'name = number'."""
+    print(f"{name} = {value:.{digits}g}" if isinstance(value, float) else f"{name} = {value}", flush=True)

@@ -1,0 +1,37 @@
+# ribspur blocks
+
+Each analog block is one hand-written subcircuit in `spice/NAME.spice`, with its ports in the
+order below. `ribspur_top` holds only instances of these blocks and `cw_*` wire loads
+(0.2 fF/um of estimated route). Every MOSFET carries ad/as/pd/ps. Resistors are the kit's
+`res_high_po` family and capacitors the kit's `cap_mim_m3_1`; the coil model in `ind_pi` is the
+one ideal part.
+
+## Ports and interfaces
+
+| block | ports | interface |
+|---|---|---|
+| `bias` | vdd vss en vsearch ib_cp ib_vco ib_cml ib_dl ib_pb ib_mon | each `ib_*` sources a current from vdd into the diode-connected NMOS of the block it feeds: ib_cp 25 uA, ib_vco 100 uA, ib_cml 100 uA, ib_dl 10 uA, ib_pb 80 uA (eight phase buffers share the node, 10 uA each), ib_mon 10 uA; currents scale as VDD/R of a `res_high_po`, so Icp times the filter resistor holds over process; vsearch about 0.65 V |
+| `ind_pi` | a b ct sub | 2 nH differential coil, Q = 10 at 3.2 GHz, centre tap ct, oxide capacitance to sub |
+| `vco` | vdd vss vctrl b0 b1 b2 b3 ib outp outn | b3..b0 is the band code, b3 the MSB, a higher code is a lower frequency; Kvco > 0 (a higher vctrl is a higher frequency); outputs common mode near VDD/2, DC-coupled into `cml_div2` |
+| `cml_div2` | vdd vss ckp ckn ib ip in qp qn | clock from the VCO; I and Q at 1.6 GHz, CML levels below vdd |
+| `cml2cmos` | vdd vss inp inn out | CML in, rail-to-rail CMOS out; lanes: I = (ip, in), Q = (qp, qn), Ib = (in, ip), Qb = (qn, qp) |
+| `tspc_div16` | vdd vss clk rstb out | clocked by lane I; rstb low holds the count; out is the 100 MHz feedback clock fb |
+| `vcdl` | vdd vss in vdl p1 p2 p3 p4 | four stages of 2.5 ns; a higher vdl is a shorter delay |
+| `dll_pd` | vdd vss ref p4 rst vdl | rst high drives vdl to the fast end; lock brings p4 one period after ref |
+| `phase_buf` | vdd vss in ib t0 t1 t2 t3 t4 out | t4..t0 binary trim code, t4 the MSB, a higher code is a longer delay; master side code 16 |
+| `pfd` | vdd vss ref fb up upb dn dnb rst | up while ref leads, dn while fb leads; rst high clears both flops |
+| `lksamp` | vdd vss up dn clk late | late = (up or dn) sampled on the rising edge of master tap r2 |
+| `cp4` | vdd vss upb1 upb2 upb3 upb4 dn1 dn2 dn3 dn4 ib en force vsearch out | upb active low, dn active high, 250 uA a branch; en high enables; force high ties out to vsearch |
+| `lpf` | in out vss | in is the pump node (C1, and R in series with C); out is vctrl behind R2 and C2 |
+| `monitor` | vdd vss up1 up2 up3 up4 dn1 dn2 dn3 dn4 sel1 sel0 swap rst strobe sign vmon | equal load on all four PFDs |
+
+Digital inputs swing from vss to vdd. Benches drive them through a source resistance and
+clocks through a source resistance with finite edges.
+
+## Loop
+
+The reference drives the master `vcdl` and `dll_pd`; the master taps go through four
+`phase_buf` at code 16 (r1..r4). The feedback clock fb from `tspc_div16` drives the slave
+`vcdl` on the same vdl; its taps go through four `phase_buf` with trim codes (f1..f4). PFD k
+compares r_k with f_k, and all four drive `cp4`, so the pump corrects four times a reference
+period.
