@@ -1,0 +1,33 @@
+PYTHON := .venv/bin/python
+CORNER ?= tt
+CONFIG := signoff/ribspur.toml
+export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
+export PIP_NO_CACHE_DIR := 1
+
+.PHONY: setup test loop vco div signoff clean
+
+setup: .venv/ready
+
+.venv/ready: requirements.txt
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# Closed loop on transistors at one corner; writes the lock transient plot.
+loop: setup
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/loop.py --plot docs/plots/lock_transient.png
+
+vco: setup
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/vco.py
+
+div: setup
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/div.py
+
+test: setup
+	$(PYTHON) -m pytest tests -q -p no:cacheprovider
+
+signoff: setup
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build .venv

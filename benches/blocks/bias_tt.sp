@@ -1,0 +1,4 @@
+* bias outputs into consumer diodes, tt
+.include build/corners/tt.spice
+.include benches/blocks/bias_body.spice
+.end

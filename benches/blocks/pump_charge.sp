@@ -1,0 +1,63 @@
+* pump charge per reference cycle against a common phase error of all four PFDs
+.include build/corners/tt.spice
+.include spice/pfd.spice
+.include spice/cp4.spice
+.include spice/monitor.spice
+
+.param phi=0 vout=0.9
+.param tr=40p pw=4.96n per=10n
+
+* SUPPLY AND PUMP BIAS
+vdd vdd 0 {vdd}
+vss vss 0 0
+iib vdd ib 25u
+vo o 0 {vout}
+
+* MASTER AND SLAVE PHASES, fb behind ref by phi
+vr1 r1s 0 pulse(0 {vdd} 1n {tr} {tr} {pw} {per})
+vr2 r2s 0 pulse(0 {vdd} 3.5n {tr} {tr} {pw} {per})
+vr3 r3s 0 pulse(0 {vdd} 6n {tr} {tr} {pw} {per})
+vr4 r4s 0 pulse(0 {vdd} 8.5n {tr} {tr} {pw} {per})
+vf1 f1s 0 pulse(0 {vdd} {1n+phi} {tr} {tr} {pw} {per})
+vf2 f2s 0 pulse(0 {vdd} {3.5n+phi} {tr} {tr} {pw} {per})
+vf3 f3s 0 pulse(0 {vdd} {6n+phi} {tr} {tr} {pw} {per})
+vf4 f4s 0 pulse(0 {vdd} {8.5n+phi} {tr} {tr} {pw} {per})
+rr1 r1s r1 200
+rr2 r2s r2 200
+rr3 r3s r3 200
+rr4 r4s r4 200
+rf1 f1s f1 200
+rf2 f2s f2 200
+rf3 f3s f3 200
+rf4 f4s f4 200
+rpfd vss prst 1k
+
+* BLOCKS AND LOADS
+xpfd1 vdd vss r1 f1 up1 upb1 dn1 dnb1 prst pfd
+xpfd2 vdd vss r2 f2 up2 upb2 dn2 dnb2 prst pfd
+xpfd3 vdd vss r3 f3 up3 upb3 dn3 dnb3 prst pfd
+xpfd4 vdd vss r4 f4 up4 upb4 dn4 dnb4 prst pfd
+xcp vdd vss upb1 upb2 upb3 upb4 dn1 dn2 dn3 dn4 ib vdd vss vss o cp4
+xmon vdd vss up1 up2 up3 up4 dn1 dn2 dn3 dn4 vss vss vss vdd vss sign vmon monitor
+cwu1 upb1 vss 20f
+cwu2 upb2 vss 20f
+cwu3 upb3 vss 20f
+cwu4 upb4 vss 20f
+cwd1 dn1 vss 20f
+cwd2 dn2 vss 20f
+cwd3 dn3 vss 20f
+cwd4 dn4 vss 20f
+
+* Charge into out over the second and third cycles, in fC a cycle; positive charges the filter.
+.control
+set num_threads=1
+foreach phiv -20p -5p 0 5p 20p
+  alterparam phi=$phiv
+  reset
+  tran 5p 31n 0 20p
+  meas tran qout integ i(vo) from=10.5n to=30.5n
+  let q_fc = qout/2*1e15
+  echo "phi $phiv charge_fc $&q_fc"
+end
+.endc
+.end

@@ -1,0 +1,73 @@
+* monitor smoke run: four PFDs at 2.5 ns spacing, one slave phase skewed, both chop states
+.include build/corners/tt.spice
+.include spice/pfd.spice
+.include spice/cp4.spice
+.include spice/monitor.spice
+
+.param skew=20p
+.param tr=40p pw=4.96n per=10n
+
+* SUPPLY AND PUMP BIAS
+vdd vdd 0 {vdd}
+vss vss 0 0
+iib vdd ib 25u
+vo o 0 {vdd/2}
+
+* MASTER AND SLAVE PHASES
+* Phase 2 is the one moved; sel = 01 picks the pair (2, 1).
+vr1 r1s 0 pulse(0 {vdd} 1n {tr} {tr} {pw} {per})
+vr2 r2s 0 pulse(0 {vdd} 3.5n {tr} {tr} {pw} {per})
+vr3 r3s 0 pulse(0 {vdd} 6n {tr} {tr} {pw} {per})
+vr4 r4s 0 pulse(0 {vdd} 8.5n {tr} {tr} {pw} {per})
+vf1 f1s 0 pulse(0 {vdd} 1n {tr} {tr} {pw} {per})
+vf2 f2s 0 pulse(0 {vdd} {3.5n+skew} {tr} {tr} {pw} {per})
+vf3 f3s 0 pulse(0 {vdd} 6n {tr} {tr} {pw} {per})
+vf4 f4s 0 pulse(0 {vdd} 8.5n {tr} {tr} {pw} {per})
+rr1 r1s r1 200
+rr2 r2s r2 200
+rr3 r3s r3 200
+rr4 r4s r4 200
+rf1 f1s f1 200
+rf2 f2s f2 200
+rf3 f3s f3 200
+rf4 f4s f4 200
+
+* CONTROLS
+* Reset until 10 ns, swap low for eight cycles, high for eight, strobe at 172 ns.
+vsel1 sel1s 0 0
+vsel0 sel0s 0 {vdd}
+vswap swaps 0 pwl(0 0 90.9n 0 90.95n {vdd})
+vrst rsts 0 pwl(0 {vdd} 10n {vdd} 10.05n 0)
+vstb stbs 0 pwl(0 0 172n 0 172.05n {vdd})
+rsel1 sel1s sel1 1k
+rsel0 sel0s sel0 1k
+rswap swaps swap 1k
+rrst rsts rst 1k
+rstb stbs strobe 1k
+rpfd vss prst 1k
+
+* BLOCKS UNDER TEST AND THEIR LOADS
+xpfd1 vdd vss r1 f1 up1 upb1 dn1 dnb1 prst pfd
+xpfd2 vdd vss r2 f2 up2 upb2 dn2 dnb2 prst pfd
+xpfd3 vdd vss r3 f3 up3 upb3 dn3 dnb3 prst pfd
+xpfd4 vdd vss r4 f4 up4 upb4 dn4 dnb4 prst pfd
+xcp vdd vss upb1 upb2 upb3 upb4 dn1 dn2 dn3 dn4 ib vdd vss vss o cp4
+xmon vdd vss up1 up2 up3 up4 dn1 dn2 dn3 dn4 sel1 sel0 swap rst strobe sign vmon monitor
+csign sign vss 5f
+
+.control
+set num_threads=1
+tran 5p 175n 0 20p
+meas tran va0 find v(vmon) at=10.5n
+meas tran vb0 find v(xmon.vmb) at=10.5n
+meas tran va1 find v(vmon) at=90n
+meas tran vb1 find v(xmon.vmb) at=90n
+meas tran va2 find v(vmon) at=171n
+meas tran vb2 find v(xmon.vmb) at=171n
+meas tran sgn find v(sign) at=174.5n
+let diff_mv = 1000*((va2-vb2)-(va0-vb0))
+let half_a_mv = 1000*(va1-va0)
+let half_b_mv = 1000*(vb2-vb1)
+print diff_mv half_a_mv half_b_mv sgn
+.endc
+.end

@@ -1,0 +1,184 @@
+"""Charge pump and PFD figures: pump currents and mismatch, PFD skew and reset pulse."""
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import measure  # noqa: E402
+from spicerun import Sim, control, figure, read_wrdata  # noqa: E402
+
+HEADROOM = 0.4  # the pump's out range is HEADROOM to VDD - HEADROOM
+PERIOD = 10e-9
+
+
+# BIAS
+def bias_lines(sim, node="ib", tag=""):
+    """Feed `node` from a bias block when the netlist has one, else from a 25 uA bench source.
+
+    The other bias outputs go into diodes like their own blocks' so that the shared mirror
+    sits where it does in the loop; vsearch{tag} is the bias block's search voltage.
+    """
+    if ".subckt bias " in Path(sim.netlist).read_text().lower():
+        return "\n".join([
+            f"xbias{tag} vdd vss vdd vsearch{tag} {node} bvco{tag} bcml{tag} bdl{tag} bpb{tag} bmon{tag} bias",
+            f"xlvco{tag} bvco{tag} bvco{tag} vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+            f"xlcml{tag} bcml{tag} bcml{tag} vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+            f"xldl{tag} bdl{tag} bdl{tag} vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+            f"xlpb{tag} bpb{tag} bpb{tag} vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+            f"xlmon{tag} bmon{tag} bmon{tag} vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        ])
+    return f"iib{tag} vdd {node} 25u\nvvs{tag} vsearch{tag} 0 0.65"
+
+
+# PUMP CURRENTS
+def _pump_deck(sim, analysis, out_file):
+    # Two pumps, each with its own bias: all four up switches on in one, all four dn in the other.
+    return "\n".join([
+        "vdd vdd 0 {vdd}",
+        "vss vss 0 0",
+        bias_lines(sim, "ibu", "u"),
+        bias_lines(sim, "ibd", "d"),
+        "vo o 0 {vdd/2}",
+        "vmu o ou 0",
+        "vmd o od 0",
+        "xup vdd vss vss vss vss vss vss vss vss vss ibu vdd vss vsearchu ou cp4",
+        "xdn vdd vss vdd vdd vdd vdd vdd vdd vdd vdd ibd vdd vss vsearchd od cp4",
+        control(analysis, "let iup = -i(vmu)", "let idn = i(vmd)", f"wrdata {out_file} iup idn"),
+    ])
+
+
+def pump_current(sim, vout):
+    """Up and dn currents (A, both positive when they flow the right way) of all four branches at vout (V)."""
+    vout = float(vout)
+    out = sim.path("pump_current.txt")
+    out.unlink(missing_ok=True)
+    sim.run("pump_current", "cp4 currents at one out voltage",
+            _pump_deck(sim, f"dc vo {vout:.6f} {vout:.6f} 0.01", out.name))
+    data = read_wrdata(out)
+    return float(data["iup"][0]), float(data["idn"][0])
+
+
+def pump_sweep(sim, step=0.01):
+    """Up and dn currents (A) over out from 0.2 V to VDD - 0.2 V."""
+    out = sim.path("pump_sweep.txt")
+    out.unlink(missing_ok=True)
+    sim.run("pump_sweep", "cp4 currents over out",
+            _pump_deck(sim, f"dc vo 0.2 {sim.vdd - 0.2:.4f} {step}", out.name))
+    data = read_wrdata(out)
+    return data["v-sweep"], data["iup"], data["idn"]
+
+
+def mismatch_pct(v, i_up, i_dn, v_lo, v_hi):
+    """Worst (largest magnitude) up/dn mismatch (%) over v_lo..v_hi (V), relative to the mean current."""
+    v = np.asarray(v, dtype=float)
+    i_up = np.asarray(i_up, dtype=float)
+    i_dn = np.asarray(i_dn, dtype=float)
+    if v.ndim != 1 or v.size == 0 or i_up.shape != v.shape or i_dn.shape != v.shape:
+        raise ValueError("v, i_up and i_dn must be 1-D arrays of one length")
+    if not (np.all(np.isfinite(v)) and np.all(np.isfinite(i_up)) and np.all(np.isfinite(i_dn))):
+        raise ValueError("NaN or infinite current")
+    inside = (v >= v_lo - 1e-9) & (v <= v_hi + 1e-9)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError(f"fewer than two points within {v_lo:.3g}..{v_hi:.3g} V")
+    if v[inside].min() > v_lo + 0.02 or v[inside].max() < v_hi - 0.02:
+        raise ValueError(f"the sweep does not reach both ends of {v_lo:.3g}..{v_hi:.3g} V")
+    up, dn = i_up[inside], i_dn[inside]
+    if np.any(up <= 0) or np.any(dn <= 0):
+        raise ValueError("an up or dn current is zero or flows the wrong way")
+    pct = 100.0 * (up - dn) / (0.5 * (up + dn))
+    return float(pct[np.argmax(np.abs(pct))])
+
+
+# PFD TIMING
+def _first_after(edges, t0, t1):
+    inside = edges[(edges >= t0) & (edges < t1)]
+    if inside.size == 0:
+        raise ValueError(f"no edge in [{t0:.6g}, {t1:.6g}] s")
+    return inside[0]
+
+
+def pfd_timing(t, ref, fb, up, upb, dn, dnb, vdd, t_from=0.0, period=PERIOD):
+    """Delays, pulse widths and the worst up/dn skew (s) of a PFD over the cycles after t_from.
+
+    ref and fb rise together in the bench. The skew is the worse of upb against dn at the two
+    ends of the pulse, the edges that the pump switches see. up and dn drive different loads
+    in the loop, so their own delays are returned but not held to the skew.
+    """
+    level = 0.5 * float(vdd)
+    if not np.isfinite(level) or level <= 0:
+        raise ValueError(f"vdd must be positive, got {vdd!r}")
+    ref_r = measure.crossings(t, ref, level, "rise")
+    fb_r = measure.crossings(t, fb, level, "rise")
+    edges = {name: (measure.crossings(t, wave, level, "rise"), measure.crossings(t, wave, level, "fall"))
+             for name, wave in (("up", up), ("upb", upb), ("dn", dn), ("dnb", dnb))}
+    starts = ref_r[(ref_r >= t_from) & (ref_r + period <= t[-1])]
+    if starts.size == 0:
+        raise ValueError(f"no whole reference cycle after {t_from:.6g} s")
+    rows = []
+    for t_ref in starts:
+        t_fb = _first_after(fb_r, t_ref - period / 2, t_ref + period / 2)
+        stop = t_ref + period
+        up_on = _first_after(edges["up"][0], t_ref, stop)
+        up_off = _first_after(edges["up"][1], up_on, stop)
+        upb_on = _first_after(edges["upb"][1], t_ref, stop)
+        upb_off = _first_after(edges["upb"][0], upb_on, stop)
+        dn_on = _first_after(edges["dn"][0], t_fb, stop)
+        dn_off = _first_after(edges["dn"][1], dn_on, stop)
+        dnb_on = _first_after(edges["dnb"][1], t_fb, stop)
+        rows.append([up_on - t_ref, upb_on - t_ref, dn_on - t_fb, dnb_on - t_fb,
+                     up_off - up_on, dn_off - dn_on, upb_on - dn_on, upb_off - dn_off])
+    mean = np.mean(np.array(rows), axis=0)
+    d_up, d_upb, d_dn, d_dnb, w_up, w_dn, lead, trail = (float(x) for x in mean)
+    skews = [lead, trail]
+    return {"delay_up": d_up, "delay_upb": d_upb, "delay_dn": d_dn, "delay_dnb": d_dnb,
+            "width_up": w_up, "width_dn": w_dn, "skew_lead": lead, "skew_trail": trail,
+            "skew": float(skews[int(np.argmax(np.abs(skews)))]), "reset": min(w_up, w_dn),
+            "cycles": len(rows)}
+
+
+def pfd_run(sim, skew=0.0, cycles=3):
+    """PFD driven through 200 ohm with 40 ps edges, loaded by a pump branch, the monitor and lksamp."""
+    stop = cycles * PERIOD + 1e-9
+    out = sim.path("pump_pfd.txt")
+    out.unlink(missing_ok=True)
+    body = "\n".join([
+        "vdd vdd 0 {vdd}",
+        "vss vss 0 0",
+        "vref refs 0 pulse(0 {vdd} 1n 40p 40p 4.96n 10n)",
+        f"vfb fbs 0 pulse(0 {{vdd}} {1e-9 + skew:.6g} 40p 40p 4.96n 10n)",
+        "rref refs ref 200",
+        "rfb fbs fb 200",
+        "rrst vss rst 1k",
+        "xpfd vdd vss ref fb up upb dn dnb rst pfd",
+        "cwu upb vss 20f",
+        "cwd dn vss 20f",
+        "cwm up vss 16f",
+        bias_lines(sim),
+        "vo o 0 {vdd/2}",
+        "xcp vdd vss upb vdd vdd vdd dn vss vss vss ib vdd vss vsearch o cp4",
+        "xmon vdd vss up vss vss vss dn vss vss vss vss vss vss vdd vss sign vmon monitor",
+        "xlk vdd vss up dn vss late lksamp",
+        control(f"tran 2p {stop:.6g} 0 10p", f"wrdata {out.name} v(ref) v(fb) v(up) v(upb) v(dn) v(dnb)"),
+    ])
+    sim.run("pump_pfd", "pfd with its loads", body)
+    return read_wrdata(out)
+
+
+def main():
+    sim = Sim("pump")
+    v, i_up, i_dn = pump_sweep(sim)
+    mid = np.argmin(np.abs(v - sim.vdd / 2))
+    figure("icp_up_ua", float(i_up[mid] * 1e6))
+    figure("icp_dn_ua", float(i_dn[mid] * 1e6))
+    figure("mismatch_pct", mismatch_pct(v, i_up, i_dn, HEADROOM, sim.vdd - HEADROOM))
+    w = pfd_run(sim)
+    timing = pfd_timing(w["time"], w["v(ref)"], w["v(fb)"], w["v(up)"], w["v(upb)"], w["v(dn)"],
+                        w["v(dnb)"], sim.vdd, t_from=PERIOD)
+    figure("pfd_delay_mismatch_ps", timing["skew"] * 1e12)
+    figure("pfd_reset_ps", timing["reset"] * 1e12)
+
+
+if __name__ == "__main__":
+    main()

@@ -12,10 +12,11 @@ one ideal part.
 |---|---|---|
 | `bias` | vdd vss en vsearch ib_cp ib_vco ib_cml ib_dl ib_pb ib_mon | each `ib_*` sources a current from vdd into the diode-connected NMOS of the block it feeds: ib_cp 25 uA, ib_vco 100 uA, ib_cml 100 uA, ib_dl 10 uA, ib_pb 80 uA (eight phase buffers share the node, 10 uA each), ib_mon 10 uA; currents scale as VDD/R of a `res_high_po`, so Icp times the filter resistor holds over process; vsearch about 0.65 V |
 | `ind_pi` | a b ct sub | 2 nH differential coil, Q = 10 at 3.2 GHz, centre tap ct, oxide capacitance to sub |
-| `vco` | vdd vss vctrl b0 b1 b2 b3 ib outp outn | b3..b0 is the band code, b3 the MSB, a higher code is a lower frequency; Kvco > 0 (a higher vctrl is a higher frequency); outputs common mode near VDD/2, DC-coupled into `cml_div2` |
+| `vco` | vdd vss vctrl b0 b1 b2 b3 ib outp outn | b3..b0 is the band code, b3 the MSB, a higher code is a higher frequency (a bank capacitor is switched in while its bit is low); Kvco > 0 (a higher vctrl is a higher frequency); outputs common mode near VDD/2, DC-coupled into `cml_div2` |
 | `cml_div2` | vdd vss ckp ckn ib ip in qp qn | clock from the VCO; I and Q at 1.6 GHz, CML levels below vdd |
 | `cml2cmos` | vdd vss inp inn out | CML in, rail-to-rail CMOS out; lanes: I = (ip, in), Q = (qp, qn), Ib = (in, ip), Qb = (qn, qp) |
 | `tspc_div16` | vdd vss clk rstb out | clocked by lane I; rstb low holds the count; out is the 100 MHz feedback clock fb |
+| `tspc_dummy` | vdd vss clk | the clock-input load of `tspc_div16`, placed on lanes Q, Ib and Qb so that the four lanes see equal loads |
 | `vcdl` | vdd vss in vdl p1 p2 p3 p4 | four stages of 2.5 ns; a higher vdl is a shorter delay |
 | `dll_pd` | vdd vss ref p4 rst vdl | rst high drives vdl to the fast end; lock brings p4 one period after ref |
 | `phase_buf` | vdd vss in ib t0 t1 t2 t3 t4 out | t4..t0 binary trim code, t4 the MSB, a higher code is a longer delay; master side code 16 |
@@ -24,6 +25,9 @@ one ideal part.
 | `cp4` | vdd vss upb1 upb2 upb3 upb4 dn1 dn2 dn3 dn4 ib en force vsearch out | upb active low, dn active high, 250 uA a branch; en high enables; force high ties out to vsearch |
 | `lpf` | in out vss | in is the pump node (C1, and R in series with C); out is vctrl behind R2 and C2 |
 | `monitor` | vdd vss up1 up2 up3 up4 dn1 dn2 dn3 dn4 sel1 sel0 swap rst strobe sign vmon | equal load on all four PFDs |
+
+The lane samplers are outside the IP: benches load each lane output with `lane_load`
+(benches/lane_load.spice), 250 fF of real gate load and wire estimate.
 
 Digital inputs swing from vss to vdd. Benches drive them through a source resistance and
 clocks through a source resistance with finite edges.
