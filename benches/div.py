@@ -1,8 +1,3 @@
-"""Divider bench: the VCO drives cml_div2, four lane buffers, the TSPC divider and its dummies.
-
-Prints quad_error_deg (untrimmed quadrature error of the four lane clocks), fb_mhz and the
-power of the dividers and lane buffers on stdout; the decks and logs stay in the run folder.
-"""
 import argparse
 import sys
 import time
@@ -125,13 +120,13 @@ def run(corner=None, seed=None):
     result = figures(data, sim.vdd)
     with open(sim.path(f"{name}_figures.log"), "w") as log:
         log.write(f"corner {sim.corner} seed {seed or sim.seed} run {time.monotonic() - started:.0f} s\n")
-        for name, value in result.items():
-            log.write(f"{name} = {value:.6g}\n")
+        for figure_name, value in result.items():
+            log.write(f"{figure_name} = {value:.6g}\n")
     return result
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="VCO-driven dividers and lane buffers: quadrature, fb, power")
     parser.add_argument("--corner", help="tt, ss or ff (default: $SIGNOFF_CORNER or tt)")
     parser.add_argument("--seed", type=int, help="mismatch sample for a run by hand")
     args = parser.parse_args(argv)

@@ -108,7 +108,7 @@ def deck(presets, ref_delay, releases, pump_on, t_stop, name):
         "* STATIC CONTROLS THROUGH 1k",
         *[f"r_{port} {'hi' if value else 'lo'} {port} 1k" for port, value in static.items()],
         "* PFD RESETS, RELEASED IN TAP ORDER",
-        *[f"v_pfd_rst{k} pfd_rst{k} 0 pwl(0 {{vdd}} {t:.6e} {{vdd}} {t + 50e-12:.6e} 0)"
+        *[f"v_pfd_rst{k} pfd_rst{k} 0 pwl(0 {{vdd}} {t:.12e} {{vdd}} {t + 50e-12:.12e} 0)"
           for k, t in enumerate(releases, start=1)],
         "* DEVICE UNDER TEST AND LANE LOADS",
         f"xtop vdd 0 {TOP_PORTS} ribspur_top",
@@ -137,23 +137,31 @@ def rising(data, probe, vdd):
 
 
 def place_reference(sim, presets):
-    """Reference delay and PFD releases that put feedback INITIAL_ERROR behind at the first compare."""
+    """Reference delay and PFD releases that put feedback INITIAL_ERROR behind at PFD 1.
+
+    The pre-run keeps the pump off and every PFD in reset, so the divider's edges and each
+    line tap's delay behind its input edge can be read before the loop is closed.
+    """
     never = [1.0] * PHASES
     sim.run("loop_pre", "ribspur loop, pump off", deck(presets, 5e-9, never, False, PRE_RUN, "loop_pre"), top=True)
     data = read_wrdata(sim.path("loop_pre.txt"))
-    fb = rising(data, "v(fb)", sim.vdd)
-    f1 = rising(data, "v(xtop.f1)", sim.vdd)
-    r1 = rising(data, "v(xtop.r1)", sim.vdd)
     ref = rising(data, "v(ref)", sim.vdd)
-    if fb.size < 2 or f1.size < 1 or r1.size < 1 or ref.size < 1:
-        raise RuntimeError("pre-run: the divider or the lines gave too few edges")
-    line = r1[0] - ref[0]                       # reference to r1, through line stage and buffer
-    f1_next = f1[np.searchsorted(f1, FIRST_COMPARE + line)]
-    fb_edge = f1_next - line                    # the feedback edge that f1_next stands for
-    ref_edge = fb_edge - INITIAL_ERROR
+    fb = rising(data, "v(fb)", sim.vdd)
+    if ref.size < 1 or fb.size < 2:
+        raise RuntimeError("pre-run: the reference or the divider gave too few edges")
+    master, slave = [], []
+    for k in range(1, PHASES + 1):
+        r = rising(data, f"v(xtop.r{k})", sim.vdd)
+        f = rising(data, f"v(xtop.f{k})", sim.vdd)
+        r, f = r[r > ref[0]], f[f > fb[0]]
+        if r.size < 1 or f.size < 1:
+            raise RuntimeError(f"pre-run: tap {k} of a line gave no edge")
+        master.append(r[0] - ref[0])            # reference edge to r_k
+        slave.append(f[0] - fb[0])              # feedback edge to f_k
+    fb_edge = fb[np.searchsorted(fb, FIRST_COMPARE)]
+    ref_edge = fb_edge + slave[0] - master[0] - INITIAL_ERROR
     ref_delay = ref_edge - PERIOD * np.floor(ref_edge / PERIOD - 0.2)
-    releases = [ref_edge + k * PERIOD / PHASES + (line - PERIOD / PHASES) - RELEASE_LEAD
-                for k in range(1, PHASES + 1)]
+    releases = [ref_edge + master[k] - RELEASE_LEAD for k in range(PHASES)]
     return ref_delay, releases
 
 
@@ -210,7 +218,7 @@ def plot(data, skews, presets, png, corner):
 # MAIN
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--stop", type=float, default=450e-9, help="simulated time of the whole deck (s)")
+    parser.add_argument("--stop", type=float, default=380e-9, help="simulated time of the whole deck (s)")
     parser.add_argument("--plot", help="write the lock transient to this PNG")
     args = parser.parse_args()
     sim = Sim("loop")
@@ -220,7 +228,7 @@ def main():
     # the pump's drains and the VCO's varactor wells load the filter's two ends
     loop = Loop(presets["r"], presets["c"], presets["c1"] + C_PUMP, presets["r2"], presets["c2"] + C_VCO,
                 presets["icp"], presets["kvco"])
-    offset, predicted = best_offset(loop, INITIAL_ERROR, SKEW_LIMIT, t_end=args.stop)
+    offset, predicted = best_offset(loop, INITIAL_ERROR, SKEW_LIMIT)
     presets["ic"] = initial_conditions(sim, presets, offset)
     print(f"presets {presets}\nfilter offset {offset * 1e3:.1f} mV, predicted settling {predicted * 1e9:.0f} ns",
           file=log, flush=True)

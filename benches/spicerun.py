@@ -28,9 +28,9 @@ class Sim:
         self.temp = float(os.environ.get("SIGNOFF_TEMP", {"tt": 27, "ss": 125, "ff": -40}.get(self.corner, 27)))
         self.seed = os.environ.get("SIGNOFF_SEED") or None
         if "SIGNOFF_HEADER" in os.environ:
-            self.header = Path(os.environ["SIGNOFF_HEADER"])
-            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
-            self.dir = Path(os.environ["SIGNOFF_DIR"])
+            self.header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+            self.dir = Path(os.environ["SIGNOFF_DIR"]).resolve()
         else:
             self.dir = ROOT / "build" / "work" / bench / self.corner
             self.dir.mkdir(parents=True, exist_ok=True)
@@ -59,7 +59,10 @@ class Sim:
             proc = subprocess.run(["ngspice", "-b", deck.name], cwd=self.dir, stdout=out,
                                   stderr=subprocess.STDOUT, timeout=timeout)
         text = log.read_text(errors="replace")
-        bad = [line for line in text.splitlines() if is_error(line)]
+        lines = text.splitlines()
+        recovered = next((n for n, line in enumerate(lines) if OP_RECOVERED.search(line)), -1)
+        bad = [line for n, line in enumerate(lines)
+               if is_error(line) and not (n < recovered and OP_RANGE.search(line))]
         if proc.returncode != 0 or bad:
             raise SimulationError(f"{deck}: exit {proc.returncode}; " + "; ".join(bad[:5]))
         return text
@@ -70,6 +73,14 @@ class Sim:
 
 ERROR = re.compile(r"^\s*(error|fatal)\b|\berror:|simulation interrupted|timestep too small|"
                    r"could not find a valid modelname|singular matrix", re.IGNORECASE)
+
+
+# The kit's legacy varactor model evaluates cosh() in a behavioural source, which overflows
+# when the first Newton attempt at the operating point swings a node far out. ngspice says so
+# as an error and goes on to gmin or source stepping; where that stepping completes, the
+# operating point is sound and the messages before it are not a failure.
+OP_RANGE = re.compile(r"^Error: \S+ out of range for (cosh|sinh|exp)$")
+OP_RECOVERED = re.compile(r"(gmin|source) stepping completed", re.IGNORECASE)
 
 
 def is_error(line):

@@ -1,6 +1,5 @@
 import argparse
 import csv
-import os
 import sys
 import time
 from pathlib import Path
@@ -55,6 +54,7 @@ rb3 d3 b3 1k
 xvco vddv vss vctrl b0 b1 b2 b3 ibv outp outn vco
 xdiv vdd vss outp outn ib_cml ip in qp qn cml_div2
 
+* start-up kick, released at t = 0
 .ic v(outp)={vdd / 2 + KICK / 2:.4f} v(outn)={vdd / 2 - KICK / 2:.4f}
 """
 

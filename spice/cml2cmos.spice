@@ -3,7 +3,7 @@
 * INPUT COUPLING
 * The CML levels sit 0.3 V under VDD, above any CMOS trip point, so each side is
 * AC-coupled into an inverter held at its own trip point by a feedback resistor.
-xcp inp a sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, 8x the inverter input
+xcp inp a sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, about 7x the inverter input
 xcn inn c sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF
 xrfp b a vss sky130_fd_pr__res_xhigh_po_0p35 l=2 $ about 15 kohm, 3.5 ns bias time constant
 xrfn d c vss sky130_fd_pr__res_xhigh_po_0p35 l=2 $ about 15 kohm
@@ -12,9 +12,9 @@ xrfn d c vss sky130_fd_pr__res_xhigh_po_0p35 l=2 $ about 15 kohm
 * The two sides stay apart until the interpolator. Tied together here, each side's
 * feedback would fight the other's and the skew grows several times.
 xna b a vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ width for threshold matching
-xpa b a vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2:1 for a mid-rail trip point
+xpa b a vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ the PMOS sets most of the skew
 xnc d c vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ width for threshold matching
-xpc d c vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2:1 for a mid-rail trip point
+xpc d c vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ the PMOS sets most of the skew
 xnd d2 d vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ turns d over to match b
 xpd d2 d vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ turns d over to match b
 

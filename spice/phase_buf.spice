@@ -3,9 +3,9 @@
 * BIAS
 * The triode steal takes about half of this buffer's share of ib at tt, more at ff and less
 * at ss, so the ramp current falls where the trim capacitors shrink and the LSB holds.
-xd ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror diode, about 4.5 uA at tt
+xd ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror diode, long for 0.3 V overdrive at 4 uA
 xcib ib vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ holds ib against the mirror's turn-on
-xsteal ib vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ triode steal, about 5.5 uA at tt
+xsteal ib vdd vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=20 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ triode steal, about 6 uA at tt
 
 * INPUT SHARPENING
 * The line's taps rise over about 0.6 ns; driven directly, the switch below would set the ramp
@@ -16,9 +16,9 @@ xpb z y vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.
 xnb z y vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sharp edge into the ramp switch
 
 * STARVED INVERTER
-xp1 a z vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ resets the ramp node within the low phase
+xp1 a z vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ restores the ramp node within the low phase
 xn1 x z vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ switch under the mirror, 10 mV at the ramp current
-xs a ib x vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ mirror, about 50 diodes, 220 uA
+xs a ib x vss sky130_fd_pr__nfet_01v8 w=19 l=0.5 ad=5.51 as=5.51 pd=38.58 ps=38.58 $ mirror, short for little channel charge, about 300 uA at tt
 
 * TRIM LOAD, UNIT CAPACITORS
 * Equal units keep the binary ratio at every corner, since the MIM edge term is large here.

@@ -53,7 +53,7 @@ xs1 outp outn vt1 vctrl vss vco_slice nvar=14 wc=9 $ 0.025 V, larger to hold the
 xf outp outn vdd vss vss vco_slice nvar=247 wc=21.7 $ 0.57 pF a side
 
 * BAND BITS
-* A bank unit is in while its bit is low: nb drives the switches, bb biases the plates.
+* A bank unit is in while its bit is low. nb drives the switches and bb biases the plates.
 xi0p nb0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit inverter
 xi0n nb0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit inverter
 xj0p bb0 nb0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ plate bias buffer

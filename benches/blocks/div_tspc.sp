@@ -20,6 +20,8 @@ xload out vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 32 fF, the slave line input a
 .control
 set num_threads=1
 tran 1p 24n 0 2p
+meas tran vhold max v(out) from=0.3n to=2n
+meas tran q1hold max v(xdiv.q1) from=0.3n to=2n
 meas tran t1 when v(out)={vdd/2} rise=2
 meas tran t2 when v(out)={vdd/2} rise=3
 let fout = 1/(t2-t1)

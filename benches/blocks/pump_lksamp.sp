@@ -37,7 +37,8 @@ foreach lagv 0.5n 1.7n 1.9n 2.1n 2.3n 2.5n 4n 7n
   reset
   tran 5p 24n 0 20p
   meas tran late_v find v(late) at=23.9n
-  echo "lag $lagv late $&late_v"
+  meas tran late_pk max v(late) from=4n to=24n
+  echo "lag $lagv late $&late_v peak $&late_pk"
 end
 .endc
 .end

@@ -1,10 +1,10 @@
-* monitor smoke run: four PFDs at 2.5 ns spacing, one slave phase skewed, both chop states
+* monitor: four PFDs at 2.5 ns spacing, slave phase 2 skewed by -5 and +5 ps, both chop states
 .include build/corners/tt.spice
 .include spice/pfd.spice
 .include spice/cp4.spice
 .include spice/monitor.spice
 
-.param skew=20p
+.param skew=5p
 .param tr=40p pw=4.96n per=10n
 
 * SUPPLY AND PUMP BIAS
@@ -33,12 +33,14 @@ rf3 f3s f3 200
 rf4 f4s f4 200
 
 * CONTROLS
-* Reset until 10 ns, swap low for eight cycles, high for eight, strobe at 172 ns.
+* rst, swap and strobe change on the rising edge of tap r3, between the pulses of the
+* pair: reset until 16 ns, so that every PFD has pulsed once in reset, swap low for eight
+* cycles, high for eight, strobe at 176 ns.
 vsel1 sel1s 0 0
 vsel0 sel0s 0 {vdd}
-vswap swaps 0 pwl(0 0 90.9n 0 90.95n {vdd})
-vrst rsts 0 pwl(0 {vdd} 10n {vdd} 10.05n 0)
-vstb stbs 0 pwl(0 0 172n 0 172.05n {vdd})
+vswap swaps 0 pwl(0 0 96n 0 96.05n {vdd})
+vrst rsts 0 pwl(0 {vdd} 16n {vdd} 16.05n 0)
+vstb stbs 0 pwl(0 0 176n 0 176.05n {vdd})
 rsel1 sel1s sel1 1k
 rsel0 sel0s sel0 1k
 rswap swaps swap 1k
@@ -57,17 +59,20 @@ csign sign vss 5f
 
 .control
 set num_threads=1
-tran 5p 175n 0 20p
-meas tran va0 find v(vmon) at=10.5n
-meas tran vb0 find v(xmon.vmb) at=10.5n
-meas tran va1 find v(vmon) at=90n
-meas tran vb1 find v(xmon.vmb) at=90n
-meas tran va2 find v(vmon) at=171n
-meas tran vb2 find v(xmon.vmb) at=171n
-meas tran sgn find v(sign) at=174.5n
-let diff_mv = 1000*((va2-vb2)-(va0-vb0))
-let half_a_mv = 1000*(va1-va0)
-let half_b_mv = 1000*(vb2-vb1)
-print diff_mv half_a_mv half_b_mv sgn
+foreach skewv -5p 5p
+  alterparam skew=$skewv
+  reset
+  tran 5p 179n 0 5p
+  meas tran va0 find v(vmon) at=15.9n
+  meas tran va1 find v(vmon) at=95.9n
+  meas tran vb1 find v(xmon.vmb) at=95.9n
+  meas tran va2 find v(vmon) at=175.9n
+  meas tran vb2 find v(xmon.vmb) at=175.9n
+  meas tran sgn find v(sign) at=178.5n
+  let diff_mv = 1000*(va2-vb2)
+  let half_a_mv = 1000*(va1-va0)
+  let half_b_mv = 1000*(vb2-vb1)
+  echo "skew $skewv diff_mv $&diff_mv half_a_mv $&half_a_mv half_b_mv $&half_b_mv sign $&sgn"
+end
 .endc
 .end

@@ -1,0 +1,118 @@
+import numpy as np
+import pytest
+
+import dll
+
+NS = 1e-9
+PS = 1e-12
+
+
+def line_edges(total, cycles=4, first=1 * NS, period=10 * NS):
+    """Ref edges and four equally spaced tap edges for a line of the given total delay."""
+    ref = first + period * np.arange(cycles)
+    taps = [ref + total * k / 4 for k in range(1, 5)]
+    return ref, taps
+
+
+# TAP DELAYS
+@pytest.mark.parametrize("total", [9 * NS, 11 * NS, 19 * NS])
+def test_tap_delays_follow_the_chain_past_a_period(total):
+    ref, taps = line_edges(total)
+    rows = dll.tap_delays(ref, taps)
+    assert rows.shape[1] == 4
+    assert rows[0, -1] == pytest.approx(total, rel=1e-9)
+    assert np.diff(rows[0]) == pytest.approx([total / 4] * 3, rel=1e-9)
+
+
+def test_tap_delays_drop_a_ref_edge_whose_edge_never_reaches_the_last_tap():
+    ref, taps = line_edges(11 * NS, cycles=3)
+    taps[3] = taps[3][:-1]
+    assert len(dll.tap_delays(ref, taps)) == 2
+
+
+def test_tap_delays_refuse_bad_input():
+    ref, taps = line_edges(10 * NS)
+    with pytest.raises(ValueError):
+        dll.tap_delays(ref, [])
+    with pytest.raises(ValueError):
+        dll.tap_delays(ref[::-1], taps)
+    with pytest.raises(ValueError):
+        dll.tap_delays(ref, [taps[0], taps[1], [np.nan], taps[3]])
+    with pytest.raises(ValueError):
+        dll.tap_delays(ref + 100 * NS, taps)
+
+
+# CROSSING
+def test_crossing_of_a_falling_curve_in_any_order():
+    x = np.array([0.7, 0.85, 1.0, 1.15, 1.3])
+    y = 20 * NS - 10 * NS * x
+    assert dll.crossing(x, y, 10 * NS) == pytest.approx(1.0)
+    assert dll.crossing(x[::-1], y[::-1], 10 * NS) == pytest.approx(1.0)
+    assert dll.crossing(x, y, 12 * NS) == pytest.approx(0.8)
+
+
+def test_crossing_refuses_a_rising_curve_or_a_target_outside():
+    x = np.array([0.7, 1.0, 1.3])
+    with pytest.raises(ValueError):
+        dll.crossing(x, 5 * NS + 5 * NS * x, 10 * NS)
+    with pytest.raises(ValueError):
+        dll.crossing(x, 20 * NS - 10 * NS * x, 30 * NS)
+    with pytest.raises(ValueError):
+        dll.crossing(x, [1 * NS, 2 * NS], 1.5 * NS)
+
+
+# LOCK TIME
+def test_lock_time_from_release_to_the_last_excursion():
+    starts = 1 * NS + 10 * NS * np.arange(100)
+    delays = 10 * NS - 5 * NS * np.exp(-np.arange(100) / 10.0)
+    release = 0.5 * NS
+    # the error first stays under 10 ps once 5 ns exp(-n/10) < 10 ps, n > 62.1
+    assert dll.lock_time(starts, delays, 10 * NS, 10 * PS, release) == pytest.approx(630 * NS - 0.5 * NS + 1 * NS)
+
+
+def test_lock_time_counts_an_overshoot_and_ignores_cycles_before_release():
+    starts = 10 * NS * np.arange(10)
+    delays = np.array([0, 0, 9.5, 10.02, 10.0, 10.0, 10.0, 10.0, 10.0, 10.0]) * NS
+    assert dll.lock_time(starts, delays, 10 * NS, 10 * PS, 15 * NS) == pytest.approx(40 * NS - 15 * NS)
+    delays[3] = 9.98 * NS
+    assert dll.lock_time(starts, delays, 10 * NS, 10 * PS, 15 * NS) == pytest.approx(40 * NS - 15 * NS)
+
+
+def test_lock_time_is_none_when_the_last_cycle_is_still_off():
+    starts = 10 * NS * np.arange(5)
+    delays = np.array([5, 9, 10, 10, 10.5]) * NS
+    assert dll.lock_time(starts, delays, 10 * NS, 10 * PS, 0.0) is None
+
+
+def test_lock_time_refuses_bad_input():
+    with pytest.raises(ValueError):
+        dll.lock_time([0, 10 * NS], [10 * NS], 10 * NS, 10 * PS, 0.0)
+    with pytest.raises(ValueError):
+        dll.lock_time([0, 10 * NS], [10 * NS, 10 * NS], 10 * NS, 10 * PS, 20 * NS)
+    with pytest.raises(ValueError):
+        dll.lock_time([10 * NS, 0], [10 * NS, 10 * NS], 10 * NS, 10 * PS, -1.0)
+
+
+# LSB STEPS
+def test_lsb_steps_in_code_order_whatever_the_run_order():
+    codes = [16, 14, 15, 17, 18]
+    delays = [100 * PS + 15 * PS * c for c in codes]
+    assert dll.lsb_steps(codes, delays) == pytest.approx([15 * PS] * 4)
+    uneven = [100 * PS + 15 * PS * c + (5 * PS if c >= 17 else 0) for c in codes]
+    assert dll.lsb_steps(codes, uneven) == pytest.approx([15 * PS, 15 * PS, 20 * PS, 15 * PS])
+    assert dll.lsb_steps(codes[::-1], uneven[::-1]) == pytest.approx([15 * PS, 15 * PS, 20 * PS, 15 * PS])
+
+
+def test_lsb_steps_divide_by_the_code_gap():
+    assert dll.lsb_steps([0, 16, 31], [0, 16 * 15 * PS, 31 * 15 * PS]) == pytest.approx([15 * PS] * 2)
+
+
+def test_lsb_steps_refuse_bad_input():
+    with pytest.raises(ValueError):
+        dll.lsb_steps([16, 16], [1 * PS, 2 * PS])
+    with pytest.raises(ValueError):
+        dll.lsb_steps([16.5, 17], [1 * PS, 2 * PS])
+    with pytest.raises(ValueError):
+        dll.lsb_steps([16, 17], [1 * PS])
+    with pytest.raises(ValueError):
+        dll.lsb_steps([16, 17], [1 * PS, np.nan])

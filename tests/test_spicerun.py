@@ -1,0 +1,66 @@
+import numpy as np
+import pytest
+
+import spicerun
+
+
+def write(tmp_path, text):
+    path = tmp_path / "out.txt"
+    path.write_text(text)
+    return path
+
+
+def test_read_wrdata_columns(tmp_path):
+    path = write(tmp_path, " time v(a) v(b)\n 0 1 2\n 1e-9 3 4\n")
+    data = spicerun.read_wrdata(path)
+    assert list(data) == ["time", "v(a)", "v(b)"]
+    assert np.allclose(data["v(b)"], [2, 4])
+    assert np.allclose(data["time"], [0, 1e-9])
+
+
+def test_read_wrdata_missing_file(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        spicerun.read_wrdata(tmp_path / "none.txt")
+
+
+def test_read_wrdata_garbled(tmp_path):
+    with pytest.raises(ValueError):
+        spicerun.read_wrdata(write(tmp_path, " time v(a) v(b)\n 0 1\n 1e-9 3\n"))
+    with pytest.raises(ValueError):
+        spicerun.read_wrdata(write(tmp_path, " time v(a)\n"))
+
+
+@pytest.mark.parametrize("line", ["Error: no such vector v(x)", "doAnalyses: TRAN:  Timestep too small",
+                                  "Error on line 12", "could not find a valid modelname"])
+def test_errors_found(line):
+    assert spicerun.is_error(line)
+
+
+@pytest.mark.parametrize("line", ["Note: Dynamic gmin stepping completed", "Total iterations = 12",
+                                  " Reference value :  1.0e-9"])
+def test_plain_lines_pass(line):
+    assert not spicerun.is_error(line)
+
+
+def test_range_error_only_forgiven_before_recovered_op(tmp_path, monkeypatch):
+    sim = spicerun.Sim.__new__(spicerun.Sim)
+    sim.dir = tmp_path
+    sim.header = tmp_path / "h.spice"
+    sim.netlist = tmp_path / "n.spice"
+
+    def fake_run(args, cwd, stdout, stderr, timeout):
+        stdout.write(fake_run.log)
+
+        class Done:
+            returncode = 0
+        return Done()
+
+    monkeypatch.setattr(spicerun.subprocess, "run", fake_run)
+    fake_run.log = "Error: 49136.9 out of range for cosh\nNote: Dynamic gmin stepping completed\ndone\n"
+    sim.run("a", "title", "r1 a 0 1")
+    fake_run.log = "Note: Dynamic gmin stepping completed\nError: 49136.9 out of range for cosh\n"
+    with pytest.raises(spicerun.SimulationError):
+        sim.run("b", "title", "r1 a 0 1")
+    fake_run.log = "Error: 49136.9 out of range for cosh\n"
+    with pytest.raises(spicerun.SimulationError):
+        sim.run("c", "title", "r1 a 0 1")

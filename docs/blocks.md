@@ -11,7 +11,7 @@ one ideal part.
 | block | ports | interface |
 |---|---|---|
 | `bias` | vdd vss en vsearch ib_cp ib_vco ib_cml ib_dl ib_pb ib_mon | each `ib_*` sources a current from vdd into the diode-connected NMOS of the block it feeds: ib_cp 25 uA, ib_vco 100 uA, ib_cml 100 uA, ib_dl 10 uA, ib_pb 80 uA (eight phase buffers share the node, 10 uA each), ib_mon 10 uA; currents scale as VDD/R of a `res_high_po`, so Icp times the filter resistor holds over process; vsearch about 0.65 V |
-| `ind_pi` | a b ct sub | 2 nH differential coil, Q = 10 at 3.2 GHz, centre tap ct, oxide capacitance to sub |
+| `ind_pi` | a b ct sub | 3 nH differential coil, Q = 10 at 3.2 GHz, centre tap ct, oxide capacitance to sub |
 | `vco` | vdd vss vctrl b0 b1 b2 b3 ib outp outn | b3..b0 is the band code, b3 the MSB, a higher code is a higher frequency (a bank capacitor is switched in while its bit is low); Kvco > 0 (a higher vctrl is a higher frequency); outputs common mode near VDD/2, DC-coupled into `cml_div2` |
 | `cml_div2` | vdd vss ckp ckn ib ip in qp qn | clock from the VCO; I and Q at 1.6 GHz, CML levels below vdd |
 | `cml2cmos` | vdd vss inp inn out | CML in, rail-to-rail CMOS out; lanes: I = (ip, in), Q = (qp, qn), Ib = (in, ip), Qb = (qn, qp) |

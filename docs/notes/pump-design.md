@@ -6,24 +6,29 @@ figures below are schematic runs on the kit models with junction areas on every 
 
 ## PFD (`spice/pfd.spice`)
 
-Each side is a dynamic flop with D tied high. `yr` precharges while `ref` is low, `qr` falls
-on the rising edge of `ref` and stays low until the reset pulls `yr` down. The reset path is
-NOR(`qr`, `qf`), a NOR with `rst`, and one inverter, so it runs only while both sides are
-set and ends one flop delay after they clear. `rst` high holds both sides clear whatever the
-clocks do.
+Each side is a six-transistor dynamic flop with D tied high, plus one transistor for `rst`.
+`yr` precharges while `ref` is low, `qr` falls on the rising edge of `ref` and stays low until
+`clr` pulls `yr` down. `clr` is NOR(`qr`, `dnb`), so the reset runs only while both sides are
+set and ends one flop delay after they clear. `rst` high blocks both precharges and pulls `yr`
+and `yf` low, so both sides stay clear whatever the clocks do. When a reset comes while the
+leading clock is already low (a lead of more than half a period), `clr` fights the
+precharge pair for the length of the pulse and wins: with `fb` 6 ns behind `ref` the up
+pulse is 6.23 to 6.44 ns and the dn pulse 235 to 385 ps (tt, ss, ff, schematic).
 
-`upb` leaves `qr` through two inverters and `up` through an always-on transmission gate and
-one inverter; the fb side is built the same way, so `dn` and `upb` (the two edges that the
-pump switches see) leave together. A weak cross-coupled pair sits on each complementary
-pair. The inverter sizes were fitted so that `upb` meets `dn` within about 1 ps at both ends
-of the pulse at tt, ss and ff with the loads of `ribspur_top` (see
-`pump-pfd-edge-skew.md`).
+`upb` leaves `qr` through two inverters (`up` is the first). `dn` leaves `dnb` through one,
+because `dnb` is the fb flop's own state node. The fb flop's output pair is narrower, so that
+`dnb`, loaded by the `dn` driver, lags by about the inverter that `upb` has more. The ten
+widths of the output path and the flop output pairs were fitted so that `upb` meets `dn`, the
+two edges that the pump switches see, within 2.2 ps at both ends at tt, ss and ff with the
+loads of `ribspur_top` (`pump-pfd-lean-skew.md`).
 
-The state is held on `qr`, `qf` (low = set) and `yr`, `yf` (high = ready for an edge). A
-deck that starts between edges with both sides clear can preset
-`.ic v(X.qr)={vdd} v(X.qf)={vdd} v(X.yr)={vdd} v(X.yf)={vdd}` on each instance X, with `ref`
-and `fb` low. `qr` and `qf` are dynamic while their clock is low; at 125 C they droop by
-millivolts over a reference period.
+The state is held on `qr` and `dnb` (low = set) and on `yr`, `yf` (high = ready for an edge).
+A deck that starts between edges with both sides clear can preset
+`.ic v(X.qr)={vdd} v(X.dnb)={vdd} v(X.yr)={vdd} v(X.yf)={vdd}` on each instance X, with `ref`
+and `fb` low; holding `rst` high until the first edges does the same. `qr`, `dnb` and `yr`,
+`yf` are dynamic while their clock is high after a reset or low while set; at 125 C they
+droop by millivolts over a reference period. `dnb` must stay unloaded, as it is in
+`ribspur_top`.
 
 ## Pump (`spice/cp4.spice`)
 
@@ -40,44 +45,49 @@ closes a transmission gate from `out` to `vsearch`.
 
 ## Lock sampler (`spice/lksamp.spice`)
 
-NOR(`up`, `dn`) into a static master-slave flop clocked by `clk` (tap r2), with `late` its
-inverted output. Because `up` includes the PFD delay and the reset pulse, `late` goes high
+A TSPC flop clocked by `clk` (tap r2) whose first stage is NOR(`up`, `dn`), and an output
+inverter, so `late` is (`up` or `dn`) at the rising edge of `clk`. The held node floats
+while `clk` is low. Because `up` includes the PFD delay and the reset pulse, `late` goes high
 for fb lags above about 2.0 ns rather than 2.5 ns (table below). A dn pulse always ends at
-the reference edge, before r2, so `late` flags fb lagging only.
+the reference edge, before r2, so `late` flags fb lagging only. With `late` low it stays
+below 60 mV at every edge.
 
 ## Monitor (`spice/monitor.spice`)
 
-See `pump-monitor.md`: a first cut that loads every PFD output with one minimum inverter.
+See `pump-monitor.md`. Every PFD output drives one minimum NMOS gate in it.
 
 ## Figures
 
 `benches/cp.py` at each corner, with the `bias` block feeding `ib` (so Icp follows VDD over
 the bias resistor), `out` swept 0.2 V to VDD - 0.2 V for the currents, and the PFD driven
 through 200 ohm with 40 ps edges and loaded by a pump branch, the monitor, `lksamp` and the
-top level's wire estimates (`cw_upb` 20 fF, `cw_dn` 20 fF, `cw_up` 16 fF). Schematic.
+top level's wire estimates (`cw_upb` 20 fF, `cw_dn` 20 fF, `cw_up` 16 fF). Schematic, with
+the 24-device PFD, the 13-device `lksamp` and the 68-device monitor.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | icp_up_ua (out at VDD/2) | 998.3 | 793.4 | 1253 |
 | icp_dn_ua (out at VDD/2) | 1000 | 794.5 | 1256 |
 | mismatch_pct, worst over 0.4 V to VDD - 0.4 V | -0.80 | -0.93 | -0.80 |
-| pfd_delay_mismatch_ps (upb against dn, worse end) | 0.93 | 1.34 | 0.52 |
-| pfd_reset_ps (shorter of the up and dn pulses) | 340.8 | 450.1 | 272.7 |
+| pfd_delay_mismatch_ps (upb against dn, worse end) | 1.57 | -2.20 | -1.40 |
+| pfd_reset_ps (shorter of the up and dn pulses) | 297.3 | 401.0 | 223.4 |
 
 The same runs, in more detail (ps):
 
 | PFD timing | tt | ss | ff |
 |---|---|---|---|
-| ref to up / fb to dn | 122.4 / 139.7 | 163.9 / 185.6 | 92.9 / 107.1 |
-| ref to upb / fb to dnb | 140.6 / 112.9 | 186.9 / 149.7 | 107.6 / 85.8 |
-| upb against dn, leading / trailing edge | +0.9 / -0.4 | +1.3 / -0.8 | +0.5 / -0.4 |
-| up / dn pulse width, inputs together | 340.8 / 357.9 | 450.1 / 474.8 | 272.7 / 286.0 |
+| ref to up / fb to dn | 86.2 / 120.1 | 112.2 / 161.2 | 67.5 / 91.5 |
+| ref to upb / fb to dnb | 120.4 / 61.2 | 158.8 / 88.2 | 90.5 / 46.6 |
+| upb against dn, leading / trailing edge | +0.5 / +1.6 | -2.2 / -1.3 | -0.8 / -1.4 |
+| up / dn pulse width, inputs together | 297.3 / 318.7 | 401.0 / 421.7 | 223.4 / 247.0 |
 
-`up` and `dn` themselves differ by 14 to 22 ps, because in the loop `dn` drives a pump
-switch and `up` does not. Only pulse widths matter to the monitor, and the difference is
-the same in all four PFDs, so it cancels between a pair. With the wire estimates removed or
-doubled, the upb-dn skew moves to +5.3 and -6.1 ps at tt; the sizes must be checked again once
-the PFD-to-pump routes are drawn.
+The 46-device PFD it replaced met 1.3 ps at its worst corner; the fit cannot move tt against
+ss and ff together any further (`pump-pfd-lean-skew.md`). `up` and `dn` themselves differ by
+24 to 49 ps, because `up` has one stage from `qr` and `dn` one from the slower `dnb`. Only
+pulse widths matter to the monitor, and the difference is the same in all four PFDs, so it
+cancels between a pair. With the wire estimates removed or doubled, the upb-dn skew moves to
+-8.0 and +11.1 ps at tt; the sizes must be fitted again once the PFD-to-pump routes are drawn.
+The `ref` pin carries 0.7 to 1.3 fF more than `fb` (table below), the same in all four PFDs.
 
 `benches/blocks/pump_charge.sp`: four PFDs at 2.5 ns spacing, all four fb phases moved by
 phi, the pump into `out` held at 0.9 V, a 25 uA bench current into `ib`. Charge into `out`
@@ -85,58 +95,71 @@ per reference cycle, mean of cycles 2 and 3, schematic.
 
 | phi (ps) | -20 | -5 | 0 | +5 | +20 |
 |---|---|---|---|---|---|
-| tt (fC) | 2.40 | 15.76 | 20.71 | 25.86 | 39.94 |
-| ss (fC) | 6.51 | 21.41 | 26.05 | 30.77 | 45.38 |
-| ff (fC) | -4.17 | 9.81 | 14.09 | 18.01 | 32.39 |
+| tt (fC) | 7.72 | 20.22 | 23.97 | 28.21 | 43.40 |
+| ss (fC) | 12.55 | 26.94 | 31.07 | 35.76 | 48.87 |
+| ff (fC) | -3.33 | 11.66 | 15.39 | 20.10 | 34.22 |
 
-The gain is 0.94, 0.97 and 0.91 fC/ps (1 fC/ps ideal) with no dead zone. At phi = 0 the up
+The gain is 0.89, 0.91 and 0.94 fC/ps (1 fC/ps ideal) with no dead zone. At phi = 0 the up
 branches deliver more charge than the dn branches (their switch-off tails differ), so the
-loop settles with fb 22 ps (tt), 27 ps (ss) and 15 ps (ff) ahead of the reference. This is
+loop settles with fb 27 ps (tt), 34 ps (ss) and 16 ps (ff) ahead of the reference. This is
 the same in all four PFDs and adds no 100 MHz content.
 
-`benches/blocks/pump_lksamp.sp`, PFD 1 with its loads and r2 2.5 ns after ref:
+`benches/blocks/pump_lksamp.sp`, PFD 1 with its loads and r2 2.5 ns after ref (`late` at
+23.9 ns; its peak over 4 to 24 ns stays below 60 mV wherever it reads 0):
 
 | fb lag (ns) | 0.5 | 1.7 | 1.9 | 2.1 | 2.3 | 2.5 | 4 | 7 |
 |---|---|---|---|---|---|---|---|---|
 | late, tt | 0 | 0 | 0 | 1 | 1 | 1 | 1 | 1 |
 | late, ss | 0 | 0 | 1 | 1 | 1 | 1 | 1 | 1 |
-| late, ff | 0 | 0 | 0 | 1 | 1 | 1 | 1 | 1 |
+| late, ff | 0 | 0 | 0 | 0 | 1 | 1 | 1 | 1 |
+
+The threshold at ff moved from between 1.9 and 2.1 ns to between 2.1 and 2.3 ns, with the
+shorter reset pulse.
 
 Supply current at tt with phi = 0 (`pump_charge.sp` with a supply per block): four PFDs
-206 uA (0.37 mW), pump 92 uA plus the 25 uA of `ib` (0.21 mW), monitor 60 uA (0.11 mW).
+142 uA (0.26 mW, was 206 uA), pump 89 uA plus the 25 uA of `ib` (0.21 mW), monitor 58 uA
+(0.10 mW).
 
 ## Size and loads
 
 | block | MOSFETs (with m) | passives |
 |---|---|---|
-| `pfd` | 46 | none |
+| `pfd` | 24 (was 46) | none |
 | `cp4` | 305 (46 instances) | 6 MIM of 1.8 pF, 1 res_high_po |
-| `lksamp` | 26 | none |
-| `monitor` | 180 | 2 MIM of 0.2 pF, 3 res_xhigh_po |
+| `lksamp` | 13 (was 26) | none |
+| `monitor` | 68 (was 180) | 2 MIM of 0.2 pF, 5 res_xhigh_po |
 
-Input capacitance at tt, AC at 100 MHz with the pin low and high:
+Four PFDs, the lock sampler and the monitor now put 177 MOSFETs in the loop deck instead of
+390.
+
+Input capacitance at tt, AC at 100 MHz with the pin low and high (`cp4` from the earlier run;
+the pump is unchanged):
 
 | pin | load |
 |---|---|
-| `pfd` ref, fb | 3.1 to 3.7 fF |
-| `pfd` rst | 1.3 to 1.7 fF |
+| `pfd` ref | 2.9 to 3.4 fF |
+| `pfd` fb | 2.1 to 2.2 fF |
+| `pfd` rst | 2.7 to 3.5 fF |
 | `cp4` upb_k | 13.5 fF (off) to 27.3 fF (on) |
 | `cp4` dn_k | 17.0 fF (off) to 30.4 fF (on) |
 | `cp4` out | 506 fF, all branches; part of the filter's C1 |
 | `cp4` en, force, vsearch | 2.6 to 4.2 fF |
-| `lksamp` up, dn, clk | 1.2 to 1.5 fF each |
-| `monitor` up_k, dn_k | 1.2 to 1.5 fF each |
-| `monitor` sel1, sel0, swap, rst, strobe | 1.2 to 6.3 fF |
+| `lksamp` up, dn | 0.9 fF each |
+| `lksamp` clk | 2.2 to 2.4 fF |
+| `monitor` up_k, dn_k | 0.4 to 0.6 fF each, selected or not |
+| `monitor` strobe, rst, swap | 1.1 to 2.8 fF |
+| `monitor` sel0, sel1 | 4.3 to 5.1 fF |
 
-`lksamp` adds 1.5 fF to `up1` and `dn1` only. For PFD 1 to match the others, PFDs 2 to 4
-want the same load; a second `lksamp` per PFD with `clk` tied low would do it.
+`lksamp` adds 0.9 fF to `up1` and `dn1` only, about 2 % of the 45 fF on `dn1`. For PFD 1 to
+match the others exactly, PFDs 2 to 4 want the same load on `up` and `dn`.
 
 ## What was run and what was not
 
 Run: `benches/cp.py` at tt, ss and ff; the charge, lock-sampler and monitor decks at tt, ss
 and ff (the monitor at plus and minus 5 ps on ss and ff, plus and minus 5 and 20 ps and 0 on
-tt); the `rst` check at tt and the `en` and `force` checks (operating point) at tt, ss and ff.
-Not run: mismatch samples, the crossed corners, the pump inside the closed loop, and any
-extracted layout. With a 25 uA bench current in place of the `bias` block (`ib` is 20 uA at
-ss and 31 uA at ff from the block), the worst mismatch is -0.80, -1.31 and -0.85 % at tt, ss
-and ff.
+tt); the PFD `rst` hold and the half-period reset (fb 6 ns behind) at tt, ss and ff; the
+input capacitances at tt. The `en` and `force` checks of the pump (operating point) date from
+the earlier run; the pump has not changed. Not run: mismatch samples, the crossed corners,
+the blocks inside the closed loop, and any extracted layout. With a 25 uA bench current in
+place of the `bias` block (`ib` is 20 uA at ss and 31 uA at ff from the block), the worst
+mismatch is -0.80, -1.31 and -0.85 % at tt, ss and ff.

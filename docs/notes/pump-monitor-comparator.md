@@ -15,3 +15,9 @@ each output, so the side the latch already favoured discharged faster.
 
 Each StrongARM output now drives one minimum inverter, and the inverters set a NOR latch. The
 comparator resolves 0.5 mV either way from either latch state.
+
+## Later
+
+The 68-device monitor drops the inverters: each StrongARM output drives one NMOS gate of the
+latch, which stays below threshold while the comparator decides. It resolves 0.5 mV either
+way from either latch state at tt, ss and ff.

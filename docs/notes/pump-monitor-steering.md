@@ -17,3 +17,8 @@ delivers little, and the charge per pulse is mostly a width-independent tail.
 Each source runs all the time and is steered to `pn` or to the far rail (PMOS to vss, NMOS to
 vdd). The steering switch holds the source's drain near the same voltage either way, so
 nothing has to be recharged. The same run now gives 10.1 mV.
+
+## Later
+
+The 68-device monitor replaced this pump. Its sources run into clamps while idle instead of
+being steered (`pump-monitor-idle-dump.md`).

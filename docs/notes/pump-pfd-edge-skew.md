@@ -25,3 +25,7 @@ and the `dn` driver 7.4 / 2.06 um. The worst skew is now 0.9 ps (tt), 1.3 ps (ss
 0.5 ps (ff). The fit holds only for these loads: without the wire estimates, or with twice
 them, the trailing skew at tt is +5.3 and -6.1 ps. The sizes must be fitted again when the
 PFD-to-pump routes are drawn.
+
+## Later
+
+The 24-device PFD replaced this one and was fitted the same way (`pump-pfd-lean-skew.md`).

@@ -18,8 +18,8 @@ supply at the average current.
 
 The NMOS pair is `nfet_01v8_lvt` at L = 0.35 um, 8 x 10 um a side: Vgs = 0.67 V at the same
 current at every corner. The PMOS pair stays standard-Vt, so its Vsg still sets the output
-common mode near VDD/2 (1.04 V while oscillating at tt), and the tail node sits at 0.45 to
-0.48 V in oscillation at tt.
+common mode near VDD/2 (1.04 V while oscillating at tt), and the tail node sits near 0.45 V in
+oscillation at tt.
 
 A side effect: ngspice fails on the low-Vt models after `alterparam` and `reset` ("undefined
 parameter swx_nrds"). The bench therefore changes only source values with `alter` between

@@ -16,10 +16,12 @@ varactor slice added the rest of the loss.
 ## Fix
 
 - Tail 18 units (1.8 mA at tt) instead of 16.
-- Bank switch 4 um a unit instead of 3 um.
+- Bank switch 8 um a unit instead of 3 um, and the unit MIM 22.4 fF instead of 20 fF to keep
+  the step. A unit's Q at ss is now 27, against 15 with a 4 um switch
+  (`benches/blocks/vco_bank.sp` at ss).
 - The fixed slice carries 1.5 times as much varactor as MIM, which lowers its loss for the
   same capacitance and still leaves its corner shift near zero.
 - The band set moved up by about 30 MHz (smaller fixed slice), so the slow corner starts
-  at 3.03 GHz.
+  at 3.02 GHz.
 
-swing_min_v at ss is now 0.86 V. Power at tt went from 3.0 to 3.3 mW.
+swing_min_v at ss is now 0.89 V. Power at tt went from 3.0 to 3.3 mW, and at ff to 4.35 mW.

@@ -27,7 +27,6 @@ recovers in a few nanoseconds. The plate resistors are 20 kohm (3 to 5 ns). With
 start and a 1.5 ns window the bench now reads 3 to 4 MHz low and Kvco within 2 % of a 25 ns
 run, which is the accuracy quoted in the design note.
 
-A side effect that the loop sees: after a vctrl step the plate first follows the well by the
-capacitive divider and then returns to its tap, so part of Kvco arrives with the plate time
-constant (3 to 5 ns, a pole near 40 MHz). At a 4 MHz loop bandwidth this costs under 3
-degrees of phase.
+The same plates shape Kvco in the loop. After a vctrl step each plate first follows the well
+through the capacitive divider and then returns to its tap, so about a seventh of Kvco
+arrives over several nanoseconds (see the design note).

@@ -1,0 +1,63 @@
+# ribspur
+
+ribspur is an integer-N charge-pump PLL for SKY130 at 1.8 V (±5 %, -40 to 125 °C). It clocks
+the receive side of a four-lane 6.4 Gb/s quarter-rate link with four 1.6 GHz lane clocks 90°
+apart. A 100 MHz reference and N = 32 set a 3.2 GHz LC VCO with a 4-bit MIM band bank; a CML
+divide-by-2 feeds the four lane buffers, and a TSPC divide-by-16 on lane I closes the loop.
+
+The loop boosts its spur frequency with delay lines. A master line on the reference and a
+slave line on the feedback clock, both on the DLL's control voltage, give four phases each.
+Four PFDs drive one four-input pump, so the pump corrects four times a reference period and
+its ripple lands at 400 MHz. A monitor compares successive phase intervals; its sign will
+drive a 5-bit trim of the slave-side phase buffers, so that line mismatch does not bring the
+100 MHz spur back.
+
+```
+ ref 100M ─┬─ master vcdl ─ m1..m4 ─ phase_buf x4 (code 16) ─ r1..r4 ─┐  PFD k: (r_k, f_k)
+           └─ dll_pd (ref vs m4) ─► vdl ─┐                            ├─► 4x pfd ─► cp4 ─► lpf ─► vctrl
+ fb 100M ─── slave vcdl (vdl) ─ s1..s4 ─ phase_buf x4 (trim) ─ f1..f4 ┘      │                      │
+   ▲            monitor ◄── up/dn of all four PFDs; lksamp ◄── PFD 1, r2 ────┘                      │
+   │                                                                                                ▼
+ tspc_div16 ◄── lane I ◄─ cml2cmos x4 ◄─ cml_div2 (I, Q) ◄─────────────────────── vco (LC, band[3:0])
+   (tspc_dummy on Q, Ib, Qb)       └─► lane clocks I, Q, Ib, Qb
+```
+
+The blocks, their ports and interfaces are in `docs/blocks.md`; each is one hand-written
+subcircuit in `spice/`, and `spice/ribspur_top.spice` holds only instances and wire loads.
+
+## Results
+
+RESULTS_TABLE
+
+Rows that are not met yet, and parts not built yet, are listed in `signoff/pending`.
+
+## Set-up and use
+
+Two commands do everything on a fresh machine, from the project's root. The first runs the
+closed loop on transistors at the typical corner and writes `docs/plots/lock_transient.png`;
+the second runs the tests, the one that `.ci/run` calls.
+
+```
+make loop
+make test
+```
+
+Both build a Python environment in `.venv` from `requirements.txt` (numpy, scipy, control,
+matplotlib, pytest). `make vco`, `make div` run those benches at `CORNER=tt|ss|ff`.
+
+The project needs `ngspice` (45), the SKY130 kit under `$PDK_ROOT`, and `signoff`, the
+project's sign-off tool. `make signoff` runs `signoff run signoff/ribspur.toml`. Its last line
+is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
+failed is on the pending list.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `spice/` | the blocks, one subcircuit a file, and `ribspur_top` |
+| `benches/` | command benches (`vco.py`, `div.py`, `loop.py`), measurement code, block decks, the behavioural loop |
+| `model/` | the averaged loop used to choose the loop bench's presets |
+| `tests/` | pytest tests of the measurement code and bench helpers |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `docs/` | block contract, design notes, review status, plots |
+| `doc/` | the design review record |
