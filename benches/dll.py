@@ -18,20 +18,36 @@ LOCK_LIMIT = 10e-12                       # line delay within this of its final 
 LOCK_FLAT = 20                            # the last cycles of the lock run, which must hold still
 LOCK_STOP = 1.6e-6                        # length of the lock run from rst (s)
 RELEASE_AFTER = 0.3e-9                    # rst falls this long after a ref edge
-TRIM_CODES = (16, 14, 15, 17, 18, 0, 31)  # first code also settles the buffers' bias
+TRIM_CODES = (16, 14, 15, 16, 17, 18, 0, 31)  # the first hold only settles the buffers' bias
 TRIM_SETTLE = 80e-9
 TRIM_HOLD = 25e-9
 
 
 # EDGE ARITHMETIC
+def _values(x, name):
+    a = np.asarray(x, dtype=float) if x is not None else None
+    if a is None or a.ndim != 1 or a.size == 0 or not np.all(np.isfinite(a)):
+        raise ValueError(f"{name}: need a 1-D array of finite numbers")
+    return a
+
+
+def _times(x, name, allow_empty=False):
+    a = np.asarray(x, dtype=float) if x is not None else None
+    if a is None or a.ndim != 1 or (a.size == 0 and not allow_empty) or not np.all(np.isfinite(a)):
+        raise ValueError(f"{name}: need a 1-D array of finite times")
+    if np.any(np.diff(a) <= 0):
+        raise ValueError(f"{name}: not strictly increasing")
+    return a
+
+
 def tap_delays(ref_edges, tap_edges):
     """Delay (s) from each ref edge to every tap, following the chain tap by tap.
 
     Tap k's edge is the first one after tap k-1's, so a line longer than a period reads as
     such and never as its remainder. Rows are ref edges whose edge reached the last tap.
     """
-    ref = measure._edges(ref_edges, "ref_edges")
-    taps = [measure._edges(edges, f"tap {k + 1}") for k, edges in enumerate(tap_edges)]
+    ref = _times(ref_edges, "ref_edges")
+    taps = [_times(edges, f"tap {k + 1}", allow_empty=True) for k, edges in enumerate(tap_edges)]
     if not taps:
         raise ValueError("tap_edges: no taps")
     rows = []
@@ -52,8 +68,8 @@ def tap_delays(ref_edges, tap_edges):
 
 def crossing(x, y, target):
     """The x (V) at which y falls through target, by linear interpolation along a decreasing y."""
-    x = measure._array(x, "x")
-    y = measure._array(y, "y")
+    x = _values(x, "x")
+    y = _values(y, "y")
     if x.size != y.size or x.size < 2:
         raise ValueError("x and y need equal lengths of at least 2")
     order = np.argsort(x)
@@ -67,8 +83,8 @@ def crossing(x, y, target):
 
 def lock_time(starts, delays, target, limit, release):
     """Time (s) from release until the line delay stays within limit of target; None if never."""
-    starts = measure._increasing(measure._array(starts, "starts"), "starts")
-    delays = measure._array(delays, "delays")
+    starts = _times(starts, "starts")
+    delays = _values(delays, "delays")
     if starts.size != delays.size:
         raise ValueError("starts and delays differ in length")
     after = starts > release
@@ -81,7 +97,7 @@ def lock_time(starts, delays, target, limit, release):
 def lsb_steps(codes, delays):
     """Delay steps (s) a code between each pair of adjacent codes, in code order."""
     codes = np.asarray(codes)
-    delays = measure._array(delays, "delays")
+    delays = _values(delays, "delays")
     if codes.ndim != 1 or codes.size != delays.size or codes.size < 2:
         raise ValueError("codes and delays need equal lengths of at least 2")
     if np.any(codes != np.round(codes)) or np.unique(codes).size != codes.size:
@@ -96,7 +112,8 @@ def _bias(sim):
     """ib_pb from the bias block, loaded as in the loop: eight buffers on one node."""
     if ".subckt bias " in Path(sim.netlist).read_text().lower():
         return "\n".join([
-            "xbias vdd 0 vdd vsearch bcp bvco bcml bdl ib bmon bias",
+            "ren vdd en 1k",
+            "xbias vdd 0 en vsearch bcp bvco bcml bdl ib bmon bias",
             "xlcp bcp bcp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
             "xlvco bvco bvco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58",
             "xlcml bcml bcml 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
@@ -167,8 +184,8 @@ def line_delays(sim, vdl, tag="line"):
     commands = []
     for n, value in enumerate(values):
         commands += [f"alter vvdl dc={value:.6f}", f"tran 10p {t_stop:.6e}", f"wrdata {files[n].name} {probes}"]
-    # the taps see only the buffers' inputs, so the buffers' bias comes from a bench source here
-    body = "\n".join(_supplies() + ["iib vdd ib 80u", _clock("ref", "ref", 1e-9), "vvdl vdl 0 1"]
+    # the taps see only the buffers' inputs, so the four buffers' 10 uA each come from the bench
+    body = "\n".join(_supplies() + ["iib vdd ib 40u", _clock("ref", "ref", 1e-9), "vvdl vdl 0 1"]
                      + _lines("vdl", slave=False, pfds=False) + [control(*commands)])
     sim.run(tag, "master line delay against vdl", body)
 
@@ -221,7 +238,7 @@ def lock_run(sim, t_stop=LOCK_STOP):
     out.unlink(missing_ok=True)
     probes = "v(ref) " + " ".join(f"v(m{k})" for k in range(1, STAGES + 1)) + " v(vdl) i(vline)"
     body = "\n".join(_supplies() + [
-        "iib vdd ib 80u", _clock("ref", "ref", 1e-9),
+        "iib vdd ib 40u", _clock("ref", "ref", 1e-9),
         f"vrst rst_src 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 50e-12:.6e} 0)",
         "rrst rst_src rst 1k",
         "xpd vdd 0 ref m4 rst vdl dll_pd",
@@ -293,12 +310,148 @@ def trim_run(sim, vdl):
                 row.append(after[0] - edges[0])
         slave.append(row_s)
         master.append(row_m)
-    return np.array(TRIM_CODES), np.array(slave), np.array(master)
+    return np.array(TRIM_CODES[1:]), np.array(slave[1:]), np.array(master[1:])
+
+
+# STAGE MISMATCH
+def stage_spread(sim, vdl, lines=8, tag="spread"):
+    """Stage delays (s) of several master lines side by side, shape (lines, 4), at vdl (V).
+
+    Each tap carries the buffer's input stage as its load. With a mismatch header, the rows
+    differ by the devices' mismatch alone.
+    """
+    out = sim.path(f"{tag}.txt")
+    out.unlink(missing_ok=True)
+    body = ["vdd vdd 0 {vdd}", _clock("ref", "ref", 1e-9), f"vvdl vdl 0 {vdl:.6f}",
+            ".subckt tap_load vdd vss in",
+            "xp y in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26",
+            "xn y in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
+            ".ends tap_load"]
+    probes = ["v(ref)"]
+    for n in range(lines):
+        body.append(f"xl{n} vdd 0 ref vdl l{n}p1 l{n}p2 l{n}p3 l{n}p4 vcdl")
+        body += [f"xt{n}_{k} vdd 0 l{n}p{k} tap_load" for k in range(1, STAGES + 1)]
+        probes += [f"v(l{n}p{k})" for k in range(1, STAGES + 1)]
+    body.append(control(f"tran 5p {2 * PERIOD + 2e-9:.6e}", f"wrdata {out.name} {' '.join(probes)}"))
+    sim.run(tag, "stage delays of several lines", "\n".join(body))
+    data = read_wrdata(out)
+    t = data["time"]
+    ref = measure.crossings(t, data["v(ref)"], sim.vdd / 2, "rise")
+    rows = []
+    for n in range(lines):
+        taps = [measure.crossings(t, data[f"v(l{n}p{k})"], sim.vdd / 2, "rise") for k in range(1, STAGES + 1)]
+        delays = tap_delays(ref[ref > PERIOD][:1], taps)[0]
+        rows.append(np.diff(np.concatenate([[0.0], delays])))
+    return np.array(rows)
+
+
+def spread_pct(stages):
+    """Sigma (%) of stage delays about the mean of their own position in the line."""
+    stages = np.asarray(stages, dtype=float)
+    if stages.ndim != 2 or stages.shape[0] < 2 or not np.all(np.isfinite(stages)):
+        raise ValueError("stages: need a finite (lines, stages) array of at least two lines")
+    relative = stages / stages.mean(axis=0) - 1.0
+    return float(100.0 * np.sqrt(np.sum(relative ** 2) / (relative.size - stages.shape[1])))
 
 
 # SCRIPT
+def mismatch(sim, samples):
+    """Stage sigma (%) over several mismatch samples of this corner, outside sign-off."""
+    import corners
+
+    vdl = locked_vdl(sim)
+    nominal = sim.header
+    rows = []
+    for seed in range(1, samples + 1):
+        header = sim.path(f"mismatch_{seed}.spice")
+        header.write_text(corners.header(sim.corner, seed=seed))
+        sim.header = header
+        rows.append(stage_spread(sim, vdl, tag=f"spread_{seed}"))
+    sim.header = nominal
+    return spread_pct(np.concatenate(rows)), len(rows) * rows[0].size
+
+
+def plots(out_dir):
+    """Tuning curves, lock from rst and trim steps at tt, ss and ff, as PNGs in out_dir (by hand)."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    grid = np.arange(0.80, 1.801, 0.05)
+    tuning, locks, trims = {}, {}, {}
+    for corner in ("tt", "ss", "ff"):
+        sim = Sim("dll", corner)
+        rows, _ = line_delays(sim, grid, "plot_tuning")
+        tuning[corner] = rows[:, -1]
+        locks[corner] = lock_run(sim)
+        trims[corner] = trim_run(sim, locked_vdl(sim))
+
+    fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
+    for corner, total in tuning.items():
+        ax.plot(grid, total * 1e9, "o-", ms=3, label=corner)
+    ax.axhline(PERIOD * 1e9, color="0.5", lw=0.8)
+    ax.axvspan(0.5, 1.3, color="0.93", zorder=0)
+    ax.set_xlabel("vdl (V)")
+    ax.set_ylabel("ref to last tap (ns)")
+    ax.set_ylim(0, 16)
+    ax.set_title("Master line delay against vdl (schematic, benches/dll.py)")
+    ax.legend()
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(out_dir / "dll-tuning.png")
+    plt.close(fig)
+
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
+    for corner, lock in locks.items():
+        after = lock["starts"] > lock["release"]
+        t_us = (lock["starts"][after] - lock["release"]) * 1e6
+        top.plot(t_us, lock["delays"][after, -1] * 1e9, lw=1, label=corner)
+        bottom.plot(t_us, lock["vdl"][after], lw=1, label=corner)
+    top.axhline(PERIOD * 1e9, color="0.5", lw=0.8)
+    top.set_ylabel("ref to last tap (ns)")
+    bottom.set_ylabel("vdl (V)")
+    bottom.set_xlabel("time from rst release (us)")
+    top.set_title("DLL lock from rst (schematic, benches/dll.py)")
+    top.legend()
+    for axis in (top, bottom):
+        axis.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(out_dir / "dll-lock.png")
+    plt.close(fig)
+
+    fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
+    for corner, (codes, slave, _) in trims.items():
+        order = np.argsort(codes)
+        ax.plot(codes[order], slave.mean(axis=1)[order] * 1e12, "o-", ms=3, label=corner)
+    ax.set_xlabel("trim code")
+    ax.set_ylabel("tap to PFD input (ps)")
+    ax.set_title("Phase buffer delay against code (schematic, benches/dll.py)")
+    ax.legend()
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(out_dir / "dll-trim.png")
+    plt.close(fig)
+
+
 def main():
+    import argparse
+
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--mismatch", type=int, default=0, metavar="N",
+                        help="only the stage sigma, over N mismatch samples (by hand, not in sign-off)")
+    parser.add_argument("--plots", metavar="DIR", help="only the PNGs, at all three corners (by hand)")
+    args = parser.parse_args()
+    if args.plots:
+        plots(args.plots)
+        return
     sim = Sim("dll")
+    if args.mismatch:
+        sigma, count = mismatch(sim, args.mismatch)
+        figure("stage_sigma_pct", sigma)
+        figure("stage_samples", count)
+        return
     vdl = locked_vdl(sim)
     rows, power = line_delays(sim, [vdl, sim.vdd], "line_check")
     stages = np.diff(np.concatenate([[0.0], rows[0]]))
@@ -338,7 +491,7 @@ def main():
     figure("lsb_max_ps", float(np.max(steps)) * 1e12)
     figure("trim_range_up_ps", (at[31] - at[16]) * 1e12)
     figure("trim_range_down_ps", (at[16] - at[0]) * 1e12)
-    figure("buffer_delay_ps", float(master[0].mean()) * 1e12)
+    figure("buffer_delay_ps", float(master[list(codes).index(MASTER_CODE)].mean()) * 1e12)
 
 
 if __name__ == "__main__":

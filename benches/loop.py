@@ -29,7 +29,7 @@ from spicerun import Sim, control, figure, read_wrdata  # noqa: E402
 
 PERIOD = 10e-9
 PHASES = 4
-INITIAL_ERROR = 1.05e-9        # feedback behind the reference at the first compare
+INITIAL_ERROR = 1.08e-9        # feedback behind the reference at the first compare
 TRIM = 16                      # slave-side trim code, mid-range like the master side
 STEP_MAX = 6.25e-12            # 50 steps a VCO cycle
 CYCLES = 20                    # reference cycles judged for lock
@@ -37,6 +37,8 @@ SKEW_LIMIT = 50e-12
 PRE_RUN = 32e-9                # pump held off: when do the feedback edges come
 FIRST_COMPARE = 15e-9          # earliest reference edge that the PFDs are released for
 RELEASE_LEAD = 1.5e-9          # PFD k leaves reset this long before its reference edge
+FIRST_REF = 0.2e-9             # earliest first reference edge
+PRE_REF_DELAY = 5e-9           # first reference edge of the pre-run
 TOP_PORTS = ("ref en pump_en force dll_rst pfd_rst1 pfd_rst2 pfd_rst3 pfd_rst4 div_rstb b0 b1 b2 b3 "
              + " ".join(f"t{k}_{bit}" for k in range(1, 5) for bit in range(5))
              + " mon_sel1 mon_sel0 mon_swap mon_rst mon_strobe lane_i lane_q lane_ib lane_qb"
@@ -127,6 +129,11 @@ def initial_conditions(sim, presets, offset):
     v0 = presets["vctrl"]
     ic = {"vctrl": v0, "xtop.cp_out": v0, "xtop.xlpf.rz": v0 - offset / 2, "xtop.xlpf.vz": v0 - offset,
           "xtop.vdl": presets["vdl"], "xtop.outp": 0.5 * sim.vdd + 0.05, "xtop.outn": 0.5 * sim.vdd - 0.05}
+    # The DLL detector starts with its tap flop set, as if the last tap's edge for a reference
+    # edge before t = 0 had just come. The first reference edge then clears it, and the
+    # detector pairs each tap edge with the next reference edge as it does at lock; started
+    # idle, it would pair them one period off and run vdl to the fast end.
+    ic.update({"xtop.xdllpd.yd": 0.0, "xtop.xdllpd.xd": sim.vdd, "xtop.xdllpd.dn": sim.vdd})
     ic.update({f"xtop.xdiv16.qb{k}": sim.vdd for k in range(1, 5)})
     ic.update({f"xtop.xdiv16.q{k}": 0.0 for k in range(1, 5)})
     return ic
@@ -143,7 +150,8 @@ def place_reference(sim, presets):
     line tap's delay behind its input edge can be read before the loop is closed.
     """
     never = [1.0] * PHASES
-    sim.run("loop_pre", "ribspur loop, pump off", deck(presets, 5e-9, never, False, PRE_RUN, "loop_pre"), top=True)
+    sim.run("loop_pre", "ribspur loop, pump off", deck(presets, PRE_REF_DELAY, never, False, PRE_RUN, "loop_pre"),
+            top=True)
     data = read_wrdata(sim.path("loop_pre.txt"))
     ref = rising(data, "v(ref)", sim.vdd)
     fb = rising(data, "v(fb)", sim.vdd)
@@ -160,9 +168,13 @@ def place_reference(sim, presets):
         slave.append(f[0] - fb[0])              # feedback edge to f_k
     fb_edge = fb[np.searchsorted(fb, FIRST_COMPARE)]
     ref_edge = fb_edge + slave[0] - master[0] - INITIAL_ERROR
-    ref_delay = ref_edge - PERIOD * np.floor(ref_edge / PERIOD - 0.2)
+    ref_delay = ref_edge - PERIOD * np.floor((ref_edge - FIRST_REF) / PERIOD)
     releases = [ref_edge + master[k] - RELEASE_LEAD for k in range(PHASES)]
-    return ref_delay, releases
+
+    # the detector's preset dn pulse lowers vdl until the first reference edge; start vdl that
+    # much higher in the whole run, at the rate the pre-run shows
+    droop = presets["vdl"] - np.interp(ref[0], data["time"], data["v(xtop.vdl)"])
+    return ref_delay, releases, droop / PRE_REF_DELAY * ref_delay
 
 
 def analyse(data, vdd, releases):
@@ -218,7 +230,7 @@ def plot(data, skews, presets, png, corner):
 # MAIN
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--stop", type=float, default=380e-9, help="simulated time of the whole deck (s)")
+    parser.add_argument("--stop", type=float, default=500e-9, help="simulated time of the whole deck (s)")
     parser.add_argument("--plot", help="write the lock transient to this PNG")
     args = parser.parse_args()
     sim = Sim("loop")
@@ -233,9 +245,10 @@ def main():
     print(f"presets {presets}\nfilter offset {offset * 1e3:.1f} mV, predicted settling {predicted * 1e9:.0f} ns",
           file=log, flush=True)
 
-    ref_delay, releases = place_reference(sim, presets)
-    print(f"reference delay {ref_delay * 1e9:.3f} ns, releases {[round(r * 1e9, 3) for r in releases]} ns",
-          file=log, flush=True)
+    ref_delay, releases, vdl_lift = place_reference(sim, presets)
+    presets["ic"]["xtop.vdl"] = presets["vdl"] + vdl_lift
+    print(f"reference delay {ref_delay * 1e9:.3f} ns, releases {[round(r * 1e9, 3) for r in releases]} ns, "
+          f"vdl lifted {vdl_lift * 1e3:.1f} mV", file=log, flush=True)
 
     start = time.time()
     text = sim.run("loop_main", "ribspur closed loop",

@@ -39,8 +39,8 @@ xdnp dn yd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 xdnn dn yd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the down switch
 
 * RESET
-* Both asserted, or rst, clears the flip-flops. The three gates give about 200 ps of overlap,
-* so both sources reach full current and there is no dead zone.
+* Both asserted, or rst, clears the flip-flops. The path gives about 0.3 ns of overlap, so
+* both sources reach full current and there is no dead zone.
 xbp1 nb1 yu vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ both = nor(yu, yd)
 xbp2 both yd nb1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ both = nor(yu, yd)
 xbn1 both yu vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ both = nor(yu, yd)
@@ -55,7 +55,7 @@ xin rr rb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 * PUMP BIAS
 * Each diode sits on an always-on copy of its switch, a quarter of its size, so the sources
 * see the same drop as their references.
-xrb vdd nb vss sky130_fd_pr__res_high_po_0p35 l=78 $ 80k, about 12 uA
+xrb vdd nb vss sky130_fd_pr__res_high_po_0p35 l=78 $ 80k, about 12 uA at tt
 xnb nb nb nbs vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ reference diode
 xnbs nbs vdd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ switch copy
 xnp pb nb nps vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ copies the reference to the PMOS side
@@ -66,8 +66,9 @@ xcnb nb vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.25 pF, holds the bias again
 xcpb pb vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.25 pF, as the NMOS side
 
 * PUMP
-* Source-switched: the sources' drains stay on vdl, so no switch node dumps charge into it
-* and up and dn match to the mirrors, about 50 uA each. Loop gain is 0.15 a cycle at ss.
+* Source-switched, so the sources' drains stay on vdl and no switch node is dumped into it.
+* About 45 uA each way; with both lines on vdl the loop gain is about 0.25 a cycle at tt and
+* 0.13 at ss, where the line's gain is lowest.
 xsup su upb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ up switch
 xpup vdl pb su vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ up source, four diodes
 xndn vdl nb sd vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ down source, four diodes
@@ -76,11 +77,12 @@ xcv1 vdl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, with the second and 
 xcv2 vdl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ second half
 
 * START
-* rst high holds the flip-flops clear and pulls vdl to vdd, the short-delay end. Released just
-* after a ref edge, the tap's next edge comes first, so the loop can only lengthen the line
-* from below one period and locks at one period, never two.
+* rst high holds the flip-flops clear and pulls vdl to vdd, where the line is shortest (3.1 ns
+* at ff, 6.4 ns at ss). Released after a ref edge and before the tap's next edge, the tap's
+* edge comes first, so the loop can only lengthen the line from below one period and locks at
+* one period, never two. Released after that tap edge, the loop would hold the short end.
 xsp rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ rst inverter
 xsn rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ rst inverter
-xpull vdl rstb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ charges 6 pF to vdd in about 20 ns
+xpull vdl rstb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ charges 6 pF to vdd within 10 ns
 
 .ends dll_pd

@@ -16,11 +16,12 @@ xnb1 busy idle nb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd
 xnb2 nb clk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ fast fall
 
 * HOLD
-* held is driven while clk is high and floats while it is low; at 125 C it droops by
-* millivolts in half a period.
+* held is driven while clk is high and floats while it is low. The clocked NMOS sits next
+* to held, so that busy rising at the falling edge of clk shares no charge with it (with
+* the order reversed, held fell 0.4 V at ss).
 xpc1 held busy vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
-xnc1 held busy nc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, so busy wins the race at the edge
-xnc2 nc clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak
+xnc1 held clk nc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, so busy wins the race at the edge
+xnc2 nc busy vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak
 
 * OUTPUT
 xpo late held vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives the logic input

@@ -24,8 +24,8 @@ xnf3 dnb fb nf vss sky130_fd_pr__nfet_01v8 w=0.95 l=0.15 ad=0.276 as=0.276 pd=2.
 xnf4 nf yf vss vss sky130_fd_pr__nfet_01v8 w=0.95 l=0.15 ad=0.276 as=0.276 pd=2.48 ps=2.48 $ as the clocked one
 
 * RESET
-* clr = both sides set. With the flop and output delays this gives a pulse of 220 ps
-* (ff) to 390 ps (ss), so every pump branch reaches its full current before it turns
+* clr = both sides set. With the flop and output delays this gives pulses of 220 ps
+* (ff) to 420 ps (ss), so every pump branch reaches its full current before it turns
 * off. With ref or fb already low, xnr1 or xnf1 fights the precharge pair for the length
 * of the pulse, and wins.
 xpc1 pc qr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, sets the pulse width
@@ -36,7 +36,7 @@ xnc2 clr dnb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=
 * OUTPUTS
 * upb leaves qr through two inverters and dn leaves dnb through one. The six widths and
 * the flop output pairs were fitted together so that upb and dn, the edges the pump
-* switches see, meet within 2 ps at both ends at tt, ss and ff with the top level's
+* switches see, meet within 2.2 ps at both ends at tt, ss and ff with the top level's
 * loads; fit them again when those loads change.
 xpo1 up qr vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ drives the upb driver, monitor and route
 xno1 up qr vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.15 ad=0.899 as=0.899 pd=6.78 ps=6.78 $ fitted, trailing edge

@@ -116,3 +116,23 @@ def test_lsb_steps_refuse_bad_input():
         dll.lsb_steps([16, 17], [1 * PS])
     with pytest.raises(ValueError):
         dll.lsb_steps([16, 17], [1 * PS, np.nan])
+
+
+# STAGE SPREAD
+def test_spread_pct_of_a_known_spread_about_each_position():
+    base = np.array([2.4, 2.5, 2.5, 2.6]) * NS
+    eps = np.array([0.01, -0.01, 0.01, -0.01, 0.01, -0.01, 0.01, -0.01])
+    stages = base * (1 + eps[:, None])
+    # deviations of +-1 % about each position's mean, 8 lines and 4 positions: 32 / 28 dof
+    assert dll.spread_pct(stages) == pytest.approx(100 * 0.01 * np.sqrt(32 / 28), rel=1e-9)
+    assert dll.spread_pct(stages * 2) == pytest.approx(dll.spread_pct(stages), rel=1e-9)
+    assert dll.spread_pct(np.tile(base, (3, 1))) == pytest.approx(0.0)
+
+
+def test_spread_pct_refuses_bad_input():
+    with pytest.raises(ValueError):
+        dll.spread_pct(np.ones(4))
+    with pytest.raises(ValueError):
+        dll.spread_pct(np.ones((1, 4)))
+    with pytest.raises(ValueError):
+        dll.spread_pct([[1.0, np.nan], [1.0, 1.0]])

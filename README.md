@@ -27,8 +27,28 @@ subcircuit in `spice/`, and `spice/ribspur_top.spice` holds only instances and w
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from schematic simulation with the kit's models; nothing is drawn or
+extracted yet, and the loop model is not built yet. Each names the run that made it; the
+sign-off run in CI repeats them and writes `build/signoff/ribspur/report.json`.
 
+| row (limit) | tt | ss | ff | run |
+|---|---|---|---|---|
+| vco_low_edge (at most 3.12 GHz) | 3.047 | 3.023 | 3.057 | `benches/vco.py`, 16 bands x 5 vctrl points |
+| vco_high_edge (at least 3.28 GHz) | 3.399 | 3.429 | 3.363 | `benches/vco.py` |
+| band_overlap (at least 20 %) | 73.0 | 63.8 | 79.0 | `benches/vco.py` |
+| quad_error (at most 2 deg, 10 mismatch samples) | 1.56 worst of 6 | 2.33 worst of 10 (missed) | 1.15 worst of 3 | `benches/div.py`, seeds 1 to N |
+| lock_typical (locked = 1) | 0 (missed) | | | `benches/loop.py`, whole transistor deck |
+| power (at most 25 mW) | 27.4 (missed) | | | `benches/loop.py`, last 20 reference cycles, lane loads included |
+
+Block figures behind the loop run at tt (schematic): Kvco 71.3 MHz/V at the lock point of
+band 7 (vctrl 0.885 V), pump current 0.999 mA for the four branches, DLL control 0.942 V at
+lock. The loop filter is R = 6.6 kohm, C = 80 pF, C1 = 0.35 pF (plus the pump's 1.27 pF),
+R2 = 2.5 kohm, C2 = 0.7 pF; the hand calculation gives a 2.16 MHz crossover, 57 degrees of
+phase margin and a 4.0 MHz closed-loop bandwidth at tt (`docs/notes/loop-filter.md`).
+
+The transistor loop does not lock yet: in the second whole-deck run at tt the DLL held its
+control, but vctrl first fell to 0.33 V and the four PFD skews grew from 1.37 ns to 2.9 ns
+before turning back (`docs/notes/loop-first-runs.md`, `docs/plots/lock_transient.png`).
 Rows that are not met yet, and parts not built yet, are listed in `signoff/pending`.
 
 ## Set-up and use

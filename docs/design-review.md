@@ -6,12 +6,12 @@ finding also stands in `signoff/pending` through the row or part it waits for.
 
 | id | finding | state | shown by |
 |---|---|---|---|
-| R1 | bandwidth and peaking budget | closed | loop filter sized to crossover 2.1 MHz, zero fc/8, C/C1 >= 50, ripple pole >= 12 fc from the measured Kvco and Icp; hand calculation in `docs/notes/loop-filter.md`; the loop bench at tt settles as the averaged model predicts. The model rows (bandwidth, peaking at every corner) wait for the `model` bench |
+| R1 | bandwidth and peaking budget | closed for the filter | filter sized to crossover 2.16 MHz, zero at fc/8, C/C1 = 50, ripple pole above 12 fc from the measured Kvco (71 MHz/V) and Icp (1.0 mA); hand calculation with the 11 ns loop delay in `docs/notes/loop-filter.md` (PM 57 deg, f3dB 4.0 MHz, peaking 1.1 dB at tt; 3.7 to 4.3 MHz over corners). The model rows at every corner wait for the `model` bench |
 | R2 | band choice by counting | open | waits for the logic and the `model` bench (cold_lock) |
 | R3 | band span and overlap | closed | `vco` bench rows vco_low_edge, vco_high_edge, band_overlap at tt, ss, ff |
 | R4 | pump bench without a loop | open | waits for the `pump` bench |
 | R5 | monitor offset and gain | open | the monitor is present and loads all four PFDs equally; its deck waits |
-| R6 | divider loading and power | closed | `div` bench quad_error with 10 mismatch samples at tt, ss, ff; `loop` bench power at tt |
+| R6 | divider loading and power | open | the TSPC is clocked from lane I with `tspc_dummy` on Q, Ib, Qb, equal loads of 6.2 fF; the `div` bench measures quad_error with 10 mismatch samples at tt, ss, ff, and one ss sample reads 2.33 deg (lane-buffer threshold mismatch); the `loop` bench reads 27.4 mW at tt, over the 25 mW limit, mostly in the lane buffers (12.1 mW against 9.2 budgeted) |
 | R7 | jitter split | open | waits for the `model` bench's jitter row |
 | R8 | trim range | open | waits for the `pump` bench and the logic |
 | R9 | lock detector | open | waits for the logic bench |

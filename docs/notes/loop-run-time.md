@@ -18,7 +18,7 @@ less than 10 % on an 8 ns slice of the same deck.
 ## Fix
 
 - The PFD went from 46 to 24 devices, the lock sampler from 26 to 13 and the monitor from
-  180 to 70, with their bench figures kept (`docs/notes/pump-design.md`).
+  180 to 68, with their bench figures kept (`docs/notes/pump-design.md`).
 - The filter's big capacitor is preset below the lock voltage by the amount that cancels the
   slow tail of the type-II response (`model/settle.py`), so the skews settle in about 130 ns
   and the run stops at 380 ns.

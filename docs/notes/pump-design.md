@@ -47,10 +47,10 @@ closes a transmission gate from `out` to `vsearch`.
 
 A TSPC flop clocked by `clk` (tap r2) whose first stage is NOR(`up`, `dn`), and an output
 inverter, so `late` is (`up` or `dn`) at the rising edge of `clk`. The held node floats
-while `clk` is low. Because `up` includes the PFD delay and the reset pulse, `late` goes high
-for fb lags above about 2.0 ns rather than 2.5 ns (table below). A dn pulse always ends at
-the reference edge, before r2, so `late` flags fb lagging only. With `late` low it stays
-below 60 mV at every edge.
+while `clk` is low (`pump-lksamp-hold.md`). Because `up` includes the PFD delay and the
+reset pulse, `late` goes high for fb lags above about 2.0 ns rather than 2.5 ns (table
+below). A dn pulse always ends at the reference edge, before r2, so `late` flags fb lagging
+only.
 
 ## Monitor (`spice/monitor.spice`)
 
@@ -105,7 +105,8 @@ loop settles with fb 27 ps (tt), 34 ps (ss) and 16 ps (ff) ahead of the referenc
 the same in all four PFDs and adds no 100 MHz content.
 
 `benches/blocks/pump_lksamp.sp`, PFD 1 with its loads and r2 2.5 ns after ref (`late` at
-23.9 ns; its peak over 4 to 24 ns stays below 60 mV wherever it reads 0):
+23.9 ns). Wherever `late` reads 0 its peak over 4 to 24 ns is below 61 mV, except 0.47 V at
+ff with fb 2.1 ns late, where the dn pulse ends at the clock edge:
 
 | fb lag (ns) | 0.5 | 1.7 | 1.9 | 2.1 | 2.3 | 2.5 | 4 | 7 |
 |---|---|---|---|---|---|---|---|---|
@@ -145,7 +146,7 @@ the pump is unchanged):
 | `cp4` out | 506 fF, all branches; part of the filter's C1 |
 | `cp4` en, force, vsearch | 2.6 to 4.2 fF |
 | `lksamp` up, dn | 0.9 fF each |
-| `lksamp` clk | 2.2 to 2.4 fF |
+| `lksamp` clk | 2.1 to 2.2 fF |
 | `monitor` up_k, dn_k | 0.4 to 0.6 fF each, selected or not |
 | `monitor` strobe, rst, swap | 1.1 to 2.8 fF |
 | `monitor` sel0, sel1 | 4.3 to 5.1 fF |
