@@ -33,10 +33,10 @@ sign-off run in CI repeats them and writes `build/signoff/ribspur/report.json`.
 
 | row (limit) | tt | ss | ff | run |
 |---|---|---|---|---|
-| vco_low_edge (at most 3.12 GHz) | 3.047 | 3.023 | 3.057 | `benches/vco.py`, 16 bands x 5 vctrl points |
-| vco_high_edge (at least 3.28 GHz) | 3.399 | 3.429 | 3.363 | `benches/vco.py` |
-| band_overlap (at least 20 %) | 73.0 | 63.8 | 79.0 | `benches/vco.py` |
-| quad_error (at most 2 deg, 10 mismatch samples) | 1.56 worst of 6 | 2.33 worst of 10 (missed) | 1.15 worst of 3 | `benches/div.py`, seeds 1 to N |
+| vco_low_edge (at most 3.12 GHz) | 3.047 | 3.023 | 3.058 | `benches/vco.py` under `signoff run`, 16 bands x 5 vctrl points |
+| vco_high_edge (at least 3.28 GHz) | 3.399 | 3.429 | 3.364 | `benches/vco.py` under `signoff run` |
+| band_overlap (at least 20 %) | 73.0 | 63.8 | 79.0 | `benches/vco.py` under `signoff run` |
+| quad_error (at most 2 deg, 10 mismatch samples) | 1.94 worst of 10 | 2.73 worst of 10; 3 samples over (missed) | 1.13 worst of 10 | `benches/div.py` under `signoff run`, samples 1 to 10 |
 | lock_typical (locked = 1) | 0 (missed) | | | `benches/loop.py`, whole transistor deck |
 | power (at most 25 mW) | 27.4 (missed) | | | `benches/loop.py`, last 20 reference cycles, lane loads included |
 

@@ -11,7 +11,7 @@ finding also stands in `signoff/pending` through the row or part it waits for.
 | R3 | band span and overlap | closed | `vco` bench rows vco_low_edge, vco_high_edge, band_overlap at tt, ss, ff |
 | R4 | pump bench without a loop | open | waits for the `pump` bench |
 | R5 | monitor offset and gain | open | the monitor is present and loads all four PFDs equally; its deck waits |
-| R6 | divider loading and power | open | the TSPC is clocked from lane I with `tspc_dummy` on Q, Ib, Qb, equal loads of 6.2 fF; the `div` bench measures quad_error with 10 mismatch samples at tt, ss, ff, and one ss sample reads 2.33 deg (lane-buffer threshold mismatch); the `loop` bench reads 27.4 mW at tt, over the 25 mW limit, mostly in the lane buffers (12.1 mW against 9.2 budgeted) |
+| R6 | divider loading and power | open | the TSPC is clocked from lane I with `tspc_dummy` on Q, Ib, Qb, equal loads of 6.2 fF; the `div` bench measures quad_error with 10 mismatch samples at tt, ss, ff, and three ss samples read 2.26 to 2.73 deg in the sign-off run (lane-buffer threshold mismatch); the `loop` bench reads 27.4 mW at tt, over the 25 mW limit, mostly in the lane buffers (12.1 mW against 9.2 budgeted) |
 | R7 | jitter split | open | waits for the `model` bench's jitter row |
 | R8 | trim range | open | waits for the `pump` bench and the logic |
 | R9 | lock detector | open | waits for the logic bench |
