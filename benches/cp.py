@@ -159,7 +159,7 @@ def pfd_run(sim, skew=0.0, cycles=3):
         "vo o 0 {vdd/2}",
         "xcp vdd vss upb vdd vdd vdd dn vss vss vss ib vdd vss vsearch o cp4",
         "xmon vdd vss up vss vss vss dn vss vss vss vss vss vss vdd vss sign vmon monitor",
-        "xlk vdd vss up dn vss late lksamp",
+        "xlk vdd vss up vss vss vss dn vss vss vss vss vss vss vss late lksamp",
         control(f"tran 2p {stop:.6g} 0 10p", f"wrdata {out.name} v(ref) v(fb) v(up) v(upb) v(dn) v(dnb)"),
     ])
     sim.run("pump_pfd", "pfd with its loads", body)

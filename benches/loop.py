@@ -1,12 +1,4 @@
-"""Closed loop on transistors at one corner, from preset codes and voltages with a phase error.
-
-The blocks are measured first at the corner: the VCO band and the vctrl of 3.2 GHz, the DLL
-control at lock, the pump current and the filter. A short run with the pump held off finds
-when the divider's edges come; the whole deck then runs with the reference placed a set time
-ahead of a feedback edge and the four PFDs released from reset in tap order.
-"""
 import argparse
-import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -29,22 +21,24 @@ from spicerun import Sim, control, figure, read_wrdata  # noqa: E402
 
 PERIOD = 10e-9
 PHASES = 4
+F_VCO = 3.2e9
 INITIAL_ERROR = 1.08e-9        # feedback behind the reference at the first compare
 TRIM = 16                      # slave-side trim code, mid-range like the master side
 STEP_MAX = 6.25e-12            # 50 steps a VCO cycle
 CYCLES = 20                    # reference cycles judged for lock
 SKEW_LIMIT = 50e-12
-PRE_RUN = 32e-9                # pump held off: when do the feedback edges come
+PRE_RUN = 32e-9                # pump held off: frequency and feedback edges
+SETTLED = 12e-9                # the tank and its bias nodes have settled after this
 FIRST_COMPARE = 15e-9          # earliest reference edge that the PFDs are released for
-RELEASE_LEAD = 1.5e-9          # PFD k leaves reset this long before its reference edge
 FIRST_REF = 0.2e-9             # earliest first reference edge
-PRE_REF_DELAY = 5e-9           # first reference edge of the pre-run
+PRE_REF_DELAY = 5e-9           # first reference edge of the first pre-run
 TOP_PORTS = ("ref en pump_en force dll_rst pfd_rst1 pfd_rst2 pfd_rst3 pfd_rst4 div_rstb b0 b1 b2 b3 "
              + " ".join(f"t{k}_{bit}" for k in range(1, 5) for bit in range(5))
              + " mon_sel1 mon_sel0 mon_swap mon_rst mon_strobe lane_i lane_q lane_ib lane_qb"
              + " fb late mon_sign vmon vctrl")
-PROBES = (["v(ref)", "v(fb)", "v(vctrl)", "v(xtop.vdl)"]
-          + [f"v(xtop.r{k})" for k in range(1, 5)] + [f"v(xtop.f{k})" for k in range(1, 5)])
+TAPS = [f"v(xtop.r{k})" for k in range(1, 5)] + [f"v(xtop.f{k})" for k in range(1, 5)]
+PUMP = [f"v(xtop.up{k})" for k in range(1, 5)] + [f"v(xtop.dn{k})" for k in range(1, 5)]
+PROBES = ["v(ref)", "v(fb)", "v(vctrl)", "v(xtop.vdl)"] + TAPS + PUMP
 
 
 # FILTER VALUES
@@ -89,7 +83,7 @@ def block_presets(sim):
 
 
 # WHOLE DECK
-def deck(presets, ref_delay, releases, pump_on, t_stop, name):
+def deck(presets, ic, ref_delay, releases, pump_on, t_stop, name, probes=PROBES):
     """Sources, lane loads, presets and the transient of `ribspur_top`."""
     band = [(presets["band"] >> bit) & 1 for bit in range(4)]
     trim = [(TRIM >> bit) & 1 for bit in range(5)]
@@ -116,19 +110,18 @@ def deck(presets, ref_delay, releases, pump_on, t_stop, name):
         f"xtop vdd 0 {TOP_PORTS} ribspur_top",
         *[f"xload_{lane} vdd 0 lane_{lane} lane_load" for lane in ("i", "q", "ib", "qb")],
         "* PRESETS",
-        ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in presets["ic"].items()),
-        f".save {' '.join(PROBES)} i(vsupply)",
+        ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in ic.items()),
+        f".save {' '.join(probes)} i(vsupply)",
         f".tran 1p {t_stop:.6e} 0 {STEP_MAX:.4e}",
-        control("run", f"wrdata {name}.txt {' '.join(PROBES)} i(vsupply)", "rusage all"),
+        control("run", f"wrdata {name}.txt {' '.join(probes)} i(vsupply)", "rusage all"),
     ]
     return "\n".join(lines)
 
 
-def initial_conditions(sim, presets, offset):
+def initial_conditions(sim, presets, vctrl, offset, vdl):
     """Node presets: filter, DLL control, a kick for the tank, the divider in its reset state."""
-    v0 = presets["vctrl"]
-    ic = {"vctrl": v0, "xtop.cp_out": v0, "xtop.xlpf.rz": v0 - offset / 2, "xtop.xlpf.vz": v0 - offset,
-          "xtop.vdl": presets["vdl"], "xtop.outp": 0.5 * sim.vdd + 0.05, "xtop.outn": 0.5 * sim.vdd - 0.05}
+    ic = {"vctrl": vctrl, "xtop.cp_out": vctrl, "xtop.xlpf.rz": vctrl - offset / 2, "xtop.xlpf.vz": vctrl - offset,
+          "xtop.vdl": vdl, "xtop.outp": 0.5 * sim.vdd + 0.05, "xtop.outn": 0.5 * sim.vdd - 0.05}
     # The DLL detector starts with its tap flop set, as if the last tap's edge for a reference
     # edge before t = 0 had just come. The first reference edge then clears it, and the
     # detector pairs each tap edge with the next reference edge as it does at lock; started
@@ -143,38 +136,79 @@ def rising(data, probe, vdd):
     return measure.crossings(data["time"], data[probe], 0.5 * vdd, "rise")
 
 
-def place_reference(sim, presets):
-    """Reference delay and PFD releases that put feedback INITIAL_ERROR behind at PFD 1.
+def release_times(r_first, f_first, period=PERIOD):
+    """Release of each PFD, half-way between the earlier edge of its first compared pair and the
+    later edge of the pair before, so at least a quarter period from both of its inputs' edges.
 
-    The pre-run keeps the pump off and every PFD in reset, so the divider's edges and each
-    line tap's delay behind its input edge can be read before the loop is closed.
+    A PFD whose flop precharges only while its input is low misses an edge that comes soon
+    after its release and takes the next one as its first, a cycle away.
     """
+    r = np.asarray(r_first, dtype=float)
+    f = np.asarray(f_first, dtype=float)
+    if r.shape != f.shape or r.size == 0:
+        raise ValueError("r_first and f_first: expected equal, non-empty lists")
+    error = f - r
+    if np.any(np.abs(error) >= period / 2):
+        raise ValueError(f"first compare errors {error} s reach half a period; no instant is a "
+                         "quarter period from both edges")
+    return (r + f - period) / 2           # (T - |e|)/2 from both edges
+
+
+def pre_run(sim, presets, ic, ref_delay, t_stop, name, probes):
+    """Pump off and every PFD held in reset: the deck's own frequency, lines and divider edges."""
     never = [1.0] * PHASES
-    sim.run("loop_pre", "ribspur loop, pump off", deck(presets, PRE_REF_DELAY, never, False, PRE_RUN, "loop_pre"),
-            top=True)
-    data = read_wrdata(sim.path("loop_pre.txt"))
-    ref = rising(data, "v(ref)", sim.vdd)
-    fb = rising(data, "v(fb)", sim.vdd)
+    sim.run(name, "ribspur loop, pump off", deck(presets, ic, ref_delay, never, False, t_stop, name, probes), top=True)
+    data = read_wrdata(sim.path(f"{name}.txt"))
+    if data["time"][-1] < 0.99 * t_stop:
+        raise RuntimeError(f"{name}: stopped at {data['time'][-1]:.3e} s")
+    return data
+
+
+def place_reference(sim, presets, offset, log):
+    """vctrl, vdl, reference delay and PFD releases for the main run.
+
+    The first pre-run gives the whole deck's VCO frequency at the VCO bench's vctrl (the lane
+    buffers, divider and wires pull it from that bench's figure), the divider's edges and the
+    droop of vdl before the first reference edge. The second starts exactly as the main
+    run will, so the taps it shows are the taps the PFDs will see.
+    """
+    # no filter offset here: C would pull vctrl down by it within a few R C1, before the
+    # frequency is read
+    first = pre_run(sim, presets, initial_conditions(sim, presets, presets["vctrl"], 0.0, presets["vdl"]),
+                    PRE_REF_DELAY, PRE_RUN, "loop_pre", ["v(ref)", "v(fb)", "v(xtop.vdl)", "v(lane_i)"])
+    t = first["time"]
+    f_vco = 2 * measure.frequency(t, first["v(lane_i)"], 0.5 * sim.vdd, SETTLED)
+    vctrl = presets["vctrl"] + (F_VCO - f_vco) / presets["kvco"]
+    ref = rising(first, "v(ref)", sim.vdd)
+    fb = rising(first, "v(fb)", sim.vdd)
     if ref.size < 1 or fb.size < 2:
         raise RuntimeError("pre-run: the reference or the divider gave too few edges")
-    master, slave = [], []
-    for k in range(1, PHASES + 1):
-        r = rising(data, f"v(xtop.r{k})", sim.vdd)
-        f = rising(data, f"v(xtop.f{k})", sim.vdd)
-        r, f = r[r > ref[0]], f[f > fb[0]]
-        if r.size < 1 or f.size < 1:
-            raise RuntimeError(f"pre-run: tap {k} of a line gave no edge")
-        master.append(r[0] - ref[0])            # reference edge to r_k
-        slave.append(f[0] - fb[0])              # feedback edge to f_k
-    fb_edge = fb[np.searchsorted(fb, FIRST_COMPARE)]
-    ref_edge = fb_edge + slave[0] - master[0] - INITIAL_ERROR
+    fb_edge = fb[np.searchsorted(fb, FIRST_COMPARE)] if fb[-1] >= FIRST_COMPARE else fb[-1] + PERIOD
+    ref_edge = fb_edge - INITIAL_ERROR
     ref_delay = ref_edge - PERIOD * np.floor((ref_edge - FIRST_REF) / PERIOD)
-    releases = [ref_edge + master[k] - RELEASE_LEAD for k in range(PHASES)]
-
     # the detector's preset dn pulse lowers vdl until the first reference edge; start vdl that
-    # much higher in the whole run, at the rate the pre-run shows
-    droop = presets["vdl"] - np.interp(ref[0], data["time"], data["v(xtop.vdl)"])
-    return ref_delay, releases, droop / PRE_REF_DELAY * ref_delay
+    # much higher, at the rate the pre-run shows
+    droop = presets["vdl"] - np.interp(ref[0], t, first["v(xtop.vdl)"])
+    vdl = presets["vdl"] + droop / PRE_REF_DELAY * ref_delay
+    print(f"pre-run: VCO {f_vco / 1e9:.5f} GHz at vctrl {presets['vctrl']:.4f} V, preset vctrl {vctrl:.4f} V, "
+          f"reference delay {ref_delay * 1e9:.3f} ns, vdl lifted {(vdl - presets['vdl']) * 1e3:.1f} mV",
+          file=log, flush=True)
+
+    ic = initial_conditions(sim, presets, vctrl, offset, vdl)
+    second = pre_run(sim, presets, ic, ref_delay, ref_edge + PERIOD + 3e-9, "loop_start", ["v(ref)", "v(fb)"] + TAPS)
+    r_first, f_first = [], []
+    for k in range(1, PHASES + 1):
+        r = rising(second, f"v(xtop.r{k})", sim.vdd)
+        f = rising(second, f"v(xtop.f{k})", sim.vdd)
+        r = r[r > ref_edge]
+        if r.size < 1 or f.size < 1:
+            raise RuntimeError(f"start run: tap {k} of a line gave no edge after the first compare")
+        r_first.append(r[0])
+        f_first.append(f[np.argmin(np.abs(f - r[0] - INITIAL_ERROR))])
+    releases = release_times(r_first, f_first)
+    print(f"start run: r_k {np.round(np.array(r_first) * 1e9, 3)} ns, f_k {np.round(np.array(f_first) * 1e9, 3)} ns, "
+          f"releases {np.round(releases * 1e9, 3)} ns", file=log, flush=True)
+    return ic, ref_delay, releases, vctrl
 
 
 def analyse(data, vdd, releases):
@@ -189,23 +223,27 @@ def analyse(data, vdd, releases):
             raise RuntimeError(f"PFD {k} compared no edges after its release")
         skews.append((times, values))
     t_end = t[-1]
+    t0 = t_end - CYCLES * PERIOD
     lock = measure.lock_criterion(rising(data, "v(ref)", vdd), rising(data, "v(fb)", vdd), skews,
                                   t, data["v(vctrl)"], t_end, PERIOD, CYCLES, SKEW_LIMIT)
+    wrong = [k for k in range(1, PHASES + 1)
+             if measure.wrong_cycle(t, data[f"v(xtop.up{k})"], data[f"v(xtop.dn{k})"], 0.5 * vdd, PERIOD, t0, t_end)]
     first = min(range(PHASES), key=lambda k: skews[k][0][0])
     start = skews[first][0][0]
     settles = [measure.settle_time(times, values, SKEW_LIMIT) for times, values in skews]
     settle = None if any(s is None for s in settles) else max(settles) - start
-    t0 = t_end - CYCLES * PERIOD
     power = measure.average_power(t, data["i(vsupply)"], vdd, t0, t_end)
-    return {"locked": lock["locked"], "init_error_ns": skews[first][1][0] * 1e9,
+    return {"locked": int(lock["locked"] and not wrong), "wrong_cycle_pfds": len(wrong),
+            "init_error_ns": skews[first][1][0] * 1e9,
             "settle_us": (settle * 1e6) if settle is not None else (t_end - start) * 1e6,
             "power_mw": power * 1e3, "worst_skew_ps": lock["worst_skew"] * 1e12,
             "vctrl_step_mv": lock["vctrl_step"] * 1e3, "ref_count": lock["ref_count"],
-            "fb_count": lock["fb_count"]}, skews
+            "fb_count": lock["fb_count"], "wrong": wrong,
+            "end_skews_ps": [float(values[-1] * 1e12) for _, values in skews]}, skews
 
 
 # LOCK TRANSIENT PLOT
-def plot(data, skews, presets, png, corner):
+def plot(data, skews, vctrl, png, corner):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -217,7 +255,7 @@ def plot(data, skews, presets, png, corner):
     top.set_ylabel("f_k - r_k (ps)")
     top.legend(ncol=4, fontsize=8)
     top.grid(alpha=0.3)
-    bottom.plot(data["time"] * 1e9, data["v(vctrl)"] * 1e3 - presets["vctrl"] * 1e3, lw=0.6)
+    bottom.plot(data["time"] * 1e9, data["v(vctrl)"] * 1e3 - vctrl * 1e3, lw=0.6)
     bottom.set_ylabel("vctrl - preset (mV)")
     bottom.set_xlabel("time (ns)")
     bottom.grid(alpha=0.3)
@@ -241,21 +279,18 @@ def main():
     loop = Loop(presets["r"], presets["c"], presets["c1"] + C_PUMP, presets["r2"], presets["c2"] + C_VCO,
                 presets["icp"], presets["kvco"])
     offset, predicted = best_offset(loop, INITIAL_ERROR, SKEW_LIMIT)
-    presets["ic"] = initial_conditions(sim, presets, offset)
     print(f"presets {presets}\nfilter offset {offset * 1e3:.1f} mV, predicted settling {predicted * 1e9:.0f} ns",
           file=log, flush=True)
-
-    ref_delay, releases, vdl_lift = place_reference(sim, presets)
-    presets["ic"]["xtop.vdl"] = presets["vdl"] + vdl_lift
-    print(f"reference delay {ref_delay * 1e9:.3f} ns, releases {[round(r * 1e9, 3) for r in releases]} ns, "
-          f"vdl lifted {vdl_lift * 1e3:.1f} mV", file=log, flush=True)
+    ic, ref_delay, releases, vctrl = place_reference(sim, presets, offset, log)
 
     start = time.time()
     text = sim.run("loop_main", "ribspur closed loop",
-                   deck(presets, ref_delay, releases, True, args.stop, "loop_main"), top=True)
+                   deck(presets, ic, ref_delay, releases, True, args.stop, "loop_main"), top=True)
     minutes = (time.time() - start) / 60
     data = read_wrdata(sim.path("loop_main.txt"))
     result, skews = analyse(data, sim.vdd, releases)
+    print(f"wrong-cycle PFDs {result['wrong']}, last skews {np.round(result['end_skews_ps'], 1)} ps, "
+          f"counts {result['ref_count']} ref, {result['fb_count']} fb", file=log, flush=True)
     accepted = [line for line in text.splitlines() if line.strip().startswith("Accepted timepoints")]
     steps = int(accepted[-1].split("=")[1]) if accepted else data["time"].size
 
@@ -263,15 +298,15 @@ def main():
         figure(name, result[name])
     figure("steps", steps)
     figure("sim_minutes", round(minutes, 2))
-    for name in ("worst_skew_ps", "vctrl_step_mv"):
+    for name in ("worst_skew_ps", "vctrl_step_mv", "wrong_cycle_pfds"):
         figure(name, result[name])
     figure("preset_band", presets["band"])
-    figure("preset_vctrl_v", presets["vctrl"])
+    figure("preset_vctrl_v", vctrl)
     figure("preset_vdl_v", presets["vdl"])
     figure("kvco_mhz_per_v", presets["kvco"] / 1e6)
     figure("icp_ua", presets["icp"] * 1e6)
     if args.plot:
-        plot(data, skews, presets, args.plot, sim.corner)
+        plot(data, skews, vctrl, args.plot, sim.corner)
 
 
 if __name__ == "__main__":

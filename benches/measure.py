@@ -172,6 +172,45 @@ def lock_criterion(ref_edges, fb_edges, skews_by_pfd, t_vctrl, vctrl, t_end, per
             "window": (t0, t_end)}
 
 
+def high_time(t, v, level, t0, t1):
+    """Time (s) within [t0, t1] that v spends at or above level, from its interpolated crossings."""
+    t, v = _series(t, v)
+    level = _number(level, "level")
+    t0, t1 = _number(t0, "t0"), _number(t1, "t1")
+    if t1 <= t0:
+        raise ValueError(f"empty window [{t0:.6g}, {t1:.6g}] s")
+    _covers(t, t0, t1, "v")
+    edges = crossings(t, v, level, "both")
+    edges = edges[(edges > t0) & (edges < t1)]
+    high = np.interp(t0, t, v) >= level
+    total, since = 0.0, t0
+    for edge in edges:
+        if high:
+            total += edge - since
+        high, since = not high, edge
+    if high:
+        total += t1 - since
+    return total
+
+
+def wrong_cycle(t, up, dn, level, period, t0, t1):
+    """True when up or dn is high for more than half of every whole period in [t0, t1] (s).
+
+    A PFD that took the wrong edge as its first settles a cycle away, and one of its outputs
+    then stays on for most of each period instead of a short pulse.
+    """
+    period = _number(period, "period", positive=True)
+    t0, t1 = _number(t0, "t0"), _number(t1, "t1")
+    cycles = int(np.floor((t1 - t0) / period + 1e-9))
+    if cycles < 1:
+        raise ValueError(f"window [{t0:.6g}, {t1:.6g}] s holds no whole period")
+    for n in range(cycles):
+        a, b = t0 + n * period, t0 + (n + 1) * period
+        if max(high_time(t, up, level, a, b), high_time(t, dn, level, a, b)) <= period / 2:
+            return False
+    return True
+
+
 def quad_error_deg(edges_i, edges_q, edges_ib, edges_qb, t_from=0.0):
     """Worst deviation (deg) of the cycle-averaged lane phases from 90/180/270 and of each spacing from 90."""
     t_from = _number(t_from, "t_from")

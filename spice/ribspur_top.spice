@@ -22,6 +22,7 @@ xdummy_qb vdd vss lane_qb tspc_dummy
 xmaster vdd vss ref vdl m1 m2 m3 m4 vcdl
 xslave vdd vss fb vdl s1 s2 s3 s4 vcdl
 xdllpd vdd vss ref m4 dll_rst vdl dll_pd
+xdllpd_dummy vdd vss s4 dll_pd_dummy
 
 * PHASE BUFFERS
 * The master side sits at mid-code 16, the reference for the slave side's trim.
@@ -40,7 +41,7 @@ xpfd1 vdd vss r1 f1 up1 upb1 dn1 dnb1 pfd_rst1 pfd
 xpfd2 vdd vss r2 f2 up2 upb2 dn2 dnb2 pfd_rst2 pfd
 xpfd3 vdd vss r3 f3 up3 upb3 dn3 dnb3 pfd_rst3 pfd
 xpfd4 vdd vss r4 f4 up4 upb4 dn4 dnb4 pfd_rst4 pfd
-xlksamp vdd vss up1 dn1 r2 late lksamp
+xlksamp vdd vss up1 up2 up3 up4 dn1 dn2 dn3 dn4 r1 r2 r3 r4 late lksamp
 xmon vdd vss up1 up2 up3 up4 dn1 dn2 dn3 dn4 mon_sel1 mon_sel0 mon_swap mon_rst mon_strobe
 + mon_sign vmon monitor
 
@@ -61,10 +62,10 @@ cw_ip ip vss 16f $ 80 um, divider to lane buffers
 cw_in in vss 16f $ 80 um
 cw_qp qp vss 16f $ 80 um
 cw_qn qn vss 16f $ 80 um
-cw_r1 r1 vss 10f $ 50 um, phase buffer to PFD
-cw_r2 r2 vss 14f $ 70 um, also to the lock sampler
-cw_r3 r3 vss 10f $ 50 um
-cw_r4 r4 vss 10f $ 50 um
+cw_r1 r1 vss 12f $ 60 um, phase buffer to PFD and lock sampler
+cw_r2 r2 vss 12f $ 60 um
+cw_r3 r3 vss 12f $ 60 um
+cw_r4 r4 vss 12f $ 60 um
 cw_f1 f1 vss 10f $ 50 um
 cw_f2 f2 vss 10f $ 50 um
 cw_f3 f3 vss 10f $ 50 um

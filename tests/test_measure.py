@@ -347,3 +347,67 @@ def test_average_power():
                  (t, ramp, NAN, 0, 1e-9), (t, ramp, 0.0, 0, 1e-9), (t, None, 1.8, 0, 1e-9)):
         with pytest.raises(ValueError):
             m.average_power(*args)
+
+
+# high_time and wrong_cycle
+
+def square(period, duty, delay, t_end, step=1e-12):
+    """A 0/1.8 V square wave with 10 ps ramps, high for duty of each period from delay (s)."""
+    t = np.arange(0.0, t_end, step)
+    phase = np.mod(t - delay, period)
+    ramp = 10e-12
+    v = np.clip(np.minimum(phase / ramp, (duty * period + ramp - phase) / ramp), 0, 1) * 1.8
+    return t, v
+
+
+def test_high_time_known_pulse():
+    t, v = square(10e-9, 0.3, 1e-9, 40e-9)
+    # whole periods from the pulse start: 3 ns each, to 10 ps
+    assert m.high_time(t, v, 0.9, 1e-9, 31e-9) == pytest.approx(9e-9, abs=3e-11)
+    # a window that opens while high counts from its start
+    assert m.high_time(t, v, 0.9, 2e-9, 11e-9) == pytest.approx(2e-9, abs=2e-11)
+
+
+def test_high_time_constant_levels():
+    t = np.linspace(0, 10e-9, 11)
+    assert m.high_time(t, np.full(11, 1.8), 0.9, 1e-9, 9e-9) == pytest.approx(8e-9)
+    assert m.high_time(t, np.zeros(11), 0.9, 1e-9, 9e-9) == 0.0
+
+
+@pytest.mark.parametrize("t0, t1", [(5e-9, 5e-9), (-1e-9, 5e-9), (1e-9, 50e-9)])
+def test_high_time_bad_window(t0, t1):
+    t, v = square(10e-9, 0.3, 1e-9, 40e-9, step=1e-11)
+    with pytest.raises(ValueError):
+        m.high_time(t, v, 0.9, t0, t1)
+
+
+def test_wrong_cycle_short_pulses_and_wide_in_both_orders():
+    t, short = square(10e-9, 0.03, 1e-9, 60e-9, step=5e-12)
+    _, wide = square(10e-9, 0.85, 2e-9, 60e-9, step=5e-12)
+    assert not m.wrong_cycle(t, short, short, 0.9, 10e-9, 10e-9, 50e-9)
+    assert m.wrong_cycle(t, short, wide, 0.9, 10e-9, 10e-9, 50e-9)
+    assert m.wrong_cycle(t, wide, short, 0.9, 10e-9, 10e-9, 50e-9)
+
+
+def test_wrong_cycle_needs_every_period():
+    # just under half a period is still a PFD in its own cycle
+    t, under = square(10e-9, 0.45, 1e-9, 60e-9, step=5e-12)
+    low = np.zeros_like(t)
+    assert not m.wrong_cycle(t, under, low, 0.9, 10e-9, 10e-9, 50e-9)
+    # wide in all but the last period
+    _, wide = square(10e-9, 0.85, 2e-9, 60e-9, step=5e-12)
+    wide[t > 40e-9] = 0.0
+    assert not m.wrong_cycle(t, wide, low, 0.9, 10e-9, 10e-9, 50e-9)
+    assert m.wrong_cycle(t, wide, low, 0.9, 10e-9, 10e-9, 40e-9)
+
+
+def test_wrong_cycle_garbled():
+    t, v = square(10e-9, 0.5, 1e-9, 40e-9, step=1e-11)
+    with pytest.raises(ValueError):
+        m.wrong_cycle(t, v[:-1], v, 0.9, 10e-9, 10e-9, 30e-9)
+    with pytest.raises(ValueError):
+        m.wrong_cycle(t, v, v, 0.9, 10e-9, 10e-9, 15e-9)
+    bad = v.copy()
+    bad[50] = NAN
+    with pytest.raises(ValueError):
+        m.wrong_cycle(t, bad, v, 0.9, 10e-9, 10e-9, 30e-9)

@@ -19,9 +19,10 @@ one ideal part.
 | `tspc_dummy` | vdd vss clk | the clock-input load of `tspc_div16`, placed on lanes Q, Ib and Qb so that the four lanes see equal loads |
 | `vcdl` | vdd vss in vdl p1 p2 p3 p4 | four stages of 2.5 ns; a higher vdl is a shorter delay |
 | `dll_pd` | vdd vss ref p4 rst vdl | rst high drives vdl to the fast end; lock brings p4 one period after ref |
+| `dll_pd_dummy` | vdd vss p4 | the tap-side input load of `dll_pd`, placed on the slave line's last tap so that both lines carry equal loads |
 | `phase_buf` | vdd vss in ib t0 t1 t2 t3 t4 out | t4..t0 binary trim code, t4 the MSB, a higher code is a longer delay; master side code 16 |
 | `pfd` | vdd vss ref fb up upb dn dnb rst | up while ref leads, dn while fb leads; rst high clears both flops |
-| `lksamp` | vdd vss up dn clk late | late = (up or dn) sampled on the rising edge of master tap r2 |
+| `lksamp` | vdd vss up1 up2 up3 up4 dn1 dn2 dn3 dn4 r1 r2 r3 r4 late | late_k = (up_k or dn_k) sampled on the rising edge of the next master tap (PFD 1 on r2, 2 on r3, 3 on r4, 4 on r1); late = OR of the four, retimed on the rising edge of r2 and static for the whole period; late_1 reaches late one cycle later than the others; equal load on all four PFDs and all four taps |
 | `cp4` | vdd vss upb1 upb2 upb3 upb4 dn1 dn2 dn3 dn4 ib en force vsearch out | upb active low, dn active high, 250 uA a branch; en high enables; force high ties out to vsearch |
 | `lpf` | in out vss | in is the pump node (C1, and R in series with C); out is vctrl behind R2 and C2 |
 | `monitor` | vdd vss up1 up2 up3 up4 dn1 dn2 dn3 dn4 sel1 sel0 swap rst strobe sign vmon | equal load on all four PFDs |
@@ -39,3 +40,20 @@ The reference drives the master `vcdl` and `dll_pd`; the master taps go through 
 `vcdl` on the same vdl; its taps go through four `phase_buf` with trim codes (f1..f4). PFD k
 compares r_k with f_k, and all four drive `cp4`, so the pump corrects four times a reference
 period.
+
+## PFD release
+
+A PFD's flops precharge only while its reset and its input are both low. An input edge that
+comes too soon after the reset falls is missed, and the PFD takes the next edge as its first,
+a cycle away. With the reset released through 200 ohm in 50 ps, the least time from release to
+a reference edge that is still taken is:
+
+| corner | edge missed at | edge taken at |
+|---|---|---|
+| tt | 0.11 ns | 0.13 ns |
+| ss | 0.13 ns | 0.15 ns (up 0.5 ns late) |
+| ff | 0.11 ns | 0.13 ns |
+
+These come from `benches/blocks/pfd_release.sp` (schematic; the ss and ff runs used the same
+deck with that corner's header). The sequencer and the loop bench release PFD k at least T/4
+(2.5 ns) from both r_k and f_k, far beyond this.

@@ -19,7 +19,8 @@ band whose count stays below the target. In PLL the pump is on, and lock is decl
   (`pfd_rst1` to `pfd_rst4` on `ribspur_top`). The sequencer holds all four in reset through
   BAND and releases PFD k ahead of its own reference tap r_k, in tap order and T/4 apart,
   at a time when the sampled slave phases show feedback well away from that reference edge.
-  Lock needs all four PFDs to agree, not only PFD 1, which is the one `lksamp` watches.
+  Lock needs all four PFDs to agree; `lksamp` samples each PFD on the next master tap and
+  raises `late` when any of them is still pulsing there.
 - **Band count alignment.** The fine part of the count is read from the slave phases
   sampled at the window's reference edges, while the whole part starts when a level crosses
   into the feedback domain, later by the synchroniser and the clock tree. A feedback edge in

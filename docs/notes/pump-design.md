@@ -45,6 +45,10 @@ closes a transmission gate from `out` to `vsearch`.
 
 ## Lock sampler (`spice/lksamp.spice`)
 
+The block is now four of the samplers below, one a PFD, ORed and retimed on r2
+(`lksamp-four-samplers.md`). This section and the lock-sampler figures further down describe
+the single sampler on PFD 1 that it replaced.
+
 A TSPC flop clocked by `clk` (tap r2) whose first stage is NOR(`up`, `dn`), and an output
 inverter, so `late` is (`up` or `dn`) at the rising edge of `clk`. The held node floats
 while `clk` is low (`pump-lksamp-hold.md`). Because `up` includes the PFD delay and the
@@ -151,8 +155,8 @@ the pump is unchanged):
 | `monitor` strobe, rst, swap | 1.1 to 2.8 fF |
 | `monitor` sel0, sel1 | 4.3 to 5.1 fF |
 
-`lksamp` adds 0.9 fF to `up1` and `dn1` only, about 2 % of the 45 fF on `dn1`. For PFD 1 to
-match the others exactly, PFDs 2 to 4 want the same load on `up` and `dn`.
+`lksamp` added 0.9 fF to `up1` and `dn1` only, about 2 % of the 45 fF on `dn1`. The
+four-sampler block now puts the same load on every PFD.
 
 ## What was run and what was not
 
