@@ -21,9 +21,9 @@ PROBES = ([f"v(lane_{lane})" for lane in LANES] + ["v(fb)", "v(ckp)", "v(ckn)", 
 
 
 # DECK
-def netlist(out="div.txt", t_stop=T_STOP, step=STEP, band=BAND, vctrl=VCTRL, probes=PROBES):
+def netlist(out="div.txt", t_stop=T_STOP, step=STEP):
     """The bench around the cells: supplies, bias, VCO at a fixed code and vctrl, loads."""
-    bits = [(band >> bit) & 1 for bit in range(4)]
+    bits = [(BAND >> bit) & 1 for bit in range(4)]
     lines = [
         ".include " + str(Path(__file__).resolve().parent / "lane_load.spice"),
         "",
@@ -43,7 +43,7 @@ def netlist(out="div.txt", t_stop=T_STOP, step=STEP, band=BAND, vctrl=VCTRL, pro
     ]
     lines += [f"rb{bit} {'hi' if value else '0'} b{bit} 1k" for bit, value in enumerate(bits)]
     lines += [
-        "vctl vctl_src 0 " + f"{vctrl}",
+        "vctl vctl_src 0 " + f"{VCTRL}",
         "rctl vctl_src vctrl 5k $ about the loop filter's series R",
         "",
         "* BIAS, unused outputs into diode loads like their own blocks'",
@@ -81,7 +81,7 @@ def netlist(out="div.txt", t_stop=T_STOP, step=STEP, band=BAND, vctrl=VCTRL, pro
         ".ic " + " ".join(f"v(xfb.q{k})=0" for k in range(1, 5)),
         "",
         control(f"tran {step:g} {t_stop:g} 0 {step:g}",
-                f"wrdata {out} " + " ".join(probes)),
+                f"wrdata {out} " + " ".join(PROBES)),
     ]
     return "\n".join(lines)
 

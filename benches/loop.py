@@ -12,7 +12,6 @@ sys.path.insert(0, str(HERE.parent / "model"))
 sys.path.insert(0, str(HERE / "behavioural"))
 
 import cp  # noqa: E402
-import div  # noqa: E402
 import dll  # noqa: E402
 import measure  # noqa: E402
 import vco  # noqa: E402
@@ -28,13 +27,11 @@ TRIM = 16                      # slave-side trim code, mid-range like the master
 STEP_MAX = 6.25e-12            # 50 steps a VCO cycle
 CYCLES = 20                    # reference cycles judged for lock
 SKEW_LIMIT = 50e-12
-PRE_RUN = 32e-9                # pump held off: frequency and feedback edges
-SETTLED = 12e-9                # the tank and its bias nodes have settled after this
+PRE_RUN = 64e-9                # pump held off: frequency and feedback edges
+SETTLED = 12e-9                # the swing has built up by then
 FIRST_COMPARE = 15e-9          # earliest reference edge that the PFDs are released for
 FIRST_REF = 0.2e-9             # earliest first reference edge
 PRE_REF_DELAY = 5e-9           # first reference edge of the first pre-run
-LADDER_RUN = 120e-9            # VCO with its loads, long enough for the varactor bias ladder
-LADDER = [f"vt{k}" for k in range(1, 8)]
 TOP_PORTS = ("ref en pump_en force dll_rst pfd_rst1 pfd_rst2 pfd_rst3 pfd_rst4 div_rstb b0 b1 b2 b3 "
              + " ".join(f"t{k}_{bit}" for k in range(1, 5) for bit in range(5))
              + " mon_sel1 mon_sel0 mon_swap mon_rst mon_strobe lane_i lane_q lane_ib lane_qb"
@@ -80,13 +77,9 @@ def block_presets(sim):
         band, vctrl, kvco = vco_job.result()
         vdl = dll_job.result()
         lpf = lpf_job.result()
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        pump_job = pool.submit(cp.pump_current, sim, vctrl)
-        ladder_job = pool.submit(settled_ladder, sim, band, vctrl)
-        i_up, i_dn = pump_job.result()
-        ladder = ladder_job.result()
+    i_up, i_dn = cp.pump_current(sim, vctrl)
     icp = 0.5 * (abs(i_up) + abs(i_dn))
-    return {"band": band, "vctrl": vctrl, "kvco": kvco, "vdl": vdl, "icp": icp, "ladder": ladder, **lpf}
+    return {"band": band, "vctrl": vctrl, "kvco": kvco, "vdl": vdl, "icp": icp, **lpf}
 
 
 # WHOLE DECK
@@ -125,27 +118,10 @@ def deck(presets, ic, ref_delay, releases, pump_on, t_stop, name, probes=PROBES)
     return "\n".join(lines)
 
 
-def settled_ladder(sim, band, vctrl):
-    """The VCO's varactor bias taps once the swing has settled, from the VCO with its loads.
-
-    The swing moves the varactors' mean charge, and the ladder takes about 40 ns to follow
-    it, so a whole deck started from the operating point runs about 2 MHz slow for its first
-    100 ns. Started from these values, its frequency settles within a few nanoseconds.
-    """
-    probes = [f"v(xvco.{tap})" for tap in LADDER]
-    sim.run("loop_ladder", "VCO and dividers, varactor ladder settling",
-            div.netlist("loop_ladder.txt", LADDER_RUN, STEP_MAX, band, vctrl, probes))
-    data = read_wrdata(sim.path("loop_ladder.txt"))
-    t = data["time"]
-    return {f"xtop.xvco.{tap}": measure.window_mean(t, data[f"v(xvco.{tap})"], t[-1] - 10e-9, t[-1])
-            for tap in LADDER}
-
-
 def initial_conditions(sim, presets, vctrl, offset, vdl):
     """Node presets: filter, DLL control, a kick for the tank, the divider in its reset state."""
     ic = {"vctrl": vctrl, "xtop.cp_out": vctrl, "xtop.xlpf.rz": vctrl - offset / 2, "xtop.xlpf.vz": vctrl - offset,
           "xtop.vdl": vdl, "xtop.outp": 0.5 * sim.vdd + 0.05, "xtop.outn": 0.5 * sim.vdd - 0.05}
-    ic.update(presets["ladder"])
     # The DLL detector starts with its tap flop set, as if the last tap's edge for a reference
     # edge before t = 0 had just come. The first reference edge then clears it, and the
     # detector pairs each tap edge with the next reference edge as it does at lock; started
@@ -201,9 +177,13 @@ def place_reference(sim, presets, offset, log):
     first = pre_run(sim, presets, initial_conditions(sim, presets, presets["vctrl"], 0.0, presets["vdl"]),
                     PRE_REF_DELAY, PRE_RUN, "loop_pre", ["v(ref)", "v(fb)", "v(xtop.vdl)", "v(lane_i)"])
     t = first["time"]
+    # the lane buffers' and the varactors' bias nodes take about 40 ns to follow the swing,
+    # so the frequency is still rising at the end of the pre-run: take where it tends to
+    lane = rising(first, "v(lane_i)", sim.vdd)
     f_vco = 2 * measure.frequency(t, first["v(lane_i)"], 0.5 * sim.vdd, SETTLED)
-    f_late = 2 * measure.frequency(t, first["v(lane_i)"], 0.5 * sim.vdd, 0.5 * (SETTLED + PRE_RUN))
-    vctrl = presets["vctrl"] + (F_VCO - f_vco) / presets["kvco"]
+    f_settled, tau = measure.settled_frequency(lane[lane >= SETTLED])
+    f_settled *= 2
+    vctrl = presets["vctrl"] + (F_VCO - f_settled) / presets["kvco"]
     ref = rising(first, "v(ref)", sim.vdd)
     fb = rising(first, "v(fb)", sim.vdd)
     if ref.size < 1 or fb.size < 2:
@@ -215,8 +195,8 @@ def place_reference(sim, presets, offset, log):
     # much higher, at the rate the pre-run shows
     droop = presets["vdl"] - np.interp(ref[0], t, first["v(xtop.vdl)"])
     vdl = presets["vdl"] + droop / PRE_REF_DELAY * ref_delay
-    print(f"pre-run: VCO {f_vco / 1e9:.5f} GHz at vctrl {presets['vctrl']:.4f} V ({f_late / 1e9:.5f} GHz over the "
-          f"second half), preset vctrl {vctrl:.4f} V, "
+    print(f"pre-run: VCO {f_vco / 1e9:.5f} GHz at vctrl {presets['vctrl']:.4f} V, settling to {f_settled / 1e9:.5f} GHz "
+          f"with tau {tau * 1e9:.1f} ns, preset vctrl {vctrl:.4f} V, "
           f"reference delay {ref_delay * 1e9:.3f} ns, vdl lifted {(vdl - presets['vdl']) * 1e3:.1f} mV",
           file=log, flush=True)
 

@@ -79,6 +79,39 @@ def frequency(t, v, level, t_from=0.0):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def settled_frequency(edges, cycles=8, tau_bounds=(2e-9, 400e-9)):
+    """Frequency (Hz) that a slowly settling clock tends to, and the time constant (s).
+
+    The mean frequency of each group of `cycles` periods, placed at the group's middle, is
+    fitted to f(t) = f_inf - a exp(-t / tau). A fit that ends on a bound of tau is refused,
+    since its extrapolation is not determined.
+    """
+    from scipy.optimize import curve_fit
+
+    edges = _edges(edges, "edges")
+    if int(cycles) != cycles or cycles < 1:
+        raise ValueError(f"cycles must be a whole number of at least 1, got {cycles!r}")
+    groups = (edges.size - 1) // cycles
+    if groups < 4:
+        raise ValueError(f"{edges.size} edges give {groups} groups of {cycles} periods; 4 are needed")
+    starts = edges[0:groups * cycles:cycles]
+    ends = edges[cycles:groups * cycles + 1:cycles]
+    t = 0.5 * (starts + ends) - edges[0]
+    f = cycles / (ends - starts)
+    lo, hi = tau_bounds
+
+    def model(x, f_inf, a, tau):
+        return f_inf - a * np.exp(-x / tau)
+
+    span = float(np.ptp(f)) or float(f.mean()) * 1e-6
+    guess = [f[-1], f[-1] - f[0], min(max(t[-1] / 3, lo * 1.01), hi * 0.99)]
+    (f_inf, a, tau), _ = curve_fit(model, t, f, p0=guess,
+                                   bounds=([f.min() - 100 * span, -100 * span, lo], [f.max() + 100 * span, 100 * span, hi]))
+    if tau <= lo * 1.001 or tau >= hi * 0.999:
+        raise ValueError(f"settling fit ends on its bound of tau ({tau:.3g} s)")
+    return float(f_inf), float(tau)
+
+
 def periods(edges):
     """Successive differences (s) of increasing edge times (s)."""
     edges = _edges(edges, "edges")

@@ -411,3 +411,47 @@ def test_wrong_cycle_garbled():
     bad[50] = NAN
     with pytest.raises(ValueError):
         m.wrong_cycle(t, bad, v, 0.9, 10e-9, 10e-9, 30e-9)
+
+
+# settled_frequency
+
+def settling_edges(f_inf, step, tau, t_end, t0=0.0):
+    """Rising edges of a clock whose frequency is f_inf - step exp(-t / tau)."""
+    t = np.linspace(0, t_end, 400001)
+    f = f_inf - step * np.exp(-t / tau)
+    phase = np.concatenate([[0.0], np.cumsum(0.5 * (f[1:] + f[:-1]) * np.diff(t))])
+    cycles = np.arange(1, int(phase[-1]))
+    return t0 + np.interp(cycles, phase, t)
+
+
+@pytest.mark.parametrize("step", [2e6, -3e6])
+def test_settled_frequency_known_exponential(step):
+    edges = settling_edges(1.6e9, step, 40e-9, 64e-9, t0=10e-9)
+    f_inf, tau = m.settled_frequency(edges)
+    assert f_inf == pytest.approx(1.6e9, abs=0.05e6)
+    assert tau == pytest.approx(40e-9, rel=0.1)
+
+
+def test_settled_frequency_tells_the_slow_from_the_fast():
+    slow = m.settled_frequency(settling_edges(1.6e9, 2e6, 80e-9, 64e-9))
+    fast = m.settled_frequency(settling_edges(1.6e9, 2e6, 10e-9, 64e-9))
+    assert slow[1] == pytest.approx(80e-9, rel=0.15) and fast[1] == pytest.approx(10e-9, rel=0.15)
+    # the mean of the last periods reads low by the part not yet settled
+    edges = settling_edges(1.6e9, 2e6, 80e-9, 64e-9)
+    assert (len(edges[-20:]) - 1) / (edges[-1] - edges[-20]) < 1.6e9 - 0.6e6
+
+
+def test_settled_frequency_refuses():
+    with pytest.raises(ValueError):
+        m.settled_frequency(np.arange(20) / 1.6e9)          # too few groups
+    with pytest.raises(ValueError):
+        m.settled_frequency([3e-9, 2e-9, 4e-9] * 20)        # not increasing
+    edges = settling_edges(1.6e9, 2e6, 40e-9, 64e-9)
+    edges[100] = NAN
+    with pytest.raises(ValueError):
+        m.settled_frequency(edges)
+
+
+def test_settled_frequency_flat_clock():
+    f_inf, _ = m.settled_frequency(settling_edges(1.6e9, 0.0, 40e-9, 64e-9))
+    assert f_inf == pytest.approx(1.6e9, abs=0.01e6)
