@@ -177,8 +177,8 @@ def place_reference(sim, presets, offset, log):
     first = pre_run(sim, presets, initial_conditions(sim, presets, presets["vctrl"], 0.0, presets["vdl"]),
                     PRE_REF_DELAY, PRE_RUN, "loop_pre", ["v(ref)", "v(fb)", "v(xtop.vdl)", "v(lane_i)"])
     t = first["time"]
-    # the lane buffers' and the varactors' bias nodes take about 40 ns to follow the swing,
-    # so the frequency is still rising at the end of the pre-run: take where it tends to
+    # The frequency is still rising at the end of the pre-run, with a time constant of 40 to
+    # 60 ns after start-up, so the settled value is extrapolated from a fit.
     lane = rising(first, "v(lane_i)", sim.vdd)
     f_vco = 2 * measure.frequency(t, first["v(lane_i)"], 0.5 * sim.vdd, SETTLED)
     f_settled, tau = measure.settled_frequency(lane[lane >= SETTLED])

@@ -16,7 +16,7 @@ drive a 5-bit trim of the slave-side phase buffers, so that line mismatch does n
  ref 100M ─┬─ master vcdl ─ m1..m4 ─ phase_buf x4 (code 16) ─ r1..r4 ─┐  PFD k: (r_k, f_k)
            └─ dll_pd (ref vs m4) ─► vdl ─┐                            ├─► 4x pfd ─► cp4 ─► lpf ─► vctrl
  fb 100M ─── slave vcdl (vdl) ─ s1..s4 ─ phase_buf x4 (trim) ─ f1..f4 ┘      │                      │
-   ▲            monitor ◄── up/dn of all four PFDs; lksamp ◄── PFD 1, r2 ────┘                      │
+   ▲            monitor, lksamp ◄── up/dn of all four PFDs, taps r1..r4 ─────┘                      │
    │                                                                                                ▼
  tspc_div16 ◄── lane I ◄─ cml2cmos x4 ◄─ cml_div2 (I, Q) ◄─────────────────────── vco (LC, band[3:0])
    (tspc_dummy on Q, Ib, Qb)       └─► lane clocks I, Q, Ib, Qb

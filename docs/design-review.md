@@ -2,7 +2,9 @@
 
 The failing cases, their severity and the fixes are in `doc/design_review.rst`. This table
 tracks the test or run that shows each fix, and what an open finding waits for. Every open
-finding also stands in `signoff/pending` through the row or part it waits for.
+finding also stands in `signoff/pending` through the row or part it waits for. T1 and T3
+come from the review of the plan after the first loop; their cases are not yet entered in
+`doc/design_review.rst`.
 
 | id | finding | state | shown by |
 |---|---|---|---|
@@ -16,5 +18,7 @@ finding also stands in `signoff/pending` through the row or part it waits for.
 | R8 | trim range | open | waits for the `pump` bench and the logic |
 | R9 | lock detector | open | waits for the logic bench |
 | R10 | stopped feedback clock | open | waits for the logic bench and its Icarus reset test |
-| S1 | PFDs a cycle apart after band search | open | PFD reset input built; the false equilibrium is shown by the behavioural loop; release order and four-PFD agreement wait for the logic |
+| S1 | PFDs a cycle apart after band search | open | PFD reset input built; the false equilibrium is shown by the behavioural loop and was met on transistors in the first loop runs (`docs/notes/loop-lock-release-preset.md`); `lksamp` now samples every PFD and flags one a cycle away (`benches/blocks/pump_lksamp.sp`, tt, ss, ff); the loop bench reports a wrong-cycle PFD; the sequencer's release order and four-PFD agreement wait for the logic |
 | S2 | whole and fine band counts disagree | open | waits for the logic |
+| T1 | sampler racing the logic's clock | open | the four samplers are ORed and retimed on r2 into one static `late` (`docs/notes/lksamp-four-samplers.md`, block deck at tt, ss, ff); the ten locked cycles against ref and the logic's glitch case wait for the logic bench |
+| T3 | release half a period from both edges | open | the loop bench releases PFD k (T - abs(e))/2 from both of its first compared edges, read from a pre-run with the main run's own start; the PFD misses an edge 0.11 to 0.13 ns after release (`docs/blocks.md`); the logic's release by sampled slave phase and its sweep wait for the logic |
