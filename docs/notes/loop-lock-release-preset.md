@@ -43,7 +43,7 @@ is never locked.
 | 1: frequency read with the filter offset applied | 1.024 V at tt | stopped in the pre-run: the big capacitor, preset 90 mV low, pulled vctrl down while the frequency was read | - |
 | 2: frequency read with vctrl held, 12 to 32 ns | 0.968 / 0.953 / 1.161 V | skews -57.6 / -73.2 / -44.2 ps and still moving; vctrl step 3.0 / 5.7 / 1.8 mV; vctrl settled near 0.941 / 0.915 / 1.142 V | 0 / 0 / 0 |
 | 3: as 2, with the varactor ladder preset settled | 0.969 V at tt | stopped after the pre-run: the frequency read the same, so the ladder is not what rises | - |
-| 4: settled frequency from a fit over 12 to 64 ns | see below | see below | see below |
+| 4: settled frequency from a fit over 12 to 64 ns, 460 ns main run | 0.933 / 0.917 / 1.137 V | worst skew in the window -43.8 / -56.0 / -54.9 ps, end skews -34.4 / -39.7 / -39.5 ps (PFD 1); vctrl step -0.02 / -0.14 / -0.75 mV | 1 / 0 / 0 |
 
 Run 2 shows what a preset error does. Started 27 mV (tt), 38 mV (ss) and 19 mV (ff) above
 where the loop settled, the filter's big capacitor has that much charge to lose after the
@@ -54,3 +54,19 @@ overshoot to -80 ps (tt) and creep back at a few picoseconds every 100 ns. The s
 
 Run 2 took 49, 47 and 53 CPU minutes for its 500 ns main runs at tt, ss and ff (three runs
 at a time on the machine), about 6 s of CPU a simulated nanosecond.
+
+## Run 4
+
+Run 4 is the clean-clone run of the sign-off (`.ci/run` on commit ce30518); `make loop` at
+tt on the same commit gave the same figures and `docs/plots/lock_transient.png`. The fitted
+settling frequency put the preset within about 8 mV of where the loop settles, and the
+skews went from 0.85 ns to inside +-50 ps in 0.17 us at tt, with no overshoot beyond -45 ps.
+At ss and ff they took 0.34 us, so the 20-cycle window (260 to 460 ns) still starts at
+-55 ps. The four skews end within 2.2 ps of each other at every corner and settle near
+-34 ps (tt) and -40 ps (ss, ff), the pump's and PFDs' static offset, which we have not
+traced yet. The main runs took 58, 57 and 62 minutes at tt, ss and ff, one thread each, on
+the 8-core machine with the other benches of the sign-off.
+
+Still open: lock at ss and ff (a longer run or a faster settle at those corners), and the
+run time, which is twice the 30 minutes a corner after which the specification asks for
+its two-run split.
