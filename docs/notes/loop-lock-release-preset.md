@@ -60,7 +60,8 @@ at a time on the machine), about 6 s of CPU a simulated nanosecond.
 Run 4 is the clean-clone run of the sign-off (`.ci/run` on commit ce30518); `make loop` at
 tt on the same commit gave the same figures and `docs/plots/lock_transient.png`. The fitted
 settling frequency put the preset within about 8 mV of where the loop settles, and the
-skews went from 0.85 ns to inside +-50 ps in 0.17 us at tt, with no overshoot beyond -45 ps.
+skews went from 0.85 ns to inside +-50 ps in 0.17 us at tt, and the worst skew in the window
+was -43.8 ps.
 At ss and ff they took 0.34 us, so the 20-cycle window (260 to 460 ns) still starts at
 -55 ps. The four skews end within 2.2 ps of each other at every corner and settle near
 -34 ps (tt) and -40 ps (ss, ff), the pump's and PFDs' static offset, which we have not
