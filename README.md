@@ -29,10 +29,10 @@ subcircuit in `spice/`, and `spice/ribspur_top.spice` holds only instances and w
 
 Every figure below is from schematic simulation with the kit's models; nothing is drawn or
 extracted yet, and the loop model is not built yet. Each names the run that made it. The
-clean-clone run is `.ci/run` on this session's commit ce30518 (its `signoff run` wrote
-`build/signoff/ribspur/report.json`); the VCO bench at ff timed out at 15 minutes there, so
-the ff VCO figures are from the sign-off run of the previous landing, which the tt and ss
-figures repeat exactly.
+clean-clone run is `.ci/run` on commit ce30518 (its `signoff run` wrote
+`build/signoff/ribspur/report.json`). The VCO bench at ff timed out at 15 minutes there; its
+ff figures are from a second clean-clone run on commit 5bb4b90, with 30 minutes allowed,
+which took 13 minutes.
 
 | row (limit) | tt | ss | ff | run |
 |---|---|---|---|---|
