@@ -1,103 +1,268 @@
 Design review
 =============
 
-The plan was reviewed twice by reading only, before any circuit existed. The first round
-(findings R1 to R10) hunted ordinary operation, limits and mode changes, and the budgets. The
-second round (S1, S2) worked start-up sequences through the phase detectors and the band
-counter. Nothing was simulated in either round. The test or run that shows each fix is
-tracked in ``docs/design-review.md``.
+The plan was reviewed in three rounds, each by reading only, with nothing simulated. Each
+round gives the failing case of every finding, its severity, the fix, its state in the
+repository and the run or test that shows the fix. A fix is fixed when every part of it
+is built and shown by a run or test that exists, partly fixed when some part is, and open
+when none is. For what is not shown yet, the row names the bench or test that will show it
+and, in parentheses, the name under which it stands in ``signoff/pending``.
+
+Review of plan rev 1
+--------------------
+
+Three reviewers each hunted one kind of failure across the whole plan: ordinary operation,
+limits and mode changes, and the budgets. The bandwidth figures of R1 were checked by
+evaluating the loop's transfer function numerically. The DLL's first lock was worked
+through and found sound (its reset is released just after a reference edge, so the
+detector takes the right edge first).
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 34 8 32 20
+   :widths: 5 27 7 23 8 30
 
    * - id
      - failing case
      - severity
      - fix
-     - covered by
+     - state
+     - shown by
    * - R1
-     - A 3.9 MHz crossover was taken for the -3 dB bandwidth; with the zero at fc/4,
-       C/C1 = 12, the ripple pole at 5 fc and 11 ns of loop delay, the phase margin is about
-       37 degrees, peaking about 4 dB and f3dB about 7.6 MHz at tt.
+     - A 3.9 MHz crossover was taken for the -3 dB bandwidth. With the zero at fc/4,
+       C/C1 = 12, the ripple pole at 5 fc and 11 ns of loop delay, the margin is about
+       37 degrees, the peaking about 4 dB and f3dB about 7.6 MHz at tt.
      - high
-     - Crossover 2.1 MHz, zero at fc/8, C/C1 at least 50, ripple pole at 12 fc or more, so
-       f3dB is about 3.9 MHz with 60 degrees of margin.
-     - model rows bandwidth_low, bandwidth_high, peaking; hand calculation in
-       ``docs/notes/loop-filter.md``
+     - Crossover near 2.1 MHz, zero at fc/8, C/C1 at least 50 and the ripple pole at
+       12 fc or more, for f3dB near 3.9 MHz with about 60 degrees of margin.
+     - partly fixed
+     - The filter is sized to this budget. Its hand calculation with the schematic values
+       (``benches/behavioural/lpf_budget.py``, known-answer tests in
+       ``tests/test_behavioural.py``) gives 3.7 to 4.3 MHz and at most 1.4 dB over tt, ss
+       and ff (``docs/notes/loop-filter.md``). Still to show: the model bench's rows
+       bandwidth_low, bandwidth_high and peaking at every corner (``bandwidth_low``,
+       ``bandwidth_high``, ``peaking``).
    * - R2
-     - One feedback count in a 200-cycle window is 16 MHz against a 26 to 38 MHz band
-       step, so the search ends one band low and the loop never locks.
+     - One feedback count in a 200-cycle window is worth 16 MHz against band steps of 26
+       to 38 MHz. The search ends one band low, vctrl rails and the loop never locks.
      - high
-     - Fine count from the four slave phases at the window edges, search at vsearch in the
-       low third, Kvco at least 60 MHz/V, PLL timeout steps the band and retries.
-     - logic bench band-edge cases; cold_lock; lock at ss and ff
+     - A fine count from the four slave phases at the window edges, the search at vsearch
+       in the low third of the range, Kvco of at least 60 MHz/V, and a PLL timeout that
+       steps the band and retries.
+     - open
+     - The logic bench's cases at the band edges of each corner's band set, and the model
+       bench's cold_lock row (``cold_lock``, ``logic_cases``).
    * - R3
-     - Applying the MIM spread to the whole tank made the bands too coarse: 7 to 16 %
-       overlap at ss.
+     - The MIM spread was applied to the whole tank, which made the band steps too coarse
+       and left 7 to 16 % overlap at ss.
      - high
-     - Band span from the tank's own make-up, about 3.04 to 3.38 GHz, 26 MHz steps.
-     - ``vco`` bench rows at tt, ss, ff
+     - Band span from the tank's own make-up, about 3.04 to 3.38 GHz at tt, with steps
+       near 26 MHz.
+     - fixed
+     - ``benches/vco.py``: vco_low_edge, vco_high_edge and band_overlap met at tt, ss and
+       ff in the clean-clone sign-off run (figures in ``README.md``).
    * - R4
-     - With reference and feedback from sources the four branches' net charge ramps vctrl
-       out of range in about 2 us, so spur and static error are undefined.
+     - With reference and feedback from sources, the net charge of the four branches ramps
+       vctrl out of range in about 2 us, so spur and static error are undefined.
      - high
-     - Close the pump bench with a behavioural VCO and divider fitted at the corner.
-     - ``pump`` bench
+     - Close the pump bench with a behavioural VCO and divide-by-32 fitted to the VCO
+       bench at the corner.
+     - open
+     - The pump bench, printing static_error and the spur with vctrl inside its range
+       (``ref_spur``).
    * - R5
-     - A pair multiplexer outside the chopper leaves 1 to 2 ps of path mismatch; with 1 ps
-       of offset and 20 % of gain error the size on 5 ps can be 44 % off.
+     - A pair multiplexer outside the chopper leaves 1 to 2 ps of path mismatch. With 1 ps
+       of offset and 20 % of gain error, the size read on 5 ps can be 44 % off.
      - medium
-     - Selection inside, chopper ahead of it, switched-capacitor pump reference.
-     - monitor deck at tt, ss, ff
+     - The monitor takes all four PFDs and selects inside, the chopper acts ahead of the
+       selection, and the pump current comes from a switched-capacitor reference.
+     - partly fixed
+     - The monitor takes all four PFDs with equal loads and selects inside. Its chopper
+       sits after the selection and its current comes from a resistor
+       (``docs/notes/pump-monitor.md``). ``benches/blocks/pump_monitor.sp`` gives the right
+       sign for +-5 ps at tt, ss and ff, with offsets up to 1.7 ps. Still to show: the
+       monitor deck read by pytest (``monitor_deck``).
    * - R6
-     - The feedback tap and three dummy buffers put about 0.3 pF on each divider node (pole
-       near 1.3 GHz); re-summed power about 28 mW.
+     - The feedback tap and three dummy buffers put about 0.3 pF on each divider node
+       (pole near 1.3 GHz), and the re-summed power is about 28 mW.
      - high
-     - TSPC clocked from lane I with dummy loads on Q, Ib, Qb; power budget 23.6 mW.
-     - ``div`` bench quad_error; ``loop`` power
+     - TSPC clocked from lane I with dummy loads on Q, Ib and Qb, and a power budget of
+       23.6 mW.
+     - partly fixed
+     - The TSPC is clocked from lane I and ``tspc_dummy`` loads Q, Ib and Qb.
+       ``benches/div.py`` meets quad_error at tt and ff over 10 mismatch samples, but 3 of
+       10 ss samples miss it. ``benches/loop.py`` reads 27.0 mW at tt, over 25 mW
+       (``quad_error``, ``power``).
    * - R7
-     - 1 mW for 24 line cells gives about 1.05 ps at the lane clocks before flicker.
+     - 1 mW for 24 line cells gives about 1.5 ps a stage and 1.05 ps at the lane clocks
+       before flicker, against 0.8 ps.
      - medium
-     - Lines, buffers and PFDs 1.4 ps with at least 1.5 mW; pump and bias 0.4 ps.
-     - model jitter row with the split by source
+     - Lines, buffers and PFDs at most 1.4 ps with at least 1.5 mW, pump and bias at most
+       0.4 ps.
+     - open
+     - The model bench's jitter row with the split by source at every corner (``jitter``).
    * - R8
-     - Phase 4 trimmed against phase 1 carries three stage differences (3 sigma about
-       220 ps) beyond an 8 ps LSB's reach; a rail ended the sequence.
+     - Trimming phase 4 against phase 1 carries three stage differences (3 sigma about
+       220 ps), beyond the reach of an 8 ps LSB, and a code at a rail ended the sequence.
      - medium
-     - Anchor on phase 2, LSB 12 to 18 ps, a rail flags TRIM_RAIL and the sequence goes on.
-     - ``pump`` bench at ss; logic case with skew beyond range
+     - Anchor on phase 2, LSB 12 to 18 ps at every corner, and a rail sets TRIM_RAIL while
+       the sequence goes on.
+     - partly fixed
+     - ``benches/dll.py`` prints lsb_ps, 14.6 to 15.9 ps at tt, ss and ff
+       (``docs/notes/dll-trim-lsb-corners.md``). Still to show: the anchor and TRIM_RAIL in
+       the logic bench's case with skew beyond range, and the pump bench's five ss samples
+       (``logic_cases``, ``ref_spur``).
    * - R9
-     - A loop slipping by one count per short window read as locked.
+     - A loop slipping by one count a short window read as locked, loss of lock was armed
+       before the first lock, and the PLL state had no exit.
      - medium
-     - Phase sampler ``lksamp`` plus a cumulative count; loss of lock armed only in LOCKED.
-     - logic cases: offset, slip, loss of lock, timeout
+     - The phase sampler ``lksamp`` and a cumulative count, loss of lock armed only in
+       LOCKED, and a PLL timeout.
+     - partly fixed
+     - ``lksamp`` samples every PFD (``benches/blocks/pump_lksamp.sp`` at tt, ss and ff).
+       Still to show: the logic bench's cases for offset, slip, loss of lock and timeout
+       (``logic_cases``).
    * - R10
-     - A stopped feedback clock hung the handshake with STATUS = LOCKED.
+     - A stopped feedback clock hung the handshake with STATUS = LOCKED, and the feedback
+       domain's flops got no reset edge before feedback ran.
      - medium
-     - Asynchronous assert with per-domain release; a ref-side timeout on the handshake.
-     - logic stopped-feedback case; Icarus reset test
+     - Asynchronous assert with a release in each domain, start and stop as levels, and a
+       reference-side timeout on the handshake.
+     - open
+     - The logic bench's stopped-feedback case and the Icarus reset test
+       (``logic_cases``, ``logic_reset``).
+
+Start-up review
+---------------
+
+A second round, also before any circuit existed, worked start-up sequences through the
+phase detectors and the band counter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 23 8 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - state
+     - shown by
    * - S1
      - The PFDs run free during the band search, where feedback is slower than the
-       reference, so each wraps. With untrimmed skew one PFD can wrap a few cycles after the
-       others; if the pump turns on in that gap, that PFD settles a whole cycle away. The
-       loop then balances three PFDs at dn 2.5 ns against one at up 7.5 ns. This equilibrium
-       is stable, ``late`` stays low and the count holds, so lock is declared with a 2.5 ns
-       static error. Runs that start near lock never show it.
+       reference, so each one wraps. With untrimmed skew one PFD can wrap a few cycles
+       after the others, and if the pump turns on in that gap it settles a whole cycle
+       away. The loop then balances three PFDs at dn 2.5 ns against one at up 7.5 ns. The
+       balance is stable, ``late`` (PFD 1 sampled on r2) stays low and the count holds, so
+       lock is declared with a 2.5 ns static error. Runs that start near lock never show
+       it.
      - high
-     - Each PFD has a reset input. At pump-on the sequencer releases the four resets in tap
-       order, T/4 apart, while the sampled slave phases show feedback well away from the
-       reference edge; lock needs all four PFDs to agree.
-     - behavioural loop with one PFD preset a cycle off (``benches/behavioural``); the
-       release order and the four-PFD agreement wait for the logic
+     - Each PFD has a reset input. At pump-on the sequencer releases the four resets in
+       tap order, T/4 apart, while the sampled slave phases show feedback well away from
+       the reference edge. Lock needs all four PFDs to agree.
+     - partly fixed
+     - ``pfd`` has its reset and ``ribspur_top`` one reset net a PFD.
+       ``benches/behavioural/pfd_wrap.py`` shows the false state and its removal by the
+       tap-order release (``docs/notes/pfd-wrap.md``, ``tests/test_pfd_wrap.py``).
+       ``lksamp`` flags a PFD a cycle away at tt, ss and ff (``pump_lksamp.sp``), and the
+       loop bench reports wrong_cycle_pfds. Still to show: the sequencer's release and the
+       four-PFD agreement in the logic bench (``pfd_release_order``).
    * - S2
      - The fine part of the band count is taken at the reference edge, but the whole count
-       starts when a level reaches the feedback domain, later by the synchroniser and clock
-       tree. A feedback edge inside that gap is placed in the window by the fine part and
-       missed by the counter, so the count is one feedback cycle (about 21 MHz at W = 150)
-       low. A band 20 MHz too high is then accepted, and lock needs vctrl near 0.32 V, below
-       the pump's 0.4 V limit. RTL simulation has no such delay, so the logic bench passes.
+       starts when a level reaches the feedback domain, later by the synchroniser and the
+       clock tree. A feedback edge in that gap is counted by the fine part and missed by
+       the counter, so the count is one feedback cycle (about 21 MHz at W = 150) low. A
+       band 20 MHz too high is accepted, and lock then needs vctrl near 0.32 V, below the
+       pump's 0.4 V limit. RTL simulation has no such delay.
      - high
      - Count on two opposite feedback phases and let the sampled slave phases choose the
        count that was stable at each window edge.
-     - logic cases sweeping feedback phase and crossing delay (logic not built yet)
+     - open
+     - The logic bench's cases sweeping feedback phase and crossing delay
+       (``band_count_alignment``).
+
+Review of plan rev 3
+--------------------
+
+One reviewer took the rev 3 changes where they meet the rest of the design: the four lock
+samplers, the PFD release rule and the measured power. By then the first loop bench had
+shown S1 on transistors, with a PFD released 89 ps before its reference edge settling a
+cycle away. Three points were worked through and found sound: PFD 4's sampler on r1 of the
+next cycle (low at lock, and it catches the odd PFD of S1 with margin), no false ``late``
+at lock (skew and reset pulse at most 0.6 ns against 2.5 ns), and pump-on with feedback
+0.2 % slow, which does not slip.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 23 8 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - state
+     - shown by
+   * - T1
+     - PFD 3's sampler is clocked by r4, which the DLL places one phase-buffer delay after
+       the reference edge the logic captures on. Its output changes, and the dynamic
+       sampler glitches, within a few hundred picoseconds of that edge, so at some corner
+       the logic reads a false ``late`` every cycle. The loop never locks, or loses lock
+       in LOCKED.
+     - high
+     - OR the four samplers and retime them on r2 inside the analog block, half a period
+       from the logic's edge, into one static ``late``.
+     - partly fixed
+     - ``lksamp`` retimes on r2 and reads every case right at tt, ss and ff, with 42 ps of
+       hold margin at ff and 450 ps of setup slack at ss (``benches/blocks/pump_lksamp.sp``,
+       ``docs/notes/lksamp-four-samplers.md``). Still to show: ten locked cycles on
+       transistors at tt, ss and ff with ``late`` against the reference, and the logic
+       bench's case with a glitch at its capture edge (``loop_run_split``,
+       ``logic_cases``).
+   * - T2
+     - With one PFD a cycle away the count holds and ``late`` stays high. The only exit is
+       the band step of the 5 us timeout, which moves the phase by about 0.6 ns and cannot
+       leave a 2.5 ns false balance, so the sequence ends in PLL_FAIL.
+     - high
+     - In PLL, ``late`` high with the count holding is a pairing fault. The pump is turned
+       off, the four PFDs are reset and released again by the rule, and the lock wait
+       restarts. The band steps only when the count drifts.
+     - open
+     - The logic bench's case that starts with one PFD a cycle away, in both directions,
+       and must lock with no band change (``logic_cases``). In the behavioural run of that
+       state ``late`` is high at every r2 edge (``benches/behavioural/pfd_wrap.py``).
+   * - T3
+     - After the band search the feedback can have any phase. With f_k near r_k + T/2 no
+       instant is half a period from both edges, and waiting for drift takes 200 to 2000
+       cycles, and forever at zero residual.
+     - high
+     - Release PFD k at least T/4 from both r_k and f_k, at r_k plus one common offset
+       chosen from the slave phases sampled in T/4 bins (+T/2 for bins 0 and 3, +3T/4 for
+       bin 1, +T/4 for bin 2), by flops clocked from the taps.
+     - partly fixed
+     - The loop bench releases PFD k (T - abs(e))/2 from both edges of its first compare
+       (``release_times`` in ``benches/loop.py``, ``tests/test_loop_bench.py``). The PFD
+       misses only edges that come within 0.13 ns of its release at tt, ss and ff
+       (``benches/blocks/pfd_release.sp``, ``docs/blocks.md``). Still to show: the logic
+       bench's sweep of feedback phase over a period at residuals 0, +-0.02 % and +-0.2 %
+       with +-200 ps of skew (``pfd_release_order``, ``logic_cases``).
+   * - T4
+     - A band retry waits out the whole 5 us timeout, so cold lock takes 20 us with one
+       retry and 25 us with two. Four 150-cycle lock windows take 6 us, longer than the
+       timeout, and ``late`` sees a dn error only above 3T/4, so short windows can call a
+       0.3 % slip locked.
+     - high
+     - Keep the fine count in PLL (four windows of about 85 cycles), find a wrong band
+       early from the count drifting instead of waiting out 5 us, and show cold lock with
+       one retry.
+     - open
+     - The model bench's cold_lock row with one retry at every corner, and the logic
+       bench's cases for slip and wrong band (``cold_lock``, ``logic_cases``).
+   * - T5
+     - The lane load alone takes 1.3 mW a lane, and a buffer fast enough for quadrature
+       needs about 2.3 to 2.7 mW a lane with it. The other blocks measure 9.8 mW against
+       8.4 mW, so the total is 24.5 to 26.1 mW before the logic.
+     - high
+     - Budget again from the measured blocks, with the lanes at about 10 mW and at least
+       1.5 mW found elsewhere (the CML tail at tt, the other blocks' overrun).
+     - open
+     - The loop bench's power row with the split by block. The clean-clone run read
+       27.0 mW at tt, with no split (``power``).

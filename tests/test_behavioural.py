@@ -1,6 +1,7 @@
-"""Known-answer tests for the behavioural loop's preset rule, loop budget and lock figures."""
+"""Known-answer tests for the behavioural loop's preset rule, loop budget, blocks and lock figures."""
 import importlib.util
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -10,6 +11,7 @@ import pytest
 BEHAVIOURAL = Path(__file__).resolve().parent.parent / "benches" / "behavioural"
 sys.path.insert(0, str(BEHAVIOURAL))
 
+import blocks  # noqa: E402
 import lpf_budget as budget  # noqa: E402
 
 # benches/loop.py is another module of the same name, so this one is loaded by path
@@ -98,6 +100,45 @@ def test_budget_missing_part_fails():
     del parts["c1"]
     with pytest.raises(KeyError):
         budget.figures(1e-3, 70e6, parts)
+
+
+# blocks
+
+def test_cap_side_known_answer():
+    # 1.27 pF at 2 fF/um^2 is 635 um^2, a 25.2 um square less the 0.15 um edge
+    assert blocks.cap_side(1.27e-12) == pytest.approx(25.05, abs=0.005)
+    assert "w=25.05 l=25.05" in blocks.lpf()
+
+
+def test_lines_skew_on_the_last_slave_stage_only():
+    text = blocks.lines(-150e-12)
+    assert re.findall(r"^a\w+ \S+ \S+ skewed$", text, re.MULTILINE) == ["asl4 f3 f4 skewed"]
+    assert "rise_delay=2.35e-09 fall_delay=2.35e-09" in text
+    plain = blocks.lines()
+    assert "skewed" not in plain
+    assert re.findall(r"^arm(\d) (\S+) r\1 stage$", plain, re.MULTILINE) == [
+        ("1", "refd"), ("2", "r1"), ("3", "r2"), ("4", "r3")]
+
+
+def test_pfds_clears_and_preset():
+    text = blocks.pfds(["hold1", "hold2", "hold3", "hold4"], preset=(4,))
+    assert re.findall(r"^aclr(\d) \[both\1 (\S+)\] clr\1 orgate$", text, re.MULTILINE) == [
+        ("1", "hold1"), ("2", "hold2"), ("3", "hold3"), ("4", "hold4")]
+    assert re.findall(r"^aup(\d) .* (\w+)$", text, re.MULTILINE) == [
+        ("1", "dff"), ("2", "dff"), ("3", "dff"), ("4", "pending")]
+    assert "ic=1" in text
+    plain = blocks.pfds()
+    assert "orgate" not in plain and "pending" not in plain
+    assert len(re.findall(r"^arst\d \[up\d dn\d\] rst\d resetgate$", plain, re.MULTILINE)) == 4
+    with pytest.raises(ValueError):
+        blocks.pfds(["hold1", "hold2", "hold3"])
+
+
+def test_pump_branches():
+    text = blocks.pump(1e-3)
+    current = re.search(r"^bcp 0 in i=(\S+)\*\((.*)\)$", text, re.MULTILINE)
+    assert float(current.group(1)) == pytest.approx(250e-6)
+    assert current.group(2) == " + ".join(f"v(vup{k}) - v(vdn{k})" for k in range(1, 5))
 
 
 # lock figures from waveforms

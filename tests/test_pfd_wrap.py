@@ -111,16 +111,71 @@ def test_held_since_rejects_bad_input():
 
 # sampled late
 
-def test_late_count():
+def tap_edges(cycles):
+    """Rising edges of r1..r4: r_k at n T + k T/4 + 2 ns."""
+    n = np.arange(cycles)
+    return [n * T + k * T / 4 + 2e-9 for k in range(1, 5)]
+
+
+def idle_pfds(t):
+    return [np.zeros(t.size) for _ in range(4)], [np.zeros(t.size) for _ in range(4)]
+
+
+def test_sampled():
     t = np.arange(0, 50e-9, STEP)
     up = pulses(t, [1e-9, 21e-9], 3e-9)
     dn = pulses(t, [31e-9], 3e-9)
-    assert wrap.late_count(t, up, dn, [2e-9, 12e-9, 22e-9, 32e-9, 42e-9]) == 3
-    assert wrap.late_count(t, up, dn, [5e-9, 15e-9]) == 0
+    assert wrap.sampled(t, up, dn, [2e-9, 12e-9, 22e-9, 32e-9, 42e-9]).tolist() == [1, 0, 1, 1, 0]
     with pytest.raises(ValueError):
-        wrap.late_count(t, up, dn, [60e-9])
+        wrap.sampled(t, up, dn, [60e-9])
     with pytest.raises(ValueError):
-        wrap.late_count(t, up, dn[:-1], [2e-9])
+        wrap.sampled(t, up, dn[:-1], [2e-9])
+
+
+@pytest.mark.parametrize("k", [1, 2, 3, 4])
+def test_late_samples_each_pfd_on_the_next_tap(k):
+    # a pulse from r_k that outlasts T/4 spans the next tap, one that ends sooner does not
+    t = np.arange(0, 10 * T, STEP)
+    taps = tap_edges(10)
+    captures = taps[1][2:8]
+    for width, expected in ((3e-9, 1), (2e-9, 0)):
+        ups, dns = idle_pfds(t)
+        ups[k - 1] = pulses(t, [taps[k - 1][4]], width)
+        assert wrap.late_count(t, ups, dns, taps, captures) == expected
+        ups, dns = dns, ups
+        assert wrap.late_count(t, ups, dns, taps, captures) == expected
+
+
+def test_late_reaches_the_r2_edge_after_the_compare():
+    t = np.arange(0, 10 * T, STEP)
+    taps = tap_edges(10)
+    r1, r2, r4 = taps[0], taps[1], taps[3]
+    ups, dns = idle_pfds(t)
+    ups[3] = pulses(t, [r4[2]], 3e-9)   # PFD 4 in cycle 2, sampled on r1 of cycle 3
+    ups[0] = pulses(t, [r1[5]], 3e-9)   # PFD 1 in cycle 5, sampled on r2 of cycle 5
+    assert wrap.late_count(t, ups, dns, taps, r2[1:9]) == 2
+    assert wrap.late_count(t, ups, dns, taps, [r2[3]]) == 1
+    assert wrap.late_count(t, ups, dns, taps, [r2[6]]) == 1
+    assert wrap.late_count(t, ups, dns, taps, [r2[2]]) == 0
+    assert wrap.late_count(t, ups, dns, taps, [r2[5]]) == 0
+
+
+def test_late_count_rejects_bad_input():
+    t = np.arange(0, 10 * T, STEP)
+    taps = tap_edges(10)
+    ups, dns = idle_pfds(t)
+    with pytest.raises(ValueError):
+        wrap.late_count(t, ups[:3], dns[:3], taps[:3], taps[1][2:5])
+    with pytest.raises(ValueError):
+        wrap.late_count(t, ups, dns, taps, [taps[1][0]])   # no sample on r1 before it
+    with pytest.raises(ValueError):
+        wrap.late_count(t, ups, dns, taps, taps[1][5:2:-1])
+    with pytest.raises(ValueError):
+        wrap.late_count(t, ups, dns, [taps[0], taps[1], taps[2][::-1], taps[3]], taps[1][2:5])
+    bad = [u.copy() for u in ups]
+    bad[2][100] = np.nan
+    with pytest.raises(ValueError):
+        wrap.late_count(t, bad, dns, taps, taps[1][2:5])
 
 
 # figures from waveforms
@@ -152,7 +207,8 @@ def test_figures_false_equilibrium():
     assert result["pfd_disagree"] == 1
     assert result["pulses"] == pytest.approx([-2.5e-9, -2.5e-9, -2.5e-9, 7.5e-9], abs=5e-12)
     assert result["held"] == 1
-    assert result["late_cycles"] == 0
+    # PFD 4's up pulse spans r1 of the next cycle, where its sampler looks
+    assert result["late_cycles"] == 20
 
 
 def test_figures_odd_pfd_first():
@@ -160,6 +216,14 @@ def test_figures_odd_pfd_first():
     assert result["pfd_disagree"] == 1
     assert result["pulses"] == pytest.approx([7.5e-9, -2.5e-9, -2.5e-9, -2.5e-9], abs=5e-12)
     # PFD 1's up pulse spans the r2 edge a quarter period after r1
+    assert result["late_cycles"] == 20
+
+
+@pytest.mark.parametrize("k", [2, 3])
+def test_figures_any_pfd_a_cycle_away_sets_late(k):
+    result = wrap.figures(waveforms([-2.5e-9] * 4, {k}), cycles=20)
+    assert result["pfd_disagree"] == 1
+    assert result["pulses"][k - 1] == pytest.approx(7.5e-9, abs=5e-12)
     assert result["late_cycles"] == 20
 
 
@@ -200,14 +264,16 @@ def test_deck_release_order_and_bad_input():
         wrap.deck("fix", release_taps=4, **args)
 
 
-# short run of both starts, about 10 s
+# short run of both starts, one after the other
 
 def test_short_run(tmp_path, capsys):
-    assert wrap.main(["--stop", "0.3e-6", "--run-dir", str(tmp_path),
+    assert wrap.main(["--stop", "0.3e-6", "--jobs", "1", "--run-dir", str(tmp_path),
                       "--plot", str(tmp_path / "wrap.png")]) == 0
     printed = dict(re.findall(r"^(\w+) = (\S+)$", capsys.readouterr().out, re.MULTILINE))
     assert int(printed["case_pfd_disagree"]) == 1
     assert -2.9 < float(printed["case_static_error_ns"]) < -2.2
     assert float(printed["case_pulse_ns_4"]) > 6.5
+    assert int(printed["case_late_cycles"]) == 20
     assert int(printed["fix_pfd_disagree"]) == 0
     assert abs(float(printed["fix_static_error_ns"])) < 0.3
+    assert int(printed["fix_late_cycles"]) == 0

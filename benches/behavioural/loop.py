@@ -9,15 +9,12 @@ BENCHES = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(BENCHES))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-import numpy as np  # noqa: E402
-
+import blocks  # noqa: E402
 import measure  # noqa: E402
-from lpf_budget import C_PUMP, C_VCO, PARTS  # noqa: E402
+from blocks import FREF, N, PHASES, distinct  # noqa: E402
+from lpf_budget import PARTS  # noqa: E402
 from spicerun import Sim, control, figure, read_wrdata  # noqa: E402
 
-FREF = 100e6
-N = 32
-PHASES = 4
 SKEW_LIMIT = 50e-12
 
 
@@ -43,24 +40,9 @@ def preset_offset(error, icp, kvco, r, c, n=N, period=1 / FREF):
     return -error * n / (period * kvco * r * c * k)
 
 
-def cap_side(farads):
-    """Side (um) of a square cap_mim_m3_1 of this value at tt: 2 fF/um^2 on (side + 0.15 um)^2."""
-    return round(math.sqrt(farads / 2e-15) - 0.15, 2)
-
-
 def deck(kvco, icp, vlock, error, offset, stop, step):
     """Deck body: behavioural blocks around the kit-device lpf, presets by .ic."""
     x0 = -error * FREF * N
-    taps = "\n".join(
-        f"arm{k} {'refd' if k == 1 else f'r{k - 1}'} r{k} stage\n"
-        f"asl{k} {'fbd' if k == 1 else f'f{k - 1}'} f{k} stage" for k in range(1, PHASES + 1))
-    pfds = "\n".join(
-        f"aup{k} one r{k} NULL rst{k} up{k} NULL dff\n"
-        f"adn{k} one f{k} NULL rst{k} dn{k} NULL dff\n"
-        f"arst{k} [up{k} dn{k}] rst{k} resetgate" for k in range(1, PHASES + 1))
-    digital = " ".join(f"up{k} dn{k} r{k} f{k}" for k in range(1, PHASES + 1))
-    analog = " ".join(f"vup{k} vdn{k} vr{k} vf{k}" for k in range(1, PHASES + 1))
-    pump = " + ".join(f"v(vup{k}) - v(vdn{k})" for k in range(1, PHASES + 1))
     saved = " ".join(["v(vctrl)", "v(in)", "v(xlpf.vz)", "v(refa)", "v(fba)"]
                      + [f"v(vr{k}) v(vf{k})" for k in range(1, PHASES + 1)])
     return f"""
@@ -70,46 +52,24 @@ def deck(kvco, icp, vlock, error, offset, stop, step):
 * xe is the VCO phase in cycles against an ideal {N * FREF / 1e9:g} GHz, so it stays small and
 * keeps its precision. The divider is the phase divided by {N}.
 * Both start a quarter period before their first rising edge, so neither edge is lost at t = 0.
-bref refa 0 v=0.9+0.9*sin(2*pi*({FREF:g}*time-0.25))
-cxe xe 0 1n
-bxe 0 xe i=1n*kvco*(v(vctrl)-vlock)
-bfb fba 0 v=0.9+0.9*sin(2*pi*({FREF:g}*time-0.25+v(xe)/{N}))
-aref [refa fba] [refd fbd] slicer
-.model slicer adc_bridge(in_low=0.89 in_high=0.91 rise_delay=1p fall_delay=1p)
+{blocks.sources()}
 
 * MASTER AND SLAVE LINES, T/4 A STAGE
-{taps}
-.model stage d_buffer(rise_delay={0.25 / FREF:g} fall_delay={0.25 / FREF:g})
+{blocks.lines()}
 
 * PFDS, 150 PS RESET
-apull one logic1
-.model logic1 d_pullup
-{pfds}
-.model dff d_dff(clk_delay=20p set_delay=20p reset_delay=20p rise_delay=10p fall_delay=10p ic=0)
-.model resetgate d_and(rise_delay=150p fall_delay=20p)
+{blocks.levels()}
+{blocks.pfds()}
 
 * PUMP, {icp / PHASES * 1e6:g} UA A BRANCH
-adac [{digital}] [{analog}] levels
-.model levels dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=30p t_fall=30p)
-bcp 0 in i={icp / PHASES:g}*({pump})
+{blocks.pump(icp)}
 
-xlpf in vctrl 0 lpf
-
-* LOADS AT THE FILTER'S ENDS
-* Kit capacitors stand in for the pump's idle drains and the VCO's varactor wells.
-xcpump in 0 sky130_fd_pr__cap_mim_m3_1 w={cap_side(C_PUMP)} l={cap_side(C_PUMP)} $ {C_PUMP * 1e12:.2f} pF
-xcvco vctrl 0 sky130_fd_pr__cap_mim_m3_1 w={cap_side(C_VCO)} l={cap_side(C_VCO)} $ {C_VCO * 1e12:.2f} pF
+{blocks.lpf()}
 
 .ic v(xe)={x0:.6g} v(in)={vlock} v(vctrl)={vlock} v(xlpf.vz)={vlock + offset:.6g}
 .options reltol=1e-5
 {control(f"tran {step:g} {stop:g} 0 {step:g}", f"wrdata lock.txt {saved}")}
 """
-
-
-def distinct(data):
-    """Drops samples whose printed time repeats the one before (event steps below numdgt)."""
-    keep = np.concatenate([np.diff(data["time"]) > 0, [True]])
-    return {name: column[keep] for name, column in data.items()}
 
 
 def figures(data, stop):

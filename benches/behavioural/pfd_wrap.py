@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Pump-on with one PFD a cycle from the others, free-running and with per-PFD reset release."""
 import argparse
-import importlib.util
 import math
 import os
 import sys
@@ -15,19 +14,11 @@ sys.path.insert(0, str(HERE))
 
 import numpy as np  # noqa: E402
 
+import blocks  # noqa: E402
 import measure  # noqa: E402
-from lpf_budget import C_PUMP, C_VCO  # noqa: E402
+from blocks import FREF, N, PERIOD, PHASES  # noqa: E402
 from spicerun import ROOT, Sim, control, figure, read_wrdata  # noqa: E402
 
-# benches/loop.py has the same module name, so the behavioural loop is loaded by path
-_spec = importlib.util.spec_from_file_location("behavioural_loop", HERE / "loop.py")
-behavioural = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(behavioural)
-
-FREF = behavioural.FREF
-N = behavioural.N
-PHASES = behavioural.PHASES
-PERIOD = 1 / FREF
 RUNS = ("case", "fix")
 DEADBAND = 1e-9  # well beyond untrimmed skew (3 sigma 220 ps), well below T/4
 SETTLE_LIMIT = 50e-12
@@ -43,16 +34,6 @@ def deck(run, kvco, icp, vlock, slow, phase, skew, release_taps, stop, step, nam
         raise ValueError(f"release_taps: 0 to {PHASES - 1}, got {release_taps!r}")
     v0 = vlock - slow * N * FREF / kvco
     x0 = -phase * FREF * N
-    taps = "\n".join(
-        f"arm{k} {'refd' if k == 1 else f'r{k - 1}'} r{k} stage\n"
-        f"asl{k} {'fbd' if k == 1 else f'f{k - 1}'} f{k} {'skewed' if k == PHASES else 'stage'}"
-        for k in range(1, PHASES + 1))
-    pfds = "\n".join(
-        f"aup{k} one r{k} NULL clr{k} up{k} NULL {'pending' if k == PHASES else 'dff'}\n"
-        f"adn{k} one f{k} NULL clr{k} dn{k} NULL dff\n"
-        f"aboth{k} [up{k} dn{k}] both{k} resetgate\n"
-        f"aclr{k} [both{k} {'zero' if run == 'case' else f'hold{k}'}] clr{k} orgate"
-        for k in range(1, PHASES + 1))
     if run == "fix":
         # PFD k leaves reset on tap r(k + release_taps), so the four go in tap order, T/4 apart
         release = "\n".join(
@@ -61,59 +42,35 @@ def deck(run, kvco, icp, vlock, slow, phase, skew, release_taps, stop, step, nam
         note = ("* Tap r(k+2) is half a period from PFD k's own ref edge, so away from fb, which sits\n"
                 "* near the ref edges at pump-on.\n" if release_taps == 2 else "")
         release = f"* RESET RELEASE, TAP ORDER, ON TAP r(k+{release_taps})\n{note}{release}"
+        clears = [f"hold{k}" for k in range(1, PHASES + 1)]
     else:
         release = "* NO RESET: THE PFDS RUN ON FROM BAND"
-    digital = " ".join(f"up{k} dn{k} r{k} f{k}" for k in range(1, PHASES + 1))
-    analog = " ".join(f"vup{k} vdn{k} vr{k} vf{k}" for k in range(1, PHASES + 1))
-    pump = " + ".join(f"v(vup{k}) - v(vdn{k})" for k in range(1, PHASES + 1))
+        clears = ["zero"] * PHASES
     saved = " ".join(["v(vctrl)", "v(xlpf.vz)"]
                      + [f"v(vr{k}) v(vf{k}) v(vup{k}) v(vdn{k})" for k in range(1, PHASES + 1)])
-    side_pump, side_vco = behavioural.cap_side(C_PUMP), behavioural.cap_side(C_VCO)
     return f"""
 .param kvco={kvco} icp={icp} vlock={vlock}
 
 * REFERENCE AND VCO PHASE
 * xe is the VCO phase in cycles against an ideal {N * FREF / 1e9:g} GHz; vctrl starts where BAND
 * left it, {slow * 100:g} % slow, so fb drifts later until the pump pulls it in.
-bref refa 0 v=0.9+0.9*sin(2*pi*({FREF:g}*time-0.25))
-cxe xe 0 1n
-bxe 0 xe i=1n*kvco*(v(vctrl)-vlock)
-bfb fba 0 v=0.9+0.9*sin(2*pi*({FREF:g}*time-0.25+v(xe)/{N}))
-aref [refa fba] [refd fbd] slicer
-.model slicer adc_bridge(in_low=0.89 in_high=0.91 rise_delay=1p fall_delay=1p)
+{blocks.sources()}
 
 * MASTER AND SLAVE LINES, T/4 A STAGE
 * The last slave stage is {-skew * 1e12:g} ps short, the untrimmed skew that lets PFD 4 wrap later.
-{taps}
-.model stage d_buffer(rise_delay={PERIOD / 4:g} fall_delay={PERIOD / 4:g})
-.model skewed d_buffer(rise_delay={PERIOD / 4 + skew:g} fall_delay={PERIOD / 4 + skew:g})
+{blocks.lines(skew)}
 
 * PFDS, 150 PS RESET, CLEARED BY THEIR OWN RESET OR BY HOLD
 * PFD 4 starts with its up flop set: it has not wrapped yet, its up pulse is nearly T.
-apull one logic1
-.model logic1 d_pullup
-adown zero logic0
-.model logic0 d_pulldown
-{pfds}
-* The flops' output delays default to 1 ns in XSPICE and would stretch the reset loop to
-* 2.2 ns, moving the wrap point by as much, so they are set here.
-.model dff d_dff(clk_delay=20p reset_delay=20p rise_delay=10p fall_delay=10p ic=0)
-.model pending d_dff(clk_delay=20p reset_delay=20p rise_delay=10p fall_delay=10p ic=1)
-.model resetgate d_and(rise_delay=150p fall_delay=20p)
-.model orgate d_or(rise_delay=5p fall_delay=5p)
+{blocks.levels(low=True)}
+{blocks.pfds(clears, preset=(PHASES,))}
 
 {release}
 
 * PUMP ON FROM T = 0, {icp / PHASES * 1e6:g} UA A BRANCH
-adac [{digital}] [{analog}] levels
-.model levels dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=30p t_fall=30p)
-bcp 0 in i={icp / PHASES:g}*({pump})
+{blocks.pump(icp)}
 
-xlpf in vctrl 0 lpf
-
-* LOADS AT THE FILTER'S ENDS
-xcpump in 0 sky130_fd_pr__cap_mim_m3_1 w={side_pump} l={side_pump} $ {C_PUMP * 1e12:.2f} pF
-xcvco vctrl 0 sky130_fd_pr__cap_mim_m3_1 w={side_vco} l={side_vco} $ {C_VCO * 1e12:.2f} pF
+{blocks.lpf()}
 
 .ic v(xe)={x0:.6g} v(in)={v0:.6g} v(vctrl)={v0:.6g} v(xlpf.vz)={v0:.6g}
 .options reltol=1e-5
@@ -176,16 +133,42 @@ def held_since(times, flags):
     return int(flags[-1]), float(times[start])
 
 
-def late_count(t, up, dn, clock_edges):
-    """How many clock edges (s) find up or dn above 0.5 V: the sampled `late` of lksamp."""
+def sampled(t, up, dn, edges):
+    """1 where up or dn is above 0.5 V at an edge (s), else 0: one sampler of lksamp."""
     t, (up, dn) = _checked(t, up, dn)
-    clock_edges = np.asarray(clock_edges, dtype=float)
-    if clock_edges.ndim != 1 or clock_edges.size == 0 or not np.all(np.isfinite(clock_edges)):
-        raise ValueError("clock_edges: need finite edge times")
-    if clock_edges[0] < t[0] or clock_edges[-1] > t[-1]:
-        raise ValueError("clock_edges: outside the data")
-    return int(np.count_nonzero((np.interp(clock_edges, t, up) > 0.5)
-                                | (np.interp(clock_edges, t, dn) > 0.5)))
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size == 0 or not np.all(np.isfinite(edges)):
+        raise ValueError("edges: need finite edge times")
+    if edges[0] < t[0] or edges[-1] > t[-1]:
+        raise ValueError("edges: outside the data")
+    return ((np.interp(edges, t, up) > 0.5) | (np.interp(edges, t, dn) > 0.5)).astype(int)
+
+
+def late_count(t, ups, dns, taps, captures):
+    """How many capture edges (s) find `late` high, as lksamp makes it.
+
+    ups, dns and taps (rising edges of r1..r4) hold one array a PFD. PFD k is sampled on the
+    next master tap, r1 for PFD 4, and the four samples are ORed and retimed on r2. A capture
+    edge takes each sampler's last sample before it, so PFD 1's sample on an r2 edge reaches
+    `late` on the next one.
+    """
+    if not len(ups) == len(dns) == len(taps) == PHASES:
+        raise ValueError(f"ups, dns and taps: one each for the {PHASES} PFDs")
+    captures = np.asarray(captures, dtype=float)
+    if captures.ndim != 1 or captures.size == 0 or not np.all(np.isfinite(captures)) \
+            or np.any(np.diff(captures) <= 0):
+        raise ValueError("captures: need finite, increasing edge times")
+    late = np.zeros(captures.size, dtype=bool)
+    for k in range(PHASES):
+        clock = np.asarray(taps[(k + 1) % PHASES], dtype=float)
+        if clock.ndim != 1 or np.any(np.diff(clock) <= 0):
+            raise ValueError(f"tap {(k + 1) % PHASES + 1}: edges must increase")
+        clock = clock[clock < captures[-1]]
+        last = np.searchsorted(clock, captures, side="left") - 1
+        if last[0] < 0:
+            raise ValueError(f"PFD {k + 1}: no sample before the first capture edge")
+        late |= sampled(t, ups[k], dns[k], clock)[last].astype(bool)
+    return int(np.count_nonzero(late))
 
 
 def figures(data, cycles=20, deadband=DEADBAND, period=PERIOD):
@@ -222,9 +205,9 @@ def figures(data, cycles=20, deadband=DEADBAND, period=PERIOD):
     cycle_error = np.mean([s[-pairs:] for _, s in skews], axis=0)
     settle = measure.settle_time(skews[0][0][-pairs:], cycle_error - static, SETTLE_LIMIT)
 
-    # lksamp watches PFD 1 on the rising edge of r2
-    clock = ref[1][ref[1] <= t[-1] - period / 4][-cycles:]
-    late = late_count(t, data["v(vup1)"], data["v(vdn1)"], clock)
+    captures = ref[1][-cycles:]
+    late = late_count(t, [data[f"v(vup{k})"] for k in range(1, PHASES + 1)],
+                      [data[f"v(vdn{k})"] for k in range(1, PHASES + 1)], ref, captures)
     return {"static_error": static, "pfd_disagree": disagree(pulse, deadband), "pulses": pulse,
             "skews": mean_skew, "held": state, "held_since": since,
             "settle": math.inf if settle is None else settle, "late_cycles": late,
@@ -238,7 +221,7 @@ def simulate(run, args, sim):
     body = deck(run, args.kvco, args.icp, args.vlock, args.slow, args.phase_ps * 1e-12,
                 args.skew_ps * 1e-12, args.release_taps, args.stop, args.step, name)
     sim.run(name, f"ribspur pump-on with PFD 4 a cycle away, {run}, behavioural blocks", body)
-    return behavioural.distinct(read_wrdata(sim.path(f"{name}.txt")))
+    return blocks.distinct(read_wrdata(sim.path(f"{name}.txt")))
 
 
 def plot(results, path, args):
