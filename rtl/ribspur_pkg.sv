@@ -1,0 +1,49 @@
+// Counts of the start-up and lock logic, in reference cycles unless a name says otherwise.
+package ribspur_pkg;
+
+  // SEQUENCE
+  localparam int BIAS_CYCLES = 50;
+  localparam int DLL_CYCLES = 200;
+
+  // BAND SEARCH
+  localparam int BAND_BITS = 4;
+  localparam int BAND_SETTLE_CYCLES = 8;
+  localparam int BAND_WINDOW_CYCLES = 64;
+  localparam int BAND_LAST_WINDOW_CYCLES = 160;
+  localparam int BAND_REACH_COUNTS = 8;        // quarter feedback cycles in the last window
+
+  // PLL
+  localparam int RELEASE_CYCLES = 2;
+  localparam int PULL_IN_CYCLES = 30;          // from the release to the first lock window
+  localparam int LOCK_WINDOW_CYCLES = 75;
+  localparam int LOCK_WINDOWS = 4;
+  localparam int DRIFT_CYCLES = 150;
+  localparam int DRIFT_COUNTS = 2;             // quarter feedback cycles
+  localparam int PLL_TIMEOUT_CYCLES = 500;
+  localparam int BAND_RETRIES = 2;
+  localparam int PAIRING_RETRIES = 3;
+
+  // TRIM
+  localparam int TRIM_BITS = 5;
+  localparam int TRIM_SETTLE_CYCLES = 4;
+  localparam int TRIM_INTEGRATE_CYCLES = 16;
+
+  // LOCK DETECTOR AND FEEDBACK HANDSHAKE
+  localparam int LATE_HISTORY_CYCLES = 8;
+  localparam int LATE_LIMIT = 2;
+  localparam int FB_TIMEOUT_CYCLES = 150;      // two lock windows
+  localparam int COUNT_BITS = 12;              // feedback cycles
+
+  typedef enum logic [3:0] {
+    S_RESET     = 4'd0,
+    S_BIAS      = 4'd1,
+    S_DLL       = 4'd2,
+    S_BAND      = 4'd3,
+    S_PLL       = 4'd4,
+    S_TRIM      = 4'd5,
+    S_LOCKED    = 4'd6,
+    S_BAND_FAIL = 4'd7,
+    S_PLL_FAIL  = 4'd8
+  } state_t;
+
+endpackage
