@@ -1,0 +1,253 @@
+import os
+
+# The model steps small matrices thousands of times; threaded BLAS on a machine shared with
+# simulators spins far more CPU than the work needs, so it is held to one thread here.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+os.environ.setdefault("OMP_NUM_THREADS", "1")
+
+import argparse  # noqa: E402
+import resource  # noqa: E402
+import sys  # noqa: E402
+import time  # noqa: E402
+from pathlib import Path  # noqa: E402
+
+import numpy as np  # noqa: E402
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE.parent))
+
+import cp  # noqa: E402
+import dll  # noqa: E402
+import vco  # noqa: E402
+from model.coldlock import LOCK_LIMIT, PACKAGE, cold_lock, read_package  # noqa: E402
+from model.loop import LoopParams, bandwidth_hz, peaking_db  # noqa: E402
+from spicerun import Sim, control, figure, read_wrdata  # noqa: E402
+
+PERIOD = 10e-9
+LINE_STEP = 0.02               # vdl either side of lock for the line gain (V)
+# The DLL bench shows lock from rst in 0.19 to 0.68 us over the corners, so one microsecond
+# shows it and a flat tail. A DLL slower than that fails here, though its window is longer.
+DLL_RUN = 1.0e-6
+
+
+# RUN LOG
+class Steps:
+    """Each step's ngspice CPU time and wall time, one line a step in the run folder's log.
+
+    The steps run one after another, so the children's CPU time over a step is that step's own.
+    """
+
+    def __init__(self, log=None):
+        self.log = log
+        self.cpu = {}
+
+    def run(self, name, function, *args):
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        start = time.time()
+        result = function(*args)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        self.cpu[name] = cpu
+        if self.log:
+            print(f"{name}: {cpu:.1f} s ngspice CPU, {time.time() - start:.1f} s wall", file=self.log, flush=True)
+        return result
+
+
+# FILTER VALUES
+def filter_values(sim):
+    """R, C, C1, R2, C2 of `lpf` at this corner, fitted to its simulated impedances."""
+    from scipy.optimize import least_squares
+
+    body = "iin 0 in dc 0 ac 1\nxlpf in out 0 lpf\n.ac dec 20 1k 1g\n" + control(
+        "run", "wrdata lpf_ac.txt vr(in) vi(in) vr(out) vi(out)")
+    sim.run("lpf_ac", "loop filter impedance", body)
+    data = read_wrdata(sim.path("lpf_ac.txt"))
+    s = 2j * np.pi * data["frequency"]
+    z_in = data["vr(in)"] + 1j * data["vi(in)"]
+    h_out = (data["vr(out)"] + 1j * data["vi(out)"]) / z_in
+
+    def residual(p):
+        r, c, c1, r2, c2 = np.exp(p)
+        z_out = r2 + 1 / (s * c2)
+        z = 1 / (s * c1 + 1 / (r + 1 / (s * c)) + 1 / z_out)
+        h = (1 / (s * c2)) / z_out
+        return np.concatenate([np.log(np.abs(z / z_in)), np.angle(z / z_in),
+                               np.log(np.abs(h / h_out)), np.angle(h / h_out)])
+
+    fit = least_squares(residual, np.log([6e3, 80e-12, 0.5e-12, 3e3, 0.7e-12]))
+    if np.max(np.abs(fit.fun)) > 0.05:
+        raise RuntimeError(f"lpf: the fitted network misses the simulated one by {np.max(np.abs(fit.fun)):.3f}")
+    return dict(zip(("r", "c", "c1", "r2", "c2"), np.exp(fit.x)))
+
+
+# VCO BANDS
+def vco_bands(sim):
+    """The bands either side of the target: (chosen band, its vctrl and Kvco, codes, curves).
+
+    The same runs as vco.preset, kept so that the band step can be read from them.
+    """
+    mid = 0.5 * sim.vdd
+    ends = vco.sweep(sim, [(0, mid), (vco.BANDS - 1, mid)], "vco_preset_ends")
+    near = vco.nearest_codes(ends[0]["f"], ends[1]["f"])
+    rows = vco.sweep(sim, [(code, v) for code in near for v in vco.vctrl_points(sim.vdd)], "vco_preset")
+    codes, curves = vco.curves(rows)
+    band, vctrl, kvco = vco.choose_band(codes, curves, mid)
+    return band, vctrl, kvco, codes, curves
+
+
+def band_step(codes, curves, vctrl):
+    """Largest frequency step (Hz) between neighbouring bands at vctrl (V)."""
+    codes = list(codes)
+    if len(codes) < 2 or len(curves) != len(codes) or np.any(np.diff(codes) != 1):
+        raise ValueError(f"band step: need two or more neighbouring codes with a curve each, got {codes}")
+    f = []
+    for v, freq in curves:
+        v, freq = np.asarray(v, dtype=float), np.asarray(freq, dtype=float)
+        if v.size < 2 or not v.min() <= vctrl <= v.max():
+            raise ValueError(f"band step: {vctrl:.3f} V lies outside a curve")
+        f.append(np.interp(vctrl, v, freq))
+    steps = np.diff(f)
+    if np.any(steps <= 0):
+        raise ValueError("band step: a higher code does not run faster")
+    return float(steps.max())
+
+
+def search_voltage(sim):
+    """vsearch (V) of the bias block, its other outputs into diodes as in cp's bench."""
+    body = "\n".join(["vdd vdd 0 {vdd}", "vss vss 0 0", cp.bias_lines(sim, "ibs"),
+                      "xlcp ibs ibs vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+                      control("op", "wrdata vsearch.txt v(vsearch)")])
+    sim.path("vsearch.txt").unlink(missing_ok=True)
+    sim.run("vsearch", "bias search voltage", body)
+    data = read_wrdata(sim.path("vsearch.txt"))
+    return float(data["v(vsearch)"][0])
+
+
+# BLOCK PRESETS
+def model_blocks(sim, steps):
+    """Band, vctrl, Kvco, pump current and filter values, the search voltage and the band step there."""
+    band, vctrl, kvco, codes, curves = steps.run("vco bands", vco_bands, sim)
+    lpf = steps.run("lpf fit", filter_values, sim)
+    i_up, i_dn = steps.run("pump current", cp.pump_current, sim, vctrl)
+    vsearch = steps.run("vsearch", search_voltage, sim)
+    icp = 0.5 * (abs(i_up) + abs(i_dn))
+    return {"band": band, "vctrl": vctrl, "kvco": kvco, "icp": icp, **lpf,
+            "vsearch": vsearch, "band_step": band_step(codes, curves, vsearch)}
+
+
+def block_presets(sim, log=None, steps=None):
+    """Band, vctrl, Kvco, DLL control, pump current and filter values at this corner.
+
+    Also the search voltage and the largest band step there, from the same VCO runs.
+    """
+    steps = steps or Steps(log)
+    presets = model_blocks(sim, steps)
+    presets["vdl"] = steps.run("dll lock point", dll.locked_vdl, sim)
+    return presets
+
+
+# DELAY LINES
+def dll_lock(sim):
+    """The DLL closed from rst: (lock time s, settled line delay s, settled vdl V).
+
+    The detector settles a little off one period, so lock is judged against where it settles.
+    """
+    lock = dll.lock_run(sim, DLL_RUN)
+    total = lock["delays"][:, -1]
+    tail = total[-dll.LOCK_FLAT:]
+    if tail.size < dll.LOCK_FLAT or tail.max() - tail.min() > dll.LOCK_LIMIT:
+        raise RuntimeError(f"DLL still moving at the end of its {DLL_RUN * 1e6:.1f} us run")
+    final = float(tail.mean())
+    settled = dll.lock_time(lock["starts"], total, final, dll.LOCK_LIMIT, lock["release"])
+    if settled is None:
+        raise RuntimeError(f"DLL not locked {(lock['starts'][-1] - lock['release']) * 1e6:.2f} us after rst")
+    return settled, final, float(np.mean(lock["vdl"][-dll.LOCK_FLAT:]))
+
+
+def line_gain(sim, vdl):
+    """Line delay against vdl (s/V) at vdl, the last tap of the master line loaded as in the loop."""
+    points = [vdl - LINE_STEP, vdl + LINE_STEP]
+    rows, _ = dll.line_delays(sim, points, "fit_line")
+    delays = rows[:, -1]
+    if not np.all(np.isfinite(delays)):
+        raise RuntimeError(f"line: no edge reached the last tap at one of {np.round(points, 4)} V")
+    return float((delays[1] - delays[0]) / (2 * LINE_STEP))
+
+
+# MODEL
+def loop_params(blocks, delay):
+    return LoopParams(icp=blocks["icp"], r=blocks["r"], c=blocks["c"], c1=blocks["c1"], r2=blocks["r2"],
+                      c2=blocks["c2"], kvco=blocks["kvco"], delay=delay)
+
+
+def model_figures(sim, log=None, package=PACKAGE, presets=None):
+    """Bandwidth, peaking and cold lock of the sampled loop, with the block figures it was fitted to.
+
+    presets, from block_presets at this corner, saves running the VCO, pump and filter again.
+    The RTL package is read first, so that a missing one fails before any simulation. The slave
+    line's delay in the loop is the DLL's own settled delay, since both lines sit on its vdl.
+    """
+    counts = read_package(package)
+    steps = Steps(log)
+    blocks = presets if presets is not None else model_blocks(sim, steps)
+    lock_time, delay, vdl = steps.run("dll lock run", dll_lock, sim)
+    gain = steps.run("line gain", line_gain, sim, vdl)
+    params = loop_params(blocks, delay)
+
+    start = time.process_time()
+    lock = cold_lock(params, counts, lock_time, blocks["band_step"])
+    figures = {
+        "bw_mhz": bandwidth_hz(params) / 1e6,
+        "peaking_db": peaking_db(params),
+        "cold_lock_us": lock["total"] * 1e6,
+        "pll_lock_us": lock["lock_cycles"] * PERIOD * 1e6,
+        "false_drift_starts": lock["false_drift_starts"],
+        "icp_ua": blocks["icp"] * 1e6,
+        "kvco_mhz_per_v": blocks["kvco"] / 1e6,
+        "r_kohm": blocks["r"] / 1e3,
+        "c_pf": blocks["c"] * 1e12,
+        "c1_pf": blocks["c1"] * 1e12,
+        "r2_kohm": blocks["r2"] / 1e3,
+        "c2_pf": blocks["c2"] * 1e12,
+        "line_delay_ns": delay * 1e9,
+        "line_gain_ns_per_v": gain * 1e9,
+        "dll_vdl_v": vdl,
+        "dll_lock_us": lock_time * 1e6,
+        "band_step_mhz": blocks["band_step"] / 1e6,
+        "vsearch_v": blocks["vsearch"],
+        "lock_vctrl_v": blocks["vctrl"],
+        "band": blocks["band"],
+    }
+    if log:
+        print(f"model: {time.process_time() - start:.1f} s CPU; ngspice {sum(steps.cpu.values()):.1f} s CPU in all",
+              file=log, flush=True)
+        print("cold lock (us): " + ", ".join(f"{name} {lock[name] * 1e6:.2f}" for name in
+                                             ("bias", "dll", "band", "pll", "retry", "trim", "total"))
+              + f"; worst start {lock['worst_phase_s'] * 1e9:.2f} ns, {lock['worst_offset_hz'] / 1e6:.1f} MHz, "
+              f"locked after {lock['lock_cycles']} cycles, within {LOCK_LIMIT * 1e12:.0f} ps after "
+              f"{lock['settle_cycles']}; {lock['false_drift_starts']} of {lock['starts']} starts trip the drift check",
+              file=log, flush=True)
+        print(f"blocks {blocks}", file=log, flush=True)
+    return figures
+
+
+# MAIN
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--package", default=str(PACKAGE), help="RTL package with the logic's counts")
+    args = parser.parse_args()
+    sim = Sim("fit")
+    with open(sim.path("fit.log"), "w") as log:
+        print(f"corner {sim.corner}, vdd {sim.vdd} V, {sim.temp} C, package {args.package}", file=log, flush=True)
+        figures = model_figures(sim, log, args.package)
+    for name, value in figures.items():
+        figure(name, value)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as error:  # a bench that can't finish must fail sign-off, not print a figure
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

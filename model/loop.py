@@ -1,0 +1,351 @@
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.linalg import expm
+from scipy.optimize import brentq, minimize_scalar
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches" / "behavioural"))
+
+from lpf_budget import C_PUMP, C_VCO  # noqa: E402
+
+PHASES = 4
+TAPS = np.arange(1, PHASES + 1) / PHASES        # tap k of a line at k/4 of its delay
+
+
+@dataclass
+class LoopParams:
+    icp: float              # pump current, four branches together (A)
+    r: float                # series resistor of the zero (ohm)
+    c: float                # series capacitor of the zero (F)
+    c1: float               # shunt capacitor at the pump node, as drawn (F)
+    r2: float               # ripple-pole resistor (ohm)
+    c2: float               # ripple-pole capacitor, as drawn (F)
+    kvco: float             # VCO gain at the lock point (Hz/V)
+    n: int = 32
+    fref: float = 100e6
+    delay: float = 10e-9    # slave line, input to last tap, at lock (s)
+    c_pump: float = C_PUMP  # pump drains on the pump node (F)
+    c_vco: float = C_VCO    # varactor wells and wire on vctrl (F)
+
+    def __post_init__(self):
+        for name in ("icp", "r", "c", "c1", "r2", "c2", "kvco", "fref"):
+            value = getattr(self, name)
+            if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+                raise ValueError(f"{name}: must be positive and finite, got {value!r}")
+        for name in ("delay", "c_pump", "c_vco"):
+            value = getattr(self, name)
+            if not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+                raise ValueError(f"{name}: must be finite and not negative, got {value!r}")
+        if isinstance(self.n, bool) or int(self.n) != self.n or self.n < 1:
+            raise ValueError(f"n: must be a positive whole number, got {self.n!r}")
+
+    @property
+    def period(self):
+        return 1 / self.fref
+
+
+# CONTINUOUS PLANT
+def plant(params):
+    """A and B of the filter and VCO; inputs are the pump current (A) and the VCO's offset (Hz).
+
+    The state is [v_in, v_c, v_out, y] as deviations from lock: pump node, series capacitor,
+    vctrl, and the feedback edge's lateness (s).
+    """
+    # C1' dv_in/dt  = i - (v_in - v_c)/R - (v_in - v_out)/R2      C1' = C1 + C_pump
+    # C   dv_c/dt   = (v_in - v_c)/R
+    # C2' dv_out/dt = (v_in - v_out)/R2                          C2' = C2 + C_vco
+    #     dy/dt     = -(Kvco v_out + f_error)/(N fref)
+    p = params
+    c1 = p.c1 + p.c_pump
+    c2 = p.c2 + p.c_vco
+    gain = 1 / (p.n * p.fref)
+    a = np.array([
+        [-(1 / p.r + 1 / p.r2) / c1, 1 / (p.r * c1), 1 / (p.r2 * c1), 0],
+        [1 / (p.r * p.c), -1 / (p.r * p.c), 0, 0],
+        [1 / (p.r2 * c2), 0, -1 / (p.r2 * c2), 0],
+        [0, 0, -p.kvco * gain, 0]])
+    b = np.array([[1 / c1, 0], [0, 0], [0, 0], [0, -gain]])
+    return a, b
+
+
+def propagate(a, b, dt):
+    """State and input matrices over dt with the inputs held: x' = F x + G u."""
+    size, inputs = b.shape
+    m = np.zeros((size + inputs, size + inputs))
+    m[:size, :size] = a
+    m[:size, size:] = b
+    e = expm(m * dt)
+    return e[:size, :size], e[:size, size:]
+
+
+class Modes:
+    """The filter in its own modes, for the many short steps of the time-domain loop.
+
+    The RC network's modes are real and one is zero (its charge), and y integrates vctrl, so each
+    step is closed form: w' = exp(l dt) w + dt phi1 beta i and y' = y - g (Kvco gamma (dt phi1 w +
+    dt^2 phi2 beta i) + f_error dt), with phi1 = (e^x - 1)/x and phi2 = (e^x - 1 - x)/x^2 at x = l dt.
+    This keeps LAPACK out of the loop, which matters on a machine shared with simulators.
+    """
+
+    def __init__(self, params):
+        a, b = plant(params)
+        values, vectors = np.linalg.eig(a[:3, :3])
+        if np.max(np.abs(values.imag)) > 1e-9 * np.max(np.abs(values)):
+            raise ValueError("filter modes are not real; the network is not a passive RC ladder")
+        self.vectors = vectors.real
+        self.inverse = np.linalg.inv(self.vectors)
+        self.rates = [float(rate) for rate in values.real]
+        self.beta = [float(beta) for beta in self.inverse[:, 0] * b[0, 0]]
+        self.gamma = [float(gamma) for gamma in self.vectors[2, :]]
+        self.gain = float(-b[3, 1])
+        self.kvco = float(params.kvco)
+
+    def to_modes(self, voltages):
+        return [float(w) for w in self.inverse @ np.asarray(voltages, dtype=float)]
+
+    def to_voltages(self, modes):
+        return self.vectors @ np.asarray(modes)
+
+    def step(self, modes, y, dt, current, f_error):
+        # plain floats: three modes are too few for numpy's per-call cost
+        out = []
+        drift = 0.0
+        for rate, w, beta, gamma in zip(self.rates, modes, self.beta, self.gamma):
+            x = rate * dt
+            if abs(x) < 1e-3:
+                phi1 = 1 + x / 2 + x * x / 6
+                phi2 = 0.5 + x / 6 + x * x / 24
+            else:
+                phi1 = math.expm1(x) / x
+                phi2 = (math.expm1(x) - x) / (x * x)
+            drift += gamma * (dt * phi1 * w + dt * dt * phi2 * beta * current)
+            out.append(math.exp(x) * w + dt * phi1 * beta * current)
+        return out, y - self.gain * (self.kvco * drift + f_error * dt)
+
+
+def impedance(params, freqs):
+    """vctrl over pump current of the continuous filter, loads included (ohm)."""
+    p = params
+    s = 2j * np.pi * np.asarray(freqs, dtype=float)
+    c1 = p.c1 + p.c_pump
+    c2 = p.c2 + p.c_vco
+    admittance = s * c1 + 1 / (p.r + 1 / (s * p.c)) + 1 / (p.r2 + 1 / (s * c2))
+    return 1 / admittance / (1 + s * p.r2 * c2)
+
+
+def filter_response(params, freqs):
+    """vctrl at the compares over the pump's mean current, charges T/4 apart from the compare (ohm).
+
+    The filter's discrete form alone, the VCO left out: below a tenth of fref it is the
+    continuous impedance with the half-period lag of sampling.
+    """
+    a, b = plant(params)
+    a, b = a[:3, :3], b[:3, :1]
+    period = params.period
+    f, _ = propagate(a, b, period)
+    gain = sum(propagate(a, b, period - j * period / PHASES)[0] @ b[:, 0] * period / PHASES for j in range(PHASES))
+    z = np.exp(2j * np.pi * np.asarray(freqs, dtype=float) * period)
+    return np.array([np.linalg.solve(zk * np.eye(3) - f, gain)[2] for zk in np.atleast_1d(z)]).reshape(np.shape(z))
+
+
+# TIME-DOMAIN LOOP
+class ZLoop:
+    """The loop one reference period at a time, with the PFDs' pulses as they are.
+
+    The feedback edge samples y once a period. Both lines sit on the DLL's vdl, so the slave
+    hands the feedback to PFD k at k D/4 and the master hands it the reference at k D/4 too:
+    all four PFDs see e = y, and each drives Icp/4 between its two edges. Line mismatch is
+    left out; it is the trim's to remove.
+    """
+
+    def __init__(self, params):
+        self.params = params
+        self.period = params.period
+        self.modes = Modes(params)
+        self.taps = TAPS * params.delay
+        self.reset(0.0, 0.0)
+
+    def reset(self, phase_error_s, vctrl_v, c_offset_v=0.0):
+        """PFD error at the next compare; all three filter nodes at vctrl_v but C, c_offset_v lower."""
+        self.w = self.modes.to_modes([vctrl_v, vctrl_v - c_offset_v, vctrl_v])
+        self.y = float(phase_error_s)
+        self.pulses = []          # (start, end, current), times from this period's reference edge
+
+    @property
+    def state(self):
+        """[v_in, v_c, v_out, y] as deviations from lock (V, V, V, s)."""
+        return np.append(self.modes.to_voltages(self.w), self.y)
+
+    @property
+    def vctrl(self):
+        return float(self.state[2])
+
+    @property
+    def error(self):
+        """Error of every PFD at this compare (s), fb late positive."""
+        return self.y
+
+    def cycle(self, pump_on=True, f_error_hz=0.0):
+        """Advance one reference period; returns the PFD error at the next compare (s)."""
+        period = self.period
+        if pump_on:
+            error = self.y
+            # A pulse longer than a period means a PFD held on through the whole of it.
+            width = min(abs(error), period)
+            for ref_edge in self.taps:
+                start = ref_edge if error > 0 else ref_edge + error
+                # An fb edge ahead of this period's start can't act before the sample that
+                # produced it; the pulse is moved to start here with its charge kept.
+                start = max(start, 0.0)
+                self.pulses.append((start, start + width, math.copysign(self.params.icp / PHASES, error)))
+
+        edges = sorted({0.0, period} | {t for pulse in self.pulses for t in pulse[:2] if 0 < t < period})
+        for begin, end in zip(edges[:-1], edges[1:]):
+            current = sum(i for start, stop, i in self.pulses if start < end and stop > begin)
+            self.w, self.y = self.modes.step(self.w, self.y, end - begin, current, f_error_hz)
+        self.pulses = [(start - period, stop - period, i) for start, stop, i in self.pulses if stop > period]
+        return self.y
+
+
+# LINEAR SAMPLED LOOP
+def charge_paths(params):
+    """(cycles late, state vector at the next compare) for each PFD's charge per second of error.
+
+    Near lock a change of y moves the fb edge of each PFD, so it adds Icp/4 of charge per second
+    at that edge, k D/4 after the sample.
+    """
+    a, b = plant(params)
+    period = params.period
+    paths = []
+    for k in range(1, PHASES + 1):
+        at = k * params.delay / PHASES
+        late = int(math.floor(at / period + 1e-12))
+        offset = at - late * period
+        f, _ = propagate(a, b, period - offset)
+        paths.append((late, f @ b[:, 0] * params.icp / PHASES))
+    return paths
+
+
+def closed_loop(params):
+    """State-space matrices of the sampled loop from the reference's lateness to the feedback's.
+
+    The state is x at each compare and the errors of the last cycles whose charges are still to
+    land.
+    """
+    a, b = plant(params)
+    f, _ = propagate(a, b, params.period)
+    paths = charge_paths(params)
+    depth = max(late for late, _ in paths)
+    size = 4 + depth
+    c = np.zeros(4)
+    c[3] = 1.0
+
+    a_cl = np.zeros((size, size))
+    b_cl = np.zeros(size)
+    a_cl[:4, :4] = f
+    for late, gain in paths:
+        if late == 0:
+            a_cl[:4, :4] += np.outer(gain, c)
+            b_cl[:4] -= gain
+        else:
+            a_cl[:4, 3 + late] += gain
+    if depth:
+        a_cl[4, :4] = c
+        b_cl[4] = -1.0
+        for j in range(1, depth):
+            a_cl[4 + j, 3 + j] = 1.0
+    c_cl = np.zeros(size)
+    c_cl[3] = 1.0
+    return a_cl, b_cl, c_cl
+
+
+def closed_loop_response(params, freqs):
+    """Jitter transfer: feedback phase over reference phase at z = exp(j 2 pi f T)."""
+    a_cl, b_cl, c_cl = closed_loop(params)
+    radius = np.max(np.abs(np.linalg.eigvals(a_cl)))
+    if radius >= 1:
+        raise ValueError(f"loop unstable: closed-loop pole at radius {radius:.4f}")
+    z = np.exp(2j * np.pi * np.asarray(freqs, dtype=float) * params.period)
+    eye = np.eye(a_cl.shape[0])
+    return np.array([c_cl @ np.linalg.solve(zk * eye - a_cl, b_cl) for zk in np.atleast_1d(z)]).reshape(np.shape(z))
+
+
+def _magnitude(params, f):
+    return abs(complex(closed_loop_response(params, [f])[0]))
+
+
+def _grid(params):
+    return np.logspace(math.log10(params.fref) - 6, math.log10(params.fref / 2), 1200)
+
+
+def bandwidth_hz(params):
+    """Closed-loop -3 dB frequency, above the peak."""
+    freqs = _grid(params)
+    gain = np.abs(closed_loop_response(params, freqs))
+    peak = int(np.argmax(gain))
+    below = np.flatnonzero(gain[peak:] < 1 / math.sqrt(2))
+    if below.size == 0:
+        raise ValueError("closed loop does not fall 3 dB below half the reference frequency")
+    k = peak + below[0]
+    return brentq(lambda f: _magnitude(params, f) - 1 / math.sqrt(2), freqs[k - 1], freqs[k], xtol=1e-6, rtol=1e-12)
+
+
+def peaking_db(params):
+    """Largest gain of the jitter transfer (dB)."""
+    freqs = _grid(params)
+    gain = np.abs(closed_loop_response(params, freqs))
+    peak = int(np.argmax(gain))
+    low, high = freqs[max(peak - 1, 0)], freqs[min(peak + 1, freqs.size - 1)]
+    best = minimize_scalar(lambda u: -_magnitude(params, math.exp(u)), bounds=(math.log(low), math.log(high)),
+                           method="bounded", options={"xatol": 1e-9})
+    return 20 * math.log10(max(gain[peak], -best.fun))
+
+
+# PHASE STEP
+def step_response(params, phase_error_s, c_offset_v, cycles, f_error_hz=0.0):
+    """PFD error (s) at each compare, from the first, after a phase step (the four PFDs see the same).
+
+    The pump node and vctrl start at the lock voltage and the series capacitor c_offset_v below it.
+    """
+    if int(cycles) != cycles or cycles < 1:
+        raise ValueError(f"cycles: must be a positive whole number, got {cycles!r}")
+    loop = ZLoop(params)
+    loop.reset(phase_error_s, 0.0, c_offset_v)
+    errors = [loop.error]
+    for _ in range(int(cycles) - 1):
+        errors.append(loop.cycle(True, f_error_hz))
+    return np.array(errors)
+
+
+def settle_cycles(errors, limit):
+    """Index of the first compare after which |error| stays within limit; len(errors) if never."""
+    outside = np.flatnonzero(np.abs(np.asarray(errors)) > limit)
+    return 0 if outside.size == 0 else int(outside[-1]) + 1
+
+
+def best_offset(params, phase_error_s, limit=50e-12, cycles=100, candidates=41):
+    """(c_offset_v, cycles) of the preset of C that settles a phase step soonest, as step_response counts.
+
+    Searched over three times the charge that the proportional correction leaves on C, then once
+    more around the best. That charge, from the averaged loop's fast mode, is
+    e N / (T Kvco R C k) with k = (1 + sqrt(1 - 4/(wc R C)))/2 and wc = Icp R Kvco/N.
+    """
+    p = params
+    wc_rc = p.icp * p.r * p.kvco / p.n * p.r * p.c
+    k = (1 + math.sqrt(max(0.0, 1 - 4 / wc_rc))) / 2
+    span = 3 * abs(phase_error_s) * p.n / (p.period * p.kvco * p.r * p.c * k)
+    if span == 0:
+        return 0.0, settle_cycles(step_response(p, phase_error_s, 0.0, cycles), limit)
+    centre = 0.0
+    for _ in range(2):
+        offsets = np.linspace(centre - span, centre + span, candidates)
+        settles = [settle_cycles(step_response(p, phase_error_s, offset, cycles), limit) for offset in offsets]
+        # settling counts whole cycles, so the fastest offsets form a plateau: take its middle
+        ties = np.flatnonzero(np.array(settles) == min(settles))
+        best = int(ties[ties.size // 2])
+        centre, fastest = float(offsets[best]), settles[best]
+        span /= candidates / 4
+    return centre, fastest
