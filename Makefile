@@ -4,7 +4,7 @@ CONFIG := signoff/ribspur.toml
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PIP_NO_CACHE_DIR := 1
 
-.PHONY: setup test loop vco div signoff clean
+.PHONY: setup test loop model vco div logic signoff clean
 
 setup: .venv/ready
 
@@ -15,7 +15,13 @@ setup: .venv/ready
 
 # Closed loop on transistors at one corner; writes the lock transient plot.
 loop: setup
-	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/loop.py --plot docs/plots/lock_transient.png
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/loop.py loop --plot docs/plots/lock_transient.png
+
+model: setup
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/loop.py model
+
+logic: setup
+	$(PYTHON) benches/logic.py
 
 vco: setup
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/vco.py

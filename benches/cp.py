@@ -22,7 +22,7 @@ def bias_lines(sim, node="ib", tag=""):
     """
     if ".subckt bias " in Path(sim.netlist).read_text().lower():
         return "\n".join([
-            f"xbias{tag} vdd vss vdd vsearch{tag} {node} bvco{tag} bcml{tag} bdl{tag} bpb{tag} bmon{tag} bias",
+            f"xbias{tag} vdd vss vdd vsearch{tag} {node} bvco{tag} bcml{tag} bpb{tag} bias",
             f"xlvco{tag} bvco{tag} bvco{tag} vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58",
             f"xlcml{tag} bcml{tag} bcml{tag} vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
             f"xldl{tag} bdl{tag} bdl{tag} vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58",

@@ -113,7 +113,7 @@ def _bias(sim):
     if ".subckt bias " in Path(sim.netlist).read_text().lower():
         return "\n".join([
             "ren vdd en 1k",
-            "xbias vdd 0 en vsearch bcp bvco bcml bdl ib bmon bias",
+            "xbias vdd 0 en vsearch bcp bvco bcml ib bias",
             "xlcp bcp bcp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
             "xlvco bvco bvco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58",
             "xlcml bcml bcml 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",

@@ -11,125 +11,195 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent / "model"))
 sys.path.insert(0, str(HERE / "behavioural"))
 
-import cp  # noqa: E402
-import dll  # noqa: E402
+sys.path.insert(0, str(HERE.parent))
+
+import fit  # noqa: E402
 import measure  # noqa: E402
-import vco  # noqa: E402
 from lpf_budget import C_PUMP, C_VCO  # noqa: E402
+from model.loop import ZLoop  # noqa: E402
 from settle import Loop, best_offset  # noqa: E402
 from spicerun import Sim, control, figure, read_wrdata  # noqa: E402
 
 PERIOD = 10e-9
 PHASES = 4
+N = 32
 F_VCO = 3.2e9
-INITIAL_ERROR = 1.08e-9        # feedback behind the reference at the first compare
 TRIM = 16                      # slave-side trim code, mid-range like the master side
-STEP_MAX = 6.25e-12            # 50 steps a VCO cycle
-CYCLES = 20                    # reference cycles judged for lock
 SKEW_LIMIT = 50e-12
+CYCLES = 20                    # reference cycles judged for lock
+
+# SETTLING RUN: reference side on transistors, behavioural VCO and dividers
+INITIAL_ERROR = 1.08e-9        # feedback behind the reference at the first compare
+SETTLE_STOP = 500e-9
+SETTLE_STEP = 20e-12
+SETTLE_REF = 2e-9              # first reference edge
+SETTLE_COMPARE = 12e-9         # reference edge of the first compare
+FB_EDGE = 60e-12               # 10-90 % edge of the behavioural divider
+FB_SOURCE = 1e3                # its output resistance, near the TSPC stage's
+
+# TEN CYCLES: the whole deck on transistors, started in lock
+LOCKED_ERROR = 200e-12         # feedback behind the reference at the first of the ten compares
+LOCKED_CYCLES = 10
+LOCKED_STEP = 6.25e-12         # 50 steps a VCO cycle
 PRE_RUN = 64e-9                # pump held off: frequency and feedback edges
-SETTLED = 12e-9                # the swing has built up by then
+SETTLED = 12e-9                # the VCO swing has built up by then
 FIRST_COMPARE = 15e-9          # earliest reference edge that the PFDs are released for
 FIRST_REF = 0.2e-9             # earliest first reference edge
-PRE_REF_DELAY = 5e-9           # first reference edge of the first pre-run
-TOP_PORTS = ("ref en pump_en force dll_rst pfd_rst1 pfd_rst2 pfd_rst3 pfd_rst4 div_rstb b0 b1 b2 b3 "
-             + " ".join(f"t{k}_{bit}" for k in range(1, 5) for bit in range(5))
-             + " mon_sel1 mon_sel0 mon_swap mon_rst mon_strobe lane_i lane_q lane_ib lane_qb"
-             + " fb late mon_sign vmon vctrl")
-TAPS = [f"v(xtop.r{k})" for k in range(1, 5)] + [f"v(xtop.f{k})" for k in range(1, 5)]
-PUMP = [f"v(xtop.up{k})" for k in range(1, 5)] + [f"v(xtop.dn{k})" for k in range(1, 5)]
-PROBES = ["v(ref)", "v(fb)", "v(vctrl)", "v(xtop.vdl)"] + TAPS + PUMP
+PRE_REF_DELAY = 5e-9           # first reference edge of the pre-run
+CORRECTION_MIN = 2e-3          # least vctrl rise (V) that counts as a correction
+
+LOOP_SUPPLIES = ("bias", "line", "pump", "mon")
+CLOCK_SUPPLIES = ("vco", "div", "lane", "tspc")
+CONTROLS = ("en pump_en force dll_rst pfd_rst1 pfd_rst2 pfd_rst3 pfd_rst4 "
+            + " ".join(f"t{k}_{bit}" for k in range(1, 5) for bit in range(5))
+            + " mon_sel1 mon_sel0 mon_swap mon_rst mon_strobe")
+TOP_PORTS = (" ".join(f"vdd_{name}" for name in LOOP_SUPPLIES + CLOCK_SUPPLIES) + " 0 ref "
+             + CONTROLS.replace("pfd_rst4", "pfd_rst4 div_rstb b0 b1 b2 b3")
+             + " lane_i lane_q lane_ib lane_qb fb late mon_sign vmon vctrl")
+LOOP_PORTS = (" ".join(f"vdd_{name}" for name in LOOP_SUPPLIES) + " 0 ref fb " + CONTROLS
+              + " late mon_sign vmon vctrl ib_vco ib_cml")
 
 
-# FILTER VALUES
-def filter_values(sim):
-    """R, C, C1, R2, C2 of `lpf` at this corner, fitted to its simulated impedances."""
-    from scipy.optimize import least_squares
-
-    body = "iin 0 in dc 0 ac 1\nxlpf in out 0 lpf\n.ac dec 20 1k 1g\n" + control(
-        "run", "wrdata lpf_ac.txt vr(in) vi(in) vr(out) vi(out)")
-    sim.run("lpf_ac", "loop filter impedance", body)
-    data = read_wrdata(sim.path("lpf_ac.txt"))
-    s = 2j * np.pi * data["frequency"]
-    z_in = data["vr(in)"] + 1j * data["vi(in)"]
-    h_out = (data["vr(out)"] + 1j * data["vi(out)"]) / z_in
-
-    def residual(p):
-        r, c, c1, r2, c2 = np.exp(p)
-        z_out = r2 + 1 / (s * c2)
-        z = 1 / (s * c1 + 1 / (r + 1 / (s * c)) + 1 / z_out)
-        h = (1 / (s * c2)) / z_out
-        return np.concatenate([np.log(np.abs(z / z_in)), np.angle(z / z_in),
-                               np.log(np.abs(h / h_out)), np.angle(h / h_out)])
-
-    fit = least_squares(residual, np.log([6e3, 80e-12, 0.5e-12, 3e3, 0.7e-12]))
-    if np.max(np.abs(fit.fun)) > 0.05:
-        raise RuntimeError(f"lpf: the fitted network misses the simulated one by {np.max(np.abs(fit.fun)):.3f}")
-    return dict(zip(("r", "c", "c1", "r2", "c2"), np.exp(fit.x)))
+def taps(prefix):
+    return [f"v({prefix}r{k})" for k in range(1, 5)] + [f"v({prefix}f{k})" for k in range(1, 5)]
 
 
-def block_presets(sim):
-    """Band, vctrl, Kvco, DLL control, pump current and filter values at this corner."""
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        vco_job = pool.submit(vco.preset, sim)
-        dll_job = pool.submit(dll.locked_vdl, sim)
-        lpf_job = pool.submit(filter_values, sim)
-        band, vctrl, kvco = vco_job.result()
-        vdl = dll_job.result()
-        lpf = lpf_job.result()
-    i_up, i_dn = cp.pump_current(sim, vctrl)
-    icp = 0.5 * (abs(i_up) + abs(i_dn))
-    return {"band": band, "vctrl": vctrl, "kvco": kvco, "vdl": vdl, "icp": icp, **lpf}
+def pump_nodes(prefix):
+    return [f"v({prefix}up{k})" for k in range(1, 5)] + [f"v({prefix}dn{k})" for k in range(1, 5)]
 
 
-# WHOLE DECK
-def deck(presets, ic, ref_delay, releases, pump_on, t_stop, name, probes=PROBES):
-    """Sources, lane loads, presets and the transient of `ribspur_top`."""
-    band = [(presets["band"] >> bit) & 1 for bit in range(4)]
+# DECK PIECES
+def supplies(names):
+    """One source a supply group, each through 0.2 ohm of its own, so power splits by block."""
+    lines = ["* SUPPLIES, ONE A BLOCK GROUP"]
+    for name in names:
+        lines += [f"v_{name} vdd_{name}_pad 0 {{vdd}}", f"r_{name} vdd_{name}_pad vdd_{name} 0.2"]
+    return lines + ["vhi hi 0 {vdd}", "vlo lo 0 0"]
+
+
+def static_controls(pump_on, band=None):
     trim = [(TRIM >> bit) & 1 for bit in range(5)]
-    static = {"en": 1, "pump_en": int(pump_on), "force": 0, "dll_rst": 0, "div_rstb": 1,
+    static = {"en": 1, "pump_en": int(pump_on), "force": 0, "dll_rst": 0,
               "mon_sel1": 0, "mon_sel0": 1, "mon_swap": 0, "mon_rst": 1, "mon_strobe": 0}
-    static.update({f"b{bit}": band[bit] for bit in range(4)})
+    if band is not None:
+        static["div_rstb"] = 1
+        static.update({f"b{bit}": (band >> bit) & 1 for bit in range(4)})
     static.update({f"t{k}_{bit}": trim[bit] for k in range(1, 5) for bit in range(5)})
-    lines = [
-        f".include {HERE / 'lane_load.spice'}",
-        "* SUPPLY",
-        "vsupply vdd_pad 0 {vdd}",
-        "rsupply vdd_pad vdd 0.2",
-        "vhi hi 0 {vdd}",
-        "vlo lo 0 0",
-        "* REFERENCE, 50 ohm source with 50 ps edges",
-        f"vref ref_src 0 pulse(0 {{vdd}} {ref_delay:.6e} 50p 50p 4.95n 10n)",
-        "rref ref_src ref 50",
-        "* STATIC CONTROLS THROUGH 1k",
-        *[f"r_{port} {'hi' if value else 'lo'} {port} 1k" for port, value in static.items()],
-        "* PFD RESETS, RELEASED IN TAP ORDER",
-        *[f"v_pfd_rst{k} pfd_rst{k} 0 pwl(0 {{vdd}} {t:.12e} {{vdd}} {t + 50e-12:.12e} 0)"
-          for k, t in enumerate(releases, start=1)],
-        "* DEVICE UNDER TEST AND LANE LOADS",
-        f"xtop vdd 0 {TOP_PORTS} ribspur_top",
-        *[f"xload_{lane} vdd 0 lane_{lane} lane_load" for lane in ("i", "q", "ib", "qb")],
-        "* PRESETS",
-        ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in ic.items()),
-        f".save {' '.join(probes)} i(vsupply)",
-        f".tran 1p {t_stop:.6e} 0 {STEP_MAX:.4e}",
-        control("run", f"wrdata {name}.txt {' '.join(probes)} i(vsupply)", "rusage all"),
-    ]
-    return "\n".join(lines)
+    return ["* STATIC CONTROLS THROUGH 1k",
+            *[f"r_{port} {'hi' if value else 'lo'} {port} 1k" for port, value in static.items()]]
 
 
-def initial_conditions(sim, presets, vctrl, offset, vdl):
-    """Node presets: filter, DLL control, a kick for the tank, the divider in its reset state."""
-    ic = {"vctrl": vctrl, "xtop.cp_out": vctrl, "xtop.xlpf.rz": vctrl - offset / 2, "xtop.xlpf.vz": vctrl - offset,
-          "xtop.vdl": vdl, "xtop.outp": 0.5 * sim.vdd + 0.05, "xtop.outn": 0.5 * sim.vdd - 0.05}
+def reference_and_releases(ref_delay, releases):
+    return ["* REFERENCE, 50 ohm source with 50 ps edges",
+            f"vref ref_src 0 pulse(0 {{vdd}} {ref_delay:.6e} 50p 50p 4.95n 10n)",
+            "rref ref_src ref 50",
+            "* PFD RESETS, RELEASED IN TAP ORDER",
+            *[f"v_pfd_rst{k} pfd_rst{k} 0 pwl(0 {{vdd}} {t:.12e} {{vdd}} {t + 50e-12:.12e} 0)"
+              for k, t in enumerate(releases, start=1)]]
+
+
+def transient(ic, probes, t_stop, step, name, currents):
+    return [".ic " + " ".join(f"v({node})={value:.6f}" for node, value in ic.items()),
+            f".save {' '.join(probes)} {' '.join(currents)}",
+            f".tran 1p {t_stop:.6e} 0 {step:.4e}",
+            control("run", f"wrdata {name}.txt {' '.join(probes)} {' '.join(currents)}", "rusage all")]
+
+
+def loop_ic(prefix, vctrl, offset, vdl, vdd):
+    """Filter, DLL control and the DLL detector's state, below the `ribspur_loop` instance prefix."""
+    ic = {"vctrl": vctrl, f"{prefix}cp_out": vctrl, f"{prefix}xlpf.rz": vctrl - offset / 2,
+          f"{prefix}xlpf.vz": vctrl - offset, f"{prefix}vdl": vdl}
     # The DLL detector starts with its tap flop set, as if the last tap's edge for a reference
     # edge before t = 0 had just come. The first reference edge then clears it, and the
     # detector pairs each tap edge with the next reference edge as it does at lock; started
     # idle, it would pair them one period off and run vdl to the fast end.
-    ic.update({"xtop.xdllpd.yd": 0.0, "xtop.xdllpd.xd": sim.vdd, "xtop.xdllpd.dn": sim.vdd})
-    ic.update({f"xtop.xdiv16.qb{k}": sim.vdd for k in range(1, 5)})
-    ic.update({f"xtop.xdiv16.q{k}": 0.0 for k in range(1, 5)})
+    ic.update({f"{prefix}xdllpd.yd": 0.0, f"{prefix}xdllpd.xd": vdd, f"{prefix}xdllpd.dn": vdd})
     return ic
+
+
+# SETTLING RUN
+def settle_deck(presets, ic, ref_delay, fb_phase, releases, t_stop, name, probes):
+    """`ribspur_loop` on transistors, closed by a behavioural VCO and divide-by-32.
+
+    The VCO is the corner's own fit from the vco bench (band, vctrl at 3.2 GHz and Kvco
+    there); its phase in VCO cycles against 3.2 GHz is xe, and fb is its 32nd part.
+    """
+    vdd = "{vdd}"
+    slope = 2.2 / (2 * np.pi * FB_EDGE / PERIOD)
+    lines = [
+        *supplies(LOOP_SUPPLIES),
+        *reference_and_releases(ref_delay, releases),
+        *static_controls(True),
+        "* DEVICE UNDER TEST",
+        f"xloop {LOOP_PORTS} ribspur_loop",
+        "* LOADS OF THE CLOCK SIDE",
+        "* Bias mirror inputs as the VCO and divider have them, and the VCO's varactor wells.",
+        "xmb_vco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58",
+        "xcb_vco ib_vco 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10",
+        "xmb_cml ib_cml ib_cml 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58",
+        f"xcvco vctrl 0 sky130_fd_pr__cap_mim_m3_1 w={cap_side(C_VCO)} l={cap_side(C_VCO)}",
+        "cw_fb fb 0 40f", "cw_vctrl vctrl 0 30f", "cw_ib_vco ib_vco 0 20f", "cw_ib_cml ib_cml 0 20f",
+        "* BEHAVIOURAL VCO AND DIVIDE BY 32, BENCH AID",
+        "cxe xe 0 1n",
+        f"bxe 0 xe i=1n*{presets['kvco']:.6e}*(v(vctrl)-{presets['vctrl']:.6f})",
+        f"bfb fb_src 0 v={vdd}/2*(1+tanh({slope:.4f}*sin(2*pi*({1 / PERIOD:.6e}*time+{fb_phase:.9f}+v(xe)/{N}))))",
+        f"rfb fb_src fb {FB_SOURCE:g}",
+    ]
+    ic = dict(ic, xe=0.0)
+    currents = [f"i(v_{supply})" for supply in LOOP_SUPPLIES]
+    return "\n".join(lines + transient(ic, probes, t_stop, SETTLE_STEP, name, currents))
+
+
+def cap_side(farads):
+    """Side (um) of a square cap_mim_m3_1 of this value at tt: 2 fF/um^2 on (side + 0.15 um)^2."""
+    return round(float(np.sqrt(farads / 2e-15)) - 0.15, 2)
+
+
+def fb_phase_for(edge):
+    """Phase offset (cycles) that puts the behavioural divider's rising edge at `edge` (s)."""
+    return float(-(edge / PERIOD) % 1.0)
+
+
+def settling_run(sim, presets, offset, log):
+    """Pre-run for the taps, then the settling transient; returns data and releases."""
+    ref_delay = SETTLE_REF
+    compare = SETTLE_COMPARE
+    fb_phase = fb_phase_for(compare + INITIAL_ERROR)
+    ic = loop_ic("xloop.", presets["vctrl"], offset, presets["vdl"], sim.vdd)
+    probes = (["v(ref)", "v(fb)", "v(vctrl)", "v(xloop.vdl)", "v(xloop.cp_out)", "v(xloop.xlpf.vz)"]
+              + taps("xloop.") + pump_nodes("xloop."))
+    never = [1.0] * PHASES
+    sim.run("settle_pre", "ribspur reference side, pump off",
+            settle_deck(presets, ic, ref_delay, fb_phase, never, compare + 1.5 * PERIOD, "settle_pre",
+                        ["v(ref)", "v(fb)"] + taps("xloop.")), top=True)
+    pre = read_wrdata(sim.path("settle_pre.txt"))
+    r_first, f_first = first_pairs(pre, "xloop.", compare, INITIAL_ERROR, sim.vdd)
+    releases = release_times(r_first, f_first)
+    print(f"settling run: r_k {np.round(np.array(r_first) * 1e9, 3)} ns, f_k {np.round(np.array(f_first) * 1e9, 3)} ns, "
+          f"releases {np.round(releases * 1e9, 3)} ns", file=log, flush=True)
+    start = time.time()
+    sim.run("settle_main", "ribspur reference side closed by a behavioural VCO",
+            settle_deck(presets, ic, ref_delay, fb_phase, releases, SETTLE_STOP, "settle_main", probes), top=True)
+    minutes = (time.time() - start) / 60
+    data = read_wrdata(sim.path("settle_main.txt"))
+    if data["time"][-1] < 0.99 * SETTLE_STOP:
+        raise RuntimeError(f"settling run stopped at {data['time'][-1]:.3e} s")
+    return data, releases, compare, minutes
+
+
+def first_pairs(data, prefix, compare, error, vdd):
+    """r_k and f_k of each PFD's first compared pair, both lines' taps of the reference edge at `compare`."""
+    r_first, f_first = [], []
+    for k in range(1, PHASES + 1):
+        r = rising(data, f"v({prefix}r{k})", vdd)
+        f = rising(data, f"v({prefix}f{k})", vdd)
+        if r.size < 1 or f.size < 1:
+            raise RuntimeError(f"tap {k} of a line gave no edge")
+        # tap k's edge for this reference edge is the one nearest k quarter periods on
+        r_k = r[np.argmin(np.abs(r - compare - k * PERIOD / PHASES))]
+        r_first.append(r_k)
+        f_first.append(f[np.argmin(np.abs(f - r_k - error))])
+    return r_first, f_first
 
 
 def rising(data, probe, vdd):
@@ -154,76 +224,193 @@ def release_times(r_first, f_first, period=PERIOD):
     return (r + f - period) / 2           # (T - |e|)/2 from both edges
 
 
-def pre_run(sim, presets, ic, ref_delay, t_stop, name, probes):
-    """Pump off and every PFD held in reset: the deck's own frequency, lines and divider edges."""
-    never = [1.0] * PHASES
-    sim.run(name, "ribspur loop, pump off", deck(presets, ic, ref_delay, never, False, t_stop, name, probes), top=True)
-    data = read_wrdata(sim.path(f"{name}.txt"))
-    if data["time"][-1] < 0.99 * t_stop:
-        raise RuntimeError(f"{name}: stopped at {data['time'][-1]:.3e} s")
-    return data
+# TEN CYCLES ON THE WHOLE DECK
+def whole_deck(presets, ic, ref_delay, releases, pump_on, t_stop, name, probes):
+    """Sources, lane loads, presets and the transient of `ribspur_top`."""
+    lines = [
+        f".include {HERE / 'lane_load.spice'}",
+        *supplies(LOOP_SUPPLIES + CLOCK_SUPPLIES + ("load",)),
+        *reference_and_releases(ref_delay, releases),
+        *static_controls(pump_on, presets["band"]),
+        "* DEVICE UNDER TEST AND LANE LOADS",
+        "* The lane loads draw from a supply of their own, counted in the total.",
+        f"xtop {TOP_PORTS} ribspur_top",
+        *[f"xload_{lane} vdd_load 0 lane_{lane} lane_load" for lane in ("i", "q", "ib", "qb")],
+    ]
+    currents = [f"i(v_{supply})" for supply in LOOP_SUPPLIES + CLOCK_SUPPLIES + ("load",)]
+    return "\n".join(lines + transient(ic, probes, t_stop, LOCKED_STEP, name, currents))
 
 
-def place_reference(sim, presets, offset, log):
-    """vctrl, vdl, reference delay and PFD releases for the main run.
+def whole_ic(sim, vctrl, offset, vdl):
+    """Node presets: filter and DLL as in the settling run, a kick for the tank, the divider reset."""
+    ic = loop_ic("xtop.xloop.", vctrl, offset, vdl, sim.vdd)
+    ic.update({"xtop.xclock.outp": 0.5 * sim.vdd + 0.05, "xtop.xclock.outn": 0.5 * sim.vdd - 0.05})
+    ic.update({f"xtop.xclock.xdiv16.qb{k}": sim.vdd for k in range(1, 5)})
+    ic.update({f"xtop.xclock.xdiv16.q{k}": 0.0 for k in range(1, 5)})
+    return ic
 
-    The first pre-run gives the whole deck's VCO frequency at the VCO bench's vctrl (the lane
+
+def place_reference(sim, presets, log):
+    """vctrl, reference delay and PFD releases that start the whole deck in lock.
+
+    The pre-run gives the whole deck's VCO frequency at the VCO bench's vctrl (the lane
     buffers, divider and wires pull it from that bench's figure), the divider's edges and the
-    droop of vdl before the first reference edge. The second starts exactly as the main
-    run will, so the taps it shows are the taps the PFDs will see.
+    master taps' delays from their reference edges.
     """
-    # no filter offset here: C would pull vctrl down by it within a few R C1, before the
-    # frequency is read
-    first = pre_run(sim, presets, initial_conditions(sim, presets, presets["vctrl"], 0.0, presets["vdl"]),
-                    PRE_REF_DELAY, PRE_RUN, "loop_pre", ["v(ref)", "v(fb)", "v(xtop.vdl)", "v(lane_i)"])
-    t = first["time"]
-    # The frequency is still rising at the end of the pre-run, with a time constant of 40 to
-    # 60 ns after start-up, so the settled value is extrapolated from a fit.
-    lane = rising(first, "v(lane_i)", sim.vdd)
-    f_vco = 2 * measure.frequency(t, first["v(lane_i)"], 0.5 * sim.vdd, SETTLED)
+    prefix = "xtop.xloop."
+    probes = ["v(ref)", "v(fb)", "v(lane_i)"] + taps(prefix)[:PHASES]
+    never = [1.0] * PHASES
+    sim.run("locked_pre", "ribspur whole deck, pump off",
+            whole_deck(presets, whole_ic(sim, presets["vctrl"], 0.0, presets["vdl"]), PRE_REF_DELAY, never,
+                       False, PRE_RUN, "locked_pre", probes), top=True)
+    pre = read_wrdata(sim.path("locked_pre.txt"))
+    if pre["time"][-1] < 0.99 * PRE_RUN:
+        raise RuntimeError(f"locked_pre: stopped at {pre['time'][-1]:.3e} s")
+    # The frequency still rises at the end of the pre-run, with a time constant of 30 to 60 ns
+    # (the VCO's varactor bias ladder settling once the swing has built up), so the settled
+    # value is extrapolated from a fit.
+    t = pre["time"]
+    f_vco = 2 * measure.frequency(t, pre["v(lane_i)"], 0.5 * sim.vdd, SETTLED)
+    lane = rising(pre, "v(lane_i)", sim.vdd)
     f_settled, tau = measure.settled_frequency(lane[lane >= SETTLED])
     f_settled *= 2
     vctrl = presets["vctrl"] + (F_VCO - f_settled) / presets["kvco"]
-    ref = rising(first, "v(ref)", sim.vdd)
-    fb = rising(first, "v(fb)", sim.vdd)
-    if ref.size < 1 or fb.size < 2:
-        raise RuntimeError("pre-run: the reference or the divider gave too few edges")
+    ref = rising(pre, "v(ref)", sim.vdd)
+    fb = rising(pre, "v(fb)", sim.vdd)
+    if ref.size < 3 or fb.size < 2:
+        raise RuntimeError("locked_pre: the reference or the divider gave too few edges")
     fb_edge = fb[np.searchsorted(fb, FIRST_COMPARE)] if fb[-1] >= FIRST_COMPARE else fb[-1] + PERIOD
-    ref_edge = fb_edge - INITIAL_ERROR
+    ref_edge = fb_edge - LOCKED_ERROR
     ref_delay = ref_edge - PERIOD * np.floor((ref_edge - FIRST_REF) / PERIOD)
-    # the detector's preset dn pulse lowers vdl until the first reference edge; start vdl that
-    # much higher, at the rate the pre-run shows
-    droop = presets["vdl"] - np.interp(ref[0], t, first["v(xtop.vdl)"])
-    vdl = presets["vdl"] + droop / PRE_REF_DELAY * ref_delay
-    print(f"pre-run: VCO {f_vco / 1e9:.5f} GHz at vctrl {presets['vctrl']:.4f} V, settling to {f_settled / 1e9:.5f} GHz "
-          f"with tau {tau * 1e9:.1f} ns, preset vctrl {vctrl:.4f} V, "
-          f"reference delay {ref_delay * 1e9:.3f} ns, vdl lifted {(vdl - presets['vdl']) * 1e3:.1f} mV",
-          file=log, flush=True)
-
-    ic = initial_conditions(sim, presets, vctrl, offset, vdl)
-    second = pre_run(sim, presets, ic, ref_delay, ref_edge + PERIOD + 3e-9, "loop_start", ["v(ref)", "v(fb)"] + TAPS)
-    r_first, f_first = [], []
+    # master taps as delays from the reference edge before them; the release margin is a
+    # quarter period, far above their drift between the two runs
+    delays = []
     for k in range(1, PHASES + 1):
-        r = rising(second, f"v(xtop.r{k})", sim.vdd)
-        f = rising(second, f"v(xtop.f{k})", sim.vdd)
-        r = r[r > ref_edge]
-        if r.size < 1 or f.size < 1:
-            raise RuntimeError(f"start run: tap {k} of a line gave no edge after the first compare")
-        r_first.append(r[0])
-        f_first.append(f[np.argmin(np.abs(f - r[0] - INITIAL_ERROR))])
-    releases = release_times(r_first, f_first)
-    print(f"start run: r_k {np.round(np.array(r_first) * 1e9, 3)} ns, f_k {np.round(np.array(f_first) * 1e9, 3)} ns, "
+        r = rising(pre, f"v({prefix}r{k})", sim.vdd)
+        if r.size < 1:
+            raise RuntimeError(f"locked_pre: master tap {k} gave no edge")
+        # the tap's edge for the last but one reference edge is the one nearest k quarter periods on
+        nearest = r[np.argmin(np.abs(r - ref[-2] - k * PERIOD / PHASES))]
+        delays.append(nearest - ref[-2])
+    r_first = ref_edge + np.array(delays)
+    releases = release_times(r_first, r_first + LOCKED_ERROR)
+    print(f"locked pre-run: VCO {f_vco / 1e9:.5f} GHz at vctrl {presets['vctrl']:.4f} V, settling to "
+          f"{f_settled / 1e9:.5f} GHz with tau {tau * 1e9:.1f} ns, preset vctrl {vctrl:.4f} V, "
+          f"first compare {ref_edge * 1e9:.3f} ns, tap delays {np.round(np.array(delays) * 1e9, 3)} ns, "
           f"releases {np.round(releases * 1e9, 3)} ns", file=log, flush=True)
-    return ic, ref_delay, releases, vctrl
+    return vctrl, ref_delay, ref_edge, releases
 
 
-def analyse(data, vdd, releases):
-    """Skews of the four PFDs after their release, lock over the last cycles, settling and power."""
+def locked_run(sim, presets, vctrl, ref_delay, ref_edge, releases):
+    """Ten reference cycles of the whole deck from lock with feedback LOCKED_ERROR late."""
+    t_stop = ref_edge + (LOCKED_CYCLES - 0.5) * PERIOD + 0.5e-9
+    prefix = "xtop.xloop."
+    probes = ["v(ref)", "v(fb)", "v(vctrl)", "v(late)"] + taps(prefix) + pump_nodes(prefix)
+    start = time.time()
+    sim.run("locked_main", "ribspur whole deck, ten cycles from lock",
+            whole_deck(presets, whole_ic(sim, vctrl, 0.0, presets["vdl"]), ref_delay, releases, True, t_stop,
+                       "locked_main", probes), top=True)
+    minutes = (time.time() - start) / 60
+    data = read_wrdata(sim.path("locked_main.txt"))
+    if data["time"][-1] < 0.99 * t_stop:
+        raise RuntimeError(f"locked run stopped at {data['time'][-1]:.3e} s")
+    return data, minutes
+
+
+def ten_cycles(data, vdd, first_compare, vctrl_preset, cycles=LOCKED_CYCLES, period=PERIOD):
+    """Counts, skews, correction and power by supply over the ten cycles from lock."""
+    t = data["time"]
+    t0 = first_compare - 0.5 * period
+    t1 = t0 + cycles * period
+    if t[-1] < t1 - 1e-12:
+        raise ValueError(f"data end at {t[-1]:.6g} s, before the last cycle's end {t1:.6g} s")
+    ref = rising(data, "v(ref)", vdd)
+    fb = rising(data, "v(fb)", vdd)
+    ref_count = int(np.count_nonzero((ref >= t0) & (ref < t1)))
+    fb_count = int(np.count_nonzero((fb >= t0) & (fb < t1)))
+    first, last = [], []
+    for k in range(1, PHASES + 1):
+        r = rising(data, f"v(xtop.xloop.r{k})", vdd)
+        f = rising(data, f"v(xtop.xloop.f{k})", vdd)
+        times, skews = measure.pair_skews(r[(r >= t0) & (r < t1)], f, period)
+        if times.size < 2:
+            raise ValueError(f"PFD {k}: fewer than two compares in the ten cycles")
+        first.append(skews[0])
+        last.append(skews[-1])
+    rise = measure.window_mean(t, data["v(vctrl)"], t1 - period, t1) - vctrl_preset
+    start_error = float(np.mean(first))
+    end_error = float(np.mean(last))
+    correct = bool(np.sign(rise) == np.sign(start_error) and abs(rise) >= CORRECTION_MIN
+                   and abs(end_error) < abs(start_error))
+    power = {}
+    for supply in LOOP_SUPPLIES + CLOCK_SUPPLIES + ("load",):
+        power[supply] = measure.average_power(t, data[f"i(v_{supply})"], vdd, t0 + 2 * period, t1)
+    late = measure.high_time(t, data["v(late)"], 0.5 * vdd, t0 + 2 * period, t1)
+    return {"ref_count": ref_count, "fb_count": fb_count, "count_ok": int(ref_count == fb_count == cycles),
+            "start_error": start_error, "end_error": end_error, "vctrl_rise": float(rise),
+            "correction_ok": int(correct), "power": power, "late_high": late}
+
+
+# SETTLING ANALYSIS
+def cycle_errors(skews, first_ref, period=PERIOD):
+    """Mean of the four PFD errors (s) for each reference cycle in which all four compared.
+
+    PFD k's compare at r_k belongs to the reference edge k quarter periods and its buffer
+    delay before it. Returns (cycle numbers from the edge at first_ref, mean errors).
+    """
+    if len(skews) != PHASES:
+        raise ValueError(f"skews: expected {PHASES} PFDs, got {len(skews)}")
+    period = measure._number(period, "period", positive=True)
+    by_cycle = {}
+    for k, (times, values) in enumerate(skews, start=1):
+        times = measure._array(times, f"PFD {k} times", allow_empty=True)
+        values = measure._array(values, f"PFD {k} skews", allow_empty=True)
+        if times.size != values.size:
+            raise ValueError(f"PFD {k}: times and skews differ in length")
+        cycles = np.rint((times - k * period / PHASES - first_ref) / period).astype(int)
+        if np.unique(cycles).size != cycles.size:
+            raise ValueError(f"PFD {k}: two compares in one reference cycle")
+        for cycle, value in zip(cycles, values):
+            by_cycle.setdefault(int(cycle), {})[k] = float(value)
+    whole = sorted(n for n, pfds in by_cycle.items() if len(pfds) == PHASES and n >= 0)
+    if not whole:
+        raise ValueError("no reference cycle in which all four PFDs compared")
+    return np.array(whole), np.array([np.mean(list(by_cycle[n].values())) for n in whole])
+
+
+def model_gap(run_errors, model_errors, initial_error):
+    """Largest gap between two error sequences, as a share (%) of the initial error."""
+    run_errors = measure._array(run_errors, "run_errors")
+    model_errors = measure._array(model_errors, "model_errors")
+    if run_errors.size != model_errors.size:
+        raise ValueError("run_errors and model_errors differ in length")
+    initial_error = measure._number(initial_error, "initial_error")
+    if initial_error == 0:
+        raise ValueError("initial_error: zero")
+    return float(100 * np.max(np.abs(run_errors - model_errors)) / abs(initial_error))
+
+
+def model_errors(presets, vlock, data, first_ref, cycles, e0):
+    """The z-domain model's mean PFD error at each cycle, from the run's filter state at first_ref."""
+    # the run starts both lines at exactly one period, from the DLL bench's lock point
+    model = ZLoop(fit.loop_params(presets, PERIOD))
+    model.reset(e0, 0.0)
+    t = data["time"]
+    model.state[:3] = [np.interp(first_ref, t, data[probe]) - vlock
+                       for probe in ("v(xloop.cp_out)", "v(xloop.xlpf.vz)", "v(vctrl)")]
+    errors = [e0]
+    for _ in range(cycles - 1):
+        errors.append(model.cycle(True))
+    return np.array(errors)
+
+
+def analyse(data, vdd, releases, prefix="xloop."):
+    """Skews of the four PFDs after their release, lock over the last cycles and settling."""
     t = data["time"]
     skews = []
     for k in range(1, PHASES + 1):
-        r = rising(data, f"v(xtop.r{k})", vdd)
-        f = rising(data, f"v(xtop.f{k})", vdd)
+        r = rising(data, f"v({prefix}r{k})", vdd)
+        f = rising(data, f"v({prefix}f{k})", vdd)
         times, values = measure.pair_skews(r[r > releases[k - 1]], f, PERIOD)
         if times.size == 0:
             raise RuntimeError(f"PFD {k} compared no edges after its release")
@@ -233,16 +420,15 @@ def analyse(data, vdd, releases):
     lock = measure.lock_criterion(rising(data, "v(ref)", vdd), rising(data, "v(fb)", vdd), skews,
                                   t, data["v(vctrl)"], t_end, PERIOD, CYCLES, SKEW_LIMIT)
     wrong = [k for k in range(1, PHASES + 1)
-             if measure.wrong_cycle(t, data[f"v(xtop.up{k})"], data[f"v(xtop.dn{k})"], 0.5 * vdd, PERIOD, t0, t_end)]
+             if measure.wrong_cycle(t, data[f"v({prefix}up{k})"], data[f"v({prefix}dn{k})"], 0.5 * vdd, PERIOD, t0, t_end)]
     first = min(range(PHASES), key=lambda k: skews[k][0][0])
     start = skews[first][0][0]
     settles = [measure.settle_time(times, values, SKEW_LIMIT) for times, values in skews]
     settle = None if any(s is None for s in settles) else max(settles) - start
-    power = measure.average_power(t, data["i(vsupply)"], vdd, t0, t_end)
     return {"locked": int(lock["locked"] and not wrong), "wrong_cycle_pfds": len(wrong),
             "init_error_ns": skews[first][1][0] * 1e9,
             "settle_us": (settle * 1e6) if settle is not None else (t_end - start) * 1e6,
-            "power_mw": power * 1e3, "worst_skew_ps": lock["worst_skew"] * 1e12,
+            "worst_skew_ps": lock["worst_skew"] * 1e12,
             "vctrl_step_mv": lock["vctrl_step"] * 1e3, "ref_count": lock["ref_count"],
             "fb_count": lock["fb_count"], "wrong": wrong,
             "end_skews_ps": [float(values[-1] * 1e12) for _, values in skews]}, skews
@@ -265,7 +451,8 @@ def plot(data, skews, vctrl, png, corner):
     bottom.set_ylabel("vctrl - preset (mV)")
     bottom.set_xlabel("time (ns)")
     bottom.grid(alpha=0.3)
-    top.set_title(f"Lock transient, transistor loop at {corner} (schematic, benches/loop.py)")
+    top.set_title(f"Lock transient at {corner}: reference side on transistors, behavioural VCO "
+                  "(schematic, benches/loop.py)", fontsize=9)
     fig.tight_layout()
     fig.savefig(png)
     plt.close(fig)
@@ -274,40 +461,72 @@ def plot(data, skews, vctrl, png, corner):
 # MAIN
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--stop", type=float, default=460e-9, help="simulated time of the whole deck (s)")
+    parser.add_argument("bench", nargs="?", choices=("model", "loop"), default="loop",
+                        help="model: the blocks and the z-domain model only; loop: then the transistor runs")
     parser.add_argument("--plot", help="write the lock transient to this PNG")
+    parser.add_argument("--skip-locked", action="store_true", help="settling run only (design runs)")
     args = parser.parse_args()
-    sim = Sim("loop")
-    log = open(sim.path("loop_bench.log"), "w")
+    sim = Sim(args.bench)
+    log = open(sim.path(f"{args.bench}_bench.log"), "w")
+    print(f"corner {sim.corner}, vdd {sim.vdd} V, {sim.temp} C", file=log, flush=True)
 
-    presets = block_presets(sim)
+    if args.bench == "model":
+        for name, value in fit.model_figures(sim, log).items():
+            figure(name, value)
+        return
+
+    presets = fit.block_presets(sim, log)
     # the pump's drains and the VCO's varactor wells load the filter's two ends
     loop = Loop(presets["r"], presets["c"], presets["c1"] + C_PUMP, presets["r2"], presets["c2"] + C_VCO,
                 presets["icp"], presets["kvco"])
     offset, predicted = best_offset(loop, INITIAL_ERROR, SKEW_LIMIT)
     print(f"presets {presets}\nfilter offset {offset * 1e3:.1f} mV, predicted settling {predicted * 1e9:.0f} ns",
           file=log, flush=True)
-    ic, ref_delay, releases, vctrl = place_reference(sim, presets, offset, log)
 
-    start = time.time()
-    text = sim.run("loop_main", "ribspur closed loop",
-                   deck(presets, ic, ref_delay, releases, True, args.stop, "loop_main"), top=True)
-    minutes = (time.time() - start) / 60
-    data = read_wrdata(sim.path("loop_main.txt"))
-    result, skews = analyse(data, sim.vdd, releases)
-    print(f"wrong-cycle PFDs {result['wrong']}, last skews {np.round(result['end_skews_ps'], 1)} ps, "
-          f"counts {result['ref_count']} ref, {result['fb_count']} fb", file=log, flush=True)
-    accepted = [line for line in text.splitlines() if line.strip().startswith("Accepted timepoints")]
-    steps = int(accepted[-1].split("=")[1]) if accepted else data["time"].size
+    vctrl, ref_delay, ref_edge, releases = place_reference(sim, presets, log)
+    # the behavioural VCO keeps the corner's Kvco and meets 3.2 GHz where the whole deck does
+    settle_presets = dict(presets, vctrl=vctrl)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        settle_job = pool.submit(settling_run, sim, settle_presets, offset, log)
+        locked_job = None if args.skip_locked else pool.submit(
+            locked_run, sim, presets, vctrl, ref_delay, ref_edge, releases)
+        data, settle_releases, first_ref, settle_minutes = settle_job.result()
+        locked = locked_job.result() if locked_job else None
 
-    for name in ("locked", "init_error_ns", "settle_us", "power_mw"):
+    result, skews = analyse(data, sim.vdd, settle_releases)
+    numbers, run_errors = cycle_errors(skews, first_ref)
+    if numbers[0] != 0 or np.any(np.diff(numbers) != 1):
+        raise RuntimeError(f"settling run: cycles {numbers[:4]}... are not whole from the first compare")
+    modelled = model_errors(presets, vctrl, data, first_ref, run_errors.size, run_errors[0])
+    gap = model_gap(run_errors, modelled, run_errors[0])
+    np.savetxt(sim.path("step_compare.txt"), np.column_stack([numbers, run_errors, modelled]),
+               header="cycle run_error_s model_error_s")
+    print(f"settling run: wrong-cycle PFDs {result['wrong']}, last skews {np.round(result['end_skews_ps'], 1)} ps, "
+          f"counts {result['ref_count']} ref, {result['fb_count']} fb, {settle_minutes:.1f} min", file=log, flush=True)
+    for name in ("init_error_ns", "settle_us", "worst_skew_ps", "vctrl_step_mv", "wrong_cycle_pfds"):
         figure(name, result[name])
-    figure("steps", steps)
-    figure("sim_minutes", round(minutes, 2))
-    for name in ("worst_skew_ps", "vctrl_step_mv", "wrong_cycle_pfds"):
-        figure(name, result[name])
+    figure("settle_locked", result["locked"])
+    figure("step_error_pct", gap)
+    figure("settle_minutes", round(settle_minutes, 2))
+    locked_ok = 1
+    if locked:
+        cycles_data, minutes = locked
+        ten = ten_cycles(cycles_data, sim.vdd, ref_edge, vctrl)
+        print(f"ten cycles: {ten}", file=log, flush=True)
+        figure("cycles_ref_count", ten["ref_count"])
+        figure("cycles_fb_count", ten["fb_count"])
+        figure("cycles_start_error_ps", ten["start_error"] * 1e12)
+        figure("cycles_end_error_ps", ten["end_error"] * 1e12)
+        figure("cycles_vctrl_rise_mv", ten["vctrl_rise"] * 1e3)
+        figure("cycles_correction_ok", ten["correction_ok"])
+        figure("cycles_minutes", round(minutes, 2))
+        figure("power_mw", sum(ten["power"].values()) * 1e3)
+        for supply, watts in ten["power"].items():
+            figure(f"power_{supply}_mw", watts * 1e3)
+        locked_ok = ten["count_ok"] and ten["correction_ok"]
+    figure("locked", int(result["locked"] and locked_ok and locked is not None))
     figure("preset_band", presets["band"])
-    figure("preset_vctrl_v", vctrl)
+    figure("preset_vctrl_v", presets["vctrl"])
     figure("preset_vdl_v", presets["vdl"])
     figure("kvco_mhz_per_v", presets["kvco"] / 1e6)
     figure("icp_ua", presets["icp"] * 1e6)

@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-TOP_LEVELS = ("ribspur_top",)
+TOP_LEVELS = ("ribspur_loop", "ribspur_clock", "ribspur_top")
 
 
 class SimulationError(RuntimeError):

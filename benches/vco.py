@@ -1,5 +1,6 @@
 import argparse
 import csv
+import os
 import sys
 import time
 from pathlib import Path
@@ -35,7 +36,7 @@ vddvco vddv 0 {{vdd}}
 ren vdd en 10k
 
 * BIAS
-xbias vdd vss en vsearch ib_cp ib_vco ib_cml ib_dl ib_pb ib_mon bias
+xbias vdd vss en vsearch ib_cp ib_vco ib_cml ib_pb bias
 vib ib_vco ibv 0
 
 * CONTROL AND BAND CODE
@@ -225,7 +226,24 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--plot", action="store_true",
                         help="write docs/plots/vco_tuning.png from the band_curves.csv of each corner run")
+    parser.add_argument("--points", type=int, default=POINTS,
+                        help="vctrl points a band; the rows use only each band's two ends")
+    parser.add_argument("--cases", metavar="CSV",
+                        help="copy this corner's band_curves.csv, from a run by hand, to CSV for the logic bench")
     args = parser.parse_args()
+
+    if args.cases:
+        corner = os.environ.get("SIGNOFF_CORNER", "tt")
+        source = ROOT / "build" / "work" / "vco" / corner / "band_curves.csv"
+        if not source.exists():
+            sys.exit(f"no {source.relative_to(ROOT)}: run the bench at {corner} first")
+        rows = read_csv(source)
+        figures(rows)
+        write_csv(rows, args.cases)
+        table = Path(args.cases).read_text()
+        Path(args.cases).write_text(f"# benches/vco.py --cases, corner {corner}, schematic, "
+                                    f"from {source.relative_to(ROOT)}\n" + table)
+        return
 
     if args.plot:
         tables = {}
@@ -242,7 +260,9 @@ def main():
 
     sim = Sim("vco")
     start = time.time()
-    points = [(code, v) for code in range(BANDS) for v in vctrl_points(sim.vdd)]
+    if args.points < 2:
+        sys.exit("vco bench: --points must be at least 2, the ends of each band")
+    points = [(code, v) for code in range(BANDS) for v in vctrl_points(sim.vdd, args.points)]
     try:
         rows = sweep(sim, points)
         write_csv(rows, sim.path("band_curves.csv"))

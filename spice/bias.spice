@@ -1,4 +1,4 @@
-.subckt bias vdd vss en vsearch ib_cp ib_vco ib_cml ib_dl ib_pb ib_mon
+.subckt bias vdd vss en vsearch ib_cp ib_vco ib_cml ib_pb
 
 * ENABLE
 xie_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ enable inverter
@@ -34,8 +34,8 @@ xrs11 rs10 vss vss sky130_fd_pr__res_high_po_0p69 l=3.9 $ lower four
 * REFERENCE CURRENT, VDD/2 OVER 44k
 * Same width as the loop filter's R, so the head share and the tempco match and Icp R
 * follows VDD alone.
-xref_m rm pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA, four 5 uA units
-xref_c vr pcas rm vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, same drain bias as the outputs
+xref_m rm pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA, four 5 uA units
+xref_c vr pcas rm vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, same drain bias as the outputs
 xrb1 vr rb1 vss sky130_fd_pr__res_high_po_1p41 l=23 $ about 5.5k a segment
 xrb2 rb1 rb2 vss sky130_fd_pr__res_high_po_1p41 l=23 $ eight segments, 44k
 xrb3 rb2 rb3 vss sky130_fd_pr__res_high_po_1p41 l=23 $ eight segments
@@ -52,7 +52,7 @@ xota_a da vr tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 p
 xota_b pbias vref tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ input pair
 xota_la da da vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ load, one mirror unit
 xota_lb pbias da vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ load, one mirror unit
-xota_t tail nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA tail
+xota_t tail nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA tail
 
 * TAIL AND CASCODE BIAS
 xnb_p nb pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 5 uA
@@ -69,17 +69,13 @@ xsu_d su enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 xst pbias su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ kick
 
 * OUTPUTS, 5 uA UNITS
-xcp_m cpm pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 25 uA
-xcp_c ib_cp pcas cpm vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
-xvco_m vcom pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 100 uA
-xvco_c ib_vco pcas vcom vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
-xcml_m cmlm pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 100 uA
-xcml_c ib_cml pcas cmlm vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
-xdl_m dlm pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA
-xdl_c ib_dl pcas dlm vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
-xpb_m pbm pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 80 uA, eight buffers
-xpb_c ib_pb pcas pbm vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
-xmon_m monm pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA
-xmon_c ib_mon pcas monm vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
+xcp_m cpm pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=5 mult=5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 25 uA
+xcp_c ib_cp pcas cpm vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=5 mult=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
+xvco_m vcom pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=20 mult=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 100 uA
+xvco_c ib_vco pcas vcom vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=20 mult=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
+xcml_m cmlm pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=20 mult=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 100 uA
+xcml_c ib_cml pcas cmlm vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=20 mult=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
+xpb_m pbm pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=16 mult=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 80 uA, eight buffers
+xpb_c ib_pb pcas pbm vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=16 mult=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
 
 .ends bias

@@ -25,10 +25,10 @@ xs a ib x vss sky130_fd_pr__nfet_01v8 w=19 l=0.5 ad=5.51 as=5.51 pd=38.58 ps=38.
 * Equal units keep the binary ratio at every corner, since the MIM edge term is large at this
 * size. A switch grounds its units' lower plates; open, the plates follow the ramp node.
 xsw0 g0 t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 0, one finger a unit
-xsw1 g1 t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 $ bit 1, one finger a unit
-xsw2 g2 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ bit 2, one finger a unit
-xsw3 g3 t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 $ bit 3, one finger a unit
-xsw4 g4 t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 $ bit 4, one finger a unit
+xsw1 g1 t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2 $ bit 1, one finger a unit
+xsw2 g2 t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4 $ bit 2, one finger a unit
+xsw3 g3 t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8 $ bit 3, one finger a unit
+xsw4 g4 t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16 $ bit 4, one finger a unit
 xc0_0 a g0 sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ unit, 3.6 fF at tt, for 15 ps on 300 uA
 xc1_0 a g1 sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ bit 1 unit
 xc1_1 a g1 sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ bit 1 unit

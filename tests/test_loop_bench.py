@@ -48,3 +48,157 @@ def test_release_unequal_errors_in_both_orders():
 def test_release_refuses(r, f):
     with pytest.raises(ValueError):
         loop.release_times(r, f, T)
+
+
+# FEEDBACK PHASE OF THE BEHAVIOURAL DIVIDER
+@pytest.mark.parametrize("edge", [13.08e-9, 3.5e-9, 10e-9])
+def test_fb_phase_puts_the_rising_edge_there(edge):
+    phase = loop.fb_phase_for(edge)
+    assert 0 <= phase < 1
+    # sin(2 pi (t / T + phase)) rises through zero where the argument is a whole number
+    assert abs(((edge / T + phase) + 1e-9) % 1.0) < 1e-6
+
+
+# TEN CYCLES FROM LOCK
+VDD = 1.8
+
+
+def _square(t, rises, width=5e-9, edge=20e-12):
+    v = np.zeros_like(t)
+    for r in rises:
+        v = np.maximum(v, np.clip((t - r) / edge, 0, 1) * np.clip((r + width - t) / edge + 1, 0, 1))
+    return VDD * np.clip(v, 0, 1)
+
+
+def _cycles(lag_start=100e-12, lag_end=50e-12, vctrl_rise=10e-3, drop_fb=None, currents=None):
+    first = 20e-9
+    t = np.arange(0, first + 10 * T, 5e-12)
+    refs = first + T * np.arange(-1, 10)
+    lags = np.interp(refs, [refs[1], refs[-1]], [lag_start, lag_end])
+    fbs = refs + lags
+    if drop_fb is not None:
+        fbs = np.delete(fbs, drop_fb)
+    data = {"time": t, "v(ref)": _square(t, refs), "v(fb)": _square(t, fbs)}
+    for k in range(1, 5):
+        data[f"v(xtop.xloop.r{k})"] = _square(t, refs + k * T / 4)
+        data[f"v(xtop.xloop.f{k})"] = _square(t, fbs + k * T / 4)
+    data["v(vctrl)"] = 0.9 + vctrl_rise * np.clip((t - first) / (8 * T), 0, 1)
+    data["v(late)"] = np.zeros_like(t)
+    for supply in loop.LOOP_SUPPLIES + loop.CLOCK_SUPPLIES + ("load",):
+        data[f"i(v_{supply})"] = np.full_like(t, -(currents or {}).get(supply, 0.0))
+    return data, first
+
+
+def test_ten_cycles_counts_and_correction():
+    data, first = _cycles()
+    result = loop.ten_cycles(data, VDD, first, 0.9)
+    assert result["ref_count"] == 10 and result["fb_count"] == 10 and result["count_ok"] == 1
+    assert result["start_error"] == pytest.approx(100e-12, abs=2e-12)
+    assert result["end_error"] == pytest.approx(55e-12, abs=6e-12)
+    assert result["vctrl_rise"] == pytest.approx(10e-3, abs=1e-4)
+    assert result["correction_ok"] == 1
+
+
+@pytest.mark.parametrize("lag, rise", [(100e-12, -10e-3), (-100e-12, 10e-3)])
+def test_ten_cycles_wrong_sign_is_no_correction(lag, rise):
+    data, first = _cycles(lag_start=lag, lag_end=lag / 2, vctrl_rise=rise)
+    assert loop.ten_cycles(data, VDD, first, 0.9)["correction_ok"] == 0
+
+
+def test_ten_cycles_fb_lead_corrected_downwards():
+    data, first = _cycles(lag_start=-100e-12, lag_end=-40e-12, vctrl_rise=-10e-3)
+    result = loop.ten_cycles(data, VDD, first, 0.9)
+    assert result["start_error"] < 0 and result["correction_ok"] == 1
+
+
+def test_ten_cycles_error_growing_is_no_correction():
+    data, first = _cycles(lag_start=100e-12, lag_end=150e-12)
+    assert loop.ten_cycles(data, VDD, first, 0.9)["correction_ok"] == 0
+
+
+def test_ten_cycles_missing_fb_edge_fails_the_count():
+    data, first = _cycles(drop_fb=5)
+    result = loop.ten_cycles(data, VDD, first, 0.9)
+    assert result["fb_count"] == 9 and result["count_ok"] == 0
+
+
+def test_ten_cycles_power_by_supply():
+    data, first = _cycles(currents={"vco": 1e-3, "lane": 2e-3})
+    power = loop.ten_cycles(data, VDD, first, 0.9)["power"]
+    assert power["vco"] == pytest.approx(1.8e-3, rel=1e-9)
+    assert power["lane"] == pytest.approx(3.6e-3, rel=1e-9)
+    assert power["bias"] == 0.0
+
+
+def test_ten_cycles_short_data_fails():
+    data, first = _cycles()
+    cut = data["time"] < first + 5 * T
+    with pytest.raises(ValueError):
+        loop.ten_cycles({name: column[cut] for name, column in data.items()}, VDD, first, 0.9)
+
+
+def test_ten_cycles_missing_probe_fails():
+    data, first = _cycles()
+    del data["v(late)"]
+    with pytest.raises(KeyError):
+        loop.ten_cycles(data, VDD, first, 0.9)
+
+
+# STEP RESPONSE AGAINST THE MODEL
+def _compares(first_ref, values_by_pfd, start_cycle=0, delay=0.8e-9):
+    skews = []
+    for k, values in enumerate(values_by_pfd, start=1):
+        n = np.arange(start_cycle, start_cycle + len(values))
+        skews.append((first_ref + n * T + k * T / 4 + delay, np.array(values, dtype=float)))
+    return skews
+
+
+def test_cycle_errors_mean_of_four():
+    values = [[1e-9, 0.5e-9, 0.1e-9], [1.1e-9, 0.6e-9, 0.2e-9], [0.9e-9, 0.4e-9, 0.0], [1e-9, 0.5e-9, 0.1e-9]]
+    numbers, errors = loop.cycle_errors(_compares(12e-9, values), 12e-9)
+    assert list(numbers) == [0, 1, 2]
+    assert np.allclose(errors, [1e-9, 0.5e-9, 0.1e-9], rtol=0, atol=1e-15)
+
+
+def test_cycle_errors_drops_partial_and_earlier_cycles():
+    values = [[1e-9] * 3] * 4
+    skews = _compares(12e-9, values)
+    # PFD 4 also compared on the edge before the first, and PFD 2 missed cycle 2
+    times, vals = skews[3]
+    skews[3] = (np.concatenate([[times[0] - T], times]), np.concatenate([[5e-9], vals]))
+    skews[1] = (skews[1][0][:2], skews[1][1][:2])
+    numbers, errors = loop.cycle_errors(skews, 12e-9)
+    assert list(numbers) == [0, 1]
+    assert np.allclose(errors, 1e-9)
+
+
+def test_cycle_errors_refuses_two_compares_in_a_cycle():
+    skews = _compares(12e-9, [[1e-9] * 2] * 4)
+    skews[0] = (np.array([12e-9 + T / 4, 12e-9 + T / 4 + 1e-9]), np.array([1e-9, 1e-9]))
+    with pytest.raises(ValueError):
+        loop.cycle_errors(skews, 12e-9)
+
+
+@pytest.mark.parametrize("count", [3, 5])
+def test_cycle_errors_refuses_wrong_pfd_count(count):
+    with pytest.raises(ValueError):
+        loop.cycle_errors(_compares(12e-9, [[1e-9]] * count), 12e-9)
+
+
+def test_model_gap_largest_share_in_both_orders():
+    run = [1e-9, 0.5e-9, 0.1e-9]
+    model = [1e-9, 0.4e-9, 0.12e-9]
+    assert loop.model_gap(run, model, 1e-9) == pytest.approx(10.0)
+    assert loop.model_gap(model, run, 1e-9) == pytest.approx(10.0)
+    assert loop.model_gap(run, model, -2e-9) == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("run, model, e0", [
+    ([1e-9, 0.5e-9], [1e-9], 1e-9),
+    ([1e-9], [1e-9], 0.0),
+    ([], [], 1e-9),
+    ([np.nan], [1e-9], 1e-9),
+])
+def test_model_gap_refuses(run, model, e0):
+    with pytest.raises(ValueError):
+        loop.model_gap(run, model, e0)

@@ -6,22 +6,18 @@ vss vss 0 0
 ven ens 0 pwl(0 0 100n 0 101n {vdd} 3u {vdd} 3.001u 0)
 ren ens en 1k $ logic driver
 
-xbias vdd vss en vsearch cp vco cml dl pb mon bias
+xbias vdd vss en vsearch cp vco cml pb bias
 
 * LOADS: CONSUMER DIODES, AMMETERS IN SERIES
 * vsearch is left open, as it is while the pump's force switch is off.
 vacp cp cpd 0
 vavco vco vcod 0
 vacml cml cmld 0
-vadl dl dld 0
 vapb pb pbd 0
-vamon mon mond 0
 xlcp cpd cpd vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pump reference diode
-xlvco vcod vcod vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ VCO tail diode
-xlcml cmld cmld vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the divider's own diode
-xldl dld dld vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long diode, highest Vgs
-xlpb pbd pbd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eight buffer diodes
-xlmon mond mond vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ monitor diode
+xlvco vcod vcod vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ VCO tail diode
+xlcml cmld cmld vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the divider's own diode
+xlpb pbd pbd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eight buffer diodes
 
 * FILTER RESISTOR, ONE LPF SEGMENT
 vrt rt 0 1
@@ -33,9 +29,7 @@ tran 1n 4u 0 2n
 meas tran icp avg i(vacp) from=2.5u to=2.9u
 meas tran ivco avg i(vavco) from=2.5u to=2.9u
 meas tran icml avg i(vacml) from=2.5u to=2.9u
-meas tran idl avg i(vadl) from=2.5u to=2.9u
 meas tran ipb avg i(vapb) from=2.5u to=2.9u
-meas tran imon avg i(vamon) from=2.5u to=2.9u
 meas tran idd avg i(vdd) from=2.5u to=2.9u
 meas tran vs avg v(vsearch) from=2.5u to=2.9u
 meas tran ton when i(vacp)=22.5u rise=1
@@ -51,8 +45,8 @@ meas tran vsu avg v(xbias.su) from=2.5u to=2.9u
 meas tran vcpm avg v(xbias.cpm) from=2.5u to=2.9u
 let rseg = -1/i(vrt)[0]
 let icpr = 40*icp*2*rseg
-let own = (-idd - icp - ivco - icml - idl - ipb - imon)*mean(v(vdd))
-let delivered = (icp + ivco + icml + idl + ipb + imon)*mean(v(vdd))
+let own = (-idd - icp - ivco - icml - ipb)*mean(v(vdd))
+let delivered = (icp + ivco + icml + ipb)*mean(v(vdd))
 echo "rseg = $&rseg"
 echo "icp_x_rlpf = $&icpr"
 echo "own_power = $&own"

@@ -15,7 +15,7 @@ vddvco vddv 0 {vdd}
 ren vdd en 10k
 
 * BIAS
-xbias vdd vss en vsearch ib_cp ib_vco ib_cml ib_dl ib_pb ib_mon bias
+xbias vdd vss en vsearch ib_cp ib_vco ib_cml ib_pb bias
 
 * CONTROL AND BAND CODE THROUGH SOURCE RESISTANCE
 vctl vc 0 {vc}

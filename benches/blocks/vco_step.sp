@@ -13,7 +13,7 @@ vddvco vddv 0 {vdd}
 ren vdd en 10k
 
 * BIAS
-xbias vdd vss en vsearch ib_cp ib_vco ib_cml ib_dl ib_pb ib_mon bias
+xbias vdd vss en vsearch ib_cp ib_vco ib_cml ib_pb bias
 
 * CONTROL STEP AT 30 NS, BAND 7
 vctl vc 0 pwl(0 0.85 30n 0.85 30.1n 0.95)

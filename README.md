@@ -100,5 +100,5 @@ failed is on the pending list.
 | `model/` | the averaged loop used to choose the loop bench's presets |
 | `tests/` | pytest tests of the measurement code and bench helpers |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `docs/` | block contract, design notes, the review record (doc/design_review.rst), plots |
+| `docs/` | block contract, design notes, plots |
 | `doc/` | the design review record |
