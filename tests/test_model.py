@@ -280,7 +280,7 @@ def test_package_sized_and_underscored_values(tmp_path):
 
 
 # SEQUENCE
-def test_sequence_counted_by_hand():
+def test_sequence_spelt_out_from_the_rtl_states():
     # probe: settle, count start, window, echo, done; attempt: hold, release, pull-in, count
     # start, windows, echo, done; trim step: settle, integrate, strobe, sign wait
     cycles = sequence_cycles(read_package(PACKAGE), 4, 1)
@@ -360,8 +360,9 @@ def test_one_more_probe_cycle_in_cold_lock(tmp_path, made_up_lock):
     times = cold_lock(LOOP, one_more(tmp_path, "BAND_SETTLE_CYCLES"), 1.2e-6, 26e6)
     assert times["lock_windows"] == made_up_lock["lock_windows"]
     before, after = cycles_of(made_up_lock), cycles_of(times)
-    assert {step: after[step] - before[step] for step in STEPS} == {step: 1 if step == "retry" else 4 if step == "band"
-                                                                     else 0 for step in STEPS}
+    grows = dict.fromkeys(STEPS, 0)
+    grows.update(band=4, retry=1)
+    assert {step: after[step] - before[step] for step in STEPS} == grows
     assert times["cycles"] == made_up_lock["cycles"] + 5
 
 

@@ -78,32 +78,89 @@ from rst until the delay stays within 10 ps of where it settles.
 
 ## Cold lock
 
-The sequence is the logic's, counted in reference cycles from `rtl/ribspur_pkg.sv`:
+The cold lock follows `rtl/seq.sv` cycle by cycle, from the release of rst_n to LOCKED, with
+the counts of `rtl/ribspur_pkg.sv`. The cycles that the package does not name are constants
+in `model/coldlock.py`, each with the state that spends it. With the package as it stands and
+a lock at the fourth window, the steps are:
 
-| step | cycles |
-|---|---|
-| bias | BIAS_CYCLES |
-| DLL | DLL_CYCLES; the measured DLL lock must fit, or the model stops |
-| band search | BAND_BITS probes of BAND_SETTLE_CYCLES plus a window, the last one BAND_LAST_WINDOW_CYCLES |
-| PLL | RELEASE_CYCLES, then the lock wait from the slowest start |
-| one retry | DRIFT_CYCLES, BAND_SETTLE_CYCLES back at vsearch, and the PLL step again |
-| trim | 3 pairs x TRIM_BITS x (TRIM_SETTLE_CYCLES + TRIM_INTEGRATE_CYCLES) |
+| step | what the RTL spends | cycles |
+|---|---|---|
+| reset | two flops of `rstsync`, one in S_RESET | 3 |
+| bias | BIAS_CYCLES | 50 |
+| DLL | DLL_CYCLES; the DLL lock measured on the blocks must fit, or the model stops | 200 |
+| band search | BAND_BITS probes of BAND_SETTLE_CYCLES and one counted window, the last one BAND_LAST_WINDOW_CYCLES long | 3 x (8 + 64 + 7) + (8 + 160 + 7) = 412 |
+| PLL | P_HOLD (RELEASE_CYCLES + 2), P_WAIT (RELEASE_CYCLES + PULL_IN_CYCLES), the lock windows back to back | 4 + 32 + 1 + 4 x 75 + 6 = 343 |
+| one retry | an attempt in a wrong band to its first drift judgement, then P_RETRY (BAND_SETTLE_CYCLES) | 193 + 8 = 201 |
+| trim | 3 pairs x TRIM_BITS steps of TRIM_SETTLE_CYCLES, TRIM_INTEGRATE_CYCLES, T_STROBE (1) and T_SIGN (3) | 15 x 24 = 360 |
+| total | | 1569 (15.69 us) |
 
-The band search leaves the VCO, at vsearch, anywhere from one band step plus one count of
-the last window below the target to one count above it. One count is a quarter feedback
-cycle in the window, N fref/(4 W) at the VCO (5 MHz at W = 160). The PFD release puts the
-first compare within half a period either way. We try 9 phases by 5 frequencies and take the
-slowest.
+A counted window costs 7 cycles more than its length. `fbcount` opens it a cycle after
+`count_run` rises and takes its closing edge 5 cycles later, once three feedback flops and
+`u_ack` have echoed that edge back, and `seq` reads `done` a cycle after that. The lock
+windows run back to back, so an attempt pays one cycle before its first window and six after
+the window it ends on.
 
-The lock wait reads the loop as the lock detector does. Windows of LOCK_WINDOW_CYCLES run
-from pump on. A window is good when `late` stayed low (error above T/4 late or 3T/4 early)
-and the count moved by at most one quarter cycle since the last bad window. Lock comes at
-the LOCK_WINDOWS-th good window in a row, and must come within PLL_TIMEOUT_CYCLES. The
-model also counts the starts whose pull-in alone trips the drift check
-(`docs/notes/model-drift-pull-in.md`).
+### Lock wait
 
-The handshakes of the feedback counter, the PFDs' hold before release and the monitor's
-sign wait add a few cycles a window or a step. They are not counted.
+The pump comes on RELEASE_CYCLES after `release_pfd`, and the first lock window opens
+PULL_IN_CYCLES + 1 later. The count is read in quarter feedback cycles at each window edge
+and `late` two cycles after the compare it comes from (error above T/4 late or 3T/4 early).
+At each judgement the model applies the rules of `seq` in its order:
+
+- A pairing fault: `late` high through the window and the count within one of no change.
+- Drift: the count moved by DRIFT_COUNTS over the last DRIFT_CYCLES / LOCK_WINDOW_CYCLES
+  windows (two), judged once that many windows have ended.
+- A good window: `late` low throughout and the count within one of where the last bad window
+  left it. Lock is declared at the LOCK_WINDOWS-th good window in a row.
+
+No judgement counts at or after PLL_TIMEOUT_CYCLES from `release_pfd`, where the sequencer
+steps the band instead. The band search leaves the VCO, at vsearch, anywhere from one band
+step plus one count of the last window below the target to one count above it. One count is
+N fref/(4 W) at the VCO (5 MHz at W = 160). The first compare is within half a period either
+way. We try 9 phases by 5 frequencies and take the slowest start. A start that ends in a
+pairing fault, a drift or the timeout stops the model, because the logic would leave the
+band or release again. With the windows opened after the pull-in, no start trips the drift
+check (`docs/notes/model-drift-pull-in.md`).
+
+### Retry
+
+The retry is a wrong band found at the first drift judgement, the end of the second window,
+which is where the logic bench's `wrong_band_retry` finds it. That needs the count to move by
+DRIFT_COUNTS in 150 cycles, so the VCO, with the pump at its end, must miss the target by at
+least N fref DRIFT_COUNTS/(4 x 150) = 10.7 MHz. A wrong band nearer than that can pass the
+drift check and is then left at the timeout (P_HOLD, PLL_TIMEOUT_CYCLES, P_RETRY: 512
+cycles), and the cold lock becomes 18.80 us (`retry_timeout`). The timeout steps the band
+only if the count moved over the last two windows. If it did not, the wait restarts in the
+same band, which neither figure covers. The model has no VCO rails, so it cannot say which
+case a given band meets. A target below band 1 at vsearch also costs a probe of band 0 (175
+cycles), which the model does not count.
+
+An earlier version of this model counted a whole PLL step inside the retry as well as the
+PLL step itself. The RTL spends one attempt to the drift judgement and one that locks, and
+`wrong_band_retry` reaches LOCKED exactly 201 cycles after the cold starts.
+
+### Against the logic bench
+
+The cold starts of `benches/logic.py` (`cold_tt`, `cold_ss`, `cold_ff`, RTL in Icarus
+closed around `model/plant.py` on the VCO tables of `tests/cases/`) run the same sequence
+with a lock at the fourth window. On each table, the plant's own loop parameters in
+`lock_wait` also lock at the fourth window from each of five phases across the period.
+
+| state entered (cycles from rst_n) | logic bench | model |
+|---|---|---|
+| BAND | 254 | 253 |
+| PLL | 666 | 665 |
+| TRIM | 1009 | 1008 |
+| LOCKED | 1369 | 1368 |
+| LOCKED after one retry | 1570 | 1569 |
+
+Every step agrees to the cycle. The bench reads the state at the edge after the sequencer
+sets it and counts from the start of the reference cycle in which rst_n rose, so each of its
+entries is one cycle later. Its cold lock is 13.69 us at all three tables, and the model's
+without the retry is 13.68 us. The bench figures are from
+`benches/logic.py --case cold_tt --case cold_ss --case cold_ff --case wrong_band_retry` on the
+working tree (run folder `build/work/coldlock/logic`), and `tests/test_model.py` holds both
+columns.
 
 ## Figures
 
@@ -115,10 +172,10 @@ Model, fitted to schematic block runs of the working tree with `rtl/ribspur_pkg.
 |---|---|---|---|---|
 | bw_mhz | 3 to 5 | 3.754 | 3.469 | 3.846 |
 | peaking_db | at most 2 | 1.024 | 0.870 | 1.259 |
-| cold_lock_us | at most 20 | 18.46 | 18.46 | 18.46 |
-| PLL lock wait, slowest start (us) | | 3.75 | 3.75 | 3.75 |
+| cold_lock_us | at most 20 | 15.69 | 15.69 | 15.69 |
+| PLL lock wait from pump on, slowest start (us) | | 3.37 | 3.37 | 3.37 |
 | within 50 ps, that start (us) | | 1.59 | 2.15 | 1.20 |
-| starts that trip the drift check, of 45 | | 29 | 25 | 30 |
+| starts that trip the drift check, of 45 | | 0 | 0 | 0 |
 | Icp (uA) | | 999.4 | 794.0 | 1254 |
 | Kvco (MHz/V) | | 71.30 | 69.87 | 69.59 |
 | R (kohm), C (pF) | | 6.590, 80.00 | 7.865, 89.76 | 5.520, 70.75 |
@@ -129,9 +186,13 @@ Model, fitted to schematic block runs of the working tree with `rtl/ribspur_pkg.
 | band step at vsearch (MHz) | | 18.1 | 22.8 | 15.0 |
 | ngspice CPU (s) | | 345 | 299 | 317 |
 
-The cold lock is the same at every corner because the lock wait is a whole number of
-windows: the slowest start loses its first window to the pull-in and locks at the end of the
-fifth. The bandwidth rows hold at every corner with at least 0.47 MHz to spare and the
+The cold-lock rows are from the model of the section above. At tt they are from one run of
+`SIGNOFF_CORNER=tt .venv/bin/python benches/loop.py model` (run folder `build/work/model/tt`),
+which fitted the same block figures as the tt column. At ss and ff they are `cold_lock` on
+the block figures logged in `build/work/fit/CORNER/fit.log`, with D and the DLL lock of this
+table; those corners were not fitted again. The cold lock is the same at every corner because
+the slowest start locks at the fourth window at each, and every other step is a fixed count.
+The bandwidth rows hold at every corner with at least 0.47 MHz to spare and the
 peaking with 0.74 dB, so the filter and pump need no change for them.
 
 ## Fault

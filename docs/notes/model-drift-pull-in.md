@@ -23,13 +23,15 @@ retry.
 
 The fix is in the logic. `rtl/seq.sv` now opens its first lock window PULL_IN_CYCLES (30)
 after the release, and at the end of each window judges drift over the last DRIFT_CYCLES of
-windows, from the second window on. The model follows it (`lock_wait` in
-`model/coldlock.py`): the windows open where the RTL opens them, and the count and `late`
-are read at the cycles where the sequencer reads them.
+windows, from the second window on. The model follows it in `lock_wait` of
+`model/coldlock.py`, which opens the windows where the RTL opens them and reads the count and
+`late` at the cycles where the sequencer reads them.
 
-With the block figures of the tt run in `docs/model.md`, none of the 45 starts trips the
-drift check or the pairing-fault rule, and every one locks at the fourth window. The
-test `test_lock_wait_pull_in_is_not_drift` holds a start 3 ns late to that.
+With the block figures of `docs/model.md` (model; tt from `benches/loop.py model` in
+`build/work/model/tt`, ss and ff from the logged block figures of `build/work/fit/CORNER`),
+none of the 45 starts trips the drift check or the pairing-fault rule at any corner, and
+every one locks at the fourth window. The test `test_lock_wait_pull_in_is_not_drift` holds a
+start 3 ns late to that.
 
 A wrong band must still drift fast enough to be caught. Over two 75-cycle windows the check
 needs a VCO error of 10.7 MHz, and a slower drift is left to the timeout (`docs/model.md`).
