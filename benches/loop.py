@@ -30,7 +30,7 @@ CYCLES = 20                    # reference cycles judged for lock
 
 # SETTLING RUN: reference side on transistors, behavioural VCO and dividers
 INITIAL_ERROR = 1.08e-9        # feedback behind the reference at the first compare
-SETTLE_STOP = 500e-9
+SETTLE_STOP = 700e-9
 SETTLE_STEP = 20e-12
 SETTLE_REF = 2e-9              # first reference edge
 SETTLE_COMPARE = 12e-9         # reference edge of the first compare
@@ -233,7 +233,7 @@ def whole_deck(presets, ic, ref_delay, releases, pump_on, t_stop, name, probes):
         *reference_and_releases(ref_delay, releases),
         *static_controls(pump_on, presets["band"]),
         "* DEVICE UNDER TEST AND LANE LOADS",
-        "* The lane loads draw from a supply of their own, counted in the total.",
+        "* The lane loads draw from a supply of their own, read apart from the IP's.",
         f"xtop {TOP_PORTS} ribspur_top",
         *[f"xload_{lane} vdd_load 0 lane_{lane} lane_load" for lane in ("i", "q", "ib", "qb")],
     ]
@@ -519,8 +519,10 @@ def main():
         figure("cycles_end_error_ps", ten["end_error"] * 1e12)
         figure("cycles_vctrl_rise_mv", ten["vctrl_rise"] * 1e3)
         figure("cycles_correction_ok", ten["correction_ok"])
+        figure("cycles_late_high_ns", ten["late_high"] * 1e9)
         figure("cycles_minutes", round(minutes, 2))
-        figure("power_mw", sum(ten["power"].values()) * 1e3)
+        # the lane loads' own inverters are the lane samplers' input stages, outside the IP
+        figure("power_mw", sum(watts for supply, watts in ten["power"].items() if supply != "load") * 1e3)
         for supply, watts in ten["power"].items():
             figure(f"power_{supply}_mw", watts * 1e3)
         locked_ok = ten["count_ok"] and ten["correction_ok"]

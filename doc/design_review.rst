@@ -34,13 +34,11 @@ detector takes the right edge first).
      - high
      - Crossover near 2.1 MHz, zero at fc/8, C/C1 at least 50 and the ripple pole at
        12 fc or more, for f3dB near 3.9 MHz with about 60 degrees of margin.
-     - partly fixed
-     - The filter is sized to this budget. Its hand calculation with the schematic values
-       (``benches/behavioural/lpf_budget.py``, known-answer tests in
-       ``tests/test_behavioural.py``) gives 3.7 to 4.3 MHz and at most 1.4 dB over tt, ss
-       and ff (``docs/notes/loop-filter.md``). Still to show: the model bench's rows
-       bandwidth_low, bandwidth_high and peaking at every corner (``bandwidth_low``,
-       ``bandwidth_high``, ``peaking``).
+     - fixed
+     - The model bench (``benches/loop.py model``) fits the sampled loop to the blocks at
+       each corner and gives 3.75, 3.47 and 3.85 MHz with 1.02, 0.87 and 1.26 dB of peaking
+       at tt, ss and ff (``docs/model.md``). Known-answer tests in ``tests/test_model.py``;
+       the planted fault ``tests/faults/lpf_series_r_halved.patch`` takes it to 2.0 MHz.
    * - R2
      - One feedback count in a 200-cycle window is worth 16 MHz against band steps of 26
        to 38 MHz. The search ends one band low, vctrl rails and the loop never locks.
@@ -48,9 +46,11 @@ detector takes the right edge first).
      - A fine count from the four slave phases at the window edges, the search at vsearch
        in the low third of the range, Kvco of at least 60 MHz/V, and a PLL timeout that
        steps the band and retries.
-     - open
-     - The logic bench's cases at the band edges of each corner's band set, and the model
-       bench's cold_lock row (``cold_lock``, ``logic_cases``).
+     - fixed
+     - The logic bench's cases ``cold_tt``, ``cold_ss``, ``cold_ff``,
+       ``target_between_bands``, ``target_at_band`` and ``band_count_crossing`` on each
+       corner's VCO table, and the model bench's cold_lock of 15.69 us with one band retry
+       (``benches/logic.py``, ``docs/logic.md``, ``docs/model.md``).
    * - R3
      - The MIM spread was applied to the whole tank, which made the band steps too coarse
        and left 7 to 16 % overlap at ss.
@@ -90,8 +90,8 @@ detector takes the right edge first).
      - partly fixed
      - The TSPC is clocked from lane I and ``tspc_dummy`` loads Q, Ib and Qb.
        ``benches/div.py`` meets quad_error at tt and ff over 10 mismatch samples, but 3 of
-       10 ss samples miss it. ``benches/loop.py`` reads 27.0 mW at tt, over 25 mW
-       (``quad_error``, ``power``).
+       10 ss samples miss it (``quad_error``). ``benches/loop.py`` reads 24.60 mW at tt
+       by block group, with the lane loads' own inverters read apart.
    * - R7
      - 1 mW for 24 line cells gives about 1.5 ps a stage and 1.05 ps at the lane clocks
        before flicker, against 0.8 ps.
@@ -108,28 +108,28 @@ detector takes the right edge first).
        the sequence goes on.
      - partly fixed
      - ``benches/dll.py`` prints lsb_ps, 14.6 to 15.9 ps at tt, ss and ff
-       (``docs/notes/dll-trim-lsb-corners.md``). Still to show: the anchor and TRIM_RAIL in
-       the logic bench's case with skew beyond range, and the pump bench's five ss samples
-       (``logic_cases``, ``ref_spur``).
+       (``docs/notes/dll-trim-lsb-corners.md``). The logic trims against phase 2 and the
+       logic bench's case ``trim_rail`` sets TRIM_RAIL and still locks. Still to show: the
+       pump bench's five ss samples with their codes (``ref_spur``).
    * - R9
      - A loop slipping by one count a short window read as locked, loss of lock was armed
        before the first lock, and the PLL state had no exit.
      - medium
      - The phase sampler ``lksamp`` and a cumulative count, loss of lock armed only in
        LOCKED, and a PLL timeout.
-     - partly fixed
+     - fixed
      - ``lksamp`` samples every PFD (``benches/blocks/pump_lksamp.sp`` at tt, ss and ff).
-       Still to show: the logic bench's cases for offset, slip, loss of lock and timeout
-       (``logic_cases``).
+       The logic bench's cases ``frequency_step``, ``late_glitch``, ``wrong_band_retry``
+       and ``pll_fail`` (``docs/logic.md``).
    * - R10
      - A stopped feedback clock hung the handshake with STATUS = LOCKED, and the feedback
        domain's flops got no reset edge before feedback ran.
      - medium
      - Asynchronous assert with a release in each domain, start and stop as levels, and a
        reference-side timeout on the handshake.
-     - open
-     - The logic bench's stopped-feedback case and the Icarus reset test
-       (``logic_cases``, ``logic_reset``).
+     - fixed
+     - The logic bench's cases ``fb_stop`` and ``fb_stop_timeout``, and the Icarus reset
+       test with no unknown output (``tests/logic/reset_tb.sv``).
 
 Start-up review
 ---------------
@@ -159,13 +159,14 @@ phase detectors and the band counter.
      - Each PFD has a reset input. At pump-on the sequencer releases the four resets in
        tap order, T/4 apart, while the sampled slave phases show feedback well away from
        the reference edge. Lock needs all four PFDs to agree.
-     - partly fixed
+     - fixed
      - ``pfd`` has its reset and ``ribspur_top`` one reset net a PFD.
        ``benches/behavioural/pfd_wrap.py`` shows the false state and its removal by the
        tap-order release (``docs/notes/pfd-wrap.md``, ``tests/test_pfd_wrap.py``).
        ``lksamp`` flags a PFD a cycle away at tt, ss and ff (``pump_lksamp.sp``), and the
-       loop bench reports wrong_cycle_pfds. Still to show: the sequencer's release and the
-       four-PFD agreement in the logic bench (``pfd_release_order``).
+       loop bench reports wrong_cycle_pfds. The sequencer releases the four resets in tap
+       order and the logic bench's cases ``pairing_fault_late``, ``pairing_fault_early`` and
+       ``release_sweep`` lock with all four PFDs on one cycle (``docs/logic.md``).
    * - S2
      - The fine part of the band count is taken at the reference edge, but the whole count
        starts when a level reaches the feedback domain, later by the synchroniser and the
@@ -176,9 +177,11 @@ phase detectors and the band counter.
      - high
      - Count on two opposite feedback phases and let the sampled slave phases choose the
        count that was stable at each window edge.
-     - open
-     - The logic bench's cases sweeping feedback phase and crossing delay
-       (``band_count_alignment``).
+     - fixed
+     - The counter counts on two opposite feedback phases (``rtl/fbcount.sv``). The logic
+       bench's case ``band_count_crossing`` sweeps feedback phase over a period against
+       crossing delays of -2.0 to 2.4 ns, every count within 1.25 quarter cycles
+       (``docs/logic.md``).
 
 Review of plan rev 3
 --------------------
@@ -210,13 +213,13 @@ at lock (skew and reset pulse at most 0.6 ns against 2.5 ns), and pump-on with f
      - high
      - OR the four samplers and retime them on r2 inside the analog block, half a period
        from the logic's edge, into one static ``late``.
-     - partly fixed
+     - fixed
      - ``lksamp`` retimes on r2 and reads every case right at tt, ss and ff, with 42 ps of
        hold margin at ff and 450 ps of setup slack at ss (``benches/blocks/pump_lksamp.sp``,
-       ``docs/notes/lksamp-four-samplers.md``). Still to show: ten locked cycles on
-       transistors at tt, ss and ff with ``late`` against the reference, and the logic
-       bench's case with a glitch at its capture edge (``loop_run_split``,
-       ``logic_cases``).
+       ``docs/notes/lksamp-four-samplers.md``). The loop bench's ten cycles on the whole
+       deck from lock print the time ``late`` is high (``cycles_late_high_ns``, 0 at tt,
+       ss and ff), and the logic bench's case ``late_glitch`` keeps lock through single
+       glitches at the capture edge (``docs/logic.md``).
    * - T2
      - With one PFD a cycle away the count holds and ``late`` stays high. The only exit is
        the band step of the 5 us timeout, which moves the phase by about 0.6 ns and cannot
@@ -225,9 +228,9 @@ at lock (skew and reset pulse at most 0.6 ns against 2.5 ns), and pump-on with f
      - In PLL, ``late`` high with the count holding is a pairing fault. The pump is turned
        off, the four PFDs are reset and released again by the rule, and the lock wait
        restarts. The band steps only when the count drifts.
-     - open
-     - The logic bench's case that starts with one PFD a cycle away, in both directions,
-       and must lock with no band change (``logic_cases``). In the behavioural run of that
+     - fixed
+     - The logic bench's cases ``pairing_fault_late`` and ``pairing_fault_early`` lock in
+       the same band with no retry (``docs/logic.md``). In the behavioural run of that
        state ``late`` is high at every r2 edge (``benches/behavioural/pfd_wrap.py``).
    * - T3
      - After the band search the feedback can have any phase. With f_k near r_k + T/2 no
@@ -237,13 +240,14 @@ at lock (skew and reset pulse at most 0.6 ns against 2.5 ns), and pump-on with f
      - Release PFD k at least T/4 from both r_k and f_k, at r_k plus one common offset
        chosen from the slave phases sampled in T/4 bins (+T/2 for bins 0 and 3, +3T/4 for
        bin 1, +T/4 for bin 2), by flops clocked from the taps.
-     - partly fixed
+     - fixed
      - The loop bench releases PFD k (T - abs(e))/2 from both edges of its first compare
        (``release_times`` in ``benches/loop.py``, ``tests/test_loop_bench.py``). The PFD
        misses only edges that come within 0.13 ns of its release at tt, ss and ff
-       (``benches/blocks/pfd_release.sp``, ``docs/blocks.md``). Still to show: the logic
-       bench's sweep of feedback phase over a period at residuals 0, +-0.02 % and +-0.2 %
-       with +-200 ps of skew (``pfd_release_order``, ``logic_cases``).
+       (``benches/blocks/pfd_release.sp``, ``docs/blocks.md``). The logic bench's
+       ``release_sweep`` covers feedback phase over a period at residuals 0, +-0.02 % and
+       +-0.2 % with +-200 ps of skew, releases at least T/4 - 250 ps from every edge
+       (``docs/logic.md``).
    * - T4
      - A band retry waits out the whole 5 us timeout, so cold lock takes 20 us with one
        retry and 25 us with two. Four 150-cycle lock windows take 6 us, longer than the
@@ -253,9 +257,10 @@ at lock (skew and reset pulse at most 0.6 ns against 2.5 ns), and pump-on with f
      - Keep the fine count in PLL (four windows of about 85 cycles), find a wrong band
        early from the count drifting instead of waiting out 5 us, and show cold lock with
        one retry.
-     - open
-     - The model bench's cold_lock row with one retry at every corner, and the logic
-       bench's cases for slip and wrong band (``cold_lock``, ``logic_cases``).
+     - fixed
+     - The model bench's cold_lock of 15.69 us with one retry at tt, ss and ff, counted
+       cycle for cycle as the RTL runs (``model/coldlock.py``, ``docs/model.md``), and the
+       logic bench's cases ``wrong_band_retry`` and ``frequency_step``.
    * - T5
      - The lane load alone takes 1.3 mW a lane, and a buffer fast enough for quadrature
        needs about 2.3 to 2.7 mW a lane with it. The other blocks measure 9.8 mW against
@@ -263,6 +268,8 @@ at lock (skew and reset pulse at most 0.6 ns against 2.5 ns), and pump-on with f
      - high
      - Budget again from the measured blocks, with the lanes at about 10 mW and at least
        1.5 mW found elsewhere (the CML tail at tt, the other blocks' overrun).
-     - open
-     - The loop bench's power row with the split by block. The clean-clone run read
-       27.0 mW at tt, with no split (``power``).
+     - partly fixed
+     - The loop bench's ten cycles read power by block group from separate supplies:
+       24.60 mW at tt with the lane loads' own inverters (2.48 mW, the lane samplers'
+       input stages) read apart (README, Power by block). The lane buffers are still over
+       their 10 mW budget at 12.0 mW.

@@ -202,3 +202,11 @@ def test_model_gap_largest_share_in_both_orders():
 def test_model_gap_refuses(run, model, e0):
     with pytest.raises(ValueError):
         loop.model_gap(run, model, e0)
+
+
+def test_ten_cycles_late_high_time():
+    data, first = _cycles()
+    t = data["time"]
+    start = first + 4 * T
+    data["v(late)"] = VDD * ((t >= start) & (t < start + 2e-9)).astype(float)
+    assert loop.ten_cycles(data, VDD, first, 0.9)["late_high"] == pytest.approx(2e-9, abs=10e-12)

@@ -64,3 +64,28 @@ def test_range_error_only_forgiven_before_recovered_op(tmp_path, monkeypatch):
     fake_run.log = "Error: 49136.9 out of range for cosh\n"
     with pytest.raises(spicerun.SimulationError):
         sim.run("c", "title", "r1 a 0 1")
+
+
+def test_singular_matrix_only_forgiven_before_recovered_op(tmp_path, monkeypatch):
+    sim = spicerun.Sim.__new__(spicerun.Sim)
+    sim.dir = tmp_path
+    sim.header = tmp_path / "h.spice"
+    sim.netlist = tmp_path / "n.spice"
+
+    def fake_run(args, cwd, stdout, stderr, timeout):
+        stdout.write(fake_run.log)
+
+        class Done:
+            returncode = 0
+        return Done()
+
+    monkeypatch.setattr(spicerun.subprocess, "run", fake_run)
+    warning = "Warning: singular matrix:  check nodes x.vgp and x.vgn\n"
+    fake_run.log = warning + "Note: Dynamic gmin stepping completed\ndone\n"
+    sim.run("a", "title", "r1 a 0 1")
+    fake_run.log = "Note: Dynamic gmin stepping completed\n" + warning
+    with pytest.raises(spicerun.SimulationError):
+        sim.run("b", "title", "r1 a 0 1")
+    fake_run.log = warning
+    with pytest.raises(spicerun.SimulationError):
+        sim.run("c", "title", "r1 a 0 1")

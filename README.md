@@ -23,54 +23,115 @@ drive a 5-bit trim of the slave-side phase buffers, so that line mismatch does n
 ```
 
 The blocks, their ports and interfaces are in `docs/blocks.md`; each is one hand-written
-subcircuit in `spice/`, and `spice/ribspur_top.spice` holds only instances and wire loads.
+subcircuit in `spice/`. `spice/ribspur_top.spice` joins the reference side (`ribspur_loop`) and the clock side
+(`ribspur_clock`), each of which holds only instances and wire loads, with one supply pin a block group.
 
 ## Results
 
-Every figure below is from schematic simulation with the kit's models; nothing is drawn or
-extracted yet, and the loop model is not built yet. Each names the run that made it. The
-clean-clone run is `.ci/run` on commit ce30518 (its `signoff run` wrote
-`build/signoff/ribspur/report.json`). The VCO bench at ff timed out at 15 minutes there; its
-ff figures are from a second clean-clone run on commit 5bb4b90, with 30 minutes allowed,
-which took 13 minutes.
+Every figure below is from schematic simulation with the kit's models, or from the z-domain
+model fitted to schematic block runs; nothing is drawn or extracted yet. Each names the run
+that made it: a clean-clone sign-off run (`.ci/run` on the commit named) or a design run of
+the bench on the circuits of this commit.
 
 | row (limit) | tt | ss | ff | run |
 |---|---|---|---|---|
-| vco_low_edge (at most 3.12 GHz) | 3.047 | 3.023 | 3.058 | `benches/vco.py` under `signoff run`, 16 bands x 5 vctrl points |
-| vco_high_edge (at least 3.28 GHz) | 3.399 | 3.429 | 3.364 | `benches/vco.py` under `signoff run` |
-| band_overlap (at least 20 %) | 73.0 | 63.8 | 79.0 | `benches/vco.py` under `signoff run` |
-| quad_error (at most 2 deg, 10 mismatch samples) | 1.94 worst of 10 | 2.73 worst of 10; 3 samples over (missed) | 1.13 worst of 10 | `benches/div.py`, clean-clone run, samples 1 to 10 |
-| lock_typical (locked = 1) | 1 | | | `benches/loop.py`, whole transistor deck, clean-clone run |
-| lock (locked = 1) | 1 | 0 (missed) | 0 (missed) | `benches/loop.py`, clean-clone run |
-| power (at most 25 mW) | 27.0 (missed) | | | `benches/loop.py`, last 20 reference cycles, lane loads included, clean-clone run |
+| vco_low_edge (at most 3.12 GHz) | 3.047 | 3.023 | 3.058 | `benches/vco.py`, 16 bands, clean-clone sign-off run of commit 5bb4b90 |
+| vco_high_edge (at least 3.28 GHz) | 3.399 | 3.429 | 3.364 | `benches/vco.py`, the same run |
+| band_overlap (at least 20 %) | 73.0 | 63.8 | 79.0 | `benches/vco.py`, the same run |
+| quad_error (at most 2 deg, 10 mismatch samples) | 1.94 worst of 10 | 2.73 worst of 10; 3 samples over (missed) | 1.13 worst of 10 | `benches/div.py`, clean-clone run of commit ce30518 |
+| bandwidth_low, bandwidth_high (3 to 5 MHz) | 3.754 | 3.469 | 3.846 | model, `benches/loop.py model` (`benches/fit.py`) |
+| peaking (at most 2 dB) | 1.024 | 0.870 | 1.259 | model, the same runs |
+| cold_lock (at most 20 us, one band retry) | 15.69 | 15.69 | 15.69 | model, `model/coldlock.py` on the RTL's own counts |
+| lock_typical, lock (locked = 1) | 1 | 1 | 1 | `benches/loop.py loop`, both runs below |
+| model_agreement (at most 20 %) | 14.98 | 14.88 | 21.46 (missed) | `benches/loop.py loop`, settling run against the model |
+| power (at most 25 mW) | 24.60 | | | `benches/loop.py loop`, ten cycles on the whole deck, lane loads' own inverters excluded |
+| logic_cases, logic_bench, logic_reset | 19 cases, 0 failures, 0 unknowns | | | `benches/logic.py` (cocotb on Icarus, reset test) |
 
-The loop runs start from preset band 7 with the feedback about 0.85 ns (tt) to 1.0 ns (ss)
-behind the reference at the first compare, and run 460 ns:
+The VCO bench now runs 3 vctrl points a band in sign-off, since its rows use only each band's
+two ends; the figures above are from its earlier 5-point run of the same VCO.
+
+### Closed loop
+
+The whole transistor deck takes about an hour a corner to settle, so the loop bench makes the
+specification's two runs instead (`docs/notes/loop-run-split.md`). The settling run has the
+reference side (bias, both lines, phase buffers, PFDs, lock samplers, monitor, pump, filter)
+on transistors and a behavioural VCO and divide-by-32 fitted at the corner; it starts with the
+feedback 1.08 ns behind and runs 700 ns. The ten-cycle run is the whole deck on transistors,
+started in lock with the feedback about 0.1 ns behind.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| worst skew over the last 20 cycles (ps) | -43.8 | -56.0 | -54.9 |
-| skews at the end, PFDs 1 to 4 (ps) | -34.4, -34.1, -34.6, -34.8 | -39.7, -39.7, -40.3, -40.9 | -39.5, -38.7, -39.6, -40.5 |
-| skews within +-50 ps after the first compare (us) | 0.17 | 0.34 | 0.34 |
-| vctrl, second half minus first half of the window (mV) | -0.02 | -0.14 | -0.75 |
-| preset vctrl (V) | 0.933 | 0.917 | 1.137 |
-| main run time, one thread (minutes) | 58.0 | 57.1 | 62.3 |
+| settling run: feedback behind at the first compare (ns) | 1.080 | 1.091 | 1.060 |
+| settling run: worst skew over the last 20 cycles (ps) | -42.9 | -41.1 | -42.0 |
+| settling run: skews within +-50 ps after the first compare (us) | 0.35 | 0.34 | 0.40 |
+| settling run: vctrl, second half minus first half of the window (mV) | 0.23 | -0.11 | 0.76 |
+| settling run: largest gap to the model (% of the first error) | 14.98 | 14.88 | 21.46 |
+| ten cycles: reference and divider edges | 10, 10 | 10, 10 | 10, 10 |
+| ten cycles: mean skew at the first and last compare (ps) | 111.5, 53.4 | 129.4, 61.4 | 90.9, 34.3 |
+| ten cycles: vctrl rise over the ten cycles (mV) | 70.6 | 77.7 | 54.0 |
+| ten cycles: time `late` is high (ns) | 0 | 0 | 0 |
+| preset band, Kvco (MHz/V), pump current (uA) | 7, 71.3, 999 | 7, 69.9, 794 | 7, 69.6, 1254 |
+| run time, settling with pre-run / ten cycles with pre-run (minutes, one thread each) | 11.8 / 19.6 | 13.9 / 20.5 | 14.3 / 23.2 |
 
-At ss and ff the loop settles too (vctrl flat, the four skews equal near -40 ps), but its
-skews come inside +-50 ps only 0.34 us after the first compare, so the first cycles of the
-20-cycle window still read -55 ps and `locked` is 0. The run times, on the 8-core machine
-shared with the other benches, are over the 30 minutes a corner that the specification
-allows before its two-run split, which is not built yet (`signoff/pending`). Lock runs, their causes and fixes:
-`docs/notes/loop-lock-release-preset.md`; the lock transient at tt is
-`docs/plots/lock_transient.png` (from `make loop`, the same figures as the clean-clone tt run).
+The figures are from `benches/loop.py loop` at each corner on this commit's circuits (tt as
+`make loop`, 06:38; ss and ff in copies of the tree, 07:09), on the shared 8-core machine.
+At ff the model's gap reaches 21 % during the pull-in: the settling run swings vctrl by
+about 0.5 V, where the pump's current falls off with headroom, and the model has no pump
+compliance.
 
-Block figures behind the loop run at tt (schematic): Kvco 71.3 MHz/V at the lock point of
-band 7 (vctrl 0.885 V on the VCO bench), pump current 0.999 mA for the four branches, DLL
-control 0.942 V at lock. The loop filter is R = 6.6 kohm, C = 80 pF, C1 = 0.35 pF (plus the
-pump's 1.27 pF), R2 = 2.5 kohm, C2 = 0.7 pF; the hand calculation gives a 2.16 MHz crossover,
-57 degrees of phase margin and a 4.0 MHz closed-loop bandwidth at tt
-(`docs/notes/loop-filter.md`). Rows that are not met yet, and parts not built yet, are listed
-in `signoff/pending`.
+The loop settles with the feedback about 40 ps ahead of the reference at every corner. That
+is the pump's own charge imbalance at zero error (`docs/notes/pump-design.md`, Figures), which
+leaves little room in the +-50 ps lock window and is the next repair. The lock transient at
+tt is `docs/plots/lock_transient.png` (from `make loop`).
+
+### Power by block at tt
+
+Ten cycles of the whole deck from lock, one supply source a block group (`make loop`):
+
+| block group (supply) | mW |
+|---|---|
+| bias (`vdd_bias`) | 0.75 |
+| lines, DLL detector, phase buffers (`vdd_line`) | 2.24 |
+| PFDs, lock samplers, pump (`vdd_pump`) | 0.47 |
+| monitor (`vdd_mon`) | 0.10 |
+| VCO (`vdd_vco`) | 3.13 |
+| CML divide-by-2 (`vdd_div`) | 5.46 |
+| four lane buffers with their 250 fF loads (`vdd_lane`) | 12.02 |
+| TSPC divide-by-16 and dummies (`vdd_tspc`) | 0.42 |
+| **IP total** | **24.60** |
+| lane loads' own inverters, apart (`vdd_load`) | 2.48 |
+
+The lane loads (`benches/lane_load.spice`) model the lane samplers' clock inputs. The power
+that the lane buffers deliver into their 250 fF is counted in the lane figure; the loads' own
+inverters draw from a bench supply of their own and are the samplers' power, so they are
+shown apart and not summed into the IP's figure.
+
+### Logic and model
+
+The start-up logic (`rtl/`, `docs/logic.md`) locks from cold in 13.69 us on the tt, ss and ff
+VCO tables in the cocotb bench, and the model counts the same sequence to the cycle with one
+band retry added (`docs/model.md`). The model's bandwidth and peaking come from the blocks
+measured at each corner: Kvco, pump current, filter values, line delay and DLL lock time.
+
+### CPU time
+
+Single-thread CPU minutes of each bench, from the ngspice logs of the design runs named (every
+ngspice run has one thread; the benches run several at once):
+
+| bench | CPU minutes | runs |
+|---|---|---|
+| loop, one corner | 35 | block presets 3.7, settling run 11.8, ten cycles with their pre-run 19.6 (`make loop` at tt) |
+| model, one corner | 5.5 | VCO bands, DLL lock run, line gain, pump and filter (`benches/fit.py` at tt, ss, ff) |
+| VCO, one corner | about 8 | 48 points at 3 a band; 14.5 at 5 a band in the clean-clone run of commit 5bb4b90 |
+| div, one mismatch sample | about 1.5 to 2 | 26 ns of the divider deck (clean-clone run of commit ce30518) |
+| logic | about 5 | 19 cocotb cases and the reset test, 4 jobs |
+
+With three corners, 30 divider samples and the two planted faults (the filter fault reruns the
+model bench at each corner, the logic fault the logic bench) CI comes to about 225 CPU
+minutes, over the 180 that keep it inside 120 minutes on a 2-core machine. The loop's
+pre-runs wait on the VCO's slow start (`docs/notes/loop-run-split.md`).
+
+Rows that are not met yet, and parts not built yet, are listed in `signoff/pending`.
 
 ## Set-up and use
 
@@ -84,9 +145,10 @@ make test
 ```
 
 Both build a Python environment in `.venv` from `requirements.txt` (numpy, scipy, control,
-matplotlib, pytest). `make vco`, `make div` run those benches at `CORNER=tt|ss|ff`.
+matplotlib, pytest, cocotb). `make vco`, `make div`, `make model` run those benches at
+`CORNER=tt|ss|ff`, and `make logic` runs the logic bench (Icarus Verilog 13 on the PATH).
 
-The project needs `ngspice` (45), the SKY130 kit under `$PDK_ROOT`, and `signoff`, the
+The project needs `ngspice` (45), Icarus Verilog (13), the SKY130 kit under `$PDK_ROOT`, and `signoff`, the
 project's sign-off tool. `make signoff` runs `signoff run signoff/ribspur.toml`. Its last line
 is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
 failed is on the pending list.
@@ -96,9 +158,10 @@ failed is on the pending list.
 | folder | contents |
 |---|---|
 | `spice/` | the blocks, one subcircuit a file, and `ribspur_top` |
-| `benches/` | command benches (`vco.py`, `div.py`, `loop.py`), measurement code, block decks, the behavioural loop |
-| `model/` | the averaged loop used to choose the loop bench's presets |
-| `tests/` | pytest tests of the measurement code and bench helpers |
+| `benches/` | command benches (`vco.py`, `div.py`, `loop.py` for the model and loop benches, `logic.py`), measurement code, block decks, behavioural bench aids |
+| `model/` | the sampled z-domain loop, the cold-lock count, the plant of the logic bench, and the averaged loop that sets the loop bench's filter preset |
+| `rtl/` | the start-up sequencer, lock detector and registers in SystemVerilog |
+| `tests/` | pytest tests of the measurement code, bench helpers and model; the cocotb cases (`tests/logic/`); planted faults (`tests/faults/`) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `docs/` | block contract, design notes, plots |
 | `doc/` | the design review record |

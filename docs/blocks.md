@@ -1,8 +1,11 @@
 # ribspur blocks
 
 Each analog block is one hand-written subcircuit in `spice/NAME.spice`, with its ports in the
-order below. `ribspur_top` holds only instances of these blocks and `cw_*` wire loads
-(0.2 fF/um of estimated route). Every MOSFET carries ad/as/pd/ps. Resistors are the kit's
+order below. `ribspur_top` joins `ribspur_loop` (bias, lines, phase buffers, PFDs, lock
+samplers, monitor, pump, filter) and `ribspur_clock` (VCO, dividers, lane buffers); the three
+hold only instances and `cw_*` wire loads (0.2 fF/um of estimated route), and each block group
+has its own supply pin (`vdd_bias`, `vdd_line`, `vdd_pump`, `vdd_mon`, `vdd_vco`, `vdd_div`,
+`vdd_lane`, `vdd_tspc`). Every MOSFET carries ad/as/pd/ps. Resistors are the kit's
 `res_high_po` family and capacitors the kit's `cap_mim_m3_1`; the coil model in `ind_pi` is the
 one ideal part.
 
@@ -10,7 +13,7 @@ one ideal part.
 
 | block | ports | interface |
 |---|---|---|
-| `bias` | vdd vss en vsearch ib_cp ib_vco ib_cml ib_dl ib_pb ib_mon | each `ib_*` sources a current from vdd into the diode-connected NMOS of the block it feeds: ib_cp 25 uA, ib_vco 100 uA, ib_cml 100 uA, ib_dl 10 uA, ib_pb 80 uA (eight phase buffers share the node, 10 uA each), ib_mon 10 uA; currents scale as VDD/R of a `res_high_po`, so Icp times the filter resistor holds over process; vsearch about 0.65 V |
+| `bias` | vdd vss en vsearch ib_cp ib_vco ib_cml ib_pb | each `ib_*` sources a current from vdd into the diode-connected NMOS of the block it feeds: ib_cp 25 uA, ib_vco 100 uA, ib_cml 100 uA, ib_pb 80 uA (eight phase buffers share the node, 10 uA each); the DLL detector and the monitor bias themselves; currents scale as VDD/R of a `res_high_po`, so Icp times the filter resistor holds over process; vsearch about 0.65 V |
 | `ind_pi` | a b ct sub | 3 nH differential coil, Q = 10 at 3.2 GHz, centre tap ct, oxide capacitance to sub |
 | `vco` | vdd vss vctrl b0 b1 b2 b3 ib outp outn | b3..b0 is the band code, b3 the MSB, a higher code is a higher frequency (a bank capacitor is switched in while its bit is low); Kvco > 0 (a higher vctrl is a higher frequency); outputs common mode near VDD/2, DC-coupled into `cml_div2` |
 | `cml_div2` | vdd vss ckp ckn ib ip in qp qn | clock from the VCO; I and Q at 1.6 GHz, CML levels below vdd |
