@@ -75,13 +75,13 @@ ERROR = re.compile(r"^\s*(error|fatal)\b|\berror:|simulation interrupted|timeste
                    r"could not find a valid modelname|singular matrix", re.IGNORECASE)
 
 
-# The kit's legacy varactor model evaluates cosh() in a behavioural source, which overflows
+# The kit's legacy varactor model evaluates cosh() and powers in behavioural sources, which overflow
 # when the first Newton attempt at the operating point swings a node far out. ngspice says so
 # as an error and goes on to gmin or source stepping; where that stepping completes, the
 # operating point is sound and the messages before it are not a failure. At 125 C the
 # first Newton attempt of the whole deck can also find its matrix singular, with the same
 # recovery.
-OP_RANGE = re.compile(r"^Error: \S+ out of range for (cosh|sinh|exp)$|^Warning: singular matrix:")
+OP_RANGE = re.compile(r"^Error: [-+.0-9e]+(, [-+.0-9e]+)? out of range for (cosh|sinh|exp|\^)$|^Warning: singular matrix:")
 OP_RECOVERED = re.compile(r"(gmin|source) stepping completed", re.IGNORECASE)
 
 

@@ -89,3 +89,14 @@ def test_singular_matrix_only_forgiven_before_recovered_op(tmp_path, monkeypatch
     fake_run.log = warning
     with pytest.raises(spicerun.SimulationError):
         sim.run("c", "title", "r1 a 0 1")
+
+
+@pytest.mark.parametrize("line, forgiven", [
+    ("Error: 9.93277e+170, 2 out of range for ^", True),
+    ("Error: 49136.9 out of range for cosh", True),
+    ("Error: 1e+300 out of range for exp", True),
+    ("Error: 3 out of range for log", False),
+    ("Error: no such vector v(x)", False),
+])
+def test_operating_point_range_messages(line, forgiven):
+    assert bool(spicerun.OP_RANGE.search(line)) == forgiven
