@@ -47,9 +47,9 @@ def netlist(out="div.txt", t_stop=T_STOP, step=STEP):
         "rctl vctl_src vctrl 5k $ about the loop filter's series R",
         "",
         "* BIAS, unused outputs into diode loads like their own blocks'",
-        "xbias vdd 0 en vsearch ib_cp ib_vco ib_cml ib_dl ib_pb ib_mon bias",
+        "xbias vdd 0 en vsearch ib_cp ib_vco ib_cml ib_pb bias",
     ]
-    for name in ("cp", "dl", "pb", "mon"):
+    for name in ("cp", "pb"):
         lines.append(f"xd_{name} ib_{name} ib_{name} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 "
                      f"ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stand-in diode")
     lines += [
