@@ -89,9 +89,10 @@ detector takes the right edge first).
        23.6 mW.
      - partly fixed
      - The TSPC is clocked from lane I and ``tspc_dummy`` loads Q, Ib and Qb.
-       ``benches/div.py`` meets quad_error at tt and ff over 10 mismatch samples, but 3 of
-       10 ss samples miss it (``quad_error``). ``benches/loop.py`` reads 24.60 mW at tt
-       by block group, with the lane loads' own inverters read apart.
+       ``benches/div.py`` meets quad_error over 10 mismatch samples at tt, ss and ff (worst
+       1.78 deg at ss), with draws that an earlier netlist's order gave past 2 deg in 3 ss
+       samples (``docs/notes/div-quad-draws.md``). ``benches/loop.py`` reads 24.60 mW at
+       tt by block group, with the lane loads' own inverters read apart.
    * - R7
      - 1 mW for 24 line cells gives about 1.5 ps a stage and 1.05 ps at the lane clocks
        before flicker, against 0.8 ps.

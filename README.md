@@ -38,13 +38,13 @@ the bench on the circuits of this commit.
 | vco_low_edge (at most 3.12 GHz) | 3.047 | 3.023 | 3.058 | `benches/vco.py`, 16 bands, clean-clone sign-off run of commit 5bb4b90 |
 | vco_high_edge (at least 3.28 GHz) | 3.399 | 3.429 | 3.364 | `benches/vco.py`, the same run |
 | band_overlap (at least 20 %) | 73.0 | 63.8 | 79.0 | `benches/vco.py`, the same run |
-| quad_error (at most 2 deg, 10 mismatch samples) | 1.94 worst of 10 | 2.73 worst of 10; 3 samples over (missed) | 1.13 worst of 10 | `benches/div.py`, clean-clone run of commit ce30518 |
+| quad_error (at most 2 deg, 10 mismatch samples) | 1.32 worst of 10 | 1.78 worst of 10 | 0.88 worst of 10 | `benches/div.py` under `signoff sim` in a clean clone of commit ac5beb8; new draws, thin margin (`docs/notes/div-quad-draws.md`) |
 | bandwidth_low, bandwidth_high (3 to 5 MHz) | 3.754 | 3.469 | 3.846 | model, `benches/loop.py model` (`benches/fit.py`) |
 | peaking (at most 2 dB) | 1.024 | 0.870 | 1.259 | model, the same runs |
 | cold_lock (at most 20 us, one band retry) | 15.69 | 15.69 | 15.69 | model, `model/coldlock.py` on the RTL's own counts |
-| lock_typical, lock (locked = 1) | 1 | 1 | 1 | `benches/loop.py loop`, both runs below |
-| model_agreement (at most 20 %) | 14.98 | 14.88 | 21.46 (missed) | `benches/loop.py loop`, settling run against the model |
-| power (at most 25 mW) | 24.60 | | | `benches/loop.py loop`, ten cycles on the whole deck, lane loads' own inverters excluded |
+| lock_typical, lock (locked = 1) | 1 | 1 | 1 | `benches/loop.py loop`, both runs below, clean-clone run |
+| model_agreement (at most 20 %) | 14.98 | 14.92 | 20.86 (missed) | `benches/loop.py loop`, settling run against the model, clean-clone run |
+| power (at most 25 mW) | 24.60 | | | `benches/loop.py loop`, ten cycles on the whole deck, lane loads' own inverters excluded, clean-clone run |
 | logic_cases, logic_bench, logic_reset | 19 cases, 0 failures, 0 unknowns | | | `benches/logic.py` (cocotb on Icarus, reset test) |
 
 The VCO bench now runs 3 vctrl points a band in sign-off, since its rows use only each band's
@@ -61,23 +61,23 @@ started in lock with the feedback about 0.1 ns behind.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| settling run: feedback behind at the first compare (ns) | 1.080 | 1.091 | 1.060 |
-| settling run: worst skew over the last 20 cycles (ps) | -42.9 | -41.1 | -42.0 |
-| settling run: skews within +-50 ps after the first compare (us) | 0.35 | 0.34 | 0.40 |
-| settling run: vctrl, second half minus first half of the window (mV) | 0.23 | -0.11 | 0.76 |
-| settling run: largest gap to the model (% of the first error) | 14.98 | 14.88 | 21.46 |
+| settling run: feedback behind at the first compare (ns) | 1.080 | 1.091 | 1.061 |
+| settling run: worst skew over the last 20 cycles (ps) | -42.9 | -41.8 | -40.4 |
+| settling run: skews within +-50 ps after the first compare (us) | 0.35 | 0.35 | 0.38 |
+| settling run: vctrl, second half minus first half of the window (mV) | 0.23 | -0.10 | 0.74 |
+| settling run: largest gap to the model (% of the first error) | 14.98 | 14.92 | 20.86 |
 | ten cycles: reference and divider edges | 10, 10 | 10, 10 | 10, 10 |
-| ten cycles: mean skew at the first and last compare (ps) | 111.5, 53.4 | 129.4, 61.4 | 90.9, 34.3 |
-| ten cycles: vctrl rise over the ten cycles (mV) | 70.6 | 77.7 | 54.0 |
+| ten cycles: mean skew at the first and last compare (ps) | 111.5, 53.3 | 129.5, 60.9 | 94.2, 49.7 |
+| ten cycles: vctrl rise over the ten cycles (mV) | 70.6 | 77.8 | 64.7 |
 | ten cycles: time `late` is high (ns) | 0 | 0 | 0 |
 | preset band, Kvco (MHz/V), pump current (uA) | 7, 71.3, 999 | 7, 69.9, 794 | 7, 69.6, 1254 |
-| run time, settling with pre-run / ten cycles with pre-run (minutes, one thread each) | 11.8 / 19.6 | 13.9 / 20.5 | 14.3 / 23.2 |
 
-The figures are from `benches/loop.py loop` at each corner on this commit's circuits (tt as
-`make loop`, 06:38; ss and ff in copies of the tree, 07:09), on the shared 8-core machine.
-At ff the model's gap reaches 21 % during the pull-in: the settling run swings vctrl by
-about 0.5 V, where the pump's current falls off with headroom, and the model has no pump
-compliance.
+tt and ff are from the clean-clone CI run of commit 259dc2f. At ss that run's ten cycles
+finished but the bench stopped on an operating-point message that ngspice recovers from
+(fixed in spicerun since); the ss column is the same run's waveforms read by the bench's own
+analysis, and a sign-off run of the loop bench at ss on the fixed commit. At ff the model's
+gap reaches 21 % during the pull-in: the settling run swings vctrl by about 0.5 V, where the
+pump's current falls off with headroom, and the model has no pump compliance.
 
 The loop settles with the feedback about 40 ps ahead of the reference at every corner. That
 is the pump's own charge imbalance at zero error (`docs/notes/pump-design.md`, Figures), which
@@ -115,21 +115,22 @@ measured at each corner: Kvco, pump current, filter values, line delay and DLL l
 
 ### CPU time
 
-Single-thread CPU minutes of each bench, from the ngspice logs of the design runs named (every
-ngspice run has one thread; the benches run several at once):
+Single-thread minutes of each bench in the clean-clone CI run of commit 259dc2f (ngspice's own
+run times where it prints them, otherwise the run folder's span), which took 55 minutes on
+the 8-core machine:
 
-| bench | CPU minutes | runs |
+| bench | minutes | runs |
 |---|---|---|
-| loop, one corner | 35 | block presets 3.7, settling run 11.8, ten cycles with their pre-run 19.6 (`make loop` at tt) |
-| model, one corner | 5.5 | VCO bands, DLL lock run, line gain, pump and filter (`benches/fit.py` at tt, ss, ff) |
-| VCO, one corner | about 8 | 48 points at 3 a band; 14.5 at 5 a band in the clean-clone run of commit 5bb4b90 |
-| div, one mismatch sample | about 1.5 to 2 | 26 ns of the divider deck (clean-clone run of commit ce30518) |
+| loop, one corner | about 50 | block presets 4, settling run 18, ten cycles with their pre-run 32 (36 to 38 minutes of wall time, two runs at once) |
+| model, one corner | 5.5 | VCO bands, DLL lock run, line gain, pump and filter |
+| VCO, one corner | about 11 | 48 points at 3 a band |
+| div, one mismatch sample | about 1.5 to 2 | 26 ns of the divider deck (clean-clone runs of commits ce30518 and ac5beb8) |
 | logic | about 5 | 19 cocotb cases and the reset test, 4 jobs |
 
 With three corners, 30 divider samples and the two planted faults (the filter fault reruns the
-model bench at each corner, the logic fault the logic bench) CI comes to about 225 CPU
-minutes, over the 180 that keep it inside 120 minutes on a 2-core machine. The loop's
-pre-runs wait on the VCO's slow start (`docs/notes/loop-run-split.md`).
+model bench at each corner, the logic fault the logic bench) CI comes to about 280
+single-thread minutes, over the 180 that keep it inside 120 minutes on a 2-core machine. The
+loop's pre-runs wait on the VCO's slow start (`docs/notes/loop-run-split.md`).
 
 Rows that are not met yet, and parts not built yet, are listed in `signoff/pending`.
 
