@@ -42,7 +42,8 @@ def test_plain_lines_pass(line):
     assert not spicerun.is_error(line)
 
 
-def test_range_error_only_forgiven_before_recovered_op(tmp_path, monkeypatch):
+def _fake_sim(tmp_path, monkeypatch):
+    """A Sim whose ngspice run only writes the log text set on the returned function."""
     sim = spicerun.Sim.__new__(spicerun.Sim)
     sim.dir = tmp_path
     sim.header = tmp_path / "h.spice"
@@ -56,6 +57,11 @@ def test_range_error_only_forgiven_before_recovered_op(tmp_path, monkeypatch):
         return Done()
 
     monkeypatch.setattr(spicerun.subprocess, "run", fake_run)
+    return sim, fake_run
+
+
+def test_range_error_only_forgiven_before_recovered_op(tmp_path, monkeypatch):
+    sim, fake_run = _fake_sim(tmp_path, monkeypatch)
     fake_run.log = "Error: 49136.9 out of range for cosh\nNote: Dynamic gmin stepping completed\ndone\n"
     sim.run("a", "title", "r1 a 0 1")
     fake_run.log = "Note: Dynamic gmin stepping completed\nError: 49136.9 out of range for cosh\n"
@@ -67,19 +73,7 @@ def test_range_error_only_forgiven_before_recovered_op(tmp_path, monkeypatch):
 
 
 def test_singular_matrix_only_forgiven_before_recovered_op(tmp_path, monkeypatch):
-    sim = spicerun.Sim.__new__(spicerun.Sim)
-    sim.dir = tmp_path
-    sim.header = tmp_path / "h.spice"
-    sim.netlist = tmp_path / "n.spice"
-
-    def fake_run(args, cwd, stdout, stderr, timeout):
-        stdout.write(fake_run.log)
-
-        class Done:
-            returncode = 0
-        return Done()
-
-    monkeypatch.setattr(spicerun.subprocess, "run", fake_run)
+    sim, fake_run = _fake_sim(tmp_path, monkeypatch)
     warning = "Warning: singular matrix:  check nodes x.vgp and x.vgn\n"
     fake_run.log = warning + "Note: Dynamic gmin stepping completed\ndone\n"
     sim.run("a", "title", "r1 a 0 1")
