@@ -15,6 +15,7 @@ sys.path.insert(0, str(HERE.parent))
 
 import fit  # noqa: E402
 import measure  # noqa: E402
+from blocks import cap_side  # noqa: E402
 from lpf_budget import C_PUMP, C_VCO  # noqa: E402
 from model.loop import ZLoop  # noqa: E402
 from settle import Loop, best_offset  # noqa: E402
@@ -148,11 +149,6 @@ def settle_deck(presets, ic, ref_delay, fb_phase, releases, t_stop, name, probes
     ic = dict(ic, xe=0.0)
     currents = [f"i(v_{supply})" for supply in LOOP_SUPPLIES]
     return "\n".join(lines + transient(ic, probes, t_stop, SETTLE_STEP, name, currents))
-
-
-def cap_side(farads):
-    """Side (um) of a square cap_mim_m3_1 of this value at tt: 2 fF/um^2 on (side + 0.15 um)^2."""
-    return round(float(np.sqrt(farads / 2e-15)) - 0.15, 2)
 
 
 def fb_phase_for(edge):
