@@ -15,7 +15,8 @@ T_STOP = 26e-9
 T_SETTLE = 12e-9               # lanes judged from here on
 STEP = 5e-12                   # 60 steps a VCO cycle; 2 ps moves quad_error_deg by under 0.001 deg
 LANES = ("i", "q", "ib", "qb")
-SUPPLIES = ("cml", "lanes", "tspc")
+SUPPLIES = ("cml", "lanes", "tspc", "load")
+IP_SUPPLIES = ("cml", "lanes", "tspc")  # the lane samplers (load) are outside the IP
 PROBES = ([f"v(lane_{lane})" for lane in LANES] + ["v(fb)", "v(ckp)", "v(ckn)", "v(ip)", "v(in)", "v(qp)", "v(qn)"]
           + [f"i(vdd_{name})" for name in SUPPLIES])
 
@@ -28,8 +29,8 @@ def netlist(out="div.txt", t_stop=T_STOP, step=STEP):
         ".include " + str(Path(__file__).resolve().parent / "lane_load.spice"),
         "",
         "* SUPPLIES",
-        "* The dividers, lane buffers and TSPC each have their own source so their power is",
-        "* read apart from the VCO's, the bias's and the lane samplers'.",
+        "* The dividers, lane buffers, TSPC and lane samplers each have their own source so their",
+        "* power is read apart from the VCO's and the bias's.",
         "vdd_core vdd 0 {vdd}",
         "vdd_cml vdd_cml 0 {vdd}",
         "vdd_lanes vdd_lanes 0 {vdd}",
@@ -101,7 +102,7 @@ def figures(data, vdd, t_from=T_SETTLE):
     for name in SUPPLIES:
         power = 1e3 * measure.average_power(t, data[f"i(vdd_{name})"], vdd, t_from, t_end)
         result[f"power_{name}_mw"] = power
-        total += power
+        total += power if name in IP_SUPPLIES else 0.0
     result["power_mw"] = total
     return result
 

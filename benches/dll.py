@@ -115,10 +115,8 @@ def _bias(sim):
             "ren vdd en 1k",
             "xbias vdd 0 en vsearch bcp bvco bcml ib bias",
             "xlcp bcp bcp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-            "xlvco bvco bvco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-            "xlcml bcml bcml 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-            "xldl bdl bdl 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-            "xlmon bmon bmon 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+            "xlvco bvco bvco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+            "xlcml bcml bcml 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
         ])
     return "iib vdd ib 80u"
 

@@ -73,8 +73,8 @@ xcp_m cpm pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=5 mult=5 ad=2.32 as=2.
 xcp_c ib_cp pcas cpm vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=5 mult=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
 xvco_m vcom pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=20 mult=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 100 uA
 xvco_c ib_vco pcas vcom vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=20 mult=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
-xcml_m cmlm pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=20 mult=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 100 uA
-xcml_c ib_cml pcas cmlm vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=20 mult=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
+xcml_m cmlm pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=18 mult=18 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 90 uA, 1.44 mA divider tails
+xcml_c ib_cml pcas cmlm vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=18 mult=18 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
 xpb_m pbm pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=16 mult=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 80 uA, eight buffers
 xpb_c ib_pb pcas pbm vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=16 mult=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
 

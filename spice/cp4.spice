@@ -13,7 +13,7 @@ xifp forceb force vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.24
 xrn ib nb vss sky130_fd_pr__res_high_po_0p35 l=9 $ about 10k, 0.25 V at 25 uA
 xnca nb ib na1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cascode, a tenth of a branch
 xnsa na1 nb na2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source, a tenth of a branch
-xnwa na2 vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch replica, a tenth
+xnwa na2 vdd vss vss sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 m=2 mult=2 ad=0.5655 as=0.5655 pd=4.48 ps=4.48 $ switch replica, a tenth
 xnoff nb enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ en low: NMOS sources off
 
 * PMOS BIAS
@@ -22,13 +22,13 @@ xnoff nb enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 * 0.65 V) keeps it saturated at every corner.
 xncb pb ib nb1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as the NMOS bias
 xnsb nb1 nb nb2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the NMOS bias
-xnwb nb2 vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch replica
+xnwb nb2 vdd vss vss sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 m=2 mult=2 ad=0.5655 as=0.5655 pd=4.48 ps=4.48 $ switch replica
 xpcb pb pcas pb1 vdd sky130_fd_pr__pfet_01v8 w=18 l=0.35 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ cascode, a tenth of a branch
-xpsb pb1 pb pb2 vdd sky130_fd_pr__pfet_01v8 w=9 l=0.35 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ source, a tenth of a branch
-xpwb pb2 vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch replica, a tenth
+xpsb pb1 pb pb2 vdd sky130_fd_pr__pfet_01v8 w=6.4 l=0.25 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ source, a tenth of a branch
+xpwb pb2 vss vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch replica, a tenth
 xncc pcas ib nc1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as the NMOS bias
 xnsc nc1 nb nc2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the NMOS bias
-xnwc nc2 vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch replica
+xnwc nc2 vdd vss vss sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 m=2 mult=2 ad=0.5655 as=0.5655 pd=4.48 ps=4.48 $ switch replica
 xpk pcas pcas vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/18 of a cascode unit: 0.25 V across the sources
 xpoff pb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ en low: PMOS sources off
 xpoffc pcas en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ and their cascodes
@@ -44,36 +44,36 @@ xcdp2 pb vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF
 xcdc pcas vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF
 
 * BRANCH 1
-xpw1 pu1 upb1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=10 mult=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, 20 mV on; same gate area as the NMOS one
-xps1 pv1 pb pu1 vdd sky130_fd_pr__pfet_01v8 w=9 l=0.35 m=10 mult=10 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 250 uA; short, for a small switched node
+xpw1 pu1 upb1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=10 mult=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch, 10 mV on, so the source current follows the gate edge
+xps1 pv1 pb pu1 vdd sky130_fd_pr__pfet_01v8 w=6.4 l=0.25 m=10 mult=10 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ 250 uA; short and narrow, for a small tail after switch-off
 xpc1 out pcas pv1 vdd sky130_fd_pr__pfet_01v8 w=18 l=0.35 m=10 mult=10 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ cascode
 xnc1 out ib nv1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.35 m=10 mult=10 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cascode
-xns1 nv1 nb nu1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=10 mult=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 250 uA; L=0.5 matches its tail charge to the PMOS one
-xnw1 nu1 dn1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=20 mult=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, 20 mV on
+xns1 nv1 nb nu1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=10 mult=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 250 uA
+xnw1 nu1 dn1 vss vss sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 m=20 mult=20 ad=0.5655 as=0.5655 pd=4.48 ps=4.48 $ switch, 10 mV on; its width sets dn charge against up at lock
 
 * BRANCH 2
-xpw2 pu2 upb2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=10 mult=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch
-xps2 pv2 pb pu2 vdd sky130_fd_pr__pfet_01v8 w=9 l=0.35 m=10 mult=10 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 250 uA
+xpw2 pu2 upb2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=10 mult=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch
+xps2 pv2 pb pu2 vdd sky130_fd_pr__pfet_01v8 w=6.4 l=0.25 m=10 mult=10 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ 250 uA
 xpc2 out pcas pv2 vdd sky130_fd_pr__pfet_01v8 w=18 l=0.35 m=10 mult=10 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ cascode
 xnc2 out ib nv2 vss sky130_fd_pr__nfet_01v8 w=6 l=0.35 m=10 mult=10 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cascode
 xns2 nv2 nb nu2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=10 mult=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 250 uA
-xnw2 nu2 dn2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=20 mult=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+xnw2 nu2 dn2 vss vss sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 m=20 mult=20 ad=0.5655 as=0.5655 pd=4.48 ps=4.48 $ switch
 
 * BRANCH 3
-xpw3 pu3 upb3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=10 mult=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch
-xps3 pv3 pb pu3 vdd sky130_fd_pr__pfet_01v8 w=9 l=0.35 m=10 mult=10 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 250 uA
+xpw3 pu3 upb3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=10 mult=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch
+xps3 pv3 pb pu3 vdd sky130_fd_pr__pfet_01v8 w=6.4 l=0.25 m=10 mult=10 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ 250 uA
 xpc3 out pcas pv3 vdd sky130_fd_pr__pfet_01v8 w=18 l=0.35 m=10 mult=10 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ cascode
 xnc3 out ib nv3 vss sky130_fd_pr__nfet_01v8 w=6 l=0.35 m=10 mult=10 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cascode
 xns3 nv3 nb nu3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=10 mult=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 250 uA
-xnw3 nu3 dn3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=20 mult=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+xnw3 nu3 dn3 vss vss sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 m=20 mult=20 ad=0.5655 as=0.5655 pd=4.48 ps=4.48 $ switch
 
 * BRANCH 4
-xpw4 pu4 upb4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=10 mult=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch
-xps4 pv4 pb pu4 vdd sky130_fd_pr__pfet_01v8 w=9 l=0.35 m=10 mult=10 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 250 uA
+xpw4 pu4 upb4 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=10 mult=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch
+xps4 pv4 pb pu4 vdd sky130_fd_pr__pfet_01v8 w=6.4 l=0.25 m=10 mult=10 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ 250 uA
 xpc4 out pcas pv4 vdd sky130_fd_pr__pfet_01v8 w=18 l=0.35 m=10 mult=10 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ cascode
 xnc4 out ib nv4 vss sky130_fd_pr__nfet_01v8 w=6 l=0.35 m=10 mult=10 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cascode
 xns4 nv4 nb nu4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=10 mult=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 250 uA
-xnw4 nu4 dn4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=20 mult=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+xnw4 nu4 dn4 vss vss sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 m=20 mult=20 ad=0.5655 as=0.5655 pd=4.48 ps=4.48 $ switch
 
 * FORCE GATE
 xtfn out force vsearch vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 1k on, small next to the filter R

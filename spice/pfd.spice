@@ -7,9 +7,9 @@ xpr1 yr1 rst vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xpr2 yr ref yr1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge, 5 ns to do it
 xnr1 yr clr vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ beats the precharge pair
 xnr2 yr rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ static clear
-xpr3 qr yr vdd vdd sky130_fd_pr__pfet_01v8 w=2.9 l=0.15 ad=0.841 as=0.841 pd=6.38 ps=6.38 $ fitted, trailing edge
-xnr3 qr ref nr vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ fitted, leading edge
-xnr4 nr yr vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ as the clocked one
+xpr3 qr yr vdd vdd sky130_fd_pr__pfet_01v8 w=2.47 l=0.15 ad=0.7163 as=0.7163 pd=5.52 ps=5.52 $ fitted, trailing edge
+xnr3 qr ref nr vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.15 ad=0.4785 as=0.4785 pd=3.88 ps=3.88 $ fitted, leading edge
+xnr4 nr yr vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.15 ad=0.4785 as=0.4785 pd=3.88 ps=3.88 $ as the clocked one
 
 * FB FLOP
 * As the ref flop, with its state node brought out as dnb. Its output pair is narrower,
@@ -19,13 +19,13 @@ xpf1 yf1 rst vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xpf2 yf fb yf1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the ref flop
 xnf1 yf clr vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the ref flop
 xnf2 yf rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ static clear
-xpf3 dnb yf vdd vdd sky130_fd_pr__pfet_01v8 w=1.65 l=0.15 ad=0.479 as=0.479 pd=3.88 ps=3.88 $ fitted, trailing edge
-xnf3 dnb fb nf vss sky130_fd_pr__nfet_01v8 w=0.95 l=0.15 ad=0.276 as=0.276 pd=2.48 ps=2.48 $ fitted, leading edge
-xnf4 nf yf vss vss sky130_fd_pr__nfet_01v8 w=0.95 l=0.15 ad=0.276 as=0.276 pd=2.48 ps=2.48 $ as the clocked one
+xpf3 dnb yf vdd vdd sky130_fd_pr__pfet_01v8 w=1.88 l=0.15 ad=0.5452 as=0.5452 pd=4.34 ps=4.34 $ fitted, trailing edge
+xnf3 dnb fb nf vss sky130_fd_pr__nfet_01v8 w=1.18 l=0.15 ad=0.3422 as=0.3422 pd=2.94 ps=2.94 $ fitted, leading edge
+xnf4 nf yf vss vss sky130_fd_pr__nfet_01v8 w=1.18 l=0.15 ad=0.3422 as=0.3422 pd=2.94 ps=2.94 $ as the clocked one
 
 * RESET
-* clr = both sides set. With the flop and output delays this gives pulses of 220 ps
-* (ff) to 420 ps (ss), so every pump branch reaches its full current before it turns
+* clr = both sides set. With the flop and output delays this gives pulses of 235 ps
+* (ff) to 425 ps (ss), so every pump branch reaches its full current before it turns
 * off. With ref or fb already low, xnr1 or xnf1 fights the precharge pair for the length
 * of the pulse, and wins.
 xpc1 pc qr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, sets the pulse width
@@ -36,13 +36,13 @@ xnc2 clr dnb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=
 * OUTPUTS
 * upb leaves qr through two inverters and dn leaves dnb through one. The six widths and
 * the flop output pairs were fitted together so that upb and dn, the edges the pump
-* switches see, meet within 2.2 ps at both ends at tt, ss and ff with the top level's
-* loads; fit them again when those loads change.
-xpo1 up qr vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ drives the upb driver, monitor and route
-xno1 up qr vss vss sky130_fd_pr__nfet_01v8 w=3.1 l=0.15 ad=0.899 as=0.899 pd=6.78 ps=6.78 $ fitted, trailing edge
-xpo2 upb up vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38 $ pump PMOS switch and route
-xno2 upb up vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ pump PMOS switch and route
-xpo3 dn dnb vdd vdd sky130_fd_pr__pfet_01v8 w=10.9 l=0.15 ad=3.161 as=3.161 pd=22.38 ps=22.38 $ pump NMOS switch and route
-xno3 dn dnb vss vss sky130_fd_pr__nfet_01v8 w=1.85 l=0.15 ad=0.537 as=0.537 pd=4.28 ps=4.28 $ fitted, trailing edge
+* switches see, meet within 1.6 ps at both ends at tt, ss and ff with the top level's
+* loads and the 40 um switches of the pump; fit them again when those loads change.
+xpo1 up qr vdd vdd sky130_fd_pr__pfet_01v8 w=12.5 l=0.15 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ drives the upb driver, monitor and route
+xno1 up qr vss vss sky130_fd_pr__nfet_01v8 w=4.75 l=0.15 ad=1.377 as=1.377 pd=10.08 ps=10.08 $ fitted, trailing edge
+xpo2 upb up vdd vdd sky130_fd_pr__pfet_01v8 w=13.1 l=0.15 ad=3.799 as=3.799 pd=26.78 ps=26.78 $ pump PMOS switch and route
+xno2 upb up vss vss sky130_fd_pr__nfet_01v8 w=7.39 l=0.15 ad=2.143 as=2.143 pd=15.36 ps=15.36 $ pump PMOS switch and route
+xpo3 dn dnb vdd vdd sky130_fd_pr__pfet_01v8 w=16.9 l=0.15 ad=4.901 as=4.901 pd=34.38 ps=34.38 $ pump NMOS switch and route
+xno3 dn dnb vss vss sky130_fd_pr__nfet_01v8 w=4.12 l=0.15 ad=1.195 as=1.195 pd=8.82 ps=8.82 $ fitted, trailing edge
 
 .ends pfd

@@ -6,15 +6,15 @@ xl outp outn ct vss ind_pi $ 3 nH, Q 10
 * CROSS-COUPLED PAIRS
 * The PMOS pair sets the output common mode (about 1.04 V while oscillating at tt). The
 * NMOS pair is low-Vt because standard devices leave no headroom for the tail at 1.71 V.
-xp1 outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ Vsg near 0.9 V at 0.9 mA
-xp2 outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ Vsg near 0.9 V at 0.9 mA
-xn1 outp outn tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ Vgs near 0.67 V at 0.9 mA
-xn2 outn outp tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ Vgs near 0.67 V at 0.9 mA
+xp1 outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=8 mult=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ Vsg near 0.9 V at 0.9 mA
+xp2 outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=8 mult=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ Vsg near 0.9 V at 0.9 mA
+xn1 outp outn tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 m=8 mult=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ Vgs near 0.67 V at 0.9 mA
+xn2 outn outp tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 m=8 mult=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ Vgs near 0.67 V at 0.9 mA
 
 * TAIL
 xmb ib ib vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 100 uA diode, one unit
 xcf ib vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, holds the mirror gate against the tail's 2f ripple
-xmt tail ib vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=18 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1.8 mA, 18 units, for 0.8 V at the slow corner
+xmt tail ib vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=18 mult=18 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1.8 mA, 18 units, for 0.8 V at the slow corner
 xct tail vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, shorts the tail at 2f
 
 * VARACTOR BIAS LADDER
@@ -98,9 +98,9 @@ xrn gn vb vss sky130_fd_pr__res_xhigh_po_0p35 l=2.8 $ bias
 * junctions and keeps the off capacitance low.
 xcp outp bp sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 m={units} $ 22 fF a unit, one LSB
 xcn outn bn sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 m={units} $ 22 fF a unit
-xs bp sw bn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 m={units} ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit Q 50 at tt, 30 at ss
-xdp bp sw vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m={units} ad=0.145 as=0.145 pd=1.58 ps=1.58 $ plate to vss while on
-xdn bn sw vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m={units} ad=0.145 as=0.145 pd=1.58 ps=1.58 $ plate to vss while on
+xs bp sw bn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 m={units} mult={units} ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit Q 50 at tt, 30 at ss
+xdp bp sw vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m={units} mult={units} ad=0.145 as=0.145 pd=1.58 ps=1.58 $ plate to vss while on
+xdn bn sw vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m={units} mult={units} ad=0.145 as=0.145 pd=1.58 ps=1.58 $ plate to vss while on
 xrp bp bias vss sky130_fd_pr__res_xhigh_po_0p35 l=10 $ about 70k, carries no current
 xrn bn bias vss sky130_fd_pr__res_xhigh_po_0p35 l=10 $ about 70k
 

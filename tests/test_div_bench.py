@@ -18,7 +18,7 @@ def square(t, freq, delay, vdd=VDD, edge=20e-12, duty=0.5):
     return vdd * np.clip(np.minimum(phase / rise, (duty + rise - phase) / rise), 0.0, 1.0)
 
 
-def bench(lane_deg=(0.0, 90.0, 180.0, 270.0), fb_hz=100e6, currents=(-2e-3, -5e-3, -0.2e-3),
+def bench(lane_deg=(0.0, 90.0, 180.0, 270.0), fb_hz=100e6, currents=(-2e-3, -5e-3, -0.2e-3, -1e-3),
           duty=(0.5, 0.5, 0.5, 0.5)):
     t = np.arange(0.0, T_END, STEP)
     data = {"time": t}
@@ -70,11 +70,19 @@ def test_power_per_supply_and_total():
     assert result["power_cml_mw"] == pytest.approx(3.6, rel=1e-6)
     assert result["power_lanes_mw"] == pytest.approx(9.0, rel=1e-6)
     assert result["power_tspc_mw"] == pytest.approx(0.36, rel=1e-6)
+    assert result["power_load_mw"] == pytest.approx(1.8, rel=1e-6)
+    assert result["power_mw"] == pytest.approx(12.96, rel=1e-6)
+
+
+def test_lane_samplers_stay_out_of_the_total():
+    # the samplers' own supply moves its own figure and leaves the IP's total alone
+    result = div.figures(bench(currents=(-2e-3, -5e-3, -0.2e-3, -4e-3)), VDD)
+    assert result["power_load_mw"] == pytest.approx(7.2, rel=1e-6)
     assert result["power_mw"] == pytest.approx(12.96, rel=1e-6)
 
 
 def test_current_into_a_supply_reads_negative_power():
-    assert div.figures(bench(currents=(2e-3, -5e-3, -0.2e-3)), VDD)["power_cml_mw"] == pytest.approx(-3.6)
+    assert div.figures(bench(currents=(2e-3, -5e-3, -0.2e-3, -1e-3)), VDD)["power_cml_mw"] == pytest.approx(-3.6)
 
 
 # BAD INPUT
@@ -96,6 +104,13 @@ def test_garbled_column_fails():
 def test_dead_lane_fails():
     data = bench()
     data["v(lane_ib)"] = np.zeros_like(data["time"])
+    with pytest.raises(ValueError):
+        div.figures(data, VDD)
+
+
+def test_missing_supply_column_fails():
+    data = bench()
+    del data["i(vdd_load)"]
     with pytest.raises(ValueError):
         div.figures(data, VDD)
 

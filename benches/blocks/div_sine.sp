@@ -12,7 +12,7 @@
 vdd vdd 0 {vdd}
 vss vss 0 0
 vddl vddl 0 {vdd} $ lane samplers on their own supply
-rib vdd ib 10k $ about 100 uA into the diode
+rib vdd ib 11k $ about 90 uA into the diode, as from bias
 rrstb vdd rstb 1k
 
 * CLOCK

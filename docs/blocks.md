@@ -60,3 +60,44 @@ a reference edge that is still taken is:
 These come from `benches/blocks/pfd_release.sp` (schematic; the ss and ff runs used the same
 deck with that corner's header). The sequencer and the loop bench release PFD k at least T/4
 (2.5 ns) from both r_k and f_k, far beyond this.
+
+## Lane buffers
+
+Each `cml2cmos` takes one divider output pair, AC-coupled, and drives one lane rail to rail.
+The samplers are clocked on the rising lane edges, and only those are timed against each
+other: the quadrature error is read between the four rising edges. The falling edge is
+slower by design, so a lane is high for 59 % of its period at tt (63 % at ss).
+
+| property | value (schematic, tt) |
+|---|---|
+| input | AC-coupled, any common mode; about 0.45 V of differential CML swing |
+| output | rail to rail into 250 fF, rising edge up to 18.5 mV/ps (15 at ss) |
+| delay, differential input crossing to rising lane edge | about 132 ps (162 ps at ss) |
+| supply power with its lane load | 2.64 mW, mean of the sign-off run's ten samples (1.3 mW of it charges the load) |
+
+## Power
+
+Supply power of each block group at tt (schematic), from its own deck driven as in the
+loop. The clock side is the div bench (the VCO at band 8 and vctrl 0.9 V, averaged over 12 to
+26 ns), as the mean of the ten mismatch samples of its sign-off run at tt. The reference side is `benches/blocks/power_loop.sp`: the reference through 50 ohm
+with 50 ps edges, fb in step with it, both lines held at their lock control (0.942 V), the
+pump at vctrl 0.933 V with `en` high, the monitor in reset, averaged over ten reference
+cycles. The budget column is the plan's split of the specification's 25 mW.
+
+| group | blocks | budget (mW) | tt (mW) | deck |
+|---|---|---|---|---|
+| VCO | `vco` | 3.0 | 2.6 | loop bench (first runs) |
+| CML divider | `cml_div2` | 4.5 | 4.92 | `benches/div.py` |
+| lanes | four `cml2cmos`, each with its lane load | 10.0 | 10.56 | `benches/div.py` |
+| TSPC | `tspc_div16`, three `tspc_dummy` | 0.5 | 0.41 | `benches/div.py` |
+| lines and buffers | two `vcdl` (0.90 each), `dll_pd` and dummy (0.08), eight `phase_buf` (0.37) | 1.5 | 2.24 | `power_loop.sp` |
+| PFDs, pump, samplers | four `pfd` (0.39), `cp4` (0.18), `lksamp` (0.01) | 1.0 | 0.58 | `power_loop.sp` |
+| monitor | `monitor` | 0.3 | 0.10 | `power_loop.sp` |
+| bias | `bias`: 0.20 own, 0.53 delivered to the other blocks | 0.5 | 0.74 | `power_loop.sp` |
+| lane samplers (outside the IP) | four `lane_load` | | 2.60 | `benches/div.py` |
+
+The loop bench's power row (ten cycles of the whole deck, one supply source a group) counts
+every row of this table but the lane samplers, which draw from a bench supply of their own,
+plus the wire loads' charging. On these blocks it reads 22.64 mW at tt, and the samplers
+2.58 mW apart (`signoff sim signoff/ribspur.toml loop --corner tt`, schematic). Reasons and
+history are in `docs/notes/power-budget.md`.

@@ -19,8 +19,9 @@ pulse is 6.23 to 6.44 ns and the dn pulse 235 to 385 ps (tt, ss, ff, schematic).
 because `dnb` is the fb flop's own state node. The fb flop's output pair is narrower, so that
 `dnb`, loaded by the `dn` driver, lags by about the inverter that `upb` has more. The ten
 widths of the output path and the flop output pairs were fitted so that `upb` meets `dn`, the
-two edges that the pump switches see, within 2.2 ps at both ends at tt, ss and ff with the
-loads of `ribspur_top` (`pump-pfd-lean-skew.md`).
+two edges that the pump switches see, within 1.6 ps at both ends at tt, ss and ff with the
+loads of `ribspur_top` (`pump-pfd-lean-skew.md`, fitted again for the larger pump switches in
+`pump-static-error.md`).
 
 The state is held on `qr` and `dnb` (low = set) and on `yr`, `yf` (high = ready for an edge).
 A deck that starts between edges with both sides clear can preset
@@ -42,6 +43,10 @@ cascode gate (`pcas`). Every bias transistor, switch replica included, is a whol
 branch fingers. MIM decoupling on `nb`, `ib`, `pb` and `pcas` keeps the switching sources from
 kicking the shared gates. `en` low pulls `nb` to vss and `pb`, `pcas` to vdd; `force` high
 closes a transmission gate from `out` to `vsearch`.
+
+The switches drop about 10 mV at 250 uA (PMOS 40 um, NMOS 39 um a branch) and the PMOS source
+is 64 um x 0.25 um. These sizes make the up and dn charges of one PFD pulse equal at phi = 0
+at tt, ss and ff (`pump-static-error.md`).
 
 ## Lock sampler (`spice/lksamp.spice`)
 
@@ -70,43 +75,51 @@ the 24-device PFD, the 13-device `lksamp` and the 68-device monitor.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| icp_up_ua (out at VDD/2) | 998.3 | 793.4 | 1253 |
+| icp_up_ua (out at VDD/2) | 998.7 | 794.0 | 1253 |
 | icp_dn_ua (out at VDD/2) | 1000 | 794.5 | 1256 |
-| mismatch_pct, worst over 0.4 V to VDD - 0.4 V | -0.80 | -0.93 | -0.80 |
-| pfd_delay_mismatch_ps (upb against dn, worse end) | 1.57 | -2.20 | -1.40 |
-| pfd_reset_ps (shorter of the up and dn pulses) | 297.3 | 401.0 | 223.4 |
+| mismatch_pct, worst over 0.4 V to VDD - 0.4 V | -0.92 | -1.12 | -0.90 |
+| pfd_delay_mismatch_ps (upb against dn, worse end) | 0.80 | -0.65 | -1.56 |
+| pfd_reset_ps (shorter of the up and dn pulses) | 316.6 | 423.5 | 234.9 |
 
 The same runs, in more detail (ps):
 
 | PFD timing | tt | ss | ff |
 |---|---|---|---|
-| ref to up / fb to dn | 86.2 / 120.1 | 112.2 / 161.2 | 67.5 / 91.5 |
-| ref to upb / fb to dnb | 120.4 / 61.2 | 158.8 / 88.2 | 90.5 / 46.6 |
-| upb against dn, leading / trailing edge | +0.5 / +1.6 | -2.2 / -1.3 | -0.8 / -1.4 |
-| up / dn pulse width, inputs together | 297.3 / 318.7 | 401.0 / 421.7 | 223.4 / 247.0 |
+| ref to up / fb to dn | 102.8 / 137.4 | 135.2 / 183.8 | 79.8 / 105.2 |
+| ref to upb / fb to dnb | 138.1 / 73.5 | 183.0 / 105.6 | 103.8 / 56.4 |
+| upb against dn, leading / trailing edge | +0.8 / +0.4 | -0.7 / -0.2 | -1.3 / -1.6 |
+| up / dn pulse width, inputs together | 316.6 / 337.1 | 423.5 / 440.4 | 234.9 / 256.1 |
 
-The 46-device PFD it replaced met 1.3 ps at its worst corner; the fit cannot move tt against
-ss and ff together any further (`pump-pfd-lean-skew.md`). `up` and `dn` themselves differ by
-24 to 49 ps, because `up` has one stage from `qr` and `dn` one from the slower `dnb`. Only
-pulse widths matter to the monitor, and the difference is the same in all four PFDs, so it
-cancels between a pair. With the wire estimates removed or doubled, the upb-dn skew moves to
--8.0 and +11.1 ps at tt; the sizes must be fitted again once the PFD-to-pump routes are drawn.
-The `ref` pin carries 0.7 to 1.3 fF more than `fb` (table below), the same in all four PFDs.
+The output widths were fitted again when the pump switches doubled (`pump-static-error.md`).
+`up` and `dn` themselves differ by 25 to 49 ps, because `up` has one stage from `qr` and `dn`
+one from the slower `dnb`. Only pulse widths matter to the monitor, and the difference is the
+same in all four PFDs, so it cancels between a pair. With the wire estimates removed or
+doubled, the upb-dn skew moved to -8.0 and +11.1 ps at tt with the earlier sizes (not run
+again); the sizes must be fitted again once the PFD-to-pump routes are drawn. The `ref` pin
+carries 0.7 to 1.3 fF more than `fb` (table below, earlier sizes), the same in all four PFDs.
 
-`benches/blocks/pump_charge.sp`: four PFDs at 2.5 ns spacing, all four fb phases moved by
-phi, the pump into `out` held at 0.9 V, a 25 uA bench current into `ib`. Charge into `out`
-per reference cycle, mean of cycles 2 and 3, schematic.
+`benches/blocks/pump_charge.sp`: four PFDs at 2.5 ns spacing with the loop's loads
+(`lksamp`, the monitor and every `cw_*` of `ribspur_loop`), all four fb phases moved by phi,
+the pump into `out` held at a fixed voltage, a 25 uA bench current into `ib`. Charge into
+`out` per reference cycle, mean of cycles 2 and 3, schematic, 10 ps step limit.
 
-| phi (ps) | -20 | -5 | 0 | +5 | +20 |
+| phi = 0 (fC) | out 0.85 V | out 0.93 V | out 1.0 V |
+|---|---|---|---|
+| tt | 0.12 | -0.03 | 0.06 |
+| ss | 0.50 | 0.62 | 0.97 |
+| ff | -1.93 | -2.09 | -2.22 |
+
+| out 0.93 V, phi (ps) | -20 | -5 | 0 | +5 | +20 |
 |---|---|---|---|---|---|
-| tt (fC) | 7.72 | 20.22 | 23.97 | 28.21 | 43.40 |
-| ss (fC) | 12.55 | 26.94 | 31.07 | 35.76 | 48.87 |
-| ff (fC) | -3.33 | 11.66 | 15.39 | 20.10 | 34.22 |
+| tt (fC) | -18.15 | -4.73 | -0.03 | 4.64 | 18.83 |
+| ss (fC) | -18.42 | -3.88 | 0.62 | 5.28 | 19.58 |
+| ff (fC) | -20.15 | -6.33 | -2.09 | 2.49 | 16.39 |
 
-The gain is 0.89, 0.91 and 0.94 fC/ps (1 fC/ps ideal) with no dead zone. At phi = 0 the up
-branches deliver more charge than the dn branches (their switch-off tails differ), so the
-loop settles with fb 27 ps (tt), 34 ps (ss) and 16 ps (ff) ahead of the reference. This is
-the same in all four PFDs and adds no 100 MHz content.
+The gain is 0.92, 0.95 and 0.91 fC/ps (1 fC/ps ideal) with no dead zone. The loop settles
+with fb 0.0 ps (tt) and 0.7 ps (ss) ahead of the reference and 2.3 ps (ff) behind it. Before
+the switches were enlarged the up branches delivered 24, 31 and 15 fC more than the dn
+branches at phi = 0, a static error of 16 to 34 ps (`pump-static-error.md`). The error is the
+same in all four PFDs and adds no 100 MHz content.
 
 `benches/blocks/pump_lksamp.sp`, PFD 1 with its loads and r2 2.5 ns after ref (`late` at
 23.9 ns). Wherever `late` reads 0 its peak over 4 to 24 ns is below 61 mV, except 0.47 V at
@@ -121,9 +134,10 @@ ff with fb 2.1 ns late, where the dn pulse ends at the clock edge:
 The threshold at ff moved from between 1.9 and 2.1 ns to between 2.1 and 2.3 ns, with the
 shorter reset pulse.
 
-Supply current at tt with phi = 0 (`pump_charge.sp` with a supply per block): four PFDs
-142 uA (0.26 mW, was 206 uA), pump 89 uA plus the 25 uA of `ib` (0.21 mW), monitor 58 uA
-(0.10 mW).
+Supply current at tt with phi = 0 (`pump_charge.sp` with a supply per block and the loop's
+loads): four PFDs 216 uA (0.39 mW; the earlier sizes drew 155 uA in the same deck), pump
+94 uA plus the 25 uA of `ib` (0.21 mW), `lksamp` 7.4 uA, monitor 58 uA (0.10 mW). PFDs,
+pump and samplers together draw 0.62 mW.
 
 ## Size and loads
 
@@ -137,16 +151,17 @@ Supply current at tt with phi = 0 (`pump_charge.sp` with a supply per block): fo
 Four PFDs, the lock sampler and the monitor now put 177 MOSFETs in the loop deck instead of
 390.
 
-Input capacitance at tt, AC at 100 MHz with the pin low and high (`cp4` from the earlier run;
-the pump is unchanged):
+Input capacitance at tt, AC at 100 MHz with the pin low and high. The `cp4` switch inputs
+were measured again with the larger switches; the other rows date from the earlier sizes. In
+the same AC deck before and after the PFD refit, `ref` and `fb` moved by less than 0.3 fF.
 
 | pin | load |
 |---|---|
 | `pfd` ref | 2.9 to 3.4 fF |
 | `pfd` fb | 2.1 to 2.2 fF |
 | `pfd` rst | 2.7 to 3.5 fF |
-| `cp4` upb_k | 13.5 fF (off) to 27.3 fF (on) |
-| `cp4` dn_k | 17.0 fF (off) to 30.4 fF (on) |
+| `cp4` upb_k | 26.6 fF (off) to 54.5 fF (on) |
+| `cp4` dn_k | 32.5 fF (off) to 59.2 fF (on) |
 | `cp4` out | 506 fF, all branches; part of the filter's C1 |
 | `cp4` en, force, vsearch | 2.6 to 4.2 fF |
 | `lksamp` up, dn | 0.9 fF each |
@@ -160,11 +175,13 @@ four-sampler block now puts the same load on every PFD.
 
 ## What was run and what was not
 
-Run: `benches/cp.py` at tt, ss and ff; the charge, lock-sampler and monitor decks at tt, ss
-and ff (the monitor at plus and minus 5 ps on ss and ff, plus and minus 5 and 20 ps and 0 on
-tt); the PFD `rst` hold and the half-period reset (fb 6 ns behind) at tt, ss and ff; the
-input capacitances at tt. The `en` and `force` checks of the pump (operating point) date from
-the earlier run; the pump has not changed. Not run: mismatch samples, the crossed corners,
-the blocks inside the closed loop, and any extracted layout. With a 25 uA bench current in
-place of the `bias` block (`ib` is 20 uA at ss and 31 uA at ff from the block), the worst
-mismatch is -0.80, -1.31 and -0.85 % at tt, ss and ff.
+Run with the present sizes: `benches/cp.py` and the charge deck at tt, ss and ff, the
+supply currents and the `cp4` switch input capacitances at tt. Run with the earlier PFD and
+pump sizes and not repeated: the lock-sampler and monitor decks (the monitor at plus and minus
+5 ps on ss and ff, plus and minus 5 and 20 ps and 0 on tt), the PFD `rst` hold and the
+half-period reset (fb 6 ns behind), the other input capacitances, and the `en` and `force`
+checks of the pump (operating point). Not run: mismatch samples, the crossed corners (the
+charge deck alone was run there, `pump-static-error.md`), the blocks inside the closed loop,
+and any extracted layout. With a 25 uA bench current in place of the `bias` block (`ib` is
+20 uA at ss and 31 uA at ff from the block), the worst mismatch is -0.92, -1.67 and -0.92 %
+at tt, ss and ff (it was -0.80, -1.31 and -0.85 % with the earlier sizes).
