@@ -23,11 +23,9 @@ def bias_lines(sim, node="ib", tag=""):
     if ".subckt bias " in Path(sim.netlist).read_text().lower():
         return "\n".join([
             f"xbias{tag} vdd vss vdd vsearch{tag} {node} bvco{tag} bcml{tag} bpb{tag} bias",
-            f"xlvco{tag} bvco{tag} bvco{tag} vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-            f"xlcml{tag} bcml{tag} bcml{tag} vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-            f"xldl{tag} bdl{tag} bdl{tag} vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-            f"xlpb{tag} bpb{tag} bpb{tag} vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-            f"xlmon{tag} bmon{tag} bmon{tag} vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+            f"xlvco{tag} bvco{tag} bvco{tag} vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+            f"xlcml{tag} bcml{tag} bcml{tag} vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+            f"xlpb{tag} bpb{tag} bpb{tag} vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58",
         ])
     return f"iib{tag} vdd {node} 25u\nvvs{tag} vsearch{tag} 0 0.65"
 
@@ -60,12 +58,12 @@ def pump_current(sim, vout):
     return float(data["iup"][0]), float(data["idn"][0])
 
 
-def pump_sweep(sim, step=0.01):
-    """Up and dn currents (A) over out from 0.2 V to VDD - 0.2 V."""
+def pump_sweep(sim, step=0.01, margin=0.2):
+    """Up and dn currents (A) over out from margin to VDD - margin (V)."""
     out = sim.path("pump_sweep.txt")
     out.unlink(missing_ok=True)
     sim.run("pump_sweep", "cp4 currents over out",
-            _pump_deck(sim, f"dc vo 0.2 {sim.vdd - 0.2:.4f} {step}", out.name))
+            _pump_deck(sim, f"dc vo {margin:.4f} {sim.vdd - margin:.4f} {step}", out.name))
     data = read_wrdata(out)
     return data["v-sweep"], data["iup"], data["idn"]
 

@@ -1,3 +1,4 @@
+"""Block figures at one corner and the z-domain model fitted to them; benches/loop.py runs them (bench `model`)."""
 import os
 
 # The model steps small matrices thousands of times; threaded BLAS on a machine shared with
@@ -5,7 +6,6 @@ import os
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 os.environ.setdefault("OMP_NUM_THREADS", "1")
 
-import argparse  # noqa: E402
 import resource  # noqa: E402
 import sys  # noqa: E402
 import time  # noqa: E402
@@ -22,9 +22,15 @@ import dll  # noqa: E402
 import vco  # noqa: E402
 from model.coldlock import LOCK_LIMIT, PACKAGE, cold_lock, read_package  # noqa: E402
 from model.loop import LoopParams, bandwidth_hz, peaking_db  # noqa: E402
-from spicerun import Sim, control, figure, read_wrdata  # noqa: E402
+from spicerun import control, read_wrdata  # noqa: E402
 
 PERIOD = 10e-9
+# The pump's output curve for the model: every 20 mV from rail to rail. At a rail the current
+# that would push the node further out is its switches' leakage, which may read a few nA the
+# wrong way; up to LEAKAGE of that is taken as zero, more fails.
+PUMP_CURVE_STEP = 0.02
+PUMP_CURVE_MARGIN = 0.0
+LEAKAGE = 1e-6
 LINE_STEP = 0.02               # vdl either side of lock for the line gain (V)
 # The DLL bench shows lock from rst in 0.19 to 0.68 us over the corners, so one microsecond
 # shows it and a flat tail. A DLL slower than that fails here, though its window is longer.
@@ -125,14 +131,29 @@ def search_voltage(sim):
 
 
 # BLOCK PRESETS
+def pump_curve(v, i_up, i_dn, leakage=LEAKAGE):
+    """(v, up, dn) as tuples for the model, a rail's leakage the wrong way taken as zero (V, A)."""
+    v, i_up, i_dn = (np.asarray(x, dtype=float) for x in (v, i_up, i_dn))
+    if v.ndim != 1 or v.size < 2 or i_up.shape != v.shape or i_dn.shape != v.shape:
+        raise ValueError("pump curve: v, up and dn must be 1-D arrays of one length, two points or more")
+    if not (np.all(np.isfinite(v)) and np.all(np.isfinite(i_up)) and np.all(np.isfinite(i_dn))):
+        raise ValueError("pump curve: NaN or infinite value")
+    for name, current in (("up", i_up), ("dn", i_dn)):
+        if current.min() < -leakage:
+            raise ValueError(f"pump curve: {name} flows {-current.min() * 1e6:.2f} uA the wrong way")
+    return tuple(v.tolist()), tuple(np.maximum(i_up, 0.0).tolist()), tuple(np.maximum(i_dn, 0.0).tolist())
+
+
 def model_blocks(sim, steps):
     """Band, vctrl, Kvco, pump current and filter values, the search voltage and the band step there."""
     band, vctrl, kvco, codes, curves = steps.run("vco bands", vco_bands, sim)
     lpf = steps.run("lpf fit", filter_values, sim)
     i_up, i_dn = steps.run("pump current", cp.pump_current, sim, vctrl)
+    curve = pump_curve(*steps.run("pump curve", cp.pump_sweep, sim, PUMP_CURVE_STEP, PUMP_CURVE_MARGIN))
     vsearch = steps.run("vsearch", search_voltage, sim)
     icp = 0.5 * (abs(i_up) + abs(i_dn))
     return {"band": band, "vctrl": vctrl, "kvco": kvco, "icp": icp, **lpf,
+            "pump_curve": curve,
             "vsearch": vsearch, "band_step": band_step(codes, curves, vsearch)}
 
 
@@ -177,8 +198,11 @@ def line_gain(sim, vdl):
 
 # MODEL
 def loop_params(blocks, delay):
+    """The model's parameters; the pump's output curve too when the blocks carry one."""
+    v, up, dn = blocks.get("pump_curve", ((), (), ()))
     return LoopParams(icp=blocks["icp"], r=blocks["r"], c=blocks["c"], c1=blocks["c1"], r2=blocks["r2"],
-                      c2=blocks["c2"], kvco=blocks["kvco"], delay=delay)
+                      c2=blocks["c2"], kvco=blocks["kvco"], delay=delay,
+                      pump_v=v, pump_up=up, pump_dn=dn, v_lock=blocks["vctrl"] if v else 0.0)
 
 
 def model_figures(sim, log=None, package=PACKAGE, presets=None):
@@ -228,26 +252,6 @@ def model_figures(sim, log=None, package=PACKAGE, presets=None):
               f"locked after {lock['lock_cycles']} cycles, within {LOCK_LIMIT * 1e12:.0f} ps after "
               f"{lock['settle_cycles']}; {lock['false_drift_starts']} of {lock['starts']} starts trip the drift check",
               file=log, flush=True)
-        print(f"blocks {blocks}", file=log, flush=True)
+        print(f"blocks { {name: value for name, value in blocks.items() if name != 'pump_curve'} }", file=log, flush=True)
     return figures
 
-
-# MAIN
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--package", default=str(PACKAGE), help="RTL package with the logic's counts")
-    args = parser.parse_args()
-    sim = Sim("fit")
-    with open(sim.path("fit.log"), "w") as log:
-        print(f"corner {sim.corner}, vdd {sim.vdd} V, {sim.temp} C, package {args.package}", file=log, flush=True)
-        figures = model_figures(sim, log, args.package)
-    for name, value in figures.items():
-        figure(name, value)
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except Exception as error:  # a bench that can't finish must fail sign-off, not print a figure
-        print(f"model bench failed: {error}", file=sys.stderr)
-        sys.exit(1)

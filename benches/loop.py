@@ -389,11 +389,12 @@ def model_gap(run_errors, model_errors, initial_error):
 def model_errors(presets, vlock, data, first_ref, cycles, e0):
     """The z-domain model's mean PFD error at each cycle, from the run's filter state at first_ref."""
     # the run starts both lines at exactly one period, from the DLL bench's lock point
-    model = ZLoop(fit.loop_params(presets, PERIOD))
+    # the pump node's deviations start from the run's own lock point
+    model = ZLoop(fit.loop_params(dict(presets, vctrl=vlock), PERIOD))
     model.reset(e0, 0.0)
     t = data["time"]
-    model.state[:3] = [np.interp(first_ref, t, data[probe]) - vlock
-                       for probe in ("v(xloop.cp_out)", "v(xloop.xlpf.vz)", "v(vctrl)")]
+    model.set_filter(*[np.interp(first_ref, t, data[probe]) - vlock
+                        for probe in ("v(xloop.cp_out)", "v(xloop.xlpf.vz)", "v(vctrl)")])
     errors = [e0]
     for _ in range(cycles - 1):
         errors.append(model.cycle(True))
@@ -476,7 +477,8 @@ def main():
     loop = Loop(presets["r"], presets["c"], presets["c1"] + C_PUMP, presets["r2"], presets["c2"] + C_VCO,
                 presets["icp"], presets["kvco"])
     offset, predicted = best_offset(loop, INITIAL_ERROR, SKEW_LIMIT)
-    print(f"presets {presets}\nfilter offset {offset * 1e3:.1f} mV, predicted settling {predicted * 1e9:.0f} ns",
+    shown = {name: value for name, value in presets.items() if name != "pump_curve"}
+    print(f"presets {shown}\nfilter offset {offset * 1e3:.1f} mV, predicted settling {predicted * 1e9:.0f} ns",
           file=log, flush=True)
 
     vctrl, ref_delay, ref_edge, releases = place_reference(sim, presets, log)

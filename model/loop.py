@@ -1,3 +1,4 @@
+import bisect
 import math
 import sys
 from dataclasses import dataclass
@@ -13,6 +14,7 @@ from lpf_budget import C_PUMP, C_VCO  # noqa: E402
 
 PHASES = 4
 TAPS = np.arange(1, PHASES + 1) / PHASES        # tap k of a line at k/4 of its delay
+PUMP_STEP = 20e-12      # longest step over which a pump curve's current is held (s)
 
 
 @dataclass
@@ -29,6 +31,13 @@ class LoopParams:
     delay: float = 10e-9    # slave line, input to last tap, at lock (s)
     c_pump: float = C_PUMP  # pump drains on the pump node (F)
     c_vco: float = C_VCO    # varactor wells and wire on vctrl (F)
+    # The pump's output curve from its bench: up and dn currents of the four branches (A, both
+    # positive) against the pump node (V). Empty: icp at every voltage. v_lock is the pump
+    # node's voltage at lock, where the state's deviations start.
+    pump_v: tuple = ()
+    pump_up: tuple = ()
+    pump_dn: tuple = ()
+    v_lock: float = 0.0
 
     def __post_init__(self):
         for name in ("icp", "r", "c", "c1", "r2", "c2", "kvco", "fref"):
@@ -41,6 +50,35 @@ class LoopParams:
                 raise ValueError(f"{name}: must be finite and not negative, got {value!r}")
         if isinstance(self.n, bool) or int(self.n) != self.n or self.n < 1:
             raise ValueError(f"n: must be a positive whole number, got {self.n!r}")
+        curve = [tuple(float(x) for x in getattr(self, name)) for name in ("pump_v", "pump_up", "pump_dn")]
+        if len({len(points) for points in curve}) != 1 or len(curve[0]) == 1:
+            raise ValueError("pump curve: pump_v, pump_up and pump_dn need one length, none or two points and more")
+        values = [x for points in curve for x in points] + [float(self.v_lock)]
+        if not all(math.isfinite(x) for x in values):
+            raise ValueError("pump curve: NaN or infinite value")
+        if any(b <= a for a, b in zip(curve[0], curve[0][1:])):
+            raise ValueError("pump curve: pump_v must rise")
+        if any(i < 0 for i in curve[1] + curve[2]):
+            raise ValueError("pump curve: a current flows the wrong way")
+        self.pump_v, self.pump_up, self.pump_dn = curve
+
+    def pump_currents(self, v_in):
+        """Up and dn currents (A) of the four branches with the pump node v_in from lock (V).
+
+        Past an end of the curve (the curve spans the rails) the pump pushes no further out:
+        beyond the low end dn is zero and up keeps its end value, and the other way round.
+        """
+        if not self.pump_v:
+            return self.icp, self.icp
+        v = self.v_lock + v_in
+        points = self.pump_v
+        if v < points[0]:
+            return self.pump_up[0], 0.0
+        if v > points[-1]:
+            return 0.0, self.pump_dn[-1]
+        k = min(max(bisect.bisect_right(points, v), 1), len(points) - 1)
+        share = (v - points[k - 1]) / (points[k] - points[k - 1])
+        return tuple(i[k - 1] + share * (i[k] - i[k - 1]) for i in (self.pump_up, self.pump_dn))
 
     @property
     def period(self):
@@ -157,7 +195,8 @@ class ZLoop:
 
     The feedback edge samples y once a period. Both lines sit on the DLL's vdl, so the slave
     hands the feedback to PFD k at k D/4 and the master hands it the reference at k D/4 too:
-    all four PFDs see e = y, and each drives Icp/4 between its two edges. Line mismatch is
+    all four PFDs see e = y, and each drives Icp/4 between its two edges, or with a pump curve
+    a quarter of the curve's up or dn current at the pump node's voltage. Line mismatch is
     left out; it is the trim's to remove.
     """
 
@@ -172,16 +211,29 @@ class ZLoop:
         """PFD error at the next compare; all three filter nodes at vctrl_v but C, c_offset_v lower."""
         self.w = self.modes.to_modes([vctrl_v, vctrl_v - c_offset_v, vctrl_v])
         self.y = float(phase_error_s)
-        self.pulses = []          # (start, end, current), times from this period's reference edge
+        self.pulses = []          # (start, end, +1 up or -1 dn), times from this period's reference edge
 
     @property
     def state(self):
-        """[v_in, v_c, v_out, y] as deviations from lock (V, V, V, s)."""
+        """[v_in, v_c, v_out, y] as deviations from lock (V, V, V, s); a copy."""
         return np.append(self.modes.to_voltages(self.w), self.y)
+
+    def set_filter(self, v_in, v_c, v_out):
+        """Pump node, series capacitor and vctrl as deviations from lock (V); y is kept."""
+        voltages = [float(v) for v in (v_in, v_c, v_out)]
+        if not all(math.isfinite(v) for v in voltages):
+            raise ValueError(f"filter voltages must be finite, got {voltages}")
+        self.w = self.modes.to_modes(voltages)
 
     @property
     def vctrl(self):
         return float(self.state[2])
+
+    @property
+    def v_in(self):
+        """Pump node from lock (V)."""
+        row = self.modes.vectors[0]
+        return float(sum(row[j] * self.w[j] for j in range(len(self.w))))
 
     @property
     def error(self):
@@ -200,12 +252,18 @@ class ZLoop:
                 # An fb edge ahead of this period's start can't act before the sample that
                 # produced it; the pulse is moved to start here with its charge kept.
                 start = max(start, 0.0)
-                self.pulses.append((start, start + width, math.copysign(self.params.icp / PHASES, error)))
+                self.pulses.append((start, start + width, 1 if error > 0 else -1))
 
         edges = sorted({0.0, period} | {t for pulse in self.pulses for t in pulse[:2] if 0 < t < period})
         for begin, end in zip(edges[:-1], edges[1:]):
-            current = sum(i for start, stop, i in self.pulses if start < end and stop > begin)
-            self.w, self.y = self.modes.step(self.w, self.y, end - begin, current, f_error_hz)
+            ups = sum(1 for start, stop, sign in self.pulses if start < end and stop > begin and sign > 0)
+            dns = sum(1 for start, stop, sign in self.pulses if start < end and stop > begin and sign < 0)
+            # with a pump curve, the current follows the pump node in steps of at most PUMP_STEP
+            steps = 1 if not (ups or dns) or not self.params.pump_v else math.ceil((end - begin) / PUMP_STEP)
+            for _ in range(steps):
+                i_up, i_dn = self.params.pump_currents(self.v_in)
+                current = (ups * i_up - dns * i_dn) / PHASES
+                self.w, self.y = self.modes.step(self.w, self.y, (end - begin) / steps, current, f_error_hz)
         self.pulses = [(start - period, stop - period, i) for start, stop, i in self.pulses if stop > period]
         return self.y
 

@@ -199,3 +199,32 @@ def test_steps_log_each_step(tmp_path):
     text = (tmp_path / "fit.log").read_text()
     assert text.startswith("twice: ") and "ngspice CPU" in text
     assert math.isfinite(steps.cpu["twice"])
+
+
+def test_loop_params_carry_the_pump_curve_from_the_lock_point():
+    # up falls with the node, dn rises: at lock (0.9 V) both 1 mA
+    curve = ((0.1, 0.9, 1.7), (1.4e-3, 1e-3, 0.2e-3), (0.2e-3, 1e-3, 1.4e-3))
+    params = fit.loop_params(dict(fake_blocks(None), pump_curve=curve), 9.84e-9)
+    assert params.v_lock == pytest.approx(0.9)
+    assert params.pump_currents(0.0) == pytest.approx((1e-3, 1e-3))
+    assert params.pump_currents(0.4) == pytest.approx((0.6e-3, 1.2e-3))
+    assert params.pump_currents(-0.4) == pytest.approx((1.2e-3, 0.6e-3))
+    plain = fit.loop_params(fake_blocks(None), 9.84e-9)
+    assert plain.pump_v == () and plain.pump_currents(0.4) == (1e-3, 1e-3)
+
+
+def test_pump_curve_takes_a_rails_leakage_as_zero():
+    v, up, dn = fit.pump_curve([0.0, 0.9, 1.8], [2e-3, 1e-3, -3e-9], [-2e-9, 1e-3, 2e-3])
+    assert v == (0.0, 0.9, 1.8)
+    assert up == (2e-3, 1e-3, 0.0) and dn == (0.0, 1e-3, 2e-3)
+
+
+@pytest.mark.parametrize("v, up, dn", [
+    ([0.0, 0.9, 1.8], [2e-3, 1e-3, -5e-6], [0.0, 1e-3, 2e-3]),        # more than leakage the wrong way
+    ([0.0, 0.9, 1.8], [2e-3, 1e-3], [0.0, 1e-3, 2e-3]),                # lengths differ
+    ([0.0, 0.9, 1.8], [2e-3, float("nan"), 0.0], [0.0, 1e-3, 2e-3]),   # NaN
+    ([0.9], [1e-3], [1e-3]),                                           # one point
+])
+def test_pump_curve_refuses_a_garbled_sweep(v, up, dn):
+    with pytest.raises(ValueError):
+        fit.pump_curve(v, up, dn)

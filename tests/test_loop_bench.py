@@ -210,3 +210,31 @@ def test_ten_cycles_late_high_time():
     start = first + 4 * T
     data["v(late)"] = VDD * ((t >= start) & (t < start + 2e-9)).astype(float)
     assert loop.ten_cycles(data, VDD, first, 0.9)["late_high"] == pytest.approx(2e-9, abs=10e-12)
+
+
+# MODEL FROM THE RUN'S FILTER STATE
+PRESETS = {"icp": 1e-3, "r": 6.6e3, "c": 80e-12, "c1": 0.35e-12, "r2": 2.5e3, "c2": 0.7e-12, "kvco": 70e6}
+
+
+def _filter_data(offset):
+    t = np.linspace(0, 50e-9, 6)
+    level = np.full(t.size, 0.9 + offset)
+    return {"time": t, "v(xloop.cp_out)": level, "v(xloop.xlpf.vz)": level, "v(vctrl)": level}
+
+
+@pytest.mark.parametrize("offset", [0.1, -0.05])
+def test_model_errors_start_from_the_runs_filter(offset):
+    # the filter at rest offset from lock: no pump charge to speak of, the VCO runs
+    # Kvco offset fast, so fb comes Kvco offset T / (N fref) earlier each period
+    errors = loop.model_errors(PRESETS, 0.9, _filter_data(offset), 20e-9, 3, 1e-15)
+    step = 70e6 * offset / (32 * 100e6) * T
+    assert errors[0] == pytest.approx(1e-15)
+    assert errors[1] - errors[0] == pytest.approx(-step, rel=1e-3)
+    assert errors[2] - errors[0] == pytest.approx(-2 * step, rel=1e-3)
+
+
+def test_model_errors_refuse_a_missing_probe():
+    data = _filter_data(0.1)
+    del data["v(xloop.xlpf.vz)"]
+    with pytest.raises(KeyError):
+        loop.model_errors(PRESETS, 0.9, data, 20e-9, 3, 1e-9)

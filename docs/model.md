@@ -4,7 +4,8 @@ The loop model is a sampled model of the PLL at the reference rate, fitted at ea
 block simulations of that corner. It gives the closed-loop bandwidth and peaking (the jitter
 transfer), the response to a phase step, and the cold lock time through the logic's own
 counts. The code is `model/loop.py` (the loop) and `model/coldlock.py` (the start-up
-sequence), and `benches/fit.py` measures the blocks and prints the figures.
+sequence); `benches/fit.py` measures the blocks, and the model bench (`benches/loop.py
+model`) runs it and prints the figures.
 
 ## The sampled loop
 
@@ -24,6 +25,11 @@ wells and `cw_vctrl`) are the tt values of `benches/behavioural/lpf_budget.py`.
   feedback at k D/4 + y, with D the line's delay at lock. All four PFDs see the same error.
 - PFD k drives a pulse of Icp/4 between its two edges, so the four charges land D/4 apart
   and the charges of the last taps may fall in the next period.
+- In the time-domain loop (`ZLoop`, the phase step and the cold lock) the pulse's current
+  is a quarter of the pump's up or dn current at the pump node's voltage, read from the
+  pump's output curve (`cp.pump_sweep`, every 20 mV from rail to rail) and held for at
+  most 20 ps at a time. Past a rail the pump pushes no further out. The jitter transfer
+  uses Icp at the lock point.
 - The network is linear and its modes are real, so the state is carried exactly from one
   pulse edge to the next (the matrix exponential, in closed form per mode).
 - The pulse width is held at one period at most. An error beyond a period would slip a cycle
@@ -59,7 +65,7 @@ preset that settles a step to 50 ps soonest.
 ## Block figures
 
 `benches/fit.py` measures every figure at the corner through the `Sim` of
-`benches/spicerun.py`, one ngspice run at a time. Each step's CPU time is in `fit.log` in
+`benches/spicerun.py`, one ngspice run at a time, for the model bench. Each step's CPU time is in `fit.log` in
 the run folder.
 
 | figure | run | function |
@@ -164,33 +170,30 @@ columns.
 
 ## Figures
 
-Model, fitted to schematic block runs of the working tree with `rtl/ribspur_pkg.sv`
-(LOCK_WINDOW_CYCLES 75, PLL_TIMEOUT_CYCLES 500). Each corner is one run of
-`SIGNOFF_CORNER=CORNER .venv/bin/python benches/fit.py`, run folder `build/work/fit/CORNER`.
+Model, fitted to schematic block runs of the circuits of this commit with
+`rtl/ribspur_pkg.sv` (LOCK_WINDOW_CYCLES 75, PLL_TIMEOUT_CYCLES 500) and the pump's output
+curve. Each corner is one run of `signoff sim signoff/ribspur.toml model --corner CORNER`
+(the model bench, `benches/loop.py model`).
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| bw_mhz | 3 to 5 | 3.754 | 3.469 | 3.846 |
-| peaking_db | at most 2 | 1.024 | 0.870 | 1.259 |
+| bw_mhz | 3 to 5 | 3.763 | 3.476 | 3.854 |
+| peaking_db | at most 2 | 1.023 | 0.869 | 1.257 |
 | cold_lock_us | at most 20 | 15.69 | 15.69 | 15.69 |
 | PLL lock wait from pump on, slowest start (us) | | 3.37 | 3.37 | 3.37 |
-| within 50 ps, that start (us) | | 1.59 | 2.15 | 1.20 |
+| within 50 ps, that start (us) | | 1.66 | 2.19 | 1.27 |
 | starts that trip the drift check, of 45 | | 0 | 0 | 0 |
-| Icp (uA) | | 999.4 | 794.0 | 1254 |
-| Kvco (MHz/V) | | 71.30 | 69.87 | 69.59 |
+| Icp (uA) | | 999.6 | 794.2 | 1255 |
+| Kvco (MHz/V) | | 71.42 | 69.99 | 69.70 |
 | R (kohm), C (pF) | | 6.590, 80.00 | 7.865, 89.76 | 5.520, 70.75 |
 | C1, C2 (pF), R2 (kohm) | | 0.354, 0.704, 2.489 | 0.400, 0.793, 2.966 | 0.310, 0.620, 2.087 |
-| line delay D (ns) | | 9.842 | 9.768 | 9.902 |
+| line delay D (ns) | | 9.842 | 9.768 | 9.900 |
 | line gain (ns/V) | | -35.2 | -18.8 | -52.0 |
 | DLL lock (us) | | 0.340 | 0.670 | 0.190 |
-| band step at vsearch (MHz) | | 18.1 | 22.8 | 15.0 |
-| ngspice CPU (s) | | 345 | 299 | 317 |
+| band step at vsearch (MHz) | | 18.1 | 21.8 | 15.0 |
+| ngspice CPU (s) | | 226 | 227 | 259 |
 
-The cold-lock rows are from the model of the section above. At tt they are from one run of
-`SIGNOFF_CORNER=tt .venv/bin/python benches/loop.py model` (run folder `build/work/model/tt`),
-which fitted the same block figures as the tt column. At ss and ff they are `cold_lock` on
-the block figures logged in `build/work/fit/CORNER/fit.log`, with D and the DLL lock of this
-table; those corners were not fitted again. The cold lock is the same at every corner because
+The cold lock is the same at every corner because
 the slowest start locks at the fourth window at each, and every other step is a fixed count.
 The bandwidth rows hold at every corner with at least 0.47 MHz to spare and the
 peaking with 0.74 dB, so the filter and pump need no change for them.
@@ -198,18 +201,17 @@ peaking with 0.74 dB, so the filter and pump need no change for them.
 ## Fault
 
 `tests/faults/lpf_series_r_halved.patch` draws both segments of the series resistor at half
-length. On a patched copy of the working tree (`build/fit_fault`, run folder
-`build/fit_fault/build/work/fit/tt`), `benches/fit.py` at tt fits R = 3.573 kohm (the
-segments' end resistance keeps it above half) and gives bw_mhz = 2.015 and
-peaking_db = 2.34, so both bandwidth_low and peaking fail. Only tt was run with the fault.
+length; sign-off applies it to a copy and runs the model bench, which must then fail
+bandwidth_low. In an earlier run on a patched copy (before the pump curve, at tt only, with
+the block fit then run as `benches/fit.py`), the fit gave R = 3.573 kohm (the segments' end
+resistance keeps it above half), bw_mhz = 2.015 and peaking_db = 2.34, so both
+bandwidth_low and peaking fail.
 
 ## What was run and what was not
 
-Run: the tests above, and `benches/fit.py` at tt, ss and ff on the schematic blocks.
+Run: the tests above, and the model bench at tt, ss and ff on the schematic blocks.
 Not run or not modelled:
 
-- The pump's compliance. The model's vctrl moves without limit, and a start 5 ns off swings
-  it far beyond the rails for a few cycles; the transistor loop will be slower there.
 - Line mismatch, and the phase buffers' and PFDs' own delay in the loop delay (a few hundred
   ps against D).
 - The comparison with the transistor loop's phase step, which belongs to the loop bench.
