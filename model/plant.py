@@ -20,6 +20,7 @@ F_REF = 100e6
 F_TARGET = N * F_REF
 VSEARCH = 0.65               # bias block's vsearch (V)
 SWING = (0.2, 1.6)           # vctrl where the pump current collapses, an estimate; its linear range is 0.4 to 1.4 V
+SWING_TOLERANCE = 1e-6       # vctrl within this of an end is at it (V)
 D_PB = 200                   # phase buffer delay, both lines (ps)
 RESET_PULSE = 150            # PFD reset pulse, added to every pulse (ps)
 RELEASE_MISS = 150           # an input edge this soon after the reset falls is missed (ps)
@@ -253,8 +254,11 @@ class Plant:
                                     - self.table.frequency(outputs["band"], vctrl))
             self.residual_applied = True
         vctrl = self.v0 + self.loop.vctrl
-        # a pump at the end of its range can push no further that way
-        if (vctrl <= SWING[0] and self.mean_error < 0) or (vctrl >= SWING[1] and self.mean_error > 0):
+        # A pump at the end of its range can push no further that way. The clamp below puts vctrl
+        # on the end through the filter's modes, which returns it within rounding, so the ends
+        # are judged with a microvolt's tolerance.
+        if ((vctrl <= SWING[0] + SWING_TOLERANCE and self.mean_error < 0)
+                or (vctrl >= SWING[1] - SWING_TOLERANCE and self.mean_error > 0)):
             pump_on = False
         f_error = (self.table.frequency(outputs["band"], vctrl) - F_TARGET) - self.kvco * self.loop.vctrl
         self.mean_error = self.loop.cycle(pump_on, f_error)

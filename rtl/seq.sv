@@ -123,29 +123,34 @@ module seq
   assign trim2 = TRIM_MID;
   assign lock_arm = (state == S_LOCKED);
 
+  // the loop stopped and the sequence at its start: on reset, and while enable is low
+  task automatic stop();
+    state       <= S_RESET;
+    step        <= IDLE;
+    en          <= 1'b0;
+    dll_rst     <= 1'b1;
+    div_rstb    <= 1'b0;
+    fb_enable   <= 1'b0;
+    force_vc    <= 1'b1;
+    pump_en     <= 1'b0;
+    release_pfd <= 1'b0;
+    count_run   <= 1'b0;
+    mon_rst     <= 1'b1;
+    mon_swap    <= 1'b0;
+    mon_strobe  <= 1'b0;
+    band        <= '0;
+    retries     <= '0;
+    trim1       <= TRIM_MID;
+    trim3       <= TRIM_MID;
+    trim4       <= TRIM_MID;
+  endtask
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      state        <= S_RESET;
-      step         <= IDLE;
+      stop();
       timer        <= '0;
-      en           <= 1'b0;
-      dll_rst      <= 1'b1;
-      div_rstb     <= 1'b0;
-      fb_enable    <= 1'b0;
-      force_vc     <= 1'b1;
-      pump_en      <= 1'b0;
-      release_pfd  <= 1'b0;
       offset       <= 2'd2;
-      band         <= '0;
-      retries      <= '0;
-      trim1        <= TRIM_MID;
-      trim3        <= TRIM_MID;
-      trim4        <= TRIM_MID;
       mon_sel      <= 2'd1;
-      mon_rst      <= 1'b1;
-      mon_swap     <= 1'b0;
-      mon_strobe   <= 1'b0;
-      count_run    <= 1'b0;
       count_window <= 9'(BAND_WINDOW_CYCLES);
       trim_rail    <= 1'b0;
       fb_timeout   <= 1'b0;
@@ -170,26 +175,9 @@ module seq
       end
       if (timeout) fb_timeout <= 1'b1;
 
-      if (!enable) begin
-        state       <= S_RESET;
-        step        <= IDLE;
-        en          <= 1'b0;
-        dll_rst     <= 1'b1;
-        div_rstb    <= 1'b0;
-        fb_enable   <= 1'b0;
-        force_vc    <= 1'b1;
-        pump_en     <= 1'b0;
-        release_pfd <= 1'b0;
-        count_run   <= 1'b0;
-        mon_rst     <= 1'b1;
-        mon_swap    <= 1'b0;
-        mon_strobe  <= 1'b0;
-        band        <= '0;
-        retries     <= '0;
-        trim1       <= TRIM_MID;
-        trim3       <= TRIM_MID;
-        trim4       <= TRIM_MID;
-      end else
+      if (!enable)
+        stop();
+      else
         case (state)
           // RESET, BIAS AND DLL
           S_RESET: begin

@@ -456,3 +456,104 @@ def test_no_retry_allowed_raises():
     counts = dict(read_package(PACKAGE), BAND_RETRIES=0)
     with pytest.raises(RuntimeError, match="BAND_RETRIES"):
         cold_lock(LOOP, counts, 1e-6, 26e6)
+
+
+def test_set_filter_places_the_three_nodes():
+    loop = ZLoop(LOOP)
+    loop.reset(1e-9, 0.0)
+    loop.set_filter(0.05, -0.02, 0.03)
+    assert loop.state == pytest.approx([0.05, -0.02, 0.03, 1e-9], abs=1e-12)
+    with pytest.raises(ValueError):
+        loop.set_filter(float("nan"), 0.0, 0.0)
+
+
+# PUMP CURVE
+def _curve(up, dn, v_lock=0.9, kvco=1.0):
+    v = (0.0, 0.9, 1.8)
+    return replace(LOOP, kvco=kvco, pump_v=v, pump_up=up, pump_dn=dn, v_lock=v_lock)
+
+
+def test_flat_pump_curve_at_icp_changes_nothing():
+    flat = step_response(_curve((1e-3,) * 3, (1e-3,) * 3, kvco=LOOP.kvco), 1e-9, 0.05, 100)
+    plain = step_response(LOOP, 1e-9, 0.05, 100)
+    assert flat == pytest.approx(plain, rel=1e-9, abs=1e-18)
+
+
+def test_pump_curve_takes_up_for_late_and_dn_for_early_feedback():
+    # up at half of dn: a late feedback pumps half the charge, an early one the whole
+    loop = ZLoop(_curve((0.5e-3,) * 3, (1e-3,) * 3))
+    loop.reset(0.4e-9, 0.0)
+    loop.cycle(True)
+    assert charge(loop) == pytest.approx(0.5e-3 * 0.4e-9, rel=1e-6)
+    loop.reset(-0.4e-9, 0.0)
+    loop.cycle(True)
+    assert charge(loop) == pytest.approx(-1e-3 * 0.4e-9, rel=1e-6)
+
+
+def test_pump_curve_follows_the_pump_node():
+    # up falls from 2 mA at 0 V to 0 at 1.8 V; the node from lock at 0.9 V reads 1 mA, from
+    # 1.35 V reads 0.5 mA
+    curve = _curve((2e-3, 1e-3, 0.0), (1e-3,) * 3)
+    assert curve.pump_currents(0.0) == pytest.approx((1e-3, 1e-3))
+    assert curve.pump_currents(0.45) == pytest.approx((0.5e-3, 1e-3))
+    assert curve.pump_currents(-0.45) == pytest.approx((1.5e-3, 1e-3))
+    low = ZLoop(curve)
+    low.reset(0.2e-9, 0.0)
+    low.set_filter(0.45, 0.45, 0.45)
+    before = charge(low)
+    low.cycle(True)
+    assert charge(low) - before == pytest.approx(0.5e-3 * 0.2e-9, rel=0.02)
+
+
+@pytest.mark.parametrize("fields", [
+    {"pump_v": (0.0, 1.8), "pump_up": (1e-3,), "pump_dn": (1e-3, 1e-3)},
+    {"pump_v": (0.0,), "pump_up": (1e-3,), "pump_dn": (1e-3,)},
+    {"pump_v": (1.8, 0.0), "pump_up": (1e-3, 1e-3), "pump_dn": (1e-3, 1e-3)},
+    {"pump_v": (0.0, 1.8), "pump_up": (1e-3, -1e-6), "pump_dn": (1e-3, 1e-3)},
+    {"pump_v": (0.0, 1.8), "pump_up": (1e-3, float("nan")), "pump_dn": (1e-3, 1e-3)},
+])
+def test_pump_curve_refuses_a_garbled_curve(fields):
+    with pytest.raises(ValueError):
+        replace(LOOP, **fields)
+
+
+def test_pump_curve_pushes_no_further_past_a_rail():
+    # below the low end dn is off and up keeps its end value; above the high end the other way
+    curve = _curve((2e-3, 1e-3, 0.1e-3), (0.1e-3, 1e-3, 2e-3))
+    assert curve.pump_currents(-1.0) == pytest.approx((2e-3, 0.0))
+    assert curve.pump_currents(1.0) == pytest.approx((0.0, 2e-3))
+
+
+# THE LOGIC BENCH'S PLANT AT THE ENDS OF THE PUMP'S SWING
+def _plant_at(end, error_s, margin=0.0):
+    from model import plant
+    p = plant.Plant(plant.VcoTable(CASES / "vco_tt.csv"))
+    p.released = [True] * 4
+    p.mean_error = error_s
+    p.sync_loop(plant.SWING[end] - p.v0 + margin)
+    return plant, p
+
+
+def _advance(plant, p):
+    vctrl = p.v0 + p.loop.vctrl
+    drift = (p.table.frequency(7, vctrl) - plant.F_TARGET) * 10e-9 / (plant.N * plant.F_REF)
+    before = p.mean_error
+    p.advance_loop({"div_rstb": 1, "en": 1, "pump_en": 1, "force_vc": 0, "band": 7})
+    return p.mean_error - before, -drift
+
+
+@pytest.mark.parametrize("end, error", [(0, -1e-9), (1, 1e-9)])
+def test_plant_pump_stops_at_the_end_it_pushes_into(end, error):
+    # the clamp puts vctrl on the end through the filter's modes; the pump must stop there,
+    # so the error moves by the VCO's own offset alone
+    plant, p = _plant_at(end, error)
+    moved, drift = _advance(plant, p)
+    assert moved == pytest.approx(drift, rel=1e-6, abs=1e-16)
+
+
+@pytest.mark.parametrize("end, error, margin", [(0, 1e-9, 0.0), (1, -1e-9, 0.0), (0, -1e-9, 1e-3), (1, 1e-9, -1e-3)])
+def test_plant_pump_runs_away_from_the_end_and_inside_it(end, error, margin):
+    # pushing back from an end, or 1 mV inside it, the pump still acts
+    plant, p = _plant_at(end, error, margin)
+    moved, drift = _advance(plant, p)
+    assert abs(moved - drift) > 1e-12
