@@ -36,7 +36,7 @@ detector takes the right edge first).
        12 fc or more, for f3dB near 3.9 MHz with about 60 degrees of margin.
      - fixed
      - The model bench (``benches/loop.py model``) fits the sampled loop to the blocks at
-       each corner and gives 3.75, 3.47 and 3.85 MHz with 1.02, 0.87 and 1.26 dB of peaking
+       each corner and gives 3.76, 3.48 and 3.85 MHz with 1.02, 0.87 and 1.26 dB of peaking
        at tt, ss and ff (``docs/model.md``). Known-answer tests in ``tests/test_model.py``;
        the planted fault ``tests/faults/lpf_series_r_halved.patch`` takes it to 2.0 MHz.
    * - R2
@@ -89,10 +89,12 @@ detector takes the right edge first).
        23.6 mW.
      - partly fixed
      - The TSPC is clocked from lane I and ``tspc_dummy`` loads Q, Ib and Qb.
-       ``benches/div.py`` meets quad_error over 10 mismatch samples at tt, ss and ff (worst
-       1.78 deg at ss), with draws that an earlier netlist's order gave past 2 deg in 3 ss
-       samples (``docs/notes/div-quad-draws.md``). ``benches/loop.py`` reads 24.60 mW at
-       tt by block group, with the lane loads' own inverters read apart.
+       ``benches/div.py`` meets quad_error over 10 mismatch samples at tt, ss and ff with
+       the three-stage lane buffers (worst 1.874 deg at ss), on the sign-off draws only:
+       hand-run seeds give two ss samples past 2 deg (``docs/notes/div-quad-draws.md``).
+       ``benches/loop.py`` reads 22.64 mW at tt by block group, with the lane loads' own
+       inverters (2.58 mW) read apart; five groups are still over the plan's split
+       (``docs/notes/power-budget.md``).
    * - R7
      - 1 mW for 24 line cells gives about 1.5 ps a stage and 1.05 ps at the lane clocks
        before flicker, against 0.8 ps.

@@ -38,13 +38,13 @@ the bench on the circuits of this commit.
 | vco_low_edge (at most 3.12 GHz) | 3.047 | 3.023 | 3.058 | `benches/vco.py`, 16 bands, clean-clone sign-off run of commit 5bb4b90 |
 | vco_high_edge (at least 3.28 GHz) | 3.399 | 3.429 | 3.364 | `benches/vco.py`, the same run |
 | band_overlap (at least 20 %) | 73.0 | 63.8 | 79.0 | `benches/vco.py`, the same run |
-| quad_error (at most 2 deg, 10 mismatch samples) | 1.32 worst of 10 | 1.78 worst of 10 | 0.88 worst of 10 | `benches/div.py` under `signoff sim` in a clean clone of commit ac5beb8; new draws, thin margin (`docs/notes/div-quad-draws.md`) |
-| bandwidth_low, bandwidth_high (3 to 5 MHz) | 3.754 | 3.469 | 3.846 | model, `benches/loop.py model` (`benches/fit.py`) |
-| peaking (at most 2 dB) | 1.024 | 0.870 | 1.259 | model, the same runs |
+| quad_error (at most 2 deg, 10 mismatch samples) | 1.58 worst of 10 | 1.874 worst of 10 | 1.147 worst of 10 | `benches/div.py` under `signoff sim` on the circuits of this commit; thin margin, and hand-run seeds 1 to 10 give two ss samples past 2 deg (`docs/notes/div-quad-draws.md`) |
+| bandwidth_low, bandwidth_high (3 to 5 MHz) | 3.763 | 3.476 | 3.854 | model, `benches/loop.py model` under `signoff sim` on the blocks of this commit |
+| peaking (at most 2 dB) | 1.023 | 0.869 | 1.257 | model, the same runs |
 | cold_lock (at most 20 us, one band retry) | 15.69 | 15.69 | 15.69 | model, `model/coldlock.py` on the RTL's own counts |
-| lock_typical, lock (locked = 1) | 1 | 1 | 1 | `benches/loop.py loop`, both runs below, clean-clone run |
-| model_agreement (at most 20 %) | 14.98 | 14.92 | 20.86 (missed) | `benches/loop.py loop`, settling run against the model, clean-clone run |
-| power (at most 25 mW) | 24.60 | | | `benches/loop.py loop`, ten cycles on the whole deck, lane loads' own inverters excluded, clean-clone run |
+| lock_typical, lock (locked = 1) | 1 | 1 | 1 | `benches/loop.py loop` under `signoff sim`, both runs below |
+| model_agreement (at most 20 %) | 4.81 | 5.82 | 7.15 | the same runs' settling waveforms read by the bench's analysis of this commit (`docs/notes/model-agreement-filter-state.md`) |
+| power (at most 25 mW) | 22.64 | | | `benches/loop.py loop` under `signoff sim`, ten cycles on the whole deck; the lane loads' own inverters, 2.58 mW, read apart |
 | logic_cases, logic_bench, logic_reset | 19 cases, 0 failures, 0 unknowns | | | `benches/logic.py` (cocotb on Icarus, reset test) |
 
 The VCO bench now runs 3 vctrl points a band in sign-off, since its rows use only each band's
@@ -61,45 +61,48 @@ started in lock with the feedback about 0.1 ns behind.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| settling run: feedback behind at the first compare (ns) | 1.080 | 1.091 | 1.061 |
-| settling run: worst skew over the last 20 cycles (ps) | -42.9 | -41.8 | -40.4 |
-| settling run: skews within +-50 ps after the first compare (us) | 0.35 | 0.35 | 0.38 |
-| settling run: vctrl, second half minus first half of the window (mV) | 0.23 | -0.10 | 0.74 |
-| settling run: largest gap to the model (% of the first error) | 14.98 | 14.92 | 20.86 |
+| settling run: feedback behind at the first compare (ns) | 1.082 | 1.094 | 1.064 |
+| settling run: worst skew over the last 20 cycles (ps) | -9.6 | 10.2 | -21.1 |
+| settling run: skews within +-50 ps after the first compare (us) | 0.167 | 0.187 | 0.167 |
+| settling run: vctrl, second half minus first half of the window (mV) | 0.23 | -0.11 | 0.14 |
+| settling run: largest gap to the model (% of the first error) | 4.81 | 5.82 | 7.15 |
 | ten cycles: reference and divider edges | 10, 10 | 10, 10 | 10, 10 |
-| ten cycles: mean skew at the first and last compare (ps) | 111.5, 53.3 | 129.5, 60.9 | 94.2, 49.7 |
-| ten cycles: vctrl rise over the ten cycles (mV) | 70.6 | 77.8 | 64.7 |
+| ten cycles: mean skew at the first and last compare (ps) | 113.9, 70.6 | 136.4, 111.5 | 89.2, 42.1 |
+| ten cycles: vctrl rise over the ten cycles (mV) | 57.6 | 72.2 | 43.6 |
 | ten cycles: time `late` is high (ns) | 0 | 0 | 0 |
-| preset band, Kvco (MHz/V), pump current (uA) | 7, 71.3, 999 | 7, 69.9, 794 | 7, 69.6, 1254 |
+| preset band, Kvco (MHz/V), pump current (uA) | 7, 71.4, 1000 | 7, 70.0, 794 | 7, 69.7, 1255 |
 
-tt and ff are from the clean-clone CI run of commit 259dc2f. At ss that run's ten cycles
-finished but the bench stopped on an operating-point message that ngspice recovers from
-(fixed in spicerun since); the ss column is the same run's waveforms read by the bench's own
-analysis, and a sign-off run of the loop bench at ss on the fixed commit. At ff the model's
-gap reaches 21 % during the pull-in: the settling run swings vctrl by about 0.5 V, where the
-pump's current falls off with headroom, and the model has no pump compliance.
+Each column is one run of `signoff sim signoff/ribspur.toml loop --corner C` on the circuits
+of this commit (schematic). The model's gap is those runs' settling waveforms read again by the
+bench's analysis of this commit, after the model was mended to start from the run's own
+filter state and given the pump's output curve; the runs themselves printed 15.76, 16.25 and
+20.74 % with the old model (`docs/notes/model-agreement-filter-state.md`).
 
-The loop settles with the feedback about 40 ps ahead of the reference at every corner. That
-is the pump's own charge imbalance at zero error (`docs/notes/pump-design.md`, Figures), which
-leaves little room in the +-50 ps lock window and is the next repair. The lock transient at
-tt is `docs/plots/lock_transient.png` (from `make loop`).
+The loop settles within 22 ps of the reference at every corner, since the pump's charge at
+zero error was cut from 15 to 31 fC to within -2.2 to +1.0 fC (`docs/notes/pump-static-error.md`);
+before, it settled about 40 ps ahead. The lock transient at tt is
+`docs/plots/lock_transient.png` (from `make loop`).
 
 ### Power by block at tt
 
-Ten cycles of the whole deck from lock, one supply source a block group (`make loop`):
+Ten cycles of the whole deck from lock, one supply source a block group (the tt run above):
 
-| block group (supply) | mW |
-|---|---|
-| bias (`vdd_bias`) | 0.75 |
-| lines, DLL detector, phase buffers (`vdd_line`) | 2.24 |
-| PFDs, lock samplers, pump (`vdd_pump`) | 0.47 |
-| monitor (`vdd_mon`) | 0.10 |
-| VCO (`vdd_vco`) | 3.13 |
-| CML divide-by-2 (`vdd_div`) | 5.46 |
-| four lane buffers with their 250 fF loads (`vdd_lane`) | 12.02 |
-| TSPC divide-by-16 and dummies (`vdd_tspc`) | 0.42 |
-| **IP total** | **24.60** |
-| lane loads' own inverters, apart (`vdd_load`) | 2.48 |
+| block group (supply) | mW | plan (mW) |
+|---|---|---|
+| bias (`vdd_bias`) | 0.74 | 0.5 |
+| lines, DLL detector, phase buffers (`vdd_line`) | 2.24 | 1.5 |
+| PFDs, lock samplers, pump (`vdd_pump`) | 0.59 | 1.0 |
+| monitor (`vdd_mon`) | 0.10 | 0.3 |
+| VCO (`vdd_vco`) | 3.13 | 3.0 |
+| CML divide-by-2 (`vdd_div`) | 4.95 | 4.5 |
+| four lane buffers with their 250 fF loads (`vdd_lane`) | 10.47 | 10.0 |
+| TSPC divide-by-16 and dummies (`vdd_tspc`) | 0.42 | 0.5 |
+| **IP total** | **22.64** | 21.3 |
+| lane loads' own inverters, apart (`vdd_load`) | 2.58 | |
+
+The plan column is the split of `docs/blocks.md` (Power). Five groups are still over their
+lines, by 0.13 to 0.74 mW; the total holds the specification's 25 mW with 2.36 mW to spare
+(`docs/notes/power-budget.md`).
 
 The lane loads (`benches/lane_load.spice`) model the lane samplers' clock inputs. The power
 that the lane buffers deliver into their 250 fF is counted in the lane figure; the loads' own
