@@ -80,8 +80,9 @@ filter state and given the pump's output curve; the runs themselves printed 15.7
 
 The loop settles within 22 ps of the reference at every corner, since the pump's charge at
 zero error was cut from 15 to 31 fC to within -2.2 to +1.0 fC (`docs/notes/pump-static-error.md`);
-before, it settled about 40 ps ahead. The lock transient at tt is
-`docs/plots/lock_transient.png` (from `make loop`).
+before, it settled about 40 ps ahead. The lock transient at tt,
+`docs/plots/lock_transient.png`, is the tt run above drawn by the bench's own plot (`make
+loop` draws the same from its own run).
 
 ### Power by block at tt
 
