@@ -264,7 +264,7 @@ class ZLoop:
                 i_up, i_dn = self.params.pump_currents(self.v_in)
                 current = (ups * i_up - dns * i_dn) / PHASES
                 self.w, self.y = self.modes.step(self.w, self.y, (end - begin) / steps, current, f_error_hz)
-        self.pulses = [(start - period, stop - period, i) for start, stop, i in self.pulses if stop > period]
+        self.pulses = [(start - period, stop - period, sign) for start, stop, sign in self.pulses if stop > period]
         return self.y
 
 
