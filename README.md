@@ -38,13 +38,13 @@ the bench on the circuits of this commit.
 | vco_low_edge (at most 3.12 GHz) | 3.047 | 3.023 | 3.058 | `benches/vco.py`, 16 bands, clean-clone sign-off run of commit 5bb4b90 |
 | vco_high_edge (at least 3.28 GHz) | 3.399 | 3.429 | 3.364 | `benches/vco.py`, the same run |
 | band_overlap (at least 20 %) | 73.0 | 63.8 | 79.0 | `benches/vco.py`, the same run |
-| quad_error (at most 2 deg, 10 mismatch samples) | 1.58 worst of 10 | 1.874 worst of 10 | 1.147 worst of 10 | `benches/div.py` under `signoff sim` on the circuits of this commit; thin margin, and hand-run seeds 1 to 10 give two ss samples past 2 deg (`docs/notes/div-quad-draws.md`) |
-| bandwidth_low, bandwidth_high (3 to 5 MHz) | 3.763 | 3.476 | 3.854 | model, `benches/loop.py model` under `signoff sim` on the blocks of this commit |
+| quad_error (at most 2 deg, 10 mismatch samples) | 1.58 worst of 10 | 1.874 worst of 10 | 1.147 worst of 10 | `benches/div.py`, clean-clone CI run of commit e959e52; thin margin, and hand-run seeds 1 to 10 give two ss samples past 2 deg (`docs/notes/div-quad-draws.md`) |
+| bandwidth_low, bandwidth_high (3 to 5 MHz) | 3.763 | 3.476 | 3.854 | model, `benches/loop.py model`, clean-clone CI run of commit e959e52 |
 | peaking (at most 2 dB) | 1.023 | 0.869 | 1.257 | model, the same runs |
 | cold_lock (at most 20 us, one band retry) | 15.69 | 15.69 | 15.69 | model, `model/coldlock.py` on the RTL's own counts |
-| lock_typical, lock (locked = 1) | 1 | 1 | 1 | `benches/loop.py loop` under `signoff sim`, both runs below |
-| model_agreement (at most 20 %) | 4.81 | 5.82 | 7.15 | the same runs' settling waveforms read by the bench's analysis of this commit (`docs/notes/model-agreement-filter-state.md`) |
-| power (at most 25 mW) | 22.64 | | | `benches/loop.py loop` under `signoff sim`, ten cycles on the whole deck; the lane loads' own inverters, 2.58 mW, read apart |
+| lock_typical, lock (locked = 1) | 1 | 1 | 1 | `benches/loop.py loop`, clean-clone CI run of commit e959e52, both runs below |
+| model_agreement (at most 20 %) | 4.81 | 5.83 | 7.11 | `benches/loop.py loop`, the same run, settling run against the model (`docs/notes/model-agreement-filter-state.md`) |
+| power (at most 25 mW) | 22.64 | | | `benches/loop.py loop`, the same run, ten cycles on the whole deck; the lane loads' own inverters, 2.58 mW, read apart |
 | logic_cases, logic_bench, logic_reset | 19 cases, 0 failures, 0 unknowns | | | `benches/logic.py` (cocotb on Icarus, reset test) |
 
 The VCO bench now runs 3 vctrl points a band in sign-off, since its rows use only each band's
@@ -65,18 +65,17 @@ started in lock with the feedback about 0.1 ns behind.
 | settling run: worst skew over the last 20 cycles (ps) | -9.6 | 10.2 | -21.1 |
 | settling run: skews within +-50 ps after the first compare (us) | 0.167 | 0.187 | 0.167 |
 | settling run: vctrl, second half minus first half of the window (mV) | 0.23 | -0.11 | 0.14 |
-| settling run: largest gap to the model (% of the first error) | 4.81 | 5.82 | 7.15 |
+| settling run: largest gap to the model (% of the first error) | 4.81 | 5.83 | 7.11 |
 | ten cycles: reference and divider edges | 10, 10 | 10, 10 | 10, 10 |
 | ten cycles: mean skew at the first and last compare (ps) | 113.9, 70.6 | 136.4, 111.5 | 89.2, 42.1 |
 | ten cycles: vctrl rise over the ten cycles (mV) | 57.6 | 72.2 | 43.6 |
 | ten cycles: time `late` is high (ns) | 0 | 0 | 0 |
 | preset band, Kvco (MHz/V), pump current (uA) | 7, 71.4, 1000 | 7, 70.0, 794 | 7, 69.7, 1255 |
 
-Each column is one run of `signoff sim signoff/ribspur.toml loop --corner C` on the circuits
-of this commit (schematic). The model's gap is those runs' settling waveforms read again by the
-bench's analysis of this commit, after the model was mended to start from the run's own
-filter state and given the pump's output curve; the runs themselves printed 15.76, 16.25 and
-20.74 % with the old model (`docs/notes/model-agreement-filter-state.md`).
+Each column is the clean-clone CI run of commit e959e52 (`.ci/run`, schematic). A run of
+`signoff sim signoff/ribspur.toml loop --corner C` on the same circuits before the model was
+mended gave the same figures but the model's gap, 15.76, 16.25 and 20.74 %: the old model
+started from the wrong filter state (`docs/notes/model-agreement-filter-state.md`).
 
 The loop settles within 22 ps of the reference at every corner, since the pump's charge at
 zero error was cut from 15 to 31 fC to within -2.2 to +1.0 fC (`docs/notes/pump-static-error.md`);
@@ -119,22 +118,23 @@ measured at each corner: Kvco, pump current, filter values, line delay and DLL l
 
 ### CPU time
 
-Single-thread minutes of each bench in the clean-clone CI run of commit 259dc2f (ngspice's own
-run times where it prints them, otherwise the run folder's span), which took 55 minutes on
-the 8-core machine:
+Minutes of each bench in the clean-clone CI run of commit e959e52, which took 46 minutes on
+the 8-core machine from the virtual environment's set-up to the verdict. Loop figures are
+ngspice's own wall times as the bench prints them; the others are the run folder's span from
+first to last file written, with the machine fully loaded, so they overstate CPU a little.
 
 | bench | minutes | runs |
 |---|---|---|
-| loop, one corner | about 50 | block presets 4, settling run 18, ten cycles with their pre-run 32 (36 to 38 minutes of wall time, two runs at once) |
-| model, one corner | 5.5 | VCO bands, DLL lock run, line gain, pump and filter |
-| VCO, one corner | about 11 | 48 points at 3 a band |
-| div, one mismatch sample | about 1.5 to 2 | 26 ns of the divider deck (clean-clone runs of commits ce30518 and ac5beb8) |
-| logic | about 5 | 19 cocotb cases and the reset test, 4 jobs |
+| loop, one corner | about 30 | block presets about 4, settling run 11.1 to 11.5, ten cycles with their pre-run 13.6 to 14.3 (two runs at once) |
+| model, one corner | 6.1 to 6.9 | VCO bands, pump curve, DLL lock run, line gain, pump and filter |
+| VCO, one corner | 5.8 to 6.7 | 48 points at 3 a band |
+| div, 30 mismatch samples | 59 in all | 26 ns of the divider deck a sample |
+| logic | 2.7, 4 jobs | 19 cocotb cases and the reset test |
 
-With three corners, 30 divider samples and the two planted faults (the filter fault reruns the
-model bench at each corner, the logic fault the logic bench) CI comes to about 280
-single-thread minutes, over the 180 that keep it inside 120 minutes on a 2-core machine. The
-loop's pre-runs wait on the VCO's slow start (`docs/notes/loop-run-split.md`).
+With the two planted faults (the filter fault reruns the model bench at each corner, the logic
+fault the logic bench) CI comes to about 210 to 220 single-thread minutes, over the 180 that
+keep it inside 120 minutes on a 2-core machine. The loop's pre-runs wait on the VCO's slow
+start (`docs/notes/loop-run-split.md`).
 
 Rows that are not met yet, and parts not built yet, are listed in `signoff/pending`.
 

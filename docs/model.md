@@ -173,7 +173,8 @@ columns.
 Model, fitted to schematic block runs of the circuits of this commit with
 `rtl/ribspur_pkg.sv` (LOCK_WINDOW_CYCLES 75, PLL_TIMEOUT_CYCLES 500) and the pump's output
 curve. Each corner is one run of `signoff sim signoff/ribspur.toml model --corner CORNER`
-(the model bench, `benches/loop.py model`).
+(the model bench, `benches/loop.py model`); the clean-clone CI run of commit e959e52 printed
+the same bandwidth, peaking and cold lock.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|

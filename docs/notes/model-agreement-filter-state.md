@@ -38,5 +38,5 @@ still 171 ps (the run's `step_compare.txt`).
 The same runs' waveforms (`settle_main.txt` of the three `signoff sim` runs above) read again
 by the bench's own analysis with the fixed model: 5.17 / 6.39 / 8.62 % with the filter state
 alone, 4.81 / 5.82 / 7.15 % with the pump curve too (the largest gap at cycle 7 to 10, during
-the pull-in, the run still ahead of the model). The figures of the clean-clone CI run are in
-the README.
+the pull-in, the run still ahead of the model). The clean-clone CI run of commit e959e52,
+which fits the pump curve inside the bench, printed 4.81 / 5.83 / 7.11 %.
