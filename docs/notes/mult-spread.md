@@ -9,11 +9,13 @@ tools write it, so a multiple matches like its whole gate area.
 
 ## Check
 
-`benches/blocks/mult_spread.sp` (plain ngspice, run by hand from the project's root, tt with
-the kit's mismatch sections) holds 100 copies of each of four forms of a 1/0.5 um NMOS unit,
-each diode-connected at 2 uA a unit, and prints the rms spread of the gate voltages. Near
-threshold that spread is the threshold spread. Seeds 2 and 3 are the same deck with the
-header's `.option seed` changed.
+`benches/blocks/mult_spread.py` writes a plain ngspice deck (`build/blocks/mult_spread.sp`,
+tt with the kit's mismatch sections) and runs it from the project's root. The deck holds 100
+copies of each of four forms of a 1/0.5 um NMOS unit, each diode-connected at 2 uA a unit,
+and prints the rms spread of the gate voltages. Near threshold that spread is the threshold
+spread. Seeds 2 and 3 are the same deck with the header's `.option seed` changed. The deck
+was first committed written out by hand; the script writes it byte for byte the same, and
+its run gives the seed 1 column again.
 
 | form | seed 1 (mV) | seed 2 (mV) | seed 3 (mV) |
 |---|---|---|---|
