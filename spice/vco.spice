@@ -84,8 +84,8 @@ xu3 outp outn nb3 bb3 vss vco_bit units=8 $ bit 3
 * One varactor a side, AC-coupled, its plate biased at vb and its well on vw.
 xcp outp gp sky130_fd_pr__cap_mim_m3_1 w={wc} l={wc} $ coupling, about 2.8 times the mean varactor C
 xcn outn gn sky130_fd_pr__cap_mim_m3_1 w={wc} l={wc} $ coupling
-xvp gp vw vss sky130_fd_pr__cap_var_hvt w=3 l=0.18 m={nvar} $ hvt for Q near 20 at 3.2 GHz
-xvn gn vw vss sky130_fd_pr__cap_var_hvt w=3 l=0.18 m={nvar} $ hvt, short for Q
+xvp gp vw vss sky130_fd_pr__cap_var_hvt w=3 l=0.18 vm={nvar} $ hvt for Q near 20 at 3.2 GHz
+xvn gn vw vss sky130_fd_pr__cap_var_hvt w=3 l=0.18 vm={nvar} $ hvt, short for Q
 xrp gp vb vss sky130_fd_pr__res_xhigh_po_0p35 l=2.8 $ about 20k, plate settles in 3 to 5 ns
 xrn gn vb vss sky130_fd_pr__res_xhigh_po_0p35 l=2.8 $ bias
 
@@ -96,8 +96,8 @@ xrn gn vb vss sky130_fd_pr__res_xhigh_po_0p35 l=2.8 $ bias
 * A bit is a row of equal LSB units, each a MIM a side, a differential switch and two plate
 * pull-downs. While off, the plates are pulled to vdd through bias, which reverse-biases the
 * junctions and keeps the off capacitance low.
-xcp outp bp sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 m={units} $ 22 fF a unit, one LSB
-xcn outn bn sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 m={units} $ 22 fF a unit
+xcp outp bp sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 m={units} mult={units} $ 22 fF a unit, one LSB
+xcn outn bn sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 m={units} mult={units} $ 22 fF a unit
 xs bp sw bn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 m={units} mult={units} ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit Q 50 at tt, 30 at ss
 xdp bp sw vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m={units} mult={units} ad=0.145 as=0.145 pd=1.58 ps=1.58 $ plate to vss while on
 xdn bn sw vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m={units} mult={units} ad=0.145 as=0.145 pd=1.58 ps=1.58 $ plate to vss while on
