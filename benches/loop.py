@@ -31,7 +31,7 @@ CYCLES = 20                    # reference cycles judged for lock
 
 # SETTLING RUN: reference side on transistors, behavioural VCO and dividers
 INITIAL_ERROR = 1.08e-9        # feedback behind the reference at the first compare
-SETTLE_STOP = 700e-9
+SETTLE_STOP = 450e-9           # settles within 0.19 us, then the 20 judged cycles
 SETTLE_STEP = 20e-12
 SETTLE_REF = 2e-9              # first reference edge
 SETTLE_COMPARE = 12e-9         # reference edge of the first compare
@@ -42,27 +42,43 @@ FB_SOURCE = 1e3                # its output resistance, near the TSPC stage's
 LOCKED_ERROR = 200e-12         # feedback behind the reference at the first of the ten compares
 LOCKED_CYCLES = 10
 LOCKED_STEP = 6.25e-12         # 50 steps a VCO cycle
-PRE_RUN = 64e-9                # pump held off: frequency and feedback edges
+CM_RUN = 12e-9                 # pump held off: the tank's running common mode
+PRE_RUN = 40e-9                # pump held off, tank started on it: frequency and feedback edges
 SETTLED = 12e-9                # the VCO swing has built up by then
-FIRST_COMPARE = 15e-9          # earliest reference edge that the PFDs are released for
+FIRST_COMPARE = 32e-9          # earliest feedback edge of the first compare, two settled periods on
+FB_PERIOD_LIMIT = 1e-12        # feedback period off 10 ns over those two periods, at most
 FIRST_REF = 0.2e-9             # earliest first reference edge
 PRE_REF_DELAY = 5e-9           # first reference edge of the pre-run
+KICK = 0.1                     # tank's differential start (V), about its full energy through the coil
 CORRECTION_MIN = 2e-3          # least vctrl rise (V) that counts as a correction
 
 LOOP_SUPPLIES = ("bias", "line", "pump", "mon")
 CLOCK_SUPPLIES = ("vco", "div", "lane", "tspc")
-CONTROLS = ("en pump_en force dll_rst pfd_rst1 pfd_rst2 pfd_rst3 pfd_rst4 "
-            + " ".join(f"t{k}_{bit}" for k in range(1, 5) for bit in range(5))
-            + " mon_sel1 mon_sel0 mon_swap mon_rst mon_strobe")
-TOP_PORTS = (" ".join(f"vdd_{name}" for name in LOOP_SUPPLIES + CLOCK_SUPPLIES) + " 0 ref "
-             + CONTROLS.replace("pfd_rst4", "pfd_rst4 div_rstb b0 b1 b2 b3")
-             + " lane_i lane_q lane_ib lane_qb fb late mon_sign vmon vctrl")
-LOOP_PORTS = (" ".join(f"vdd_{name}" for name in LOOP_SUPPLIES) + " 0 ref fb " + CONTROLS
-              + " late mon_sign vmon vctrl ib_vco ib_cml")
+TAP_PINS = tuple(f"tap_{side}{k}" for side in "rf" for k in range(1, PHASES + 1))
 
 
-def taps(prefix):
-    return [f"v({prefix}r{k})" for k in range(1, 5)] + [f"v({prefix}f{k})" for k in range(1, 5)]
+def subckt_ports(name, folder=HERE.parent / "spice"):
+    """Port names of a subcircuit, from the .subckt line of spice/NAME.spice and its continuations."""
+    words = []
+    for line in (Path(folder) / f"{name}.spice").read_text().splitlines():
+        if words and not line.startswith("+"):
+            break
+        if line.lower().startswith(f".subckt {name} ") or (words and line.startswith("+")):
+            words += line.lstrip("+").split()
+    if not words:
+        raise ValueError(f"spice/{name}.spice: no .subckt {name} line")
+    return [word for word in words[2:] if "=" not in word]
+
+
+def instance(label, subckt, nodes=None):
+    """An instance of a top level with each port on the bench node of its own name (vss on 0)."""
+    nodes = {"vss": "0", **(nodes or {})}
+    return f"{label} " + " ".join(nodes.get(port, port) for port in subckt_ports(subckt)) + f" {subckt}"
+
+
+def taps(level):
+    """Probes of the master and slave taps r1..r4, f1..f4, ports of `ribspur_loop` at `level`."""
+    return [f"v({level}r{k})" for k in range(1, 5)] + [f"v({level}f{k})" for k in range(1, 5)]
 
 
 def pump_nodes(prefix):
@@ -131,8 +147,12 @@ def settle_deck(presets, ic, ref_delay, fb_phase, releases, t_stop, name, probes
         *supplies(LOOP_SUPPLIES),
         *reference_and_releases(ref_delay, releases),
         *static_controls(True),
+        f".include {HERE / 'logic_load.spice'}",
         "* DEVICE UNDER TEST",
-        f"xloop {LOOP_PORTS} ribspur_loop",
+        instance("xloop", "ribspur_loop"),
+        "* TAP BUFFERS AND THE LOGIC, AS ON THE TOP LEVEL",
+        *[f"xtap_{pin[4:]} vdd_line 0 {pin[4:]} {pin} tap_buf" for pin in TAP_PINS],
+        *[f"xload_{pin} vdd_line 0 {pin} logic_load" for pin in TAP_PINS],
         "* LOADS OF THE CLOCK SIDE",
         "* Bias mirror inputs as the VCO and divider have them, and the VCO's varactor wells.",
         "xmb_vco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58",
@@ -163,13 +183,13 @@ def settling_run(sim, presets, offset, log):
     fb_phase = fb_phase_for(compare + INITIAL_ERROR)
     ic = loop_ic("xloop.", presets["vctrl"], offset, presets["vdl"], sim.vdd)
     probes = (["v(ref)", "v(fb)", "v(vctrl)", "v(xloop.vdl)", "v(xloop.cp_out)", "v(xloop.xlpf.vz)"]
-              + taps("xloop.") + pump_nodes("xloop."))
+              + taps("") + pump_nodes("xloop."))
     never = [1.0] * PHASES
     sim.run("settle_pre", "ribspur reference side, pump off",
             settle_deck(presets, ic, ref_delay, fb_phase, never, compare + 1.5 * PERIOD, "settle_pre",
-                        ["v(ref)", "v(fb)"] + taps("xloop.")), top=True)
+                        ["v(ref)", "v(fb)"] + taps("")), top=True)
     pre = read_wrdata(sim.path("settle_pre.txt"))
-    r_first, f_first = first_pairs(pre, "xloop.", compare, INITIAL_ERROR, sim.vdd)
+    r_first, f_first = first_pairs(pre, "", compare, INITIAL_ERROR, sim.vdd)
     releases = release_times(r_first, f_first)
     print(f"settling run: r_k {np.round(np.array(r_first) * 1e9, 3)} ns, f_k {np.round(np.array(f_first) * 1e9, 3)} ns, "
           f"releases {np.round(releases * 1e9, 3)} ns", file=log, flush=True)
@@ -228,54 +248,74 @@ def whole_deck(presets, ic, ref_delay, releases, pump_on, t_stop, name, probes):
         *supplies(LOOP_SUPPLIES + CLOCK_SUPPLIES + ("load",)),
         *reference_and_releases(ref_delay, releases),
         *static_controls(pump_on, presets["band"]),
-        "* DEVICE UNDER TEST AND LANE LOADS",
-        "* The lane loads draw from a supply of their own, read apart from the IP's.",
-        f"xtop {TOP_PORTS} ribspur_top",
+        f".include {HERE / 'logic_load.spice'}",
+        "* DEVICE UNDER TEST, LANE AND LOGIC LOADS",
+        "* The loads draw from a supply of their own, read apart from the IP's.",
+        instance("xtop", "ribspur_top"),
         *[f"xload_{lane} vdd_load 0 lane_{lane} lane_load" for lane in ("i", "q", "ib", "qb")],
+        *[f"xload_{pin} vdd_load 0 {pin} logic_load" for pin in TAP_PINS],
     ]
     currents = [f"i(v_{supply})" for supply in LOOP_SUPPLIES + CLOCK_SUPPLIES + ("load",)]
     return "\n".join(lines + transient(ic, probes, t_stop, LOCKED_STEP, name, currents))
 
 
-def whole_ic(sim, vctrl, offset, vdl):
-    """Node presets: filter and DLL as in the settling run, a kick for the tank, the divider reset."""
+def whole_ic(sim, vctrl, offset, vdl, tank_cm=None):
+    """Node presets: filter and DLL as in the settling run, a kick for the tank, the divider reset.
+
+    The kick sits on the tank's running common mode where it is known. Started elsewhere, the
+    common mode jumps as the tank starts, the coupling capacitors carry the jump onto every
+    varactor plate, and the plates and their bias ladder take 40 to 50 ns to return.
+    """
+    cm = 0.5 * sim.vdd if tank_cm is None else tank_cm
     ic = loop_ic("xtop.xloop.", vctrl, offset, vdl, sim.vdd)
-    ic.update({"xtop.xclock.outp": 0.5 * sim.vdd + 0.05, "xtop.xclock.outn": 0.5 * sim.vdd - 0.05})
+    ic.update({"xtop.xclock.outp": cm + KICK / 2, "xtop.xclock.outn": cm - KICK / 2})
     ic.update({f"xtop.xclock.xdiv16.qb{k}": sim.vdd for k in range(1, 5)})
     ic.update({f"xtop.xclock.xdiv16.q{k}": 0.0 for k in range(1, 5)})
     return ic
 
 
-def place_reference(sim, presets, log):
+def tank_mode(sim, presets, log):
+    """The tank's common mode while it oscillates at the preset vctrl (V), from a short pre-run."""
+    probes = ["v(xtop.xclock.outp)", "v(xtop.xclock.outn)"]
+    never = [1.0] * PHASES
+    sim.run("locked_cm", "ribspur whole deck, pump off, tank start",
+            whole_deck(presets, whole_ic(sim, presets["vctrl"], 0.0, presets["vdl"]), PRE_REF_DELAY, never,
+                       False, CM_RUN, "locked_cm", probes), top=True)
+    data = read_wrdata(sim.path("locked_cm.txt"))
+    if data["time"][-1] < 0.99 * CM_RUN:
+        raise RuntimeError(f"locked_cm: stopped at {data['time'][-1]:.3e} s")
+    cm = measure.common_mode(data["time"], data[probes[0]], data[probes[1]], CM_RUN / 2)
+    print(f"locked tank start: common mode {cm:.4f} V while oscillating", file=log, flush=True)
+    return cm
+
+
+def place_reference(sim, presets, tank_cm, log):
     """vctrl, reference delay and PFD releases that start the whole deck in lock.
 
-    The pre-run gives the whole deck's VCO frequency at the VCO bench's vctrl (the lane
-    buffers, divider and wires pull it from that bench's figure), the divider's edges and the
-    master taps' delays from their reference edges.
+    The pre-run starts as the ten cycles will, with the tank kicked about its running common
+    mode, and gives the whole deck's VCO frequency at the VCO bench's vctrl (the lane buffers,
+    divider and wires pull it from that bench's figure), the divider's edges and the master
+    taps' delays from their reference edges.
     """
-    prefix = "xtop.xloop."
+    prefix = "xtop."
     probes = ["v(ref)", "v(fb)", "v(lane_i)"] + taps(prefix)[:PHASES]
     never = [1.0] * PHASES
     sim.run("locked_pre", "ribspur whole deck, pump off",
-            whole_deck(presets, whole_ic(sim, presets["vctrl"], 0.0, presets["vdl"]), PRE_REF_DELAY, never,
-                       False, PRE_RUN, "locked_pre", probes), top=True)
+            whole_deck(presets, whole_ic(sim, presets["vctrl"], 0.0, presets["vdl"], tank_cm), PRE_REF_DELAY,
+                       never, False, PRE_RUN, "locked_pre", probes), top=True)
     pre = read_wrdata(sim.path("locked_pre.txt"))
     if pre["time"][-1] < 0.99 * PRE_RUN:
         raise RuntimeError(f"locked_pre: stopped at {pre['time'][-1]:.3e} s")
-    # The frequency still rises at the end of the pre-run, with a time constant of 30 to 60 ns
-    # (the VCO's varactor bias ladder settling once the swing has built up), so the settled
-    # value is extrapolated from a fit.
-    t = pre["time"]
-    f_vco = 2 * measure.frequency(t, pre["v(lane_i)"], 0.5 * sim.vdd, SETTLED)
-    lane = rising(pre, "v(lane_i)", sim.vdd)
-    f_settled, tau = measure.settled_frequency(lane[lane >= SETTLED])
-    f_settled *= 2
-    vctrl = presets["vctrl"] + (F_VCO - f_settled) / presets["kvco"]
+    f_vco = 2 * measure.frequency(pre["time"], pre["v(lane_i)"], 0.5 * sim.vdd, SETTLED)
+    vctrl = presets["vctrl"] + (F_VCO - f_vco) / presets["kvco"]
     ref = rising(pre, "v(ref)", sim.vdd)
     fb = rising(pre, "v(fb)", sim.vdd)
     if ref.size < 3 or fb.size < 2:
         raise RuntimeError("locked_pre: the reference or the divider gave too few edges")
-    fb_edge = fb[np.searchsorted(fb, FIRST_COMPARE)] if fb[-1] >= FIRST_COMPARE else fb[-1] + PERIOD
+    # Both runs start the divider from the same state, so its phase runs in proportion to the
+    # VCO's frequency: at 3.2 GHz an edge comes f_vco / F_VCO as late as in the pre-run.
+    fb_pre = fb[np.searchsorted(fb, FIRST_COMPARE)] if fb[-1] >= FIRST_COMPARE else fb[-1] + PERIOD
+    fb_edge = fb_pre * f_vco / F_VCO
     ref_edge = fb_edge - LOCKED_ERROR
     ref_delay = ref_edge - PERIOD * np.floor((ref_edge - FIRST_REF) / PERIOD)
     # master taps as delays from the reference edge before them; the release margin is a
@@ -290,22 +330,21 @@ def place_reference(sim, presets, log):
         delays.append(nearest - ref[-2])
     r_first = ref_edge + np.array(delays)
     releases = release_times(r_first, r_first + LOCKED_ERROR)
-    print(f"locked pre-run: VCO {f_vco / 1e9:.5f} GHz at vctrl {presets['vctrl']:.4f} V, settling to "
-          f"{f_settled / 1e9:.5f} GHz with tau {tau * 1e9:.1f} ns, preset vctrl {vctrl:.4f} V, "
-          f"first compare {ref_edge * 1e9:.3f} ns, tap delays {np.round(np.array(delays) * 1e9, 3)} ns, "
-          f"releases {np.round(releases * 1e9, 3)} ns", file=log, flush=True)
+    print(f"locked pre-run: VCO {f_vco / 1e9:.5f} GHz at vctrl {presets['vctrl']:.4f} V, preset vctrl "
+          f"{vctrl:.4f} V, first compare {ref_edge * 1e9:.3f} ns, tap delays "
+          f"{np.round(np.array(delays) * 1e9, 3)} ns, releases {np.round(releases * 1e9, 3)} ns", file=log, flush=True)
     return vctrl, ref_delay, ref_edge, releases
 
 
-def locked_run(sim, presets, vctrl, ref_delay, ref_edge, releases):
+def locked_run(sim, presets, tank_cm, vctrl, ref_delay, ref_edge, releases):
     """Ten reference cycles of the whole deck from lock with feedback LOCKED_ERROR late."""
     t_stop = ref_edge + (LOCKED_CYCLES - 0.5) * PERIOD + 0.5e-9
-    prefix = "xtop.xloop."
-    probes = ["v(ref)", "v(fb)", "v(vctrl)", "v(late)"] + taps(prefix) + pump_nodes(prefix)
+    probes = (["v(ref)", "v(fb)", "v(vctrl)", "v(late)", "v(xtop.xloop.cp_out)", "v(xtop.xloop.xlpf.vz)"]
+              + taps("xtop.") + pump_nodes("xtop.xloop."))
     start = time.time()
     sim.run("locked_main", "ribspur whole deck, ten cycles from lock",
-            whole_deck(presets, whole_ic(sim, vctrl, 0.0, presets["vdl"]), ref_delay, releases, True, t_stop,
-                       "locked_main", probes), top=True)
+            whole_deck(presets, whole_ic(sim, vctrl, 0.0, presets["vdl"], tank_cm), ref_delay, releases, True,
+                       t_stop, "locked_main", probes), top=True)
     minutes = (time.time() - start) / 60
     data = read_wrdata(sim.path("locked_main.txt"))
     if data["time"][-1] < 0.99 * t_stop:
@@ -324,15 +363,16 @@ def ten_cycles(data, vdd, first_compare, vctrl_preset, cycles=LOCKED_CYCLES, per
     fb = rising(data, "v(fb)", vdd)
     ref_count = int(np.count_nonzero((ref >= t0) & (ref < t1)))
     fb_count = int(np.count_nonzero((fb >= t0) & (fb < t1)))
-    first, last = [], []
+    first, last, pairs = [], [], []
     for k in range(1, PHASES + 1):
-        r = rising(data, f"v(xtop.xloop.r{k})", vdd)
-        f = rising(data, f"v(xtop.xloop.f{k})", vdd)
+        r = rising(data, f"v(xtop.r{k})", vdd)
+        f = rising(data, f"v(xtop.f{k})", vdd)
         times, skews = measure.pair_skews(r[(r >= t0) & (r < t1)], f, period)
         if times.size < 2:
             raise ValueError(f"PFD {k}: fewer than two compares in the ten cycles")
         first.append(skews[0])
         last.append(skews[-1])
+        pairs.append((times, skews))
     rise = measure.window_mean(t, data["v(vctrl)"], t1 - period, t1) - vctrl_preset
     start_error = float(np.mean(first))
     end_error = float(np.mean(last))
@@ -344,7 +384,7 @@ def ten_cycles(data, vdd, first_compare, vctrl_preset, cycles=LOCKED_CYCLES, per
     late = measure.high_time(t, data["v(late)"], 0.5 * vdd, t0 + 2 * period, t1)
     return {"ref_count": ref_count, "fb_count": fb_count, "count_ok": int(ref_count == fb_count == cycles),
             "start_error": start_error, "end_error": end_error, "vctrl_rise": float(rise),
-            "correction_ok": int(correct), "power": power, "late_high": late}
+            "correction_ok": int(correct), "power": power, "late_high": late, "skews": pairs}
 
 
 # SETTLING ANALYSIS
@@ -386,28 +426,42 @@ def model_gap(run_errors, model_errors, initial_error):
     return float(100 * np.max(np.abs(run_errors - model_errors)) / abs(initial_error))
 
 
-def model_errors(presets, vlock, data, first_ref, cycles, e0):
-    """The z-domain model's mean PFD error at each cycle, from the run's filter state at first_ref."""
+def model_errors(presets, vlock, data, first_ref, cycles, e0, pumps="xloop.", f_error_hz=0.0):
+    """The z-domain model's mean PFD error at each cycle, from the run's own state at first_ref.
+
+    The state is the run's first mean error e0, its filter voltages as deviations from vlock,
+    and the VCO's frequency offset at vlock (Hz, VCO fast positive).
+    """
     # the run starts both lines at exactly one period, from the DLL bench's lock point
-    # the pump node's deviations start from the run's own lock point
     model = ZLoop(fit.loop_params(dict(presets, vctrl=vlock), PERIOD))
     model.reset(e0, 0.0)
     t = data["time"]
     model.set_filter(*[np.interp(first_ref, t, data[probe]) - vlock
-                        for probe in ("v(xloop.cp_out)", "v(xloop.xlpf.vz)", "v(vctrl)")])
+                        for probe in (f"v({pumps}cp_out)", f"v({pumps}xlpf.vz)", "v(vctrl)")])
     errors = [e0]
     for _ in range(cycles - 1):
-        errors.append(model.cycle(True))
+        errors.append(model.cycle(True, f_error_hz))
     return np.array(errors)
 
 
-def analyse(data, vdd, releases, prefix="xloop."):
+def fb_period_error(data, vdd, compare, cycles=2, period=PERIOD):
+    """Mean feedback period over the `cycles` whole periods before the compare at `compare`,
+    less the reference period (s); the feedback edge of that compare ends the last period."""
+    fb = rising(data, "v(fb)", vdd)
+    edges = fb[fb < compare + period / 2]
+    if edges.size < cycles + 1:
+        raise ValueError(f"{edges.size} feedback edges before the compare at {compare:.4g} s; "
+                         f"{cycles + 1} are needed")
+    return float((edges[-1] - edges[-1 - cycles]) / cycles - period)
+
+
+def analyse(data, vdd, releases, level="", pumps="xloop."):
     """Skews of the four PFDs after their release, lock over the last cycles and settling."""
     t = data["time"]
     skews = []
     for k in range(1, PHASES + 1):
-        r = rising(data, f"v({prefix}r{k})", vdd)
-        f = rising(data, f"v({prefix}f{k})", vdd)
+        r = rising(data, f"v({level}r{k})", vdd)
+        f = rising(data, f"v({level}f{k})", vdd)
         times, values = measure.pair_skews(r[r > releases[k - 1]], f, PERIOD)
         if times.size == 0:
             raise RuntimeError(f"PFD {k} compared no edges after its release")
@@ -417,7 +471,7 @@ def analyse(data, vdd, releases, prefix="xloop."):
     lock = measure.lock_criterion(rising(data, "v(ref)", vdd), rising(data, "v(fb)", vdd), skews,
                                   t, data["v(vctrl)"], t_end, PERIOD, CYCLES, SKEW_LIMIT)
     wrong = [k for k in range(1, PHASES + 1)
-             if measure.wrong_cycle(t, data[f"v({prefix}up{k})"], data[f"v({prefix}dn{k})"], 0.5 * vdd, PERIOD, t0, t_end)]
+             if measure.wrong_cycle(t, data[f"v({pumps}up{k})"], data[f"v({pumps}dn{k})"], 0.5 * vdd, PERIOD, t0, t_end)]
     first = min(range(PHASES), key=lambda k: skews[k][0][0])
     start = skews[first][0][0]
     settles = [measure.settle_time(times, values, SKEW_LIMIT) for times, values in skews]
@@ -481,13 +535,14 @@ def main():
     print(f"presets {shown}\nfilter offset {offset * 1e3:.1f} mV, predicted settling {predicted * 1e9:.0f} ns",
           file=log, flush=True)
 
-    vctrl, ref_delay, ref_edge, releases = place_reference(sim, presets, log)
+    tank_cm = tank_mode(sim, presets, log)
+    vctrl, ref_delay, ref_edge, releases = place_reference(sim, presets, tank_cm, log)
     # the behavioural VCO keeps the corner's Kvco and meets 3.2 GHz where the whole deck does
     settle_presets = dict(presets, vctrl=vctrl)
     with ThreadPoolExecutor(max_workers=2) as pool:
         settle_job = pool.submit(settling_run, sim, settle_presets, offset, log)
         locked_job = None if args.skip_locked else pool.submit(
-            locked_run, sim, presets, vctrl, ref_delay, ref_edge, releases)
+            locked_run, sim, presets, tank_cm, vctrl, ref_delay, ref_edge, releases)
         data, settle_releases, first_ref, settle_minutes = settle_job.result()
         locked = locked_job.result() if locked_job else None
 
@@ -504,13 +559,29 @@ def main():
     for name in ("init_error_ns", "settle_us", "worst_skew_ps", "vctrl_step_mv", "wrong_cycle_pfds"):
         figure(name, result[name])
     figure("settle_locked", result["locked"])
-    figure("step_error_pct", gap)
+    figure("step_error_settle_pct", gap)
     figure("settle_minutes", round(settle_minutes, 2))
+    gaps = [gap]
     locked_ok = 1
     if locked:
         cycles_data, minutes = locked
         ten = ten_cycles(cycles_data, sim.vdd, ref_edge, vctrl)
-        print(f"ten cycles: {ten}", file=log, flush=True)
+        # the VCO's own frequency at the preset vctrl, from the two feedback periods before the first compare
+        period_error = fb_period_error(cycles_data, sim.vdd, ref_edge)
+        f_error = -F_VCO * period_error / PERIOD
+        numbers, cycle_run = cycle_errors(ten["skews"], ref_edge)
+        if numbers[0] != 0 or np.any(np.diff(numbers) != 1):
+            raise RuntimeError(f"ten cycles: cycles {numbers[:4]}... are not whole from the first compare")
+        cycle_model = model_errors(presets, vctrl, cycles_data, ref_edge, cycle_run.size, cycle_run[0],
+                                   pumps="xtop.xloop.", f_error_hz=f_error)
+        cycle_gap = model_gap(cycle_run, cycle_model, cycle_run[0])
+        gaps.append(cycle_gap)
+        np.savetxt(sim.path("cycles_compare.txt"), np.column_stack([numbers, cycle_run, cycle_model]),
+                   header="cycle run_error_s model_error_s")
+        shown = {name: value for name, value in ten.items() if name != "skews"}
+        print(f"ten cycles: {shown}, feedback period {PERIOD + period_error:.6e} s before the first compare",
+              file=log, flush=True)
+        figure("cycles_fb_period_error_ps", period_error * 1e12)
         figure("cycles_ref_count", ten["ref_count"])
         figure("cycles_fb_count", ten["fb_count"])
         figure("cycles_start_error_ps", ten["start_error"] * 1e12)
@@ -518,12 +589,15 @@ def main():
         figure("cycles_vctrl_rise_mv", ten["vctrl_rise"] * 1e3)
         figure("cycles_correction_ok", ten["correction_ok"])
         figure("cycles_late_high_ns", ten["late_high"] * 1e9)
+        figure("step_error_cycles_pct", cycle_gap)
         figure("cycles_minutes", round(minutes, 2))
-        # the lane loads' own inverters are the lane samplers' input stages, outside the IP
+        # the lane loads' and logic loads' own inverters are the samplers' and flops' inputs, outside the IP
         figure("power_mw", sum(watts for supply, watts in ten["power"].items() if supply != "load") * 1e3)
         for supply, watts in ten["power"].items():
             figure(f"power_{supply}_mw", watts * 1e3)
-        locked_ok = ten["count_ok"] and ten["correction_ok"]
+        in_lock = abs(period_error) <= FB_PERIOD_LIMIT
+        locked_ok = ten["count_ok"] and ten["correction_ok"] and in_lock
+    figure("step_error_pct", max(gaps))
     figure("locked", int(result["locked"] and locked_ok and locked is not None))
     figure("preset_band", presets["band"])
     figure("preset_vctrl_v", presets["vctrl"])

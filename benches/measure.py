@@ -79,6 +79,17 @@ def frequency(t, v, level, t_from=0.0):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def common_mode(t, vp, vn, t_from=0.0):
+    """Mean of (vp + vn)/2 (V) over the whole cycles of vp - vn after t_from (s)."""
+    t, vp = _series(t, vp)
+    _, vn = _series(t, vn)
+    edges = crossings(t, vp - vn, 0.0, "rise")
+    edges = edges[edges >= _number(t_from, "t_from")]
+    if edges.size < 2:
+        raise ValueError(f"no whole cycle of the difference after {t_from:.6g} s")
+    return window_mean(t, 0.5 * (vp + vn), edges[0], edges[-1])
+
+
 def settled_frequency(edges, cycles=8, tau_bounds=(2e-9, 400e-9)):
     """Frequency (Hz) that a slowly settling clock tends to, and the time constant (s).
 

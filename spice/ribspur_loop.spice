@@ -2,6 +2,7 @@
 + pfd_rst1 pfd_rst2 pfd_rst3 pfd_rst4
 + t1_0 t1_1 t1_2 t1_3 t1_4 t2_0 t2_1 t2_2 t2_3 t2_4 t3_0 t3_1 t3_2 t3_3 t3_4 t4_0 t4_1 t4_2 t4_3 t4_4
 + mon_sel1 mon_sel0 mon_swap mon_rst mon_strobe late mon_sign vmon vctrl ib_vco ib_cml
++ r1 r2 r3 r4 f1 f2 f3 f4
 
 * BIAS
 xbias vdd_bias vss en vsearch ib_cp ib_vco ib_cml ib_pb bias

@@ -80,8 +80,8 @@ def _cycles(lag_start=100e-12, lag_end=50e-12, vctrl_rise=10e-3, drop_fb=None, c
         fbs = np.delete(fbs, drop_fb)
     data = {"time": t, "v(ref)": _square(t, refs), "v(fb)": _square(t, fbs)}
     for k in range(1, 5):
-        data[f"v(xtop.xloop.r{k})"] = _square(t, refs + k * T / 4)
-        data[f"v(xtop.xloop.f{k})"] = _square(t, fbs + k * T / 4)
+        data[f"v(xtop.r{k})"] = _square(t, refs + k * T / 4)
+        data[f"v(xtop.f{k})"] = _square(t, fbs + k * T / 4)
     data["v(vctrl)"] = 0.9 + vctrl_rise * np.clip((t - first) / (8 * T), 0, 1)
     data["v(late)"] = np.zeros_like(t)
     for supply in loop.LOOP_SUPPLIES + loop.CLOCK_SUPPLIES + ("load",):
@@ -238,3 +238,78 @@ def test_model_errors_refuse_a_missing_probe():
     del data["v(xloop.xlpf.vz)"]
     with pytest.raises(KeyError):
         loop.model_errors(PRESETS, 0.9, data, 20e-9, 3, 1e-9)
+
+
+# TOP-LEVEL PORTS
+
+def _subckt(tmp_path, text, name="block"):
+    (tmp_path / f"{name}.spice").write_text(text)
+    return tmp_path
+
+
+def test_ports_read_across_continuations(tmp_path):
+    folder = _subckt(tmp_path, ".subckt block vdd vss a\n+ b c\n+ d w=2\nx1 a b c block2\n+ e\n.ends block\n")
+    assert loop.subckt_ports("block", folder) == ["vdd", "vss", "a", "b", "c", "d"]
+
+
+def test_ports_of_a_missing_subckt_fail(tmp_path):
+    folder = _subckt(tmp_path, ".subckt other a b\n.ends other\n")
+    with pytest.raises(ValueError):
+        loop.subckt_ports("block", folder)
+
+
+def test_instance_puts_vss_on_ground_and_keeps_the_order():
+    line = loop.instance("xtop", "ribspur_top")
+    ports = loop.subckt_ports("ribspur_top")
+    words = line.split()
+    assert words[0] == "xtop" and words[-1] == "ribspur_top"
+    assert len(words) == len(ports) + 2
+    assert words[1 + ports.index("vss")] == "0"
+    assert words[1 + ports.index("tap_f4")] == "tap_f4"
+    assert words[1 + ports.index("ref")] == "ref"
+
+
+def test_top_level_brings_out_every_tap():
+    ports = loop.subckt_ports("ribspur_top")
+    assert [port for port in ports if port.startswith("tap_")] == list(loop.TAP_PINS)
+
+
+# FEEDBACK PERIOD BEFORE THE FIRST COMPARE
+
+def _fb(periods, start=5e-9):
+    edges = start + np.concatenate([[0.0], np.cumsum(periods)])
+    t = np.arange(0, edges[-1] + 8e-9, 2e-12)
+    return {"time": t, "v(fb)": _square(t, edges)}, edges
+
+
+def test_fb_period_error_known_answer():
+    data, edges = _fb([10.002e-9, 10.004e-9, 9.9e-9])
+    # the compare's feedback edge is edges[2]; the two periods before it average 10.003 ns
+    assert loop.fb_period_error(data, VDD, edges[2] - 0.1e-9) == pytest.approx(3e-12, abs=0.05e-12)
+
+
+def test_fb_period_error_sign_for_a_fast_vco():
+    data, edges = _fb([9.998e-9, 9.998e-9, 10e-9])
+    assert loop.fb_period_error(data, VDD, edges[2] - 0.1e-9) == pytest.approx(-2e-12, abs=0.05e-12)
+
+
+def test_fb_period_error_needs_enough_edges():
+    data, edges = _fb([10e-9, 10e-9])
+    with pytest.raises(ValueError):
+        loop.fb_period_error(data, VDD, edges[1] - 0.1e-9)
+
+
+def test_fb_period_error_missing_probe_fails():
+    data, edges = _fb([10e-9, 10e-9, 10e-9])
+    with pytest.raises(KeyError):
+        loop.fb_period_error({"time": data["time"]}, VDD, edges[2])
+
+
+@pytest.mark.parametrize("f_error", [2e6, -1e6])
+def test_model_errors_carry_the_vcos_frequency_offset(f_error):
+    # filter at lock, VCO f_error fast: fb comes f_error T / (N fref) earlier each period
+    data = {name.replace("xloop.", "xtop.xloop."): values for name, values in _filter_data(0.0).items()}
+    errors = loop.model_errors(PRESETS, 0.9, data, 20e-9, 3, 1e-15, pumps="xtop.xloop.", f_error_hz=f_error)
+    step = f_error / (32 * 100e6) * T
+    assert errors[1] - errors[0] == pytest.approx(-step, rel=1e-3)
+    assert errors[2] - errors[0] == pytest.approx(-2 * step, rel=1e-3)

@@ -455,3 +455,40 @@ def test_settled_frequency_refuses():
 def test_settled_frequency_flat_clock():
     f_inf, _ = m.settled_frequency(settling_edges(1.6e9, 0.0, 40e-9, 64e-9))
     assert f_inf == pytest.approx(1.6e9, abs=0.01e6)
+
+
+# TANK COMMON MODE
+
+def _tank(cm=1.04, amplitude=0.5, f=3.2e9, cycles=20, rectified=0.0):
+    t = np.arange(0, cycles / f, 1 / (64 * f))
+    wave = amplitude * np.sin(2 * np.pi * f * t)
+    # a second harmonic common to both sides moves the instantaneous mean, never the average
+    even = rectified * np.cos(4 * np.pi * f * t)
+    return t, cm + wave + even, cm - wave + even
+
+
+def test_common_mode_known_answer():
+    t, vp, vn = _tank(cm=1.04, rectified=0.05)
+    assert m.common_mode(t, vp, vn) == pytest.approx(1.04, abs=1e-4)
+
+
+def test_common_mode_after_t_from_ignores_the_start():
+    t, vp, vn = _tank(cm=1.04)
+    early = t < 5 / 3.2e9
+    vp, vn = vp - 0.3 * early, vn - 0.3 * early
+    assert m.common_mode(t, vp, vn, 6 / 3.2e9) == pytest.approx(1.04, abs=1e-4)
+    assert m.common_mode(t, vp, vn) < 1.0
+
+
+def test_common_mode_needs_a_whole_cycle():
+    t, vp, vn = _tank(cycles=20)
+    with pytest.raises(ValueError):
+        m.common_mode(t, vp, vn, t[-1] - 0.5 / 3.2e9)
+
+
+def test_common_mode_refuses_missing_or_short_input():
+    t, vp, vn = _tank()
+    with pytest.raises(ValueError):
+        m.common_mode(t, vp, None)
+    with pytest.raises(ValueError):
+        m.common_mode(t, vp, vn[:-3])

@@ -29,9 +29,12 @@ one ideal part.
 | `cp4` | vdd vss upb1 upb2 upb3 upb4 dn1 dn2 dn3 dn4 ib en force vsearch out | upb active low, dn active high, 250 uA a branch; en high enables; force high ties out to vsearch |
 | `lpf` | in out vss | in is the pump node (C1, and R in series with C); out is vctrl behind R2 and C2 |
 | `monitor` | vdd vss up1 up2 up3 up4 dn1 dn2 dn3 dn4 sel1 sel0 swap rst strobe sign vmon | equal load on all four PFDs |
+| `tap_buf` | vdd vss in out | two inverters, non-inverting; one on each of r1..r4 and f1..f4, driving the top level's `tap_r*`, `tap_f*` pins into the logic (about 40 fF of flop clock inputs and route); about 2 fF on the tap |
 
 The lane samplers are outside the IP: benches load each lane output with `lane_load`
-(benches/lane_load.spice), 250 fF of real gate load and wire estimate.
+(benches/lane_load.spice), 250 fF of real gate load and wire estimate. The logic is outside
+the analog deck too: benches load each tap pin with `logic_load` (benches/logic_load.spice),
+six standard-cell flop clock inputs and 30 fF of route.
 
 Digital inputs swing from vss to vdd. Benches drive them through a source resistance and
 clocks through a source resistance with finite edges.
