@@ -1,6 +1,7 @@
 import argparse
 import csv
 import os
+import re
 import sys
 import time
 from pathlib import Path
@@ -22,11 +23,72 @@ STEP = 6.25e-12                # trap, 50 steps a cycle at 3.2 GHz
 SETTLE = 4e-9                  # start-up and amplitude settling before the window
 WINDOW = 1.5e-9                # about five cycles measured
 KICK = 0.1                     # initial differential offset (V) that starts the oscillation
+OXIDE_BANDS = (0, BANDS - 1)   # bands whose end points also record the oxide probes
+BITS = 4
+SLICES = ("xs1", "xs2", "xs3", "xs4", "xs5", "xs6", "xs7", "xs8", "xf")
+
+
+# OXIDE PROBES
+def switch_pairs():
+    """Gate and channel-end nodes of every bank switch and plate pull-down, as (gate, node) pairs."""
+    pairs = []
+    for bit in range(BITS):
+        gate = f"xvco.nb{bit}"
+        pairs += [(gate, f"xvco.xu{bit}.bp"), (gate, f"xvco.xu{bit}.bn"), (gate, "vss")]
+    return pairs
+
+
+def varactor_pairs():
+    """Plate and well nodes of every varactor; the fixed slice's well is vss, the others' vctrl."""
+    pairs = []
+    for slice_name in SLICES:
+        well = "vss" if slice_name == "xf" else "vctrl"
+        pairs += [(f"xvco.{slice_name}.gp", well), (f"xvco.{slice_name}.gn", well)]
+    return pairs
+
+
+def probe_vectors():
+    nodes = sorted({node for pair in switch_pairs() + varactor_pairs() for node in pair})
+    return [f"v({node})" for node in nodes]
+
+
+def oxide_peak(data, pairs):
+    """Largest |v(a) - v(b)| (V) over the recorded window, over all pairs."""
+    if "time" not in data or data["time"].size < 2:
+        raise ValueError("oxide probes: no time axis")
+    peak = None
+    for a, b in pairs:
+        for node in (a, b):
+            if f"v({node})" not in data:
+                raise ValueError(f"oxide probe v({node}) missing")
+        across = np.abs(data[f"v({a})"] - data[f"v({b})"])
+        if not np.all(np.isfinite(across)):
+            raise ValueError(f"oxide probe v({a}, {b}) is not a number")
+        peak = across.max() if peak is None else max(peak, across.max())
+    if peak is None:
+        raise ValueError("oxide probes: no pairs")
+    return float(peak)
+
+
+def is_oxide_point(code, vctrl, vdd):
+    ends = (MARGIN, vdd - MARGIN)
+    return code in OXIDE_BANDS and any(abs(vctrl - end) < 1e-6 for end in ends)
+
+
+# WIRE LOADS OF THE TOP LEVEL
+def wire_loads(path=ROOT / "spice" / "ribspur_clock.spice"):
+    """The clock top level's cw_* capacitors on the VCO and divider outputs, as deck lines."""
+    lines = [line.split("$")[0].strip() for line in Path(path).read_text().splitlines()]
+    loads = [line for line in lines if re.match(r"^cw_\w+\s+(outp|outn|ip|in|qp|qn)\s+vss\s+\S+$", line)]
+    nodes = sorted(line.split()[1] for line in loads)
+    if nodes != ["in", "ip", "outn", "outp", "qn", "qp"]:
+        raise ValueError(f"{path}: expected one wire load on each VCO and divider output, got {nodes}")
+    return "\n".join(loads)
 
 
 # BENCH DECK
 def netlist(vdd):
-    """VCO fed by `bias`, loaded by `cml_div2`; vctrl and band bits through source resistors."""
+    """VCO fed by `bias`, loaded by `cml_div2` and the top level's wire loads; vctrl and band bits through source resistors."""
     return f"""
 .option method=trap
 * SUPPLIES
@@ -54,6 +116,7 @@ rb3 d3 b3 1k
 * VCO AND ITS LOAD
 xvco vddv vss vctrl b0 b1 b2 b3 ibv outp outn vco
 xdiv vdd vss outp outn ib_cml ip in qp qn cml_div2
+{wire_loads()}
 
 * start-up kick, released at t = 0
 .ic v(outp)={vdd / 2 + KICK / 2:.4f} v(outn)={vdd / 2 - KICK / 2:.4f}
@@ -67,8 +130,10 @@ def sweep_control(points, vdd, prefix):
         lines += [f"alter vctl dc={vctrl:.6f}"]
         lines += [f"alter vb{bit} dc={vdd if (code >> bit) & 1 else 0}" for bit in range(4)]
         lines += [f"tran {STEP:.4g} {SETTLE + WINDOW:.4g} {SETTLE:.4g} {STEP:.4g}",
-                  f"wrdata {prefix}_{k}.txt v(outp) v(outn) i(vddvco) i(vib)",
-                  "destroy all"]
+                  f"wrdata {prefix}_{k}.txt v(outp) v(outn) i(vddvco) i(vib)"]
+        if is_oxide_point(code, vctrl, vdd):
+            lines += [f"wrdata {prefix}_{k}_oxide.txt " + " ".join(probe_vectors())]
+        lines += ["destroy all"]
     return control(*lines)
 
 
@@ -96,7 +161,12 @@ def sweep(sim, points, name="vco_sweep"):
     rows = []
     for k, (code, vctrl) in enumerate(points):
         f, swing, power = point_figures(read_wrdata(sim.path(f"{name}_{k}.txt")), sim.vdd)
-        rows.append({"code": code, "vctrl": vctrl, "f": f, "swing": swing, "power": power})
+        row = {"code": code, "vctrl": vctrl, "f": f, "swing": swing, "power": power}
+        if is_oxide_point(code, vctrl, sim.vdd):
+            probes = read_wrdata(sim.path(f"{name}_{k}_oxide.txt"))
+            row["oxide_switch"] = oxide_peak(probes, switch_pairs())
+            row["oxide_varactor"] = oxide_peak(probes, varactor_pairs())
+        rows.append(row)
     return rows
 
 
@@ -141,6 +211,16 @@ def figures(rows):
         "swing_min_v": min(row["swing"] for row in rows),
         "power_mw": max(row["power"] for row in rows) * 1e3,
     }
+
+
+def oxide_figures(rows):
+    """Largest voltage (V) across a bank switch's oxide and across a varactor, at bands 0 and 15 at both ends of vctrl."""
+    probed = [row for row in rows if "oxide_switch" in row]
+    where = sorted((row["code"], round(row["vctrl"], 6)) for row in probed)
+    if len(where) != 2 * len(OXIDE_BANDS) or sorted({code for code, _ in where}) != sorted(OXIDE_BANDS):
+        raise ValueError(f"oxide probes expected at bands {OXIDE_BANDS} at both ends of vctrl, got {where}")
+    return {"oxide_switch_v": max(row["oxide_switch"] for row in probed),
+            "oxide_varactor_v": max(row["oxide_varactor"] for row in probed)}
 
 
 # PRESET FOR THE LOOP
@@ -267,11 +347,16 @@ def main():
         rows = sweep(sim, points)
         write_csv(rows, sim.path("band_curves.csv"))
         values = figures(rows)
+        values.update(oxide_figures(rows))
     except (SimulationError, ValueError, FileNotFoundError, RuntimeError) as error:
         print(f"vco bench failed: {error}", file=sys.stderr)
         sys.exit(1)
     with open(sim.path("vco_bench.log"), "w") as log:
         log.write(f"corner {sim.corner}, {len(points)} points, {time.time() - start:.0f} s\n")
+        for row in rows:
+            if "oxide_switch" in row:
+                log.write(f"band {row['code']} vctrl {row['vctrl']:.3f} V: switch {row['oxide_switch']:.3f} V, "
+                          f"varactor {row['oxide_varactor']:.3f} V, swing {row['swing']:.3f} V\n")
     for name, value in values.items():
         figure(name, float(value))
 

@@ -169,3 +169,110 @@ def test_csv_garbled(tmp_path):
     path.write_text("code,vctrl_v,f_ghz,swing_v,power_mw\n3,0.4,abc,1.0,3.0\n")
     with pytest.raises(ValueError):
         vco.read_csv(path)
+
+
+# OXIDE
+
+def probe_window(peaks=None, cycles=10):
+    """Every probe node on a 1 V common mode with a 0.5 V sine; peaks adds a node's own amplitude."""
+    t = np.arange(0, cycles / F0, 1 / (50 * F0))
+    wave = np.sin(2 * np.pi * F0 * t)
+    data = {"time": t}
+    for pair in vco.switch_pairs() + vco.varactor_pairs():
+        for node in pair:
+            data[f"v({node})"] = np.full(t.size, 1.0)
+    data["v(vss)"] = np.zeros(t.size)
+    data["v(vctrl)"] = np.full(t.size, 0.4)
+    for node, amplitude in (peaks or {}).items():
+        data[f"v({node})"] = 1.0 + amplitude * wave
+    return data
+
+
+def test_oxide_peak_known_sine():
+    # the off gate at vss against a plate at 1 V + 0.8 V peak
+    data = probe_window({"xvco.xu3.bp": 0.8})
+    data["v(xvco.nb3)"] = np.zeros(data["time"].size)
+    assert vco.oxide_peak(data, vco.switch_pairs()) == pytest.approx(1.8, abs=2e-3)
+
+
+def test_oxide_peak_is_magnitude():
+    # the plate swings below the well by more than it rises above
+    data = probe_window()
+    data["v(xvco.xs1.gp)"] = -0.9 + 0.3 * np.sin(2 * np.pi * F0 * data["time"])
+    data["v(vctrl)"] = np.full(data["time"].size, 1.0)
+    assert vco.oxide_peak(data, vco.varactor_pairs()) == pytest.approx(2.2, abs=2e-3)
+
+
+@pytest.mark.parametrize("first, second", [(0.5, 0.9), (0.9, 0.5)])
+def test_oxide_peak_worst_either_order(first, second):
+    data = probe_window({"xvco.xs8.gp": first, "xvco.xf.gn": second})
+    # xs8 against vctrl at 0.4 V, xf against vss
+    expect = max(0.6 + first, 1.0 + second)
+    assert vco.oxide_peak(data, vco.varactor_pairs()) == pytest.approx(expect, abs=2e-3)
+
+
+@pytest.mark.parametrize("drop", ["v(xvco.xu2.bn)", "v(xvco.nb0)", "v(vss)", "time"])
+def test_oxide_peak_missing_probe(drop):
+    data = probe_window()
+    del data[drop]
+    with pytest.raises(ValueError):
+        vco.oxide_peak(data, vco.switch_pairs())
+
+
+def test_oxide_peak_not_a_number():
+    data = probe_window()
+    data["v(xvco.xf.gp)"][5] = np.nan
+    with pytest.raises(ValueError):
+        vco.oxide_peak(data, vco.varactor_pairs())
+
+
+def test_probes_cover_every_switch_and_varactor():
+    switches = vco.switch_pairs()
+    assert {(f"xvco.nb{bit}", f"xvco.xu{bit}.{plate}") for bit in range(4) for plate in ("bp", "bn")} <= set(switches)
+    assert {(f"xvco.nb{bit}", "vss") for bit in range(4)} <= set(switches)
+    varactors = dict(vco.varactor_pairs())
+    assert varactors["xvco.xf.gp"] == "vss" and varactors["xvco.xs8.gn"] == "vctrl"
+    assert len(vco.varactor_pairs()) == 18
+
+
+def oxide_rows(switch=(1.2, 1.3, 1.4, 1.5), varactor=(1.6, 1.7, 1.8, 1.9)):
+    rows = band_rows()
+    ends = [row for row in rows if row["code"] in vco.OXIDE_BANDS and row["vctrl"] in (0.4, 1.4)]
+    for row, s, v in zip(ends, switch, varactor):
+        row["oxide_switch"], row["oxide_varactor"] = s, v
+    return rows
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_oxide_figures_worst_either_order(order):
+    values = vco.oxide_figures(oxide_rows((1.2, 1.3, 1.4, 1.5)[::order], (1.6, 1.7, 1.8, 1.9)[::order]))
+    assert values["oxide_switch_v"] == pytest.approx(1.5)
+    assert values["oxide_varactor_v"] == pytest.approx(1.9)
+
+
+def test_oxide_figures_missing_point():
+    rows = oxide_rows()
+    del next(row for row in rows if row["code"] == 15 and "oxide_switch" in row)["oxide_switch"]
+    with pytest.raises(ValueError):
+        vco.oxide_figures(rows)
+
+
+def test_oxide_points_are_band_ends():
+    text = vco.sweep_control([(0, 0.4), (0, 0.9), (15, 1.4), (7, 0.4)], VDD, "p")
+    assert "wrdata p_0_oxide.txt" in text and "wrdata p_2_oxide.txt" in text
+    assert "p_1_oxide" not in text and "p_3_oxide" not in text
+
+
+# WIRE LOADS
+
+def test_wire_loads_from_top_level():
+    lines = vco.wire_loads().splitlines()
+    assert sorted(line.split()[1] for line in lines) == ["in", "ip", "outn", "outp", "qn", "qp"]
+    assert "cw_outp outp vss 10f" in lines and "cw_qn qn vss 16f" in lines
+
+
+def test_wire_loads_missing(tmp_path):
+    path = tmp_path / "clock.spice"
+    path.write_text("cw_outp outp vss 10f $ wire\ncw_ip ip vss 16f\n")
+    with pytest.raises(ValueError):
+        vco.wire_loads(path)
