@@ -14,7 +14,7 @@ xn2 outn outp tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 m=8 mult=8 ad=2.9
 * TAIL
 xmb ib ib vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 100 uA diode, one unit
 xcf ib vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, holds the mirror gate against the tail's 2f ripple
-xmt tail ib vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=18 mult=18 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1.8 mA, 18 units, for 0.8 V at the slow corner
+xmt tail ib vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=17 mult=17 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1.7 mA, 17 units, for 0.8 V at the slow corner within 3 mW at tt
 xct tail vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, shorts the tail at 2f
 
 * VARACTOR BIAS LADDER
@@ -49,26 +49,30 @@ xs1 outp outn vt1 vctrl vss vco_slice nvar=14 wc=9 $ 0.025 V, larger to hold the
 * FIXED SLICE
 * Fully accumulated varactor in series with MIM. The varactor's corner shift opposes the
 * MIM's, so this largest part of the tank moves little over process. The varactor is 1.5
-* times the MIM, which lowers the loss for the same capacitance.
-xf outp outn vdd vss vss vco_slice nvar=247 wc=21.7 $ 0.57 pF a side
+* times the MIM, which lowers the loss for the same capacitance. Its plates sit on tap 6
+* rather than vdd, because at ff the swing on top of vdd took them past the varactor model's
+* 2.071 V bound. Three quarters of the supply still holds them in accumulation.
+xf outp outn vt6 vss vss vco_slice nvar=254 wc=22 $ 0.59 pF a side
 
 * BAND BITS
 * A bank unit is in while its bit is low. nb drives the switches and bb biases the plates.
+* The plate bias buffers run from tap 4, so the off plates swing about VDD/2. From vdd they
+* rose to 2.5 V at ff, against a switch gate at vss.
 xi0p nb0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit inverter
 xi0n nb0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit inverter
-xj0p bb0 nb0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ plate bias buffer
+xj0p bb0 nb0 vt4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ plate bias buffer
 xj0n bb0 nb0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ plate bias buffer
 xi1p nb1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit inverter
 xi1n nb1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit inverter
-xj1p bb1 nb1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ plate bias buffer
+xj1p bb1 nb1 vt4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ plate bias buffer
 xj1n bb1 nb1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ plate bias buffer
 xi2p nb2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit inverter
 xi2n nb2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit inverter
-xj2p bb2 nb2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ plate bias buffer
+xj2p bb2 nb2 vt4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ plate bias buffer
 xj2n bb2 nb2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ plate bias buffer
 xi3p nb3 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit inverter
 xi3n nb3 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit inverter
-xj3p bb3 nb3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ plate bias buffer
+xj3p bb3 nb3 vt4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ plate bias buffer
 xj3n bb3 nb3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ plate bias buffer
 
 * BANK, BINARY IN UNITS
@@ -94,8 +98,8 @@ xrn gn vb vss sky130_fd_pr__res_xhigh_po_0p35 l=2.8 $ bias
 .subckt vco_bit outp outn sw bias vss units=1
 
 * A bit is a row of equal LSB units, each a MIM a side, a differential switch and two plate
-* pull-downs. While off, the plates are pulled to vdd through bias, which reverse-biases the
-* junctions and keeps the off capacitance low.
+* pull-downs. While off, the plates are pulled to VDD/2 through bias, which reverse-biases the
+* junctions over the whole swing and keeps the off capacitance low.
 xcp outp bp sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 m={units} mult={units} $ 22 fF a unit, one LSB
 xcn outn bn sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35 m={units} mult={units} $ 22 fF a unit
 xs bp sw bn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 m={units} mult={units} ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit Q 50 at tt, 30 at ss

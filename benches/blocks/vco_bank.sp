@@ -17,7 +17,7 @@ let con = imag(y)/(2*pi*3.2e9)
 let qon = imag(y)/real(y)
 print con qon
 alter vsw dc=0
-alter vbias dc=1.8
+alter vbias dc=0.9
 ac lin 1 3.2g 3.2g
 let y = -i(va)
 let coff = imag(y)/(2*pi*3.2e9)
