@@ -148,3 +148,5 @@ schematic, `benches/vco.py`'s sweep with a modified header:
   model's job, from `.noise` at the cycle's bias points and the impulse sensitivity.
 - Extraction. The VCO is judged as a schematic and the coil stays a model.
 - The full 80-point sweep at the crossings. Only the five-point spot checks above were run.
+- The divider, loop and logic benches with the reworked VCO. Their figures still come from the
+  VCO with an 18-unit tail and its plates on vdd.
