@@ -1,14 +1,18 @@
 .subckt dll_pd vdd vss ref p4 rst vdl
 
 * INPUT BUFFERS
-* The tap rises over about 0.5 ns and ref in 50 ps. Both go through the same pair, so each
-* flip-flop sees a sharp edge and the pair's delay is nearly the same on both sides.
+* The tap rises over about 1 ns (10 to 90 %) and ref in 50 ps. Behind equal inverters the tap
+* side switched 100 to 170 ps later after its 50 % point than ref, and the pump's turn-on
+* charge adds 45 to 55 ps, so the line settled short. The tap side's first inverter is skewed
+* to trip near 0.7 V instead, which fires it that much before the tap's 50 % point. The lead
+* is the trip offset over the tap's slope, so it grows at ss, where the tap is slowest and the
+* lag largest. dll_pd_dummy copies this pair.
 xrip rib ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small load on ref
 xrin rib ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small load on ref
 xrcp rc rib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sharp clock into the flip-flop
 xrcn rc rib vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sharp clock into the flip-flop
-xdip dib p4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small load on the line's last tap
-xdin dib p4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small load on the line's last tap
+xdip dib p4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, for a trip point of 0.71 V at tt
+xdin dib p4 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ strong, fires on the slow tap early
 xdcp pc dib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the reference side
 xdcn pc dib vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the reference side
 
