@@ -94,6 +94,20 @@ def lock_time(starts, delays, target, limit, release):
     return None if settled is None else settled - release
 
 
+def lock_offset(delay, period=PERIOD):
+    """Settled line delay, ref to last tap, minus one period (s); negative for a short line.
+
+    With equal stages and equal master buffers, a line short by d spaces r1 to r4 a quarter of
+    d closer than a quarter period and leaves three quarters of d over in the gap to the next r1.
+    """
+    values = []
+    for name, value in (("delay", delay), ("period", period)):
+        if value is None or np.ndim(value) != 0 or not np.isfinite(float(value)) or float(value) <= 0:
+            raise ValueError(f"{name}: need one positive time, got {value!r}")
+        values.append(float(value))
+    return values[0] - values[1]
+
+
 def lsb_steps(codes, delays):
     """Delay steps (s) a code between each pair of adjacent codes, in code order."""
     codes = np.asarray(codes)
@@ -257,7 +271,9 @@ def lock_run(sim, t_stop=LOCK_STOP):
         starts.append(edge)
         rows.append(row)
     starts, rows = np.array(starts), np.array(rows)
-    vdl = np.interp(starts, t, data["v(vdl)"])
+    # vdl ripples by several mV over a cycle with the pump's pulses and the line's gate kicks;
+    # its mean over the cycle ending at each ref edge is what sets the line's delay
+    vdl = np.array([measure.window_mean(t, data["v(vdl)"], max(start - PERIOD, t[0]), start) for start in starts])
     t_end = starts[-1]
     power = measure.average_power(t, data["i(vline)"], sim.vdd, t_end - 4 * PERIOD, t_end)
     return {"release": release, "starts": starts, "delays": rows, "vdl": vdl, "line_power": power}
@@ -482,7 +498,7 @@ def main():
     figure("lock_start_delay_ns", float(total[after][0]) * 1e9)
     figure("lock_peak_delay_ns", float(np.max(total[after])) * 1e9)
     figure("lock_end_delay_ns", final * 1e9)
-    figure("lock_error_ps", (final - PERIOD) * 1e12)
+    figure("lock_error_ps", lock_offset(final) * 1e12)
     figure("lock_end_vdl_v", float(lock["vdl"][-1]))
     figure("lsb_ps", float(np.mean(steps)) * 1e12)
     figure("lsb_min_ps", float(np.min(steps)) * 1e12)

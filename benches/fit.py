@@ -235,6 +235,7 @@ def model_figures(sim, log=None, package=PACKAGE, presets=None):
         "r2_kohm": blocks["r2"] / 1e3,
         "c2_pf": blocks["c2"] * 1e12,
         "line_delay_ns": delay * 1e9,
+        "dll_offset_ps": abs(dll.lock_offset(delay)) * 1e12,
         "line_gain_ns_per_v": gain * 1e9,
         "dll_vdl_v": vdl,
         "dll_lock_us": lock_time * 1e6,

@@ -93,6 +93,28 @@ def test_lock_time_refuses_bad_input():
         dll.lock_time([10 * NS, 0], [10 * NS, 10 * NS], 10 * NS, 10 * PS, -1.0)
 
 
+# LOCK OFFSET
+def test_lock_offset_of_a_short_and_a_long_line():
+    assert dll.lock_offset(9.842 * NS) == pytest.approx(-158 * PS, abs=1e-15)
+    assert dll.lock_offset(10.012 * NS) == pytest.approx(12 * PS, abs=1e-15)
+    assert dll.lock_offset(5.006 * NS, period=5 * NS) == pytest.approx(6 * PS, abs=1e-15)
+
+
+def test_lock_offset_at_two_periods_reads_a_whole_period():
+    assert dll.lock_offset(20.01 * NS) == pytest.approx(10.01 * NS)
+
+
+@pytest.mark.parametrize("delay", [None, float("nan"), float("inf"), 0.0, -9.8 * NS, [9.8 * NS, 9.9 * NS]])
+def test_lock_offset_refuses_a_missing_or_garbled_delay(delay):
+    with pytest.raises(ValueError):
+        dll.lock_offset(delay)
+
+
+def test_lock_offset_refuses_a_missing_period():
+    with pytest.raises(ValueError):
+        dll.lock_offset(9.9 * NS, period=None)
+
+
 # LSB STEPS
 def test_lsb_steps_in_code_order_whatever_the_run_order():
     codes = [16, 14, 15, 17, 18]

@@ -178,6 +178,21 @@ def test_model_figures_from_the_blocks(monkeypatch, tmp_path):
     assert figures["line_delay_ns"] == pytest.approx(9.84) and figures["dll_lock_us"] == pytest.approx(0.4)
 
 
+@pytest.mark.parametrize("delay, offset", [(9.84e-9, 160.0), (10.016e-9, 16.0), (9.984e-9, 16.0)])
+def test_model_figures_print_the_dll_offset_either_side(monkeypatch, tmp_path, delay, offset):
+    fake_fit(monkeypatch)
+    monkeypatch.setattr(fit, "dll_lock", lambda sim: (0.4e-6, delay, 0.94))
+    figures = fit.model_figures(FakeSim(tmp_path), package=PACKAGE)
+    assert figures["dll_offset_ps"] == pytest.approx(offset, abs=1e-6)
+
+
+def test_model_figures_without_a_line_delay_fail(monkeypatch, tmp_path):
+    fake_fit(monkeypatch)
+    monkeypatch.setattr(fit, "dll_lock", lambda sim: (0.4e-6, float("nan"), 0.94))
+    with pytest.raises(ValueError, match="delay"):
+        fit.model_figures(FakeSim(tmp_path), package=PACKAGE)
+
+
 def test_model_figures_follow_a_halved_resistor(monkeypatch, tmp_path):
     fake_fit(monkeypatch)
     halved = dict(fake_blocks(None), r=3.3e3)
