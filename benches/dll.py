@@ -18,6 +18,7 @@ LOCK_LIMIT = 10e-12                       # line delay within this of its final 
 LOCK_FLAT = 20                            # the last cycles of the lock run, which must hold still
 LOCK_STOP = 1.6e-6                        # length of the lock run from rst (s)
 RELEASE_AFTER = 0.3e-9                    # rst falls this long after a ref edge
+LOCK_RELEASE = 3 * PERIOD + 1e-9 + RELEASE_AFTER
 TRIM_CODES = (16, 14, 15, 16, 17, 18, 0, 31)  # the first hold only settles the buffers' bias
 TRIM_SETTLE = 80e-9
 TRIM_HOLD = 25e-9
@@ -245,23 +246,26 @@ def locked_vdl(sim):
 # LOCK FROM RST
 def lock_run(sim, t_stop=LOCK_STOP):
     """The DLL closed on the master line from rst: per-cycle line delay and vdl after release."""
-    release = 3 * PERIOD + 1e-9 + RELEASE_AFTER
     out = sim.path("dll_lock.txt")
     out.unlink(missing_ok=True)
     probes = "v(ref) " + " ".join(f"v(m{k})" for k in range(1, STAGES + 1)) + " v(vdl) i(vline)"
     body = "\n".join(_supplies() + [
         "iib vdd ib 40u", _clock("ref", "ref", 1e-9),
-        f"vrst rst_src 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 50e-12:.6e} 0)",
+        f"vrst rst_src 0 pwl(0 {{vdd}} {LOCK_RELEASE:.6e} {{vdd}} {LOCK_RELEASE + 50e-12:.6e} 0)",
         "rrst rst_src rst 1k",
         "xpd vdd 0 ref m4 rst vdl dll_pd",
         "cw_vdl vdl 0 60f",
     ] + _lines("vdl", slave=False, pd_load=False, pfds=False)
         + [control(f"tran 5p {t_stop:.6e} 0 20p", f"wrdata {out.name} {probes}")])
     sim.run("dll_lock", "DLL lock from rst", body)
-    data = read_wrdata(out)
+    return lock_record(read_wrdata(out), sim.vdd)
+
+
+def lock_record(data, vdd, release=LOCK_RELEASE):
+    """Per-cycle line delay and vdl, and the line's power, from a lock run's wrdata columns."""
     t = data["time"]
-    ref = measure.crossings(t, data["v(ref)"], sim.vdd / 2, "rise")
-    taps = [measure.crossings(t, data[f"v(m{k})"], sim.vdd / 2, "rise") for k in range(1, STAGES + 1)]
+    ref = measure.crossings(t, data["v(ref)"], vdd / 2, "rise")
+    taps = [measure.crossings(t, data[f"v(m{k})"], vdd / 2, "rise") for k in range(1, STAGES + 1)]
     starts, rows = [], []
     for edge in ref:
         try:
@@ -270,12 +274,14 @@ def lock_run(sim, t_stop=LOCK_STOP):
             continue
         starts.append(edge)
         rows.append(row)
+    if not starts:
+        raise ValueError("lock run: no ref edge reached the last tap")
     starts, rows = np.array(starts), np.array(rows)
     # vdl ripples by several mV over a cycle with the pump's pulses and the line's gate kicks;
     # its mean over the cycle ending at each ref edge is what sets the line's delay
     vdl = np.array([measure.window_mean(t, data["v(vdl)"], max(start - PERIOD, t[0]), start) for start in starts])
     t_end = starts[-1]
-    power = measure.average_power(t, data["i(vline)"], sim.vdd, t_end - 4 * PERIOD, t_end)
+    power = measure.average_power(t, data["i(vline)"], vdd, t_end - 4 * PERIOD, t_end)
     return {"release": release, "starts": starts, "delays": rows, "vdl": vdl, "line_power": power}
 
 
@@ -385,6 +391,31 @@ def mismatch(sim, samples):
     return spread_pct(np.concatenate(rows)), len(rows) * rows[0].size
 
 
+def plot_lock(locks, path):
+    """Line delay and vdl after rst, one trace a corner, from lock_run records keyed by corner."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
+    for corner, lock in locks.items():
+        after = lock["starts"] > lock["release"]
+        t_us = (lock["starts"][after] - lock["release"]) * 1e6
+        top.plot(t_us, lock["delays"][after, -1] * 1e9, lw=1, label=corner)
+        bottom.plot(t_us, lock["vdl"][after], lw=1, label=corner)
+    top.axhline(PERIOD * 1e9, color="0.5", lw=0.8)
+    top.set_ylabel("ref to last tap (ns)")
+    bottom.set_ylabel("vdl (V)")
+    bottom.set_xlabel("time from rst release (us)")
+    top.set_title("DLL lock from rst (schematic, benches/dll.py)")
+    top.legend()
+    for axis in (top, bottom):
+        axis.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+
+
 def plots(out_dir):
     """Tuning curves, lock from rst and trim steps at tt, ss and ff, as PNGs in out_dir (by hand)."""
     import matplotlib
@@ -417,23 +448,7 @@ def plots(out_dir):
     fig.savefig(out_dir / "dll-tuning.png")
     plt.close(fig)
 
-    fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
-    for corner, lock in locks.items():
-        after = lock["starts"] > lock["release"]
-        t_us = (lock["starts"][after] - lock["release"]) * 1e6
-        top.plot(t_us, lock["delays"][after, -1] * 1e9, lw=1, label=corner)
-        bottom.plot(t_us, lock["vdl"][after], lw=1, label=corner)
-    top.axhline(PERIOD * 1e9, color="0.5", lw=0.8)
-    top.set_ylabel("ref to last tap (ns)")
-    bottom.set_ylabel("vdl (V)")
-    bottom.set_xlabel("time from rst release (us)")
-    top.set_title("DLL lock from rst (schematic, benches/dll.py)")
-    top.legend()
-    for axis in (top, bottom):
-        axis.grid(alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(out_dir / "dll-lock.png")
-    plt.close(fig)
+    plot_lock(locks, out_dir / "dll-lock.png")
 
     fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
     for corner, (codes, slave, _) in trims.items():

@@ -32,7 +32,7 @@ PUMP_CURVE_STEP = 0.02
 PUMP_CURVE_MARGIN = 0.0
 LEAKAGE = 1e-6
 LINE_STEP = 0.02               # vdl either side of lock for the line gain (V)
-# The DLL bench shows lock from rst in 0.19 to 0.68 us over the corners, so one microsecond
+# The DLL locks from rst in 0.19 to 0.64 us over the corners, so one microsecond
 # shows it and a flat tail. A DLL slower than that fails here, though its window is longer.
 DLL_RUN = 1.0e-6
 

@@ -93,6 +93,56 @@ def test_lock_time_refuses_bad_input():
         dll.lock_time([10 * NS, 0], [10 * NS, 10 * NS], 10 * NS, 10 * PS, -1.0)
 
 
+# LOCK RECORD
+def square(t, rises, high=5 * NS, vdd=1.8, edge=50 * PS):
+    """A clock with 50 ps ramps whose 50 % points fall at the given rising edges."""
+    points = []
+    for rise in rises:
+        for start in (rise, rise + high):
+            points += [start - edge / 2, start + edge / 2]
+    levels = np.tile([0.0, vdd, vdd, 0.0], len(rises))
+    return np.interp(t, points, levels, left=0.0, right=0.0)
+
+
+def lock_data(total, cycles=12, ripple=5e-3, vdl=0.94, step=5 * PS):
+    t = np.arange(0, cycles * 10 * NS + step / 2, step)
+    rises = 1 * NS + 10 * NS * np.arange(cycles)
+    data = {"time": t, "v(ref)": square(t, rises)}
+    for k in range(1, 5):
+        data[f"v(m{k})"] = square(t, rises + total * k / 4)
+    # ripple that averages out over each cycle and peaks at each ref edge
+    data["v(vdl)"] = vdl + ripple * np.cos(2 * np.pi * (t - 1 * NS) / (10 * NS))
+    data["i(vline)"] = np.full(t.size, -0.5e-3)
+    return data
+
+
+def test_lock_record_reads_delay_vdl_and_power():
+    record = dll.lock_record(lock_data(9.99 * NS), 1.8, release=31.3 * NS)
+    assert record["release"] == pytest.approx(31.3 * NS)
+    assert record["delays"][-1, -1] == pytest.approx(9.99 * NS, abs=1 * PS)
+    assert record["delays"][-1, 0] == pytest.approx(9.99 * NS / 4, abs=1 * PS)
+    # the cycle mean, not the sample at the ref edge, which sits 5 mV off on the ripple
+    assert record["vdl"][-1] == pytest.approx(0.94, abs=1e-5)
+    assert record["line_power"] == pytest.approx(0.9e-3, rel=1e-6)
+
+
+def test_lock_record_follows_a_long_line_and_a_low_vdl():
+    record = dll.lock_record(lock_data(10.02 * NS, vdl=0.90), 1.8)
+    assert record["delays"][-1, -1] == pytest.approx(10.02 * NS, abs=1 * PS)
+    assert record["vdl"][-1] == pytest.approx(0.90, abs=1e-5)
+
+
+def test_lock_record_without_a_tap_edge_or_a_column_fails():
+    data = lock_data(9.99 * NS)
+    data["v(m4)"] = np.zeros_like(data["time"])
+    with pytest.raises(ValueError):
+        dll.lock_record(data, 1.8)
+    data = lock_data(9.99 * NS)
+    del data["v(vdl)"]
+    with pytest.raises(KeyError):
+        dll.lock_record(data, 1.8)
+
+
 # LOCK OFFSET
 def test_lock_offset_of_a_short_and_a_long_line():
     assert dll.lock_offset(9.842 * NS) == pytest.approx(-158 * PS, abs=1e-15)
