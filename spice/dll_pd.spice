@@ -3,7 +3,7 @@
 * INPUT BUFFERS
 * The tap rises over about 1 ns (10 to 90 %) and ref in 50 ps. Behind equal inverters the tap
 * side switched 100 to 170 ps later after its 50 % point than ref, and the pump's turn-on
-* charge adds 45 to 55 ps, so the line settled short. The tap side's first inverter is skewed
+* charge adds 44 to 54 ps, so the line settled short. The tap side's first inverter is skewed
 * to trip near 0.7 V instead, which fires it that much before the tap's 50 % point. The lead
 * is the trip offset over the tap's slope, so it grows at ss, where the tap is slowest and the
 * lag largest. dll_pd_dummy copies this pair.

@@ -42,6 +42,7 @@ the bench on the circuits of this commit.
 | bandwidth_low, bandwidth_high (3 to 5 MHz) | 3.763 | 3.476 | 3.854 | model, `benches/loop.py model`, clean-clone CI run of commit e959e52 |
 | peaking (at most 2 dB) | 1.023 | 0.869 | 1.257 | model, the same runs |
 | cold_lock (at most 20 us, one band retry) | 15.69 | 15.69 | 15.69 | model, `model/coldlock.py` on the RTL's own counts |
+| dll_offset (at most 20 ps) | 9.244 | 6.85 | 5.743 | model, `signoff sim signoff/ribspur.toml model --corner C` on commit 49e3db4, the DLL's lock run from rst (`docs/notes/dll-detector-offset.md`) |
 | lock_typical, lock (locked = 1) | 1 | 1 | 1 | `benches/loop.py loop`, clean-clone CI run of commit e959e52, both runs below |
 | model_agreement (at most 20 %) | 4.81 | 5.83 | 7.11 | `benches/loop.py loop`, the same run, settling run against the model (`docs/notes/model-agreement-filter-state.md`) |
 | power (at most 25 mW) | 22.64 | | | `benches/loop.py loop`, the same run, ten cycles on the whole deck; the lane loads' own inverters, 2.58 mW, read apart |

@@ -75,12 +75,13 @@ the run folder.
 | vsearch | `bias` operating point | `search_voltage` |
 | Icp | `cp4` DC at the lock vctrl, mean of up and dn | `cp.pump_current` |
 | R, C, C1, R2, C2 | `lpf` AC, 1 kHz to 1 GHz, fitted to the network | `filter_values` |
-| DLL lock time, line delay D, vdl | DLL closed on the master line from rst, 1 us | `dll_lock` (`dll.lock_run`) |
+| DLL lock time, line delay D, vdl, lock offset | DLL closed on the master line from rst, 1 us | `dll_lock` (`dll.lock_run`), `dll.lock_offset` |
 | line gain | master line at vdl +-20 mV | `line_gain` (`dll.line_delays`) |
 
-The DLL settles 100 to 230 ps short of one period (`docs/notes/dll-detector-offset.md`),
-and the slave line shares its vdl, so D is the DLL's own settled delay. Lock is counted
-from rst until the delay stays within 10 ps of where it settles.
+The DLL settles within 20 ps of one period (`docs/notes/dll-detector-offset.md`); the bench
+prints that offset as `dll_offset_ps`, |D - T|, for the row `dll_offset`. The slave line
+shares its vdl, so D is the DLL's own settled delay, and vdl is its mean over each of the last
+cycles. Lock is counted from rst until the delay stays within 10 ps of where it settles.
 
 ## Cold lock
 

@@ -14,10 +14,13 @@ edge the other way round, so both edges take the same time and the duty cycle ho
 line. All devices are at least 0.3 um long. The MIM sets most of the line's 0.9 mW, which the
 jitter budget asks for (both lines at least 1.5 mW).
 
-**Detector (`dll_pd`).** Both inputs pass through the same inverter pair into two dynamic
-flip-flops with D tied high. Up and down drive a source-switched pump of about 45 uA each way,
-biased from a `res_high_po` reference inside the block, onto 3.6 pF of MIM. `rst` clears the
-flip-flops and pulls `vdl` to VDD, where the line is shortest.
+**Detector (`dll_pd`).** Each input passes through an inverter pair into one of two dynamic
+flip-flops with D tied high. The tap side's first inverter trips near 0.7 V, so that the slow
+tap and the pump's turn-on charge leave the line within 20 ps of one period
+(`dll-detector-offset.md`). `dll_pd_dummy` copies that pair on the slave's last tap. Up and
+down drive a source-switched pump of about 45 uA each way, biased from a `res_high_po`
+reference inside the block, onto 3.6 pF of MIM. `rst` clears the flip-flops and pulls `vdl` to
+VDD, where the line is shortest.
 
 **Buffer (`phase_buf`).** Two small inverters sharpen the tap; a PMOS restores the ramp node
 `a` while the tap is low; on the tap's rising edge a switch under a mirrored NMOS (W=19, L=0.5)
@@ -43,10 +46,10 @@ The line stops passing edges once a stage would take more than about 4.5 ns (bel
 only ref edges, holds up on and raises `vdl` until the tap runs again, then locks as above.
 A run at tt with `vdl` preset to 0.6 V and `rst` low did so: the tap ran again after 50 ns and
 the line settled at 9.842 ns, the same point as from `rst` (schematic, the lock deck of
-`benches/dll.py` with `.ic v(vdl)=0.6`, by hand).
+`benches/dll.py` with `.ic v(vdl)=0.6`, by hand, on the detector before its input change).
 
-The detector settles with the tap 98 to 231 ps ahead of one period; see
-`dll-detector-offset.md` for the cause and why it stays.
+The detector settles within 20 ps of one period at tt, ss and ff; see
+`dll-detector-offset.md` for the cause of the earlier offset and its fix.
 
 ## Results
 
@@ -55,35 +58,39 @@ Schematic, by hand, `python benches/dll.py` at each corner (`SIGNOFF_CORNER` set
 detector; the lock run closes `dll_pd` on the master line alone; the trim run holds both lines
 at the corner's `vdl_lock_v` with eight buffers on the bias block and four `pfd` loads, and
 steps the slave code. Mismatch: `python benches/dll.py --mismatch 3`, eight lines side by side,
-three samples (seeds 1 to 3), 96 stages.
+three samples (seeds 1 to 3), 96 stages. The stage sigma and the mean step from code 0 to 14
+are from the runs before the detector's input pair changed, which touches neither. The rest
+is from runs on the circuits of commit 5dbe986, read as `benches/dll.py` of commit f233a21
+reads them.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| `vdl_lock_v`, one period (V) | 0.942 | 1.015 | 0.897 |
-| stage delay at lock, mean (min, max) (ns) | 2.500 (2.473, 2.525) | 2.500 (2.399, 2.552) | 2.500 (2.460, 2.520) |
-| line delay at `vdl` = VDD (ns) | 4.51 | 6.40 | 3.13 |
+| `vdl_lock_v`, one period (V) | 0.943 | 1.015 | 0.897 |
+| stage delay at lock, mean (min, max) (ns) | 2.500 (2.476, 2.524) | 2.500 (2.397, 2.551) | 2.500 (2.464, 2.519) |
+| line delay at `vdl` = VDD (ns) | 4.52 | 6.40 | 3.14 |
 | master line power at lock (mW) | 0.90 | 0.91 | 0.88 |
 | stage sigma, mismatch (%) | 0.35 | 0.31 | 0.42 |
-| lock time from `rst` (us) | 0.34 | 0.68 | 0.19 |
-| line delay, first cycle after `rst` (ns) | 4.55 | 6.43 | 3.17 |
-| highest line delay in the run (ns) | 9.842 | 9.769 | 9.902 |
-| settled line delay (ns) | 9.842 | 9.769 | 9.902 |
-| detector error, settled minus one period (ps) | -158 | -231 | -98 |
-| `vdl` where the detector settles (V) | 0.944 | 1.023 | 0.897 |
-| LSB, codes 14 to 18, mean (min, max) (ps) | 14.6 (14.2, 14.7) | 15.9 (15.2, 16.2) | 15.9 (15.7, 16.1) |
+| lock time from `rst` (us) | 0.33 | 0.64 | 0.19 |
+| line delay, first cycle after `rst` (ns) | 4.56 | 6.44 | 3.17 |
+| highest line delay in the run (ns) | 9.991 | 9.993 | 10.007 |
+| settled line delay (ns) | 9.991 | 9.993 | 10.007 |
+| detector error, settled minus one period (ps) | -9.2 | -6.8 | +7.5 |
+| `vdl` where the detector settles, mean over a cycle (V) | 0.942 | 1.015 | 0.897 |
+| LSB, codes 14 to 18, mean (min, max) (ps) | 14.6 (14.3, 14.8) | 15.9 (15.3, 16.2) | 15.9 (15.7, 16.1) |
 | mean step, codes 0 to 14 (ps) | 15.5 | 17.1 | 16.7 |
 | trim range, code 16 to 31 (ps) | +217 | +240 | +238 |
-| trim range, code 16 to 0 (ps) | -246 | -271 | -266 |
-| buffer delay at code 16 (ps) | 692 | 841 | 668 |
+| trim range, code 16 to 0 (ps) | -247 | -272 | -266 |
+| buffer delay at code 16 (ps) | 691 | 840 | 667 |
 
-Plots from the same benches: `dll-tuning.png` (line delay against `vdl`), `dll-lock.png`
-(line delay and `vdl` after `rst`) and `dll-trim.png` (slave buffer delay against code), made
-by `python benches/dll.py --plots DIR`.
+Plots: `dll-tuning.png` (line delay against `vdl`) and `dll-trim.png` (slave buffer delay
+against code), made by `python benches/dll.py --plots DIR` before the detector changed, and
+`dll-lock.png` (line delay and `vdl` after `rst`), drawn by `dll.plot_lock` from the lock runs
+of the table.
 
 Lock time is counted from the release until the line delay stays within 10 ps of where it
 settles. The highest delay in each run equals the settled one: the line approaches from below
-and never passes one period. Both lines together take 1.8 mW at tt; the eight buffers take
-about 0.5 mW (estimate from a run with four of them switching).
+and stops where it settles, within 10 ps of one period. Both lines together take 1.8 mW at
+tt; the eight buffers take about 0.5 mW (estimate from a run with four of them switching).
 
 ## Sizes for the loop deck
 
