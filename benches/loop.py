@@ -31,7 +31,7 @@ CYCLES = 20                    # reference cycles judged for lock
 
 # SETTLING RUN: reference side on transistors, behavioural VCO and dividers
 INITIAL_ERROR = 1.08e-9        # feedback behind the reference at the first compare
-SETTLE_STOP = 450e-9           # settles within 0.19 us, then the 20 judged cycles
+SETTLE_STOP = 650e-9           # vctrl is still flattening at ss until about 0.6 us
 SETTLE_STEP = 20e-12
 SETTLE_REF = 2e-9              # first reference edge
 SETTLE_COMPARE = 12e-9         # reference edge of the first compare

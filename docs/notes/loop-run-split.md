@@ -46,3 +46,19 @@ to 50 ns after start-up. A clock-side deck at tt with every node saved (90 ns) s
 cause: the varactor bias ladder (`vt1` to `vt7` in `spice/vco.spice`, 8 x 5 kohm with 0.45 pF
 on each tap) drifts by about 20 mV from 20 to 90 ns once the swing has built up. This is not
 a fault of the VCO in use, but a faster ladder would shorten every VCO bench and pre-run.
+
+## Settling run length
+
+The skews settle within 0.16 to 0.19 us at every corner, so we tried a 450 ns settling run
+(settling plus the 20 judged cycles). At ss it failed the lock test: vctrl still moved by
+2.80 mV between the two halves of the last 20 cycles, against the 2 mV allowed, as the
+series capacitor's charge settled (`signoff sim ... loop --corner ss` on commit e8fe586,
+schematic; ff passed with 1.67 mV). The same ss deck run on to 600 ns and judged at four
+ends gave:
+
+| run ends at (ns) | 450 | 500 | 550 | 600 |
+|---|---|---|---|---|
+| vctrl step over the last 20 cycles (mV) | 2.80 | 4.53 | 2.33 | 0.62 |
+| worst skew (ps) | -9.4 | 9.0 | 9.0 | 9.0 |
+
+The settling run now ends at 650 ns, 50 ns short of its former length.
