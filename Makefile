@@ -4,7 +4,7 @@ CONFIG := signoff/ribspur.toml
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PIP_NO_CACHE_DIR := 1
 
-.PHONY: setup test loop model vco div logic signoff clean
+.PHONY: setup test loop model vco div div-draws logic signoff clean
 
 setup: .venv/ready
 
@@ -28,6 +28,10 @@ vco: setup
 
 div: setup
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/div.py
+
+# Thirty mismatch draws on seeds 101 to 130, three runs at once; summary in build/div_draws.
+div-draws: setup
+	$(PYTHON) benches/div_draws.py --corner $(CORNER)
 
 test: setup
 	$(PYTHON) -m pytest tests -q -p no:cacheprovider

@@ -17,8 +17,35 @@ STEP = 5e-12                   # 60 steps a VCO cycle; 2 ps moves quad_error_deg
 LANES = ("i", "q", "ib", "qb")
 SUPPLIES = ("cml", "lanes", "tspc", "load")
 IP_SUPPLIES = ("cml", "lanes", "tspc")  # the lane samplers (load) are outside the IP
-PROBES = ([f"v(lane_{lane})" for lane in LANES] + ["v(fb)", "v(ckp)", "v(ckn)", "v(ip)", "v(in)", "v(qp)", "v(qn)"]
+CLOCK_TOP = Path(__file__).resolve().parent.parent / "spice" / "ribspur_clock.spice"
+# bench net for each port of ribspur_clock
+TOP_NETS = {"vdd_vco": "vdd", "vdd_div": "vdd_cml", "vdd_lane": "vdd_lanes", "vdd_tspc": "vdd_tspc",
+            "vss": "0", "vctrl": "vctrl", "b0": "b0", "b1": "b1", "b2": "b2", "b3": "b3",
+            "ib_vco": "ib_vco", "ib_cml": "ib_cml", "div_rstb": "rstb",
+            "lane_i": "lane_i", "lane_q": "lane_q", "lane_ib": "lane_ib", "lane_qb": "lane_qb", "fb": "fb"}
+# the divider outputs whose differential rising crossing each lane's rising edge follows
+LANE_INPUTS = {"i": ("ip", "in"), "q": ("qp", "qn"), "ib": ("in", "ip"), "qb": ("qn", "qp")}
+PROBES = ([f"v(lane_{lane})" for lane in LANES] + ["v(fb)"]
+          + [f"v(xclk.{node})" for node in ("outp", "outn", "ip", "in", "qp", "qn")]
           + [f"i(vdd_{name})" for name in SUPPLIES])
+
+
+def top_ports(path=CLOCK_TOP):
+    """Port names of ribspur_clock, read from its .subckt line and continuations."""
+    text = Path(path).read_text().splitlines()
+    for index, line in enumerate(text):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == "ribspur_clock":
+            ports = words[2:]
+            for more in text[index + 1:]:
+                if not more.startswith("+"):
+                    break
+                ports += more[1:].split()
+            unknown = [port for port in ports if port not in TOP_NETS]
+            if unknown or len(ports) != len(TOP_NETS):
+                raise ValueError(f"{path}: ports {ports} do not match the bench's nets {list(TOP_NETS)}")
+            return ports
+    raise ValueError(f"{path}: no .subckt ribspur_clock line")
 
 
 # DECK
@@ -53,19 +80,12 @@ def netlist(out="div.txt", t_stop=T_STOP, step=STEP):
     for name in ("cp", "pb"):
         lines.append(f"xd_{name} ib_{name} ib_{name} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 "
                      f"ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stand-in diode")
+    ports = " ".join(TOP_NETS[port] for port in top_ports())
     lines += [
         "",
-        "* VCO AND DIVIDERS",
-        "xvco vdd 0 vctrl b0 b1 b2 b3 ib_vco ckp ckn vco",
-        "xdiv vdd_cml 0 ckp ckn ib_cml ip in qp qn cml_div2",
-        "xbuf_i vdd_lanes 0 ip in lane_i cml2cmos",
-        "xbuf_q vdd_lanes 0 qp qn lane_q cml2cmos",
-        "xbuf_ib vdd_lanes 0 in ip lane_ib cml2cmos",
-        "xbuf_qb vdd_lanes 0 qn qp lane_qb cml2cmos",
-        "xfb vdd_tspc 0 lane_i rstb fb tspc_div16",
-        "xdum_q vdd_tspc 0 lane_q tspc_dummy",
-        "xdum_ib vdd_tspc 0 lane_ib tspc_dummy",
-        "xdum_qb vdd_tspc 0 lane_qb tspc_dummy",
+        "* CLOCK SIDE AS IN THE TOP LEVEL",
+        f".include {CLOCK_TOP}",
+        f"xclk {ports} ribspur_clock",
         "",
         "* LOADS",
     ]
@@ -77,9 +97,10 @@ def netlist(out="div.txt", t_stop=T_STOP, step=STEP):
         "* The tank and the divider start from a small kick; a real one starts from noise. The",
         "* divider outputs start near their running mean, so the lane buffers' coupling",
         "* capacitors start charged close to where they settle.",
-        ".ic v(ckp)=1.1 v(ckn)=0.7 v(ip)={vdd-0.32} v(in)={vdd-0.34} v(qp)={vdd-0.33} v(qn)={vdd-0.33}",
+        ".ic v(xclk.outp)=1.1 v(xclk.outn)=0.7 v(xclk.ip)={vdd-0.32} v(xclk.in)={vdd-0.34}"
+        " v(xclk.qp)={vdd-0.33} v(xclk.qn)={vdd-0.33}",
         "* Every stage low, so the first lane edge ripples through to a rising fb.",
-        ".ic " + " ".join(f"v(xfb.q{k})=0" for k in range(1, 5)),
+        ".ic " + " ".join(f"v(xclk.xdiv16.q{k})=0" for k in range(1, 5)),
         "",
         control(f"tran {step:g} {t_stop:g} 0 {step:g}",
                 f"wrdata {out} " + " ".join(PROBES)),
@@ -89,14 +110,19 @@ def netlist(out="div.txt", t_stop=T_STOP, step=STEP):
 
 # FIGURES
 def figures(data, vdd, t_from=T_SETTLE):
-    """quad_error_deg, fb_mhz and the powers (mW) from the bench's wrdata columns."""
+    """quad_error_deg, the divider's own quadrature, lane delays (ps), fb_mhz and powers (mW)."""
     for name in ["time"] + PROBES:
         if name not in data:
             raise ValueError(f"missing column {name}")
     t = data["time"]
     t_end = t[-1]
     edges = [measure.crossings(t, data[f"v(lane_{lane})"], vdd / 2, "rise") for lane in LANES]
-    result = {"quad_error_deg": measure.quad_error_deg(*edges, t_from=t_from)}
+    crossings = [measure.crossings(t, data[f"v(xclk.{plus})"] - data[f"v(xclk.{minus})"], 0.0, "rise")
+                 for plus, minus in (LANE_INPUTS[lane] for lane in LANES)]
+    result = {"quad_error_deg": measure.quad_error_deg(*edges, t_from=t_from),
+              "div_quad_error_deg": measure.quad_error_deg(*crossings, t_from=t_from)}
+    for lane, lane_edges, cause in zip(LANES, edges, crossings):
+        result[f"lane_delay_{lane}_ps"] = 1e12 * measure.mean_delay(cause, lane_edges, t_from)
     result["fb_mhz"] = measure.frequency(t, data["v(fb)"], vdd / 2) / 1e6
     total = 0.0
     for name in SUPPLIES:

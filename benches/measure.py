@@ -268,6 +268,20 @@ def quad_error_deg(edges_i, edges_q, edges_ib, edges_qb, t_from=0.0):
     return float(np.max(deviation))
 
 
+def mean_delay(cause_edges, effect_edges, t_from=0.0):
+    """Mean time (s) from the latest cause edge to each effect edge at or after t_from."""
+    t_from = _number(t_from, "t_from")
+    cause = _edges(cause_edges, "cause_edges")
+    effect = _edges(effect_edges, "effect_edges")
+    effect = effect[effect >= t_from]
+    if effect.size == 0:
+        raise ValueError(f"no effect edge after {t_from:.6g} s")
+    index = np.searchsorted(cause, effect, side="left") - 1
+    if np.any(index < 0):
+        raise ValueError("an effect edge comes before every cause edge")
+    return float(np.mean(effect - cause[index]))
+
+
 def band_overlap_pct(curves, f_lo=3.12e9, f_hi=3.28e9):
     """Least overlap (% of the wider band's width) of adjacent bands handing over within [f_lo, f_hi] (Hz)."""
     if curves is None or len(curves) < 2:

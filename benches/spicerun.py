@@ -40,7 +40,10 @@ class Sim:
                                 str(self.header.parent)], check=True)
             self.netlist = self.dir / "cells.spice"
             cells = sorted(p for p in (ROOT / "spice").glob("*.spice") if p.stem not in TOP_LEVELS)
-            self.netlist.write_text("".join(p.read_text() + "\n" for p in cells))
+            text = "".join(p.read_text() + "\n" for p in cells)
+            # Rewritten only when it changes, so that runs in parallel never read it half written.
+            if not self.netlist.exists() or self.netlist.read_text() != text:
+                self.netlist.write_text(text)
         self.dir.mkdir(parents=True, exist_ok=True)
 
     def deck(self, title, body, top=False):

@@ -455,3 +455,28 @@ def test_settled_frequency_refuses():
 def test_settled_frequency_flat_clock():
     f_inf, _ = m.settled_frequency(settling_edges(1.6e9, 0.0, 40e-9, 64e-9))
     assert f_inf == pytest.approx(1.6e9, abs=0.01e6)
+
+
+# mean_delay
+
+def test_delay_from_the_latest_cause():
+    cause = I_EDGES
+    assert m.mean_delay(cause, cause + 130e-12) == pytest.approx(130e-12, rel=1e-9)
+    # an effect 30 ps after its cause is not read against the cause before it
+    assert m.mean_delay(cause, cause + 30e-12) == pytest.approx(30e-12, rel=1e-9)
+
+
+def test_delay_averages_after_t_from():
+    effect = I_EDGES + 130e-12
+    effect[:4] += 20e-12
+    assert m.mean_delay(I_EDGES, effect) == pytest.approx(130e-12 + 4 / 13 * 20e-12, rel=1e-9)
+    assert m.mean_delay(I_EDGES, effect, t_from=4 * TL) == pytest.approx(130e-12, rel=1e-9)
+
+
+def test_delay_rejects():
+    for cause, effect in ((I_EDGES, []), (None, I_EDGES), (I_EDGES[::-1], I_EDGES + 1e-12),
+                          (I_EDGES + 1e-12, I_EDGES), (np.where(I_EDGES > TL, NAN, I_EDGES), I_EDGES + 1e-12)):
+        with pytest.raises(ValueError):
+            m.mean_delay(cause, effect)
+    with pytest.raises(ValueError):
+        m.mean_delay(I_EDGES, I_EDGES + 1e-12, t_from=20 * TL)
