@@ -45,7 +45,8 @@ def summarize(draws):
     """Mean, sigma, worst and mean + 3 sigma of quad_error_deg, and per-lane delay spread (ps).
 
     draws maps each seed to its figures. The lane delay sigma is the rms over the four lanes
-    of each lane's sigma over the draws; it is left out when a draw lacks the lane delays.
+    of each lane's sigma over the draws, and the lane skew sigma that of each lane's delay
+    less the mean of its draw's four. Both are left out when no draw has the lane delays.
     """
     if len(draws) < 2:
         raise ValueError(f"need at least two draws, got {len(draws)}")
@@ -72,6 +73,14 @@ def summarize(draws):
             summary[f"lane_delay_{lane}_sigma_ps"] = sigma
             sigmas.append(sigma)
         summary["lane_delay_sigma_ps"] = math.sqrt(sum(s * s for s in sigmas) / len(sigmas))
+        # Each lane against the mean of the four in its own draw: what moves the lanes
+        # together leaves the quadrature alone. Three degrees of freedom a draw.
+        squares = 0.0
+        for figures in draws.values():
+            delays = [figures[name] for name in names]
+            mean = sum(delays) / len(delays)
+            squares += sum((d - mean) ** 2 for d in delays)
+        summary["lane_skew_sigma_ps"] = math.sqrt(squares / (len(draws) * (len(names) - 1)))
     elif any(name in figures for figures in draws.values() for name in names):
         raise ValueError("lane delays missing in some draws")
     return summary

@@ -57,6 +57,22 @@ def test_lane_delay_sigma_is_rms_over_lanes():
     assert summary["lane_delay_i_mean_ps"] == pytest.approx(131.0)
 
 
+def test_lane_skew_leaves_out_what_moves_all_lanes():
+    # the second draw is 10 ps later on every lane: no skew, but a 7 ps delay sigma
+    summary = div_draws.summarize(draws([1.0, 1.0], [[130] * 4, [140] * 4]))
+    assert summary["lane_skew_sigma_ps"] == pytest.approx(0.0)
+    assert summary["lane_delay_sigma_ps"] == pytest.approx(10 / math.sqrt(2))
+
+
+@pytest.mark.parametrize("late", [0, 3])
+def test_lane_skew_of_one_late_lane(late):
+    # one lane 4 ps late in each draw: deviations 3, -1, -1, -1, so 12 over 3 degrees of freedom
+    delays = [130.0] * 4
+    delays[late] += 4.0
+    summary = div_draws.summarize(draws([1.0, 1.0], [delays, delays]))
+    assert summary["lane_skew_sigma_ps"] == pytest.approx(2.0)
+
+
 def test_summary_rejects_too_few_or_partial_draws():
     with pytest.raises(ValueError):
         div_draws.summarize(draws([1.0]))

@@ -8,21 +8,22 @@ clock load. Every figure below is from schematic simulation.
 
 ## cml_div2
 
-Each latch has a 1.44 mA tail mirrored 1:16 from the 90 uA that `bias` sends into the diode,
-32 um clock switches, 20 um sense and regenerative pairs and 410 ohm `res_high_po_5p73`
+Each latch has a 1.6 mA tail mirrored 1:17.75 from the 90 uA that `bias` sends into the diode,
+32 um clock switches, 20 um sense and regenerative pairs and 370 ohm `res_high_po_5p73`
 loads, for about 0.45 V of differential swing under the lane buffers. The clock arrives at
 about 1.04 V common mode (the VCO's), so the tail node sits near 0.3 V and the tails are
 wide, L = 0.5 devices. Tails and clock switches are single wide devices rather than m=
 multiples, because the kit draws one mismatch value for all copies of an m= instance (see
 div-mismatch-multiplier.md). The tail was 1.6 mA in the first cut. It was cut to 1.44 mA for
 power, with the loads kept, and no further, because every lower tail we tried also raised the
-divider's own I/Q error under mismatch (div-clock-imbalance.md).
+divider's own I/Q error under mismatch (div-clock-imbalance.md). It is back at 1.6 mA, now with
+370 ohm loads so that the swing stays, for quadrature margin (div-quad-own-seeds.md).
 
 ## cml2cmos
 
 The CML outputs sit 0.3 V under VDD, above any inverter trip point, and the block has no bias
 input. Each side is therefore AC-coupled (200 fF MIM) into its own inverter held at its trip
-point by a 15 kohm feedback resistor: inn drives the a side (6/18 um, output b) and inp the c
+point by a 23 kohm feedback resistor (`res_xhigh_po_1p41`, 16 um long): inn drives the a side (6/18 um, output b) and inp the c
 side (8/10 um, output d). d is turned over by a second self-biased inverter (3/6 um, output
 d2), AC-coupled through 50 fF so that it does not read the first inverter's trip point. b and
 d2 then pull one node e down through two NMOS, 6 and 3 um, so the lane edge lands between the
