@@ -16,7 +16,11 @@ UNTRIMMED = (60, -45, 110, -95)      # slave-side skews of the cold starts (ps)
 
 # HELPERS
 def expected_bands(vco):
-    """The highest band below the target at vsearch, and the one above it if within a count."""
+    """The highest band below the target at vsearch, and each neighbour within a count of the target.
+
+    A band less than one count from the target can read either side of it in the last
+    window, so the search may keep the band above or fall to the one below.
+    """
     below = [b for b in range(16) if vco.frequency(b, pm.VSEARCH) < pm.F_TARGET]
     if not below:
         return set()
@@ -24,6 +28,8 @@ def expected_bands(vco):
     bands = {best}
     if best < 15 and vco.frequency(best + 1, pm.VSEARCH) - pm.F_TARGET < COUNT_HZ:
         bands.add(best + 1)
+    if best > 0 and pm.F_TARGET - vco.frequency(best, pm.VSEARCH) < COUNT_HZ:
+        bands.add(best - 1)
     return bands
 
 
