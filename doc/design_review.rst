@@ -273,6 +273,140 @@ at lock (skew and reset pulse at most 0.6 ns against 2.5 ns), and pump-on with f
        1.5 mW found elsewhere (the CML tail at tt, the other blocks' overrun).
      - partly fixed
      - The loop bench's ten cycles read power by block group from separate supplies:
-       24.60 mW at tt with the lane loads' own inverters (2.48 mW, the lane samplers'
-       input stages) read apart (README, Power by block). The lane buffers are still over
-       their 10 mW budget at 12.0 mW.
+       22.80 mW at tt in the clean-clone CI run of commit 6e72dc4, with the lane and logic
+       loads' own inverters (2.60 mW) read apart (README, Power by block). The lane
+       buffers (10.13 mW) and the divider (5.47 mW) are still over their budget lines.
+
+Review of the logic, model and corners
+--------------------------------------
+
+Two reviewers read the netlists, the benches, the model and the RTL after the second loop
+landed (commit d5e9091). They reran the kit's varactor and MIM models over mismatch seeds,
+the divider bench over 30 draws at ss, four VCO points at ff and the project's own model
+from the ten-cycle run's starting state; U8 is an estimate. They found sound the
+model's loop gain (an independent calculation gave its bandwidth within 0.3 % and its
+peaking within 0.02 dB at tt, ss and ff), the RTL's lack of latches, initial blocks and
+multiple drivers, the cocotb cases' checks, junction areas and ``mult`` on the kit MOSFETs,
+and the pump's DC matching.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 23 8 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - state
+     - shown by
+   * - U1
+     - The VCO wrote ``m=N`` on its varactors and bank MIMs, so each side's array took
+       one unit's mismatch draw: 247 varactor units spread 1.07 to 1.61 pF over 8 seeds
+       at tt. At ss, seed 9, the tank sides swung 1.13 and 0.91 V and the divider read
+       92.10 degrees from I to Q.
+     - high
+     - ``vm=N`` in place of ``m=N`` on the varactors, ``mult=N`` beside ``m=N`` on the
+       MIMs (the combined library's MIM reads ``mult`` and has no ``mf``), and a test over
+       ``spice/`` and ``benches/``; the tank refitted.
+     - fixed
+     - ``tests/test_multipliers.py`` (fails on the old VCO) and
+       ``docs/notes/kit-passive-multipliers.md``; the VCO rows and quad_error at tt, ss and
+       ff in the clean-clone CI run of commit 6e72dc4 (README).
+   * - U2
+     - The ten-cycle run was not started in lock: the feedback period fell from 10.0073
+       to 9.988 ns as the pump started, and the deck took a 114 ps step to 71 ps in ten
+       cycles at tt where the model from the same step gave 23 ps.
+     - high
+     - Start the tank about its running common mode, read the frequency from a pre-run
+       started the same way, hold the run to a feedback period within 1 ps of 10 ns before
+       the first compare, and run the model from the deck's own state; model_agreement is
+       the larger of the two runs' gaps.
+     - fixed
+     - The loop bench at tt, ss and ff in the clean-clone CI run of commit 6e72dc4: the
+       feedback period off 10 ns by -0.18, -0.16 and 0.02 ps before the first compare, the
+       ten cycles' gap to the model 13.13, 10.04 and 11.62 % (README, Closed loop);
+       ``docs/notes/loop-ten-cycles-in-lock.md``; tests of ``fb_period_error``,
+       ``model_errors`` with a frequency offset and ``common_mode``.
+   * - U3
+     - cold_lock counts one schedule (15.69 us at every corner, unmoved by Icp x 0.3 to 2).
+       A slowly drifting wrong band reaches 18.80 us, the band-0 probe 20.55 us and two
+       timeout retries 23.9 to 25.7 us.
+     - high
+     - The figure becomes the worst path that the RTL can take, with the drift from each
+       corner's VCO curves; the counts change where that passes 20 us.
+     - open
+     - The model bench and logic cases of each path (not built yet).
+   * - U4
+     - model_agreement can't see a loop 30 % off: R x 0.7 (2.52 MHz), R x 1.4, Icp x 0.8
+       and Kvco x 0.7 all give gaps under 20 %.
+     - high
+     - A measure that a 20 % bandwidth error exceeds, with a known-answer test in which
+       R x 0.7 fails.
+     - open
+     - A known-answer test of the new measure (not built yet).
+   * - U5
+     - The linear sampled loop is hand code, and python-control is a requirement that is
+       imported nowhere.
+     - medium
+     - Build the linear loop with python-control and hold ``ZLoop`` to it within 0.5 %.
+     - open
+     - ``tests/test_model.py`` (not built yet).
+   * - U6
+     - The divider and VCO benches left out the top level's wire loads (10 fF on each VCO
+       output, 16 fF on each divider output).
+     - medium
+     - The div bench instantiates ``ribspur_clock``; the VCO bench reads the ``cw_*``
+       loads from ``spice/ribspur_clock.spice``.
+     - fixed
+     - The div and VCO benches in the clean-clone CI run of commit 6e72dc4;
+       ``docs/notes/vco-design.md`` (the wire loads move the band edges down 8 to 10 MHz at
+       tt) and ``docs/notes/div-quad-own-seeds.md``.
+   * - U7
+     - At ff, band 15, the off bank plates swung to 2.52 V with the switch gate at 0 V, and
+       the fixed slice's varactor plate reached 2.15 V over its well, past the kit's
+       1.95 V and 2.071 V.
+     - high
+     - Off plates biased at VDD/2 from the ladder, the fixed slice on tap 6 (0.75 VDD),
+       the tail from 18 to 17 units; the VCO bench prints both oxide voltages as project
+       rows.
+     - fixed
+     - Rows ``vco_switch_oxide`` (at most 1.95 V) and ``vco_varactor_oxide`` (at most
+       2.071 V) at tt, ss and ff in the clean-clone CI run of commit 6e72dc4;
+       ``docs/notes/vco-oxide-stress.md``.
+   * - U8
+     - The master line settled 98 to 231 ps short of a period, so the four pump events were
+       unevenly spaced (estimate: the 100 MHz line at ss above the 400 MHz one before
+       trim).
+     - high
+     - The detector's tap-side first inverter skewed to trip near 0.7 V (PMOS 0.42,
+       NMOS 3 um), which cancels the slow tap's lag and the pump's turn-on charge; the
+       slave's dummy copies it.
+     - fixed
+     - Project row ``dll_offset`` (at most 20 ps, the model bench's DLL lock run, nominal)
+       in the clean-clone CI run of commit 6e72dc4; ``docs/notes/dll-detector-offset.md``,
+       which also gives about 25 ps rms under mismatch on three own seeds, not yet judged by
+       any row (the pump bench will carry it).
+   * - U9
+     - ``ribspur_top`` brought no r1 to r4 or f1 to f4 out to the logic; the RTL reads only
+       through ``read_slang``; the reference-domain reset is released within about 50 ps
+       of an r4 edge.
+     - medium
+     - Tap buffers (``spice/tap_buf.spice``) on all eight taps to the top level's
+       ``tap_*`` pins, loaded in the loop bench by ``benches/logic_load.spice``; the flow
+       on ``read_slang`` with the reset release constrained.
+     - partly fixed
+     - The loop bench's both runs with the tap pins loaded, clean-clone CI run of commit
+       CI1. The front end and the reset constraint wait for the flow script
+       (``flow_violations`` and the slack rows in ``signoff/pending``).
+   * - U10
+     - quad_error held on the sign-off draws only: of 20 other draws at ss one read
+       2.393 degrees, and with U1 mended the spread stayed (mean 0.88, sigma 0.45).
+     - high
+     - Lane buffer feedback resistors from 15 kohm on 0.35 um to 23 kohm on 1.41 um,
+       divider tails 1.6 mA with 370 ohm loads; ``make div-draws`` runs 30 draws a corner
+       on seeds 101 to 130.
+     - partly fixed
+     - ``docs/notes/div-quad-own-seeds.md``: at ss mean 0.780, sigma 0.415, mean + 3 sigma
+       2.026 degrees (budget 2, first attempt, ``quad_own_draws`` in
+       ``signoff/pending``); tt 1.412 and ff 0.903. Lane skew sigma at ss 0.88 to 0.68 ps,
+       not halved.
