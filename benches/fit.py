@@ -87,6 +87,64 @@ def filter_values(sim):
     return dict(zip(("r", "c", "c1", "r2", "c2"), np.exp(fit.x)))
 
 
+# LOADS ON THE FILTER
+LOAD_FREQUENCY = 1e6           # inside the loop's band, far below every pole of the loads
+SPICE = HERE.parent / "spice"
+
+
+def wire_load(name, cell):
+    """Capacitance (F) of the wire load `name` in spice/CELL.spice."""
+    from spicerun import spice_value
+
+    for line in (SPICE / f"{cell}.spice").read_text().splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0] == name:
+            if len(words) != 4:
+                raise ValueError(f"spice/{cell}.spice: {name} is not a plain capacitor line")
+            return spice_value(words[3])
+    raise ValueError(f"spice/{cell}.spice: no {name}")
+
+
+def load_deck(sim, band, vctrl):
+    """The idle pump's output and the VCO's control input, each on an AC source at vctrl."""
+    pump = "\n".join([
+        cp.bias_lines(sim, "ibp", "p"),
+        "* pump between events: up and dn switches off, enabled",
+        f"vcp cp_out 0 dc {vctrl:.6f} ac 1",
+        "xcp vdd vss vdd vdd vdd vdd vss vss vss vss ibp vdd vss vsearchp cp_out cp4",
+    ])
+    clock = vco.netlist(sim.vdd).replace("vctl vc 0 {vdd/2}\nrctl vc vctrl 1k\n", f"vctl vctrl 0 dc {vctrl:.6f} ac 1\n")
+    if "vctl vctrl 0" not in clock:
+        raise RuntimeError("vco bench deck: no vctl source line to replace")
+    for bit in range(4):
+        level = "{vdd}" if (band >> bit) & 1 else "0"
+        clock = clock.replace(f"vb{bit} d{bit} 0 0\n", f"vb{bit} d{bit} 0 {level}\n")
+    frequency = f"{LOAD_FREQUENCY:.6g}"
+    return "\n".join([
+        clock, pump,
+        f".ac lin 1 {frequency} {frequency}",
+        control("run", f"let c_pump = -imag(i(vcp)) / (2 * pi * {frequency})",
+                f"let c_vco = -imag(i(vctl)) / (2 * pi * {frequency})", "wrdata loads.txt c_pump c_vco"),
+    ])
+
+
+def filter_loads(sim, band, vctrl):
+    """Capacitance (F) on the pump node and on vctrl besides the filter, at this corner.
+
+    The idle pump's drains and the varactor wells at the lock point, each with the wire that the
+    top level puts on its net.
+    """
+    sim.path("loads.txt").unlink(missing_ok=True)
+    sim.run("loads_ac", "pump output and VCO control input capacitance", load_deck(sim, band, vctrl))
+    data = read_wrdata(sim.path("loads.txt"))
+    c_pump = float(data["c_pump"][0]) + wire_load("cw_cp_out", "ribspur_loop")
+    c_vco = float(data["c_vco"][0]) + wire_load("cw_vctrl", "ribspur_top")
+    for name, value in (("pump", c_pump), ("vco", c_vco)):
+        if not 0 < value < 20e-12:
+            raise RuntimeError(f"load on the filter from the {name}: {value * 1e12:.3f} pF is not a capacitor's")
+    return c_pump, c_vco
+
+
 # VCO BANDS
 def vco_bands(sim):
     """The bands either side of the target: (chosen band, its vctrl and Kvco, codes, curves).
@@ -151,8 +209,9 @@ def model_blocks(sim, steps):
     i_up, i_dn = steps.run("pump current", cp.pump_current, sim, vctrl)
     curve = pump_curve(*steps.run("pump curve", cp.pump_sweep, sim, PUMP_CURVE_STEP, PUMP_CURVE_MARGIN))
     vsearch = steps.run("vsearch", search_voltage, sim)
+    c_pump, c_vco = steps.run("filter loads", filter_loads, sim, band, vctrl)
     icp = 0.5 * (abs(i_up) + abs(i_dn))
-    return {"band": band, "vctrl": vctrl, "kvco": kvco, "icp": icp, **lpf,
+    return {"band": band, "vctrl": vctrl, "kvco": kvco, "icp": icp, **lpf, "c_pump": c_pump, "c_vco": c_vco,
             "pump_curve": curve,
             "vsearch": vsearch, "band_step": band_step(codes, curves, vsearch)}
 
@@ -197,11 +256,12 @@ def line_gain(sim, vdl):
 
 
 # MODEL
-def loop_params(blocks, delay):
+def loop_params(blocks, delay, taps=()):
     """The model's parameters; the pump's output curve too when the blocks carry one."""
     v, up, dn = blocks.get("pump_curve", ((), (), ()))
     return LoopParams(icp=blocks["icp"], r=blocks["r"], c=blocks["c"], c1=blocks["c1"], r2=blocks["r2"],
-                      c2=blocks["c2"], kvco=blocks["kvco"], delay=delay,
+                      c2=blocks["c2"], kvco=blocks["kvco"], delay=delay, c_pump=blocks["c_pump"],
+                      c_vco=blocks["c_vco"], taps=taps,
                       pump_v=v, pump_up=up, pump_dn=dn, v_lock=blocks["vctrl"] if v else 0.0)
 
 
@@ -234,6 +294,8 @@ def model_figures(sim, log=None, package=PACKAGE, presets=None):
         "c1_pf": blocks["c1"] * 1e12,
         "r2_kohm": blocks["r2"] / 1e3,
         "c2_pf": blocks["c2"] * 1e12,
+        "c_pump_pf": blocks["c_pump"] * 1e12,
+        "c_vco_pf": blocks["c_vco"] * 1e12,
         "line_delay_ns": delay * 1e9,
         "dll_offset_ps": abs(dll.lock_offset(delay)) * 1e12,
         "line_gain_ns_per_v": gain * 1e9,

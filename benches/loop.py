@@ -16,9 +16,8 @@ sys.path.insert(0, str(HERE.parent))
 import fit  # noqa: E402
 import measure  # noqa: E402
 from blocks import cap_side  # noqa: E402
-from lpf_budget import C_PUMP, C_VCO  # noqa: E402
-from model.loop import ZLoop  # noqa: E402
-from settle import Loop, best_offset  # noqa: E402
+from model.agreement import Start, agreement  # noqa: E402
+from model.loop import best_offset  # noqa: E402
 from spicerun import Sim, control, figure, read_wrdata  # noqa: E402
 
 PERIOD = 10e-9
@@ -51,10 +50,12 @@ FIRST_REF = 0.2e-9             # earliest first reference edge
 PRE_REF_DELAY = 5e-9           # first reference edge of the pre-run
 KICK = 0.1                     # tank's differential start (V), about its full energy through the coil
 CORRECTION_MIN = 2e-3          # least vctrl rise (V) that counts as a correction
+RIPPLE_SPAN = 1e-9             # vctrl read as its mean over this either side of a compare
 
 LOOP_SUPPLIES = ("bias", "line", "pump", "mon")
 CLOCK_SUPPLIES = ("vco", "div", "lane", "tspc")
 TAP_PINS = tuple(f"tap_{side}{k}" for side in "rf" for k in range(1, PHASES + 1))
+CW_VCTRL = fit.wire_load("cw_vctrl", "ribspur_top")
 
 
 def subckt_ports(name, folder=HERE.parent / "spice"):
@@ -143,6 +144,8 @@ def settle_deck(presets, ic, ref_delay, fb_phase, releases, t_stop, name, probes
     """
     vdd = "{vdd}"
     slope = 2.2 / (2 * np.pi * FB_EDGE / PERIOD)
+    # the corner's fitted load on vctrl holds the top level's wire, which the deck has apart
+    wells = presets["c_vco"] - CW_VCTRL
     lines = [
         *supplies(LOOP_SUPPLIES),
         *reference_and_releases(ref_delay, releases),
@@ -158,8 +161,8 @@ def settle_deck(presets, ic, ref_delay, fb_phase, releases, t_stop, name, probes
         "xmb_vco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58",
         "xcb_vco ib_vco 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10",
         "xmb_cml ib_cml ib_cml 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58",
-        f"xcvco vctrl 0 sky130_fd_pr__cap_mim_m3_1 w={cap_side(C_VCO)} l={cap_side(C_VCO)}",
-        "cw_fb fb 0 40f", "cw_vctrl vctrl 0 30f", "cw_ib_vco ib_vco 0 20f", "cw_ib_cml ib_cml 0 20f",
+        f"xcvco vctrl 0 sky130_fd_pr__cap_mim_m3_1 w={cap_side(wells)} l={cap_side(wells)}",
+        "cw_fb fb 0 40f", f"cw_vctrl vctrl 0 {CW_VCTRL * 1e15:.0f}f", "cw_ib_vco ib_vco 0 20f", "cw_ib_cml ib_cml 0 20f",
         "* BEHAVIOURAL VCO AND DIVIDE BY 32, BENCH AID",
         "cxe xe 0 1n",
         f"bxe 0 xe i=1n*{presets['kvco']:.6e}*(v(vctrl)-{presets['vctrl']:.6f})",
@@ -414,34 +417,36 @@ def cycle_errors(skews, first_ref, period=PERIOD):
     return np.array(whole), np.array([np.mean(list(by_cycle[n].values())) for n in whole])
 
 
-def model_gap(run_errors, model_errors, initial_error):
-    """Largest gap between two error sequences, as a share (%) of the initial error."""
-    run_errors = measure._array(run_errors, "run_errors")
-    model_errors = measure._array(model_errors, "model_errors")
-    if run_errors.size != model_errors.size:
-        raise ValueError("run_errors and model_errors differ in length")
-    initial_error = measure._number(initial_error, "initial_error")
-    if initial_error == 0:
-        raise ValueError("initial_error: zero")
-    return float(100 * np.max(np.abs(run_errors - model_errors)) / abs(initial_error))
+def run_start(data, first_ref, vlock, error, pumps="xloop.", f_error_hz=0.0):
+    """The run's state at the compare at first_ref, as the model takes it.
 
-
-def model_errors(presets, vlock, data, first_ref, cycles, e0, pumps="xloop.", f_error_hz=0.0):
-    """The z-domain model's mean PFD error at each cycle, from the run's own state at first_ref.
-
-    The state is the run's first mean error e0, its filter voltages as deviations from vlock,
-    and the VCO's frequency offset at vlock (Hz, VCO fast positive).
+    The pump node and the series capacitor are read at the compare; vctrl carries the VCO's
+    ripple at twice its frequency, so it is the mean over RIPPLE_SPAN either side, where no pump
+    pulse falls.
     """
-    # the run starts both lines at exactly one period, from the DLL bench's lock point
-    model = ZLoop(fit.loop_params(dict(presets, vctrl=vlock), PERIOD))
-    model.reset(e0, 0.0)
     t = data["time"]
-    model.set_filter(*[np.interp(first_ref, t, data[probe]) - vlock
-                        for probe in (f"v({pumps}cp_out)", f"v({pumps}xlpf.vz)", "v(vctrl)")])
-    errors = [e0]
-    for _ in range(cycles - 1):
-        errors.append(model.cycle(True, f_error_hz))
-    return np.array(errors)
+    v_in, v_c = (np.interp(first_ref, t, data[probe]) - vlock for probe in (f"v({pumps}cp_out)", f"v({pumps}xlpf.vz)"))
+    v_out = measure.window_mean(t, data["v(vctrl)"], first_ref - RIPPLE_SPAN, first_ref + RIPPLE_SPAN) - vlock
+    return Start(float(error), (float(v_in), float(v_c), float(v_out)), float(f_error_hz))
+
+
+def charge_times(data, first_ref, vdd, level=""):
+    """Each PFD's charge time after the reference edge at first_ref: its master tap's edge (s)."""
+    times = []
+    for k in range(1, PHASES + 1):
+        r = rising(data, f"v({level}r{k})", vdd)
+        later = r[r > first_ref]
+        if later.size == 0:
+            raise ValueError(f"tap r{k}: no edge after {first_ref:.4g} s")
+        # tap k's edge for this reference edge is the one nearest k quarter periods on
+        times.append(float(later[np.argmin(np.abs(later - first_ref - k * PERIOD / PHASES))] - first_ref))
+    return tuple(times)
+
+
+def model_agreement(presets, vlock, start, taps, run_errors, damping=True):
+    """The z-domain model held to a run from the run's own state and charge times (model.agreement)."""
+    params = fit.loop_params(dict(presets, vctrl=vlock), PERIOD, taps)
+    return agreement(params, start, run_errors, damping)
 
 
 def fb_period_error(data, vdd, compare, cycles=2, period=PERIOD):
@@ -483,6 +488,14 @@ def analyse(data, vdd, releases, level="", pumps="xloop."):
             "vctrl_step_mv": lock["vctrl_step"] * 1e3, "ref_count": lock["ref_count"],
             "fb_count": lock["fb_count"], "wrong": wrong,
             "end_skews_ps": [float(values[-1] * 1e12) for _, values in skews]}, skews
+
+
+def report_agreement(log, run, start, held):
+    gain, zero = held["run_fit"]
+    print(f"{run}: model from {start}; fitted to the run: pump current x {gain:.3f}, series R x {zero:.3f}, "
+          f"bandwidth {held['run_bandwidth_hz'] / 1e6:.3f} MHz against the model's {held['model_bandwidth_hz'] / 1e6:.3f}; "
+          f"gaps: bandwidth {held['bandwidth_gap_pct']:.2f} %, damping {held['damping_gap_pct']:.2f} %, "
+          f"whole run {held['whole_gap_pct']:.2f} %", file=log, flush=True)
 
 
 # LOCK TRANSIENT PLOT
@@ -527,12 +540,9 @@ def main():
         return
 
     presets = fit.block_presets(sim, log)
-    # the pump's drains and the VCO's varactor wells load the filter's two ends
-    loop = Loop(presets["r"], presets["c"], presets["c1"] + C_PUMP, presets["r2"], presets["c2"] + C_VCO,
-                presets["icp"], presets["kvco"])
-    offset, predicted = best_offset(loop, INITIAL_ERROR, SKEW_LIMIT)
+    offset, predicted = best_offset(fit.loop_params(presets, PERIOD), INITIAL_ERROR, SKEW_LIMIT)
     shown = {name: value for name, value in presets.items() if name != "pump_curve"}
-    print(f"presets {shown}\nfilter offset {offset * 1e3:.1f} mV, predicted settling {predicted * 1e9:.0f} ns",
+    print(f"presets {shown}\nfilter offset {offset * 1e3:.1f} mV, predicted settling {predicted} cycles",
           file=log, flush=True)
 
     tank_cm = tank_mode(sim, presets, log)
@@ -550,18 +560,20 @@ def main():
     numbers, run_errors = cycle_errors(skews, first_ref)
     if numbers[0] != 0 or np.any(np.diff(numbers) != 1):
         raise RuntimeError(f"settling run: cycles {numbers[:4]}... are not whole from the first compare")
-    modelled = model_errors(presets, vctrl, data, first_ref, run_errors.size, run_errors[0])
-    gap = model_gap(run_errors, modelled, run_errors[0])
-    np.savetxt(sim.path("step_compare.txt"), np.column_stack([numbers, run_errors, modelled]),
+    settle_start = run_start(data, first_ref, vctrl, run_errors[0])
+    held = model_agreement(presets, vctrl, settle_start, charge_times(data, first_ref, sim.vdd), run_errors)
+    np.savetxt(sim.path("step_compare.txt"), np.column_stack([numbers, run_errors, held["model_errors"]]),
                header="cycle run_error_s model_error_s")
+    report_agreement(log, "settling run", settle_start, held)
     print(f"settling run: wrong-cycle PFDs {result['wrong']}, last skews {np.round(result['end_skews_ps'], 1)} ps, "
           f"counts {result['ref_count']} ref, {result['fb_count']} fb, {settle_minutes:.1f} min", file=log, flush=True)
     for name in ("init_error_ns", "settle_us", "worst_skew_ps", "vctrl_step_mv", "wrong_cycle_pfds"):
         figure(name, result[name])
     figure("settle_locked", result["locked"])
-    figure("step_error_settle_pct", gap)
+    for name in ("agreement", "bandwidth_gap", "damping_gap", "whole_gap"):
+        figure(f"step_{name.replace('agreement', 'error')}_settle_pct", held[f"{name}_pct"])
     figure("settle_minutes", round(settle_minutes, 2))
-    gaps = [gap]
+    gaps = [held["agreement_pct"]]
     locked_ok = 1
     if locked:
         cycles_data, minutes = locked
@@ -572,12 +584,13 @@ def main():
         numbers, cycle_run = cycle_errors(ten["skews"], ref_edge)
         if numbers[0] != 0 or np.any(np.diff(numbers) != 1):
             raise RuntimeError(f"ten cycles: cycles {numbers[:4]}... are not whole from the first compare")
-        cycle_model = model_errors(presets, vctrl, cycles_data, ref_edge, cycle_run.size, cycle_run[0],
-                                   pumps="xtop.xloop.", f_error_hz=f_error)
-        cycle_gap = model_gap(cycle_run, cycle_model, cycle_run[0])
-        gaps.append(cycle_gap)
-        np.savetxt(sim.path("cycles_compare.txt"), np.column_stack([numbers, cycle_run, cycle_model]),
+        cycle_start = run_start(cycles_data, ref_edge, vctrl, cycle_run[0], "xtop.xloop.", f_error)
+        cycle_held = model_agreement(presets, vctrl, cycle_start, charge_times(cycles_data, ref_edge, sim.vdd, "xtop."),
+                                     cycle_run, damping=False)
+        gaps.append(cycle_held["agreement_pct"])
+        np.savetxt(sim.path("cycles_compare.txt"), np.column_stack([numbers, cycle_run, cycle_held["model_errors"]]),
                    header="cycle run_error_s model_error_s")
+        report_agreement(log, "ten cycles", cycle_start, cycle_held)
         shown = {name: value for name, value in ten.items() if name != "skews"}
         print(f"ten cycles: {shown}, feedback period {PERIOD + period_error:.6e} s before the first compare",
               file=log, flush=True)
@@ -589,7 +602,8 @@ def main():
         figure("cycles_vctrl_rise_mv", ten["vctrl_rise"] * 1e3)
         figure("cycles_correction_ok", ten["correction_ok"])
         figure("cycles_late_high_ns", ten["late_high"] * 1e9)
-        figure("step_error_cycles_pct", cycle_gap)
+        for name in ("agreement", "bandwidth_gap", "whole_gap"):
+            figure(f"step_{name.replace('agreement', 'error')}_cycles_pct", cycle_held[f"{name}_pct"])
         figure("cycles_minutes", round(minutes, 2))
         # the lane loads' and logic loads' own inverters are the samplers' and flops' inputs, outside the IP
         figure("power_mw", sum(watts for supply, watts in ten["power"].items() if supply != "load") * 1e3)

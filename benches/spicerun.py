@@ -111,6 +111,18 @@ def read_wrdata(path):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+VALUE = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*$")
+
+
+def spice_value(text):
+    """A SPICE number with its scale suffix (30f, 1.5meg, 2k, 1e-12); anything else raises."""
+    match = VALUE.match(str(text).strip().lower())
+    if not match:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * SCALES.get(match.group(2), 1.0)
+
+
 def figure(name, value, digits=4):
     """Print one figure for sign-off as 'name = number'."""
     print(f"{name} = {value:.{digits}g}" if isinstance(value, float) else f"{name} = {value}", flush=True)

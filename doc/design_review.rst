@@ -340,17 +340,32 @@ and the pump's DC matching.
      - model_agreement can't see a loop 30 % off: R x 0.7 (2.52 MHz), R x 1.4, Icp x 0.8
        and Kvco x 0.7 all give gaps under 20 %.
      - high
-     - A measure that a 20 % bandwidth error exceeds, with a known-answer test in which
-       R x 0.7 fails.
-     - open
-     - A known-answer test of the new measure (not built yet).
+     - ``model/agreement.py``: the model from the run's own state and charge times, a gain
+       and a damping factor fitted to the run and to the model, the figure the largest of
+       the bandwidth gap, the damping gap and the whole-run gap (the ten cycles fit the
+       gain alone); ``model_errors`` gave way to it, with the run's tap times in place of
+       D/4 steps.
+     - fixed; the row it feeds is not met
+     - ``tests/test_agreement.py``: R x 0.7, R x 1.4, Icp x 0.8 and Kvco x 0.7 each read
+       over 20 %, the model against itself under 0.5 %. On the clean-clone CI run's
+       waveforms of commit 6e72dc4 the settling runs read 7.2 to 8.3 % and the ten cycles
+       24.4 to 37.1 % (``docs/notes/model-agreement-measure.md``), so ``model_agreement``
+       stands in ``signoff/pending``.
    * - U5
      - The linear sampled loop is hand code, and python-control is a requirement that is
        imported nowhere.
      - medium
-     - Build the linear loop with python-control and hold ``ZLoop`` to it within 0.5 %.
-     - open
-     - ``tests/test_model.py`` (not built yet).
+     - The linear loop on python-control (``ss``, ``sample_system`` with impulse-invariant
+       charge paths, ``feedback``, ``frequency_response``, ``forced_response``); the
+       averaged hand loop ``model/settle.py`` removed, the loop bench's preset taken from
+       ``best_offset`` on ``ZLoop``; the model's pump and VCO loads from the corner's own
+       AC run, nothing imported from ``benches/``.
+     - fixed
+     - ``tests/test_model.py``: ``ZLoop`` against the python-control loop within 0.5 % of a
+       10 ps step; bandwidth and peaking equal to the replaced hand code to 1e-12 (a
+       comparison run once by hand) at the
+       tt, ss and ff block figures of the clean-clone CI run of 6e72dc4
+       (``docs/model.md``).
    * - U6
      - The divider and VCO benches left out the top level's wire loads (10 fF on each VCO
        output, 16 fF on each divider output).

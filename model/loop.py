@@ -1,16 +1,11 @@
 import bisect
 import math
-import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
+import control
 from scipy.linalg import expm
 from scipy.optimize import brentq, minimize_scalar
-
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches" / "behavioural"))
-
-from lpf_budget import C_PUMP, C_VCO  # noqa: E402
 
 PHASES = 4
 TAPS = np.arange(1, PHASES + 1) / PHASES        # tap k of a line at k/4 of its delay
@@ -29,8 +24,10 @@ class LoopParams:
     n: int = 32
     fref: float = 100e6
     delay: float = 10e-9    # slave line, input to last tap, at lock (s)
-    c_pump: float = C_PUMP  # pump drains on the pump node (F)
-    c_vco: float = C_VCO    # varactor wells and wire on vctrl (F)
+    c_pump: float = 0.0     # pump drains and wire on the pump node, from the corner's fit (F)
+    c_vco: float = 0.0      # varactor wells and wire on vctrl, from the corner's fit (F)
+    # Charge times of PFDs 1 to 4 after the compare (s); empty: k D/4, the taps of a line of delay D.
+    taps: tuple = ()
     # The pump's output curve from its bench: up and dn currents of the four branches (A, both
     # positive) against the pump node (V). Empty: icp at every voltage. v_lock is the pump
     # node's voltage at lock, where the state's deviations start.
@@ -61,6 +58,15 @@ class LoopParams:
         if any(i < 0 for i in curve[1] + curve[2]):
             raise ValueError("pump curve: a current flows the wrong way")
         self.pump_v, self.pump_up, self.pump_dn = curve
+        taps = tuple(float(x) for x in self.taps)
+        if taps and (len(taps) != PHASES or not all(math.isfinite(x) and x >= 0 for x in taps)):
+            raise ValueError(f"taps: need {PHASES} finite times, none negative, got {self.taps!r}")
+        self.taps = taps
+
+    @property
+    def tap_times(self):
+        """Charge times of the four PFDs after the compare (s)."""
+        return self.taps or tuple(float(x) for x in TAPS * self.delay)
 
     def pump_currents(self, v_in):
         """Up and dn currents (A) of the four branches with the pump node v_in from lock (V).
@@ -174,19 +180,150 @@ def impedance(params, freqs):
     return 1 / admittance / (1 + s * p.r2 * c2)
 
 
+def _at(system, freqs, period):
+    """A discrete system's response at z = exp(j 2 pi f T)."""
+    z = np.exp(2j * np.pi * np.asarray(freqs, dtype=float) * period)
+    return np.array([complex(system(zk)) for zk in np.atleast_1d(z)]).reshape(np.shape(z))
+
+
+# LINEAR SAMPLED LOOP
+def plant_system(params):
+    """The filter and VCO as a continuous system from the pump current (A) to y (s)."""
+    a, b = plant(params)
+    return control.ss(a, b[:, :1], [[0, 0, 0, 1]], 0, inputs=["i"], outputs=["y"],
+                      states=["v_in", "v_c", "v_out", "y"])
+
+
+def charge_paths(params):
+    """(cycles late, state vector at the next compare) for each PFD's charge per second of error.
+
+    Near lock a change of y moves the fb edge of each PFD, so it adds Icp/4 of charge per second
+    at that edge, its tap's time after the sample. An impulse-invariant sample of the plant over
+    the rest of the period carries that charge to the next compare.
+    """
+    system = plant_system(params)
+    period = params.period
+    paths = []
+    for at in params.tap_times:
+        late = int(math.floor(at / period + 1e-12))
+        rest = period - (at - late * period)
+        carried = control.sample_system(system, rest, method="impulse").B[:, 0] / rest
+        paths.append((late, carried * params.icp / PHASES))
+    return paths
+
+
+def error_loop(params):
+    """Discrete system from the PFD error e (s) at each compare to y (s) at the next.
+
+    The state is x at each compare and the errors of the last cycles whose charges are still to
+    land.
+    """
+    f = control.sample_system(plant_system(params), params.period).A
+    paths = charge_paths(params)
+    depth = max(late for late, _ in paths)
+    size = 4 + depth
+    a = np.zeros((size, size))
+    b = np.zeros((size, 1))
+    a[:4, :4] = f
+    for late, gain in paths:
+        if late == 0:
+            b[:4, 0] += gain
+        else:
+            a[:4, 3 + late] += gain
+    if depth:
+        b[4, 0] = 1.0
+        for j in range(1, depth):
+            a[4 + j, 3 + j] = 1.0
+    c = np.zeros((1, size))
+    c[0, 3] = 1.0
+    names = ["v_in", "v_c", "v_out", "y"] + [f"e_{j}" for j in range(1, depth + 1)]
+    return control.ss(a, b, c, 0, params.period, inputs=["e"], outputs=["y"], states=names)
+
+
+def closed_loop(params):
+    """The sampled loop from the reference's lateness r to the feedback's y, with e = y - r.
+
+    Its state is error_loop's, so an initial state of the filter, y and pending errors runs as
+    it is. Raises when a closed-loop pole lies on or outside the unit circle.
+    """
+    loop = control.feedback(error_loop(params), 1, sign=1) * -1
+    radius = np.max(np.abs(control.poles(loop)))
+    if radius >= 1:
+        raise ValueError(f"loop unstable: closed-loop pole at radius {radius:.4f}")
+    return loop
+
+
+def closed_loop_response(params, freqs):
+    """Jitter transfer: feedback phase over reference phase at z = exp(j 2 pi f T)."""
+    return _at(closed_loop(params), freqs, params.period)
+
+
 def filter_response(params, freqs):
     """vctrl at the compares over the pump's mean current, charges T/4 apart from the compare (ohm).
 
     The filter's discrete form alone, the VCO left out: below a tenth of fref it is the
     continuous impedance with the half-period lag of sampling.
     """
-    a, b = plant(params)
-    a, b = a[:3, :3], b[:3, :1]
+    system = plant_system(params)
     period = params.period
-    f, _ = propagate(a, b, period)
-    gain = sum(propagate(a, b, period - j * period / PHASES)[0] @ b[:, 0] * period / PHASES for j in range(PHASES))
-    z = np.exp(2j * np.pi * np.asarray(freqs, dtype=float) * period)
-    return np.array([np.linalg.solve(zk * np.eye(3) - f, gain)[2] for zk in np.atleast_1d(z)]).reshape(np.shape(z))
+    f = control.sample_system(system, period).A[:3, :3]
+    gain = sum(control.sample_system(system, period - j * period / PHASES, method="impulse").B[:3, 0]
+               / (period - j * period / PHASES) * period / PHASES for j in range(PHASES))
+    filter_only = control.ss(f, gain.reshape(3, 1), [[0, 0, 1]], 0, period)
+    return _at(filter_only, freqs, period)
+
+
+def _grid(params):
+    return np.logspace(math.log10(params.fref) - 6, math.log10(params.fref / 2), 1200)
+
+
+def bandwidth_hz(params):
+    """Closed-loop -3 dB frequency, above the peak.
+
+    control.bandwidth refines a discrete system's crossing at z = j w, not at exp(j w T), so the
+    crossing is bracketed on python-control's frequency response and refined here.
+    """
+    loop = closed_loop(params)
+    freqs = _grid(params)
+    gain = control.frequency_response(loop, 2 * np.pi * freqs).magnitude.ravel()
+    peak = int(np.argmax(gain))
+    below = np.flatnonzero(gain[peak:] < 1 / math.sqrt(2))
+    if below.size == 0:
+        raise ValueError("closed loop does not fall 3 dB below half the reference frequency")
+    k = peak + below[0]
+    return brentq(lambda f: abs(_at(loop, f, params.period)) - 1 / math.sqrt(2), freqs[k - 1], freqs[k],
+                  xtol=1e-6, rtol=1e-12)
+
+
+def peaking_db(params):
+    """Largest gain of the jitter transfer (dB)."""
+    loop = closed_loop(params)
+    freqs = _grid(params)
+    gain = control.frequency_response(loop, 2 * np.pi * freqs).magnitude.ravel()
+    peak = int(np.argmax(gain))
+    low, high = freqs[max(peak - 1, 0)], freqs[min(peak + 1, freqs.size - 1)]
+    best = minimize_scalar(lambda u: -abs(_at(loop, math.exp(u), params.period)),
+                           bounds=(math.log(low), math.log(high)), method="bounded", options={"xatol": 1e-9})
+    return 20 * math.log10(max(gain[peak], -best.fun))
+
+
+def linear_errors(params, phase_error_s, cycles, filter_v=(0.0, 0.0, 0.0), f_error_hz=0.0):
+    """PFD error (s) at each compare of the linear loop from a state, as ZLoop.cycle gives it.
+
+    filter_v holds the pump node, series capacitor and vctrl as deviations from lock (V); a VCO
+    frequency offset enters as a reference that runs away at f_error / (N fref) seconds a second.
+    """
+    if int(cycles) != cycles or cycles < 1:
+        raise ValueError(f"cycles: must be a positive whole number, got {cycles!r}")
+    loop = closed_loop(params)
+    start = np.zeros(loop.nstates)
+    start[:3] = filter_v
+    start[3] = phase_error_s
+    steps = np.arange(int(cycles))
+    drift = -f_error_hz / (params.n * params.fref) * params.period * steps
+    # the offset is the reference slipping ahead: e = y - r with r = drift
+    response = control.forced_response(loop, steps * params.period, U=drift, X0=start)
+    return np.asarray(response.outputs, dtype=float).ravel() - drift
 
 
 # TIME-DOMAIN LOOP
@@ -204,7 +341,7 @@ class ZLoop:
         self.params = params
         self.period = params.period
         self.modes = Modes(params)
-        self.taps = TAPS * params.delay
+        self.taps = params.tap_times
         self.reset(0.0, 0.0)
 
     def reset(self, phase_error_s, vctrl_v, c_offset_v=0.0):
@@ -266,100 +403,6 @@ class ZLoop:
                 self.w, self.y = self.modes.step(self.w, self.y, (end - begin) / steps, current, f_error_hz)
         self.pulses = [(start - period, stop - period, sign) for start, stop, sign in self.pulses if stop > period]
         return self.y
-
-
-# LINEAR SAMPLED LOOP
-def charge_paths(params):
-    """(cycles late, state vector at the next compare) for each PFD's charge per second of error.
-
-    Near lock a change of y moves the fb edge of each PFD, so it adds Icp/4 of charge per second
-    at that edge, k D/4 after the sample.
-    """
-    a, b = plant(params)
-    period = params.period
-    paths = []
-    for k in range(1, PHASES + 1):
-        at = k * params.delay / PHASES
-        late = int(math.floor(at / period + 1e-12))
-        offset = at - late * period
-        f, _ = propagate(a, b, period - offset)
-        paths.append((late, f @ b[:, 0] * params.icp / PHASES))
-    return paths
-
-
-def closed_loop(params):
-    """State-space matrices of the sampled loop from the reference's lateness to the feedback's.
-
-    The state is x at each compare and the errors of the last cycles whose charges are still to
-    land.
-    """
-    a, b = plant(params)
-    f, _ = propagate(a, b, params.period)
-    paths = charge_paths(params)
-    depth = max(late for late, _ in paths)
-    size = 4 + depth
-    c = np.zeros(4)
-    c[3] = 1.0
-
-    a_cl = np.zeros((size, size))
-    b_cl = np.zeros(size)
-    a_cl[:4, :4] = f
-    for late, gain in paths:
-        if late == 0:
-            a_cl[:4, :4] += np.outer(gain, c)
-            b_cl[:4] -= gain
-        else:
-            a_cl[:4, 3 + late] += gain
-    if depth:
-        a_cl[4, :4] = c
-        b_cl[4] = -1.0
-        for j in range(1, depth):
-            a_cl[4 + j, 3 + j] = 1.0
-    c_cl = np.zeros(size)
-    c_cl[3] = 1.0
-    return a_cl, b_cl, c_cl
-
-
-def closed_loop_response(params, freqs):
-    """Jitter transfer: feedback phase over reference phase at z = exp(j 2 pi f T)."""
-    a_cl, b_cl, c_cl = closed_loop(params)
-    radius = np.max(np.abs(np.linalg.eigvals(a_cl)))
-    if radius >= 1:
-        raise ValueError(f"loop unstable: closed-loop pole at radius {radius:.4f}")
-    z = np.exp(2j * np.pi * np.asarray(freqs, dtype=float) * params.period)
-    eye = np.eye(a_cl.shape[0])
-    return np.array([c_cl @ np.linalg.solve(zk * eye - a_cl, b_cl) for zk in np.atleast_1d(z)]).reshape(np.shape(z))
-
-
-def _magnitude(params, f):
-    return abs(complex(closed_loop_response(params, [f])[0]))
-
-
-def _grid(params):
-    return np.logspace(math.log10(params.fref) - 6, math.log10(params.fref / 2), 1200)
-
-
-def bandwidth_hz(params):
-    """Closed-loop -3 dB frequency, above the peak."""
-    freqs = _grid(params)
-    gain = np.abs(closed_loop_response(params, freqs))
-    peak = int(np.argmax(gain))
-    below = np.flatnonzero(gain[peak:] < 1 / math.sqrt(2))
-    if below.size == 0:
-        raise ValueError("closed loop does not fall 3 dB below half the reference frequency")
-    k = peak + below[0]
-    return brentq(lambda f: _magnitude(params, f) - 1 / math.sqrt(2), freqs[k - 1], freqs[k], xtol=1e-6, rtol=1e-12)
-
-
-def peaking_db(params):
-    """Largest gain of the jitter transfer (dB)."""
-    freqs = _grid(params)
-    gain = np.abs(closed_loop_response(params, freqs))
-    peak = int(np.argmax(gain))
-    low, high = freqs[max(peak - 1, 0)], freqs[min(peak + 1, freqs.size - 1)]
-    best = minimize_scalar(lambda u: -_magnitude(params, math.exp(u)), bounds=(math.log(low), math.log(high)),
-                           method="bounded", options={"xatol": 1e-9})
-    return 20 * math.log10(max(gain[peak], -best.fun))
 
 
 # PHASE STEP

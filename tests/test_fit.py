@@ -157,7 +157,8 @@ def test_dll_short_run_fails(monkeypatch):
 
 # WHOLE FIT
 def fake_blocks(sim, steps=None):
-    return {"band": 7, "vctrl": 0.9, "kvco": 70e6, "icp": 1e-3, **PARTS, "vsearch": 0.65, "band_step": 26e6}
+    return {"band": 7, "vctrl": 0.9, "kvco": 70e6, "icp": 1e-3, **PARTS, "c_pump": 0.56e-12, "c_vco": 0.59e-12,
+            "vsearch": 0.65, "band_step": 26e6}
 
 
 def fake_fit(monkeypatch):
@@ -243,3 +244,47 @@ def test_pump_curve_takes_a_rails_leakage_as_zero():
 def test_pump_curve_refuses_a_garbled_sweep(v, up, dn):
     with pytest.raises(ValueError):
         fit.pump_curve(v, up, dn)
+
+
+# LOADS ON THE FILTER
+def load_sim(folder, answer=None):
+    sim = FakeSim(folder, answer)
+    sim.netlist = Path(folder) / "cells.spice"
+    sim.netlist.write_text(".subckt bias vdd vss en vsearch ib_cp ib_vco ib_cml ib_pb\n.ends bias\n")
+    return sim
+
+
+def test_wire_load_reads_the_top_levels_capacitor():
+    assert fit.wire_load("cw_vctrl", "ribspur_top") == pytest.approx(30e-15)
+    assert fit.wire_load("cw_cp_out", "ribspur_loop") == pytest.approx(20e-15)
+
+
+def test_wire_load_missing_fails():
+    with pytest.raises(ValueError):
+        fit.wire_load("cw_nowhere", "ribspur_top")
+
+
+def test_load_deck_drives_both_ends_at_the_lock_point(tmp_path):
+    deck = fit.load_deck(load_sim(tmp_path), 5, 0.9123)
+    assert "vctl vctrl 0 dc 0.912300 ac 1" in deck
+    assert "vcp cp_out 0 dc 0.912300 ac 1" in deck
+    assert "rctl" not in deck
+    # band 5: bits 0 and 2 high
+    assert "vb0 d0 0 {vdd}" in deck and "vb1 d1 0 0\n" in deck and "vb2 d2 0 {vdd}" in deck and "vb3 d3 0 0\n" in deck
+
+
+def test_filter_loads_refuse_a_negative_capacitance(monkeypatch, tmp_path):
+    def answer(sim, name):
+        sim.path("loads.txt").write_text(" frequency c_pump c_vco\n 1.0e+06 -2.0e-13 5.6e-13\n")
+
+    with pytest.raises(RuntimeError, match="pump"):
+        fit.filter_loads(load_sim(tmp_path, answer), 7, 0.9)
+
+
+def test_filter_loads_add_the_wires(tmp_path):
+    def answer(sim, name):
+        sim.path("loads.txt").write_text(" frequency c_pump c_vco\n 1.0e+06 5.0e-13 6.0e-13\n")
+
+    c_pump, c_vco = fit.filter_loads(load_sim(tmp_path, answer), 7, 0.9)
+    assert c_pump == pytest.approx(0.52e-12)
+    assert c_vco == pytest.approx(0.63e-12)

@@ -185,25 +185,6 @@ def test_cycle_errors_refuses_wrong_pfd_count(count):
         loop.cycle_errors(_compares(12e-9, [[1e-9]] * count), 12e-9)
 
 
-def test_model_gap_largest_share_in_both_orders():
-    run = [1e-9, 0.5e-9, 0.1e-9]
-    model = [1e-9, 0.4e-9, 0.12e-9]
-    assert loop.model_gap(run, model, 1e-9) == pytest.approx(10.0)
-    assert loop.model_gap(model, run, 1e-9) == pytest.approx(10.0)
-    assert loop.model_gap(run, model, -2e-9) == pytest.approx(5.0)
-
-
-@pytest.mark.parametrize("run, model, e0", [
-    ([1e-9, 0.5e-9], [1e-9], 1e-9),
-    ([1e-9], [1e-9], 0.0),
-    ([], [], 1e-9),
-    ([np.nan], [1e-9], 1e-9),
-])
-def test_model_gap_refuses(run, model, e0):
-    with pytest.raises(ValueError):
-        loop.model_gap(run, model, e0)
-
-
 def test_ten_cycles_late_high_time():
     data, first = _cycles()
     t = data["time"]
@@ -212,32 +193,89 @@ def test_ten_cycles_late_high_time():
     assert loop.ten_cycles(data, VDD, first, 0.9)["late_high"] == pytest.approx(2e-9, abs=10e-12)
 
 
-# MODEL FROM THE RUN'S FILTER STATE
-PRESETS = {"icp": 1e-3, "r": 6.6e3, "c": 80e-12, "c1": 0.35e-12, "r2": 2.5e3, "c2": 0.7e-12, "kvco": 70e6}
+# MODEL FROM THE RUN'S STATE
+PRESETS = {"icp": 1e-3, "r": 6.6e3, "c": 80e-12, "c1": 0.35e-12, "r2": 2.5e3, "c2": 0.7e-12, "kvco": 70e6,
+           "c_pump": 1.27e-12, "c_vco": 0.63e-12}
+TAPS = (2.5e-9, 5e-9, 7.5e-9, 10e-9)
 
 
-def _filter_data(offset):
-    t = np.linspace(0, 50e-9, 6)
+def _filter_data(offset, prefix="xloop."):
+    t = np.linspace(0, 50e-9, 5001)
     level = np.full(t.size, 0.9 + offset)
-    return {"time": t, "v(xloop.cp_out)": level, "v(xloop.xlpf.vz)": level, "v(vctrl)": level}
+    return {"time": t, f"v({prefix}cp_out)": level, f"v({prefix}xlpf.vz)": level, "v(vctrl)": level.copy()}
+
+
+def _model(data, error, prefix="xloop.", f_error=0.0, cycles=3):
+    start = loop.run_start(data, 20e-9, 0.9, error, prefix, f_error)
+    return loop.agreement.__globals__["errors_from"](loop.fit.loop_params(dict(PRESETS, vctrl=0.9), T, TAPS),
+                                                     start, cycles)
 
 
 @pytest.mark.parametrize("offset", [0.1, -0.05])
-def test_model_errors_start_from_the_runs_filter(offset):
+def test_the_model_starts_from_the_runs_filter(offset):
     # the filter at rest offset from lock: no pump charge to speak of, the VCO runs
     # Kvco offset fast, so fb comes Kvco offset T / (N fref) earlier each period
-    errors = loop.model_errors(PRESETS, 0.9, _filter_data(offset), 20e-9, 3, 1e-15)
+    errors = _model(_filter_data(offset), 1e-15)
     step = 70e6 * offset / (32 * 100e6) * T
     assert errors[0] == pytest.approx(1e-15)
     assert errors[1] - errors[0] == pytest.approx(-step, rel=1e-3)
     assert errors[2] - errors[0] == pytest.approx(-2 * step, rel=1e-3)
 
 
-def test_model_errors_refuse_a_missing_probe():
+def test_run_start_reads_vctrl_through_the_vcos_ripple():
+    data = _filter_data(0.0)
+    t = data["time"]
+    data["v(vctrl)"] += 0.01 + 0.02 * np.sin(2 * np.pi * 6.4e9 * t + 0.3)
+    start = loop.run_start(data, 20e-9, 0.9, 1e-9)
+    assert start.filter[2] == pytest.approx(0.01, abs=0.5e-3)
+    assert start.filter[:2] == pytest.approx((0.0, 0.0), abs=1e-12)
+    assert start.error == 1e-9
+
+
+def test_run_start_refuses_a_missing_probe():
     data = _filter_data(0.1)
     del data["v(xloop.xlpf.vz)"]
     with pytest.raises(KeyError):
-        loop.model_errors(PRESETS, 0.9, data, 20e-9, 3, 1e-9)
+        loop.run_start(data, 20e-9, 0.9, 1e-9)
+
+
+@pytest.mark.parametrize("f_error", [2e6, -1e6])
+def test_the_model_carries_the_vcos_frequency_offset(f_error):
+    # filter at lock, VCO f_error fast: fb comes f_error T / (N fref) earlier each period
+    errors = _model(_filter_data(0.0, "xtop.xloop."), 1e-15, "xtop.xloop.", f_error)
+    step = f_error / (32 * 100e6) * T
+    assert errors[1] - errors[0] == pytest.approx(-step, rel=1e-3)
+    assert errors[2] - errors[0] == pytest.approx(-2 * step, rel=1e-3)
+
+
+def _taps(delays, first=20e-9):
+    t = np.arange(0, 45e-9, 2e-12)
+    data = {"time": t}
+    for k, delay in enumerate(delays, start=1):
+        edges = first - T + delay + T * np.arange(4)
+        data[f"v(r{k})"] = _square(t, edges)
+    return data
+
+
+def test_charge_times_read_each_tap_after_the_reference():
+    delays = (3.3e-9, 5.8e-9, 8.3e-9, 10.8e-9)
+    times = loop.charge_times(_taps(delays), 20e-9, VDD)
+    # the crossing at VDD/2 comes half the 20 ps edge after each ramp's start
+    assert times == pytest.approx(np.array(delays) + 10e-12, abs=1e-12)
+
+
+def test_charge_times_unequal_taps_in_both_orders():
+    a = loop.charge_times(_taps((2.6e-9, 5.0e-9, 7.4e-9, 10.2e-9)), 20e-9, VDD)
+    b = loop.charge_times(_taps((2.4e-9, 5.0e-9, 7.6e-9, 9.8e-9)), 20e-9, VDD)
+    assert a == pytest.approx(np.array((2.6e-9, 5.0e-9, 7.4e-9, 10.2e-9)) + 10e-12, abs=1e-12)
+    assert b == pytest.approx(np.array((2.4e-9, 5.0e-9, 7.6e-9, 9.8e-9)) + 10e-12, abs=1e-12)
+
+
+def test_charge_times_refuse_a_missing_tap():
+    data = _taps((3.3e-9, 5.8e-9, 8.3e-9, 10.8e-9))
+    del data["v(r3)"]
+    with pytest.raises(KeyError):
+        loop.charge_times(data, 20e-9, VDD)
 
 
 # TOP-LEVEL PORTS
@@ -303,13 +341,3 @@ def test_fb_period_error_missing_probe_fails():
     data, edges = _fb([10e-9, 10e-9, 10e-9])
     with pytest.raises(KeyError):
         loop.fb_period_error({"time": data["time"]}, VDD, edges[2])
-
-
-@pytest.mark.parametrize("f_error", [2e6, -1e6])
-def test_model_errors_carry_the_vcos_frequency_offset(f_error):
-    # filter at lock, VCO f_error fast: fb comes f_error T / (N fref) earlier each period
-    data = {name.replace("xloop.", "xtop.xloop."): values for name, values in _filter_data(0.0).items()}
-    errors = loop.model_errors(PRESETS, 0.9, data, 20e-9, 3, 1e-15, pumps="xtop.xloop.", f_error_hz=f_error)
-    step = f_error / (32 * 100e6) * T
-    assert errors[1] - errors[0] == pytest.approx(-step, rel=1e-3)
-    assert errors[2] - errors[0] == pytest.approx(-2 * step, rel=1e-3)

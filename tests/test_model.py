@@ -8,12 +8,15 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model.loop import (LoopParams, Modes, ZLoop, bandwidth_hz, best_offset, closed_loop, closed_loop_response,  # noqa: E402
-                  filter_response, impedance, peaking_db, plant, propagate, settle_cycles, step_response)
+from model.loop import (LoopParams, Modes, ZLoop, bandwidth_hz, best_offset, closed_loop_response,  # noqa: E402
+                        filter_response, impedance, linear_errors, peaking_db, plant, propagate, settle_cycles,
+                        step_response)
 from model.coldlock import (NAMES, attempt_cycles, cold_lock, done_cycle, drift_floor_hz, lock_wait,  # noqa: E402
                             read_package, sequence_cycles, slowest, timeout_retry_cycles)
 
-LOOP = LoopParams(icp=1e-3, r=6.6e3, c=80e-12, c1=0.35e-12, r2=2.5e3, c2=0.7e-12, kvco=70e6)
+# tt figures, the loads on the filter's ends as the lpf budget gives them at tt
+LOOP = LoopParams(icp=1e-3, r=6.6e3, c=80e-12, c1=0.35e-12, r2=2.5e3, c2=0.7e-12, kvco=70e6,
+                  c_pump=1.27e-12, c_vco=0.63e-12)
 
 # R + C alone, poles and delay far above the loop, sampled at 10 GHz: the classic type-II loop
 SECOND_ORDER = LoopParams(icp=1e-3, r=6.6e3, c=80e-12, c1=1e-15, r2=1.0, c2=1e-15, kvco=70e6,
@@ -166,15 +169,11 @@ def test_best_offset_follows_the_error_sign():
 
 
 def test_small_step_matches_the_linear_loop():
-    # a reference 10 ps early is the feedback 10 ps late
-    a_cl, b_cl, c_cl = closed_loop(LOOP)
-    state = np.zeros(a_cl.shape[0])
-    state[3] = 10e-12
-    linear = []
-    for _ in range(60):
-        linear.append(c_cl @ state)
-        state = a_cl @ state
-    assert np.allclose(step_response(LOOP, 10e-12, 0.0, 60), linear, atol=0.05e-12)
+    # a reference 10 ps early is the feedback 10 ps late; the pulses and the linear loop agree
+    # within 0.5 % of the step at every compare
+    linear = linear_errors(LOOP, 10e-12, 60)
+    assert linear[0] == 10e-12
+    assert np.max(np.abs(step_response(LOOP, 10e-12, 0.0, 60) - linear)) < 0.005 * 10e-12
 
 
 def test_settle_cycles_picks_the_last_excursion_in_both_orders():

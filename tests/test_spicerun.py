@@ -94,3 +94,18 @@ def test_singular_matrix_only_forgiven_before_recovered_op(tmp_path, monkeypatch
 ])
 def test_operating_point_range_messages(line, forgiven):
     assert bool(spicerun.OP_RANGE.search(line)) == forgiven
+
+
+# SPICE NUMBERS
+@pytest.mark.parametrize("text, value", [
+    ("30f", 30e-15), ("1.5meg", 1.5e6), ("2k", 2e3), ("1e-12", 1e-12), ("0.2", 0.2), ("10fF", 10e-15),
+    ("3M", 3e-3), (".5u", 0.5e-6), ("-4n", -4e-9),
+])
+def test_spice_value_reads_each_scale(text, value):
+    assert spicerun.spice_value(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["", "f30", "30 f", "1e+", "abc", "{vdd}"])
+def test_spice_value_refuses_a_garbled_number(text):
+    with pytest.raises(ValueError):
+        spicerun.spice_value(text)

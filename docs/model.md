@@ -17,8 +17,10 @@ the series capacitor `v_c`, vctrl `v_out` and the feedback edge's lateness `y` (
     C2' dv_out/dt = (v_in - v_out)/R2                          C2' = C2 + C_vco
         dy/dt     = -(Kvco v_out + f_error)/(N fref)
 
-C_pump (1.27 pF, the pump's idle drains and `cw_cp_out`) and C_vco (0.63 pF, the varactor
-wells and `cw_vctrl`) are the tt values of `benches/behavioural/lpf_budget.py`.
+C_pump (the pump's idle drains and `cw_cp_out`) and C_vco (the varactor wells and
+`cw_vctrl`) come from the corner's own AC run at the lock point (`fit.filter_loads`): 0.56 and
+0.59 pF at tt, 1.22 and 0.49 pF at ss, 0.48 and 0.73 pF at ff (hand runs on the presets of the
+clean-clone CI run of 6e72dc4). The model imports nothing from `benches/`.
 
 - The feedback edge samples `y` once a reference period.
 - Both delay lines sit on the DLL's vdl, so PFD k gets the reference at k D/4 and the
@@ -36,15 +38,24 @@ wells and `cw_vctrl`) are the tt values of `benches/behavioural/lpf_budget.py`.
   in a real PFD; the model keeps pumping the same way.
 
 For the jitter transfer the same equations are linearised: a change of `y` moves each PFD's
-feedback edge, which adds Icp/4 of charge per second of error at that edge. This gives a
-state-space loop at fref, whose transfer from reference to feedback phase at
-z = exp(j 2 pi f T) is the jitter transfer. The bandwidth is the -3 dB frequency above the
-peak, and the peaking is the largest gain. The closed loop must have every pole inside the
-unit circle, or the model refuses the parameters.
+feedback edge, which adds Icp/4 of charge per second of error at that edge. The linear loop
+is built with python-control: the plant is a continuous `ss`, `sample_system` gives its
+transition over a period and, impulse-invariant, each charge's path from its tap to the next
+compare; the four paths and the errors still pending form the open loop from the PFD error
+to `y`, and `feedback` closes it. Its transfer from reference to feedback phase at
+z = exp(j 2 pi f T) is the jitter transfer, read with `frequency_response`. The bandwidth is
+the -3 dB frequency above the peak and the peaking is the largest gain, each refined on
+z = exp(j 2 pi f T) (`control.bandwidth` refines a discrete system at z = j w). The closed
+loop must have every pole inside the unit circle, or the model refuses the parameters.
+`linear_errors` runs the linear loop from a state with `forced_response`.
+
+Each PFD's charge lands at its tap's time after the compare: k D/4 by default, or the four
+times a transistor run measured (`LoopParams.taps`).
 
 `step_response` gives the PFD error at each compare after a phase step, with the series
 capacitor preset below the lock voltage as the loop bench does. `best_offset` finds the
-preset that settles a step to 50 ps soonest.
+preset that settles a step to 50 ps soonest; the loop bench presets its settling run with it, from
+the corner's own loop with the pump curve.
 
 ## Checks with known answers
 
@@ -57,7 +68,11 @@ preset that settles a step to 50 ps soonest.
   filter with both resistors near zero against the accumulator T/(C (z - 1)) exactly.
 - One cycle adds Icp e of charge, with the sign of the error; a charge of the last tap of a
   12 ns line lands in the next period.
-- The exact pulse loop against the linear loop for a 10 ps step, within 0.05 ps.
+- The pulse loop (`ZLoop`) against the python-control loop for a 10 ps step, within 0.5 %
+  of the step at every compare; the bandwidth and peaking of the python-control loop equal
+  the hand-written loop's they replaced to 1e-12 (compared once by hand, not a test) at the
+  tt, ss and ff figures of the
+  clean-clone CI run of 6e72dc4.
 - Steps of either sign settle to zero; a preset of C removes the slow tail.
 - Parameters that are zero, negative, not finite or not numbers are refused, as is an
   unstable loop.
@@ -75,6 +90,7 @@ the run folder.
 | vsearch | `bias` operating point | `search_voltage` |
 | Icp | `cp4` DC at the lock vctrl, mean of up and dn | `cp.pump_current` |
 | R, C, C1, R2, C2 | `lpf` AC, 1 kHz to 1 GHz, fitted to the network | `filter_values` |
+| C_pump, C_vco | idle `cp4` output and VCO control input on AC sources at the lock vctrl, 1 MHz, plus the wire loads | `filter_loads` |
 | DLL lock time, line delay D, vdl, lock offset | DLL closed on the master line from rst, 1 us | `dll_lock` (`dll.lock_run`), `dll.lock_offset` |
 | line gain | master line at vdl +-20 mV | `line_gain` (`dll.line_delays`) |
 
@@ -219,3 +235,12 @@ Not run or not modelled:
 - The comparison with the transistor loop's phase step, which belongs to the loop bench.
 - A DLL slower than the 1 us lock run fails the bench, though its window is 2 us.
 - The jitter row has no model yet.
+
+## Agreement with the transistor runs
+
+The loop bench holds the model to both of its runs (`model/agreement.py`): the model starts
+from the run's own state and charge times, a gain and a damping factor are fitted to the
+run's errors and to the model's, and the figure is the largest of the fitted bandwidths' gap,
+the fitted dampings' gap and the largest error gap over the whole run, each as a share. The
+ten cycles fit the gain alone. The measure, its known answers and the figures it gives are in
+`docs/notes/model-agreement-measure.md`.
