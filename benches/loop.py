@@ -51,6 +51,10 @@ PRE_REF_DELAY = 5e-9           # first reference edge of the pre-run
 KICK = 0.1                     # tank's differential start (V), about its full energy through the coil
 CORRECTION_MIN = 2e-3          # least vctrl rise (V) that counts as a correction
 RIPPLE_SPAN = 1e-9             # vctrl read as its mean over this either side of a compare
+# The pump's branches sit idle through the cycles before the release, and their first events
+# deliver under half their charge (56 of about 133 fC in the first cycle at tt) while the
+# branches' inner nodes recover, so the model is held to the ten cycles from the second compare.
+AGREEMENT_FROM = 1
 
 LOOP_SUPPLIES = ("bias", "line", "pump", "mon")
 CLOCK_SUPPLIES = ("vco", "div", "lane", "tspc")
@@ -584,11 +588,13 @@ def main():
         numbers, cycle_run = cycle_errors(ten["skews"], ref_edge)
         if numbers[0] != 0 or np.any(np.diff(numbers) != 1):
             raise RuntimeError(f"ten cycles: cycles {numbers[:4]}... are not whole from the first compare")
-        cycle_start = run_start(cycles_data, ref_edge, vctrl, cycle_run[0], "xtop.xloop.", f_error)
-        cycle_held = model_agreement(presets, vctrl, cycle_start, charge_times(cycles_data, ref_edge, sim.vdd, "xtop."),
-                                     cycle_run, damping=False)
+        held_from = ref_edge + AGREEMENT_FROM * PERIOD
+        cycle_start = run_start(cycles_data, held_from, vctrl, cycle_run[AGREEMENT_FROM], "xtop.xloop.", f_error)
+        cycle_held = model_agreement(presets, vctrl, cycle_start, charge_times(cycles_data, held_from, sim.vdd, "xtop."),
+                                     cycle_run[AGREEMENT_FROM:], damping=False)
         gaps.append(cycle_held["agreement_pct"])
-        np.savetxt(sim.path("cycles_compare.txt"), np.column_stack([numbers, cycle_run, cycle_held["model_errors"]]),
+        np.savetxt(sim.path("cycles_compare.txt"),
+                   np.column_stack([numbers[AGREEMENT_FROM:], cycle_run[AGREEMENT_FROM:], cycle_held["model_errors"]]),
                    header="cycle run_error_s model_error_s")
         report_agreement(log, "ten cycles", cycle_start, cycle_held)
         shown = {name: value for name, value in ten.items() if name != "skews"}

@@ -348,9 +348,9 @@ and the pump's DC matching.
      - fixed; the row it feeds is not met
      - ``tests/test_agreement.py``: R x 0.7, R x 1.4, Icp x 0.8 and Kvco x 0.7 each read
        over 20 %, the model against itself under 0.5 %. On the clean-clone CI run's
-       waveforms of commit 6e72dc4 the settling runs read 7.2 to 8.3 % and the ten cycles
-       24.4 to 37.1 % (``docs/notes/model-agreement-measure.md``), so ``model_agreement``
-       stands in ``signoff/pending``.
+       waveforms of commit 6e72dc4 the settling runs read 7.2 to 8.3 % and the ten cycles,
+       from the second compare, 13.7 to 21.9 % (``docs/notes/model-agreement-measure.md``),
+       so ``model_agreement`` stands in ``signoff/pending``.
    * - U5
      - The linear sampled loop is hand code, and python-control is a requirement that is
        imported nowhere.

@@ -42,24 +42,35 @@ bench code (`benches/loop.py` analysis functions on `settle_main.txt` and `locke
 | settling | tt | × 0.876 (R × 1.061) | 8.25 % | 0.73 % | 7.64 % |
 | settling | ss | × 0.822 (R × 1.139) | 7.23 % | 3.30 % | 6.61 % |
 | settling | ff | × 0.934 (R × 0.998) | 7.97 % | 3.52 % | 6.91 % |
-| ten cycles | tt | × 0.674 | 37.08 % | 17.92 % | 16.92 % |
-| ten cycles | ss | × 0.784 | 24.41 % | 11.47 % | 11.51 % |
-| ten cycles | ff | × 0.717 | 31.75 % | 15.32 % | 15.58 % |
+| ten cycles from the first compare | tt | × 0.674 | 37.08 % | 17.92 % | 16.92 % |
+| ten cycles from the first compare | ss | × 0.784 | 24.41 % | 11.47 % | 11.51 % |
+| ten cycles from the first compare | ff | × 0.717 | 31.75 % | 15.32 % | 15.58 % |
+| ten cycles from the second compare | tt | × 0.813 | 21.85 % | 9.81 % | 9.59 % |
+| ten cycles from the second compare | ss | × 0.878 | 13.72 % | 6.29 % | 6.66 % |
+| ten cycles from the second compare | ff | × 0.864 | 15.81 % | 7.05 % | 6.56 % |
 
-The settling run agrees. The whole deck's ten cycles do not: the run's error hardly moves in
-the first cycle (133 ps to 133 ps at tt, the model 130 ps) and its correction comes about a
-cycle late. The pump node rises about 8 mV after the first 130 ps up pulse where the model's
-0.91 pF takes about 35 mV. Two causes were ruled out and one found to fit:
+The settling run agrees. In the ten cycles the error hardly moves in the first cycle (133 ps
+to 133 ps at tt, the model 130 ps). The charge into the filter, from the pump node's rise and
+the currents through R and R2 in the tt run, is 56 fC in the first cycle and 122 fC in the
+second, against about 133 fC for four 133 ps pulses. The pump's four branches sit idle while
+the PFDs are held in reset before the release, and their first events come short while the
+branches' inner nodes recover (`pump-cp4-dynamics.md`). The bench therefore holds the model
+to the ten cycles from the second compare.
 
-1. The pump's charge. One PFD with its pump branch, monitor and lock sampler, out held at
-   0.9 V (tt): 130 ps of skew gives 32.0 fC (32.5 ideal), 1 ns gives 238 fC (250).
-2. The VCO's gain and its load on vctrl, from the same ten cycles: Kvco 70.4 MHz/V from the
-   feedback periods against vctrl (model 71.8), and the charge through R2 over vctrl's rise
-   1.24 to 1.26 pF (model 1.30).
-3. The pump node's capacitance fitted to the tt ten cycles: 3.9 pF, against 0.56 pF from the
-   AC run of the idle pump, brings the bandwidth gap to 1.4 % and the whole gap to 2.1 %.
+From there the transistor loop still corrects more slowly than the model: its fitted pump
+current is 0.81 to 0.88 of the model's in the ten cycles and 0.82 to 0.93 in the settling
+runs, and tt misses the 20 % limit by 1.85 %. What was tried, all at tt:
 
-So the pump node in the whole deck holds about four times the charge that the idle pump's AC
-capacitance gives. The settling run, with the same `ribspur_loop`, does not show it. Why
-the whole deck does is not found yet; `model_agreement` stays in `signoff/pending` with these
-figures until it is.
+1. The pump's charge per event, one PFD with its pump branch, monitor and lock sampler, out
+   held at 0.9 V: 130 ps of skew gives 32.0 fC (32.5 ideal), 400 ps 95.8 fC, 1 ns 238 fC.
+   One branch alone gives 249.7 uA up and 250.1 uA dn at 0.9 V, a quarter of Icp.
+2. The VCO's gain and its load, from the same ten cycles: Kvco 70.4 MHz/V from the feedback
+   periods against vctrl (model 71.8), and the charge through R2 over vctrl's rise 1.24 to
+   1.26 pF (model 1.30 pF).
+3. The pump node's load with all four PFDs running in lock and out ramped 20 mV up and down:
+   0.78 pF, against 0.54 pF from the AC run of the idle pump, so the switched inner nodes add
+   little. The same pump deck puts the centroid of each event's charge 0.9 to 1.0 ns after
+   the reference edge; moving the model's charge times that much later brings tt from
+   21.85 % only to 20.51 %.
+
+The cause is not found, so `model_agreement` stays in `signoff/pending` with these figures.
