@@ -160,8 +160,10 @@ def sweep(sim, points, name="vco_sweep"):
     sim.run(name, "vco band and control sweep", body)
     rows = []
     for k, (code, vctrl) in enumerate(points):
-        f, swing, power = point_figures(read_wrdata(sim.path(f"{name}_{k}.txt")), sim.vdd)
-        row = {"code": code, "vctrl": vctrl, "f": f, "swing": swing, "power": power}
+        data = read_wrdata(sim.path(f"{name}_{k}.txt"))
+        f, swing, power = point_figures(data, sim.vdd)
+        row = {"code": code, "vctrl": vctrl, "f": f, "swing": swing, "power": power,
+               "cm": measure.common_mode(data["time"], data["v(outp)"], data["v(outn)"], data["time"][0])}
         if is_oxide_point(code, vctrl, sim.vdd):
             probes = read_wrdata(sim.path(f"{name}_{k}_oxide.txt"))
             row["oxide_switch"] = oxide_peak(probes, switch_pairs())
