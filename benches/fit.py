@@ -20,7 +20,7 @@ sys.path.insert(0, str(HERE.parent))
 import cp  # noqa: E402
 import dll  # noqa: E402
 import vco  # noqa: E402
-from model.coldlock import LOCK_LIMIT, PACKAGE, cold_lock, read_package  # noqa: E402
+from model.coldlock import LOCK_LIMIT, PACKAGE, Bands, cold_lock, read_package  # noqa: E402
 from model.loop import LoopParams, bandwidth_hz, peaking_db  # noqa: E402
 from spicerun import control, read_wrdata  # noqa: E402
 
@@ -154,7 +154,7 @@ def model_blocks(sim, steps):
     icp = 0.5 * (abs(i_up) + abs(i_dn))
     return {"band": band, "vctrl": vctrl, "kvco": kvco, "icp": icp, **lpf,
             "pump_curve": curve,
-            "vsearch": vsearch, "band_step": band_step(codes, curves, vsearch)}
+            "vsearch": vsearch, "band_step": band_step(codes, curves, vsearch), "vco_bands": (codes, curves)}
 
 
 def block_presets(sim, log=None, steps=None):
@@ -205,6 +205,35 @@ def loop_params(blocks, delay):
                       pump_v=v, pump_up=up, pump_dn=dn, v_lock=blocks["vctrl"] if v else 0.0)
 
 
+def swing_ends(v, i_up, i_dn, icp):
+    """vctrl (V) at which the pump's dn and up currents fall to half of icp, the ends of its swing."""
+    v, i_up, i_dn = (np.asarray(x, dtype=float) for x in (v, i_up, i_dn))
+    if v.size < 2 or i_up.shape != v.shape or i_dn.shape != v.shape or not icp > 0:
+        raise ValueError("swing: need a pump curve of two or more points and a positive icp")
+    half = 0.5 * icp
+    low = np.flatnonzero(i_dn >= half)
+    high = np.flatnonzero(i_up >= half)
+    if low.size == 0 or high.size == 0 or low[0] == 0 or high[-1] == v.size - 1:
+        raise ValueError("swing: the pump's current does not fall to half of icp inside the curve at both ends")
+    k, j = low[0], high[-1]
+    ends = (float(np.interp(half, [i_dn[k - 1], i_dn[k]], [v[k - 1], v[k]])),
+            float(np.interp(half, [i_up[j + 1], i_up[j]], [v[j + 1], v[j]])))
+    if not ends[0] < ends[1]:
+        raise ValueError(f"swing: the ends {ends} do not bound a range")
+    return ends
+
+
+def wrong_band_inputs(blocks, params):
+    """Band curves, vsearch, swing and the loop's reference voltage for cold_lock's wrong bands; none without curves."""
+    if "vco_bands" not in blocks:
+        return {}
+    if not params.pump_v:
+        raise ValueError("wrong bands: the blocks carry VCO curves but no pump curve for the swing")
+    codes, curves = blocks["vco_bands"]
+    return {"bands": Bands(codes, curves), "vsearch": blocks["vsearch"],
+            "swing": swing_ends(params.pump_v, params.pump_up, params.pump_dn, params.icp), "v_ref": blocks["vctrl"]}
+
+
 def model_figures(sim, log=None, package=PACKAGE, presets=None):
     """Bandwidth, peaking and cold lock of the sampled loop, with the block figures it was fitted to.
 
@@ -220,13 +249,16 @@ def model_figures(sim, log=None, package=PACKAGE, presets=None):
     params = loop_params(blocks, delay)
 
     start = time.process_time()
-    lock = cold_lock(params, counts, lock_time, blocks["band_step"])
+    wrong = wrong_band_inputs(blocks, params)
+    lock = cold_lock(params, counts, lock_time, blocks["band_step"], **wrong)
     figures = {
         "bw_mhz": bandwidth_hz(params) / 1e6,
         "peaking_db": peaking_db(params),
         "cold_lock_us": lock["total"] * 1e6,
         "pll_lock_us": lock["lock_cycles"] * PERIOD * 1e6,
         "false_drift_starts": lock["false_drift_starts"],
+        "wrong_band_unsettled": lock["wrong_unsettled"],
+        "wrong_band_failed": lock["wrong_failed"],
         "icp_ua": blocks["icp"] * 1e6,
         "kvco_mhz_per_v": blocks["kvco"] / 1e6,
         "r_kohm": blocks["r"] / 1e3,
@@ -247,12 +279,22 @@ def model_figures(sim, log=None, package=PACKAGE, presets=None):
     if log:
         print(f"model: {time.process_time() - start:.1f} s CPU; ngspice {sum(steps.cpu.values()):.1f} s CPU in all",
               file=log, flush=True)
-        print("cold lock (us): " + ", ".join(f"{name} {lock[name] * 1e6:.2f}" for name in
-                                             ("bias", "dll", "band", "pll", "retry", "trim", "total"))
-              + f"; worst start {lock['worst_phase_s'] * 1e9:.2f} ns, {lock['worst_offset_hz'] / 1e6:.1f} MHz, "
+        path = lock["path"]
+        print(f"cold lock: worst path {path.name}, {path.cycles} cycles ({lock['total'] * 1e6:.2f} us): "
+              f"{path.text()}", file=log, flush=True)
+        print(f"right band: worst start {lock['worst_phase_s'] * 1e9:.2f} ns, {lock['worst_offset_hz'] / 1e6:.1f} MHz, "
               f"locked after {lock['lock_cycles']} cycles, within {LOCK_LIMIT * 1e12:.0f} ps after "
               f"{lock['settle_cycles']}; {lock['false_drift_starts']} of {lock['starts']} starts trip the drift check",
               file=log, flush=True)
-        print(f"blocks { {name: value for name, value in blocks.items() if name != 'pump_curve'} }", file=log, flush=True)
+        if wrong:
+            print(f"wrong bands (swing {wrong['swing'][0]:.3f} to {wrong['swing'][1]:.3f} V): "
+                  f"{lock['wrong_followed']} ways locked and settled, {lock['wrong_unsettled']} declared lock "
+                  f"without settling, {lock['wrong_failed']} ended in PLL_FAIL", file=log, flush=True)
+        else:
+            print("wrong bands not followed: the blocks carry no VCO band curves", file=log, flush=True)
+        for one in sorted(lock["paths"], key=lambda one: -one.cycles):
+            print(f"  {one.cycles:5d} {one.name}: {one.text()}", file=log, flush=True)
+        print(f"blocks { {name: value for name, value in blocks.items() if name not in ('pump_curve', 'vco_bands')} }",
+              file=log, flush=True)
     return figures
 

@@ -3,7 +3,7 @@ package ribspur_pkg;
 
   // SEQUENCE
   localparam int BIAS_CYCLES = 50;
-  localparam int DLL_CYCLES = 200;
+  localparam int DLL_CYCLES = 100;             // the DLL locks within 0.64 us at the corners
 
   // BAND SEARCH
   localparam int BAND_BITS = 4;
@@ -19,9 +19,9 @@ package ribspur_pkg;
   localparam int LOCK_WINDOWS = 4;
   localparam int DRIFT_CYCLES = 150;
   localparam int DRIFT_COUNTS = 2;             // quarter feedback cycles
-  localparam int PLL_TIMEOUT_CYCLES = 500;
-  localparam int BAND_RETRIES = 2;
-  localparam int PAIRING_RETRIES = 3;
+  localparam int PLL_TIMEOUT_CYCLES = 340;     // just past the fourth window's judgement
+  localparam int BAND_RETRIES = 1;
+  localparam int PAIRING_RETRIES = 1;          // for the whole lock, not a band
 
   // TRIM
   localparam int TRIM_BITS = 5;

@@ -67,6 +67,7 @@ module seq
   logic late_seen, late_all;
   logic [15:0] pll_timer;
   logic [1:0] pairings;
+  logic lost_seen;
 
   // trim
   logic [1:0] trim_phase;       // 0: PFD 1 on pair 2, 1: PFD 3 on pair 3, 2: PFD 4 on pair 4
@@ -113,7 +114,10 @@ module seq
   wire late_holding = done && late_all && late && magnitude(deviation) <= 16'd1;
   wire window_good = done && !late_seen && !late && magnitude(cum_next - base) <= 16'd1;
   wire timed_out = pll_timer >= 16'(PLL_TIMEOUT_CYCLES - 1);
-  wire pairing_fault = !drift_hit && late_holding && pairings != 2'(PAIRING_RETRIES);
+  // A PFD a cycle away holds `late` from the first windows; later, a held `late` is a band
+  // that cannot reach the target, which re-releasing would only prolong.
+  wire pairing_fault = !drift_hit && late_holding && windows < 3'(DRIFT_WINDOWS - 1) &&
+                       pairings != 2'(PAIRING_RETRIES);
   wire step_band = !pairing_fault && (drift_hit || late_holding || timed_out);
   // the band moves the way the count drifted lately; with no drift it stays and the wait restarts
   wire signed [15:0] recent = (done ? cum_next : cum) - cum_history[DRIFT_WINDOWS-1];
@@ -143,6 +147,7 @@ module seq
     trim1       <= TRIM_MID;
     trim3       <= TRIM_MID;
     trim4       <= TRIM_MID;
+    lost_seen   <= 1'b0;
   endtask
 
   always_ff @(posedge clk or negedge rst_n)
@@ -342,7 +347,6 @@ module seq
                     end else begin
                       band        <= step_down ? band - 1'b1 : step_up ? band + 1'b1 : band;
                       retries     <= retries + 1'b1;
-                      pairings    <= '0;
                       pump_en     <= 1'b0;
                       release_pfd <= 1'b0;
                       force_vc    <= 1'b1;
@@ -424,6 +428,7 @@ module seq
                     if (trim_phase == 2'd2) begin
                       state        <= S_LOCKED;
                       step         <= IDLE;
+                      lost_seen    <= 1'b0;
                       count_run    <= 1'b1;
                       count_window <= 9'(LOCK_WINDOW_CYCLES);
                     end else begin
@@ -438,8 +443,10 @@ module seq
             endcase
 
           // LOCKED
-          S_LOCKED:
-            if (lost_event && relock) begin
+          // A loss while relock is clear is kept, so that setting relock later acts on it.
+          S_LOCKED: begin
+            if (lost_event) lost_seen <= 1'b1;
+            if ((lost_event || lost_seen) && relock) begin
               state       <= S_BAND;
               step        <= B_SETTLE;
               timer       <= '0;
@@ -452,7 +459,9 @@ module seq
               bit_index   <= 2'(BAND_BITS - 1);
               band        <= 4'b1000;
               probe_zero  <= 1'b0;
+              lost_seen   <= 1'b0;
             end
+          end
 
           // FAILURES wait for enable to fall
           default: begin

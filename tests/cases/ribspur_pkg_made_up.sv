@@ -1,4 +1,4 @@
-// Made up for tests/test_model.py, not the RTL: counts in the plan's budget, in reference cycles.
+// Made up for tests/test_coldlock.py, not the RTL: counts in the plan's budget, in reference cycles.
 package ribspur_pkg;
   localparam int BIAS_CYCLES = 50;
   localparam int DLL_CYCLES = 200;
@@ -12,7 +12,8 @@ package ribspur_pkg;
   localparam int DRIFT_CYCLES = 150;
   localparam int DRIFT_COUNTS = 2;
   localparam int PLL_TIMEOUT_CYCLES = 600;
-  localparam int BAND_RETRIES = 2;
+  localparam int BAND_RETRIES = 1;
+  localparam int PAIRING_RETRIES = 1;
   localparam int TRIM_BITS = 5;
   localparam int TRIM_SETTLE_CYCLES = 8;
   localparam int TRIM_INTEGRATE_CYCLES = 18;
