@@ -26,9 +26,10 @@ SETTLE_TAIL = 1000           # cycles run past a wrong band's timeout to find wh
 RESET_SYNC_CYCLES = 2        # rstsync: rst_n released through two reference flops
 RESET_STATE_CYCLES = 1       # seq S_RESET
 COUNT_START_CYCLES = 1       # fbcount IDLE: run seen and the window opened a cycle after seq raises it
-# fbcount PENDING: the closing edge of a window is taken five cycles after it, once the feedback
-# side has echoed it through three feedback flops and u_ack has brought both echoes back.
-COUNT_ECHO_CYCLES = 5
+# fbcount PENDING: the closing edge of a window is taken five or six cycles after it, with the
+# feedback's phase, once the feedback side has echoed it through three feedback flops and u_ack
+# has brought both echoes back. The later is counted.
+COUNT_ECHO_CYCLES = 6
 COUNT_DONE_CYCLES = 1        # seq B_COUNT, P_RUN: done read a cycle after fbcount raises it
 HOLD_EXTRA_CYCLES = 2        # seq P_HOLD: HOLD_CYCLES = RELEASE_CYCLES + 2
 LATE_DELAY_CYCLES = 2        # lksamp late on r2, then late_q, then seq

@@ -19,7 +19,7 @@ package ribspur_pkg;
   localparam int LOCK_WINDOWS = 4;
   localparam int DRIFT_CYCLES = 150;
   localparam int DRIFT_COUNTS = 2;             // quarter feedback cycles
-  localparam int PLL_TIMEOUT_CYCLES = 340;     // just past the fourth window's judgement
+  localparam int PLL_TIMEOUT_CYCLES = 342;     // just past the fourth window's judgement
   localparam int BAND_RETRIES = 1;
   localparam int PAIRING_RETRIES = 1;          // for the whole lock, not a band
 
