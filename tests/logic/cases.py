@@ -1,3 +1,5 @@
+import sys
+
 import cocotb
 import numpy as np
 from cocotb.triggers import RisingEdge
@@ -5,6 +7,11 @@ from cocotb.utils import get_sim_time
 
 import harness as hn
 from harness import CTRL, STATUS, TRIM1, Harness, table
+
+sys.path.insert(0, str(hn.ROOT))
+
+from model import coldlock  # noqa: E402
+from model.loop import LoopParams  # noqa: E402
 
 pm = hn.plantmodel
 T = pm.PERIOD_PS
@@ -31,6 +38,27 @@ def expected_bands(vco):
     if best > 0 and pm.F_TARGET - vco.frequency(best, pm.VSEARCH) < COUNT_HZ:
         bands.add(best - 1)
     return bands
+
+
+def path_bound(vco, attempts=(), probe_zero=False):
+    """Cycles from the release of rst_n to LOCKED of a path as cold_lock() bounds it, on the plant's
+    own loop and VCO table; the harness sees a state a cycle after seq enters it, so one is added."""
+    shift, vco.shift_hz = vco.shift_hz, 0.0
+    params = LoopParams(kvco=vco.slope(7, pm.VSEARCH), n=pm.N, fref=pm.F_REF, delay=T * 1e-12, **pm.FILTER)
+    steps = [vco.frequency(b + 1, pm.VSEARCH) - vco.frequency(b, pm.VSEARCH) for b in range(15)]
+    vco.shift_hz = shift
+    counts = coldlock.read_package()
+    # the plant's taps are T/4 apart as soon as `en` rises, so its DLL locks at once
+    times = coldlock.cold_lock(params, counts, T * 1e-12, max(steps))
+    return sum(cycles for _, cycles in coldlock.path_cycles(counts, list(attempts), times["right_cycles"],
+                                                            probe_zero)) + 1
+
+
+def unshifted_floors(vco):
+    shift, vco.shift_hz = vco.shift_hz, 0.0
+    floors = [band_floor(vco, b) for b in range(16)]
+    vco.shift_hz = shift
+    return floors
 
 
 async def run_to(h, names, limit):
@@ -314,7 +342,7 @@ async def wrong_band_retry(dut):
 
 @cocotb.test()
 async def pll_fail(dut):
-    """The VCO moves far past every band's reach after the search: two retries, then PLL_FAIL."""
+    """The VCO moves far past every band's reach after the search: BAND_RETRIES retries, then PLL_FAIL."""
     vco = table("tt")
     h = Harness(dut, vco, pm.Options(skews_ps=UNTRIMMED))
     await h.start()
@@ -322,8 +350,136 @@ async def pll_fail(dut):
     vco.shift_hz = 200e6
     cycle, name = await run_to(h, ["LOCKED"], 2500)
     h.check(name == "PLL_FAIL", f"PLL_FAIL ({name})")
-    h.check(int(dut.u_seq.retries.value) == 2, "two retries before it")
+    retries = int(dut.u_seq.retries.value)
+    h.check(retries == COUNTS["BAND_RETRIES"], f"{retries} retries before it, BAND_RETRIES {COUNTS['BAND_RETRIES']}")
     h.check(int(dut.pump_en.value) == 0 and int(dut.force_vc.value) == 1, "pump off, vctrl held at vsearch")
+    h.finish()
+
+
+# PATHS OF THE COLD-LOCK BOUND
+async def follow_retries(h, limit):
+    """Cycles at which each retry was counted and the end state, polled every cycle."""
+    retried = []
+    for _ in range(limit):
+        await h.cycles(1)
+        retries = int(h.dut.u_seq.retries.value)
+        if retries > len(retried):
+            retried.append(h.cycle)
+        if h.state_name in ("LOCKED", "PLL_FAIL", "BAND_FAIL"):
+            break
+    return retried, h.state_name
+
+
+@cocotb.test()
+async def slow_wrong_band_timeout(dut):
+    """The band's floor lies a quarter band step above the target, too slow a drift for the check:
+    the band is left at the timeout and the next one down locks."""
+    vco = table("tt")
+    bound = path_bound(vco, [("timeout", None)])
+    h = Harness(dut, vco, pm.Options(skews_ps=UNTRIMMED))
+    await h.start()
+    start = h.cycle
+    await run_to(h, ["PLL"], 1500)
+    band = int(dut.band.value)
+    floors = unshifted_floors(vco)
+    vco.shift_hz = pm.F_TARGET - floors[band] + 0.25 * (floors[band] - floors[band - 1])
+    entered = h.cycle
+    retried, name = await follow_retries(h, 1500)
+    lock = h.cycle - start
+    h.check(name == "LOCKED", f"LOCKED after the retry ({name})")
+    h.check(int(dut.band.value) == band - 1, f"band stepped down once ({band} to {int(dut.band.value)})")
+    timeout = coldlock.timeout_retry_cycles(COUNTS) - COUNTS["BAND_SETTLE_CYCLES"]
+    h.check(len(retried) == 1 and timeout <= retried[0] - entered <= timeout + 2,
+            f"band left {retried[0] - entered if retried else None} cycles after PLL, at the timeout ({timeout})")
+    h.check(lock <= bound, f"LOCKED {lock} cycles after reset, within the path's bound of {bound}")
+    h.check(lock <= COLD_LOCK_CYCLES, f"cold lock {lock / 100:.2f} us within 20 us")
+    await h.cycles(100)
+    check_locked_errors(h)
+    h.finish()
+
+
+@cocotb.test()
+async def band_zero_probe(dut):
+    """Target half way between bands 0 and 1 at vsearch: band 0's own probe, lock in band 0."""
+    vco = shifted("tt", lambda v: 0.5 * (v.frequency(0, pm.VSEARCH) + v.frequency(1, pm.VSEARCH)))
+    bound = path_bound(vco, probe_zero=True)
+    h = Harness(dut, vco, pm.Options(skews_ps=UNTRIMMED))
+    await h.start()
+    start = h.cycle
+    probed = False
+    for _ in range(COLD_LOCK_CYCLES + 500):
+        await h.cycles(1)
+        probed = probed or bool(int(dut.u_seq.probe_zero.value))
+        if h.state_name in ("LOCKED", "PLL_FAIL", "BAND_FAIL"):
+            break
+    lock = h.cycle - start
+    h.check(h.state_name == "LOCKED", f"LOCKED reached ({h.state_name})")
+    h.check(probed, "band 0 probed on its own")
+    h.check(int(dut.band.value) == 0 and int(dut.u_seq.retries.value) == 0, f"band {int(dut.band.value)}, no retry")
+    h.check(lock <= bound, f"LOCKED {lock} cycles after reset, within the path's bound of {bound}")
+    h.check(lock <= COLD_LOCK_CYCLES, f"cold lock {lock / 100:.2f} us within 20 us")
+    await h.cycles(100)
+    check_locked_errors(h)
+    h.finish()
+
+
+@cocotb.test()
+async def two_timeouts(dut):
+    """The band after a timeout step is too slow a wrong band as well: with BAND_RETRIES spent, its
+    timeout ends in PLL_FAIL, so no path to LOCKED holds two timeouts."""
+    vco = table("tt")
+    h = Harness(dut, vco, pm.Options(skews_ps=UNTRIMMED))
+    await h.start()
+    start = h.cycle
+    await run_to(h, ["PLL"], 1500)
+    band = int(dut.band.value)
+    floors = unshifted_floors(vco)
+    vco.shift_hz = pm.F_TARGET - floors[band] + 0.25 * (floors[band] - floors[band - 1])
+    entered = h.cycle
+    retried, name = await follow_retries(h, 400)
+    if retried and name == "PLL":
+        vco.shift_hz = pm.F_TARGET - floors[band - 1] + 0.25 * (floors[band - 1] - floors[band - 2])
+        more, name = await follow_retries(h, 1000)
+        retried += more
+    failed = h.cycle - start
+    timeout = coldlock.timeout_retry_cycles(COUNTS)
+    bound = entered - start + timeout + timeout - COUNTS["BAND_SETTLE_CYCLES"]
+    h.check(len(retried) == COUNTS["BAND_RETRIES"], f"{len(retried)} band steps, BAND_RETRIES {COUNTS['BAND_RETRIES']}")
+    h.check(name == "PLL_FAIL", f"the second timeout ends in PLL_FAIL ({name})")
+    h.check(int(dut.pump_en.value) == 0 and int(dut.force_vc.value) == 1, "pump off, vctrl held at vsearch")
+    h.check(failed <= bound + 2, f"PLL_FAIL {failed} cycles after reset, two timeouts from PLL ({bound})")
+    h.check(failed <= COLD_LOCK_CYCLES, f"PLL_FAIL {failed / 100:.2f} us after reset, within 20 us")
+    h.finish()
+
+
+@cocotb.test()
+async def relock_after_loss(dut):
+    """A loss of lock with relock clear is held; setting relock afterwards restarts the search."""
+    h = await cold_start(dut, "tt", late_glitches=set())
+    bound = path_bound(h.plant.table)
+    await h.write(CTRL, 0x01)
+    glitches = h.plant.options.late_glitches
+    glitches.update({h.cycle + 20, h.cycle + 24})
+    await h.cycles(100)
+    status = await h.read(STATUS)
+    h.check(status == 0x20 | hn.STATES["LOCKED"], f"loss held in LOCKED with relock clear (0x{status:02x})")
+    written = h.cycle
+    await h.write(CTRL, 0x03)
+    await h.wait_state(["BAND"], 10)
+    h.check(h.state_name == "BAND", f"relock set later restarts the search ({h.cycle - written} cycles)")
+    cycle, name = await run_to(h, ["LOCKED"], COLD_LOCK_CYCLES)
+    h.check(name == "LOCKED", f"locked again ({name})")
+    # from BAND on, the path of a cold start without reset, bias and DLL
+    counts = COUNTS
+    relock_bound = bound - (coldlock.RESET_SYNC_CYCLES + coldlock.RESET_STATE_CYCLES + counts["BIAS_CYCLES"]
+                            + counts["DLL_CYCLES"]) + 4
+    took = h.cycle - written
+    h.check(took <= relock_bound, f"LOCKED {took} cycles after relock was written, within {relock_bound}")
+    h.check(took <= COLD_LOCK_CYCLES, f"relock {took / 100:.2f} us within 20 us")
+    status = await h.read(STATUS)
+    h.check(status == 0x30 | hn.STATES["LOCKED"], f"loss flag held after relock (0x{status:02x})")
+    await h.cycles(100)
+    check_locked_errors(h)
     h.finish()
 
 

@@ -49,6 +49,30 @@ module reset_tb;
     unknowns += found;
   endtask
 
+  // Every flop that a tap clocks must see its reset value at its D when ref_rst_n rises, so that
+  // a tap edge on either side of the release leaves the same state.
+  wire [6:0] stage_d = {dut.u_taps.stage5, dut.u_taps.stage4, dut.u_taps.stage3, dut.u_taps.stage2,
+                        dut.u_taps.stage1, dut.u_taps.stage0, dut.u_taps.release_pfd};
+  wire [8:0] monitor_d = {dut.u_taps.mon_rst_ref, dut.u_taps.mon_swap_ref, dut.u_taps.mon_strobe_ref,
+                          dut.u_taps.on_r1, dut.u_taps.on_r2};
+
+  task automatic check_tap_inputs(input string where);
+    int found = 0;
+    for (int i = 0; i < 7; i++)
+      if (stage_d[i] !== 1'b0) found++;
+    for (int i = 0; i < 9; i++)
+      if (monitor_d[i] !== (i % 3 == 2)) found++;
+    $display("%s: %0d tap flop inputs off their reset values, release chain %b, monitor %b", where, found,
+             stage_d, monitor_d);
+    unknowns += found;
+  endtask
+
+  always @(posedge dut.ref_rst_n) begin
+    check_tap_inputs("ref_rst_n released");
+    #(PERIOD);
+    check_tap_inputs("a reference period after the release");
+  end
+
   task automatic check_registers(input string where);
     for (int a = 0; a < 16; a++) begin
       addr = a[3:0];

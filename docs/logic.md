@@ -20,7 +20,7 @@ After reset the sequencer starts on its own, since CTRL comes up enabled.
 | BAND | vctrl held at vsearch, pump off, PFDs in reset; 4-bit search | the band is chosen, or BAND_FAIL |
 | PLL | force off, pump on, PFDs released; lock wait | four holding windows, or PLL_FAIL |
 | TRIM | slave-side trims 1, 3 and 4 searched against the monitor | the third code is set |
-| LOCKED | lock detector armed | loss of lock with CTRL relock set (back to BAND) |
+| LOCKED | lock detector armed | loss of lock with CTRL relock set, at the loss or later (back to BAND) |
 | BAND_FAIL, PLL_FAIL | pump off, vctrl held at vsearch | CTRL enable is cleared |
 
 CTRL enable low returns every state to RESET.
@@ -69,15 +69,24 @@ quarter cycles, decides the rest at the end of each window.
 - A count that moves by DRIFT_COUNTS or more over DRIFT_CYCLES means a band the loop cannot
   reach. The band steps one toward the sign of that drift, force holds vctrl at vsearch for
   BAND_SETTLE_CYCLES and the PFDs are released again.
-- `late` high through a whole window while the count holds within one is a pairing fault, one
-  PFD a cycle away from the others (review cases S1 and T2). The pump turns off, the PFDs
-  are reset and released again by the same rule and the wait restarts in the same band. After
-  PAIRING_RETRIES such faults the next one is handled like a timeout.
+- `late` high through a whole window while the count holds within one, in a window ahead of
+  the first drift judgement, is a pairing fault, one PFD a cycle away from the others (review
+  cases S1 and T2). The pump turns off, the PFDs are reset and released again by the same
+  rule and the wait restarts in the same band. PAIRING_RETRIES counts these over the whole
+  lock, band steps included. Once they are spent, or later in the wait, `late` held through a
+  window means a band that cannot hold the phase, and it is handled like a timeout.
 - PLL_TIMEOUT_CYCLES after a release with no lock, the band steps toward the drift of the last
   DRIFT_CYCLES. With no drift the band stays and the wait restarts.
 
 Band steps and restarts count as retries. The retry after BAND_RETRIES, or a step past band 0
-or 15, ends in PLL_FAIL.
+or 15, ends in PLL_FAIL. A pairing fault is judged only in the first windows because a PFD that
+took the wrong edge at its release shows `late` from the start, while a wrong band that drifts
+too slowly for the drift check shows it only once its phase has run off, and re-releasing it
+would only add attempts to the cold lock.
+
+The counts are set so that every path that the sequencer can take from the release of rst_n
+to LOCKED stays within the specification's 20 us. The paths, their times at the corners and
+the reasons for the counts are in `docs/notes/logic-cold-lock-paths.md`.
 
 ### Trim
 
@@ -95,7 +104,8 @@ low sign does. A final code of 0 or 31 sets TRIM_RAIL, and the sequence goes on.
 LATE_LIMIT of the last LATE_HISTORY_CYCLES cycles, when the cumulative count moves by
 DRIFT_COUNTS from its value at arming, or when the feedback handshake times out. The flag in
 STATUS is sticky until CTRL clear or RESET. With CTRL relock set the sequencer goes back to
-BAND; otherwise it stays in LOCKED with STATUS locked low.
+BAND; otherwise it stays in LOCKED with STATUS locked low. The sequencer keeps the loss until
+it leaves LOCKED, so setting relock after the loss restarts the search as well.
 
 A stopped feedback clock never echoes a window edge. FB_TIMEOUT_CYCLES after a window edge
 with no echo the counter reports a timeout, which is a loss of lock in LOCKED, BAND_FAIL in
@@ -133,7 +143,7 @@ BAND and PLL_FAIL in PLL (review case R10).
 
 | addr | name | access | bits |
 |---|---|---|---|
-| 0 | CTRL | read, write | 0 enable (reset 1), 1 relock (reset 1), 2 clear sticky flags (write 1, reads 0) |
+| 0 | CTRL | read, write | 0 enable (reset 1), 1 relock (reset 1; set in LOCKED after a loss, it restarts the search), 2 clear sticky flags (write 1, reads 0) |
 | 1 | STATUS | read | 3:0 state, 4 locked, 5 loss of lock (sticky), 6 TRIM_RAIL (sticky), 7 feedback timeout (sticky) |
 | 2 | BAND | read | 3:0 band, 5:4 retries |
 | 3 .. 6 | TRIM1 .. TRIM4 | read | 4:0 trim code of slave phase 1 .. 4 |
@@ -148,19 +158,20 @@ PLL_FAIL 8. Writes to addresses other than CTRL are ignored.
 | name | value | name | value |
 |---|---|---|---|
 | BIAS_CYCLES | 50 | LOCK_WINDOWS | 4 |
-| DLL_CYCLES | 200 | DRIFT_CYCLES | 150 |
+| DLL_CYCLES | 100 | DRIFT_CYCLES | 150 |
 | BAND_BITS | 4 | DRIFT_COUNTS | 2 quarter cycles |
-| BAND_SETTLE_CYCLES | 8 | PLL_TIMEOUT_CYCLES | 500 |
-| BAND_WINDOW_CYCLES | 64 | BAND_RETRIES | 2 |
-| BAND_LAST_WINDOW_CYCLES | 160 | PAIRING_RETRIES | 3 |
+| BAND_SETTLE_CYCLES | 8 | PLL_TIMEOUT_CYCLES | 342 |
+| BAND_WINDOW_CYCLES | 64 | BAND_RETRIES | 1 |
+| BAND_LAST_WINDOW_CYCLES | 160 | PAIRING_RETRIES | 1 |
 | BAND_REACH_COUNTS | 8 quarter cycles | TRIM_BITS | 5 |
 | RELEASE_CYCLES | 2 | TRIM_SETTLE_CYCLES | 4 |
 | PULL_IN_CYCLES | 30 | TRIM_INTEGRATE_CYCLES | 16 |
 | LOCK_WINDOW_CYCLES | 75 | FB_TIMEOUT_CYCLES | 150 |
 | LATE_HISTORY_CYCLES | 8 | LATE_LIMIT | 2 |
 
-Some cycles have no name. Each band probe spends about 7 more cycles on the handshake, each
-trim step 4 more on the strobe and the sign read, and the PFDs sit in reset for
+Some cycles have no name. Each count is read 6 or 7 cycles after its window closes,
+depending on the feedback's phase, after one more cycle to start it. Each trim step spends
+4 more cycles on the strobe and the sign read, and the PFDs sit in reset for
 RELEASE_CYCLES + 2 cycles before each release.
 
 ## Resets and clock-domain crossings
@@ -168,8 +179,31 @@ RELEASE_CYCLES + 2 cycles before each release.
 Every reset asserts asynchronously and is released by two flops in its own domain. The
 feedback domain is released only after BIAS, by `fb_enable` from the sequencer, so its flops
 are held while the feedback clock may not run. Its falling-edge flops share the release,
-which comes half a feedback period before their first edge. The tap-clocked flops take the
-reference domain's reset, whose release finds their inputs low.
+which comes half a feedback period before their first edge.
+
+### Reset release at the taps
+
+The flops in `tapctl` are clocked by r1 to r4 and reset by the reference domain's `ref_rst_n`,
+which `rstsync` releases on a reference edge. The taps follow the reference by the master
+line's delay, and r4 lands within about 50 ps of a reference edge, so the release can fall on
+either side of an r4 edge. No synchroniser is placed there, and the release is not timed, for
+the following reason:
+
+- at the release every tap-clocked flop's D equals its reset value. The release chain's first
+  stage takes `release_pfd`, which the sequencer holds low from reset until the PLL state, and
+  each later stage takes a stage still in reset. The monitor flops take `mon_rst`, `mon_swap`
+  and `mon_strobe`, which the sequencer resets to 1, 0 and 0, the monitor flops' own reset
+  value.
+- these inputs stay at those values for BIAS_CYCLES and more after the release, since the
+  sequencer leaves RESET on the first edge after it and changes none of them before the PLL
+  or TRIM state.
+
+A tap edge just before the release leaves the flop in reset, and one just after it loads the
+value it already holds, so both orders give the same state. The reset test checks both
+conditions at the release of `ref_rst_n` and a reference period later. The flow's constraints
+set a false path from `ref_rst_n`'s release to the tap-clocked flops with this argument as its
+reason. The argument fails if a tap-clocked flop gets a reset value that the sequencer does
+not drive at its D in RESET, or a D that changes within a cycle of the release.
 
 | from | to | signal | scheme |
 |---|---|---|---|
@@ -187,9 +221,17 @@ reference domain's reset, whose release finds their inputs low.
 | ref `offset`, `mon_sel1` | tap-clocked outputs | output selects | static while the selected stages change |
 | taps r_k | r_(k+1) | release chain, monitor retiming | timed, T/4 |
 | fb rising | fb falling | counter copy | timed, half a feedback period |
-| ref | taps | reset | asynchronous assert, released with the chain inputs low |
+| ref | taps | reset | asynchronous assert; release untimed, every D at its reset value (above) |
 
 The register interface is synchronous to `ref_clk`.
+
+## Synthesis front end
+
+The RTL is read by Yosys through `read_slang`, which is built into the Yosys on this machine,
+so no plug-in is loaded (`yosys -p "read_slang rtl/*.sv; synth -top ribspur_logic"`). Yosys's
+own `read_verilog -sv` cannot serve, because it stops at the package imports in the module
+headers (`module seq import ribspur_pkg::*; (`) with a syntax error. The flow script must read
+the RTL the same way.
 
 ## Testbench
 
@@ -229,6 +271,10 @@ simulation does not have.
 | case | what it checks |
 |---|---|
 | cold_tt, cold_ss, cold_ff | cold start on each corner's table with untrimmed skews of 60, -45, 110 and -95 ps: LOCKED within 20 us, the expected band, no retry, releases at least 2 ns from both edges, trimmed phases within one LSB, VCO on target, STATUS |
+| band_zero_probe | target half way between bands 0 and 1 at vsearch: band 0's own probe, lock in band 0 with no retry, within the bound that `cold_lock()` gives for that path on the plant's loop and table, and within 20 us |
+| slow_wrong_band_timeout | the band's floor moved a quarter band step above the target after the search, a drift too slow for the check: left at the timeout, lock one band down, within that path's bound and 20 us |
+| two_timeouts | as above, and the band after the step a quarter step fast as well: the second timeout ends in PLL_FAIL with BAND_RETRIES spent, within two timeouts of PLL and 20 us |
+| relock_after_loss | loss of lock with CTRL relock clear is held in LOCKED; relock written later restarts the search, lock again within the path's bound from BAND and 20 us |
 | target_between_bands | target half way between bands 7 and 8 at vsearch: band 7, lock, no retry |
 | target_at_band | target at band 8's own frequency at vsearch: band 7 or 8, lock, no retry |
 | band_count_crossing | feedback phase over a period (4 steps) by crossing delay from -2.0 to 2.4 ns (6 steps), against the slave phases' reference: every band count within 1.25 quarter cycles of the plant's own count, one band chosen (S2) |
@@ -236,7 +282,7 @@ simulation does not have.
 | release_sweep | feedback phase over a period (4 steps) at residuals 0, +-0.02 % and +-0.2 % with skews of +-200 ps in both patterns: releases at least T/4 - 250 ps from every edge, four PFDs on one cycle, lock with no pairing fault or retry, every lateness bin used (T3) |
 | late_glitch | glitches on `late` across the capture edge in LOCKED: single ones 20 cycles apart keep lock, two within 8 cycles flag a loss (T1) |
 | wrong_band_retry | VCO moved up after the search beyond its band's reach: drift found before the timeout, one band down, lock (T4) |
-| pll_fail | VCO moved far beyond reach: two retries, PLL_FAIL, pump off |
+| pll_fail | VCO moved far beyond reach: BAND_RETRIES retries, PLL_FAIL, pump off |
 | trim_rail | phase 1 400 ps late against phase 2: TRIM1 at 0, TRIM_RAIL set, LOCKED, flags cleared by CTRL |
 | band_fail_low, band_fail_high | target below band 0 or above band 15 over the pump's swing: BAND_FAIL, pump off |
 | fb_stop | feedback stops in LOCKED: loss of lock, new search, BAND_FAIL on the handshake timeout (R10) |
@@ -247,26 +293,37 @@ simulation does not have.
 The reset test `tests/logic/reset_tb.sv` runs in Icarus without cocotb. It counts output bits
 that are unknown or floating with reset held and no clock, after its release on the running
 reference, with the taps started, through a search with no feedback until its timeout, and
-with reset asserted while running. `rdata` is checked at all 16 addresses at each step. The
+with reset asserted while running. Into the same count go the tap-clocked flops whose D is not
+at its reset value when `ref_rst_n` rises and a reference period later. `rdata` is checked at all 16 addresses at each step. The
 analog inputs are driven low, as the static outputs of powered analog blocks hold a level.
 
 ## Results
 
-Run by hand with `benches/logic.py` (run folder `build/work/logic`) and under
-`signoff sim` on a copy of the configuration with the bench added
-(`build/signoff/ribspur_logic_test.sim.logic`), both on the RTL and plant model of this
-change with the VCO tables of schematic runs. Both gave the same figures.
+Run by hand with `benches/logic.py` (run folder `build/work/logic`) on the RTL and plant
+model of this change, with the VCO tables of schematic runs. It was not run under
+`signoff sim` for this change.
 
 | figure | value |
 |---|---|
-| cases | 19 |
-| failures | 0 |
+| cases | 23 |
+| failures | 2 (slow_wrong_band_timeout, two_timeouts) |
 | reset_unknowns | 0 |
-| cold lock from the release of rst_n, tt, ss and ff tables | 13.69 us each: BAND at 2.54 us, PLL at 6.66 us, TRIM at 10.09 us, LOCKED at 13.69 us |
-| worst band-count error over 96 windows of the crossing sweep | 0.61 quarter cycle |
-| closest PFD release to an edge over the release sweep | 2.50 ns |
+| cold lock from the release of rst_n, tt table | 12.70 us: BAND at 1.54 us, PLL at 5.67 us, TRIM at 9.10 us, LOCKED at 12.70 us |
+| cold lock, ss and ff tables | 12.69 us each, the band search a cycle shorter |
+| cold lock with band 0's probe | 14.44 us, against a bound of 14.50 us for that path |
+| relock written after a held loss, to LOCKED | 11.19 us, against 11.25 us for that path from BAND |
+| worst band-count error over 96 windows of the crossing sweep | 0.52 quarter cycle |
+| closest PFD release to an edge over the release sweep | 2.47 ns |
 | wrong band found after pump-on | 1.93 us |
 | loss of lock after the feedback stops, with `late` / with the timeout alone | 7 / 175 cycles |
+
+The two failing cases stay in. In both, the band's VCO runs a quarter band step (about 4 MHz)
+fast at the pump's low end, and the sequencer declares lock in that band with the mean PFD
+error at -12.9 ns and still moving, where a timeout and a step down were meant. The lock
+sampler flags a feedback edge more than T/4 late, but an early one only past 3T/4, so a
+slowly gaining feedback holds four windows in lock. The lock detector catches it later. The
+model finds the same (`docs/notes/logic-cold-lock-paths.md`); it needs a two-sided lock
+sampler or a longer judgement, not counts.
 
 The bench catches the two slips we tried on copies of the RTL. With the release offset for
 lateness bin 1 taken as T/4 (`tests/faults/logic_release_offset.patch`), release_sweep sees
@@ -275,7 +332,7 @@ rising-edge counter alone, band_count_crossing sees counts a whole feedback cycl
 different band.
 
 The RTL passes `yosys -p "read_slang rtl/*.sv; synth -top ribspur_logic"` with no error and
-no warning from slang (2238 cells, 354 flops, log in `build/work/logic/yosys.log`).
+no warning from slang (2239 cells, 355 flops, log in `build/work/logic/yosys.log`).
 The OpenROAD flow, timing of the crossings marked timed and the crossings check of the flow
 are not run yet.
 
