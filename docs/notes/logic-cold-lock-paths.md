@@ -101,5 +101,6 @@ stays under the fourth window's judgement. The worst path leaves 0.78 us, or 3.9
 
 ## Cost
 
-The model bench at tt spent 24.9 s of CPU in the model against 15.8 s before, with the same
-ngspice runs (about 283 s).
+The model bench at tt spent 24.5 s of CPU in the model, against 15.8 s in the clean-clone CI
+run, with the same ngspice runs (298 s here, 296 s there), so the bench is about 9 s longer
+a corner.
