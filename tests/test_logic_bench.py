@@ -74,6 +74,7 @@ def test_case_names_from_the_cases_module():
     names = logic.case_names()
     assert len(names) == len(set(names)) >= 6
     assert {"cold_tt", "cold_ss", "cold_ff", "band_count_crossing", "release_sweep", "registers"} <= set(names)
+    assert {"band_zero_probe", "slow_wrong_band_timeout", "two_timeouts", "relock_after_loss"} <= set(names)
 
 
 def test_missing_tool_fails(monkeypatch):
