@@ -9,10 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-try:
-    from loop import LoopParams, ZLoop
-except ImportError:
-    LoopParams = ZLoop = None
+from loop import LoopParams, ZLoop  # noqa: E402
 
 PERIOD_PS = 10000
 N = 32
@@ -27,8 +24,10 @@ RELEASE_MISS = 150           # an input edge this soon after the reset falls is 
 TRIM_LSB = 15                # phase_buf LSB (ps)
 TRIM_MID = 16
 
-# LOOP FILTER AND PUMP AS DRAWN (README, tt)
-FILTER = {"icp": 0.999e-3, "r": 6.6e3, "c": 80e-12, "c1": 0.35e-12, "r2": 2.5e3, "c2": 0.7e-12}
+# LOOP FILTER AND PUMP AS DRAWN, tt; the loads on the filter's ends from the model bench's
+# AC run at tt (benches/fit.py filter_loads)
+FILTER = {"icp": 0.999e-3, "r": 6.6e3, "c": 80e-12, "c1": 0.35e-12, "r2": 2.5e3, "c2": 0.7e-12,
+          "c_pump": 0.56e-12, "c_vco": 0.59e-12}
 
 
 # VCO TABLE
@@ -65,40 +64,6 @@ class VcoTable:
         return (curve[k + 1, 1] - curve[k, 1]) / (curve[k + 1, 0] - curve[k, 0])
 
 
-# LOOP WITHOUT model/loop.py
-class SimpleLoop:
-    """Forward-Euler loop of settle.py's equations, used only when model/loop.py is absent."""
-
-    def __init__(self, params, steps=100):
-        self.p = params
-        self.steps = steps
-        self.period = 1 / params["fref"]
-        self.reset(0.0, 0.0)
-
-    def reset(self, phase_error_s, vctrl_v):
-        self.nodes = [vctrl_v, vctrl_v, vctrl_v]
-        self.error = phase_error_s
-
-    @property
-    def vctrl(self):
-        return self.nodes[2]
-
-    def cycle(self, pump_on=True, f_error_hz=0.0):
-        p = self.p
-        dt = self.period / self.steps
-        current = p["icp"] * max(-1.0, min(1.0, self.error / self.period)) if pump_on else 0.0
-        v_in, v_c, v_out = self.nodes
-        for _ in range(self.steps):
-            i_r = (v_in - v_c) / p["r"]
-            i_r2 = (v_in - v_out) / p["r2"]
-            v_in += dt * (current - i_r - i_r2) / p["c1"]
-            v_c += dt * i_r / p["c"]
-            v_out += dt * i_r2 / p["c2"]
-            self.error -= dt * (p["kvco"] * v_out + f_error_hz) / (N * p["fref"])
-        self.nodes = [v_in, v_c, v_out]
-        return self.error
-
-
 # ANALOG SIDE
 @dataclass
 class Options:
@@ -121,12 +86,7 @@ class Plant:
         # back through the frequency error handed to it each cycle.
         self.kvco = table.slope(7, VSEARCH)
         self.v0 = VSEARCH
-        if ZLoop is not None:
-            self.loop = ZLoop(LoopParams(kvco=self.kvco, n=N, fref=F_REF, delay=PERIOD_PS * 1e-12, **FILTER))
-            self.loop_kind = "ZLoop"
-        else:
-            self.loop = SimpleLoop(dict(FILTER, kvco=self.kvco, fref=F_REF))
-            self.loop_kind = "SimpleLoop"
+        self.loop = ZLoop(LoopParams(kvco=self.kvco, n=N, fref=F_REF, delay=PERIOD_PS * 1e-12, **FILTER))
         # The loop sees the mean error of the four PFDs; the plant keeps each PFD's own offset.
         self.mean_error = self.options.initial_phase_ps * 1e-12
         self.loop_offset = 0.0

@@ -71,7 +71,6 @@ class Harness:
         self.read_ref()
         self.read_taps()
         self.plant.plan_cycle(self.outputs)
-        dut._log.info("plant loop model: %s", self.plant.loop_kind)
         cocotb.start_soon(self.drive())
         await Timer(3 * PERIOD_PS + 2000, "ps")
         dut.rst_n.value = 1
