@@ -24,6 +24,8 @@ TOOLS = ("iverilog", "vvp")
 JOBS = 4                       # Icarus runs at once
 TIMESCALE = ("1ps", "1ps")
 CHECK_FAILED = "CheckFailed"   # the exception a case raises for its failed checks (tests/logic/harness.py)
+PENDING = ROOT / "signoff" / "pending"
+MISS = "logic_miss_"            # a pending key that lists a failing case, with its reason
 
 
 class BenchError(RuntimeError):
@@ -150,6 +152,32 @@ def run_reset(folder):
     return read_reset(run_log)
 
 
+# LISTED MISSES
+def listed_misses(path=PENDING):
+    """Cases that signoff/pending lists as known misses ({case: reason})."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no pending list")
+    misses = {}
+    for line in path.read_text().splitlines():
+        words = line.split(None, 1)
+        if words and words[0].startswith(MISS):
+            if len(words) < 2:
+                raise BenchError(f"{path}: {words[0]} gives no reason")
+            misses[words[0][len(MISS):]] = words[1].strip()
+    return misses
+
+
+def judge(names, passed, misses):
+    """(failures, listed misses that failed, listed cases that passed); a listed name that is no case raises."""
+    unknown = sorted(set(misses) - set(names))
+    if unknown:
+        raise BenchError("pending lists a miss of no such case: " + ", ".join(unknown))
+    failed = [name for name in names if not passed[name]]
+    return ([name for name in failed if name not in misses], [name for name in failed if name in misses],
+            [name for name in names if name in misses and passed[name]])
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--case", action="append", help="run only this case (repeatable)")
@@ -162,6 +190,7 @@ def main():
     try:
         check_tools()
         names = case_names()
+        misses = listed_misses()
         if args.case:
             unknown = set(args.case) - set(names)
             if unknown:
@@ -175,15 +204,27 @@ def main():
         print(f"logic bench failed: {error}", file=sys.stderr)
         sys.exit(1)
 
-    failed = [name for name in names if not passed[name]]
+    try:
+        failed, missed, mended = judge(names, passed, {name: reason for name, reason in misses.items()
+                                                       if not args.case or name in names})
+    except BenchError as error:
+        print(f"logic bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
     with open(folder / "summary.txt", "w") as out:
         for name in names:
-            out.write(f"{name} {'pass' if passed[name] else 'FAIL'}\n")
+            state = "pass" if passed[name] else "listed miss" if name in missed else "FAIL"
+            out.write(f"{name} {state}\n")
         out.write(f"reset_unknowns {unknowns}\n")
     if failed:
         print("failed cases: " + ", ".join(failed), file=sys.stderr)
+    for name in missed:
+        print(f"listed miss: {name}: {misses[name]}", file=sys.stderr)
+    for name in mended:
+        print(f"listed as a miss but passed: {name}; take it off signoff/pending", file=sys.stderr)
     figure("cases", len(names))
     figure("failures", len(failed))
+    figure("listed_misses", len(missed))
+    figure("listed_passing", len(mended))
     figure("reset_unknowns", unknowns)
 
 

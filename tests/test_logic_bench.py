@@ -81,3 +81,36 @@ def test_missing_tool_fails(monkeypatch):
     monkeypatch.setattr(logic.shutil, "which", lambda tool: None if tool == "vvp" else "/usr/bin/" + tool)
     with pytest.raises(logic.BenchError, match="vvp"):
         logic.check_tools()
+
+
+# LISTED MISSES
+def test_listed_misses_read_from_pending(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("ribspur:spec:jitter   not built\nlogic_miss_two_timeouts   false lock in a fast band\n"
+                       "cp4_layout   not drawn\n")
+    assert logic.listed_misses(pending) == {"two_timeouts": "false lock in a fast band"}
+
+
+def test_listed_miss_without_a_reason_fails(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("logic_miss_two_timeouts\n")
+    with pytest.raises(logic.BenchError):
+        logic.listed_misses(pending)
+
+
+def test_missing_pending_list_fails(tmp_path):
+    with pytest.raises(logic.BenchError):
+        logic.listed_misses(tmp_path / "pending")
+
+
+def test_judge_keeps_unlisted_failures_in_both_orders():
+    names = ["a", "b", "c", "d"]
+    passed = {"a": False, "b": False, "c": True, "d": True}
+    assert logic.judge(names, passed, {"b": "why"}) == (["a"], ["b"], [])
+    assert logic.judge(names, passed, {"a": "why"}) == (["b"], ["a"], [])
+    assert logic.judge(names, passed, {"c": "why"}) == (["a", "b"], [], ["c"])
+
+
+def test_judge_refuses_a_miss_of_no_case():
+    with pytest.raises(logic.BenchError):
+        logic.judge(["a"], {"a": True}, {"z": "why"})
