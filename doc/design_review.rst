@@ -332,10 +332,19 @@ and the pump's DC matching.
        A slowly drifting wrong band reaches 18.80 us, the band-0 probe 20.55 us and two
        timeout retries 23.9 to 25.7 us.
      - high
-     - The figure becomes the worst path that the RTL can take, with the drift from each
-       corner's VCO curves; the counts change where that passes 20 us.
-     - open
-     - The model bench and logic cases of each path (not built yet).
+     - ``cold_lock()`` takes the worst of every path the counts allow and of wrong bands
+       followed through a mirror of the sequencer on each corner's VCO curves and pump
+       swing, lock counted to settling within 50 ps; DLL_CYCLES 100, PLL_TIMEOUT_CYCLES 342,
+       BAND_RETRIES 1, PAIRING_RETRIES 1 over the lock; relock acts when set while a loss
+       is held.
+     - fixed; two misses listed
+     - Model bench at tt (``signoff sim``) and ``cold_lock()`` on the ss and ff blocks of
+       the clean-clone CI run of 6e72dc4: 19.22 us worst path at each corner, 29.3 us with
+       the old counts; logic cases for the band-0 probe (14.44 us against a bound of
+       14.50), a held loss with relock set later (11.19 against 11.25), a slowly drifting
+       wrong band and two timeouts (``docs/notes/logic-cold-lock-paths.md``). The last two
+       fail on a false lock in a fast wrong band (the lock sampler is one-sided) and stand
+       in ``signoff/pending`` with the wrong bands that end in PLL_FAIL.
    * - U4
      - model_agreement can't see a loop 30 % off: R x 0.7 (2.52 MHz), R x 1.4, Icp x 0.8
        and Kvco x 0.7 all give gaps under 20 %.
@@ -409,10 +418,12 @@ and the pump's DC matching.
      - Tap buffers (``spice/tap_buf.spice``) on all eight taps to the top level's
        ``tap_*`` pins, loaded in the loop bench by ``benches/logic_load.spice``; the flow
        on ``read_slang`` with the reset release constrained.
-     - partly fixed
-     - The loop bench's both runs with the tap pins loaded, clean-clone CI run of commit
-       CI1. The front end and the reset constraint wait for the flow script
-       (``flow_violations`` and the slack rows in ``signoff/pending``).
+     - fixed; the flow's constraint file waits for the flow
+     - The loop bench's both runs with the tap pins loaded (clean-clone CI run of commit
+       6e72dc4). ``docs/logic.md`` (Synthesis front end) keeps the RTL on ``read_slang``,
+       and (Reset release at the taps) argues the release: every tap-clocked flop sees its
+       reset value at D when ``ref_rst_n`` rises, which ``tests/logic/reset_tb.sv`` checks
+       in Icarus, so the flow's constraints set a false path from that release to them.
    * - U10
      - quad_error held on the sign-off draws only: of 20 other draws at ss one read
        2.393 degrees, and with U1 mended the spread stayed (mean 0.88, sigma 0.45).

@@ -102,94 +102,30 @@ cycles. Lock is counted from rst until the delay stays within 10 ps of where it 
 ## Cold lock
 
 The cold lock follows `rtl/seq.sv` cycle by cycle, from the release of rst_n to LOCKED, with
-the counts of `rtl/ribspur_pkg.sv`. The cycles that the package does not name are constants
-in `model/coldlock.py`, each with the state that spends it. With the package as it stands and
-a lock at the fourth window, the steps are:
+the counts of `rtl/ribspur_pkg.sv`; the cycles that the package does not name are constants
+in `model/coldlock.py`, each with the state that spends it. The figure is the worst path that
+the sequencer can take, not one schedule:
 
-| step | what the RTL spends | cycles |
-|---|---|---|
-| reset | two flops of `rstsync`, one in S_RESET | 3 |
-| bias | BIAS_CYCLES | 50 |
-| DLL | DLL_CYCLES; the DLL lock measured on the blocks must fit, or the model stops | 200 |
-| band search | BAND_BITS probes of BAND_SETTLE_CYCLES and one counted window, the last one BAND_LAST_WINDOW_CYCLES long | 3 x (8 + 64 + 7) + (8 + 160 + 7) = 412 |
-| PLL | P_HOLD (RELEASE_CYCLES + 2), P_WAIT (RELEASE_CYCLES + PULL_IN_CYCLES), the lock windows back to back | 4 + 32 + 1 + 4 x 75 + 6 = 343 |
-| one retry | an attempt in a wrong band to its first drift judgement, then P_RETRY (BAND_SETTLE_CYCLES) | 193 + 8 = 201 |
-| trim | 3 pairs x TRIM_BITS steps of TRIM_SETTLE_CYCLES, TRIM_INTEGRATE_CYCLES, T_STROBE (1) and T_SIGN (3) | 15 x 24 = 360 |
-| total | | 1569 (15.69 us) |
+- a right band, with and without band 0's probe, locking at the slowest of 45 starts that the
+  band search can leave (9 phases by 5 frequencies), counted to the later of the lock's
+  declaration and the error settling within 50 ps
+- every sequence of steps that the counts allow: a pairing re-release, then a band step by a
+  drift at its first judgement, by `late` held, or by the timeout, then the right-band lock
+- wrong bands followed through a mirror of the sequencer on the corner's VCO band curves, with
+  the pump's swing ends where its output curve falls to half of Icp
 
-A counted window costs 7 cycles more than its length. `fbcount` opens it a cycle after
-`count_run` rises and takes its closing edge 5 cycles later, once three feedback flops and
-`u_ack` have echoed that edge back, and `seq` reads `done` a cycle after that. The lock
-windows run back to back, so an attempt pays one cycle before its first window and six after
-the window it ends on.
-
-### Lock wait
-
-The pump comes on RELEASE_CYCLES after `release_pfd`, and the first lock window opens
-PULL_IN_CYCLES + 1 later. The count is read in quarter feedback cycles at each window edge
-and `late` two cycles after the compare it comes from (error above T/4 late or 3T/4 early).
-At each judgement the model applies the rules of `seq` in its order:
-
-- A pairing fault: `late` high through the window and the count within one of no change.
-- Drift: the count moved by DRIFT_COUNTS over the last DRIFT_CYCLES / LOCK_WINDOW_CYCLES
-  windows (two), judged once that many windows have ended.
-- A good window: `late` low throughout and the count within one of where the last bad window
-  left it. Lock is declared at the LOCK_WINDOWS-th good window in a row.
-
-No judgement counts at or after PLL_TIMEOUT_CYCLES from `release_pfd`, where the sequencer
-steps the band instead. The band search leaves the VCO, at vsearch, anywhere from one band
-step plus one count of the last window below the target to one count above it. One count is
-N fref/(4 W) at the VCO (5 MHz at W = 160). The first compare is within half a period either
-way. We try 9 phases by 5 frequencies and take the slowest start. A start that ends in a
-pairing fault, a drift or the timeout stops the model, because the logic would leave the
-band or release again. With the windows opened after the pull-in, no start trips the drift
-check (`docs/notes/model-drift-pull-in.md`).
-
-### Retry
-
-The retry is a wrong band found at the first drift judgement, the end of the second window,
-which is where the logic bench's `wrong_band_retry` finds it. That needs the count to move by
-DRIFT_COUNTS in 150 cycles, so the VCO, with the pump at its end, must miss the target by at
-least N fref DRIFT_COUNTS/(4 x 150) = 10.7 MHz. A wrong band nearer than that can pass the
-drift check and is then left at the timeout (P_HOLD, PLL_TIMEOUT_CYCLES, P_RETRY: 512
-cycles), and the cold lock becomes 18.80 us (`retry_timeout`). The timeout steps the band
-only if the count moved over the last two windows. If it did not, the wait restarts in the
-same band, which neither figure covers. The model has no VCO rails, so it cannot say which
-case a given band meets. A target below band 1 at vsearch also costs a probe of band 0 (175
-cycles), which the model does not count.
-
-An earlier version of this model counted a whole PLL step inside the retry as well as the
-PLL step itself. The RTL spends one attempt to the drift judgement and one that locks, and
-`wrong_band_retry` reaches LOCKED exactly 201 cycles after the cold starts.
-
-### Against the logic bench
-
-The cold starts of `benches/logic.py` (`cold_tt`, `cold_ss`, `cold_ff`, RTL in Icarus
-closed around `model/plant.py` on the VCO tables of `tests/cases/`) run the same sequence
-with a lock at the fourth window. On each table, the plant's own loop parameters in
-`lock_wait` also lock at the fourth window from each of five phases across the period.
-
-| state entered (cycles from rst_n) | logic bench | model |
-|---|---|---|
-| BAND | 254 | 253 |
-| PLL | 666 | 665 |
-| TRIM | 1009 | 1008 |
-| LOCKED | 1369 | 1368 |
-| LOCKED after one retry | 1570 | 1569 |
-
-Every step agrees to the cycle. The bench reads the state at the edge after the sequencer
-sets it and counts from the start of the reference cycle in which rst_n rose, so each of its
-entries is one cycle later. Its cold lock is 13.69 us at all three tables, and the model's
-without the retry is 13.68 us. The bench figures are from
-`benches/logic.py --case cold_tt --case cold_ss --case cold_ff --case wrong_band_retry` on the
-working tree (run folder `build/work/coldlock/logic`), and `tests/test_model.py` holds both
-columns.
+Paths that end in PLL_FAIL, and wrong bands declared locked that never settle, bound no path;
+they are printed as `wrong_band_failed` and `wrong_band_unsettled` and stand in
+`signoff/pending`. `docs/notes/logic-cold-lock-paths.md` gives every path, its cycles and the
+counts changed for it (DLL_CYCLES 100, PLL_TIMEOUT_CYCLES 342, BAND_RETRIES 1,
+PAIRING_RETRIES 1 over the whole lock); the worst path, a pairing re-release and a timeout
+step with band 0 probed, is 1922 cycles (19.22 us) at every corner.
 
 ## Figures
 
-Model, fitted to schematic block runs of the circuits of this commit with
-`rtl/ribspur_pkg.sv` (LOCK_WINDOW_CYCLES 75, PLL_TIMEOUT_CYCLES 500) and the pump's output
-curve. Each corner is one run of `signoff sim signoff/ribspur.toml model --corner CORNER`
+Model, fitted to schematic block runs with the earlier `rtl/ribspur_pkg.sv`
+(LOCK_WINDOW_CYCLES 75, PLL_TIMEOUT_CYCLES 500), the pump's output curve and the lpf budget's
+loads on the filter (the README gives the figures of the present model). Each corner is one run of `signoff sim signoff/ribspur.toml model --corner CORNER`
 (the model bench, `benches/loop.py model`); the clean-clone CI run of commit e959e52 printed
 the same bandwidth, peaking and cold lock.
 
