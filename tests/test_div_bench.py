@@ -117,11 +117,54 @@ def test_top_ports_that_do_not_match_fail(tmp_path, text):
         div.top_ports(top)
 
 
+# JUDGED CYCLES
+
+def late_q_after(t_late, degrees=3.0):
+    """Lane Q late by `degrees` from t_late on."""
+    data = bench()
+    late = bench((0.0, 90.0 + degrees, 180.0, 270.0))
+    after = data["time"] >= t_late
+    data["v(lane_q)"] = np.where(after, late["v(lane_q)"], data["v(lane_q)"])
+    return data
+
+
+def test_only_sixteen_cycles_from_the_start_of_judging_count():
+    # 17 cycles of 625 ps after 4 ns: an error from there on is outside the judged span
+    assert div.figures(late_q_after(div.T_SETTLE + 17 / F_LANE), VDD)["quad_error_deg"] == pytest.approx(0.0, abs=0.05)
+    assert div.figures(late_q_after(div.T_SETTLE), VDD)["quad_error_deg"] == pytest.approx(3.0, abs=0.05)
+
+
+def test_a_run_too_short_for_the_judged_cycles_fails():
+    data = bench()
+    keep = data["time"] < div.T_SETTLE + 12 / F_LANE
+    with pytest.raises(ValueError):
+        div.figures({name: column[keep] for name, column in data.items()}, VDD)
+
+
+def test_the_deck_holds_the_judged_cycles():
+    # the last judged cycle of lane I ends, and lane Qb follows it, before the run stops
+    assert div.T_SETTLE + (div.JUDGED_CYCLES + 0.75) / F_LANE < div.T_STOP
+
+
 # FEEDBACK FREQUENCY AND POWER
 
 @pytest.mark.parametrize("fb_hz", [100e6, 125e6])
 def test_fb_frequency(fb_hz):
     assert div.figures(bench(fb_hz=fb_hz), VDD)["fb_mhz"] == pytest.approx(fb_hz / 1e6, rel=1e-3)
+
+
+@pytest.mark.parametrize("first", [0.5e-9, 7.0e-9])
+def test_fb_frequency_from_one_period_of_either_edge(first):
+    # 15 ns of a 100 MHz clock holds one whole period of rising or of falling edges
+    t = np.arange(0.0, 15e-9, STEP)
+    v = square(t, 100e6, first)
+    assert div.fb_frequency(t, v, VDD) == pytest.approx(100e6, rel=1e-3)
+
+
+def test_fb_without_a_whole_period_fails():
+    t = np.arange(0.0, 8e-9, STEP)
+    with pytest.raises(ValueError):
+        div.fb_frequency(t, square(t, 100e6, 6e-9), VDD)
 
 
 def test_power_per_supply_and_total():
@@ -186,6 +229,76 @@ def test_stopped_feedback_fails():
     data["v(fb)"] = np.zeros_like(data["time"])
     with pytest.raises(ValueError):
         div.figures(data, VDD)
+
+
+# START
+
+def running(t0=0.0, t1=2e-9):
+    t = np.arange(t0, t1, STEP)
+    diff = 0.5 * np.cos(2 * np.pi * 3.2e9 * t)
+    return {"time": t, "xclk.outp": 1.05 + diff / 2, "xclk.outn": 1.05 - diff / 2,
+            "xclk.xbuf_i.a": 0.87 + 0.0 * t, "xclk.xdiv16.q4": 1e9 * t,
+            "vdd_cml": 1.8 + 0.0 * t, "xclk.xbuf_i.xra.x0.t1": t, "xclk.xvco.xl.na": t,
+            "l.xclk.xvco.xl.la#branch": t, "xbias.vref": t, "vctrl": 0.9 + 0.0 * t}
+
+
+def test_snapshot_at_the_falling_kick_crossing_near_the_middle():
+    start = div.snapshot(running())
+    # 0.5 cos(wt) falls through 0.1 at wt = acos(0.2); the middle of 2 ns is cycle 3 of 6.4
+    t = (3 + np.arccos(0.2) / (2 * np.pi)) / 3.2e9
+    assert start["xclk.xdiv16.q4"] == pytest.approx(1e9 * t, abs=1e-3)
+    assert start["xclk.outp"] - start["xclk.outn"] == pytest.approx(div.KICK, abs=1e-4)
+    assert set(start) == {"xclk.outp", "xclk.outn", "xclk.xbuf_i.a", "xclk.xdiv16.q4", "vctrl"}
+
+
+def test_snapshot_without_a_crossing_or_the_clock_side_fails():
+    flat = running()
+    flat["xclk.outn"] = flat["xclk.outp"]
+    with pytest.raises(ValueError):
+        div.snapshot(flat)
+    bare = running()
+    del bare["xclk.xbuf_i.a"]
+    with pytest.raises(ValueError):
+        div.snapshot(bare)
+
+
+def write_csv(path, rows):
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def test_start_read_from_its_corner_column(tmp_path):
+    rows = ["node,tt,ss"] + [f"{node},{k / 10:.1f},{1 + k / 10:.1f}" for k, node in
+                             enumerate(("xclk.outp", "xclk.outn", "xclk.ip", "xclk.in", "xclk.xdiv16.q1"))]
+    path = write_csv(tmp_path / "start.csv", rows)
+    assert div.read_start("ss", path)["xclk.in"] == pytest.approx(1.3)
+    assert div.read_start("tt", path)["xclk.outp"] == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("rows", [["node,tt", "xclk.outp,1.1"],
+                                  ["node,tt,ss", "xclk.outp,1.1,x", "xclk.outn,1,1", "xclk.ip,1,1",
+                                   "xclk.in,1,1", "xclk.xdiv16.q1,0,0"],
+                                  ["node,tt,ss", "xclk.outp,1.1,nan", "xclk.outn,1,1", "xclk.ip,1,1",
+                                   "xclk.in,1,1", "xclk.xdiv16.q1,0,0"],
+                                  ["node,tt"]])
+def test_start_that_is_missing_or_garbled_fails(tmp_path, rows):
+    with pytest.raises(ValueError):
+        div.read_start("ss", write_csv(tmp_path / "start.csv", rows))
+
+
+def test_committed_start_covers_every_corner():
+    for corner in ("tt", "ss", "ff"):
+        start = div.read_start(corner)
+        assert start["xclk.outp"] - start["xclk.outn"] == pytest.approx(div.KICK, abs=1e-3)
+        assert all(f"xclk.xbuf_{lane}.a" in start for lane in div.LANES)
+
+
+def test_deck_sets_every_start_node():
+    start = div.read_start("tt")
+    deck = div.netlist(start)
+    for node, value in start.items():
+        assert f"v({node})={value:.5f}" in deck
+    assert f"tran 5e-12 {div.T_STOP:g} 0 5e-12" in deck
 
 
 def test_failed_simulation_exits_nonzero(monkeypatch, capsys):
