@@ -1,0 +1,1 @@
+cd main && signoff run

@@ -1,0 +1,1 @@
+cd main && bash -e -o pipefail -c 'bench'

@@ -1,0 +1,1 @@
+cd main && patch -p1
