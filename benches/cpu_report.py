@@ -69,12 +69,16 @@ def runs(root):
         found.append((record.parent.parent.name, record.parent, "command"))
     for fault in sorted(p for p in root.glob("faults/*") if p.is_dir()):
         nested = sorted(fault.glob("run/spec/*/*/command.log.cmd"))
+        stems = [stem for stem in ("run", "command") if (fault / f"{stem}.log.cmd").exists()]
         if nested:
             found += [(f"fault {fault.name}", record.parent, "command") for record in nested]
-        elif (fault / "run.log.cmd").exists():
-            found.append((f"fault {fault.name}", fault, "run"))
+        elif stems:
+            found.append((f"fault {fault.name}", fault, stems[0]))
         else:
-            raise ValueError(f"{fault}: neither bench runs nor a run.log.cmd")
+            raise ValueError(f"{fault}: neither bench runs nor a command record")
+    # a command fault's check on a clean copy
+    for record in sorted(root.glob("faults/*.log.cmd")):
+        found.append(("fault checks on a clean copy", record.parent, record.name[:-len(".log.cmd")]))
     if not found:
         raise ValueError(f"{root}: no bench runs under spec/ or faults/")
     return found

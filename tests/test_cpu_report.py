@@ -11,7 +11,8 @@ START = 1_800_000_000.0
 # seconds from each command record to its log's last write
 WALL = {"spec/div/tt_sample_1": 60, "spec/div/ss_sample_1": 75, "spec/loop/tt": 720, "spec/logic/tt": 90,
         "faults/logic_release_offset/run/spec/logic/tt": 120}
-FAULT_WALL = {"faults/lpf_series_r_halved": 30, "faults/logic_release_offset": 400}
+FAULT_WALL = {"faults/lpf_series_r_halved/command": 3, "faults/logic_release_offset/run": 400,
+              "faults/clean-0a1b2c3d": 2}
 
 
 def tree(tmp_path):
@@ -21,9 +22,9 @@ def tree(tmp_path):
     for folder, seconds in WALL.items():
         os.utime(root / folder / "command.log.cmd", (START, START))
         os.utime(root / folder / "command.log", (START + seconds, START + seconds))
-    for folder, seconds in FAULT_WALL.items():
-        os.utime(root / folder / "run.log.cmd", (START, START))
-        os.utime(root / folder / "run.log", (START + seconds, START + seconds))
+    for stem, seconds in FAULT_WALL.items():
+        os.utime(root / f"{stem}.log.cmd", (START, START))
+        os.utime(root / f"{stem}.log", (START + seconds, START + seconds))
     return root
 
 
@@ -35,15 +36,18 @@ def test_known_answer(tmp_path):
     assert table["logic"] == {"runs": 1, "cpu": pytest.approx(90.0), "wall": pytest.approx(90.0), "walled": 1}
     # a fault with bench runs counts those, not its wrapper's 400 s
     assert table["fault logic_release_offset"]["cpu"] == pytest.approx(120.0)
-    assert table["fault lpf_series_r_halved"]["cpu"] == pytest.approx(30.0)
+    # a command fault and its run on a clean copy, by their wall time
+    assert table["fault lpf_series_r_halved"] == {"runs": 1, "cpu": pytest.approx(3.0), "wall": pytest.approx(3.0),
+                                                  "walled": 1}
+    assert table["fault checks on a clean copy"]["cpu"] == pytest.approx(2.0)
 
 
 def test_text_totals(tmp_path):
     out = cpu_report.text(cpu_report.report(tree(tmp_path)))
     assert "| div | 2 | 1.2 | 2.2 | 0 |" in out
     assert "| logic | 1 | 1.5 | 1.5 | 1 |" in out
-    # 72 + 960.5 + 90 + 120 + 30 s
-    assert out.splitlines()[-1].startswith("| all | 6 | 21.2 |")
+    # 72 + 960.5 + 90 + 120 + 3 + 2 s
+    assert out.splitlines()[-1].startswith("| all | 7 | 20.8 |")
 
 
 @pytest.mark.parametrize("lines", [["Total CPU time (seconds) = 240.0", "Total elapsed time (seconds) = 300.0"],

@@ -1,0 +1,1 @@
+cd main && bash -eo pipefail -c 'make check-filter'

@@ -1,1 +1,0 @@
-cd main && patch -p1

@@ -1,0 +1,121 @@
+# CI CPU time
+
+The clean-clone sign-off run of commit 2149339 took about 268 single-thread CPU minutes.
+`make cpu-report RUN=<run folder>` (`benches/cpu_report.py`) reads them from the run's logs:
+
+| bench | runs | CPU min | wall min | runs timed by wall only |
+|---|---|---|---|---|
+| div | 30 | 61.5 | 61.5 | 30 |
+| logic | 1 | 2.2 | 2.2 | 1 |
+| loop | 3 | 153.4 | 107.9 | 0 |
+| model | 3 | 15.2 | 20.6 | 0 |
+| vco | 3 | 18.4 | 18.4 | 3 |
+| fault logic_release_offset | 1 | 1.8 | 1.8 | 1 |
+| fault lpf_series_r_halved | 3 | 15.4 | 16.9 | 0 |
+| all | 44 | 267.8 | 229.2 | 35 |
+
+The report adds up the steps a bench times itself (`NAME: X s ngspice CPU, Y s wall`, from
+`fit.Steps` and now `div.py`) and, for each deck run with `rusage all`, ngspice's CPU line or
+else its elapsed line. A run with neither is counted by its wall time, from the command
+record to the last write of its log. Note that the loop bench runs two decks at once, so its
+CPU exceeds its wall time, and that ngspice's elapsed time is wall time, which runs above
+CPU time on a loaded machine. The model bench's own Python time (about 16 s a corner) is
+left out. A missing log or an unreadable time line fails the report.
+
+## Divider bench
+
+The old deck ran 26 ns at steps of 5 ps and judged the lanes from 12 ns. Its CPU goes almost
+all into the transient: about 4 s of netlist parsing, under 1 s of operating point, and 3.7
+Newton iterations a step at a fixed 5 ps (no step is rejected). A larger step does not help.
+At 6.25 ps ngspice's own step control keeps the CPU where it was, and at 10 ps the CPU falls
+by 30 % but quad_error_deg moves by +0.10 and +0.13 deg (ss, seeds 101 and 103).
+
+The 12 ns were settling. The lane buffers' AC-coupled, self-biased inputs take 3 to 4 ns to
+follow a disturbance, and the cold start disturbs them: the 0.4 V tank kick starts the tank
+at nearly twice its running amplitude, the divider's bias is lifted 8 to 9 mV by its first
+cycles, and the ip and in presets sit 10 mV either side of their mean. At ss on seed 101,
+judged over 16 lane cycles from 4, 6, 8 and 10 ns, quad_error_deg read 0.10, 0.05, 0.02 and
+0.006 deg under its value judged from 12 ns.
+
+Presetting the tank's common mode, the CML means, the divider's bias and the buffers' bias
+nodes to their running means (with the split corrected) did not settle the lanes any faster,
+because the first cycles still kick the buffers' inputs by tens of millivolts through their
+feedback resistors. These were one-off decks at ss, tt and ff on seed 101, not kept.
+
+What works is a start on the running waveform. `div.py --write-start` runs the cold start
+without mismatch at a corner, and writes every node of the clock side, its loads, vctrl and
+the two bias lines at one instant of the settled run to `benches/div_start.csv`. The instant
+is where the tank's differential falls through 0.1 V, so the coil's operating-point current,
+0.1 V over its series resistance, is about its running peak. Left out are the bias block, the
+fixed bench nets, the coil's inner nodes and nodes inside kit devices. A mismatch sample
+starts from this nominal state and settles within a few nanoseconds. The lanes are then
+judged over exactly 16 cycles of lane I from 4 ns, one fb period, so that each state of the
+TSPC chain loads lane I equally often; the run stops at 15 ns. The file must be written again
+after any change on the clock side.
+
+fb_mhz now reads whole periods of either edge, since 15 ns may hold only two rising or two
+falling edges. At tt without mismatch it reads 100.5 MHz against 99.6 before, because the old
+figure averaged the VCO's start-up as well.
+
+### Old and new decks on our own seeds
+
+`benches/div_draws.py` with the old deck (commit 2149339) and the new one, schematic, same
+seeds. The sign-off draws played no part.
+
+| corner | seed | old (deg) | new (deg) | new - old |
+|---|---|---|---|---|
+| ss | 101 | 0.8808 | 0.8991 | +0.018 |
+| ss | 102 | 0.6182 | 0.6563 | +0.038 |
+| ss | 103 | 1.498 | 1.519 | +0.021 |
+| ss | 104 | 0.4974 | 0.5001 | +0.003 |
+| ss | 105 | 0.5483 | 0.5565 | +0.008 |
+| ss | 106 | 0.5806 | 0.5686 | -0.012 |
+| tt | 101 | 0.7075 | 0.7051 | -0.002 |
+| tt | 102 | 0.5051 | 0.5284 | +0.023 |
+| tt | 103 | 0.9506 | 0.9586 | +0.008 |
+| tt | 104 | 0.4365 | 0.4333 | -0.003 |
+| tt | 105 | 0.3937 | 0.3954 | +0.002 |
+| tt | 106 | 0.393 | 0.3848 | -0.008 |
+| ff | 101 | 0.4663 | 0.4706 | +0.004 |
+| ff | 102 | 0.3631 | 0.374 | +0.011 |
+| ff | 103 | 0.5934 | 0.6056 | +0.012 |
+
+Every draw moves by less than 0.04 deg. At ss the new deck reads 0.013 deg higher on average.
+Part of the gap is the old window, 22.5 lane cycles, which does not hold whole fb periods: in
+a 40 ns run at ss on seed 101, 14 ns windows starting between 12 and 25 ns read 0.8775 to
+0.8844 deg. A nominal tt run under `signoff sim` reads 0.0034 deg.
+
+### CPU of a sample
+
+| measure | old deck | new deck |
+|---|---|---|
+| Newton iterations, tt seed 102 | 19783 (5208 steps) | 11312 (3008 steps) |
+| ngspice CPU, ss seed 101, both decks at once | 71.7 s | 42.6 s |
+| ngspice CPU, tt seed 102, run one after the other, twice | 63.5 s, 71.2 s | 44.5 s, 44.7 s |
+
+The machine was shared with other simulations, which moved the CPU time of a run by up to
+15 %. The iteration count, which load does not move, falls by 43 %, and with the same 4 to 5 s
+of parsing a sample costs about 40 % less. At the CI run's rate the 30 samples would take about
+37 CPU minutes in place of 61.5.
+
+## Filter fault
+
+The lpf fault used to rerun the whole model bench at every corner (15.4 CPU minutes in that
+run). It now runs `make check-filter` (`benches/check_filter.py`), which fits `lpf` from its
+AC run at tt and puts it in the sampled loop with the model bench's typical pump current,
+Kvco and line delay from that CI run (999.6 uA, 71.85 MHz/V, 9.991 ns). The check holds the
+bandwidth rows' 3 to 5 MHz and takes under 2 s.
+
+| tree | filter_bw_mhz | result |
+|---|---|---|
+| clean | 3.794 | passes (the model bench read 3.793 at tt) |
+| `tests/faults/lpf_series_r_halved.patch` applied to a copy | 2.031 | fails, "loop bandwidth 2.031 MHz outside 3 to 5 MHz" |
+
+The check sees the filter only. A fault in the pump or the VCO is left to the model bench.
+
+## Test suite
+
+`make test` (513 tests) takes 85 s wall and 110 s CPU. With `OPENBLAS_NUM_THREADS=1` it takes
+80 s CPU, so threaded BLAS spins about 30 s on other cores. The slowest
+test takes 9.8 s (`test_fit.py::test_model_figures_from_the_blocks`); none takes over 20 s,
+so none was cut.
