@@ -177,7 +177,10 @@ def read_start(corner, path=START_FILE):
         raise ValueError(f"{path}: no start for corner {corner!r}")
     start = {}
     for row in rows:
-        value = float(row[corner])
+        try:
+            value = float(row[corner])
+        except (TypeError, ValueError):
+            value = np.nan
         if not np.isfinite(value) or abs(value) > 5:
             raise ValueError(f"{path}: {row['node']} at {corner} reads {row[corner]!r}")
         start[row["node"]] = value

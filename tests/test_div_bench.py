@@ -280,6 +280,8 @@ def test_start_read_from_its_corner_column(tmp_path):
                                    "xclk.in,1,1", "xclk.xdiv16.q1,0,0"],
                                   ["node,tt,ss", "xclk.outp,1.1,nan", "xclk.outn,1,1", "xclk.ip,1,1",
                                    "xclk.in,1,1", "xclk.xdiv16.q1,0,0"],
+                                  ["node,tt,ss", "xclk.outp,1.1", "xclk.outn,1,1", "xclk.ip,1,1",
+                                   "xclk.in,1,1", "xclk.xdiv16.q1,0,0"],
                                   ["node,tt"]])
 def test_start_that_is_missing_or_garbled_fails(tmp_path, rows):
     with pytest.raises(ValueError):
