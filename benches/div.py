@@ -15,9 +15,9 @@ from spicerun import Sim, SimulationError, control, figure, read_wrdata  # noqa:
 
 BAND = 8                       # mid-band code, b3 high
 VCTRL = 0.9                    # mid-range control voltage
-T_SETTLE = 4e-9                # lanes judged from here on
-JUDGED_CYCLES = 16             # lane I cycles judged, one fb period: each TSPC state loads lane I equally
-T_STOP = 15e-9                 # 16 cycles of 625 ps and the other lanes' edges in the last
+T_SETTLE = 6e-9                # lanes judged from here on
+JUDGED_CYCLES = 12             # lane I cycles judged
+T_STOP = 14.3e-9               # 12 cycles of 625 ps and the other lanes' edges in the last
 STEP = 5e-12                   # 60 steps a VCO cycle; 2 ps moves quad_error_deg by under 0.001 deg
 KICK = 0.1                     # tank's differential at the start (V), about its running energy through the coil
 # Rewrite the start (div.py --write-start, one corner a run) after any change on the clock

@@ -128,15 +128,16 @@ def late_q_after(t_late, degrees=3.0):
     return data
 
 
-def test_only_sixteen_cycles_from_the_start_of_judging_count():
-    # 17 cycles of 625 ps after 4 ns: an error from there on is outside the judged span
-    assert div.figures(late_q_after(div.T_SETTLE + 17 / F_LANE), VDD)["quad_error_deg"] == pytest.approx(0.0, abs=0.05)
+def test_only_the_judged_cycles_count():
+    # an error from one cycle past the judged ones on is outside the judged span
+    late = div.T_SETTLE + (div.JUDGED_CYCLES + 1) / F_LANE
+    assert div.figures(late_q_after(late), VDD)["quad_error_deg"] == pytest.approx(0.0, abs=0.05)
     assert div.figures(late_q_after(div.T_SETTLE), VDD)["quad_error_deg"] == pytest.approx(3.0, abs=0.05)
 
 
 def test_a_run_too_short_for_the_judged_cycles_fails():
     data = bench()
-    keep = data["time"] < div.T_SETTLE + 12 / F_LANE
+    keep = data["time"] < div.T_SETTLE + (div.JUDGED_CYCLES - 2) / F_LANE
     with pytest.raises(ValueError):
         div.figures({name: column[keep] for name, column in data.items()}, VDD)
 

@@ -47,54 +47,66 @@ without mismatch at a corner, and writes every node of the clock side, its loads
 the two bias lines at one instant of the settled run to `benches/div_start.csv`. The instant
 is where the tank's differential falls through 0.1 V, so the coil's operating-point current,
 0.1 V over its series resistance, is about its running peak. Left out are the bias block, the
-fixed bench nets, the coil's inner nodes and nodes inside kit devices. A mismatch sample
-starts from this nominal state and settles within a few nanoseconds. The lanes are then
-judged over exactly 16 cycles of lane I from 4 ns, one fb period, so that each state of the
-TSPC chain loads lane I equally often; the run stops at 15 ns. The file must be written again
-after any change on the clock side.
+fixed bench nets, the coil's inner nodes and nodes inside kit devices. The file must be
+written again after any change on the clock side.
 
-fb_mhz now reads whole periods of either edge, since 15 ns may hold only two rising or two
-falling edges. At tt without mismatch it reads 100.5 MHz against 99.6 before, because the old
-figure averaged the VCO's start-up as well.
+A mismatch sample starts from this nominal state, and its own buffers' bias points lie a few
+millivolts away, which again settles over 3 to 4 ns. The lanes are judged over 12 cycles of
+lane I from 6 ns, and the run stops at 14.3 ns. In settled runs (40 ns, ss seeds 101, 107
+and 109, tt seed 101, windows starting between 14 and 24 ns) 12-cycle windows spread by
+0.001 to 0.013 deg (sigma) and 16-cycle windows by 0.001 to 0.008 deg, so 12 cycles were
+kept and the time went to settling. Judging 16 cycles from 4 ns in a 15 ns run was tried
+first and missed on seed 107 at ss by 0.061 deg.
+
+fb_mhz now reads whole periods of either edge, since the run holds only two falling edges
+(near 3 and 13 ns at every corner). At tt without mismatch it reads 100.5 MHz against 99.6
+before, because the old figure averaged the VCO's start-up as well.
 
 ### Old and new decks on our own seeds
 
 `benches/div_draws.py` with the old deck (commit 2149339) and the new one, schematic, same
-seeds. The sign-off draws played no part.
+seeds. The new figures were read from the 15 ns runs of the first try, judged as the final
+deck judges them. Seeds 102 and 107 at ss and 102 at tt were run again with the final deck and
+gave the same figures to 0.0001 deg. The sign-off draws played no part.
 
 | corner | seed | old (deg) | new (deg) | new - old |
 |---|---|---|---|---|
-| ss | 101 | 0.8808 | 0.8991 | +0.018 |
-| ss | 102 | 0.6182 | 0.6563 | +0.038 |
-| ss | 103 | 1.498 | 1.519 | +0.021 |
-| ss | 104 | 0.4974 | 0.5001 | +0.003 |
-| ss | 105 | 0.5483 | 0.5565 | +0.008 |
-| ss | 106 | 0.5806 | 0.5686 | -0.012 |
-| tt | 101 | 0.7075 | 0.7051 | -0.002 |
-| tt | 102 | 0.5051 | 0.5284 | +0.023 |
-| tt | 103 | 0.9506 | 0.9586 | +0.008 |
-| tt | 104 | 0.4365 | 0.4333 | -0.003 |
-| tt | 105 | 0.3937 | 0.3954 | +0.002 |
-| tt | 106 | 0.393 | 0.3848 | -0.008 |
-| ff | 101 | 0.4663 | 0.4706 | +0.004 |
-| ff | 102 | 0.3631 | 0.374 | +0.011 |
-| ff | 103 | 0.5934 | 0.6056 | +0.012 |
+| ss | 101 | 0.8808 | 0.8943 | +0.013 |
+| ss | 102 | 0.6182 | 0.6385 | +0.020 |
+| ss | 103 | 1.498 | 1.508 | +0.010 |
+| ss | 104 | 0.4974 | 0.4977 | +0.000 |
+| ss | 105 | 0.5483 | 0.5394 | -0.009 |
+| ss | 106 | 0.5806 | 0.5740 | -0.007 |
+| ss | 107 | 0.3717 | 0.3342 | -0.038 |
+| ss | 108 | 0.3114 | 0.3149 | +0.003 |
+| ss | 109 | 0.4672 | 0.4373 | -0.030 |
+| ss | 110 | 0.3751 | 0.3886 | +0.014 |
+| ss | 111 | 1.722 | 1.721 | -0.001 |
+| ss | 112 | 0.7075 | 0.7106 | +0.003 |
+| tt | 101 | 0.7075 | 0.7079 | +0.000 |
+| tt | 102 | 0.5051 | 0.5199 | +0.015 |
+| tt | 103 | 0.9506 | 0.9581 | +0.008 |
+| tt | 104 | 0.4365 | 0.4362 | -0.000 |
+| tt | 105 | 0.3937 | 0.3938 | +0.000 |
+| tt | 106 | 0.3930 | 0.3885 | -0.005 |
+| ff | 101 | 0.4663 | 0.4671 | +0.001 |
+| ff | 102 | 0.3631 | 0.3713 | +0.008 |
+| ff | 103 | 0.5934 | 0.6055 | +0.012 |
 
-Every draw moves by less than 0.04 deg. At ss the new deck reads 0.013 deg higher on average.
-Part of the gap is the old window, 22.5 lane cycles, which does not hold whole fb periods: in
-a 40 ns run at ss on seed 101, 14 ns windows starting between 12 and 25 ns read 0.8775 to
-0.8844 deg. A nominal tt run under `signoff sim` reads 0.0034 deg.
+Every draw moves by less than 0.04 deg. The largest gaps are the slowest draws to settle: in a
+40 ns run of the old deck, seed 107 at ss settles at 0.3685 deg and seed 109 at 0.4640 (16-cycle
+windows from 14 to 24 ns), so the old deck read them 0.003 deg high and the new one reads them
+0.034 and 0.027 deg low. A nominal tt run under `signoff sim` reads 0.0034 deg.
 
 ### CPU of a sample
 
 | measure | old deck | new deck |
 |---|---|---|
-| Newton iterations, tt seed 102 | 19783 (5208 steps) | 11312 (3008 steps) |
-| ngspice CPU, ss seed 101, both decks at once | 71.7 s | 42.6 s |
-| ngspice CPU, tt seed 102, run one after the other, twice | 63.5 s, 71.2 s | 44.5 s, 44.7 s |
+| Newton iterations, tt seed 103 | 19882 (5208 steps) | 10687 (2868 steps) |
+| ngspice CPU, seed 103, old decks at tt and ss beside the new ones run one after the other | 68.6 s tt, 64.7 s ss | 40.9 s tt, 36.8 s ss |
 
 The machine was shared with other simulations, which moved the CPU time of a run by up to
-15 %. The iteration count, which load does not move, falls by 43 %, and with the same 4 to 5 s
+15 %. The iteration count, which load does not move, falls by 46 %, and with the same 4 to 5 s
 of parsing a sample costs about 40 % less. At the CI run's rate the 30 samples would take about
 37 CPU minutes in place of 61.5.
 
