@@ -22,6 +22,11 @@ CPU exceeds its wall time, and that ngspice's elapsed time is wall time, which r
 CPU time on a loaded machine. The model bench's own Python time (about 16 s a corner) is
 left out. A missing log or an unreadable time line fails the report.
 
+With the divider deck and the filter fault below, the same run would take about 228 CPU
+minutes (div about 37, the lpf fault and its clean check under 0.2). The loop bench's 153
+minutes remain the bulk. The estimate scales the divider's share by its iteration count and
+was not measured in a whole run.
+
 ## Divider bench
 
 The old deck ran 26 ns at steps of 5 ps and judged the lanes from 12 ns. Its CPU goes almost
