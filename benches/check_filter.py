@@ -10,18 +10,21 @@ from model.loop import LoopParams, bandwidth_hz  # noqa: E402
 from spicerun import Sim, SimulationError  # noqa: E402
 
 # TYPICAL PUMP, VCO AND LINE
-# The model bench's figures at tt in the clean-clone sign-off run of commit 2149339
-# (icp_ua, kvco_mhz_per_v, line_delay_ns). Only the filter is simulated here.
+# The model bench's figures at tt, `signoff sim signoff/ribspur.toml model --corner tt` on
+# commit f0b2640 (icp_ua, kvco_mhz_per_v, line_delay_ns, c_pump_pf, c_vco_pf). Only the
+# filter is simulated here.
 ICP = 999.6e-6
 KVCO = 71.85e6
 DELAY = 9.991e-9
+C_PUMP = 0.5554e-12
+C_VCO = 0.5945e-12
 BW_MIN = 3e6
 BW_MAX = 5e6
 
 
 def bandwidth(values, icp=ICP, kvco=KVCO, delay=DELAY):
     """Closed-loop -3 dB bandwidth (Hz) of the sampled loop with these filter values."""
-    return bandwidth_hz(LoopParams(icp=icp, kvco=kvco, delay=delay, **values))
+    return bandwidth_hz(LoopParams(icp=icp, kvco=kvco, delay=delay, c_pump=C_PUMP, c_vco=C_VCO, **values))
 
 
 def verdict(values, bw):

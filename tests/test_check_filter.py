@@ -3,12 +3,12 @@ import pytest
 import check_filter
 from spicerun import SimulationError
 
-# lpf at tt as the model bench fitted it in the clean-clone sign-off run, which read 3.793 MHz
+# lpf at tt as the model bench fitted it in its tt run on commit f0b2640, which read 3.713 MHz
 TT = {"r": 6589.7, "c": 79.997e-12, "c1": 0.35370e-12, "r2": 2488.8, "c2": 0.70400e-12}
 
 
 def test_typical_filter_reads_the_model_bench_bandwidth():
-    assert check_filter.bandwidth(TT) / 1e6 == pytest.approx(3.793, rel=0.005)
+    assert check_filter.bandwidth(TT) / 1e6 == pytest.approx(3.713, rel=0.005)
 
 
 def test_typical_filter_passes():
