@@ -34,6 +34,17 @@ package ribspur_pkg;
   localparam int FB_TIMEOUT_CYCLES = 150;      // two lock windows
   localparam int COUNT_BITS = 12;              // feedback cycles
 
+  // PFD RELEASE
+  // Release offset from the feedback's lateness behind the reference (3 - fine): T/2 for
+  // lateness bins 0 and 3, 3T/4 for bin 1, T/4 for bin 2.
+  function automatic logic [1:0] release_offset(input logic [1:0] quarters_since_rise);
+    case (quarters_since_rise)
+      2'd2:    return 2'd3;
+      2'd1:    return 2'd1;
+      default: return 2'd2;
+    endcase
+  endfunction
+
   typedef enum logic [3:0] {
     S_RESET     = 4'd0,
     S_BIAS      = 4'd1,

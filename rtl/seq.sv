@@ -80,16 +80,6 @@ module seq
     return value < 0 ? 16'(-value) : 16'(value);
   endfunction
 
-  // Release offset from the feedback's lateness behind the reference (3 - fine): T/2 for
-  // lateness bins 0 and 3, 3T/4 for bin 1, T/4 for bin 2.
-  function automatic logic [1:0] release_offset(input logic [1:0] quarters_since_rise);
-    case (quarters_since_rise)
-      2'd2:    return 2'd3;
-      2'd1:    return 2'd1;
-      default: return 2'd2;
-    endcase
-  endfunction
-
   function automatic logic [4:0] pick_trim(input logic [1:0] phase, input logic [4:0] t1, t3, t4);
     case (phase)
       2'd0:    return t1;
