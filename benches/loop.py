@@ -15,6 +15,7 @@ sys.path.insert(0, str(HERE.parent))
 
 import fit  # noqa: E402
 import measure  # noqa: E402
+import rtl_release  # noqa: E402
 from blocks import cap_side  # noqa: E402
 from lpf_budget import C_PUMP, C_VCO  # noqa: E402
 from model.loop import ZLoop  # noqa: E402
@@ -31,10 +32,9 @@ CYCLES = 20                    # reference cycles judged for lock
 
 # SETTLING RUN: reference side on transistors, behavioural VCO and dividers
 INITIAL_ERROR = 1.08e-9        # feedback behind the reference at the first compare
-SETTLE_STOP = 650e-9           # vctrl is still flattening at ss until about 0.6 us
+SETTLE_STOP = 700e-9           # vctrl is still flattening at ss until about 0.6 us after the first compare
 SETTLE_STEP = 20e-12
 SETTLE_REF = 2e-9              # first reference edge
-SETTLE_COMPARE = 12e-9         # reference edge of the first compare
 FB_EDGE = 60e-12               # 10-90 % edge of the behavioural divider
 FB_SOURCE = 1e3                # its output resistance, near the TSPC stage's
 
@@ -45,7 +45,7 @@ LOCKED_STEP = 6.25e-12         # 50 steps a VCO cycle
 CM_RUN = 12e-9                 # pump held off: the tank's running common mode
 PRE_RUN = 40e-9                # pump held off, tank started on it: frequency and feedback edges
 SETTLED = 12e-9                # the VCO swing has built up by then
-FIRST_COMPARE = 32e-9          # earliest feedback edge of the first compare, two settled periods on
+FIRST_COMPARE = 32e-9          # feedback edge that places the reference, two settled periods on
 FB_PERIOD_LIMIT = 1e-12        # feedback period off 10 ns over those two periods, at most
 FIRST_REF = 0.2e-9             # earliest first reference edge
 PRE_REF_DELAY = 5e-9           # first reference edge of the pre-run
@@ -106,13 +106,36 @@ def static_controls(pump_on, band=None):
             *[f"r_{port} {'hi' if value else 'lo'} {port} 1k" for port, value in static.items()]]
 
 
-def reference_and_releases(ref_delay, releases):
-    return ["* REFERENCE, 50 ohm source with 50 ps edges",
-            f"vref ref_src 0 pulse(0 {{vdd}} {ref_delay:.6e} 50p 50p 4.95n 10n)",
-            "rref ref_src ref 50",
-            "* PFD RESETS, RELEASED IN TAP ORDER",
-            *[f"v_pfd_rst{k} pfd_rst{k} 0 pwl(0 {{vdd}} {t:.12e} {{vdd}} {t + 50e-12:.12e} 0)"
-              for k, t in enumerate(releases, start=1)]]
+def reference_and_releases(ref_delay, judge_from=None):
+    """The reference, and the PFD resets from the RTL on the logic's pins, or held through 1k
+    when judge_from is None (pre-runs with the pump off)."""
+    lines = ["* REFERENCE, 50 ohm source with 50 ps edges",
+             f"vref ref_src 0 pulse(0 {{vdd}} {ref_delay:.6e} 50p 50p 4.95n 10n)",
+             "rref ref_src ref 50"]
+    if judge_from is None:
+        return lines + ["* PFD RESETS HELD", *[f"r_pfd_rst{k} hi pfd_rst{k} 1k" for k in range(1, PHASES + 1)]]
+    nodes = {"ref": "ref", "fb": "fb", "late": "late",
+             **{f"{side}{k}": f"tap_{side}{k}" for side in "rf" for k in range(1, PHASES + 1)}}
+    return lines + rtl_release.release_lines(nodes, judge_from)
+
+
+def judge_time(start, ref_delay, period=PERIOD):
+    """Half-way between the first reference edge at or after `start` and the next one."""
+    return ref_delay + (np.ceil((start - ref_delay) / period) + 0.5) * period
+
+
+def rtl_releases(data, vdd, level, planned, run):
+    """PFD releases read from the run's resets, the first compare, and what the RTL drove.
+
+    The first compare must come at the reference edge planned from the package's counts.
+    """
+    releases = rtl_release.read_releases(data, vdd)
+    taps = [rising(data, f"v({level}r{k})", vdd) for k in range(1, PHASES + 1)]
+    first = rtl_release.first_compare(releases, rising(data, "v(ref)", vdd), taps)
+    if abs(first - planned) > PERIOD / 4:
+        raise RuntimeError(f"{run}: first compare at {first:.4e} s, planned at {planned:.4e} s")
+    offset, late_seen = rtl_release.release_state(data, vdd)
+    return releases, first, offset, late_seen
 
 
 def transient(ic, probes, t_stop, step, name, currents):
@@ -135,7 +158,7 @@ def loop_ic(prefix, vctrl, offset, vdl, vdd):
 
 
 # SETTLING RUN
-def settle_deck(presets, ic, ref_delay, fb_phase, releases, t_stop, name, probes):
+def settle_deck(presets, ic, ref_delay, fb_phase, judge_from, t_stop, name, probes):
     """`ribspur_loop` on transistors, closed by a behavioural VCO and divide-by-32.
 
     The VCO is the corner's own fit from the vco bench (band, vctrl at 3.2 GHz and Kvco
@@ -145,7 +168,7 @@ def settle_deck(presets, ic, ref_delay, fb_phase, releases, t_stop, name, probes
     slope = 2.2 / (2 * np.pi * FB_EDGE / PERIOD)
     lines = [
         *supplies(LOOP_SUPPLIES),
-        *reference_and_releases(ref_delay, releases),
+        *reference_and_releases(ref_delay, judge_from),
         *static_controls(True),
         f".include {HERE / 'logic_load.spice'}",
         "* DEVICE UNDER TEST",
@@ -177,76 +200,42 @@ def fb_phase_for(edge):
 
 
 def settling_run(sim, presets, offset, log):
-    """Pre-run for the taps, then the settling transient; returns data and releases."""
+    """The settling transient, released by the RTL; returns data, releases and the first compare.
+
+    The behavioural VCO starts at 3.2 GHz, so every feedback edge comes INITIAL_ERROR behind
+    its reference edge until the first compare, wherever the RTL puts it.
+    """
     ref_delay = SETTLE_REF
-    compare = SETTLE_COMPARE
-    fb_phase = fb_phase_for(compare + INITIAL_ERROR)
+    fb_phase = fb_phase_for(ref_delay + INITIAL_ERROR)
     ic = loop_ic("xloop.", presets["vctrl"], offset, presets["vdl"], sim.vdd)
     probes = (["v(ref)", "v(fb)", "v(vctrl)", "v(xloop.vdl)", "v(xloop.cp_out)", "v(xloop.xlpf.vz)"]
-              + taps("") + pump_nodes("xloop."))
-    never = [1.0] * PHASES
-    sim.run("settle_pre", "ribspur reference side, pump off",
-            settle_deck(presets, ic, ref_delay, fb_phase, never, compare + 1.5 * PERIOD, "settle_pre",
-                        ["v(ref)", "v(fb)"] + taps("")), top=True)
-    pre = read_wrdata(sim.path("settle_pre.txt"))
-    r_first, f_first = first_pairs(pre, "", compare, INITIAL_ERROR, sim.vdd)
-    releases = release_times(r_first, f_first)
-    print(f"settling run: r_k {np.round(np.array(r_first) * 1e9, 3)} ns, f_k {np.round(np.array(f_first) * 1e9, 3)} ns, "
-          f"releases {np.round(releases * 1e9, 3)} ns", file=log, flush=True)
+              + taps("") + pump_nodes("xloop.") + rtl_release.PROBES)
+    judge_from = judge_time(SETTLE_STOP - CYCLES * PERIOD, ref_delay)
     start = time.time()
     sim.run("settle_main", "ribspur reference side closed by a behavioural VCO",
-            settle_deck(presets, ic, ref_delay, fb_phase, releases, SETTLE_STOP, "settle_main", probes), top=True)
+            settle_deck(presets, ic, ref_delay, fb_phase, judge_from, SETTLE_STOP, "settle_main", probes), top=True)
     minutes = (time.time() - start) / 60
     data = read_wrdata(sim.path("settle_main.txt"))
     if data["time"][-1] < 0.99 * SETTLE_STOP:
         raise RuntimeError(f"settling run stopped at {data['time'][-1]:.3e} s")
-    return data, releases, compare, minutes
-
-
-def first_pairs(data, prefix, compare, error, vdd):
-    """r_k and f_k of each PFD's first compared pair, both lines' taps of the reference edge at `compare`."""
-    r_first, f_first = [], []
-    for k in range(1, PHASES + 1):
-        r = rising(data, f"v({prefix}r{k})", vdd)
-        f = rising(data, f"v({prefix}f{k})", vdd)
-        if r.size < 1 or f.size < 1:
-            raise RuntimeError(f"tap {k} of a line gave no edge")
-        # tap k's edge for this reference edge is the one nearest k quarter periods on
-        r_k = r[np.argmin(np.abs(r - compare - k * PERIOD / PHASES))]
-        r_first.append(r_k)
-        f_first.append(f[np.argmin(np.abs(f - r_k - error))])
-    return r_first, f_first
+    planned = ref_delay + rtl_release.compare_edge() * PERIOD
+    releases, compare, release_offset, late_seen = rtl_releases(data, sim.vdd, "", planned, "settling run")
+    print(f"settling run: RTL offset {release_offset}, releases {np.round(releases * 1e9, 3)} ns, first compare "
+          f"{compare * 1e9:.3f} ns, late seen {late_seen}", file=log, flush=True)
+    return data, releases, compare, late_seen, minutes
 
 
 def rising(data, probe, vdd):
     return measure.crossings(data["time"], data[probe], 0.5 * vdd, "rise")
 
 
-def release_times(r_first, f_first, period=PERIOD):
-    """Release of each PFD, half-way between the earlier edge of its first compared pair and the
-    later edge of the pair before, so at least a quarter period from both of its inputs' edges.
-
-    A PFD whose flop precharges only while its input is low misses an edge that comes soon
-    after its release and takes the next one as its first, a cycle away.
-    """
-    r = np.asarray(r_first, dtype=float)
-    f = np.asarray(f_first, dtype=float)
-    if r.shape != f.shape or r.size == 0:
-        raise ValueError("r_first and f_first: expected equal, non-empty lists")
-    error = f - r
-    if np.any(np.abs(error) >= period / 2):
-        raise ValueError(f"first compare errors {error} s reach half a period; no instant is a "
-                         "quarter period from both edges")
-    return (r + f - period) / 2           # (T - |e|)/2 from both edges
-
-
 # TEN CYCLES ON THE WHOLE DECK
-def whole_deck(presets, ic, ref_delay, releases, pump_on, t_stop, name, probes):
+def whole_deck(presets, ic, ref_delay, judge_from, pump_on, t_stop, name, probes):
     """Sources, lane loads, presets and the transient of `ribspur_top`."""
     lines = [
         f".include {HERE / 'lane_load.spice'}",
         *supplies(LOOP_SUPPLIES + CLOCK_SUPPLIES + ("load",)),
-        *reference_and_releases(ref_delay, releases),
+        *reference_and_releases(ref_delay, judge_from),
         *static_controls(pump_on, presets["band"]),
         f".include {HERE / 'logic_load.spice'}",
         "* DEVICE UNDER TEST, LANE AND LOGIC LOADS",
@@ -277,9 +266,8 @@ def whole_ic(sim, vctrl, offset, vdl, tank_cm=None):
 def tank_mode(sim, presets, log):
     """The tank's common mode while it oscillates at the preset vctrl (V), from a short pre-run."""
     probes = ["v(xtop.xclock.outp)", "v(xtop.xclock.outn)"]
-    never = [1.0] * PHASES
     sim.run("locked_cm", "ribspur whole deck, pump off, tank start",
-            whole_deck(presets, whole_ic(sim, presets["vctrl"], 0.0, presets["vdl"]), PRE_REF_DELAY, never,
+            whole_deck(presets, whole_ic(sim, presets["vctrl"], 0.0, presets["vdl"]), PRE_REF_DELAY, None,
                        False, CM_RUN, "locked_cm", probes), top=True)
     data = read_wrdata(sim.path("locked_cm.txt"))
     if data["time"][-1] < 0.99 * CM_RUN:
@@ -290,19 +278,18 @@ def tank_mode(sim, presets, log):
 
 
 def place_reference(sim, presets, tank_cm, log):
-    """vctrl, reference delay and PFD releases that start the whole deck in lock.
+    """vctrl, reference delay and first compare that start the whole deck in lock.
 
     The pre-run starts as the ten cycles will, with the tank kicked about its running common
     mode, and gives the whole deck's VCO frequency at the VCO bench's vctrl (the lane buffers,
-    divider and wires pull it from that bench's figure), the divider's edges and the master
-    taps' delays from their reference edges.
+    divider and wires pull it from that bench's figure) and the divider's edges. The first
+    compare comes where the RTL's release puts it, a whole number of periods after the
+    feedback edge that places the reference.
     """
-    prefix = "xtop."
-    probes = ["v(ref)", "v(fb)", "v(lane_i)"] + taps(prefix)[:PHASES]
-    never = [1.0] * PHASES
+    probes = ["v(ref)", "v(fb)", "v(lane_i)"]
     sim.run("locked_pre", "ribspur whole deck, pump off",
             whole_deck(presets, whole_ic(sim, presets["vctrl"], 0.0, presets["vdl"], tank_cm), PRE_REF_DELAY,
-                       never, False, PRE_RUN, "locked_pre", probes), top=True)
+                       None, False, PRE_RUN, "locked_pre", probes), top=True)
     pre = read_wrdata(sim.path("locked_pre.txt"))
     if pre["time"][-1] < 0.99 * PRE_RUN:
         raise RuntimeError(f"locked_pre: stopped at {pre['time'][-1]:.3e} s")
@@ -316,40 +303,30 @@ def place_reference(sim, presets, tank_cm, log):
     # VCO's frequency: at 3.2 GHz an edge comes f_vco / F_VCO as late as in the pre-run.
     fb_pre = fb[np.searchsorted(fb, FIRST_COMPARE)] if fb[-1] >= FIRST_COMPARE else fb[-1] + PERIOD
     fb_edge = fb_pre * f_vco / F_VCO
-    ref_edge = fb_edge - LOCKED_ERROR
-    ref_delay = ref_edge - PERIOD * np.floor((ref_edge - FIRST_REF) / PERIOD)
-    # master taps as delays from the reference edge before them; the release margin is a
-    # quarter period, far above their drift between the two runs
-    delays = []
-    for k in range(1, PHASES + 1):
-        r = rising(pre, f"v({prefix}r{k})", sim.vdd)
-        if r.size < 1:
-            raise RuntimeError(f"locked_pre: master tap {k} gave no edge")
-        # the tap's edge for the last but one reference edge is the one nearest k quarter periods on
-        nearest = r[np.argmin(np.abs(r - ref[-2] - k * PERIOD / PHASES))]
-        delays.append(nearest - ref[-2])
-    r_first = ref_edge + np.array(delays)
-    releases = release_times(r_first, r_first + LOCKED_ERROR)
+    ref_delay = fb_edge - LOCKED_ERROR - PERIOD * np.floor((fb_edge - LOCKED_ERROR - FIRST_REF) / PERIOD)
+    ref_edge = ref_delay + rtl_release.compare_edge() * PERIOD
     print(f"locked pre-run: VCO {f_vco / 1e9:.5f} GHz at vctrl {presets['vctrl']:.4f} V, preset vctrl "
-          f"{vctrl:.4f} V, first compare {ref_edge * 1e9:.3f} ns, tap delays "
-          f"{np.round(np.array(delays) * 1e9, 3)} ns, releases {np.round(releases * 1e9, 3)} ns", file=log, flush=True)
-    return vctrl, ref_delay, ref_edge, releases
+          f"{vctrl:.4f} V, first compare planned at {ref_edge * 1e9:.3f} ns", file=log, flush=True)
+    return vctrl, ref_delay, ref_edge
 
 
-def locked_run(sim, presets, tank_cm, vctrl, ref_delay, ref_edge, releases):
+def locked_run(sim, presets, tank_cm, vctrl, ref_delay, ref_edge, log):
     """Ten reference cycles of the whole deck from lock with feedback LOCKED_ERROR late."""
     t_stop = ref_edge + (LOCKED_CYCLES - 0.5) * PERIOD + 0.5e-9
     probes = (["v(ref)", "v(fb)", "v(vctrl)", "v(late)", "v(xtop.xloop.cp_out)", "v(xtop.xloop.xlpf.vz)"]
-              + taps("xtop.") + pump_nodes("xtop.xloop."))
+              + taps("xtop.") + pump_nodes("xtop.xloop.") + rtl_release.PROBES)
     start = time.time()
     sim.run("locked_main", "ribspur whole deck, ten cycles from lock",
-            whole_deck(presets, whole_ic(sim, vctrl, 0.0, presets["vdl"], tank_cm), ref_delay, releases, True,
-                       t_stop, "locked_main", probes), top=True)
+            whole_deck(presets, whole_ic(sim, vctrl, 0.0, presets["vdl"], tank_cm), ref_delay,
+                       ref_edge + PERIOD / 2, True, t_stop, "locked_main", probes), top=True)
     minutes = (time.time() - start) / 60
     data = read_wrdata(sim.path("locked_main.txt"))
     if data["time"][-1] < 0.99 * t_stop:
         raise RuntimeError(f"locked run stopped at {data['time'][-1]:.3e} s")
-    return data, minutes
+    releases, _, release_offset, late_seen = rtl_releases(data, sim.vdd, "xtop.", ref_edge, "ten cycles")
+    print(f"ten cycles: RTL offset {release_offset}, releases {np.round(releases * 1e9, 3)} ns, late seen "
+          f"{late_seen}", file=log, flush=True)
+    return data, late_seen, minutes
 
 
 def ten_cycles(data, vdd, first_compare, vctrl_preset, cycles=LOCKED_CYCLES, period=PERIOD):
@@ -455,8 +432,12 @@ def fb_period_error(data, vdd, compare, cycles=2, period=PERIOD):
     return float((edges[-1] - edges[-1 - cycles]) / cycles - period)
 
 
-def analyse(data, vdd, releases, level="", pumps="xloop."):
-    """Skews of the four PFDs after their release, lock over the last cycles and settling."""
+def analyse(data, vdd, releases, late_seen, level="", pumps="xloop."):
+    """Skews of the four PFDs after their release, lock over the last cycles and settling.
+
+    `releases` are read from the run's own resets, and `late_seen` is what the RTL's late flop
+    saw over the last cycles; a run in which it saw late is not locked.
+    """
     t = data["time"]
     skews = []
     for k in range(1, PHASES + 1):
@@ -476,7 +457,7 @@ def analyse(data, vdd, releases, level="", pumps="xloop."):
     start = skews[first][0][0]
     settles = [measure.settle_time(times, values, SKEW_LIMIT) for times, values in skews]
     settle = None if any(s is None for s in settles) else max(settles) - start
-    return {"locked": int(lock["locked"] and not wrong), "wrong_cycle_pfds": len(wrong),
+    return {"locked": int(lock["locked"] and not wrong and not late_seen), "wrong_cycle_pfds": len(wrong),
             "init_error_ns": skews[first][1][0] * 1e9,
             "settle_us": (settle * 1e6) if settle is not None else (t_end - start) * 1e6,
             "worst_skew_ps": lock["worst_skew"] * 1e12,
@@ -536,17 +517,18 @@ def main():
           file=log, flush=True)
 
     tank_cm = tank_mode(sim, presets, log)
-    vctrl, ref_delay, ref_edge, releases = place_reference(sim, presets, tank_cm, log)
+    rtl_release.compile_release(sim.dir)
+    vctrl, ref_delay, ref_edge = place_reference(sim, presets, tank_cm, log)
     # the behavioural VCO keeps the corner's Kvco and meets 3.2 GHz where the whole deck does
     settle_presets = dict(presets, vctrl=vctrl)
     with ThreadPoolExecutor(max_workers=2) as pool:
         settle_job = pool.submit(settling_run, sim, settle_presets, offset, log)
         locked_job = None if args.skip_locked else pool.submit(
-            locked_run, sim, presets, tank_cm, vctrl, ref_delay, ref_edge, releases)
-        data, settle_releases, first_ref, settle_minutes = settle_job.result()
+            locked_run, sim, presets, tank_cm, vctrl, ref_delay, ref_edge, log)
+        data, settle_releases, first_ref, settle_late_seen, settle_minutes = settle_job.result()
         locked = locked_job.result() if locked_job else None
 
-    result, skews = analyse(data, sim.vdd, settle_releases)
+    result, skews = analyse(data, sim.vdd, settle_releases, settle_late_seen)
     numbers, run_errors = cycle_errors(skews, first_ref)
     if numbers[0] != 0 or np.any(np.diff(numbers) != 1):
         raise RuntimeError(f"settling run: cycles {numbers[:4]}... are not whole from the first compare")
@@ -558,13 +540,14 @@ def main():
           f"counts {result['ref_count']} ref, {result['fb_count']} fb, {settle_minutes:.1f} min", file=log, flush=True)
     for name in ("init_error_ns", "settle_us", "worst_skew_ps", "vctrl_step_mv", "wrong_cycle_pfds"):
         figure(name, result[name])
+    figure("settle_late_seen", settle_late_seen)
     figure("settle_locked", result["locked"])
     figure("step_error_settle_pct", gap)
     figure("settle_minutes", round(settle_minutes, 2))
     gaps = [gap]
     locked_ok = 1
     if locked:
-        cycles_data, minutes = locked
+        cycles_data, cycles_late_seen, minutes = locked
         ten = ten_cycles(cycles_data, sim.vdd, ref_edge, vctrl)
         # the VCO's own frequency at the preset vctrl, from the two feedback periods before the first compare
         period_error = fb_period_error(cycles_data, sim.vdd, ref_edge)
@@ -589,6 +572,7 @@ def main():
         figure("cycles_vctrl_rise_mv", ten["vctrl_rise"] * 1e3)
         figure("cycles_correction_ok", ten["correction_ok"])
         figure("cycles_late_high_ns", ten["late_high"] * 1e9)
+        figure("cycles_late_seen", cycles_late_seen)
         figure("step_error_cycles_pct", cycle_gap)
         figure("cycles_minutes", round(minutes, 2))
         # the lane loads' and logic loads' own inverters are the samplers' and flops' inputs, outside the IP
@@ -596,7 +580,7 @@ def main():
         for supply, watts in ten["power"].items():
             figure(f"power_{supply}_mw", watts * 1e3)
         in_lock = abs(period_error) <= FB_PERIOD_LIMIT
-        locked_ok = ten["count_ok"] and ten["correction_ok"] and in_lock
+        locked_ok = ten["count_ok"] and ten["correction_ok"] and in_lock and not cycles_late_seen
     figure("step_error_pct", max(gaps))
     figure("locked", int(result["locked"] and locked_ok and locked is not None))
     figure("preset_band", presets["band"])

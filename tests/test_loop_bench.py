@@ -1,4 +1,4 @@
-"""Known-answer tests for the PFD release rule of benches/loop.py."""
+"""Known-answer tests for the deck pieces and measures of benches/loop.py."""
 import importlib.util
 from pathlib import Path
 
@@ -13,41 +13,49 @@ _spec.loader.exec_module(loop)
 T = 10e-9
 
 
-def test_release_half_way_in_the_gap():
-    r = np.array([20.0, 22.5, 25.0, 27.5]) * 1e-9
-    # feedback 1.08 ns behind: the gap from the previous f_k to r_k is 8.92 ns
-    releases = loop.release_times(r, r + 1.08e-9, T)
-    assert np.allclose(releases, r - 4.46e-9, rtol=0, atol=1e-15)
+# PFD RELEASE FROM THE RTL
+@pytest.mark.parametrize("start, expected", [(500e-9, 507e-9), (502e-9, 507e-9), (502.5e-9, 517e-9)])
+def test_judge_rises_between_reference_edges(start, expected):
+    assert loop.judge_time(start, 2e-9) == pytest.approx(expected, abs=1e-15)
 
 
-@pytest.mark.parametrize("error", [3e-9, -3e-9, 4.9e-9, -4.9e-9, 0.0])
-def test_release_a_quarter_period_from_both_edges(error):
-    r = np.array([20.0, 22.5]) * 1e-9
-    f = r + error
-    releases = loop.release_times(r, f, T)
-    for edge in (r, f, r - T, f - T):
-        assert np.all(np.abs(releases - edge) >= (T - abs(error)) / 2 - 1e-15)
-    assert np.all(releases < np.minimum(r, f))
-    assert np.all(releases > np.maximum(r, f) - T)
+def test_held_resets_in_the_pre_runs_and_the_rtl_in_the_main_runs():
+    held = "\n".join(loop.reference_and_releases(2e-9))
+    assert "d_cosim" not in held and all(f"r_pfd_rst{k} hi pfd_rst{k} 1k" in held for k in range(1, 5))
+    rtl = "\n".join(loop.reference_and_releases(2e-9, 505e-9))
+    assert "d_cosim" in rtl and "pwl" not in rtl.split("v_rst_n")[0]
+    # the logic reads the tap buffers' outputs, as on the top level
+    bridge = next(line for line in rtl.splitlines() if line.startswith("a_logic_in"))
+    assert "tap_r1 tap_r2 tap_r3 tap_r4 tap_f1 tap_f2 tap_f3 tap_f4 late judge" in bridge
 
 
-def test_release_unequal_errors_in_both_orders():
-    r = np.array([20.0, 22.5]) * 1e-9
-    a = loop.release_times(r, r + np.array([1e-9, -2e-9]), T)
-    b = loop.release_times(r, r + np.array([-2e-9, 1e-9]), T)
-    assert np.allclose(a, r + np.array([-4.5e-9, -6e-9]), rtol=0, atol=1e-15)
-    assert np.allclose(b, r + np.array([-6e-9, -4.5e-9]), rtol=0, atol=1e-15)
+def _released(first_ref=2e-9, edge=6, offset=(1.8, 0.0), seen=0.0):
+    """Resets, taps and the wrapper's outputs of a release at r_k + T/2 before reference edge `edge`."""
+    t = np.arange(0, 120e-9, 5e-12)
+    data = {"time": t}
+    square = lambda delay: np.where(((t - delay) % T < T / 2) & (t >= delay), 1.8, 0.0)  # noqa: E731
+    data["v(ref)"] = square(first_ref)
+    for k in range(1, 5):
+        data[f"v(r{k})"] = square(first_ref + k * T / 4 + 0.3e-9)
+        release = first_ref + (edge - 1) * T + (k + 2) * T / 4 + 0.3e-9 + 30e-12
+        data[f"v(pfd_rst{k})"] = np.where(t < release, 1.8, 0.0)
+    data["v(offset1)"], data["v(offset0)"] = np.full(t.size, offset[0]), np.full(t.size, offset[1])
+    data["v(late_seen)"] = np.full(t.size, seen)
+    return data
 
 
-@pytest.mark.parametrize("r, f", [
-    ([20e-9], [26e-9]),
-    ([20e-9], [14e-9]),
-    ([20e-9, 22.5e-9], [21e-9]),
-    ([], []),
-])
-def test_release_refuses(r, f):
-    with pytest.raises(ValueError):
-        loop.release_times(r, f, T)
+def test_rtl_releases_read_from_the_run():
+    releases, first, offset, late_seen = loop.rtl_releases(_released(), 1.8, "", 62e-9, "test")
+    assert first == pytest.approx(62e-9, abs=10e-12)
+    assert releases[0] == pytest.approx(59.83e-9, abs=10e-12)
+    assert (offset, late_seen) == (2, 0)
+    assert loop.rtl_releases(_released(seen=1.8), 1.8, "", 62e-9, "test")[3] == 1
+
+
+@pytest.mark.parametrize("planned", [52e-9, 72e-9])
+def test_rtl_release_a_cycle_off_the_plan_fails(planned):
+    with pytest.raises(RuntimeError):
+        loop.rtl_releases(_released(), 1.8, "", planned, "test")
 
 
 # FEEDBACK PHASE OF THE BEHAVIOURAL DIVIDER
