@@ -139,10 +139,14 @@ def rtl_releases(data, vdd, level, planned, run):
 
 
 def transient(ic, probes, t_stop, step, name, currents):
+    """Preset nodes, saved vectors and the transient. ngspice cuts trtol from 7 to 1 in a deck
+    with XSPICE devices, which shortens every step; xtrtol keeps the truncation-error control
+    of the decks without them."""
     return [".ic " + " ".join(f"v({node})={value:.6f}" for node, value in ic.items()),
             f".save {' '.join(probes)} {' '.join(currents)}",
             f".tran 1p {t_stop:.6e} 0 {step:.4e}",
-            control("run", f"wrdata {name}.txt {' '.join(probes)} {' '.join(currents)}", "rusage all")]
+            control("set xtrtol=7", "run", f"wrdata {name}.txt {' '.join(probes)} {' '.join(currents)}",
+                    "rusage all")]
 
 
 def loop_ic(prefix, vctrl, offset, vdl, vdd):

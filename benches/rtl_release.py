@@ -83,7 +83,7 @@ def release_lines(nodes, judge_from, image=IMAGE):
         "* count in benches/cosim/loop_release.sv stands for seq's P_HOLD; seq itself does not run.",
         f"v_rst_n rst_n 0 pwl(0 0 {RESET_RELEASE:.4e} {{vdd}})",
         f"v_judge judge 0 pwl(0 0 {judge_from:.6e} 0 {judge_from + 50e-12:.6e} {{vdd}})",
-        ".model logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-15 fall_delay=1e-15)",
+        ".model logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)",
         "* The resets leave the logic inverted, and the bridge stands for the output inverter.",
         f".model logic_out dac_bridge(out_low={{vdd}} out_high=0 out_undef={{vdd}} t_rise={EDGE:.3e} t_fall={EDGE:.3e})",
         ".model logic_seen dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=30p t_fall=30p)",
