@@ -206,8 +206,9 @@ def fb_phase_for(edge):
 def settling_run(sim, presets, offset, log):
     """The settling transient, released by the RTL; returns data, releases and the first compare.
 
-    The behavioural VCO starts at 3.2 GHz, so every feedback edge comes INITIAL_ERROR behind
-    its reference edge until the first compare, wherever the RTL puts it.
+    The behavioural VCO starts at 3.2 GHz, so the feedback comes about INITIAL_ERROR behind
+    every reference edge until the first compare, wherever the RTL puts it. The filter relaxes
+    from its preset through the hold and adds about 0.1 ns.
     """
     ref_delay = SETTLE_REF
     fb_phase = fb_phase_for(ref_delay + INITIAL_ERROR)
