@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import corners  # noqa: E402
 import measure  # noqa: E402
-from spicerun import Sim, SimulationError, control, figure, read_wrdata  # noqa: E402
+from spicerun import Sim, SimulationError, control, figure, read_wrdata, subckt_ports  # noqa: E402
 
 BAND = 8                       # mid-band code, b3 high
 VCTRL = 0.9                    # mid-range control voltage
@@ -43,21 +43,11 @@ PROBES = ([f"v(lane_{lane})" for lane in LANES] + ["v(fb)"]
 
 
 def top_ports(path=CLOCK_TOP):
-    """Port names of ribspur_clock, read from its .subckt line and continuations."""
-    text = Path(path).read_text().splitlines()
-    for index, line in enumerate(text):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == "ribspur_clock":
-            ports = words[2:]
-            for more in text[index + 1:]:
-                if not more.startswith("+"):
-                    break
-                ports += more[1:].split()
-            unknown = [port for port in ports if port not in TOP_NETS]
-            if unknown or len(ports) != len(TOP_NETS):
-                raise ValueError(f"{path}: ports {ports} do not match the bench's nets {list(TOP_NETS)}")
-            return ports
-    raise ValueError(f"{path}: no .subckt ribspur_clock line")
+    """Port names of ribspur_clock, each of which must be one of the bench's nets."""
+    ports = subckt_ports(path, "ribspur_clock")
+    if sorted(ports) != sorted(TOP_NETS):
+        raise ValueError(f"{path}: ports {ports} do not match the bench's nets {list(TOP_NETS)}")
+    return ports
 
 
 # DECK

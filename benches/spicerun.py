@@ -111,6 +111,19 @@ def read_wrdata(path):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
+def subckt_ports(path, name):
+    """Port names of subcircuit `name`, from its .subckt line in `path` and the continuations."""
+    words = []
+    for line in Path(path).read_text().splitlines():
+        if words and not line.startswith("+"):
+            break
+        if line.lower().startswith(f".subckt {name.lower()} ") or (words and line.startswith("+")):
+            words += line.lstrip("+").split()
+    if not words:
+        raise ValueError(f"{path}: no .subckt {name} line")
+    return [word for word in words[2:] if "=" not in word]
+
+
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 VALUE = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*$")
 
