@@ -67,10 +67,9 @@ def subckt_ports(name, folder=HERE.parent / "spice"):
     return spicerun.subckt_ports(Path(folder) / f"{name}.spice", name)
 
 
-def instance(label, subckt, nodes=None):
+def instance(label, subckt):
     """An instance of a top level with each port on the bench node of its own name (vss on 0)."""
-    nodes = {"vss": "0", **(nodes or {})}
-    return f"{label} " + " ".join(nodes.get(port, port) for port in subckt_ports(subckt)) + f" {subckt}"
+    return f"{label} " + " ".join("0" if port == "vss" else port for port in subckt_ports(subckt)) + f" {subckt}"
 
 
 def taps(level):
