@@ -311,3 +311,9 @@ def test_failed_simulation_exits_nonzero(monkeypatch, capsys):
     monkeypatch.setattr(div, "run", fail)
     assert div.main([]) == 1
     assert capsys.readouterr().out == ""
+
+
+def test_committed_start_says_how_it_was_made_and_reads_at_each_corner():
+    assert div.START_FILE.read_text().splitlines()[0] == div.START_HEADER
+    for corner in ("tt", "ss", "ff"):
+        assert "xclk.outp" in div.read_start(corner)
