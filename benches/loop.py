@@ -507,7 +507,7 @@ def main():
 
     presets = fit.block_presets(sim, log)
     offset, predicted = best_offset(fit.loop_params(presets, PERIOD), INITIAL_ERROR, SKEW_LIMIT)
-    shown = {name: value for name, value in presets.items() if name != "pump_curve"}
+    shown = {name: value for name, value in presets.items() if name not in ("pump_curve", "vco_bands")}
     print(f"presets {shown}\nfilter offset {offset * 1e3:.1f} mV, predicted settling {predicted} cycles",
           file=log, flush=True)
 
