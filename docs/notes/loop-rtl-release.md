@@ -57,7 +57,12 @@ missing source or a compile error fails the bench.
   wrapper therefore hands out the complements of `tapctl`'s resets and the bridge inverts
   them, so the PFDs are held in reset from t = 0.
 - A deck with XSPICE devices has its `trtol` cut from 7 to 1 by ngspice, which shortens every
-  step. The loop decks set `xtrtol=7` and keep the step control of the decks without bridges.
+  step. The loop decks first set `xtrtol=7`, the step control of the decks without bridges.
+  At ss the ten cycles then stopped at 66.7 ns, just after the release, on a timestep too
+  small (`cosh` out of range in a varactor of slice 3, `signoff sim ... loop --corner ss` on
+  commit 2e96ee0). The same deck run to 90 ns passed with `xtrtol=3` in 394 s of analysis
+  (444 steps rejected), with the default of 1 in 609 s (5206 rejected), and with 7 and a
+  5 ps step in 445 s. The decks now set `xtrtol=3`.
 
 ## Timing of the runs
 
