@@ -120,8 +120,13 @@ def reference_and_releases(ref_delay, judge_from=None):
 
 
 def judge_time(start, ref_delay, period=PERIOD):
-    """Half-way between the first reference edge at or after `start` and the next one."""
-    return ref_delay + (np.ceil((start - ref_delay) / period) + 0.5) * period
+    """A quarter period after the first reference edge at or after `start`.
+
+    The judge source's corner must not fall on one of the reference source's, which are a
+    rounding error apart there: at ss the whole deck stopped at such a pair with a time step
+    too small, in the kit's varactor model.
+    """
+    return ref_delay + (np.ceil((start - ref_delay) / period - 1e-6) + 0.25) * period
 
 
 def rtl_releases(data, vdd, level, planned, run):
@@ -323,7 +328,7 @@ def locked_run(sim, presets, tank_cm, vctrl, ref_delay, ref_edge, log):
     start = time.time()
     sim.run("locked_main", "ribspur whole deck, ten cycles from lock",
             whole_deck(presets, whole_ic(sim, vctrl, 0.0, presets["vdl"], tank_cm), ref_delay,
-                       ref_edge + PERIOD / 2, True, t_stop, "locked_main", probes), top=True)
+                       judge_time(ref_edge, ref_delay), True, t_stop, "locked_main", probes), top=True)
     minutes = (time.time() - start) / 60
     data = read_wrdata(sim.path("locked_main.txt"))
     if data["time"][-1] < 0.99 * t_stop:

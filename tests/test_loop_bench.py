@@ -14,8 +14,8 @@ T = 10e-9
 
 
 # PFD RELEASE FROM THE RTL
-@pytest.mark.parametrize("start, expected", [(500e-9, 507e-9), (502e-9, 507e-9), (502.5e-9, 517e-9)])
-def test_judge_rises_between_reference_edges(start, expected):
+@pytest.mark.parametrize("start, expected", [(500e-9, 504.5e-9), (502e-9, 504.5e-9), (502.5e-9, 514.5e-9)])
+def test_judge_rises_a_quarter_period_after_a_reference_edge(start, expected):
     assert loop.judge_time(start, 2e-9) == pytest.approx(expected, abs=1e-15)
 
 
