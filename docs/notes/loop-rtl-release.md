@@ -117,7 +117,32 @@ The first error of the settling run is 95 ps above the 1.08 ns the bench aims fo
 VCO ran slow through the hold as the filter relaxed, and vctrl was 0.820 V at 60 ns against
 the 0.904 V preset. The ten cycles read as before to within 1 ps and 0.2 mV.
 
-The ss and ff corners were not run with this change.
+## The whole deck stopped at ss
+
+`signoff sim signoff/ribspur.toml loop --corner ss` on commit bfcee5e ran the settling run
+through, but the ten cycles stopped at 66.745 ns with a time step too small ("trouble with
+node b3"), after eight overflows of cosh in the kit's varactor model (`xvco.xs6.xvn`). The
+`judge` source then rose half a period after a reference edge, which is where the
+reference's pulse source starts its falling edge. The two corners were the same instant
+written with different rounding, and a step of that size was forced between them. The
+settling run and the tt run had the same coincidence and got through.
+
+`judge` now rises a quarter period after a reference edge, where the reference source has
+no corner. The same ss deck with only that change (hand run of the signoff run's
+`locked_main.sp`, 157 ns, 731 s) ran to its end. Read by the bench's own functions:
+
+| figure at ss | settling run | ten cycles |
+|---|---|---|
+| releases of PFD 1 to 4 (ns) | 60.67, 63.15, 65.58, 68.13 | 60.38, 62.86, 65.31, 67.85 |
+| RTL offset, `late_seen` | 2, 0 | 2, 0 |
+| feedback behind at the first compare | 1.163 ns | 131.8 ps |
+| settling run: skews within +-50 ps (us), worst skew (ps), vctrl step (mV) | 0.178, 4.5, 0.01 | |
+| ten cycles: edges, mean error at the last compare (ps), vctrl rise (mV) | | 10 and 10, 56.4, 41.8 |
+| ten cycles: feedback period off 10 ns before the first compare (ps) | | -0.43 |
+| lock tests of the run | met | met |
+
+The model gaps at ss were not computed, and the ff corner was not run. The tt run above had
+`judge` at half a period, and the ss deck with the fix was not run under sign-off.
 
 ## CPU
 
