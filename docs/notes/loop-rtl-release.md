@@ -22,9 +22,9 @@ instantiates these modules of `rtl/` unchanged:
 - seq's P_HOLD. The PFDs stay in reset for HOLD_CYCLES = RELEASE_CYCLES + 2 reference edges
   after the reference-domain reset is released. At the last of them `release_pfd` rises
   with `release_offset(fine)`, as seq does.
-- seq's P_RUN collection of `late`. `late` is taken by one flop on the reference edge, the
-  same as in `ribspur_logic`, and `late_seen` ORs it over the cycles in which the bench holds
-  its `judge` input high.
+- seq's P_RUN collection of `late`. `late` is taken by one flop on the reference edge, a copy
+  of `ribspur_logic`'s input flop (`ribspur_logic` itself is not instantiated), and
+  `late_seen` ORs it over the cycles in which the bench holds its `judge` input high.
 
 | port bit | direction | bench node | use |
 |---|---|---|---|
@@ -67,8 +67,9 @@ with the package's counts. The bench reads the releases from the run's own `pfd_
 waveforms and the first compare from them and the taps, and fails the run if it is not the
 planned edge.
 
-- Settling run. The VCO starts at 3.2 GHz, so the feedback is 1.08 ns behind at every
-  reference edge until the PFDs act, wherever the release falls. The run is 700 ns, with the
+- Settling run. The VCO starts at 3.2 GHz, so the feedback stays near 1.08 ns behind every
+  reference edge until the PFDs act, wherever the release falls (the filter's relaxation
+  below adds about 0.1 ns). The run is 700 ns, with the
   first compare at 62 ns where it was at 12 ns in 650 ns. `settle_pre`, which only timed the
   PWL releases, is gone. `late_seen` is collected over the last 20 cycles.
 - Ten cycles. The reference is placed from the 40 ns pre-run as before, and the first
