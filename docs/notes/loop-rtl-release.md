@@ -142,8 +142,14 @@ no corner. The same ss deck with only that change (hand run of the signoff run's
 | ten cycles: feedback period off 10 ns before the first compare (ps) | | -0.43 |
 | lock tests of the run | met | met |
 
-The model gaps at ss were not computed, and the ff corner was not run. The tt run above had
-`judge` at half a period, and the ss deck with the fix was not run under sign-off.
+The model gaps at ss were not computed. The tt run above had `judge` at half a period, and
+the ss deck with the fix was not run under sign-off.
+
+At ff only the settling run was made, on commit 3850ee0 with the fix
+(`SIGNOFF_CORNER=ff benches/loop.py loop --skip-locked`, hand run, schematic, 513 s). It
+locked: RTL offset 2, releases at 60.47, 62.93, 65.45 and 67.96 ns, `late_seen` 0, first
+error 1.194 ns, skews within +-50 ps after 0.158 us, worst skew -30.9 ps, vctrl step
+0.60 mV, gap to the model 3.29 %. The ten cycles at ff were not run.
 
 ## CPU
 
