@@ -22,9 +22,9 @@ instantiates these modules of `rtl/` unchanged:
 - seq's P_HOLD. The PFDs stay in reset for HOLD_CYCLES = RELEASE_CYCLES + 2 reference edges
   after the reference-domain reset is released. At the last of them `release_pfd` rises
   with `release_offset(fine)`, as seq does.
-- seq's P_RUN collection of `late`. `late` is taken by one flop on the reference edge, the
-  same as in `ribspur_logic`, and `late_seen` ORs it over the cycles in which the bench holds
-  its `judge` input high.
+- seq's P_RUN collection of `late`. `late` is taken by one flop on the reference edge, a copy
+  of `ribspur_logic`'s input flop (`ribspur_logic` itself is not instantiated), and
+  `late_seen` ORs it over the cycles in which the bench holds its `judge` input high.
 
 | port bit | direction | bench node | use |
 |---|---|---|---|
@@ -72,8 +72,9 @@ with the package's counts. The bench reads the releases from the run's own `pfd_
 waveforms and the first compare from them and the taps, and fails the run if it is not the
 planned edge.
 
-- Settling run. The VCO starts at 3.2 GHz, so the feedback is 1.08 ns behind at every
-  reference edge until the PFDs act, wherever the release falls. The run is 700 ns, with the
+- Settling run. The VCO starts at 3.2 GHz, so the feedback stays near 1.08 ns behind every
+  reference edge until the PFDs act, wherever the release falls (the filter's relaxation
+  below adds about 0.1 ns). The run is 700 ns, with the
   first compare at 62 ns where it was at 12 ns in 650 ns. `settle_pre`, which only timed the
   PWL releases, is gone. `late_seen` is collected over the last 20 cycles.
 - Ten cycles. The reference is placed from the 40 ns pre-run as before, and the first
@@ -122,7 +123,38 @@ The first error of the settling run is 95 ps above the 1.08 ns the bench aims fo
 VCO ran slow through the hold as the filter relaxed, and vctrl was 0.820 V at 60 ns against
 the 0.904 V preset. The ten cycles read as before to within 1 ps and 0.2 mV.
 
-The ss and ff corners were not run with this change.
+## The whole deck stopped at ss
+
+`signoff sim signoff/ribspur.toml loop --corner ss` on commit bfcee5e ran the settling run
+through, but the ten cycles stopped at 66.745 ns with a time step too small ("trouble with
+node b3"), after eight overflows of cosh in the kit's varactor model (`xvco.xs6.xvn`). The
+`judge` source then rose half a period after a reference edge, which is where the
+reference's pulse source starts its falling edge. The two corners were the same instant
+written with different rounding, and a step of that size was forced between them. The
+settling run and the tt run had the same coincidence and got through.
+
+`judge` now rises a quarter period after a reference edge, where the reference source has
+no corner. The same ss deck with only that change (hand run of the signoff run's
+`locked_main.sp`, 157 ns, 731 s) ran to its end. Read by the bench's own functions:
+
+| figure at ss | settling run | ten cycles |
+|---|---|---|
+| releases of PFD 1 to 4 (ns) | 60.67, 63.15, 65.58, 68.13 | 60.38, 62.86, 65.31, 67.85 |
+| RTL offset, `late_seen` | 2, 0 | 2, 0 |
+| feedback behind at the first compare | 1.163 ns | 131.8 ps |
+| settling run: skews within +-50 ps (us), worst skew (ps), vctrl step (mV) | 0.178, 4.5, 0.01 | |
+| ten cycles: edges, mean error at the last compare (ps), vctrl rise (mV) | | 10 and 10, 56.4, 41.8 |
+| ten cycles: feedback period off 10 ns before the first compare (ps) | | -0.43 |
+| lock tests of the run | met | met |
+
+The model gaps at ss were not computed. The tt run above had `judge` at half a period, and
+the ss deck with the fix was not run under sign-off.
+
+At ff only the settling run was made, on commit 3850ee0 with the fix
+(`SIGNOFF_CORNER=ff benches/loop.py loop --skip-locked`, hand run, schematic, 513 s). It
+locked: RTL offset 2, releases at 60.47, 62.93, 65.45 and 67.96 ns, `late_seen` 0, first
+error 1.194 ns, skews within +-50 ps after 0.158 us, worst skew -30.9 ps, vctrl step
+0.60 mV, gap to the model 3.29 %. The ten cycles at ff were not run.
 
 ## CPU
 
