@@ -59,10 +59,12 @@ missing source or a compile error fails the bench.
 - A deck with XSPICE devices has its `trtol` cut from 7 to 1 by ngspice, which shortens every
   step. The loop decks first set `xtrtol=7`, the step control of the decks without bridges.
   At ss the ten cycles then stopped at 66.7 ns, just after the release, on a timestep too
-  small (`cosh` out of range in a varactor of slice 3, `signoff sim ... loop --corner ss` on
-  commit 2e96ee0). The same deck run to 90 ns passed with `xtrtol=3` in 394 s of analysis
-  (444 steps rejected), with the default of 1 in 609 s (5206 rejected), and with 7 and a
-  5 ps step in 445 s. The decks now set `xtrtol=3`.
+  small (`cosh` out of range in a varactor of slice 3). Its cause is below: the `judge`
+  source's corner met the reference source's. With `judge` still there, the same deck
+  (`signoff sim ... loop --corner ss` on commit 2e96ee0) also ran to 90 ns with `xtrtol=3`
+  in 394 s of analysis (444 steps rejected), with the default of 1 in 609 s (5206
+  rejected), and with 7 and a 5 ps step in 445 s. The decks now carry both, `judge` moved
+  and `xtrtol=3`.
 
 ## Timing of the runs
 
