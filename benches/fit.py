@@ -147,8 +147,7 @@ def filter_loads(sim, band, vctrl):
 
 # VCO BANDS
 def vco_bands(sim):
-    """The bands either side of the target: (chosen band, its vctrl and Kvco, codes, curves,
-    the tank's common mode in the chosen band).
+    """The bands either side of the target: (chosen band, its vctrl and Kvco, codes, curves).
 
     The same runs as vco.preset, kept so that the band step can be read from them.
     """
@@ -158,18 +157,7 @@ def vco_bands(sim):
     rows = vco.sweep(sim, [(code, v) for code in near for v in vco.vctrl_points(sim.vdd)], "vco_preset")
     codes, curves = vco.curves(rows)
     band, vctrl, kvco = vco.choose_band(codes, curves, mid)
-    return band, vctrl, kvco, codes, curves, tank_mode(rows, band, vctrl)
-
-
-def tank_mode(rows, band, vctrl):
-    """The tank's running common mode (V) in `band` at vctrl, between the sweep's points."""
-    points = sorted((row["vctrl"], row["cm"]) for row in rows if row["code"] == band)
-    if len(points) < 2:
-        raise ValueError(f"tank common mode: fewer than two points in band {band}")
-    v, cm = (np.array(x, dtype=float) for x in zip(*points))
-    if not v[0] <= vctrl <= v[-1] or not np.all(np.isfinite(cm)):
-        raise ValueError(f"tank common mode: {vctrl:.3f} V outside band {band}'s points, or a point without one")
-    return float(np.interp(vctrl, v, cm))
+    return band, vctrl, kvco, codes, curves
 
 
 def band_step(codes, curves, vctrl):
@@ -216,7 +204,7 @@ def pump_curve(v, i_up, i_dn, leakage=LEAKAGE):
 
 def model_blocks(sim, steps):
     """Band, vctrl, Kvco, pump current and filter values, the search voltage and the band step there."""
-    band, vctrl, kvco, codes, curves, tank_cm = steps.run("vco bands", vco_bands, sim)
+    band, vctrl, kvco, codes, curves = steps.run("vco bands", vco_bands, sim)
     lpf = steps.run("lpf fit", filter_values, sim)
     i_up, i_dn = steps.run("pump current", cp.pump_current, sim, vctrl)
     curve = pump_curve(*steps.run("pump curve", cp.pump_sweep, sim, PUMP_CURVE_STEP, PUMP_CURVE_MARGIN))
@@ -224,7 +212,6 @@ def model_blocks(sim, steps):
     c_pump, c_vco = steps.run("filter loads", filter_loads, sim, band, vctrl)
     icp = 0.5 * (abs(i_up) + abs(i_dn))
     return {"band": band, "vctrl": vctrl, "kvco": kvco, "icp": icp, **lpf, "c_pump": c_pump, "c_vco": c_vco,
-            "tank_cm": tank_cm,
             "pump_curve": curve,
             "vsearch": vsearch, "band_step": band_step(codes, curves, vsearch), "vco_bands": (codes, curves)}
 

@@ -160,10 +160,8 @@ def sweep(sim, points, name="vco_sweep"):
     sim.run(name, "vco band and control sweep", body)
     rows = []
     for k, (code, vctrl) in enumerate(points):
-        data = read_wrdata(sim.path(f"{name}_{k}.txt"))
-        f, swing, power = point_figures(data, sim.vdd)
-        row = {"code": code, "vctrl": vctrl, "f": f, "swing": swing, "power": power,
-               "cm": measure.common_mode(data["time"], data["v(outp)"], data["v(outn)"], data["time"][0])}
+        f, swing, power = point_figures(read_wrdata(sim.path(f"{name}_{k}.txt")), sim.vdd)
+        row = {"code": code, "vctrl": vctrl, "f": f, "swing": swing, "power": power}
         if is_oxide_point(code, vctrl, sim.vdd):
             probes = read_wrdata(sim.path(f"{name}_{k}_oxide.txt"))
             row["oxide_switch"] = oxide_peak(probes, switch_pairs())

@@ -288,28 +288,3 @@ def test_filter_loads_add_the_wires(tmp_path):
     c_pump, c_vco = fit.filter_loads(load_sim(tmp_path, answer), 7, 0.9)
     assert c_pump == pytest.approx(0.52e-12)
     assert c_vco == pytest.approx(0.63e-12)
-
-
-# TANK COMMON MODE
-def cm_rows():
-    rows = [{"code": 7, "vctrl": v, "cm": 1.04 + 0.01 * v} for v in (0.4, 0.9, 1.4)]
-    return rows + [{"code": 8, "vctrl": v, "cm": 0.5} for v in (0.4, 0.9, 1.4)]
-
-
-def test_tank_mode_between_the_points_of_the_band():
-    assert fit.tank_mode(cm_rows(), 7, 1.15) == pytest.approx(1.04 + 0.0115)
-    assert fit.tank_mode(list(reversed(cm_rows())), 7, 0.65) == pytest.approx(1.04 + 0.0065)
-    assert fit.tank_mode(cm_rows(), 8, 0.65) == pytest.approx(0.5)
-
-
-@pytest.mark.parametrize("band, vctrl", [(6, 0.9), (7, 1.5), (7, 0.3)])
-def test_tank_mode_outside_the_sweep_fails(band, vctrl):
-    with pytest.raises(ValueError):
-        fit.tank_mode(cm_rows(), band, vctrl)
-
-
-def test_tank_mode_without_a_common_mode_fails():
-    rows = cm_rows()
-    rows[1]["cm"] = float("nan")
-    with pytest.raises(ValueError):
-        fit.tank_mode(rows, 7, 0.9)
