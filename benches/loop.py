@@ -42,6 +42,7 @@ FB_SOURCE = 1e3                # its output resistance, near the TSPC stage's
 LOCKED_ERROR = 200e-12         # feedback behind the reference at the first of the ten compares
 LOCKED_CYCLES = 10
 LOCKED_STEP = 6.25e-12         # 50 steps a VCO cycle
+CM_RUN = 12e-9                 # pump held off: the tank's running common mode
 PRE_RUN = 40e-9                # pump held off, tank started on it: frequency and feedback edges
 SETTLED = 12e-9                # the VCO swing has built up by then
 FIRST_COMPARE = 32e-9          # feedback edge that places the reference, two settled periods on
@@ -259,18 +260,33 @@ def whole_deck(presets, ic, ref_delay, judge_from, pump_on, t_stop, name, probes
     return "\n".join(lines + transient(ic, probes, t_stop, LOCKED_STEP, name, currents))
 
 
-def whole_ic(sim, vctrl, offset, vdl, tank_cm):
+def whole_ic(sim, vctrl, offset, vdl, tank_cm=None):
     """Node presets: filter and DLL as in the settling run, a kick for the tank, the divider reset.
 
-    The kick sits on the tank's running common mode. Started elsewhere, the common mode jumps
-    as the tank starts, the coupling capacitors carry the jump onto every varactor plate, and
-    the plates and their bias ladder take 40 to 50 ns to return.
+    The kick sits on the tank's running common mode where it is known. Started elsewhere, the
+    common mode jumps as the tank starts, the coupling capacitors carry the jump onto every
+    varactor plate, and the plates and their bias ladder take 40 to 50 ns to return.
     """
+    cm = 0.5 * sim.vdd if tank_cm is None else tank_cm
     ic = loop_ic("xtop.xloop.", vctrl, offset, vdl, sim.vdd)
-    ic.update({"xtop.xclock.outp": tank_cm + KICK / 2, "xtop.xclock.outn": tank_cm - KICK / 2})
+    ic.update({"xtop.xclock.outp": cm + KICK / 2, "xtop.xclock.outn": cm - KICK / 2})
     ic.update({f"xtop.xclock.xdiv16.qb{k}": sim.vdd for k in range(1, 5)})
     ic.update({f"xtop.xclock.xdiv16.q{k}": 0.0 for k in range(1, 5)})
     return ic
+
+
+def tank_mode(sim, presets, log):
+    """The tank's common mode while it oscillates at the preset vctrl (V), from a short pre-run."""
+    probes = ["v(xtop.xclock.outp)", "v(xtop.xclock.outn)"]
+    sim.run("locked_cm", "ribspur whole deck, pump off, tank start",
+            whole_deck(presets, whole_ic(sim, presets["vctrl"], 0.0, presets["vdl"]), PRE_REF_DELAY, None,
+                       False, CM_RUN, "locked_cm", probes), top=True)
+    data = read_wrdata(sim.path("locked_cm.txt"))
+    if data["time"][-1] < 0.99 * CM_RUN:
+        raise RuntimeError(f"locked_cm: stopped at {data['time'][-1]:.3e} s")
+    cm = measure.common_mode(data["time"], data[probes[0]], data[probes[1]], CM_RUN / 2)
+    print(f"locked tank start: common mode {cm:.4f} V while oscillating", file=log, flush=True)
+    return cm
 
 
 def place_reference(sim, presets, tank_cm, log):
@@ -519,9 +535,7 @@ def main():
     print(f"presets {shown}\nfilter offset {offset * 1e3:.1f} mV, predicted settling {predicted} cycles",
           file=log, flush=True)
 
-    # the tank's running common mode, from the VCO preset runs in the chosen band
-    tank_cm = presets["tank_cm"]
-    print(f"locked tank start: common mode {tank_cm:.4f} V while oscillating", file=log, flush=True)
+    tank_cm = tank_mode(sim, presets, log)
     rtl_release.compile_release(sim.dir)
     vctrl, ref_delay, ref_edge = place_reference(sim, presets, tank_cm, log)
     # the behavioural VCO keeps the corner's Kvco and meets 3.2 GHz where the whole deck does

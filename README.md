@@ -159,10 +159,14 @@ make test
 
 Both build a Python environment in `.venv` from `requirements.txt` (numpy, scipy, control,
 matplotlib, pytest, cocotb). `make vco`, `make div`, `make model` run those benches at
-`CORNER=tt|ss|ff`, and `make logic` runs the logic bench (Icarus Verilog 13 on the PATH).
+`CORNER=tt|ss|ff`, `make logic` runs the logic bench (Icarus Verilog 13 on the PATH),
+`make div-draws` runs the divider on 30 own mismatch seeds, `make check-filter` fits the filter
+at tt into the typical loop, and `make cpu-report RUN=build/signoff/ribspur` prints the CPU
+minutes of each bench of a sign-off run.
 
-The project needs `ngspice` (45), Icarus Verilog (13), the SKY130 kit under `$PDK_ROOT`, and `signoff`, the
-project's sign-off tool. `make signoff` runs `signoff run signoff/ribspur.toml`. Its last line
+The project needs `ngspice` (45, with its `d_cosim` code model and Icarus shim `ivlng`),
+Icarus Verilog (13), the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off
+tool. `make signoff` runs `signoff run signoff/ribspur.toml`. Its last line
 is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
 failed is on the pending list.
 
@@ -171,8 +175,8 @@ failed is on the pending list.
 | folder | contents |
 |---|---|
 | `spice/` | the blocks, one subcircuit a file, and `ribspur_top` |
-| `benches/` | command benches (`vco.py`, `div.py`, `loop.py` for the model and loop benches, `logic.py`), measurement code, block decks, behavioural bench aids |
-| `model/` | the sampled z-domain loop, the cold-lock count, the plant of the logic bench, and the averaged loop that sets the loop bench's filter preset |
+| `benches/` | command benches (`vco.py`, `div.py`, `loop.py` for the model and loop benches, `logic.py`), measurement code, block decks, behavioural bench aids, the RTL release wrapper of the loop runs (`cosim/`) |
+| `model/` | the sampled z-domain loop on python-control, the model's agreement with a transistor run, the cold-lock bound, the plant of the logic bench |
 | `rtl/` | the start-up sequencer, lock detector and registers in SystemVerilog |
 | `tests/` | pytest tests of the measurement code, bench helpers and model; the cocotb cases (`tests/logic/`); planted faults (`tests/faults/`) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |

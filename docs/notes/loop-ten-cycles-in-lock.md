@@ -49,3 +49,16 @@ before its oxide rework, schematic): feedback period 0.50 ps over 10 ns before t
 compare, mean error 165.6 ps at the first compare and 65.7 ps at the tenth, vctrl up
 61.5 mV. The model from the same state gives 49.2 ps at cycle 8 against the deck's 69.1 ps,
 a gap of 11.96 % of the first error; the settling run's gap is 6.07 %.
+
+## The common mode from the VCO bench's runs: tried and taken back
+
+To save the 12 ns pre-run, the tank's common mode was read from the VCO preset runs of the
+block presets (1.048 V at tt against the whole deck's 1.050 V, 1.035 V at ss against
+1.038 V). In the clean-clone CI run of commit 513dc3b the ten cycles then failed lock at
+every corner: the feedback period before the first compare was off 10 ns by -1.10 ps at tt
+and -1.83 ps at ff (limit 1 ps), and at ss the divider came up about 1.2 ns later and the VCO
+ran 15 to 22 MHz fast (feedback periods 9.931 to 9.959 ns), so the feedback stood 1.03 ns
+behind at the first compare in place of 0.2 ns. The same ss deck started on the whole deck's
+1.0378 V ran at 9.999 ns (45 ns hand run). A few mV of start common mode move the tank's and
+divider's start-up, and the pre-run must start exactly as the ten cycles do, so the 12 ns
+pre-run is back.
