@@ -143,14 +143,13 @@ def rtl_releases(data, vdd, level, planned, run):
 def transient(ic, probes, t_stop, step, name, currents):
     """Preset nodes, saved vectors and the transient.
 
-    ngspice cuts trtol from 7 to 1 in a deck with XSPICE devices, which shortens every step.
-    xtrtol=3 is a middle way: the whole deck at ss with 7 stopped at 66.7 ns on a timestep too
-    small (a varactor's cosh out of range), and with 1 took 609 s to 90 ns against 394 s
-    (docs/notes/loop-rtl-release.md)."""
+    ngspice cuts trtol from 7 to 1 in a deck with XSPICE devices, which shortens every step;
+    xtrtol keeps the truncation-error control of the decks without them. With xtrtol=3 the
+    ten cycles started out of lock at tt and ff (docs/notes/loop-rtl-release.md)."""
     return [".ic " + " ".join(f"v({node})={value:.6f}" for node, value in ic.items()),
             f".save {' '.join(probes)} {' '.join(currents)}",
             f".tran 1p {t_stop:.6e} 0 {step:.4e}",
-            control("set xtrtol=3", "run", f"wrdata {name}.txt {' '.join(probes)} {' '.join(currents)}",
+            control("set xtrtol=7", "run", f"wrdata {name}.txt {' '.join(probes)} {' '.join(currents)}",
                     "rusage all")]
 
 

@@ -63,8 +63,12 @@ missing source or a compile error fails the bench.
   source's corner met the reference source's. With `judge` still there, the same deck
   (`signoff sim ... loop --corner ss` on commit 2e96ee0) also ran to 90 ns with `xtrtol=3`
   in 394 s of analysis (444 steps rejected), with the default of 1 in 609 s (5206
-  rejected), and with 7 and a 5 ps step in 445 s. The decks now carry both, `judge` moved
-  and `xtrtol=3`.
+  rejected), and with 7 and a 5 ps step in 445 s. Both changes went into the clean-clone
+  CI run of commit 1352d57. There the ten cycles at tt and ff started out of lock: the
+  feedback period before the first compare was off 10 ns by -1.04 and -1.82 ps (limit 1 ps;
+  ss -0.24 ps), where the tt run of commit 4e5cf15 with `xtrtol=7` read 0.10 ps and the ss
+  hand run with `judge` moved and `xtrtol=7` -0.43 ps. The decks are back at `xtrtol=7`
+  with `judge` moved; no full run at ff has been made in that form.
 
 ## Timing of the runs
 
