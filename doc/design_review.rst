@@ -354,12 +354,12 @@ and the pump's DC matching.
        the bandwidth gap, the damping gap and the whole-run gap (the ten cycles fit the
        gain alone); ``model_errors`` gave way to it, with the run's tap times in place of
        D/4 steps.
-     - fixed; the row it feeds is not met
+     - fixed
      - ``tests/test_agreement.py``: R x 0.7, R x 1.4, Icp x 0.8 and Kvco x 0.7 each read
-       over 20 %, the model against itself under 0.5 %. On the clean-clone CI run's
-       waveforms of commit 6e72dc4 the settling runs read 7.2 to 8.3 % and the ten cycles,
-       from the second compare, 13.7 to 21.9 % (``docs/notes/model-agreement-measure.md``),
-       so ``model_agreement`` stands in ``signoff/pending``.
+       over 20 %, the model against itself under 0.5 %. The clean-clone CI run of commit
+       1352d57 read 19.00/11.65/12.82 % at tt/ss/ff over both runs (the ten cycles from the
+       second compare); on the waveforms of commit 6e72dc4 (PWL release) the ten cycles read
+       13.7 to 21.9 % (``docs/notes/model-agreement-measure.md``).
    * - U5
      - The linear sampled loop is hand code, and python-control is a requirement that is
        imported nowhere.

@@ -32,25 +32,29 @@ logic as `tap_r1` to `tap_f4`, each through a `tap_buf`.
 
 Every figure below is from schematic simulation with the kit's models, or from the z-domain
 model fitted to schematic block runs; nothing is drawn or extracted yet. Each comes from the
-clean-clone sign-off run of commit 1352d57 (`.ci/run`, CI=true, empty HOME); the commit
-after it changes only the docs.
+clean-clone sign-off run of commit 1352d57 (`.ci/run`, CI=true, empty HOME). That run's
+verdict was SIGNOFF FAIL: lock read 0 at tt and ff, because the ten cycles started out of
+lock (the feedback period before the first compare was off 10 ns by -1.04 and -1.82 ps
+against the bench's 1 ps). The loop decks ran at `xtrtol=3` there; the commit after it puts
+them back at 7, with which the tt loop bench of commit 4e5cf15 read 0.10 ps and locked. No
+full run has checked that commit, and the loop figures below are the xtrtol=3 run's.
 
 | row (limit) | tt | ss | ff | run |
 |---|---|---|---|---|
-| vco_low_edge (at most 3.12 GHz) | @vco_low_edge:tt | @vco_low_edge:ss | @vco_low_edge:ff | `benches/vco.py --points 3`, 16 bands |
-| vco_high_edge (at least 3.28 GHz) | @vco_high_edge:tt | @vco_high_edge:ss | @vco_high_edge:ff | the same |
-| band_overlap (at least 20 %) | @band_overlap:tt | @band_overlap:ss | @band_overlap:ff | the same |
-| vco_switch_oxide (project row, at most 1.95 V) | @vco_switch_oxide:tt | @vco_switch_oxide:ss | @vco_switch_oxide:ff | the same, bands 0 and 15 at both ends of vctrl (`docs/notes/vco-oxide-stress.md`) |
-| vco_varactor_oxide (project row, at most 2.071 V) | @vco_varactor_oxide:tt | @vco_varactor_oxide:ss | @vco_varactor_oxide:ff | the same |
-| quad_error (at most 2 deg, 10 mismatch samples) | @quad_error:tt worst of 10 | @quad_error:ss worst of 10 | @quad_error:ff worst of 10 | `benches/div.py` through `ribspur_clock`, from a settled start (`docs/notes/ci-cpu-time.md`); on 30 draws of our own seeds the ss mean + 3 sigma is 2.026 deg against the plan's 2 (`docs/notes/div-quad-own-seeds.md`, pending) |
-| bandwidth_low, bandwidth_high (3 to 5 MHz) | @bandwidth_low:tt | @bandwidth_low:ss | @bandwidth_low:ff | model, `benches/loop.py model`, the loads on the filter from the corner's own AC run |
-| peaking (at most 2 dB) | @peaking:tt | @peaking:ss | @peaking:ff | model, the same |
-| cold_lock (at most 20 us) | @cold_lock:tt | @cold_lock:ss | @cold_lock:ff | model, `model/coldlock.py`: the worst path that the RTL can take and that locks; wrong bands that end in PLL_FAIL or a false lock stand in `signoff/pending` (`docs/notes/logic-cold-lock-paths.md`) |
-| dll_offset (project row, at most 20 ps) | @dll_offset:tt | @dll_offset:ss | @dll_offset:ff | schematic, the model bench's DLL lock run from rst, no mismatch (`docs/notes/dll-detector-offset.md`) |
-| lock_typical, lock (locked = 1) | @lock:tt | @lock:ss | @lock:ff | `benches/loop.py loop`, both runs below, with the PFD release from the RTL |
-| model_agreement (at most 20 %) | @model_agreement:tt | @model_agreement:ss | @model_agreement:ff | the same, the larger of the two runs' figures (`docs/notes/model-agreement-measure.md`) |
-| power (at most 25 mW) | @power:tt | | | the same, ten cycles on the whole deck; the lane and logic loads' own inverters read apart |
-| logic_cases, logic_bench, logic_reset | @logic_cases:tt cases, @logic_bench:tt failures, @logic_reset:tt unknowns | | | `benches/logic.py` (cocotb on Icarus, reset test); two cases are listed misses in `signoff/pending` |
+| vco_low_edge (at most 3.12 GHz) | 3.043 | 3.018 | 3.055 | `benches/vco.py --points 3`, 16 bands |
+| vco_high_edge (at least 3.28 GHz) | 3.389 | 3.416 | 3.356 | the same |
+| band_overlap (at least 20 %) | 74.21 | 65.14 | 79.9 | the same |
+| vco_switch_oxide (project row, at most 1.95 V) | 1.816 | 1.726 | 1.906 | the same, bands 0 and 15 at both ends of vctrl (`docs/notes/vco-oxide-stress.md`) |
+| vco_varactor_oxide (project row, at most 2.071 V) | 1.858 | 1.755 | 1.951 | the same |
+| quad_error (at most 2 deg, 10 mismatch samples) | 1.12 worst of 10 | 1.452 worst of 10 | 0.765 worst of 10 | `benches/div.py` through `ribspur_clock`, from a settled start (`docs/notes/ci-cpu-time.md`); on 30 draws of our own seeds the ss mean + 3 sigma is 2.026 deg against the plan's 2 (`docs/notes/div-quad-own-seeds.md`, pending) |
+| bandwidth_low, bandwidth_high (3 to 5 MHz) | 3.713 | 3.494 | 3.893 | model, `benches/loop.py model`, the loads on the filter from the corner's own AC run |
+| peaking (at most 2 dB) | 0.9478 | 0.8439 | 1.169 | model, the same |
+| cold_lock (at most 20 us) | 19.22 | 19.22 | 19.22 | model, `model/coldlock.py`: the worst path that the RTL can take and that locks; wrong bands that end in PLL_FAIL or a false lock stand in `signoff/pending` (`docs/notes/logic-cold-lock-paths.md`) |
+| dll_offset (project row, at most 20 ps) | 9.244 | 6.85 | 5.743 | schematic, the model bench's DLL lock run from rst, no mismatch (`docs/notes/dll-detector-offset.md`) |
+| lock_typical, lock (locked = 1) | 0 | 1 | 0 | `benches/loop.py loop`, both runs below, with the PFD release from the RTL; tt and ff fail on the ten cycles' start (see above) |
+| model_agreement (at most 20 %) | 19 | 11.65 | 12.82 | the same, the larger of the two runs' figures (`docs/notes/model-agreement-measure.md`) |
+| power (at most 25 mW) | 22.8 | | | the same, ten cycles on the whole deck; the lane and logic loads' own inverters read apart |
+| logic_cases, logic_bench, logic_reset | 23 cases, 0 failures, 0 unknowns | | | `benches/logic.py` (cocotb on Icarus, reset test); two cases are listed misses in `signoff/pending` |
 
 ### Closed loop
 
@@ -70,7 +74,22 @@ package's `release_offset` run in Icarus inside ngspice through `d_cosim`, clock
 buffered taps, with bench logic standing for seq's hold and its collection of `late`
 (`docs/notes/loop-rtl-release.md`). `locked` needs `late` unseen by the RTL in both runs.
 
-@LOOPTABLE
+| figure | tt | ss | ff |
+|---|---|---|---|
+| settling run: feedback behind at the first compare (ns) | 1.149 | 1.145 | 1.175 |
+| settling run: skews within +-50 ps after the first compare (us) | 0.3275 | 0.1676 | 0.3775 |
+| settling run: worst skew over the last 20 cycles (ps) | -37.7 | -20.1 | -40.8 |
+| settling run: vctrl, second half minus first half of the window (mV) | 1.12 | 0.18 | 1.26 |
+| settling run: `late` seen by the RTL | 0 | 0 | 0 |
+| settling run: model agreement, bandwidth / damping / whole-run gap (%) | 6.53, 3.26, 7.16 | 6.65, 3.08, 5.75 | 6.39, 1.03, 6.39 |
+| ten cycles: feedback period off 10 ns over the two periods before the first compare (ps) | -1.04 | -0.24 | -1.82 |
+| ten cycles: reference and divider edges | 10, 10 | 10, 10 | 10, 10 |
+| ten cycles: mean skew at the first and last compare (ps) | 126.7, 42.9 | 133.1, 58.4 | 127.2, 27.1 |
+| ten cycles: vctrl rise over the ten cycles (mV) | 42.0 | 42.8 | 39.6 |
+| ten cycles: `late` seen by the RTL, time `late` is high (ns) | 0, 0 | 0, 0 | 0, 0 |
+| ten cycles from the second compare: model agreement, bandwidth / whole-run gap (%) | 19.00, 8.27 | 11.65, 5.95 | 12.82, 5.19 |
+| preset band, Kvco (MHz/V), pump current (uA) | 7, 71.85, 999.6 | 7, 70.29, 794.2 | 8, 71.59, 1255 |
+| settling run, ten cycles: ngspice minutes (wall) | 17.6, 28.0 | 16.3, 24.4 | 19.4, 33.4 |
 
 The model is held to both runs from their own state (`model/agreement.py`): a gain and a
 damping factor are fitted to the run and to the model, and the figure is the largest of the
@@ -86,7 +105,18 @@ drawn by the bench's own plot function (clean-clone CI run of commit 6e72dc4, PW
 
 Ten cycles of the whole deck from lock, one supply source a block group (the tt run above):
 
-@POWERTABLE
+| block group (supply) | mW | plan (mW) |
+|---|---|---|
+| bias (`vdd_bias`) | 0.74 | 0.5 |
+| lines, DLL detector, phase buffers, tap buffers (`vdd_line`) | 2.37 | 1.5 |
+| PFDs, lock samplers, pump (`vdd_pump`) | 0.59 | 1.0 |
+| monitor (`vdd_mon`) | 0.10 | 0.3 |
+| VCO (`vdd_vco`) | 2.97 | 3.0 |
+| CML divide-by-2 (`vdd_div`) | 5.47 | 4.5 |
+| four lane buffers with their 250 fF loads (`vdd_lane`) | 10.13 | 10.0 |
+| TSPC divide-by-16 and dummies (`vdd_tspc`) | 0.42 | 0.5 |
+| **IP total** | **22.80** | 21.3 |
+| lane and logic loads' own inverters, apart (`vdd_load`) | 2.60 | |
 
 The plan column is the split of `docs/blocks.md` (Power). The lane loads
 (`benches/lane_load.spice`) model the lane samplers' clock inputs, and the logic loads
@@ -109,7 +139,22 @@ CPU minutes of each bench in the clean-clone CI run of commit 1352d57, from
 `make cpu-report RUN=build/signoff/ribspur` (ngspice's own times where a run records them,
 else the run folder's span; the machine was fully loaded, so these overstate CPU):
 
-@CPUTABLE
+| bench | runs | CPU min | wall min | runs timed by wall only |
+|---|---|---|---|---|
+| div | 30 | 30.9 | 31.2 | 0 |
+| logic | 1 | 1.7 | 1.7 | 1 |
+| loop | 3 | 174.4 | 122.7 | 0 |
+| model | 3 | 13.0 | 14.7 | 0 |
+| vco | 3 | 16.6 | 16.6 | 3 |
+| fault logic_release_offset | 1 | 1.7 | 1.7 | 1 |
+| fault lpf_series_r_halved | 1 | 0.2 | 0.2 | 1 |
+| fault checks on a clean copy | 1 | 0.2 | 0.2 | 1 |
+| all | 43 | 238.6 | 189.0 | 7 |
+
+The test suite (`make test`) took 55 s of that run, and the whole run 59 minutes on the
+8-core machine. About 240 single-thread minutes is over the 180 that keep CI inside
+120 minutes on a 2-core machine (`ci_cpu_time` in `signoff/pending`): the loop bench's two
+runs grew with the RTL release (the first compare 20 ns later, the settling run 700 ns).
 
 Rows that are not met yet, and parts not built yet, are listed in `signoff/pending`.
 
