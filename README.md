@@ -36,8 +36,10 @@ clean-clone sign-off run of commit 1352d57 (`.ci/run`, CI=true, empty HOME). Tha
 verdict was SIGNOFF FAIL: lock read 0 at tt and ff, because the ten cycles started out of
 lock (the feedback period before the first compare was off 10 ns by -1.04 and -1.82 ps
 against the bench's 1 ps). The loop decks ran at `xtrtol=3` there; the commit after it puts
-them back at 7, with which the tt loop bench of commit 4e5cf15 read 0.10 ps and locked. No
-full run has checked that commit, and the loop figures below are the xtrtol=3 run's.
+them back at 7. On that commit, hand runs of the loop bench (`SIGNOFF_CORNER=tt` and `ff`,
+`benches/loop.py loop`, schematic) locked at both corners: feedback period off 10 ns by
+0.10 and 0.45 ps, model_agreement 18.88 and 13.52 %. No clean-clone run has checked that
+commit, and the loop figures below are the xtrtol=3 run's.
 
 | row (limit) | tt | ss | ff | run |
 |---|---|---|---|---|
