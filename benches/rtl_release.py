@@ -5,6 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
+import measure
+
 HERE = Path(__file__).resolve().parent
 RTL = HERE.parent / "rtl"
 WRAPPER = HERE / "cosim" / "loop_release.sv"
@@ -101,13 +103,6 @@ PROBES = [f"v(pfd_rst{k})" for k in range(1, PHASES + 1)] + ["v(release_pfd)", "
                                                              "v(late_seen)"]
 
 
-def falls(time, values, level):
-    """Falling crossings of `level`, interpolated."""
-    below = values < level
-    index = np.flatnonzero(~below[:-1] & below[1:])
-    return time[index] + (values[index] - level) / (values[index] - values[index + 1]) * (time[index + 1] - time[index])
-
-
 def read_releases(data, vdd):
     """The time (s) each PFD's reset first falls through VDD/2; a reset that never falls fails."""
     t = np.asarray(data["time"], dtype=float)
@@ -118,7 +113,7 @@ def read_releases(data, vdd):
             raise ValueError(f"pfd_rst{k}: garbled waveform")
         if values[0] < 0.5 * vdd:
             raise ValueError(f"pfd_rst{k}: not in reset at the start")
-        edges = falls(t, values, 0.5 * vdd)
+        edges = measure.crossings(t, values, 0.5 * vdd, "fall")
         if edges.size == 0:
             raise RuntimeError(f"PFD {k} was never released")
         releases.append(float(edges[0]))
