@@ -370,19 +370,31 @@ async def follow_retries(h, limit):
     return retried, h.state_name
 
 
-@cocotb.test()
-async def slow_wrong_band_timeout(dut):
-    """The band's floor lies a quarter band step above the target, too slow a drift for the check:
-    the band is left at the timeout and the next one down locks."""
-    vco = table("tt")
-    bound = path_bound(vco, [("timeout", None)])
+def quarter_step_fast(floors, band):
+    """VCO shift that puts band's floor a quarter band step above the target (Hz)."""
+    return pm.F_TARGET - floors[band] + 0.25 * (floors[band] - floors[band - 1])
+
+
+async def slow_wrong_band(dut, vco):
+    """A start that reaches PLL, then the band's floor a quarter band step above the target, too
+    slow a drift for the check; returns the harness, the start cycle, the band and the floors."""
     h = Harness(dut, vco, pm.Options(skews_ps=UNTRIMMED))
     await h.start()
     start = h.cycle
     await run_to(h, ["PLL"], 1500)
     band = int(dut.band.value)
     floors = unshifted_floors(vco)
-    vco.shift_hz = pm.F_TARGET - floors[band] + 0.25 * (floors[band] - floors[band - 1])
+    vco.shift_hz = quarter_step_fast(floors, band)
+    return h, start, band, floors
+
+
+@cocotb.test()
+async def slow_wrong_band_timeout(dut):
+    """The band's floor lies a quarter band step above the target, too slow a drift for the check:
+    the band is left at the timeout and the next one down locks."""
+    vco = table("tt")
+    bound = path_bound(vco, [("timeout", None)])
+    h, start, band, floors = await slow_wrong_band(dut, vco)
     entered = h.cycle
     retried, name = await follow_retries(h, 1500)
     lock = h.cycle - start
@@ -428,17 +440,11 @@ async def two_timeouts(dut):
     """The band after a timeout step is too slow a wrong band as well: with BAND_RETRIES spent, its
     timeout ends in PLL_FAIL, so no path to LOCKED holds two timeouts."""
     vco = table("tt")
-    h = Harness(dut, vco, pm.Options(skews_ps=UNTRIMMED))
-    await h.start()
-    start = h.cycle
-    await run_to(h, ["PLL"], 1500)
-    band = int(dut.band.value)
-    floors = unshifted_floors(vco)
-    vco.shift_hz = pm.F_TARGET - floors[band] + 0.25 * (floors[band] - floors[band - 1])
+    h, start, band, floors = await slow_wrong_band(dut, vco)
     entered = h.cycle
     retried, name = await follow_retries(h, 400)
     if retried and name == "PLL":
-        vco.shift_hz = pm.F_TARGET - floors[band - 1] + 0.25 * (floors[band - 1] - floors[band - 2])
+        vco.shift_hz = quarter_step_fast(floors, band - 1)
         more, name = await follow_retries(h, 1000)
         retried += more
     failed = h.cycle - start
