@@ -22,7 +22,7 @@ import dll  # noqa: E402
 import vco  # noqa: E402
 from model.coldlock import LOCK_LIMIT, PACKAGE, Bands, cold_lock, read_package  # noqa: E402
 from model.loop import LoopParams, bandwidth_hz, peaking_db  # noqa: E402
-from spicerun import control, read_wrdata  # noqa: E402
+from spicerun import control, read_wrdata, spice_value  # noqa: E402
 
 PERIOD = 10e-9
 # The pump's output curve for the model: every 20 mV from rail to rail. At a rail the current
@@ -94,8 +94,6 @@ SPICE = HERE.parent / "spice"
 
 def wire_load(name, cell):
     """Capacitance (F) of the wire load `name` in spice/CELL.spice."""
-    from spicerun import spice_value
-
     for line in (SPICE / f"{cell}.spice").read_text().splitlines():
         words = line.split("$")[0].split()
         if words and words[0] == name:

@@ -1,4 +1,3 @@
-import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -6,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 import measure
+from model.coldlock import HOLD_EXTRA_CYCLES, PACKAGE, read_package
 
 HERE = Path(__file__).resolve().parent
 RTL = HERE.parent / "rtl"
@@ -29,12 +29,9 @@ DRIVE = 1.5e3
 RESET_RELEASE = 50e-12          # bench reset pin, rises from t = 0
 
 
-def hold_cycles(package=RTL / "ribspur_pkg.sv"):
+def hold_cycles(package=PACKAGE):
     """seq's P_HOLD count in reference edges, RELEASE_CYCLES + 2, from the package."""
-    match = re.search(r"localparam\s+int\s+RELEASE_CYCLES\s*=\s*(\d+)\s*;", Path(package).read_text())
-    if not match:
-        raise ValueError(f"{package}: no RELEASE_CYCLES")
-    return int(match.group(1)) + 2
+    return read_package(package)["RELEASE_CYCLES"] + HOLD_EXTRA_CYCLES
 
 
 def compare_edge():

@@ -1,4 +1,5 @@
 """The RTL's PFD release through d_cosim, on ideal test taps (a bench test, not the IP)."""
+import re
 import shutil
 import subprocess
 import sys
@@ -10,6 +11,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import rtl_release  # noqa: E402
+from model.coldlock import PACKAGE  # noqa: E402
 from spicerun import read_wrdata  # noqa: E402
 
 T = 10e-9
@@ -114,10 +116,11 @@ def test_missing_iverilog_fails(tmp_path, monkeypatch):
 
 def test_hold_count_from_the_package(tmp_path):
     package = tmp_path / "pkg.sv"
-    package.write_text("package p;\n  localparam int RELEASE_CYCLES = 5;\nendpackage\n")
+    text = PACKAGE.read_text()
+    package.write_text(re.sub(r"RELEASE_CYCLES\s*=\s*\d+", "RELEASE_CYCLES = 5", text))
     assert rtl_release.hold_cycles(package) == 7
-    package.write_text("package p;\nendpackage\n")
-    with pytest.raises(ValueError):
+    package.write_text(re.sub(r"localparam int RELEASE_CYCLES[^;]*;", "", text))
+    with pytest.raises(KeyError):
         rtl_release.hold_cycles(package)
 
 
