@@ -357,8 +357,8 @@ and the pump's DC matching.
      - fixed
      - ``tests/test_agreement.py``: R x 0.7, R x 1.4, Icp x 0.8 and Kvco x 0.7 each read
        over 20 %, the model against itself under 0.5 %. The clean-clone CI run of commit
-       1352d57 read 19.00/11.65/12.82 % at tt/ss/ff over both runs (the ten cycles from the
-       second compare); on the waveforms of commit 6e72dc4 (PWL release) the ten cycles read
+       7936860 read 18.89/11.40/12.74 % at tt/ss/ff over both runs (the ten cycles from the
+       second compare), with lock met at every corner and the PFD release from the RTL; on the waveforms of commit 6e72dc4 (PWL release) the ten cycles read
        13.7 to 21.9 % (``docs/notes/model-agreement-measure.md``).
    * - U5
      - The linear sampled loop is hand code, and python-control is a requirement that is
@@ -424,6 +424,9 @@ and the pump's DC matching.
        and (Reset release at the taps) argues the release: every tap-clocked flop sees its
        reset value at D when ``ref_rst_n`` rises, which ``tests/logic/reset_tb.sv`` checks
        in Icarus, so the flow's constraints set a false path from that release to them.
+       CI time: the clean-clone CI run of commit 7936860 took 171.8 CPU minutes of benches
+       (``make cpu-report``: loop 121.6, divider 23.5, VCO 11.5, model 11.8, logic 1.7,
+       faults 1.5) and 64 s of tests, 38 minutes on 8 cores (``docs/notes/ci-cpu-time.md``).
    * - U10
      - quad_error held on the sign-off draws only: of 20 other draws at ss one read
        2.393 degrees, and with U1 mended the spread stayed (mean 0.88, sigma 0.45).

@@ -32,14 +32,10 @@ logic as `tap_r1` to `tap_f4`, each through a `tap_buf`.
 
 Every figure below is from schematic simulation with the kit's models, or from the z-domain
 model fitted to schematic block runs; nothing is drawn or extracted yet. Each comes from the
-clean-clone sign-off run of commit 1352d57 (`.ci/run`, CI=true, empty HOME). That run's
-verdict was SIGNOFF FAIL: lock read 0 at tt and ff, because the ten cycles started out of
-lock (the feedback period before the first compare was off 10 ns by -1.04 and -1.82 ps
-against the bench's 1 ps). The loop decks ran at `xtrtol=3` there; the commit after it puts
-them back at 7. On that commit, hand runs of the loop bench (`SIGNOFF_CORNER=tt` and `ff`,
-`benches/loop.py loop`, schematic) locked at both corners: feedback period off 10 ns by
-0.10 and 0.45 ps, model_agreement 18.88 and 13.52 %. No clean-clone run has checked that
-commit, and the loop figures below are the xtrtol=3 run's.
+clean-clone sign-off run of commit 7936860 (`.ci/run`, CI=true, empty HOME, 38 minutes on
+the 8-core machine). Its verdict line was `SIGNOFF OPEN ribspur (not signed off): 2 passed;
+open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`: 18 of 23 rows
+met, and the five open are the pending rows ref_spur, jitter and the three flow rows.
 
 | row (limit) | tt | ss | ff | run |
 |---|---|---|---|---|
@@ -53,8 +49,8 @@ commit, and the loop figures below are the xtrtol=3 run's.
 | peaking (at most 2 dB) | 0.9478 | 0.8439 | 1.169 | model, the same |
 | cold_lock (at most 20 us) | 19.22 | 19.22 | 19.22 | model, `model/coldlock.py`: the worst path that the RTL can take and that locks; wrong bands that end in PLL_FAIL or a false lock stand in `signoff/pending` (`docs/notes/logic-cold-lock-paths.md`) |
 | dll_offset (project row, at most 20 ps) | 9.244 | 6.85 | 5.743 | schematic, the model bench's DLL lock run from rst, no mismatch (`docs/notes/dll-detector-offset.md`) |
-| lock_typical, lock (locked = 1) | 0 | 1 | 0 | `benches/loop.py loop`, both runs below, with the PFD release from the RTL; tt and ff fail on the ten cycles' start (see above) |
-| model_agreement (at most 20 %) | 19 | 11.65 | 12.82 | the same, the larger of the two runs' figures (`docs/notes/model-agreement-measure.md`) |
+| lock_typical, lock (locked = 1) | 1 | 1 | 1 | `benches/loop.py loop`, both runs below, with the PFD release from the RTL |
+| model_agreement (at most 20 %) | 18.89 | 11.4 | 12.74 | the same, the larger of the two runs' figures (`docs/notes/model-agreement-measure.md`) |
 | power (at most 25 mW) | 22.8 | | | the same, ten cycles on the whole deck; the lane and logic loads' own inverters read apart |
 | logic_cases, logic_bench, logic_reset | 23 cases, 0 failures, 0 unknowns | | | `benches/logic.py` (cocotb on Icarus, reset test); two cases are listed misses in `signoff/pending` |
 
@@ -78,20 +74,20 @@ buffered taps, with bench logic standing for seq's hold and its collection of `l
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| settling run: feedback behind at the first compare (ns) | 1.149 | 1.145 | 1.175 |
+| settling run: feedback behind at the first compare (ns) | 1.149 | 1.145 | 1.174 |
 | settling run: skews within +-50 ps after the first compare (us) | 0.3275 | 0.1676 | 0.3775 |
-| settling run: worst skew over the last 20 cycles (ps) | -37.7 | -20.1 | -40.8 |
-| settling run: vctrl, second half minus first half of the window (mV) | 1.12 | 0.18 | 1.26 |
+| settling run: worst skew over the last 20 cycles (ps) | -37.5 | -20.3 | -39.6 |
+| settling run: vctrl, second half minus first half of the window (mV) | 0.85 | 0.30 | 0.66 |
 | settling run: `late` seen by the RTL | 0 | 0 | 0 |
-| settling run: model agreement, bandwidth / damping / whole-run gap (%) | 6.53, 3.26, 7.16 | 6.65, 3.08, 5.75 | 6.39, 1.03, 6.39 |
-| ten cycles: feedback period off 10 ns over the two periods before the first compare (ps) | -1.04 | -0.24 | -1.82 |
+| settling run: model agreement, bandwidth / damping / whole-run gap (%) | 6.51, 3.21, 7.17 | 6.65, 3.07, 5.74 | 6.28, 0.83, 6.34 |
+| ten cycles: feedback period off 10 ns over the two periods before the first compare (ps) | 0.10 | -0.01 | 0.40 |
 | ten cycles: reference and divider edges | 10, 10 | 10, 10 | 10, 10 |
-| ten cycles: mean skew at the first and last compare (ps) | 126.7, 42.9 | 133.1, 58.4 | 127.2, 27.1 |
-| ten cycles: vctrl rise over the ten cycles (mV) | 42.0 | 42.8 | 39.6 |
+| ten cycles: mean skew at the first and last compare (ps) | 133.0, 52.2 | 134.3, 60.3 | 139.6, 43.2 |
+| ten cycles: vctrl rise over the ten cycles (mV) | 48.6 | 44.0 | 52.7 |
 | ten cycles: `late` seen by the RTL, time `late` is high (ns) | 0, 0 | 0, 0 | 0, 0 |
-| ten cycles from the second compare: model agreement, bandwidth / whole-run gap (%) | 19.00, 8.27 | 11.65, 5.95 | 12.82, 5.19 |
+| ten cycles from the second compare: model agreement, bandwidth / whole-run gap (%) | 18.89, 8.33 | 11.40, 5.84 | 12.74, 5.34 |
 | preset band, Kvco (MHz/V), pump current (uA) | 7, 71.85, 999.6 | 7, 70.29, 794.2 | 8, 71.59, 1255 |
-| settling run, ten cycles: ngspice minutes (wall) | 17.6, 28.0 | 16.3, 24.4 | 19.4, 33.4 |
+| settling run, ten cycles: ngspice minutes (wall) | 11.5, 18.8 | 11.2, 19.0 | 12.7, 19.5 |
 
 The model is held to both runs from their own state (`model/agreement.py`): a gain and a
 damping factor are fitted to the run and to the model, and the figure is the largest of the
@@ -137,26 +133,28 @@ probe, a pairing re-release and a timeout step (`docs/notes/logic-cold-lock-path
 
 ### CPU time
 
-CPU minutes of each bench in the clean-clone CI run of commit 1352d57, from
+CPU minutes of each bench in the clean-clone CI run of commit 7936860, from
 `make cpu-report RUN=build/signoff/ribspur` (ngspice's own times where a run records them,
-else the run folder's span; the machine was fully loaded, so these overstate CPU):
+else the run folder's span):
 
 | bench | runs | CPU min | wall min | runs timed by wall only |
 |---|---|---|---|---|
-| div | 30 | 30.9 | 31.2 | 0 |
+| div | 30 | 23.5 | 23.7 | 0 |
 | logic | 1 | 1.7 | 1.7 | 1 |
-| loop | 3 | 174.4 | 122.7 | 0 |
-| model | 3 | 13.0 | 14.7 | 0 |
-| vco | 3 | 16.6 | 16.6 | 3 |
-| fault logic_release_offset | 1 | 1.7 | 1.7 | 1 |
-| fault lpf_series_r_halved | 1 | 0.2 | 0.2 | 1 |
-| fault checks on a clean copy | 1 | 0.2 | 0.2 | 1 |
-| all | 43 | 238.6 | 189.0 | 7 |
+| loop | 3 | 121.6 | 87.6 | 0 |
+| model | 3 | 11.8 | 13.7 | 0 |
+| vco | 3 | 11.5 | 11.5 | 3 |
+| fault logic_release_offset | 1 | 1.3 | 1.3 | 1 |
+| fault lpf_series_r_halved | 1 | 0.1 | 0.1 | 1 |
+| fault checks on a clean copy | 1 | 0.1 | 0.1 | 1 |
+| all | 43 | 171.8 | 139.8 | 7 |
 
-The test suite (`make test`) took 55 s of that run, and the whole run 59 minutes on the
-8-core machine. About 240 single-thread minutes is over the 180 that keep CI inside
-120 minutes on a 2-core machine (`ci_cpu_time` in `signoff/pending`): the loop bench's two
-runs grew with the RTL release (the first compare 20 ns later, the settling run 700 ns).
+The test suite (`make test`) took 64 s of that run and the whole run 38 minutes on the
+8-core machine. With the tests' 1 to 2 CPU minutes, CI took about 174 single-thread minutes,
+within the 180 that keep it
+inside 120 minutes on a 2-core machine. Nothing else ran on the machine during that run; the
+earlier figure of about 240 minutes (run of commit 1352d57) came from loop decks at
+`xtrtol=3` on a machine shared with other simulations (`docs/notes/ci-cpu-time.md`).
 
 Rows that are not met yet, and parts not built yet, are listed in `signoff/pending`.
 

@@ -136,3 +136,38 @@ The check sees the filter only. A fault in the pump or the VCO is left to the mo
 80 s CPU, so threaded BLAS spins about 30 s on other cores. The slowest
 test takes 9.8 s (`test_fit.py::test_model_figures_from_the_blocks`); none takes over 20 s,
 so none was cut.
+
+## Clean-clone run of commit 7936860
+
+`make cpu-report` on the clean-clone CI run of commit 7936860 (01:52 to 02:30, nothing else
+running on the machine):
+
+| bench | runs | CPU min | wall min | runs timed by wall only |
+|---|---|---|---|---|
+| div | 30 | 23.5 | 23.7 | 0 |
+| logic | 1 | 1.7 | 1.7 | 1 |
+| loop | 3 | 121.6 | 87.6 | 0 |
+| model | 3 | 11.8 | 13.7 | 0 |
+| vco | 3 | 11.5 | 11.5 | 3 |
+| fault logic_release_offset | 1 | 1.3 | 1.3 | 1 |
+| fault lpf_series_r_halved | 1 | 0.1 | 0.1 | 1 |
+| fault checks on a clean copy | 1 | 0.1 | 0.1 | 1 |
+| all | 43 | 171.8 | 139.8 | 7 |
+
+With `make test` (64 s wall) CI took about 174 single-thread minutes and 38 minutes on the
+8-core machine: within 180. Two things had made the run of commit 1352d57 read about 240:
+
+- Its loop decks ran at `xtrtol=3` (`loop-rtl-release.md`). The ten cycles at ff took
+  1999 s of ngspice analysis there, with 29268 steps accepted and 7007 rejected; at
+  `xtrtol=7` the same run took 812 s (hand run, 25281 accepted, 20 rejected).
+- The machine was shared with other simulations. The 12 ns tank pre-run of that run at ff
+  (`locked_cm.sp`, no XSPICE device, so `xtrtol` plays no part) read 138.7 s of analysis
+  there; the same deck, with its `xtrtol` line set to 7 and run again with nothing else on
+  the machine, read 64.3 s. Eight copies of the hand run's `locked_cm.sp` at ff (commit
+  8bf92c7) run at once read 68.8 to 75.5 s against 69.2 s for one alone,
+  so a full machine of ngspice runs costs each about 5 %, and the doubling came from the
+  sharing.
+
+The margin under 180 is about 6 minutes. The pump bench, the drawn pump, the flow and the
+jitter estimate still to come must find their time in the loop bench (121.6 minutes, 70 %
+of the run) or bring their own.

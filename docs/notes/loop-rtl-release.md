@@ -68,7 +68,10 @@ missing source or a compile error fails the bench.
   feedback period before the first compare was off 10 ns by -1.04 and -1.82 ps (limit 1 ps;
   ss -0.24 ps), where the tt run of commit 4e5cf15 with `xtrtol=7` read 0.10 ps and the ss
   hand run with `judge` moved and `xtrtol=7` -0.43 ps. The decks are back at `xtrtol=7`
-  with `judge` moved; no full run at ff has been made in that form.
+  with `judge` moved. In the clean-clone CI run of commit 7936860, in that form, both runs
+  locked at tt, ss and ff: the feedback period before the first compare was off 10 ns by
+  0.10, -0.01 and 0.40 ps, and the ten cycles took 18.8, 19.0 and 19.5 minutes of ngspice
+  time where the run of 1352d57 had taken up to 33.4.
 
 ## Timing of the runs
 

@@ -78,4 +78,7 @@ by the RTL, the loop bench read the settling runs at 6.53/6.65/6.39 % (bandwidth
 largest of the three) and the ten cycles from the second compare at 19.00/11.65/12.82 % at
 tt/ss/ff (fitted pump current × 0.839/0.896 and × 0.89 at ff), so `model_agreement` was met
 there, with 1 % to spare at tt. That run's loop decks ran at `xtrtol=3` and its ten cycles
-at tt and ff started out of lock; the figure of the decks at `xtrtol=7` has not been read.
+at tt and ff started out of lock. With the decks back at `xtrtol=7`, the clean-clone CI run
+of commit 7936860 read the settling runs at 7.17/6.65/6.34 % (the largest of the three gaps)
+and the ten cycles at 18.89/11.40/12.74 %, with every run locked: met, with 1.1 % to spare
+at tt.
