@@ -168,6 +168,40 @@ With `make test` (64 s wall) CI took about 174 single-thread minutes and 38 minu
   so a full machine of ngspice runs costs each about 5 %, and the doubling came from the
   sharing.
 
-The margin under 180 is about 6 minutes. The pump bench, the drawn pump, the flow and the
-jitter estimate still to come must find their time in the loop bench (121.6 minutes, 70 %
-of the run) or bring their own.
+## Clean-clone run of commit 3094e30, and what followed
+
+The next clean-clone CI run, of commit 3094e30 (02:34 to 03:16, the same benches, decks and
+figures; only the README, notes and pending list had changed), read 187.0 CPU minutes: div
+23.9, logic 2.0, loop 134.2, model 12.5, VCO 12.3, the faults 2.1. Nothing else ran on the
+machine. The loop's long decks took 6 to 17 % more ngspice time than in the run before (the
+ten cycles at tt 1268 s of analysis against 1126 s, the settling run at ss 788 s against
+671 s) and its 12 ns pre-runs 4 to 8 % less, so the machine's own speed moves a whole run by
+about a tenth, and 172 was not a margin. The same decks run by hand took much less again: the
+settling run at tt 457 s of analysis against 774 s in that CI run, the ten cycles 774 s
+against 1268 s.
+
+Two cuts were tried.
+
+1. **Settling run at a 40 ps step** in place of 20 ps (hand runs, `benches/loop.py loop
+   --skip-locked`, schematic). At tt the run took 20156 steps in place of 36270 and 95742
+   Newton iterations in place of 138178, and locked (worst skew -33.1 ps, vctrl step
+   -0.19 mV). At ff it took as many iterations as at 20 ps (147423 against 148741) and failed
+   lock: vctrl moved by 4.54 mV between the halves of the last 20 cycles, against at most 2.
+   Over the last 400 ns vctrl wanders by a few millivolts either way at both steps (at ff,
+   20 ps, hand run: -4.4 mV at 380 to 500 ns, back by 700 ns), so the step changes where the
+   wander stands at the end. Not kept. The ff settling run's vctrl step read 0.66 mV in
+   both CI runs and 1.99 mV in a hand run whose VCO fit put vctrl 6 mV away, so this figure
+   has little room at ff.
+2. **Block fits shared between the model and loop benches.** Both benches fit the VCO
+   bands, filter, pump current and curve, search voltage and filter loads at each corner
+   with the same decks, which took the loop bench 118 to 157 s of ngspice time a corner in
+   the run of 3094e30. `fit.Steps` now keeps each step's result in a folder beside the
+   benches' run folders (`spec/shared_steps/CORNER`, emptied with them at every sign-off
+   run) under a key of the step's name, function and arguments, the corner, supply,
+   temperature and seed, the models header and netlist without their comment lines, and a
+   digest of every file under `benches/`, `model/`, `spice/` and `rtl/`. A bench that asks
+   for a step another bench is running waits on a file lock and takes its result. In a
+   hand run of both benches at tt with the sign-off's layout (SIGNOFF_DIR and the CI run's
+   header and netlists), the model bench took all six steps from the loop bench, waited
+   70 s on the VCO fit, and logged 0.0 s of ngspice time for them. `signoff sim` and hand
+   runs outside the sign-off's layout share nothing.
