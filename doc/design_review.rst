@@ -424,9 +424,12 @@ and the pump's DC matching.
        and (Reset release at the taps) argues the release: every tap-clocked flop sees its
        reset value at D when ``ref_rst_n`` rises, which ``tests/logic/reset_tb.sv`` checks
        in Icarus, so the flow's constraints set a false path from that release to them.
-       CI time: the clean-clone CI run of commit 7936860 took 171.8 CPU minutes of benches
-       (``make cpu-report``: loop 121.6, divider 23.5, VCO 11.5, model 11.8, logic 1.7,
-       faults 1.5) and 64 s of tests, 38 minutes on 8 cores (``docs/notes/ci-cpu-time.md``).
+       CI time: clean-clone CI runs of the same benches took 171.8 (commit 7936860), 187.0
+       (3094e30) and 185.6 (51b1bcb, block fits shared between the model and loop benches)
+       CPU minutes of benches (``make cpu-report``; loop 121.6 to 134.2) and about a minute
+       of tests, 38 to 42 minutes on 8 cores; over 180 in two of three runs, so
+       ``ci_cpu_time`` stands in ``signoff/pending`` with six attempts
+       (``docs/notes/ci-cpu-time.md``).
    * - U10
      - quad_error held on the sign-off draws only: of 20 other draws at ss one read
        2.393 degrees, and with U1 mended the spread stayed (mean 0.88, sigma 0.45).

@@ -35,7 +35,9 @@ model fitted to schematic block runs; nothing is drawn or extracted yet. Each co
 clean-clone sign-off run of commit 7936860 (`.ci/run`, CI=true, empty HOME, 38 minutes on
 the 8-core machine). Its verdict line was `SIGNOFF OPEN ribspur (not signed off): 2 passed;
 open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`: 18 of 23 rows
-met, and the five open are the pending rows ref_spur, jitter and the three flow rows.
+met, and the five open are the pending rows ref_spur, jitter and the three flow rows. The
+clean-clone runs of commits 3094e30 and 51b1bcb printed the same verdict and the same
+figures.
 
 | row (limit) | tt | ss | ff | run |
 |---|---|---|---|---|
@@ -133,28 +135,29 @@ probe, a pairing re-release and a timeout step (`docs/notes/logic-cold-lock-path
 
 ### CPU time
 
-CPU minutes of each bench in the clean-clone CI run of commit 7936860, from
+CPU minutes of each bench in the clean-clone CI run of commit 51b1bcb (03:51 to 04:32, 41
+minutes on the 8-core machine, SIGNOFF OPEN with the same figures as above), from
 `make cpu-report RUN=build/signoff/ribspur` (ngspice's own times where a run records them,
-else the run folder's span):
+else the run folder's span). In that commit the model and loop benches of one sign-off run
+share their block fits (VCO bands, filter, pump current and curve, search voltage, filter
+loads), so each is simulated once a corner (`fit.Steps`, `docs/notes/ci-cpu-time.md`):
 
 | bench | runs | CPU min | wall min | runs timed by wall only |
 |---|---|---|---|---|
-| div | 30 | 23.5 | 23.7 | 0 |
+| div | 30 | 28.5 | 28.8 | 0 |
 | logic | 1 | 1.7 | 1.7 | 1 |
-| loop | 3 | 121.6 | 87.6 | 0 |
-| model | 3 | 11.8 | 13.7 | 0 |
-| vco | 3 | 11.5 | 11.5 | 3 |
-| fault logic_release_offset | 1 | 1.3 | 1.3 | 1 |
-| fault lpf_series_r_halved | 1 | 0.1 | 0.1 | 1 |
-| fault checks on a clean copy | 1 | 0.1 | 0.1 | 1 |
-| all | 43 | 171.8 | 139.8 | 7 |
+| loop | 3 | 127.7 | 92.5 | 0 |
+| model | 3 | 12.2 | 13.3 | 0 |
+| vco | 3 | 13.4 | 13.4 | 3 |
+| fault logic_release_offset | 1 | 1.8 | 1.8 | 1 |
+| fault lpf_series_r_halved | 1 | 0.2 | 0.2 | 1 |
+| fault checks on a clean copy | 1 | 0.2 | 0.2 | 1 |
+| all | 43 | 185.6 | 151.9 | 7 |
 
-The test suite (`make test`) took 64 s of that run and the whole run 38 minutes on the
-8-core machine. With the tests' 1 to 2 CPU minutes, CI took about 174 single-thread minutes,
-within the 180 that keep it
-inside 120 minutes on a 2-core machine. Nothing else ran on the machine during that run; the
-earlier figure of about 240 minutes (run of commit 1352d57) came from loop decks at
-`xtrtol=3` on a machine shared with other simulations (`docs/notes/ci-cpu-time.md`).
+With the test suite's 1 to 2 CPU minutes that is about 187 single-thread minutes, over the
+180 that keep CI inside 120 minutes on a 2-core machine (`ci_cpu_time` in `signoff/pending`).
+The same benches read 171.8 minutes in the run of commit 7936860 and 187.0 in that of
+3094e30, before the fits were shared: the machine's own speed moves a run by about a tenth.
 
 Rows that are not met yet, and parts not built yet, are listed in `signoff/pending`.
 

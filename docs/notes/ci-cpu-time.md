@@ -205,3 +205,14 @@ Two cuts were tried.
    header and netlists), the model bench took all six steps from the loop bench, waited
    70 s on the VCO fit, and logged 0.0 s of ngspice time for them. `signoff sim` and hand
    runs outside the sign-off's layout share nothing.
+
+### Clean-clone run of commit 51b1bcb
+
+With the fits shared, the clean-clone CI run of commit 51b1bcb (03:51 to 04:32, nothing else
+running) printed the same verdict and figures and read 185.6 CPU minutes: div 28.5, logic
+1.7, loop 127.7, model 12.2, VCO 13.4, the faults 2.2. Each of the 18 shared steps (six a
+corner) was simulated once: the loop bench took 14 of them from the model bench and the
+model bench 4 from the loop bench, whichever asked first. The divider and VCO benches, which share nothing, read 19 % and 9 % above the run of
+3094e30 on the same decks, so the run was slower again and the saving does not show in the
+total. `ci_cpu_time` stays in `signoff/pending` with these runs and the attempts above.
+
