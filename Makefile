@@ -4,7 +4,7 @@ CONFIG := signoff/ribspur.toml
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PIP_NO_CACHE_DIR := 1
 
-.PHONY: setup test check-filter cpu-report loop model vco div div-draws logic signoff clean
+.PHONY: setup test check-filter cpu-report loop model vco div div-draws pump-draws logic signoff clean
 
 setup: .venv/ready
 
@@ -32,6 +32,11 @@ div: setup
 # Thirty mismatch draws on seeds 101 to 130, three runs at once; summary in build/div_draws.
 div-draws: setup
 	$(PYTHON) benches/div_draws.py --corner $(CORNER)
+
+# The pump's up/dn ratio over thirty mismatch draws on seeds 201 to 230, two runs at once;
+# summary in build/pump_draws.
+pump-draws: setup
+	$(PYTHON) benches/pump_draws.py --corner $(CORNER)
 
 test: setup
 	$(PYTHON) -m pytest tests -q -p no:cacheprovider

@@ -69,8 +69,8 @@ xsu_d su enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 xst pbias su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ kick
 
 * OUTPUTS, 5 uA UNITS
-xcp_m cpm pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=5 mult=5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 25 uA
-xcp_c ib_cp pcas cpm vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=5 mult=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
+xcp_m cpm pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=25 mult=25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 125 uA, the pump's five-finger bias legs
+xcp_c ib_cp pcas cpm vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=25 mult=25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
 xvco_m vcom pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=20 mult=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 100 uA
 xvco_c ib_vco pcas vcom vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=20 mult=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
 xcml_m cmlm pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=18 mult=18 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 90 uA, 1.44 mA divider tails

@@ -10,28 +10,28 @@ xifp forceb force vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.24
 * ib enters at the cascode gate and drops I R to the source gate, so the mirror
 * transistor sits at the same drain voltage as the one in every branch. The bias current
 * is VDD over a res_high_po, so this drop holds over process.
-xrn ib nb vss sky130_fd_pr__res_high_po_0p35 l=9 $ about 10k, 0.25 V at 25 uA
-xnca nb ib na1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cascode, a tenth of a branch
-xnsa na1 nb na2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source, a tenth of a branch
-xnwa na2 vdd vss vss sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 m=2 mult=2 ad=0.5655 as=0.5655 pd=4.48 ps=4.48 $ switch replica, a tenth
-xnoff nb enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ en low: NMOS sources off
+xrn ib nb vss sky130_fd_pr__res_high_po_0p69 l=3.1 $ about 2k, 0.25 V at 125 uA
+xnca nb ib na1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.35 m=5 mult=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cascode, five branch fingers
+xnsa na1 nb na2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=5 mult=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source, five branch fingers
+xnwa na2 vdd vss vss sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 m=10 mult=10 ad=0.5655 as=0.5655 pd=4.48 ps=4.48 $ switch replica, five fingers
 
 * PMOS BIAS
-* A copy of the NMOS branch pulls 25 uA through a tenth of a PMOS branch. A second copy
+* A copy of the NMOS branch pulls 125 uA through half a PMOS branch. A small copy
 * into a narrow diode sets the PMOS cascode gate, so the first copy's drain (pb, about
 * 0.65 V) keeps it saturated at every corner.
-xncb pb ib nb1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as the NMOS bias
-xnsb nb1 nb nb2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the NMOS bias
-xnwb nb2 vdd vss vss sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 m=2 mult=2 ad=0.5655 as=0.5655 pd=4.48 ps=4.48 $ switch replica
-xpcb pb pcas pb1 vdd sky130_fd_pr__pfet_01v8 w=18 l=0.35 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ cascode, a tenth of a branch
-xpsb pb1 pb pb2 vdd sky130_fd_pr__pfet_01v8 w=6.4 l=0.25 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ source, a tenth of a branch
-xpwb pb2 vss vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch replica, a tenth
-xncc pcas ib nc1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as the NMOS bias
-xnsc nc1 nb nc2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the NMOS bias
+* The copy's and the replica's source transistors set every up branch against every dn
+* branch, so both are five whole branch fingers: a tenth-size pair gave 3.0 % sigma of
+* up against dn. The cascode-gate leg only sets a headroom and stays small.
+xncb pb ib nb1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.35 m=5 mult=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as the NMOS bias
+xnsb nb1 nb nb2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=5 mult=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the NMOS bias
+xnwb nb2 vdd vss vss sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 m=10 mult=10 ad=0.5655 as=0.5655 pd=4.48 ps=4.48 $ switch replica
+xpcb pb pcas pb1 vdd sky130_fd_pr__pfet_01v8 w=18 l=0.35 m=5 mult=5 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ cascode, five branch fingers
+xpsb pb1 pb pb2 vdd sky130_fd_pr__pfet_01v8 w=6.4 l=0.25 m=5 mult=5 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ source, five branch fingers
+xpwb pb2 vss vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=5 mult=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch replica, five fingers
+xncc pcas ib nc1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ one finger, 25 uA
+xnsc nc1 nb nc2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one finger
 xnwc nc2 vdd vss vss sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 m=2 mult=2 ad=0.5655 as=0.5655 pd=4.48 ps=4.48 $ switch replica
 xpk pcas pcas vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/18 of a cascode unit: 0.25 V across the sources
-xpoff pb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ en low: PMOS sources off
-xpoffc pcas en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ and their cascodes
 
 * BIAS DECOUPLING
 * Each switching source kicks the shared gates through its Cgs. Without these the
@@ -42,6 +42,29 @@ xcdi ib vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF
 xcdp1 pb vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF
 xcdp2 pb vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF
 xcdc pcas vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF
+
+* SWITCH HOLD
+* en low holds every switch gate at its off rail and leaves the bias running, so the
+* branches give their full current as soon as the PFDs are released. The clamps are too weak
+* to overpower a PFD output and rely on the PFDs being held in reset while en is low. Each
+* upb and dn node carries one PMOS and one NMOS drain of the same size with the same
+* terminal levels in lock, so the two edges see equal loads.
+xhu1 upb1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold
+xdu1 upb1 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ load dummy
+xhu2 upb2 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold
+xdu2 upb2 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ load dummy
+xhu3 upb3 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold
+xdu3 upb3 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ load dummy
+xhu4 upb4 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold
+xdu4 upb4 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ load dummy
+xhd1 dn1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold
+xdd1 dn1 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ load dummy
+xhd2 dn2 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold
+xdd2 dn2 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ load dummy
+xhd3 dn3 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold
+xdd3 dn3 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ load dummy
+xhd4 dn4 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold
+xdd4 dn4 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ load dummy
 
 * BRANCH 1
 xpw1 pu1 upb1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=10 mult=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch, 10 mV on, so the source current follows the gate edge

@@ -132,3 +132,183 @@ def test_pfd_timing_fails_on_garbled_waveform():
 def test_pfd_timing_fails_without_a_whole_cycle():
     with pytest.raises(ValueError):
         cp.pfd_timing(*pfd_waves(), VDD, t_from=40e-9)
+
+
+# UP/DN RATIO
+def sweep(up_at_mid, dn=1e-3, vdd=VDD):
+    v = np.linspace(0.2, vdd - 0.2, 141)
+    return v, np.full_like(v, up_at_mid), np.full_like(v, dn)
+
+
+def test_ratio_known_value():
+    got = cp.ratio_figures(*sweep(1.02e-3), VDD)
+    assert got["ratio_error_pct"] == pytest.approx(2.0, rel=1e-9)
+    assert got["mismatch_pct"] == pytest.approx(100 * 0.02 / 1.01, rel=1e-9)
+
+
+def test_ratio_reads_the_middle_of_the_sweep():
+    v = np.linspace(0.2, 1.6, 141)
+    up = np.where(np.abs(v - 0.9) < 0.005, 1.01e-3, 1.03e-3)
+    got = cp.ratio_figures(v, up, np.full_like(v, 1e-3), VDD)
+    assert got["ratio_error_pct"] == pytest.approx(1.0, rel=1e-6)
+    assert got["mismatch_pct"] == pytest.approx(100 * 0.03 / 1.015, rel=1e-6)
+
+
+def test_ratio_sign_follows_the_stronger_side():
+    assert cp.ratio_figures(*sweep(0.98e-3), VDD)["ratio_error_pct"] == pytest.approx(-2.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("case", ["nan", "short", "reversed", "falling"])
+def test_ratio_rejects_bad_input(case):
+    v, up, dn = sweep(1e-3)
+    if case == "nan":
+        up[70] = np.nan
+    elif case == "short":
+        v = np.linspace(0.2, 0.8, 141)
+    elif case == "reversed":
+        dn = -dn
+    elif case == "falling":
+        v, up, dn = v[::-1], up[::-1], dn[::-1]
+    with pytest.raises(ValueError):
+        cp.ratio_figures(v, up, dn, VDD)
+
+
+def draws(ratios, mismatches=None):
+    mismatches = mismatches or [2 * r for r in ratios]
+    return {201 + k: {"ratio_error_pct": r, "mismatch_pct": m} for k, (r, m) in enumerate(zip(ratios, mismatches))}
+
+
+def test_ratio_summary_known_values():
+    s = cp.ratio_summary(draws([1.0, 2.0, 3.0]), event_charge=100e-15, charge_per_ps=0.25e-15)
+    assert s["draws"] == 3
+    assert s["ratio_error_mean_pct"] == pytest.approx(2.0)
+    assert s["ratio_error_sigma_pct"] == pytest.approx(1.0)
+    # 1 % of 100 fC is 1 fC, 4 ps at 0.25 fC/ps
+    assert s["static_error_sigma_ps"] == pytest.approx(4.0)
+    assert s["static_error_mean_ps"] == pytest.approx(8.0)
+    assert s["static_error_worst_ps"] == pytest.approx(12.0)
+
+
+def test_ratio_summary_review_figures():
+    # 3.0 % sigma at 117 fC an event and 0.23 fC/ps: about 15 ps
+    s = cp.ratio_summary(draws([-3.0, 0.0, 3.0]))
+    assert s["ratio_error_sigma_pct"] == pytest.approx(3.0)
+    assert s["static_error_sigma_ps"] == pytest.approx(0.03 * 117 / 0.23)
+
+
+@pytest.mark.parametrize("ratios, seed, worst", [([0.5, -2.5, 1.0], 202, -2.5), ([2.5, -0.5, 1.0], 201, 2.5),
+                                                 ([0.5, 1.0, -2.5], 203, -2.5), ([-1.0, 0.5, 2.5], 203, 2.5)])
+def test_ratio_summary_worst_in_any_order(ratios, seed, worst):
+    s = cp.ratio_summary(draws(ratios, [-r for r in ratios]))
+    assert s["ratio_error_worst_pct"] == worst
+    assert s["ratio_error_worst_seed"] == seed
+    assert s["mismatch_worst_pct"] == -worst
+    assert s["mismatch_worst_seed"] == seed
+
+
+@pytest.mark.parametrize("case", ["one", "missing", "nan", "charge"])
+def test_ratio_summary_rejects_bad_input(case):
+    d = draws([1.0, 2.0, 3.0])
+    kwargs = {}
+    if case == "one":
+        d = {201: d[201]}
+    elif case == "missing":
+        del d[202]["mismatch_pct"]
+    elif case == "nan":
+        d[203]["ratio_error_pct"] = float("nan")
+    elif case == "charge":
+        kwargs = {"charge_per_ps": 0.0}
+    with pytest.raises(ValueError):
+        cp.ratio_summary(d, **kwargs)
+
+
+# ENABLE
+def test_enable_currents_at_the_probes():
+    t = np.linspace(0, 2.2e-6, 2201)
+    i_up = np.where(t < 1e-6, 0.0, 1e-3 * (t - 1e-6) / 1e-6)
+    got = cp.enable_currents(t, i_up)
+    assert got["before"] == pytest.approx(0.0)
+    assert got[20e-9] == pytest.approx(20e-6, rel=1e-6)
+    assert got[100e-9] == pytest.approx(100e-6, rel=1e-6)
+    assert got[1e-6] == pytest.approx(1e-3, rel=1e-6)
+
+
+@pytest.mark.parametrize("case", ["short", "nan", "length"])
+def test_enable_currents_reject_bad_input(case):
+    t = np.linspace(0, 2.2e-6, 2201)
+    i_up = np.full_like(t, 1e-3)
+    if case == "short":
+        t = np.linspace(0, 1.5e-6, 2201)
+    elif case == "nan":
+        i_up[1500] = np.nan
+    elif case == "length":
+        i_up = i_up[:-1]
+    with pytest.raises(ValueError):
+        cp.enable_currents(t, i_up)
+
+
+# DECKS
+class FakeSim:
+    vdd = VDD
+
+    def __init__(self, tmp_path, ports, bias=True):
+        self.netlist = tmp_path / "cells.spice"
+        text = f".subckt cp4 {ports}\n.ends cp4\n"
+        if bias:
+            text += ".subckt bias vdd vss en vsearch ib_cp ib_vco ib_cml ib_pb\n.ends bias\n"
+        self.netlist.write_text(text)
+
+
+PORTS = "vdd vss upb1 upb2 upb3 upb4 dn1 dn2 dn3 dn4 ib en force vsearch out"
+
+
+def instances(deck, cell):
+    return [line.split() for line in deck.splitlines() if line.split() and line.split()[-1] == cell]
+
+
+def test_pump_deck_one_bias_one_pump(tmp_path):
+    deck = cp._pump_deck(FakeSim(tmp_path, PORTS), "dc vo 0.4 1.4 0.01", "out.txt")
+    assert len(instances(deck, "bias")) == 1
+    (pump,) = instances(deck, "cp4")
+    assert pump == "xcp vdd vss upb upb upb upb dn dn dn dn ib vdd vss vsearch out cp4".split()
+    lines = deck.splitlines()
+    runs = [n for n, line in enumerate(lines) if line == "dc vo 0.4 1.4 0.01"]
+    assert len(runs) == 2
+    between = lines[runs[0]:runs[1]]
+    assert "alter vupb dc=1.8" in between and "alter vdn dc=1.8" in between
+    assert "vupb upb 0 0" in lines and "vdn dn 0 0" in lines
+
+
+def test_pump_deck_takes_ports_by_name(tmp_path):
+    ports = "vdd vss upb1 upb2 upb3 upb4 dn1 dn2 dn3 dn4 ib en force vsearch out vz"
+    (pump,) = instances(cp._pump_deck(FakeSim(tmp_path, ports), "op", "out.txt"), "cp4")
+    assert pump[-3:] == ["out", "xcp_vz", "cp4"]
+    reordered = "vss vdd out upb1 upb2 upb3 upb4 dn1 dn2 dn3 dn4 ib en force vsearch"
+    (pump,) = instances(cp._pump_deck(FakeSim(tmp_path, reordered), "op", "out.txt"), "cp4")
+    assert pump[1:4] == ["vss", "vdd", "out"]
+
+
+def test_pump_deck_without_bias_block_uses_125_ua(tmp_path):
+    deck = cp._pump_deck(FakeSim(tmp_path, PORTS, bias=False), "op", "out.txt")
+    assert "iib vdd ib 125u" in deck.splitlines()
+    assert not instances(deck, "bias")
+
+
+@pytest.mark.parametrize("ports", [None, "vdd vss upb1 upb2 upb3 upb4 dn1 dn2 dn3 dn4 ib force vsearch out"])
+def test_pump_deck_fails_on_a_garbled_netlist(tmp_path, ports):
+    sim = FakeSim(tmp_path, PORTS)
+    if ports is None:
+        sim.netlist.write_text(".subckt bias vdd vss en vsearch ib_cp ib_vco ib_cml ib_pb\n.ends bias\n")
+    else:
+        sim.netlist.write_text(f".subckt cp4 {ports}\n.ends cp4\n")
+    # no cp4 at all, or a cp4 without the en that the deck drives
+    with pytest.raises(ValueError):
+        cp._pump_deck(sim, "op", "out.txt")
+
+
+def test_enable_deck_drives_en_and_holds_upb(tmp_path):
+    deck = cp._enable_deck(FakeSim(tmp_path, PORTS), "en.txt")
+    (pump,) = instances(deck, "cp4")
+    assert pump[pump.index("xcp") + 12] == "en"
+    assert "vup ups 0 pwl(0 1.8 1e-06 1.8 1.00005e-06 0)" in deck.splitlines()
+    assert "vup ups 0 pwl(0 0)" in cp._enable_deck(FakeSim(tmp_path, PORTS), "en.txt", held=False).splitlines()

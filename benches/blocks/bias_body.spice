@@ -14,7 +14,7 @@ vacp cp cpd 0
 vavco vco vcod 0
 vacml cml cmld 0
 vapb pb pbd 0
-xlcp cpd cpd vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pump reference diode
+xlcp cpd cpd vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=5 mult=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pump reference diode
 xlvco vcod vcod vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ VCO tail diode
 xlcml cmld cmld vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the divider's own diode
 xlpb pbd pbd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eight buffer diodes
@@ -32,7 +32,7 @@ meas tran icml avg i(vacml) from=2.5u to=2.9u
 meas tran ipb avg i(vapb) from=2.5u to=2.9u
 meas tran idd avg i(vdd) from=2.5u to=2.9u
 meas tran vs avg v(vsearch) from=2.5u to=2.9u
-meas tran ton when i(vacp)=22.5u rise=1
+meas tran ton when i(vacp)=112.5u rise=1
 meas tran ipeak max i(vacp) from=0 to=2.9u
 meas tran ioff max i(vavco) from=3.8u to=4u
 meas tran vsoff max v(vsearch) from=3.8u to=4u
@@ -44,7 +44,7 @@ meas tran vvr avg v(xbias.vr) from=2.5u to=2.9u
 meas tran vsu avg v(xbias.su) from=2.5u to=2.9u
 meas tran vcpm avg v(xbias.cpm) from=2.5u to=2.9u
 let rseg = -1/i(vrt)[0]
-let icpr = 40*icp*2*rseg
+let icpr = 8*icp*2*rseg
 let own = (-idd - icp - ivco - icml - ipb)*mean(v(vdd))
 let delivered = (icp + ivco + icml + ipb)*mean(v(vdd))
 echo "rseg = $&rseg"

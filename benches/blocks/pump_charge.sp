@@ -1,5 +1,6 @@
 * pump charge per reference cycle against a common phase error of all four PFDs
 .include build/corners/tt.spice
+.include spice/bias.spice
 .include spice/pfd.spice
 .include spice/cp4.spice
 .include spice/monitor.spice
@@ -8,10 +9,13 @@
 .param phi=0 vout=0.93
 .param tr=40p pw=4.96n per=10n
 
-* SUPPLY AND PUMP BIAS
+* SUPPLY AND PUMP BIAS, THE BIAS BLOCK'S OTHER OUTPUTS INTO THEIR BLOCKS' DIODES
 vdd vdd 0 {vdd}
 vss vss 0 0
-iib vdd ib 25u
+xbias vdd vss vdd vsearch ib bvco bcml bpb bias
+xlvco bvco bvco vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlcml bcml bcml vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlpb bpb bpb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vo o 0 {vout}
 
 * MASTER AND SLAVE PHASES, fb behind ref by phi
@@ -38,7 +42,7 @@ xpfd1 vdd vss r1 f1 up1 upb1 dn1 dnb1 prst pfd
 xpfd2 vdd vss r2 f2 up2 upb2 dn2 dnb2 prst pfd
 xpfd3 vdd vss r3 f3 up3 upb3 dn3 dnb3 prst pfd
 xpfd4 vdd vss r4 f4 up4 upb4 dn4 dnb4 prst pfd
-xcp vdd vss upb1 upb2 upb3 upb4 dn1 dn2 dn3 dn4 ib vdd vss vss o cp4
+xcp vdd vss upb1 upb2 upb3 upb4 dn1 dn2 dn3 dn4 ib vdd vss vsearch o cp4
 xmon vdd vss up1 up2 up3 up4 dn1 dn2 dn3 dn4 vss vss vss vdd vss sign vmon monitor
 xlk vdd vss up1 up2 up3 up4 dn1 dn2 dn3 dn4 r1 r2 r3 r4 late lksamp
 

@@ -11,7 +11,7 @@
 * SUPPLY AND PUMP BIAS
 vdd vdd 0 {vdd}
 vss vss 0 0
-iib vdd ib 25u
+iib vdd ib 125u
 vo o 0 {vdd/2}
 
 * MASTER TAPS AND SLAVE PHASES

@@ -10,7 +10,7 @@
 * SUPPLY AND PUMP BIAS
 vdd vdd 0 {vdd}
 vss vss 0 0
-iib vdd ib 25u
+iib vdd ib 125u
 vo o 0 {vdd/2}
 
 * MASTER AND SLAVE PHASES

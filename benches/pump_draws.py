@@ -1,0 +1,83 @@
+"""Up/dn ratio of the pump under mismatch, on fixed seeds of our own, with a summary."""
+import argparse
+import math
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import corners  # noqa: E402
+import cp  # noqa: E402
+from spicerun import Sim, SimulationError  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+SEEDS = range(201, 231)
+
+
+# ONE DRAW
+def run_one(corner, seed):
+    """Ratio figures of one bias and one cp4 on mismatch seed `seed`, in a folder of its own."""
+    sim = Sim("pump_draws", corner)
+    sim.dir = sim.dir / f"seed{seed}"
+    sim.dir.mkdir(parents=True, exist_ok=True)
+    sim.header = sim.dir / "header.spice"
+    sim.header.write_text(corners.header(corner, seed=seed))
+    v, i_up, i_dn = cp.pump_sweep(sim)
+    return cp.ratio_figures(v, i_up, i_dn, sim.vdd)
+
+
+# REPORT
+def report(corner, draws, summary):
+    """The summary as text, one figure a line, then each draw's figures in a table."""
+    lines = [f"corner = {corner}", f"seeds = {min(draws)} to {max(draws)}",
+             f"event_charge_fc = {cp.EVENT_CHARGE * 1e15:.4g}", f"charge_per_ps_fc = {cp.CHARGE_PER_PS * 1e15:.4g}"]
+    lines += [f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}"
+              for name, value in summary.items()]
+    lines += ["", "seed ratio_error_pct mismatch_pct"]
+    for seed in sorted(draws):
+        lines.append(f"{seed} {draws[seed]['ratio_error_pct']:.4f} {draws[seed]['mismatch_pct']:.4f}")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="pump up/dn ratio over fixed mismatch seeds of our own")
+    parser.add_argument("--corner", default="ss", choices=("tt", "ss", "ff"))
+    parser.add_argument("--first", type=int, default=SEEDS.start)
+    parser.add_argument("--count", type=int, default=len(SEEDS))
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once, one thread each")
+    parser.add_argument("--out", default=str(ROOT / "build" / "pump_draws"))
+    args = parser.parse_args(argv)
+    seeds = list(range(args.first, args.first + args.count))
+
+    # The cell netlist is written here, before the runs start in parallel.
+    Sim("pump_draws", args.corner)
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        futures = {seed: pool.submit(run_one, args.corner, seed) for seed in seeds}
+    draws, failed = {}, []
+    for seed, future in futures.items():
+        try:
+            draws[seed] = future.result()
+        except (SimulationError, ValueError, FileNotFoundError) as error:
+            failed.append(f"seed {seed}: {error}")
+    if failed:
+        print("pump draws failed: " + "; ".join(failed), file=sys.stderr)
+        return 1
+    try:
+        summary = cp.ratio_summary(draws)
+    except ValueError as error:
+        print(f"pump draws failed: {error}", file=sys.stderr)
+        return 1
+    if not all(math.isfinite(value) for value in summary.values()):
+        print("pump draws failed: a summary figure is not finite", file=sys.stderr)
+        return 1
+    text = report(args.corner, draws, summary)
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / f"{args.corner}.txt").write_text(text)
+    print(text, end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
