@@ -41,8 +41,8 @@ def _pump_deck(sim, analysis, out_file):
         "vo o 0 {vdd/2}",
         "vmu o ou 0",
         "vmd o od 0",
-        "xup vdd vss vss vss vss vss vss vss vss vss ibu vdd vss vsearchu ou cp4",
-        "xdn vdd vss vdd vdd vdd vdd vdd vdd vdd vdd ibd vdd vss vsearchd od cp4",
+        "xup vdd vss vss vss vss vss vss vss vss vss ibu vdd vss vsearchu ou ou cp4",
+        "xdn vdd vss vdd vdd vdd vdd vdd vdd vdd vdd ibd vdd vss vsearchd od od cp4",
         control(analysis, "let iup = -i(vmu)", "let idn = i(vmd)", f"wrdata {out_file} iup idn"),
     ])
 
@@ -155,7 +155,7 @@ def pfd_run(sim, skew=0.0, cycles=3):
         "cwm up vss 16f",
         bias_lines(sim),
         "vo o 0 {vdd/2}",
-        "xcp vdd vss upb vdd vdd vdd dn vss vss vss ib vdd vss vsearch o cp4",
+        "xcp vdd vss upb vdd vdd vdd dn vss vss vss ib vdd vss vsearch o o cp4",
         "xmon vdd vss up vss vss vss dn vss vss vss vss vss vss vdd vss sign vmon monitor",
         "xlk vdd vss up vss vss vss dn vss vss vss vss vss vss vss late lksamp",
         control(f"tran 2p {stop:.6g} 0 10p", f"wrdata {out.name} v(ref) v(fb) v(up) v(upb) v(dn) v(dnb)"),

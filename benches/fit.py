@@ -20,13 +20,15 @@ import numpy as np  # noqa: E402
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent))
+sys.path.insert(0, str(HERE / "behavioural"))
 
 import cp  # noqa: E402
 import dll  # noqa: E402
 import vco  # noqa: E402
 from model.coldlock import LOCK_LIMIT, PACKAGE, Bands, cold_lock, read_package  # noqa: E402
 from model.loop import LoopParams, bandwidth_hz, peaking_db  # noqa: E402
-from spicerun import control, read_wrdata, spice_value  # noqa: E402
+from blocks import cap_side  # noqa: E402
+from spicerun import control, instance_line, read_wrdata, spice_value  # noqa: E402
 
 PERIOD = 10e-9
 # The pump's output curve for the model: every 20 mV from rail to rail. At a rail the current
@@ -137,7 +139,7 @@ def filter_values(sim):
     """R, C, C1, R2, C2 of `lpf` at this corner, fitted to its simulated impedances."""
     from scipy.optimize import least_squares
 
-    body = "iin 0 in dc 0 ac 1\nxlpf in out 0 lpf\n.ac dec 20 1k 1g\n" + control(
+    body = "iin 0 in dc 0 ac 1\nxlpf in out vz 0 lpf\n.ac dec 20 1k 1g\n" + control(
         "run", "wrdata lpf_ac.txt vr(in) vi(in) vr(out) vi(out)")
     sim.run("lpf_ac", "loop filter impedance", body)
     data = read_wrdata(sim.path("lpf_ac.txt"))
@@ -181,7 +183,8 @@ def load_deck(sim, band, vctrl):
         cp.bias_lines(sim, "ibp", "p"),
         "* pump between events: up and dn switches off, enabled",
         f"vcp cp_out 0 dc {vctrl:.6f} ac 1",
-        "xcp vdd vss vdd vdd vdd vdd vss vss vss vss ibp vdd vss vsearchp cp_out cp4",
+        f"vvz vzp 0 dc {vctrl:.6f}",
+        "xcp vdd vss vdd vdd vdd vdd vss vss vss vss ibp vdd vss vsearchp cp_out vzp cp4",
     ])
     clock = vco.netlist(sim.vdd).replace("vctl vc 0 {vdd/2}\nrctl vc vctrl 1k\n", f"vctl vctrl 0 dc {vctrl:.6f} ac 1\n")
     if "vctl vctrl 0" not in clock:
@@ -323,6 +326,124 @@ def line_gain(sim, vdl):
     if not np.all(np.isfinite(delays)):
         raise RuntimeError(f"line: no edge reached the last tap at one of {np.round(points, 4)} V")
     return float((delays[1] - delays[0]) / (2 * LINE_STEP))
+
+
+# FORCED FILTER
+FORCE_BAND = 5e-3            # forced filter settled within this of vsearch (V)
+FORCE_STARTS = (0.0, 1.6)    # every filter node here before force rises (V)
+FORCE_AT = 20e-9             # force rises this long after the operating point
+FORCE_HOLD = 1.0e-6          # force stays high this long, past any wait the logic takes
+FORCE_AFTER = 300e-9         # run on after force falls, for the gates' charge and the idle supply
+FORCE_EDGE = 100e-12
+FORCE_STEP = 1e-9
+FORCE_SPAN = 20e-9           # averaging span of the supply and of the held nodes
+
+
+def force_deck(sim, start, c_vco, name):
+    """bias, cp4 (pump disabled, PFD inputs idle) and lpf, every filter node at `start` (V),
+    force stepped high and low again through 1k. The VCO's control input is a kit MIM of c_vco
+    less the top level's wire, which the deck has apart."""
+    wire = wire_load("cw_vctrl", "ribspur_top")
+    side = cap_side(c_vco - wire)
+    rise, fall = FORCE_AT, FORCE_AT + FORCE_HOLD
+    force = (f"pwl(0 0 {rise:.6e} 0 {rise + FORCE_EDGE:.6e} {sim.vdd:g} "
+             f"{fall:.6e} {sim.vdd:g} {fall + FORCE_EDGE:.6e} 0)")
+    pump = {"vdd": "vdd", "vss": "vss", "ib": "ibf", "en": "en", "force": "force", "vsearch": "vsearchf",
+            "out": "cp_out", "vz": "vz", **{f"upb{k}": "hi" for k in range(1, 5)}, **{f"dn{k}": "lo" for k in range(1, 5)}}
+    nodes = ("cp_out", "vz", "vctrl", "xlpf.rz")
+    return "\n".join([
+        "vdd vdd 0 {vdd}", "vss vss 0 0",
+        cp.bias_lines(sim, "ibf", "f"),
+        "* LOGIC SIDE: force stepped, pump disabled, PFDs idle, all through 1k",
+        f"vforce force_src 0 {force}",
+        "rforce force_src force 1k",
+        "ren vss en 1k", "rhi vdd hi 1k", "rlo vss lo 1k",
+        instance_line("xcp", sim.netlist, "cp4", pump),
+        instance_line("xlpf", sim.netlist, "lpf", {"in": "cp_out", "out": "vctrl", "vz": "vz", "vss": "vss"}),
+        "* LOADS: the top level's wires and the VCO's varactor wells",
+        f"cw_cp_out cp_out vss {wire_load('cw_cp_out', 'ribspur_loop') * 1e15:.0f}f",
+        f"cw_vctrl vctrl vss {wire * 1e15:.0f}f",
+        f"xcvco vctrl vss sky130_fd_pr__cap_mim_m3_1 w={side} l={side}",
+        ".ic " + " ".join(f"v({node})={start:.4f}" for node in nodes),
+        control(f"tran {FORCE_STEP:g} {fall + FORCE_AFTER:.6e} 0 {FORCE_STEP:g}",
+                f"wrdata {name}.txt v(vctrl) v(vz) v(cp_out) v(vsearchf) i(vdd)"),
+    ])
+
+
+def force_settling(t, nodes, reference, t_force, wait, band=FORCE_BAND):
+    """(error V, settling s) of forced nodes against a reference.
+
+    The error is the largest |v - reference| of the nodes `wait` after t_force; the settling is the
+    latest time after t_force at which one of them is still outside `band`. A node still outside it
+    at the end, or data that is not one finite, rising time base with a wave a node, raises.
+    """
+    t = np.asarray(t, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    if not nodes:
+        raise ValueError("force settling: no node to judge")
+    waves = {name: np.asarray(v, dtype=float) for name, v in nodes.items()}
+    if t.ndim != 1 or t.size < 2 or reference.shape != t.shape or any(v.shape != t.shape for v in waves.values()):
+        raise ValueError("force settling: time, reference and nodes must be 1-D arrays of one length")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(reference)) and all(np.all(np.isfinite(v)) for v in waves.values())):
+        raise ValueError("force settling: NaN or infinite value")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("force settling: time does not rise")
+    if not (band > 0 and wait >= 0 and t[0] <= t_force and t_force + wait <= t[-1]):
+        raise ValueError(f"force settling: force at {t_force:.4g} s and the wait {wait:.4g} s must lie within the data")
+    deviation = np.max([np.abs(v - reference) for v in waves.values()], axis=0)
+    judged = t >= t_force
+    if deviation[-1] > band:
+        raise ValueError(f"force settling: still {deviation[-1] * 1e3:.2f} mV off at the end of the data")
+    outside = np.flatnonzero(judged & (deviation > band))
+    if outside.size == 0:
+        settle = 0.0
+    else:
+        k = outside[-1]
+        cross = t[k] + (deviation[k] - band) / (deviation[k] - deviation[k + 1]) * (t[k + 1] - t[k])
+        settle = float(cross - t_force)
+    at = t_force + wait
+    error = max(abs(np.interp(at, t, v) - np.interp(at, t, reference)) for v in waves.values())
+    return float(error), settle
+
+
+def window_mean(t, values, start, stop):
+    inside = (t >= start) & (t <= stop)
+    if not inside.any():
+        raise ValueError(f"no sample within {start:.4g} to {stop:.4g} s")
+    return float(np.mean(values[inside]))
+
+
+def force_run(sim, start, c_vco, wait):
+    """One start of the forced filter: error at the wait, settling, the buffer's power and the gates' kick."""
+    name = f"force_from_{start * 1e3:.0f}mv"
+    out = sim.path(f"{name}.txt")
+    out.unlink(missing_ok=True)
+    sim.run(name, "forced filter: bias, cp4 and lpf", force_deck(sim, start, c_vco, name))
+    data = read_wrdata(out)
+    t = data["time"]
+    fall = FORCE_AT + FORCE_HOLD
+    held = t <= fall
+    error, settle = force_settling(t[held], {"vctrl": data["v(vctrl)"][held], "vz": data["v(vz)"][held]},
+                                   data["v(vsearchf)"][held], FORCE_AT, wait)
+    supply = -sim.vdd * data["i(vdd)"]
+    idle = window_mean(t, supply, 0.0, FORCE_AT - FORCE_EDGE)
+    forcing = window_mean(t, supply, fall - FORCE_SPAN, fall)
+    after = window_mean(t, supply, t[-1] - FORCE_SPAN, t[-1])
+    kick = max(abs(data[probe][-1] - window_mean(t, data[probe], fall - FORCE_SPAN, fall))
+               for probe in ("v(vctrl)", "v(vz)"))
+    return {"error": error, "settle": settle, "power": forcing - idle, "idle_power": after - idle, "kick": kick}
+
+
+def force_figures(sim, c_vco, wait, log=None):
+    """The forced filter from every start: the worst of each figure."""
+    runs = {start: force_run(sim, start, c_vco, wait) for start in FORCE_STARTS}
+    if log:
+        for start, run in runs.items():
+            print(f"force from {start:.2f} V: {run['error'] * 1e3:.3f} mV off vsearch after {wait * 1e9:.0f} ns, "
+                  f"settled within {FORCE_BAND * 1e3:g} mV after {run['settle'] * 1e9:.1f} ns; buffer "
+                  f"{run['power'] * 1e3:.3f} mW while forcing, {run['idle_power'] * 1e6:+.2f} uW after; "
+                  f"{run['kick'] * 1e3:.3f} mV moved as force falls", file=log, flush=True)
+    return {name: max(run[name] for run in runs.values()) for name in ("error", "settle", "power", "kick")}
 
 
 # MODEL

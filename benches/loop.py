@@ -156,7 +156,7 @@ def transient(ic, probes, t_stop, step, name, currents):
 def loop_ic(prefix, vctrl, offset, vdl, vdd):
     """Filter, DLL control and the DLL detector's state, below the `ribspur_loop` instance prefix."""
     ic = {"vctrl": vctrl, f"{prefix}cp_out": vctrl, f"{prefix}xlpf.rz": vctrl - offset / 2,
-          f"{prefix}xlpf.vz": vctrl - offset, f"{prefix}vdl": vdl}
+          f"{prefix}vz": vctrl - offset, f"{prefix}vdl": vdl}
     # The DLL detector starts with its tap flop set, as if the last tap's edge for a reference
     # edge before t = 0 had just come. The first reference edge then clears it, and the
     # detector pairs each tap edge with the next reference edge as it does at lock; started
@@ -219,7 +219,7 @@ def settling_run(sim, presets, offset, log):
     ref_delay = SETTLE_REF
     fb_phase = fb_phase_for(ref_delay + INITIAL_ERROR)
     ic = loop_ic("xloop.", presets["vctrl"], offset, presets["vdl"], sim.vdd)
-    probes = (["v(ref)", "v(fb)", "v(vctrl)", "v(xloop.vdl)", "v(xloop.cp_out)", "v(xloop.xlpf.vz)"]
+    probes = (["v(ref)", "v(fb)", "v(vctrl)", "v(xloop.vdl)", "v(xloop.cp_out)", "v(xloop.vz)"]
               + taps("") + pump_nodes("xloop.") + rtl_release.PROBES)
     judge_from = judge_time(SETTLE_STOP - CYCLES * PERIOD, ref_delay)
     start = time.time()
@@ -324,7 +324,7 @@ def place_reference(sim, presets, tank_cm, log):
 def locked_run(sim, presets, tank_cm, vctrl, ref_delay, ref_edge, log):
     """Ten reference cycles of the whole deck from lock with feedback LOCKED_ERROR late."""
     t_stop = ref_edge + (LOCKED_CYCLES - 0.5) * PERIOD + 0.5e-9
-    probes = (["v(ref)", "v(fb)", "v(vctrl)", "v(late)", "v(xtop.xloop.cp_out)", "v(xtop.xloop.xlpf.vz)"]
+    probes = (["v(ref)", "v(fb)", "v(vctrl)", "v(late)", "v(xtop.xloop.cp_out)", "v(xtop.xloop.vz)"]
               + taps("xtop.") + pump_nodes("xtop.xloop.") + rtl_release.PROBES)
     start = time.time()
     sim.run("locked_main", "ribspur whole deck, ten cycles from lock",
@@ -410,7 +410,7 @@ def run_start(data, first_ref, vlock, error, pumps="xloop.", f_error_hz=0.0):
     pulse falls.
     """
     t = data["time"]
-    v_in, v_c = (np.interp(first_ref, t, data[probe]) - vlock for probe in (f"v({pumps}cp_out)", f"v({pumps}xlpf.vz)"))
+    v_in, v_c = (np.interp(first_ref, t, data[probe]) - vlock for probe in (f"v({pumps}cp_out)", f"v({pumps}vz)"))
     v_out = measure.window_mean(t, data["v(vctrl)"], first_ref - RIPPLE_SPAN, first_ref + RIPPLE_SPAN) - vlock
     return Start(float(error), (float(v_in), float(v_c), float(v_out)), float(f_error_hz))
 

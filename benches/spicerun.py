@@ -143,3 +143,16 @@ def spice_value(text):
 def figure(name, value, digits=4):
     """Print one figure for sign-off as 'name = number'."""
     print(f"{name} = {value:.{digits}g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
+
+
+def instance_line(label, path, cell, nets):
+    """An instance of `cell` with each port on the net that `nets` names for it, in the .subckt's order.
+
+    A port that `nets` leaves out, or a name in `nets` that is no port, raises.
+    """
+    ports = subckt_ports(path, cell)
+    missing = [port for port in ports if port not in nets]
+    unknown = sorted(set(nets) - set(ports))
+    if missing or unknown:
+        raise ValueError(f"{cell}: ports without a net {missing}, nets for no port {unknown}")
+    return f"{label} " + " ".join(nets[port] for port in ports) + f" {cell}"

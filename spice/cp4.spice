@@ -1,4 +1,4 @@
-.subckt cp4 vdd vss upb1 upb2 upb3 upb4 dn1 dn2 dn3 dn4 ib en force vsearch out
+.subckt cp4 vdd vss upb1 upb2 upb3 upb4 dn1 dn2 dn3 dn4 ib en force vsearch out vz
 
 * CONTROL INVERTERS
 xienn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ static control
@@ -14,7 +14,6 @@ xrn ib nb vss sky130_fd_pr__res_high_po_0p35 l=9 $ about 10k, 0.25 V at 25 uA
 xnca nb ib na1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cascode, a tenth of a branch
 xnsa na1 nb na2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source, a tenth of a branch
 xnwa na2 vdd vss vss sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 m=2 mult=2 ad=0.5655 as=0.5655 pd=4.48 ps=4.48 $ switch replica, a tenth
-xnoff nb enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ en low: NMOS sources off
 
 * PMOS BIAS
 * A copy of the NMOS branch pulls 25 uA through a tenth of a PMOS branch. A second copy
@@ -30,8 +29,6 @@ xncc pcas ib nc1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58
 xnsc nc1 nb nc2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the NMOS bias
 xnwc nc2 vdd vss vss sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 m=2 mult=2 ad=0.5655 as=0.5655 pd=4.48 ps=4.48 $ switch replica
 xpk pcas pcas vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/18 of a cascode unit: 0.25 V across the sources
-xpoff pb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ en low: PMOS sources off
-xpoffc pcas en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ and their cascodes
 
 * BIAS DECOUPLING
 * Each switching source kicks the shared gates through its Cgs. Without these the
@@ -75,8 +72,23 @@ xnc4 out ib nv4 vss sky130_fd_pr__nfet_01v8 w=6 l=0.35 m=10 mult=10 ad=1.74 as=1
 xns4 nv4 nb nu4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=10 mult=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 250 uA
 xnw4 nu4 dn4 vss vss sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 m=20 mult=20 ad=0.5655 as=0.5655 pd=4.48 ps=4.48 $ switch
 
-* FORCE GATE
-xtfn out force vsearch vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 1k on, small next to the filter R
-xtfp out forceb vsearch vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 1k on
+* FORCE BUFFER
+* A follower from vsearch drives both the pump node and the integrating node, so the filter
+* is forced in tens of nanoseconds and not through R and 80 pF. The input pair is PMOS and
+* low-Vt: vsearch sits near 0.62 V at ss, too low for an NMOS pair, and a standard PMOS pair
+* there leaves its tail in triode. The tail runs on the pump's own pb behind a switch, so the
+* buffer draws nothing while force is low.
+xfsw fsw forceb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=20 mult=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail switch, two branches' worth
+xfst ftail pb fsw vdd sky130_fd_pr__pfet_01v8 w=6.4 l=0.25 m=20 mult=20 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ 20 branch fingers, 0.5 mA: 1 V on 80 pF in 0.16 us
+xfia fd vsearch ftail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 m=24 mult=24 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide for gm, C/gm sets the settling tail; long for gain
+xfib fbuf fbuf ftail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 m=24 mult=24 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as xfia
+xfna fd fd vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 m=24 mult=24 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, so its gate sits near the output's 0.62 V
+xfnb fbuf fd vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 m=24 mult=24 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long for gain, under 2 mV of offset
+
+* FORCE GATES
+xtfn out force fbuf vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 1k on, small next to the filter R
+xtfp out forceb fbuf vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 1k on
+xtzn vz force fbuf vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ about 100 ohm, 9 ns on 89 pF at ss
+xtzp vz forceb fbuf vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ helps while vz starts high
 
 .ends cp4

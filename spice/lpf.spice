@@ -1,4 +1,4 @@
-.subckt lpf in out vss
+.subckt lpf in out vz vss
 
 * PROPORTIONAL PATH
 * Same width as the bias resistor, so Icp R follows VDD alone over process and temperature.

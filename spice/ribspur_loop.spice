@@ -35,8 +35,8 @@ xmon vdd_mon vss up1 up2 up3 up4 dn1 dn2 dn3 dn4 mon_sel1 mon_sel0 mon_swap mon_
 + mon_sign vmon monitor
 
 * PUMP AND FILTER
-xcp vdd_pump vss upb1 upb2 upb3 upb4 dn1 dn2 dn3 dn4 ib_cp pump_en force vsearch cp_out cp4
-xlpf cp_out vctrl vss lpf
+xcp vdd_pump vss upb1 upb2 upb3 upb4 dn1 dn2 dn3 dn4 ib_cp pump_en force vsearch cp_out vz cp4
+xlpf cp_out vctrl vz vss lpf
 
 * WIRE LOADS
 * Estimates from the floorplan at 0.2 fF/um; each goes once its block is drawn.

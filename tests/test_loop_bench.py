@@ -210,7 +210,7 @@ TAPS = (2.5e-9, 5e-9, 7.5e-9, 10e-9)
 def _filter_data(offset, prefix="xloop."):
     t = np.linspace(0, 50e-9, 5001)
     level = np.full(t.size, 0.9 + offset)
-    return {"time": t, f"v({prefix}cp_out)": level, f"v({prefix}xlpf.vz)": level, "v(vctrl)": level.copy()}
+    return {"time": t, f"v({prefix}cp_out)": level, f"v({prefix}vz)": level, "v(vctrl)": level.copy()}
 
 
 def _model(data, error, prefix="xloop.", f_error=0.0, cycles=3):
@@ -242,7 +242,7 @@ def test_run_start_reads_vctrl_through_the_vcos_ripple():
 
 def test_run_start_refuses_a_missing_probe():
     data = _filter_data(0.1)
-    del data["v(xloop.xlpf.vz)"]
+    del data["v(xloop.vz)"]
     with pytest.raises(KeyError):
         loop.run_start(data, 20e-9, 0.9, 1e-9)
 

@@ -116,7 +116,7 @@ bcp 0 in i={icp / PHASES:g}*({total})"""
 def lpf():
     """The lpf subcircuit from in to vctrl, with the pump's and the VCO's loads as kit capacitors."""
     side_pump, side_vco = cap_side(C_PUMP), cap_side(C_VCO)
-    return f"""xlpf in vctrl 0 lpf
+    return f"""xlpf in vctrl vz 0 lpf
 
 * LOADS AT THE FILTER'S ENDS
 * Kit capacitors stand in for the pump's idle drains and the VCO's varactor wells.

@@ -43,7 +43,7 @@ def preset_offset(error, icp, kvco, r, c, n=N, period=1 / FREF):
 def deck(kvco, icp, vlock, error, offset, stop, step):
     """Deck body: behavioural blocks around the kit-device lpf, presets by .ic."""
     x0 = -error * FREF * N
-    saved = " ".join(["v(vctrl)", "v(in)", "v(xlpf.vz)", "v(refa)", "v(fba)"]
+    saved = " ".join(["v(vctrl)", "v(in)", "v(vz)", "v(refa)", "v(fba)"]
                      + [f"v(vr{k}) v(vf{k})" for k in range(1, PHASES + 1)])
     return f"""
 .param kvco={kvco} icp={icp} vlock={vlock}
@@ -66,7 +66,7 @@ def deck(kvco, icp, vlock, error, offset, stop, step):
 
 {blocks.lpf()}
 
-.ic v(xe)={x0:.6g} v(in)={vlock} v(vctrl)={vlock} v(xlpf.vz)={vlock + offset:.6g}
+.ic v(xe)={x0:.6g} v(in)={vlock} v(vctrl)={vlock} v(vz)={vlock + offset:.6g}
 .options reltol=1e-5
 {control(f"tran {step:g} {stop:g} 0 {step:g}", f"wrdata lock.txt {saved}")}
 """
@@ -100,7 +100,7 @@ def plot(data, skews, path, title):
     t = data["time"] * 1e9
     fig, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 5.5))
     top.plot(t, data["v(vctrl)"], label="vctrl")
-    top.plot(t, data["v(xlpf.vz)"], label="vz (integrating C)")
+    top.plot(t, data["v(vz)"], label="vz (integrating C)")
     top.set_ylabel("V")
     top.legend(loc="best")
     for k, (times, skew) in enumerate(skews, 1):

@@ -46,7 +46,7 @@ def deck(run, kvco, icp, vlock, slow, phase, skew, release_taps, stop, step, nam
     else:
         release = "* NO RESET: THE PFDS RUN ON FROM BAND"
         clears = ["zero"] * PHASES
-    saved = " ".join(["v(vctrl)", "v(xlpf.vz)"]
+    saved = " ".join(["v(vctrl)", "v(vz)"]
                      + [f"v(vr{k}) v(vf{k}) v(vup{k}) v(vdn{k})" for k in range(1, PHASES + 1)])
     return f"""
 .param kvco={kvco} icp={icp} vlock={vlock}
@@ -72,7 +72,7 @@ def deck(run, kvco, icp, vlock, slow, phase, skew, release_taps, stop, step, nam
 
 {blocks.lpf()}
 
-.ic v(xe)={x0:.6g} v(in)={v0:.6g} v(vctrl)={v0:.6g} v(xlpf.vz)={v0:.6g}
+.ic v(xe)={x0:.6g} v(in)={v0:.6g} v(vctrl)={v0:.6g} v(vz)={v0:.6g}
 .options reltol=1e-5
 {control(f"tran {step:g} {stop:g} 0 {step:g}", f"wrdata {name}.txt {saved}")}
 """

@@ -57,7 +57,7 @@ xlk vdd vss up1 up2 up3 up4 dn1 dn2 dn3 dn4 r1 r2 r3 r4 late lksamp
 clate late vss 5f
 
 * PFD LOADS
-xcp vdd vss upb1 upb2 upb3 upb4 dn1 dn2 dn3 dn4 ib vdd vss vss o cp4
+xcp vdd vss upb1 upb2 upb3 upb4 dn1 dn2 dn3 dn4 ib vdd vss vss o o cp4
 xmon vdd vss up1 up2 up3 up4 dn1 dn2 dn3 dn4 vss vss vss vdd vss sign vmon monitor
 cwu1 upb1 vss 20f
 cwu2 upb2 vss 20f
