@@ -7,7 +7,7 @@ import numpy as np
 
 from .loop import ZLoop, settle_cycles
 
-NAMES = ("BIAS_CYCLES", "DLL_CYCLES", "BAND_BITS", "BAND_SETTLE_CYCLES", "BAND_WINDOW_CYCLES",
+NAMES = ("BIAS_CYCLES", "DLL_CYCLES", "BAND_BITS", "BAND_SETTLE_CYCLES", "FORCE_SETTLE_CYCLES", "BAND_WINDOW_CYCLES",
          "BAND_LAST_WINDOW_CYCLES", "RELEASE_CYCLES", "PULL_IN_CYCLES", "LOCK_WINDOW_CYCLES", "LOCK_WINDOWS",
          "DRIFT_CYCLES", "DRIFT_COUNTS", "PLL_TIMEOUT_CYCLES", "BAND_RETRIES", "PAIRING_RETRIES", "TRIM_BITS",
          "TRIM_SETTLE_CYCLES", "TRIM_INTEGRATE_CYCLES")
@@ -101,7 +101,7 @@ def timeout_cycles(counts):
 
 def timeout_retry_cycles(counts):
     """A retry left by the timeout: P_HOLD, PLL_TIMEOUT_CYCLES from release_pfd, then P_RETRY."""
-    return counts["RELEASE_CYCLES"] + HOLD_EXTRA_CYCLES + counts["PLL_TIMEOUT_CYCLES"] + counts["BAND_SETTLE_CYCLES"]
+    return counts["RELEASE_CYCLES"] + HOLD_EXTRA_CYCLES + counts["PLL_TIMEOUT_CYCLES"] + counts["FORCE_SETTLE_CYCLES"]
 
 
 def search_cycles(counts, probe_zero=False):
@@ -122,7 +122,7 @@ def sequence_cycles(counts, lock_windows, drift_at=None):
 
     lock_windows is the window at which lock is declared after the last release. drift_at, if
     given, adds one retry ahead of the attempt that locks: an attempt in a wrong band until the
-    drift check trips at the end of that window, then P_RETRY for BAND_SETTLE_CYCLES.
+    drift check trips at the end of that window, then P_RETRY for FORCE_SETTLE_CYCLES.
     """
     cycles = {
         "reset": RESET_SYNC_CYCLES + RESET_STATE_CYCLES,
@@ -134,7 +134,7 @@ def sequence_cycles(counts, lock_windows, drift_at=None):
         "trim": trim_cycles(counts),
     }
     if drift_at is not None:
-        cycles["retry"] = attempt_cycles(counts, drift_at) + counts["BAND_SETTLE_CYCLES"]
+        cycles["retry"] = attempt_cycles(counts, drift_at) + counts["FORCE_SETTLE_CYCLES"]
     return cycles
 
 
@@ -350,7 +350,7 @@ def failed_cycles(counts, kind, window=None):
     if kind == "pairing":
         return attempt_cycles(counts, window)
     if kind in ("drift", "late"):
-        return attempt_cycles(counts, window) + counts["BAND_SETTLE_CYCLES"]
+        return attempt_cycles(counts, window) + counts["FORCE_SETTLE_CYCLES"]
     raise ValueError(f"unknown attempt end {kind!r}")
 
 
@@ -437,6 +437,9 @@ def cold_lock(params, counts, dll_lock_s, band_step_hz, bands=None, vsearch=None
                            f"{counts['DLL_CYCLES']}-cycle window")
     if counts["BAND_RETRIES"] < 1:
         raise RuntimeError("BAND_RETRIES allows no retry, so a wrong band ends in PLL_FAIL")
+    if counts["DLL_CYCLES"] < counts["FORCE_SETTLE_CYCLES"]:
+        raise RuntimeError("the first probe comes before the force from reset has settled: "
+                           "DLL_CYCLES is shorter than FORCE_SETTLE_CYCLES")
     span = drift_windows(counts)
     timeout = timeout_cycles(counts)
     if done_cycle(counts, span) >= timeout:

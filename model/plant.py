@@ -29,6 +29,26 @@ TRIM_MID = 16
 FILTER = {"icp": 0.999e-3, "r": 6.6e3, "c": 80e-12, "c1": 0.35e-12, "r2": 2.5e3, "c2": 0.7e-12,
           "c_pump": 0.56e-12, "c_vco": 0.59e-12}
 
+# FORCED FILTER
+# cp4's force buffer slews the integrating node and then settles exponentially. The two
+# figures are fitted at ss to the model bench's forced filter (benches/fit.py force_run), so
+# that both starts, 0 V and 1.6 V, settle here no sooner than on transistors.
+FORCE_SLEW = 3.3e6           # V/s
+FORCE_TAU = 46e-9            # s
+FORCE_LIMIT = 5e-3           # the logic relies on the forced filter within this of vsearch (V)
+
+
+def forced(deviation, dt, slew=FORCE_SLEW, tau=FORCE_TAU):
+    """A filter node's distance from vsearch (V) after dt (s) of force: slewing down to
+    slew * tau, where the two laws meet, and exponential below it."""
+    linear = slew * tau
+    size = abs(deviation)
+    if size > linear:
+        slewing = min(dt, (size - linear) / slew)
+        size -= slew * slewing
+        dt -= slewing
+    return math.copysign(size * math.exp(-dt / tau), deviation)
+
 
 # VCO TABLE
 class VcoTable:
@@ -74,6 +94,7 @@ class Options:
     wrong_pairing: tuple = None          # (PFD 1..4, +1 or -1) at the first release
     release_residual: float = None       # fb frequency error at vsearch from the first release
     late_glitches: set = field(default_factory=set)   # reference cycles with a glitch at the edge
+    filter_start_v: float = VSEARCH       # every filter node before the force acts (V)
 
 
 class Plant:
@@ -90,7 +111,7 @@ class Plant:
         # The loop sees the mean error of the four PFDs; the plant keeps each PFD's own offset.
         self.mean_error = self.options.initial_phase_ps * 1e-12
         self.loop_offset = 0.0
-        self.loop.reset(self.mean_error, 0.0)
+        self.loop.reset(self.mean_error, self.options.filter_start_v - self.v0)
         self.events = []
         self.serial = 0
         self.cycle_index = start_cycle - 1
@@ -204,8 +225,10 @@ class Plant:
             self.fb_running = True
         released = all(self.released)
         pump_on = bool(outputs["pump_en"]) and released
-        if outputs["force_vc"]:
-            self.sync_loop(VSEARCH - self.v0)
+        # the force buffer runs on the pump's bias, which runs with en
+        forcing = bool(outputs["force_vc"])
+        if forcing and outputs["en"]:
+            self.sync_loop(forced(self.loop.state[1], PERIOD_PS * 1e-12))
         elif float(np.mean(self.offsets_ps())) != self.loop_offset:
             self.sync_loop()
         if (self.options.release_residual is not None and released and not self.residual_applied):
@@ -225,7 +248,7 @@ class Plant:
 
         # the pump saturates at the ends of its swing
         low, high = SWING[0] - self.v0, SWING[1] - self.v0
-        if not low <= self.loop.vctrl <= high:
+        if not forcing and not low <= self.loop.vctrl <= high:
             self.sync_loop(min(max(self.loop.vctrl, low), high))
         self.wrap_pairings()
 
@@ -319,6 +342,10 @@ class Plant:
     def fb_phase(self, time):
         """Feedback cycles at `time`, whole and fraction, on the slave phases' reference."""
         return (time - D_PB - self.lateness_at(time - D_PB)) / PERIOD_PS
+
+    def forced_error(self):
+        """Largest distance of the three filter nodes from vsearch (V)."""
+        return float(np.max(np.abs(self.loop.state[:3])))
 
     def frequency_error(self, band):
         return self.table.frequency(band, self.v0 + self.loop.vctrl) - F_TARGET

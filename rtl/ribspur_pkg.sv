@@ -7,7 +7,8 @@ package ribspur_pkg;
 
   // BAND SEARCH
   localparam int BAND_BITS = 4;
-  localparam int BAND_SETTLE_CYCLES = 8;
+  localparam int BAND_SETTLE_CYCLES = 8;       // a band change while force holds the filter
+  localparam int FORCE_SETTLE_CYCLES = 50;     // force after the pump ran: 0.41 us to 5 mV at ss
   localparam int BAND_WINDOW_CYCLES = 64;
   localparam int BAND_LAST_WINDOW_CYCLES = 160;
   localparam int BAND_REACH_COUNTS = 8;        // quarter feedback cycles in the last window

@@ -58,6 +58,7 @@ module seq
   // band search
   logic [1:0] bit_index;
   logic probe_zero;
+  logic after_pump;             // force raised on a filter that the pump had moved
 
   // lock wait
   logic signed [15:0] cum, base;
@@ -138,6 +139,7 @@ module seq
     trim3       <= TRIM_MID;
     trim4       <= TRIM_MID;
     lost_seen   <= 1'b0;
+    after_pump  <= 1'b0;
   endtask
 
   always_ff @(posedge clk or negedge rst_n)
@@ -215,8 +217,11 @@ module seq
               count_run <= 1'b0;
             end else
               case (step)
+                // A relock's first probe waits for the forced filter to come back from where
+                // the pump left it; later probes only wait for the band switches.
                 B_SETTLE:
-                  if (timer >= 16'(BAND_SETTLE_CYCLES - 1)) begin
+                  if (timer >= (after_pump ? 16'(FORCE_SETTLE_CYCLES - 1) : 16'(BAND_SETTLE_CYCLES - 1))) begin
+                    after_pump   <= 1'b0;
                     count_run    <= 1'b1;
                     count_window <= (bit_index == 2'd0 || probe_zero) ? 9'(BAND_LAST_WINDOW_CYCLES)
                                                                       : 9'(BAND_WINDOW_CYCLES);
@@ -361,7 +366,7 @@ module seq
 
                 // back to vsearch in the new band before the next release
                 P_RETRY:
-                  if (timer >= 16'(BAND_SETTLE_CYCLES - 1)) begin
+                  if (timer >= 16'(FORCE_SETTLE_CYCLES - 1)) begin
                     timer <= '0;
                     step  <= P_HOLD;
                   end
@@ -450,6 +455,7 @@ module seq
               band        <= 4'b1000;
               probe_zero  <= 1'b0;
               lost_seen   <= 1'b0;
+              after_pump  <= 1'b1;
             end
           end
 

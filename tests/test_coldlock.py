@@ -36,8 +36,9 @@ STEPS = ("reset", "bias", "dll", "band", "pll", "retry", "trim")
 # changes, one cycle after the sequencer's own.
 LOGIC_BENCH_ENTRIES = {"BAND": 154, "PLL": 567, "TRIM": 910, "LOCKED": 1270}
 # wrong_band_retry of the same bench: PLL to the band step (1.93 us), and the retry's cycles
+# with P_RETRY waiting FORCE_SETTLE_CYCLES
 LOGIC_BENCH_WRONG_BAND = 193
-LOGIC_BENCH_RETRY = 201
+LOGIC_BENCH_RETRY = 243
 
 
 def cycles_of(times):
@@ -99,7 +100,7 @@ def test_sequence_spelt_out_from_the_rtl_states():
         "reset": 2 + 1, "bias": 50, "dll": 200,
         "band": 3 * (20 + 1 + 120 + 6 + 1) + (20 + 1 + 150 + 6 + 1),
         "pll": attempt,
-        "retry": (4 + 2) + 4 + 30 + 1 + 85 + 6 + 1 + 20,
+        "retry": (4 + 2) + 4 + 30 + 1 + 85 + 6 + 1 + 60,
         "trim": 3 * 5 * (8 + 18 + 1 + 3),
     }
     assert sequence_cycles(read_package(PACKAGE), 5)["pll"] == attempt + 85
@@ -127,9 +128,9 @@ def test_retry_matches_the_logic_bench():
 
 
 def test_timeout_retry():
-    # P_HOLD of RELEASE_CYCLES + 2, the timeout from release_pfd, P_RETRY
-    assert timeout_retry_cycles(read_package(PACKAGE)) == (4 + 2) + 600 + 20
-    assert timeout_retry_cycles(read_package(RTL_PACKAGE)) == (2 + 2) + 342 + 8
+    # P_HOLD of RELEASE_CYCLES + 2, the timeout from release_pfd, P_RETRY of FORCE_SETTLE_CYCLES
+    assert timeout_retry_cycles(read_package(PACKAGE)) == (4 + 2) + 600 + 60
+    assert timeout_retry_cycles(read_package(RTL_PACKAGE)) == (2 + 2) + 342 + 50
 
 
 def test_logic_bench_starts_lock_in_four_windows():
@@ -154,7 +155,8 @@ def one_more(tmp_path, name):
 
 
 @pytest.mark.parametrize("name, grows", [
-    ("BAND_SETTLE_CYCLES", {"band": 4, "retry": 1}),
+    ("BAND_SETTLE_CYCLES", {"band": 4}),
+    ("FORCE_SETTLE_CYCLES", {"retry": 1}),
     ("BAND_WINDOW_CYCLES", {"band": 3}),
     ("BAND_LAST_WINDOW_CYCLES", {"band": 1}),
     ("PULL_IN_CYCLES", {"pll": 1, "retry": 1}),
@@ -170,12 +172,27 @@ def test_one_more_cycle_in_the_package(tmp_path, name, grows):
 
 
 def test_one_more_probe_cycle_in_cold_lock(tmp_path, made_up_lock):
-    # four probes of one more settling cycle each, five with band 0's, and P_RETRY's settling
+    # four probes of one more settling cycle each, five with band 0's; P_RETRY waits for the force
     times = cold_lock(LOOP, one_more(tmp_path, "BAND_SETTLE_CYCLES"), 1.2e-6, 26e6)
     for name, grows in (("right band", 4), ("right band, band 0 probed", 5),
-                        ("0 pairing re-releases, 1 timeout steps, band 0 probed", 6),
-                        ("1 pairing re-releases, 1 timeout steps, band 0 probed", 6)):
+                        ("0 pairing re-releases, 1 timeout steps, band 0 probed", 5),
+                        ("1 pairing re-releases, 1 timeout steps, band 0 probed", 5)):
         assert named(times, name).cycles == named(made_up_lock, name).cycles + grows, name
+
+
+def test_one_more_force_cycle_in_cold_lock(tmp_path, made_up_lock):
+    # each band step's P_RETRY waits one cycle more; a path without a step does not
+    times = cold_lock(LOOP, one_more(tmp_path, "FORCE_SETTLE_CYCLES"), 1.2e-6, 26e6)
+    for name, grows in (("right band", 0), ("right band, band 0 probed", 0),
+                        ("0 pairing re-releases, 1 drift steps, band 0 probed", 1),
+                        ("1 pairing re-releases, 1 timeout steps, band 0 probed", 1)):
+        assert named(times, name).cycles == named(made_up_lock, name).cycles + grows, name
+
+
+def test_force_unsettled_at_the_first_probe_raises():
+    counts = dict(read_package(RTL_PACKAGE), FORCE_SETTLE_CYCLES=101)
+    with pytest.raises(RuntimeError, match="FORCE_SETTLE_CYCLES"):
+        cold_lock(LOOP, counts, 0.6e-6, 20e6)
 
 
 def test_cold_lock_adds_the_logic_steps(made_up_lock):
@@ -277,7 +294,7 @@ def test_no_retry_allowed_raises():
 def test_each_path_spelt_out_from_the_rtl_counts():
     # reset 2 + 1, bias, DLL, three probes of settle + start + 64 + echo + done and the last of
     # 160, band 0's probe of 160 again, attempts of hold 4, release 2, pull-in 30, start 1,
-    # windows of 75, echo 6, done 1, P_RETRY 8, and fifteen trim steps of 4 + 16 + 1 + 3
+    # windows of 75, echo 6, done 1, P_RETRY 50, and fifteen trim steps of 4 + 16 + 1 + 3
     counts = read_package(RTL_PACKAGE)
     fixed = 3 + 50 + 100
     search = 3 * (8 + 1 + 64 + 6 + 1) + (8 + 1 + 160 + 6 + 1)
@@ -288,15 +305,15 @@ def test_each_path_spelt_out_from_the_rtl_counts():
     assert sum(c for _, c in path_cycles(counts, [], lock - 6)) == fixed + search + lock + trim == 1273
     with_probe = fixed + search + probe + lock + trim
     assert sum(c for _, c in path_cycles(counts, [], lock - 6, True)) == with_probe == 1449
-    timeout = (2 + 2) + 342 + 8
-    drift = 4 + 2 + 30 + 1 + 2 * 75 + 6 + 1 + 8
+    timeout = (2 + 2) + 342 + 50
+    drift = 4 + 2 + 30 + 1 + 2 * 75 + 6 + 1 + 50
     pairing = 4 + 2 + 30 + 1 + 75 + 6 + 1
-    late = 4 + 2 + 30 + 1 + 4 * 75 + 6 + 1 + 8
+    late = 4 + 2 + 30 + 1 + 4 * 75 + 6 + 1 + 50
     for attempts, added in (([("timeout", None)], timeout), ([("drift", 2)], drift), ([("pairing", 1)], pairing),
                             ([("late", 4)], late), ([("pairing", 1), ("timeout", None)], pairing + timeout)):
         steps = path_cycles(counts, attempts, lock - 6, True)
         assert sum(c for _, c in steps) == with_probe + added, attempts
-    assert with_probe + pairing + timeout == 1922
+    assert with_probe + pairing + timeout == 1964
 
 
 def test_path_cycles_refuses_an_unknown_end():
@@ -403,7 +420,7 @@ def test_cold_lock_with_wrong_bands_stays_within_the_rtl_bound():
     assert times["wrong_followed"] > 0
     assert times["cycles"] == max(path.cycles for path in times["paths"])
     assert times["path"].name == "1 pairing re-releases, 1 timeout steps, band 0 probed"
-    assert times["cycles"] == 1922 < 2000
+    assert times["cycles"] == 1964 < 2000
 
 
 def test_cold_lock_with_bands_needs_the_swing():

@@ -4,6 +4,7 @@ package ribspur_pkg;
   localparam int DLL_CYCLES = 200;
   localparam int BAND_BITS = 4;
   localparam int BAND_SETTLE_CYCLES = 20;
+  localparam int FORCE_SETTLE_CYCLES = 60;
   localparam int BAND_WINDOW_CYCLES = 120;
   localparam int BAND_LAST_WINDOW_CYCLES = 150;
   localparam int PULL_IN_CYCLES = 30;

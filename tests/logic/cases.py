@@ -113,7 +113,8 @@ async def cold_start(dut, corner, skews=UNTRIMMED, **options):
 
 # COLD STARTS
 async def cold_case(dut, corner):
-    h = await cold_start(dut, corner)
+    # the filter discharged at power-up, so the force from reset has the whole swing to cover
+    h = await cold_start(dut, corner, filter_start_v=0.0)
     await h.cycles(150)
     check_locked_errors(h)
     f_error = h.plant.frequency_error(int(dut.band.value))
@@ -400,7 +401,7 @@ async def slow_wrong_band_timeout(dut):
     lock = h.cycle - start
     h.check(name == "LOCKED", f"LOCKED after the retry ({name})")
     h.check(int(dut.band.value) == band - 1, f"band stepped down once ({band} to {int(dut.band.value)})")
-    timeout = coldlock.timeout_retry_cycles(COUNTS) - COUNTS["BAND_SETTLE_CYCLES"]
+    timeout = coldlock.timeout_retry_cycles(COUNTS) - COUNTS["FORCE_SETTLE_CYCLES"]
     h.check(len(retried) == 1 and timeout <= retried[0] - entered <= timeout + 2,
             f"band left {retried[0] - entered if retried else None} cycles after PLL, at the timeout ({timeout})")
     h.check(lock <= bound, f"LOCKED {lock} cycles after reset, within the path's bound of {bound}")
@@ -449,7 +450,7 @@ async def two_timeouts(dut):
         retried += more
     failed = h.cycle - start
     timeout = coldlock.timeout_retry_cycles(COUNTS)
-    bound = entered - start + timeout + timeout - COUNTS["BAND_SETTLE_CYCLES"]
+    bound = entered - start + timeout + timeout - COUNTS["FORCE_SETTLE_CYCLES"]
     h.check(len(retried) == COUNTS["BAND_RETRIES"], f"{len(retried)} band steps, BAND_RETRIES {COUNTS['BAND_RETRIES']}")
     h.check(name == "PLL_FAIL", f"the second timeout ends in PLL_FAIL ({name})")
     h.check(int(dut.pump_en.value) == 0 and int(dut.force_vc.value) == 1, "pump off, vctrl held at vsearch")
@@ -475,10 +476,11 @@ async def relock_after_loss(dut):
     h.check(h.state_name == "BAND", f"relock set later restarts the search ({h.cycle - written} cycles)")
     cycle, name = await run_to(h, ["LOCKED"], COLD_LOCK_CYCLES)
     h.check(name == "LOCKED", f"locked again ({name})")
-    # from BAND on, the path of a cold start without reset, bias and DLL
+    # from BAND on, the path of a cold start without reset, bias and DLL, its first probe waiting
+    # for the force to bring the filter back from the lock point
     counts = COUNTS
     relock_bound = bound - (coldlock.RESET_SYNC_CYCLES + coldlock.RESET_STATE_CYCLES + counts["BIAS_CYCLES"]
-                            + counts["DLL_CYCLES"]) + 4
+                            + counts["DLL_CYCLES"]) + counts["FORCE_SETTLE_CYCLES"] - counts["BAND_SETTLE_CYCLES"] + 4
     took = h.cycle - written
     h.check(took <= relock_bound, f"LOCKED {took} cycles after relock was written, within {relock_bound}")
     h.check(took <= COLD_LOCK_CYCLES, f"relock {took / 100:.2f} us within 20 us")

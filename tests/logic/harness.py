@@ -55,6 +55,9 @@ class Harness:
         self.late_level = 0
         self.checks = [] if checks is None else checks
         self.running = True
+        self.forced = []                  # (cycle, moment, filter's distance from vsearch V)
+        self.count_run_seen = 0
+        self.force_seen = 1
 
     # START
     async def start(self):
@@ -115,6 +118,7 @@ class Harness:
             for _, _, signal, value in batch:
                 if signal == "ref" and value == 1:
                     self.read_ref()
+                    self.watch_force()
                     plant.plan_cycle(self.outputs)
                 if signal in ("r1", "r2", "r3", "r4") and value == 1:
                     plant.observe_monitor(int(signal[1]), self.outputs, time)
@@ -133,6 +137,19 @@ class Harness:
 
     def stop(self):
         self.running = False
+
+    # FORCED FILTER
+    def watch_force(self):
+        """The plant's filter against vsearch where the logic relies on the force: as a band
+        window opens and as the force is released."""
+        run = int(self.dut.u_seq.count_run.value)
+        force = self.outputs["force_vc"]
+        if force and run and not self.count_run_seen and self.state == STATES["BAND"]:
+            self.forced.append((self.cycle, "band window", self.plant.forced_error()))
+        if self.force_seen and not force:
+            self.forced.append((self.cycle, "release", self.plant.forced_error()))
+        self.count_run_seen = run
+        self.force_seen = force
 
     # TIME AND STATE
     @property
@@ -186,6 +203,11 @@ class Harness:
 
     def finish(self):
         self.stop()
+        if self.forced:
+            cycle, moment, worst = max(self.forced, key=lambda one: one[2])
+            limit = plantmodel.FORCE_LIMIT
+            self.check(worst <= limit, f"forced filter within {limit * 1e3:g} mV of vsearch at {len(self.forced)} "
+                                       f"band windows and releases (worst {worst * 1e3:.2f} mV, {moment} at cycle {cycle})")
         failed = [text for ok, text in self.checks if not ok]
         if not self.checks:
             raise CheckFailed("the case made no check")
