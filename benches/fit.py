@@ -427,23 +427,32 @@ def force_run(sim, start, c_vco, wait):
                                    data["v(vsearchf)"][held], FORCE_AT, wait)
     supply = -sim.vdd * data["i(vdd)"]
     idle = window_mean(t, supply, 0.0, FORCE_AT - FORCE_EDGE)
-    forcing = window_mean(t, supply, fall - FORCE_SPAN, fall)
+    before_fall = (fall - FORCE_EDGE - FORCE_SPAN, fall - FORCE_EDGE)
+    forcing = window_mean(t, supply, *before_fall)
     after = window_mean(t, supply, t[-1] - FORCE_SPAN, t[-1])
-    kick = max(abs(data[probe][-1] - window_mean(t, data[probe], fall - FORCE_SPAN, fall))
-               for probe in ("v(vctrl)", "v(vz)"))
+    kick = max(abs(data[probe][-1] - window_mean(t, data[probe], *before_fall)) for probe in ("v(vctrl)", "v(vz)"))
     return {"error": error, "settle": settle, "power": forcing - idle, "idle_power": after - idle, "kick": kick}
 
 
-def force_figures(sim, c_vco, wait, log=None):
-    """The forced filter from every start: the worst of each figure."""
+def force_figures(sim, c_vco, wait):
+    """The forced filter from every start: the worst of each figure, and each start's own."""
     runs = {start: force_run(sim, start, c_vco, wait) for start in FORCE_STARTS}
-    if log:
-        for start, run in runs.items():
-            print(f"force from {start:.2f} V: {run['error'] * 1e3:.3f} mV off vsearch after {wait * 1e9:.0f} ns, "
-                  f"settled within {FORCE_BAND * 1e3:g} mV after {run['settle'] * 1e9:.1f} ns; buffer "
-                  f"{run['power'] * 1e3:.3f} mW while forcing, {run['idle_power'] * 1e6:+.2f} uW after; "
-                  f"{run['kick'] * 1e3:.3f} mV moved as force falls", file=log, flush=True)
-    return {name: max(run[name] for run in runs.values()) for name in ("error", "settle", "power", "kick")}
+    worst = {name: max(run[name] for run in runs.values()) for name in ("error", "settle", "power", "kick")}
+    return {**worst, "wait": wait, "runs": runs}
+
+
+def force_rows(force):
+    """The forced filter's figures in the units of their rows."""
+    return {"force_error_mv": force["error"] * 1e3, "force_settle_ns": force["settle"] * 1e9,
+            "force_power_mw": force["power"] * 1e3, "force_kick_mv": force["kick"] * 1e3}
+
+
+def log_force(log, force):
+    for start, run in force["runs"].items():
+        print(f"force from {start:.2f} V: {run['error'] * 1e3:.3f} mV off vsearch after {force['wait'] * 1e9:.0f} ns, "
+              f"settled within {FORCE_BAND * 1e3:g} mV after {run['settle'] * 1e9:.1f} ns; buffer "
+              f"{run['power'] * 1e3:.3f} mW while forcing, {run['idle_power'] * 1e6:+.2f} uW after; "
+              f"{run['kick'] * 1e3:.3f} mV moved as force falls", file=log, flush=True)
 
 
 # MODEL
@@ -497,6 +506,7 @@ def model_figures(sim, log=None, package=PACKAGE, presets=None):
     blocks = presets if presets is not None else model_blocks(sim, steps)
     lock_time, delay, vdl = steps.run("dll lock run", dll_lock, sim)
     gain = steps.run("line gain", line_gain, sim, vdl)
+    force = steps.run("forced filter", force_figures, sim, blocks["c_vco"], counts["FORCE_SETTLE_CYCLES"] * PERIOD)
     params = loop_params(blocks, delay)
 
     start = time.process_time()
@@ -528,6 +538,7 @@ def model_figures(sim, log=None, package=PACKAGE, presets=None):
         "vsearch_v": blocks["vsearch"],
         "lock_vctrl_v": blocks["vctrl"],
         "band": blocks["band"],
+        **force_rows(force),
     }
     if log:
         print(f"model: {time.process_time() - start:.1f} s CPU; ngspice {sum(steps.cpu.values()):.1f} s CPU in all",
@@ -549,5 +560,6 @@ def model_figures(sim, log=None, package=PACKAGE, presets=None):
             print(f"  {one.cycles:5d} {one.name}: {one.text()}", file=log, flush=True)
         print(f"blocks { {name: value for name, value in blocks.items() if name not in ('pump_curve', 'vco_bands')} }",
               file=log, flush=True)
+        log_force(log, force)
     return figures
 

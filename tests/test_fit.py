@@ -161,8 +161,13 @@ def fake_blocks(sim, steps=None):
             "vsearch": 0.65, "band_step": 26e6}
 
 
+def fake_force(sim, c_vco, wait):
+    return {"error": 1.2e-3, "settle": 260e-9, "power": 0.95e-3, "kick": 0.3e-3, "wait": wait, "runs": {}}
+
+
 def fake_fit(monkeypatch):
     monkeypatch.setattr(fit, "model_blocks", fake_blocks)
+    monkeypatch.setattr(fit, "force_figures", fake_force)
     monkeypatch.setattr(fit, "dll_lock", lambda sim: (0.4e-6, 9.84e-9, 0.94))
     monkeypatch.setattr(fit, "line_gain", lambda sim, vdl: -8e-9)
 
@@ -177,6 +182,7 @@ def test_model_figures_from_the_blocks(monkeypatch, tmp_path):
     assert 15 < figures["cold_lock_us"] < 30
     assert figures["r_kohm"] == pytest.approx(6.6) and figures["icp_ua"] == pytest.approx(1000)
     assert figures["line_delay_ns"] == pytest.approx(9.84) and figures["dll_lock_us"] == pytest.approx(0.4)
+    assert figures["force_error_mv"] == pytest.approx(1.2) and figures["force_settle_ns"] == pytest.approx(260)
 
 
 @pytest.mark.parametrize("delay, offset", [(9.84e-9, 160.0), (10.016e-9, 16.0), (9.984e-9, 16.0)])
@@ -420,3 +426,120 @@ def test_comment_lines_do_not_change_the_key(tmp_path):
     three = KeyedSim(tmp_path / "c", "* The cells of bench loop\nr1 a b 2k\n")
     assert fit.step_key("s", step, (one, 1), "d") == fit.step_key("s", step, (two, 1), "d")
     assert fit.step_key("s", step, (one, 1), "d") != fit.step_key("s", step, (three, 1), "d")
+
+
+# FORCED FILTER
+VSEARCH = 0.644
+TAU = 50e-9
+
+
+def decay(t, start, tau=TAU, t_force=20e-9):
+    """A node held at `start` until t_force, then falling exponentially onto vsearch."""
+    return np.where(t < t_force, start, VSEARCH + (start - VSEARCH) * np.exp(-(t - t_force) / tau))
+
+
+def force_waves(vctrl_start=1.6, vz_start=1.6, vz_tau=TAU):
+    t = np.linspace(0.0, 1.0e-6, 100001)
+    return t, {"vctrl": decay(t, vctrl_start), "vz": decay(t, vz_start, vz_tau)}, np.full_like(t, VSEARCH)
+
+
+@pytest.mark.parametrize("start", [1.6, 0.0])
+def test_force_settling_known_answer(start):
+    t, nodes, reference = force_waves(start, start)
+    error, settle = fit.force_settling(t, nodes, reference, 20e-9, 100e-9)
+    size = abs(start - VSEARCH)
+    assert settle == pytest.approx(TAU * np.log(size / 5e-3), rel=1e-3)
+    assert error == pytest.approx(size * np.exp(-2), rel=1e-3)
+
+
+def test_force_settling_takes_the_slower_node_in_both_orders():
+    t, nodes, reference = force_waves(vz_tau=2 * TAU)
+    slow = fit.force_settling(t, nodes, reference, 20e-9, 100e-9)
+    swapped = fit.force_settling(t, {"vctrl": nodes["vz"], "vz": nodes["vctrl"]}, reference, 20e-9, 100e-9)
+    assert slow == swapped
+    assert slow[1] == pytest.approx(2 * TAU * np.log(0.956 / 5e-3), rel=1e-3)
+    assert slow[0] == pytest.approx(0.956 * np.exp(-1), rel=1e-3)
+
+
+def test_force_settling_against_a_moving_reference():
+    t, nodes, reference = force_waves()
+    # the nodes settle 3 mV under vsearch, so from above they cross 5 mV later than at no offset
+    error, settle = fit.force_settling(t, {name: v - 3e-3 for name, v in nodes.items()}, reference, 20e-9, 900e-9)
+    assert error == pytest.approx(3e-3, abs=1e-5)
+    assert settle == pytest.approx(TAU * np.log(0.956 / 8e-3), rel=1e-3)
+
+
+@pytest.mark.parametrize("garble", ["nan", "short", "none", "late_wait", "early_force", "unsettled", "time"])
+def test_force_settling_refuses_garbled_data(garble):
+    t, nodes, reference = force_waves()
+    t_force, wait = 20e-9, 100e-9
+    if garble == "nan":
+        nodes["vz"][500] = np.nan
+    if garble == "short":
+        nodes["vctrl"] = nodes["vctrl"][:-1]
+    if garble == "none":
+        nodes = {}
+    if garble == "late_wait":
+        wait = 1.0e-6
+    if garble == "early_force":
+        t_force = -1e-9
+    if garble == "unsettled":
+        nodes["vz"] = decay(t, 1.6, 1e-6)
+    if garble == "time":
+        t = t[::-1]
+    with pytest.raises(ValueError, match="force settling"):
+        fit.force_settling(t, nodes, reference, t_force, wait)
+
+
+def force_answer(kick_on="v(vz)"):
+    """wrdata of a forced run: settling as decay(), 0.5 mA more supply while forced, and a
+    0.3 mV step on one node as force falls."""
+    def answer(sim, name):
+        t = np.linspace(0.0, fit.FORCE_AT + fit.FORCE_HOLD + fit.FORCE_AFTER, 13201)
+        fall = fit.FORCE_AT + fit.FORCE_HOLD
+        forcing = (t >= fit.FORCE_AT) & (t < fall)
+        waves = {"v(vctrl)": decay(t, 1.6), "v(vz)": decay(t, 1.6), "v(cp_out)": decay(t, 1.6),
+                 "v(vsearchf)": np.full_like(t, VSEARCH), "i(vdd)": np.where(forcing, -0.7e-3, -0.2e-3)}
+        waves[kick_on] = waves[kick_on] + np.where(t > fall + 1e-9, 0.3e-3, 0.0)
+        header = "time " + " ".join(waves)
+        np.savetxt(sim.path(f"{name}.txt"), np.column_stack([t, *waves.values()]), header=header, comments=" ")
+    return answer
+
+
+@pytest.mark.parametrize("kick_on", ["v(vz)", "v(vctrl)"])
+def test_force_run_reads_power_and_the_gates_kick(tmp_path, kick_on):
+    sim = force_sim(tmp_path, force_answer(kick_on))
+    run = fit.force_run(sim, 1.6, 0.59e-12, 300e-9)
+    assert run["power"] == pytest.approx(1.8 * 0.5e-3, rel=1e-6)
+    assert run["idle_power"] == pytest.approx(0.0, abs=1e-12)
+    assert run["kick"] == pytest.approx(0.3e-3, rel=1e-3)
+    assert run["settle"] == pytest.approx(TAU * np.log(0.956 / 5e-3), rel=1e-3)
+
+
+def test_force_run_without_output_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        fit.force_run(force_sim(tmp_path), 1.6, 0.59e-12, 300e-9)
+
+
+CP4_PORTS = "vdd vss upb1 upb2 upb3 upb4 dn1 dn2 dn3 dn4 ib en force vsearch out vz"
+
+
+def force_sim(folder, answer=None, lpf_ports="in out vz vss"):
+    sim = load_sim(folder, answer)
+    sim.netlist.write_text(sim.netlist.read_text() + f".subckt cp4 {CP4_PORTS}\n.ends cp4\n"
+                           f".subckt lpf {lpf_ports}\n.ends lpf\n")
+    return sim
+
+
+def test_force_deck_wires_both_blocks_by_port_name(tmp_path):
+    deck = fit.force_deck(force_sim(tmp_path), 1.6, 0.59e-12, "force")
+    assert "xcp vdd vss hi hi hi hi lo lo lo lo ibf en force vsearchf cp_out vz cp4" in deck
+    assert "xlpf cp_out vctrl vz vss lpf" in deck
+    assert ".ic v(cp_out)=1.6000 v(vz)=1.6000 v(vctrl)=1.6000 v(xlpf.rz)=1.6000" in deck
+    # the varactor wells less the wire, which the deck has apart
+    assert "cw_vctrl vctrl vss 30f" in deck and "w=16.58 l=16.58" in deck
+
+
+def test_force_deck_refuses_a_filter_without_vz(tmp_path):
+    with pytest.raises(ValueError, match="vz"):
+        fit.force_deck(force_sim(tmp_path, lpf_ports="in out vss"), 1.6, 0.59e-12, "force")
