@@ -34,7 +34,7 @@ STEPS = ("reset", "bias", "dll", "band", "pll", "retry", "trim")
 # States entered in cold_tt, cold_ss and cold_ff of benches/logic.py (tests/logic/cases.py),
 # cycles from the one in which rst_n rose. The harness reads the state at the edge after it
 # changes, one cycle after the sequencer's own.
-LOGIC_BENCH_ENTRIES = {"BAND": 154, "PLL": 567, "TRIM": 910, "LOCKED": 1270}
+LOGIC_BENCH_ENTRIES = {"BAND": 154, "PLL": 566, "TRIM": 909, "LOCKED": 1269}
 # wrong_band_retry of the same bench: PLL to the band step (1.93 us), and the retry's cycles
 # with P_RETRY waiting FORCE_SETTLE_CYCLES
 LOGIC_BENCH_WRONG_BAND = 193
@@ -493,3 +493,35 @@ def test_plant_pump_runs_away_from_the_end_and_inside_it(end, error, margin):
     plant, p = _plant_at(end, error, margin)
     moved, drift = _advance(plant, p)
     assert abs(moved - drift) > 1e-12
+
+
+# THE PLANT'S FORCED FILTER
+def test_plant_force_slews_then_settles():
+    from model import plant
+    slew, tau = plant.FORCE_SLEW, plant.FORCE_TAU
+    linear = slew * tau
+    # 1 V off: slewing to slew * tau, then one time constant more
+    dt = (1.0 - linear) / slew + tau
+    assert plant.forced(1.0, dt) == pytest.approx(linear * np.exp(-1), rel=1e-9)
+    assert plant.forced(-1.0, dt) == pytest.approx(-linear * np.exp(-1), rel=1e-9)
+    # inside the linear range it is exponential from the start, and it never overshoots
+    assert plant.forced(0.05, 2 * tau) == pytest.approx(0.05 * np.exp(-2), rel=1e-9)
+    assert plant.forced(1.0, 10 * tau) > 0
+
+
+def test_plant_force_needs_the_bias():
+    from model import plant
+    p = plant.Plant(plant.VcoTable(CASES / "vco_tt.csv"), plant.Options(filter_start_v=0.0))
+    outputs = {"div_rstb": 0, "en": 0, "pump_en": 0, "force_vc": 1, "band": 8}
+    for _ in range(100):
+        p.advance_loop(outputs)
+    assert p.forced_error() == pytest.approx(plant.VSEARCH, abs=1e-9)
+    outputs["en"] = 1
+    cycles = 0
+    while p.forced_error() > plant.FORCE_LIMIT:
+        p.advance_loop(outputs)
+        cycles += 1
+    # 0.65 V: slewing to slew * tau, then the exponential down to 5 mV
+    linear = plant.FORCE_SLEW * plant.FORCE_TAU
+    expected = ((plant.VSEARCH - linear) / plant.FORCE_SLEW + plant.FORCE_TAU * np.log(linear / plant.FORCE_LIMIT)) / 10e-9
+    assert cycles == int(np.ceil(expected))

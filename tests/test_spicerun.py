@@ -109,3 +109,18 @@ def test_spice_value_reads_each_scale(text, value):
 def test_spice_value_refuses_a_garbled_number(text):
     with pytest.raises(ValueError):
         spicerun.spice_value(text)
+
+
+def test_instance_line_follows_the_port_order(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt blk a b\n+ c vss\n.ends blk\n")
+    nets = {"vss": "0", "c": "n3", "a": "n1", "b": "n2"}
+    assert spicerun.instance_line("x1", path, "blk", nets) == "x1 n1 n2 n3 0 blk"
+
+
+@pytest.mark.parametrize("nets", [{"a": "n1", "b": "n2"}, {"a": "n1", "b": "n2", "c": "n3", "vss": "0", "d": "n4"}])
+def test_instance_line_refuses_a_missing_or_unknown_port(tmp_path, nets):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt blk a b c vss\n.ends blk\n")
+    with pytest.raises(ValueError, match="blk"):
+        spicerun.instance_line("x1", path, "blk", nets)
