@@ -26,8 +26,8 @@ one ideal part.
 | `phase_buf` | vdd vss in ib t0 t1 t2 t3 t4 out | t4..t0 binary trim code, t4 the MSB, a higher code is a longer delay; master side code 16 |
 | `pfd` | vdd vss ref fb up upb dn dnb rst | up while ref leads, dn while fb leads; rst high clears both flops |
 | `lksamp` | vdd vss up1 up2 up3 up4 dn1 dn2 dn3 dn4 r1 r2 r3 r4 late | late_k = (up_k or dn_k) sampled on the rising edge of the next master tap (PFD 1 on r2, 2 on r3, 3 on r4, 4 on r1); late = OR of the four, retimed on the rising edge of r2 and static for the whole period; late_1 reaches late one cycle later than the others; equal load on all four PFDs and all four taps |
-| `cp4` | vdd vss upb1 upb2 upb3 upb4 dn1 dn2 dn3 dn4 ib en force vsearch out | upb active low, dn active high, 250 uA a branch; en high enables; force high ties out to vsearch |
-| `lpf` | in out vss | in is the pump node (C1, and R in series with C); out is vctrl behind R2 and C2 |
+| `cp4` | vdd vss upb1 upb2 upb3 upb4 dn1 dn2 dn3 dn4 ib en force vsearch out vz | upb active low, dn active high, 250 uA a branch; en high enables; force high drives out and vz to a buffered copy of vsearch, which loads vsearch with gates only |
+| `lpf` | in out vz vss | in is the pump node (C1, and R in series with C); out is vctrl behind R2 and C2; vz is the integrating capacitor's node, brought out so the pump can force it |
 | `monitor` | vdd vss up1 up2 up3 up4 dn1 dn2 dn3 dn4 sel1 sel0 swap rst strobe sign vmon | equal load on all four PFDs |
 | `tap_buf` | vdd vss in out | two inverters, non-inverting; one on each of r1..r4 and f1..f4, driving the top level's `tap_r*`, `tap_f*` pins into the logic (about 40 fF of flop clock inputs and route); about 2 fF on the tap |
 
@@ -46,6 +46,30 @@ The reference drives the master `vcdl` and `dll_pd`; the master taps go through 
 `vcdl` on the same vdl; its taps go through four `phase_buf` with trim codes (f1..f4). PFD k
 compares r_k with f_k, and all four drive `cp4`, so the pump corrects four times a reference
 period.
+
+## Forced filter
+
+During the band search and after every band step the logic holds the filter at vsearch with
+`force`. A follower inside `cp4` copies vsearch and drives both the pump node `out` and the
+integrating node `vz` through transmission gates, so the filter comes to vsearch within a few
+hundred nanoseconds from anywhere in its swing. The follower is a PMOS-input five-transistor
+OTA whose tail runs on the pump's own PMOS bias behind a switch, so it draws nothing while
+force is low. The sequencer waits FORCE_SETTLE_CYCLES (50) after raising force on a filter
+that the pump has moved.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| settled within 5 mV of vsearch after force rises, worst of starts at 0 V and 1.6 V | 260 ns | 404 ns | 161 ns |
+| largest distance of vctrl and vz from vsearch after FORCE_SETTLE_CYCLES | 1.10 mV | 1.70 mV | 1.03 mV |
+| buffer supply power while forcing (zero with force low) | 0.94 mW | 0.71 mW | 1.26 mW |
+| largest step of vctrl or vz as force falls | 0.32 mV | 0.45 mV | 0.36 mV |
+| leakage into vz with force low, vz from 0.4 to 1.4 V | 1 pA | 0.19 nA | 1 pA |
+| capacitance that the vz gate adds to vz | 20 fF | 22 fF | 18 fF |
+
+The first four rows are the model bench's forced-filter step (`signoff sim
+signoff/ribspur.toml model --corner tt`, and ss and ff, schematic, working tree of branch
+wip-force). The last two are `benches/blocks/pump_force_off_{tt,ss,ff}.sp` (schematic). The
+design and its failing first case are in `docs/notes/pump-force-buffer.md`.
 
 ## PFD release
 

@@ -36,6 +36,23 @@ counts at or above the target. If the top band is kept but falls short by more t
 BAND_REACH_COUNTS in the last window, it cannot reach the target either, and that is a
 BAND_FAIL too.
 
+### Force
+
+`force_vc` raises `force` on `cp4`, whose follower drives the pump node and the integrating
+node to a buffered vsearch. The filter needs time to get there from where the pump left it,
+about 0.4 us at ss from 1.6 V, and the logic waits for it wherever it relies on vctrl sitting
+at vsearch.
+
+| where force rises | wait before the filter is used |
+|---|---|
+| RESET, held through BIAS and DLL | BIAS_CYCLES + DLL_CYCLES; the buffer runs once `en` has brought the bias up |
+| LOCKED to BAND on a relock | FORCE_SETTLE_CYCLES before the first probe, then BAND_SETTLE_CYCLES a probe |
+| PLL to P_RETRY on a band step | FORCE_SETTLE_CYCLES before the PFDs are released again |
+| PLL_FAIL, BAND_FAIL | none, the loop stays off |
+
+BAND_SETTLE_CYCLES covers only a band change while force already holds the filter. The
+cold-lock model refuses a package in which DLL_CYCLES is shorter than FORCE_SETTLE_CYCLES.
+
 A count is the number of feedback edges between two reference edges plus a fine part in
 quarter periods, read from the four slave phases sampled at each of those edges. The
 feedback rose k quarter periods ago when f_k is high and f_(k+1) low, with f4 standing in
@@ -68,7 +85,7 @@ quarter cycles, decides the rest at the end of each window.
   lock.
 - A count that moves by DRIFT_COUNTS or more over DRIFT_CYCLES means a band the loop cannot
   reach. The band steps one toward the sign of that drift, force holds vctrl at vsearch for
-  BAND_SETTLE_CYCLES and the PFDs are released again.
+  FORCE_SETTLE_CYCLES and the PFDs are released again.
 - `late` high through a whole window while the count holds within one, in a window ahead of
   the first drift judgement, is a pairing fault, one PFD a cycle away from the others (review
   cases S1 and T2). The pump turns off, the PFDs are reset and released again by the same
@@ -168,6 +185,7 @@ PLL_FAIL 8. Writes to addresses other than CTRL are ignored.
 | PULL_IN_CYCLES | 30 | TRIM_INTEGRATE_CYCLES | 16 |
 | LOCK_WINDOW_CYCLES | 75 | FB_TIMEOUT_CYCLES | 150 |
 | LATE_HISTORY_CYCLES | 8 | LATE_LIMIT | 2 |
+| FORCE_SETTLE_CYCLES | 50 | | |
 
 Some cycles have no name. Each count is read 6 or 7 cycles after its window closes,
 depending on the feedback's phase, after one more cycle to start it. Each trim step spends
@@ -256,6 +274,11 @@ makes it, and the monitor's sign.
   the table's frequency error; the plant keeps each PFD's own skew, trim and pairing. The
   filter and pump are the README's values at tt. vctrl stops at 0.2 V and 1.6 V, an
   estimate of where the pump's current collapses.
+- Force moves the filter as `cp4`'s follower does, once `en` is high: the integrating node
+  slews at 3.3 V/us down to 0.15 V from vsearch and then settles with a 46 ns time constant,
+  and the other two nodes follow it. Both figures are fitted at ss to the model bench's
+  forced-filter runs, so that the plant settles no sooner than the transistors from 0 V or
+  1.6 V. The filter starts at vsearch, and in the cold starts at 0 V.
 - A PFD released less than 150 ps before an edge misses it (from the PFD release runs in
   `docs/blocks.md`), and a PFD whose error passes a period slips a cycle, as a tri-state PFD
   does.
@@ -270,7 +293,7 @@ simulation does not have.
 
 | case | what it checks |
 |---|---|
-| cold_tt, cold_ss, cold_ff | cold start on each corner's table with untrimmed skews of 60, -45, 110 and -95 ps: LOCKED within 20 us, the expected band, no retry, releases at least 2 ns from both edges, trimmed phases within one LSB, VCO on target, STATUS |
+| cold_tt, cold_ss, cold_ff | cold start on each corner's table with the filter discharged and untrimmed skews of 60, -45, 110 and -95 ps: LOCKED within 20 us, the expected band, no retry, releases at least 2 ns from both edges, trimmed phases within one LSB, VCO on target, STATUS |
 | band_zero_probe | target half way between bands 0 and 1 at vsearch: band 0's own probe, lock in band 0 with no retry, within the bound that `cold_lock()` gives for that path on the plant's loop and table, and within 20 us |
 | slow_wrong_band_timeout | the band's floor moved a quarter band step above the target after the search, a drift too slow for the check: left at the timeout, lock one band down, within that path's bound and 20 us |
 | two_timeouts | as above, and the band after the step a quarter step fast as well: the second timeout ends in PLL_FAIL with BAND_RETRIES spent, within two timeouts of PLL and 20 us |
@@ -290,6 +313,9 @@ simulation does not have.
 | frequency_step | 8 MHz VCO step followed in lock; 60 MHz step is a loss of lock and a new lock in a lower band, loss flag held (R9) |
 | registers | reset values, read-only and unused addresses, enable off and on from LOCKED with the window mark high |
 
+Every case also checks the plant's filter at each band window's opening and at each release of
+the force: all three nodes within 5 mV of vsearch.
+
 The reset test `tests/logic/reset_tb.sv` runs in Icarus without cocotb. It counts output bits
 that are unknown or floating with reset held and no clock, after its release on the running
 reference, with the taps started, through a search with no feedback until its timeout, and
@@ -308,10 +334,10 @@ model of this change, with the VCO tables of schematic runs. It was not run unde
 | cases | 23 |
 | failures | 2 (slow_wrong_band_timeout, two_timeouts) |
 | reset_unknowns | 0 |
-| cold lock from the release of rst_n, tt table | 12.70 us: BAND at 1.54 us, PLL at 5.67 us, TRIM at 9.10 us, LOCKED at 12.70 us |
-| cold lock, ss and ff tables | 12.69 us each, the band search a cycle shorter |
+| cold lock from the release of rst_n, each corner's table, filter discharged | 12.69 us: BAND at 1.54 us, PLL at 5.66 us, TRIM at 9.09 us, LOCKED at 12.69 us |
 | cold lock with band 0's probe | 14.44 us, against a bound of 14.50 us for that path |
-| relock written after a held loss, to LOCKED | 11.19 us, against 11.25 us for that path from BAND |
+| relock written after a held loss, to LOCKED | 11.61 us, against 11.67 us for that path from BAND |
+| forced filter at band windows and releases, worst case | 0.02 mV from vsearch |
 | worst band-count error over 96 windows of the crossing sweep | 0.52 quarter cycle |
 | closest PFD release to an edge over the release sweep | 2.47 ns |
 | wrong band found after pump-on | 1.93 us |
@@ -325,7 +351,10 @@ slowly gaining feedback holds four windows in lock. The lock detector catches it
 model finds the same (`docs/notes/logic-cold-lock-paths.md`); it needs a two-sided lock
 sampler or a longer judgement, not counts.
 
-The bench catches the two slips we tried on copies of the RTL. With the release offset for
+The bench catches the slips we tried on copies of the RTL. With FORCE_SETTLE_CYCLES at 8,
+the old wait, wrong_band_retry, pll_fail, relock_after_loss, fb_stop and frequency_step fail
+their forced-filter check: the filter is up to 186 mV from vsearch at a relock's first probe
+and 80 mV at the release after a band step. With the release offset for
 lateness bin 1 taken as T/4 (`tests/faults/logic_release_offset.patch`), release_sweep sees
 releases 120 ps from an edge and PFDs on different cycles. With the count taken from the
 rising-edge counter alone, band_count_crossing sees counts a whole feedback cycle off and a

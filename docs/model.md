@@ -118,8 +118,9 @@ Paths that end in PLL_FAIL, and wrong bands declared locked that never settle, b
 they are printed as `wrong_band_failed` and `wrong_band_unsettled` and stand in
 `signoff/pending`. `docs/notes/logic-cold-lock-paths.md` gives every path, its cycles and the
 counts changed for it (DLL_CYCLES 100, PLL_TIMEOUT_CYCLES 342, BAND_RETRIES 1,
-PAIRING_RETRIES 1 over the whole lock); the worst path, a pairing re-release and a timeout
-step with band 0 probed, is 1922 cycles (19.22 us) at every corner.
+PAIRING_RETRIES 1 over the whole lock). A band step's P_RETRY waits FORCE_SETTLE_CYCLES (50)
+for the forced filter. The worst path, a pairing re-release and a timeout step with band 0
+probed, is 1964 cycles (19.64 us) at every corner, 1922 with the earlier 8-cycle P_RETRY.
 
 ## Figures
 
