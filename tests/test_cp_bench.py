@@ -259,7 +259,7 @@ class FakeSim:
         self.netlist.write_text(text)
 
 
-PORTS = "vdd vss upb1 upb2 upb3 upb4 dn1 dn2 dn3 dn4 ib en force vsearch out"
+PORTS = "vdd vss upb1 upb2 upb3 upb4 dn1 dn2 dn3 dn4 ib en force vsearch out vz"
 
 
 def instances(deck, cell):
@@ -270,7 +270,7 @@ def test_pump_deck_one_bias_one_pump(tmp_path):
     deck = cp._pump_deck(FakeSim(tmp_path, PORTS), "dc vo 0.4 1.4 0.01", "out.txt")
     assert len(instances(deck, "bias")) == 1
     (pump,) = instances(deck, "cp4")
-    assert pump == "xcp vdd vss upb upb upb upb dn dn dn dn ib vdd vss vsearch out cp4".split()
+    assert pump == "xcp vdd vss upb upb upb upb dn dn dn dn ib vdd vss vsearch out out cp4".split()
     lines = deck.splitlines()
     runs = [n for n, line in enumerate(lines) if line == "dc vo 0.4 1.4 0.01"]
     assert len(runs) == 2
