@@ -280,10 +280,10 @@ def test_pump_deck_one_bias_one_pump(tmp_path):
 
 
 def test_pump_deck_takes_ports_by_name(tmp_path):
-    ports = "vdd vss upb1 upb2 upb3 upb4 dn1 dn2 dn3 dn4 ib en force vsearch out vz"
+    ports = "vdd vss upb1 upb2 upb3 upb4 dn1 dn2 dn3 dn4 ib en force vsearch out vz spare"
     (pump,) = instances(cp._pump_deck(FakeSim(tmp_path, ports), "op", "out.txt"), "cp4")
-    assert pump[-3:] == ["out", "xcp_vz", "cp4"]
-    reordered = "vss vdd out upb1 upb2 upb3 upb4 dn1 dn2 dn3 dn4 ib en force vsearch"
+    assert pump[-4:] == ["out", "out", "xcp_spare", "cp4"]
+    reordered = "vss vdd out upb1 upb2 upb3 upb4 dn1 dn2 dn3 dn4 ib en force vsearch vz"
     (pump,) = instances(cp._pump_deck(FakeSim(tmp_path, reordered), "op", "out.txt"), "cp4")
     assert pump[1:4] == ["vss", "vdd", "out"]
 
