@@ -349,7 +349,8 @@ def force_deck(sim, start, c_vco, name):
     force = (f"pwl(0 0 {rise:.6e} 0 {rise + FORCE_EDGE:.6e} {sim.vdd:g} "
              f"{fall:.6e} {sim.vdd:g} {fall + FORCE_EDGE:.6e} 0)")
     pump = {"vdd": "vdd", "vss": "vss", "ib": "ibf", "en": "en", "force": "force", "vsearch": "vsearchf",
-            "out": "cp_out", "vz": "vz", **{f"upb{k}": "hi" for k in range(1, 5)}, **{f"dn{k}": "lo" for k in range(1, 5)}}
+            "out": "cp_out", "vz": "vz", **{f"upb{k}": "hi" for k in range(1, 5)},
+            **{f"dn{k}": "lo" for k in range(1, 5)}}
     nodes = ("cp_out", "vz", "vctrl", "xlpf.rz")
     return "\n".join([
         "vdd vdd 0 {vdd}", "vss vss 0 0",
@@ -384,7 +385,7 @@ def force_settling(t, nodes, reference, t_force, wait, band=FORCE_BAND):
     waves = {name: np.asarray(v, dtype=float) for name, v in nodes.items()}
     if t.ndim != 1 or t.size < 2 or reference.shape != t.shape or any(v.shape != t.shape for v in waves.values()):
         raise ValueError("force settling: time, reference and nodes must be 1-D arrays of one length")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(reference)) and all(np.all(np.isfinite(v)) for v in waves.values())):
+    if not all(np.all(np.isfinite(v)) for v in (t, reference, *waves.values())):
         raise ValueError("force settling: NaN or infinite value")
     if np.any(np.diff(t) <= 0):
         raise ValueError("force settling: time does not rise")

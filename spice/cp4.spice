@@ -73,17 +73,16 @@ xns4 nv4 nb nu4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=10 mult=10 ad=1.16 as=1.
 xnw4 nu4 dn4 vss vss sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 m=20 mult=20 ad=0.5655 as=0.5655 pd=4.48 ps=4.48 $ switch
 
 * FORCE BUFFER
-* A follower from vsearch drives both the pump node and the integrating node, so the filter
-* is forced in tens of nanoseconds and not through R and 80 pF. The input pair is PMOS and
-* low-Vt: vsearch sits near 0.62 V at ss, too low for an NMOS pair, and a standard PMOS pair
-* there leaves its tail in triode. The tail runs on the pump's own pb behind a switch, so the
-* buffer draws nothing while force is low.
+* A follower of vsearch drives the pump node and the integrating node, so the 80 pF no longer
+* charges through R from the ladder. The pair is low-Vt PMOS: vsearch sits near 0.61 V at ss,
+* too low for an NMOS pair, and a standard PMOS pair leaves the tail in triode there. The tail
+* runs on the pump's pb behind a switch and draws nothing while force is low.
 xfsw fsw forceb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=20 mult=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail switch, two branches' worth
 xfst ftail pb fsw vdd sky130_fd_pr__pfet_01v8 w=6.4 l=0.25 m=20 mult=20 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ 20 branch fingers, 0.5 mA: 1 V on 80 pF in 0.16 us
 xfia fd vsearch ftail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 m=24 mult=24 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide for gm, C/gm sets the settling tail; long for gain
 xfib fbuf fbuf ftail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 m=24 mult=24 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as xfia
 xfna fd fd vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 m=24 mult=24 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, so its gate sits near the output's 0.62 V
-xfnb fbuf fd vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 m=24 mult=24 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long for gain, under 2 mV of offset
+xfnb fbuf fd vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 m=24 mult=24 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long for gain, about 1 mV of offset
 
 * FORCE GATES
 xtfn out force fbuf vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 1k on, small next to the filter R

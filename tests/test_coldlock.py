@@ -523,5 +523,6 @@ def test_plant_force_needs_the_bias():
         cycles += 1
     # 0.65 V: slewing to slew * tau, then the exponential down to 5 mV
     linear = plant.FORCE_SLEW * plant.FORCE_TAU
-    expected = ((plant.VSEARCH - linear) / plant.FORCE_SLEW + plant.FORCE_TAU * np.log(linear / plant.FORCE_LIMIT)) / 10e-9
+    expected = ((plant.VSEARCH - linear) / plant.FORCE_SLEW
+                + plant.FORCE_TAU * np.log(linear / plant.FORCE_LIMIT)) / 10e-9
     assert cycles == int(np.ceil(expected))

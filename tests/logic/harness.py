@@ -206,8 +206,9 @@ class Harness:
         if self.forced:
             cycle, moment, worst = max(self.forced, key=lambda one: one[2])
             limit = plantmodel.FORCE_LIMIT
-            self.check(worst <= limit, f"forced filter within {limit * 1e3:g} mV of vsearch at {len(self.forced)} "
-                                       f"band windows and releases (worst {worst * 1e3:.2f} mV, {moment} at cycle {cycle})")
+            self.check(worst <= limit,
+                       f"forced filter within {limit * 1e3:g} mV of vsearch at {len(self.forced)} band windows "
+                       f"and releases (worst {worst * 1e3:.2f} mV, {moment} at cycle {cycle})")
         failed = [text for ok, text in self.checks if not ok]
         if not self.checks:
             raise CheckFailed("the case made no check")
