@@ -23,6 +23,7 @@ sys.path.insert(0, str(HERE.parent))
 
 import cp  # noqa: E402
 import dll  # noqa: E402
+import pump_gain  # noqa: E402
 import vco  # noqa: E402
 from model.coldlock import LOCK_LIMIT, PACKAGE, Bands, cold_lock, read_package  # noqa: E402
 from model.loop import LoopParams, bandwidth_hz, peaking_db  # noqa: E402
@@ -272,17 +273,42 @@ def pump_curve(v, i_up, i_dn, leakage=LEAKAGE):
     return tuple(v.tolist()), tuple(np.maximum(i_up, 0.0).tolist()), tuple(np.maximum(i_dn, 0.0).tolist())
 
 
+def scaled_curve(curve, v_lock, icp):
+    """The pump curve times one factor, so that the mean of up and dn at v_lock is icp (V, A)."""
+    v, up, dn = (np.asarray(x, dtype=float) for x in curve)
+    if v.size < 2 or up.shape != v.shape or dn.shape != v.shape:
+        raise ValueError("scaled curve: need v, up and dn of one length, two points or more")
+    if not v[0] <= v_lock <= v[-1]:
+        raise ValueError(f"scaled curve: the lock point {v_lock:.3f} V lies outside the curve")
+    at_lock = 0.5 * (np.interp(v_lock, v, up) + np.interp(v_lock, v, dn))
+    if not (np.isfinite(icp) and icp > 0 and at_lock > 0):
+        raise ValueError(f"scaled curve: need positive currents, got icp {icp!r} and {at_lock!r} A at lock")
+    factor = icp / at_lock
+    return tuple(v.tolist()), tuple((up * factor).tolist()), tuple((dn * factor).tolist())
+
+
 def model_blocks(sim, steps):
-    """Band, vctrl, Kvco, pump current and filter values, the search voltage and the band step there."""
+    """Band, vctrl, Kvco, pump gain and filter values, the search voltage and the band step there.
+
+    The model's Icp is the pump's charge a cycle per second of skew (pump_gain), and the DC
+    curve is scaled to it at the lock point; the DC current of the four branches is kept beside it.
+    """
     band, vctrl, kvco, codes, curves = steps.run("vco bands", vco_bands, sim)
     lpf = steps.run("lpf fit", filter_values, sim)
     i_up, i_dn = steps.run("pump current", cp.pump_current, sim, vctrl)
-    curve = pump_curve(*steps.run("pump curve", cp.pump_sweep, sim, PUMP_CURVE_STEP, PUMP_CURVE_MARGIN))
+    sweep = pump_curve(*steps.run("pump curve", cp.pump_sweep, sim, PUMP_CURVE_STEP, PUMP_CURVE_MARGIN))
+    pump = steps.run("pump gain", pump_gain.measure_gain, sim, vctrl)
     vsearch = steps.run("vsearch", search_voltage, sim)
     c_pump, c_vco = steps.run("filter loads", filter_loads, sim, band, vctrl)
-    icp = 0.5 * (abs(i_up) + abs(i_dn))
-    return {"band": band, "vctrl": vctrl, "kvco": kvco, "icp": icp, **lpf, "c_pump": c_pump, "c_vco": c_vco,
-            "pump_curve": curve,
+    icp_dc = 0.5 * (abs(i_up) + abs(i_dn))
+    if steps.log:
+        charges = ", ".join(f"{skew * 1e12:+.0f} ps {charge * 1e15:.3f} fC" for skew, charge in pump["charges"])
+        print(f"pump gain {pump['gain'] * 1e6:.2f} uA (dn side {pump['sides'][0] * 1e6:.2f}, up side "
+              f"{pump['sides'][1] * 1e6:.2f}) against {icp_dc * 1e6:.2f} uA DC; charge a cycle: {charges}",
+              file=steps.log, flush=True)
+    return {"band": band, "vctrl": vctrl, "kvco": kvco, "icp": pump["gain"], "icp_dc": icp_dc,
+            "pump_offset": pump["offset"], **lpf, "c_pump": c_pump, "c_vco": c_vco,
+            "pump_curve": scaled_curve(sweep, vctrl, pump["gain"]),
             "vsearch": vsearch, "band_step": band_step(codes, curves, vsearch), "vco_bands": (codes, curves)}
 
 
@@ -390,6 +416,8 @@ def model_figures(sim, log=None, package=PACKAGE, presets=None):
         "wrong_band_unsettled": lock["wrong_unsettled"],
         "wrong_band_failed": lock["wrong_failed"],
         "icp_ua": blocks["icp"] * 1e6,
+        "icp_dc_ua": blocks["icp_dc"] * 1e6,
+        "pump_offset_fc": blocks["pump_offset"] * 1e15,
         "kvco_mhz_per_v": blocks["kvco"] / 1e6,
         "r_kohm": blocks["r"] / 1e3,
         "c_pf": blocks["c"] * 1e12,

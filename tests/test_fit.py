@@ -157,8 +157,8 @@ def test_dll_short_run_fails(monkeypatch):
 
 # WHOLE FIT
 def fake_blocks(sim, steps=None):
-    return {"band": 7, "vctrl": 0.9, "kvco": 70e6, "icp": 1e-3, **PARTS, "c_pump": 0.56e-12, "c_vco": 0.59e-12,
-            "vsearch": 0.65, "band_step": 26e6}
+    return {"band": 7, "vctrl": 0.9, "kvco": 70e6, "icp": 1e-3, "icp_dc": 1.06e-3, "pump_offset": -3e-15, **PARTS,
+            "c_pump": 0.56e-12, "c_vco": 0.59e-12, "vsearch": 0.65, "band_step": 26e6}
 
 
 def fake_fit(monkeypatch):
@@ -176,6 +176,7 @@ def test_model_figures_from_the_blocks(monkeypatch, tmp_path):
     assert figures["peaking_db"] == pytest.approx(fit.peaking_db(params))
     assert 15 < figures["cold_lock_us"] < 30
     assert figures["r_kohm"] == pytest.approx(6.6) and figures["icp_ua"] == pytest.approx(1000)
+    assert figures["icp_dc_ua"] == pytest.approx(1060) and figures["pump_offset_fc"] == pytest.approx(-3)
     assert figures["line_delay_ns"] == pytest.approx(9.84) and figures["dll_lock_us"] == pytest.approx(0.4)
 
 
@@ -244,6 +245,52 @@ def test_pump_curve_takes_a_rails_leakage_as_zero():
 def test_pump_curve_refuses_a_garbled_sweep(v, up, dn):
     with pytest.raises(ValueError):
         fit.pump_curve(v, up, dn)
+
+
+# PUMP GAIN IN THE MODEL
+def test_scaled_curve_meets_the_gain_at_lock_and_keeps_the_shape():
+    # at 0.9 V up 1.1 mA and dn 0.9 mA, mean 1 mA: scaled by 0.95
+    curve = ((0.1, 0.9, 1.7), (1.4e-3, 1.1e-3, 0.2e-3), (0.2e-3, 0.9e-3, 1.4e-3))
+    v, up, dn = fit.scaled_curve(curve, 0.9, 0.95e-3)
+    assert v == curve[0]
+    assert up == pytest.approx((1.33e-3, 1.045e-3, 0.19e-3))
+    assert dn == pytest.approx((0.19e-3, 0.855e-3, 1.33e-3))
+    # between points: at 0.5 V up is 1.25 mA and dn 0.55 mA, so 1.8 mA doubles the curve
+    _, up, dn = fit.scaled_curve(curve, 0.5, 1.8e-3)
+    assert up == pytest.approx(tuple(2 * i for i in curve[1]))
+    assert dn == pytest.approx(tuple(2 * i for i in curve[2]))
+
+
+@pytest.mark.parametrize("v_lock, icp", [(1.8, 1e-3), (0.05, 1e-3), (0.9, 0.0), (0.9, float("nan")), (0.9, -1e-3)])
+def test_scaled_curve_refuses(v_lock, icp):
+    curve = ((0.1, 0.9, 1.7), (1.4e-3, 1.1e-3, 0.2e-3), (0.2e-3, 0.9e-3, 1.4e-3))
+    with pytest.raises(ValueError):
+        fit.scaled_curve(curve, v_lock, icp)
+
+
+def test_scaled_curve_refuses_a_dead_pump():
+    with pytest.raises(ValueError):
+        fit.scaled_curve(((0.1, 1.7), (0.0, 0.0), (0.0, 0.0)), 0.9, 1e-3)
+
+
+def test_model_blocks_take_the_gain_and_keep_the_dc_current(monkeypatch, tmp_path):
+    curve = (np.array([0.1, 0.9, 1.7]), np.array([1.4e-3, 1.1e-3, 0.2e-3]), np.array([0.2e-3, 0.9e-3, 1.4e-3]))
+    gain = {"gain": 0.95e-3, "offset": -2e-15, "sides": (0.96e-3, 0.94e-3), "charges": ((0.0, -2e-15),)}
+    monkeypatch.setattr(fit, "vco_bands", lambda sim: (7, 0.9, 70e6, [6, 7], [((0.0, 1.8), (3.1e9, 3.3e9)),
+                                                                               ((0.0, 1.8), (3.12e9, 3.32e9))]))
+    monkeypatch.setattr(fit, "filter_values", lambda sim: dict(PARTS))
+    monkeypatch.setattr(fit.cp, "pump_current", lambda sim, v: (1.1e-3, -0.9e-3))
+    monkeypatch.setattr(fit.cp, "pump_sweep", lambda sim, step, margin: curve)
+    monkeypatch.setattr(fit.pump_gain, "measure_gain", lambda sim, v: gain)
+    monkeypatch.setattr(fit, "search_voltage", lambda sim: 0.65)
+    monkeypatch.setattr(fit, "filter_loads", lambda sim, band, v: (0.5e-12, 0.6e-12))
+    with open(tmp_path / "fit.log", "w") as log:
+        blocks = fit.model_blocks(FakeSim(tmp_path), fit.Steps(log))
+    assert blocks["icp"] == pytest.approx(0.95e-3) and blocks["icp_dc"] == pytest.approx(1e-3)
+    assert blocks["pump_offset"] == pytest.approx(-2e-15)
+    params = fit.loop_params(blocks, 9.84e-9)
+    assert np.mean(params.pump_currents(0.0)) == pytest.approx(0.95e-3)
+    assert "pump gain 950.00 uA" in (tmp_path / "fit.log").read_text()
 
 
 # LOADS ON THE FILTER
