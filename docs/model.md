@@ -29,9 +29,9 @@ clean-clone CI run of 6e72dc4). The model imports nothing from `benches/`.
   and the charges of the last taps may fall in the next period.
 - In the time-domain loop (`ZLoop`, the phase step and the cold lock) the pulse's current
   is a quarter of the pump's up or dn current at the pump node's voltage, read from the
-  pump's output curve (`cp.pump_sweep`, every 20 mV from rail to rail) and held for at
-  most 20 ps at a time. Past a rail the pump pushes no further out. The jitter transfer
-  uses Icp at the lock point.
+  pump's output curve (`cp.pump_sweep`, every 20 mV from rail to rail, scaled by one factor
+  so that the mean of up and dn at the lock point is Icp) and held for at most 20 ps at a
+  time. Past a rail the pump pushes no further out. The jitter transfer uses Icp.
 - The network is linear and its modes are real, so the state is carried exactly from one
   pulse edge to the next (the matrix exponential, in closed form per mode).
 - The pulse width is held at one period at most. An error beyond a period would slip a cycle
@@ -88,11 +88,57 @@ the run folder.
 | band, lock vctrl, Kvco | VCO with bias and divider load, band ends and three bands by 5 vctrl points | `vco_bands` (the runs of `vco.preset`) |
 | band step at vsearch | the same curves, largest step between neighbours | `band_step` |
 | vsearch | `bias` operating point | `search_voltage` |
-| Icp | `cp4` DC at the lock vctrl, mean of up and dn | `cp.pump_current` |
+| Icp | one `bias` feeding one `cp4` behind four PFDs with their loads, out held at the lock vctrl; charge a cycle against a common skew of the slave taps | `pump_gain.measure_gain` |
+| Icp DC, pump curve | `cp4` DC at the lock vctrl, mean of up and dn; DC sweep over out | `cp.pump_current`, `cp.pump_sweep` |
 | R, C, C1, R2, C2 | `lpf` AC, 1 kHz to 1 GHz, fitted to the network | `filter_values` |
 | C_pump, C_vco | idle `cp4` output and VCO control input on AC sources at the lock vctrl, 1 MHz, plus the wire loads | `filter_loads` |
 | DLL lock time, line delay D, vdl, lock offset | DLL closed on the master line from rst, 1 us | `dll_lock` (`dll.lock_run`), `dll.lock_offset` |
 | line gain | master line at vdl +-20 mV | `line_gain` (`dll.line_delays`) |
+
+### Pump current
+
+The model's Icp is the charge that the pump delivers in a reference cycle per second of phase
+error, the gain that the loop sees. One deck holds the bias block feeding `cp4`, the four PFDs
+as the loop wires them, the monitor and `lksamp` on the PFD outputs and the wire loads that
+`ribspur_loop` puts on the taps and PFD outputs. The master taps r1 to r4 come from sources
+through 200 ohm with 40 ps edges, T/4 apart, and the slave taps f1 to f4 follow them by a
+common skew. A source holds out at the corner's lock vctrl, and the charge into out is read
+over whole cycles.
+
+- The skew steps through -5, +20, -20, 0 and +5 ps in one transient, so every skew sees the
+  same devices and the same mismatch draw. That order cancels a drift of the charge that is
+  linear in time.
+- The first 16 cycles at zero skew are dropped. The operating point leaves `cp4`'s decoupled
+  bias gates where no event has kicked them, and they settle with a time constant of three
+  cycles at tt and six at ss. One cycle after each change of skew is dropped too.
+- Icp is the slope of a line through the five charges, and the charge at zero skew is the
+  static offset. A slope that is not positive fails, since a late feedback edge must charge
+  the filter.
+- The DC curve is scaled to Icp at the lock point, keeping its shape, for `ZLoop` and the
+  swing ends. The bench prints the gain as `icp_ua`, the DC current of the four branches as
+  `icp_dc_ua` and the offset as `pump_offset_fc`.
+
+The gain and the DC current agree within 0.7 % at every corner. Most of an event's charge
+flows after its pulse, but that tail is the same at every skew and goes into the offset. The
+extra width that a skew adds runs at the branch's full current.
+
+Model bench, `signoff sim signoff/ribspur.toml model --corner tt,ss,ff -j 2`, schematic, no
+mismatch. "Before" is commit ea15ff8 (Icp the DC current), "after" commit 2d11e75:
+
+| figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| icp_ua | 999.6 | 1005 | 794.2 | 800.0 | 1255 | 1256 |
+| icp_dc_ua | | 999.6 | | 794.2 | | 1255 |
+| pump_offset_fc | | -0.379 | | -4.452 | | -0.643 |
+| bw_mhz | 3.713 | 3.735 | 3.494 | 3.522 | 3.893 | 3.897 |
+| peaking_db | 0.9478 | 0.9448 | 0.8439 | 0.8409 | 1.169 | 1.169 |
+| cold_lock_us | 19.22 | 19.22 | 19.22 | 19.22 | 19.22 | 19.22 |
+| slope from 0 to -20 ps, 0 to +20 ps (uA) | | 1019, 990 | | 808, 782 | | 1268, 1243 |
+| ngspice CPU of the gain run (s) | | 79 | | 83 | | 79 |
+
+The gain run is now the model bench's longest block run. At tt it took the bench's ngspice
+CPU from 114 to 200 s, against 49 s for the VCO bands and 53 s for the DLL lock run. Its
+accuracy and a hand run with the filter on out are in `docs/notes/model-pump-gain.md`.
 
 The DLL settles within 20 ps of one period (`docs/notes/dll-detector-offset.md`); the bench
 prints that offset as `dll_offset_ps`, |D - T|, for the row `dll_offset`. The slave line
