@@ -4,7 +4,7 @@ CONFIG := signoff/ribspur.toml
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PIP_NO_CACHE_DIR := 1
 
-.PHONY: setup test check-filter cpu-report loop model vco div div-draws logic signoff clean
+.PHONY: setup test cpu-report loop model vco div div-draws logic signoff clean
 
 setup: .venv/ready
 
@@ -35,11 +35,6 @@ div-draws: setup
 
 test: setup
 	$(PYTHON) -m pytest tests -q -p no:cacheprovider
-
-# The filter alone at tt in the sampled loop, a few seconds; the lpf fault runs it in a copy
-# where setup must not run again.
-check-filter:
-	$(PYTHON) benches/check_filter.py
 
 # CPU minutes of each bench in a sign-off run folder.
 RUN ?= build/signoff/ribspur

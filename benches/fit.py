@@ -6,10 +6,6 @@ import os
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 os.environ.setdefault("OMP_NUM_THREADS", "1")
 
-import fcntl  # noqa: E402
-import functools  # noqa: E402
-import hashlib  # noqa: E402
-import pickle  # noqa: E402
 import resource  # noqa: E402
 import sys  # noqa: E402
 import time  # noqa: E402
@@ -46,45 +42,13 @@ class Steps:
     """Each step's ngspice CPU time and wall time, one line a step in the run folder's log.
 
     The steps run one after another, so the children's CPU time over a step is that step's own.
-    With a `shared` folder, a step's result is kept there under a key of everything it was
-    computed from (step_key), and a bench of the same sign-off run that asks for the same step
-    takes it in place of running it again: the model and loop benches both fit the VCO, pump
-    and filter at each corner. A file lock makes the second wait for the first; a step that
-    fails leaves nothing behind, and a kept result that can't be read fails.
     """
 
-    def __init__(self, log=None, shared=None):
+    def __init__(self, log=None):
         self.log = log
-        self.shared = None if shared is None else Path(shared)
         self.cpu = {}
 
     def run(self, name, function, *args):
-        if self.shared is None:
-            return self.timed(name, function, args)
-        self.shared.mkdir(parents=True, exist_ok=True)
-        key = step_key(name, function, args)
-        kept = self.shared / f"{key}.pkl"
-        start = time.time()
-        with open(self.shared / f"{key}.lock", "w") as lock:
-            fcntl.flock(lock, fcntl.LOCK_EX)
-            if kept.exists():
-                try:
-                    result = pickle.loads(kept.read_bytes())
-                except Exception as error:
-                    raise RuntimeError(f"{name}: the kept result {kept} can't be read: {error}") from error
-                self.cpu[name] = 0.0
-                if self.log:
-                    print(f"{name}: 0.0 s ngspice CPU, {time.time() - start:.1f} s wall", file=self.log, flush=True)
-                    print(f"{name}: taken from another bench of this sign-off run ({kept.name})",
-                          file=self.log, flush=True)
-                return result
-            result = self.timed(name, function, args)
-            partial = kept.with_suffix(".partial")
-            partial.write_bytes(pickle.dumps(result))
-            partial.replace(kept)
-        return result
-
-    def timed(self, name, function, args):
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         start = time.time()
         result = function(*args)
@@ -94,42 +58,6 @@ class Steps:
         if self.log:
             print(f"{name}: {cpu:.1f} s ngspice CPU, {time.time() - start:.1f} s wall", file=self.log, flush=True)
         return result
-
-
-SOURCES = ("benches", "model", "spice", "rtl")
-
-
-@functools.lru_cache(maxsize=None)
-def source_digest(root=HERE.parent, folders=SOURCES):
-    """Digest of every file under the project's source folders, names and contents."""
-    digest = hashlib.sha256()
-    for folder in folders:
-        for path in sorted(p for p in (Path(root) / folder).rglob("*")
-                           if p.is_file() and "__pycache__" not in p.parts):
-            digest.update(str(path.relative_to(root)).encode() + b"\0" + path.read_bytes() + b"\0")
-    return digest.hexdigest()
-
-
-def spice_digest(path):
-    """Digest of a SPICE file's lines without its comment lines: the sign-off's netlist of each
-    bench names the bench in a comment."""
-    lines = [line.rstrip() for line in Path(path).read_text().splitlines() if not line.lstrip().startswith("*")]
-    return hashlib.sha256("\n".join(lines).encode()).hexdigest()
-
-
-def sim_identity(sim):
-    """What a simulation's results depend on besides the deck: corner, supply, temperature,
-    mismatch seed, and the models header and the cell netlist."""
-    return (sim.corner, sim.vdd, sim.temp, sim.seed, spice_digest(sim.header), spice_digest(sim.netlist))
-
-
-def step_key(name, function, args, sources=None):
-    """Key of a step: its name, its function, its arguments with each Sim taken by sim_identity,
-    and the source digest, so that a changed source, netlist, corner or argument misses."""
-    shown = [repr(sim_identity(arg)) if hasattr(arg, "netlist") else repr(arg) for arg in args]
-    text = "\n".join([name, f"{function.__module__}.{function.__qualname__}", *shown,
-                      sources or source_digest()])
-    return hashlib.sha256(text.encode()).hexdigest()[:32]
 
 
 # FILTER VALUES
@@ -291,7 +219,7 @@ def block_presets(sim, log=None, steps=None):
 
     Also the search voltage and the largest band step there, from the same VCO runs.
     """
-    steps = steps or Steps(log, getattr(sim, "shared", None))
+    steps = steps or Steps(log)
     presets = model_blocks(sim, steps)
     presets["vdl"] = steps.run("dll lock point", dll.locked_vdl, sim)
     return presets
@@ -372,7 +300,7 @@ def model_figures(sim, log=None, package=PACKAGE, presets=None):
     line's delay in the loop is the DLL's own settled delay, since both lines sit on its vdl.
     """
     counts = read_package(package)
-    steps = Steps(log, getattr(sim, "shared", None))
+    steps = Steps(log)
     blocks = presets if presets is not None else model_blocks(sim, steps)
     lock_time, delay, vdl = steps.run("dll lock run", dll_lock, sim)
     gain = steps.run("line gain", line_gain, sim, vdl)

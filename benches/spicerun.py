@@ -31,11 +31,7 @@ class Sim:
             self.header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
             self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
             self.dir = Path(os.environ["SIGNOFF_DIR"]).resolve()
-            # Steps that two benches of one sign-off run share (fit.Steps), beside their run
-            # folders, so that the sign-off's emptying of its folder clears them with the runs.
-            self.shared = self.dir.parent.parent / "shared_steps" / self.dir.name
         else:
-            self.shared = None
             self.dir = ROOT / "build" / "work" / bench / self.corner
             self.dir.mkdir(parents=True, exist_ok=True)
             self.header = ROOT / "build" / "corners" / f"{self.corner}.spice"

@@ -290,133 +290,35 @@ def test_filter_loads_add_the_wires(tmp_path):
     assert c_vco == pytest.approx(0.63e-12)
 
 
-# STEPS SHARED BETWEEN BENCHES
-class KeyedSim:
-    """A simulation's identity as step_key reads it: corner, supply, temperature, seed, files."""
-
-    def __init__(self, folder, netlist_text="* cells\nr1 a b 1k\n"):
-        folder = Path(folder)
-        self.corner, self.vdd, self.temp, self.seed = "tt", 1.8, 27.0, None
-        self.header = folder / "header.spice"
-        self.netlist = folder / "cells.spice"
-        self.header.write_text("* models\n")
-        self.netlist.write_text(netlist_text)
-
-
-def counted(calls, value):
-    def step(sim, x):
-        calls.append(x)
-        return {"value": value, "x": x, "curve": np.arange(3.0)}
-    return step
-
-
-def test_a_second_bench_takes_the_shared_step(tmp_path):
-    sim, calls = KeyedSim(tmp_path), []
-    step = counted(calls, 7.5)
-    first = fit.Steps(None, tmp_path / "shared").run("vco bands", step, sim, 0.9)
-    second = fit.Steps(None, tmp_path / "shared").run("vco bands", step, sim, 0.9)
-    assert calls == [0.9]
-    assert second["value"] == 7.5 and np.array_equal(second["curve"], first["curve"])
-
-
-def test_without_a_shared_folder_every_step_runs(tmp_path):
-    sim, calls = KeyedSim(tmp_path), []
-    step = counted(calls, 1.0)
-    for _ in range(2):
-        fit.Steps().run("vco bands", step, sim, 0.9)
-    assert calls == [0.9, 0.9]
-
-
-def test_another_argument_netlist_or_name_runs_again(tmp_path):
-    calls = []
-    step = counted(calls, 1.0)
-    shared = tmp_path / "shared"
-    (tmp_path / "a").mkdir()
-    sim = KeyedSim(tmp_path / "a")
-    fit.Steps(None, shared).run("pump current", step, sim, 0.9)
-    fit.Steps(None, shared).run("pump current", step, sim, 0.95)
-    fit.Steps(None, shared).run("pump curve", step, sim, 0.9)
-    (tmp_path / "b").mkdir()
-    fit.Steps(None, shared).run("pump current", step, KeyedSim(tmp_path / "b", "* cells\nr1 a b 2k\n"), 0.9)
-    assert calls == [0.9, 0.95, 0.9, 0.9]
-
-
-def test_a_changed_source_changes_the_key(tmp_path):
-    sim = KeyedSim(tmp_path)
-    step = counted([], 1.0)
-    assert fit.step_key("s", step, (sim, 1), "digest a") != fit.step_key("s", step, (sim, 1), "digest b")
-    (tmp_path / "benches").mkdir()
-    (tmp_path / "benches" / "x.py").write_text("a = 1\n")
-    before = fit.source_digest.__wrapped__(tmp_path, ("benches",))
-    (tmp_path / "benches" / "x.py").write_text("a = 2\n")
-    assert fit.source_digest.__wrapped__(tmp_path, ("benches",)) != before
-
-
-def test_a_failed_step_leaves_nothing(tmp_path):
-    sim, calls = KeyedSim(tmp_path), []
-
-    def fails(sim, x):
-        calls.append(x)
-        raise RuntimeError("ngspice stopped")
-
-    with pytest.raises(RuntimeError):
-        fit.Steps(None, tmp_path / "shared").run("vco bands", fails, sim, 0.9)
-    assert not list((tmp_path / "shared").glob("*.pkl"))
-    assert fit.Steps(None, tmp_path / "shared").run("vco bands", counted(calls, 2.0), sim, 0.9)["value"] == 2.0
-
-
-def test_a_garbled_kept_result_fails(tmp_path):
-    sim = KeyedSim(tmp_path)
-    step = counted([], 1.0)
-    fit.Steps(None, tmp_path / "shared").run("vco bands", step, sim, 0.9)
-    for kept in (tmp_path / "shared").glob("*.pkl"):
-        kept.write_bytes(b"not a pickle")
-    with pytest.raises(RuntimeError):
-        fit.Steps(None, tmp_path / "shared").run("vco bands", step, sim, 0.9)
-
-
-def test_the_second_bench_waits_for_the_first(tmp_path):
-    import threading
-    import time
-
-    sim, calls, results = KeyedSim(tmp_path), [], []
-
-    def slow(sim, x):
-        calls.append(x)
-        time.sleep(0.5)
-        return x * 2
-
-    def bench():
-        results.append(fit.Steps(None, tmp_path / "shared").run("dll lock point", slow, sim, 3))
-
-    threads = [threading.Thread(target=bench) for _ in range(2)]
-    for thread in threads:
-        thread.start()
-    for thread in threads:
-        thread.join()
-    assert calls == [3] and results == [6, 6]
-
-
-def test_the_shared_step_logs_zero_cpu_in_the_report_format(tmp_path):
+# RUN LOG
+def test_every_step_runs_and_logs_its_time(tmp_path):
     import io
     import cpu_report
 
-    sim, log = KeyedSim(tmp_path), io.StringIO()
-    step = counted([], 1.0)
-    fit.Steps(None, tmp_path / "shared").run("vco bands", step, sim, 0.9)
-    fit.Steps(log, tmp_path / "shared").run("vco bands", step, sim, 0.9)
+    calls, log = [], io.StringIO()
+
+    def step(sim, x):
+        calls.append(x)
+        return x * 2
+
+    steps = fit.Steps(log)
+    assert steps.run("vco bands", step, None, 0.9) == 1.8
+    assert steps.run("vco bands", step, None, 0.9) == 1.8
+    assert calls == [0.9, 0.9]
     lines = log.getvalue().splitlines()
+    assert len(lines) == 2
     match = cpu_report.STEP.match(lines[0])
-    assert match and match["name"] == "vco bands" and float(match["cpu"]) == 0.0
-    assert "another bench" in lines[1]
+    assert match and match["name"] == "vco bands" and float(match["cpu"]) >= 0.0
 
 
-def test_comment_lines_do_not_change_the_key(tmp_path):
-    for name in "abc":
-        (tmp_path / name).mkdir()
-    step = counted([], 1.0)
-    one = KeyedSim(tmp_path / "a", "* The cells of bench model\nr1 a b 1k\n")
-    two = KeyedSim(tmp_path / "b", "* The cells of bench loop\nr1 a b 1k\n")
-    three = KeyedSim(tmp_path / "c", "* The cells of bench loop\nr1 a b 2k\n")
-    assert fit.step_key("s", step, (one, 1), "d") == fit.step_key("s", step, (two, 1), "d")
-    assert fit.step_key("s", step, (one, 1), "d") != fit.step_key("s", step, (three, 1), "d")
+def test_a_failed_step_raises_and_logs_nothing(tmp_path):
+    import io
+
+    log = io.StringIO()
+
+    def fails(sim):
+        raise RuntimeError("ngspice stopped")
+
+    with pytest.raises(RuntimeError, match="ngspice stopped"):
+        fit.Steps(log).run("vco bands", fails, None)
+    assert log.getvalue() == ""

@@ -139,8 +139,8 @@ CPU minutes of each bench in the clean-clone CI run of commit 51b1bcb (03:51 to 
 minutes on the 8-core machine, SIGNOFF OPEN with the same figures as above), from
 `make cpu-report RUN=build/signoff/ribspur` (ngspice's own times where a run records them,
 else the run folder's span). In that commit the model and loop benches of one sign-off run
-share their block fits (VCO bands, filter, pump current and curve, search voltage, filter
-loads), so each is simulated once a corner (`fit.Steps`, `docs/notes/ci-cpu-time.md`):
+shared their block fits. That sharing has since been taken out, and each bench measures its
+own blocks (`docs/notes/ci-cpu-time.md`):
 
 | bench | runs | CPU min | wall min | runs timed by wall only |
 |---|---|---|---|---|
@@ -157,7 +157,9 @@ loads), so each is simulated once a corner (`fit.Steps`, `docs/notes/ci-cpu-time
 With the test suite's 1 to 2 CPU minutes that is about 187 single-thread minutes, over the
 180 that keep CI inside 120 minutes on a 2-core machine (`ci_cpu_time` in `signoff/pending`).
 The same benches read 171.8 minutes in the run of commit 7936860 and 187.0 in that of
-3094e30, before the fits were shared: the machine's own speed moves a run by about a tenth.
+3094e30, where each bench measured its own blocks as it does again now: the machine's own
+speed moves a run by about a tenth. In that table the lpf fault was still judged by a script
+of its own; it now reruns the model bench's bandwidth row at each corner.
 
 Rows that are not met yet, and parts not built yet, are listed in `signoff/pending`.
 
@@ -175,9 +177,9 @@ make test
 Both build a Python environment in `.venv` from `requirements.txt` (numpy, scipy, control,
 matplotlib, pytest, cocotb). `make vco`, `make div`, `make model` run those benches at
 `CORNER=tt|ss|ff`, `make logic` runs the logic bench (Icarus Verilog 13 on the PATH),
-`make div-draws` runs the divider on 30 own mismatch seeds, `make check-filter` fits the filter
-at tt into the typical loop, and `make cpu-report RUN=build/signoff/ribspur` prints the CPU
-minutes of each bench of a sign-off run.
+`make div-draws` runs the divider on 30 own mismatch seeds, and
+`make cpu-report RUN=build/signoff/ribspur` prints the CPU minutes of each bench of a sign-off
+run.
 
 The project needs `ngspice` (45, with its `d_cosim` code model and Icarus shim `ivlng`),
 Icarus Verilog (13), the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off
