@@ -91,9 +91,9 @@ def supplies(names):
     return lines + ["vhi hi 0 {vdd}", "vlo lo 0 0"]
 
 
-def static_controls(pump_on, band=None):
+def static_controls(band=None):
     trim = [(TRIM >> bit) & 1 for bit in range(5)]
-    static = {"en": 1, "pump_en": int(pump_on), "force": 0, "dll_rst": 0,
+    static = {"en": 1, "force": 0, "dll_rst": 0,
               "mon_sel1": 0, "mon_sel0": 1, "mon_swap": 0, "mon_rst": 1, "mon_strobe": 0}
     if band is not None:
         static["div_rstb"] = 1
@@ -104,13 +104,14 @@ def static_controls(pump_on, band=None):
 
 
 def reference_and_releases(ref_delay, judge_from=None):
-    """The reference, and the PFD resets from the RTL on the logic's pins, or held through 1k
-    when judge_from is None (pre-runs with the pump off)."""
+    """The reference, and the PFD resets and pump_en from the RTL on the logic's pins, or the
+    PFDs held in reset and the pump off through 1k when judge_from is None (pre-runs)."""
     lines = ["* REFERENCE, 50 ohm source with 50 ps edges",
              f"vref ref_src 0 pulse(0 {{vdd}} {ref_delay:.6e} 50p 50p 4.95n 10n)",
              "rref ref_src ref 50"]
     if judge_from is None:
-        return lines + ["* PFD RESETS HELD", *[f"r_pfd_rst{k} hi pfd_rst{k} 1k" for k in range(1, PHASES + 1)]]
+        return lines + ["* PFD RESETS HELD, PUMP OFF", *[f"r_pfd_rst{k} hi pfd_rst{k} 1k" for k in range(1, PHASES + 1)],
+                        "r_pump_en lo pump_en 1k"]
     nodes = {"ref": "ref", "fb": "fb", "late": "late",
              **{f"{side}{k}": f"tap_{side}{k}" for side in "rf" for k in range(1, PHASES + 1)}}
     return lines + rtl_release.release_lines(nodes, judge_from)
@@ -127,17 +128,24 @@ def judge_time(start, ref_delay, period=PERIOD):
 
 
 def rtl_releases(data, vdd, level, planned, run):
-    """PFD releases read from the run's resets, the first compare, and what the RTL drove.
+    """PFD releases read from the run's resets, the first compare, what the RTL drove, and
+    the time pump_en rose.
 
-    The first compare must come at the reference edge planned from the package's counts.
+    The first compare must come at the reference edge planned from the package's counts, and
+    pump_en must rise at the edge before it, where seq raises it with release_pfd, and before
+    any PFD leaves reset.
     """
     releases = rtl_release.read_releases(data, vdd)
     taps = [rising(data, f"v({level}r{k})", vdd) for k in range(1, PHASES + 1)]
     first = rtl_release.first_compare(releases, rising(data, "v(ref)", vdd), taps)
     if abs(first - planned) > PERIOD / 4:
         raise RuntimeError(f"{run}: first compare at {first:.4e} s, planned at {planned:.4e} s")
+    pump_on = rtl_release.read_pump_on(data, vdd)
+    if abs(pump_on - (planned - PERIOD)) > PERIOD / 4 or pump_on >= releases.min():
+        raise RuntimeError(f"{run}: pump enabled at {pump_on:.4e} s, planned at {planned - PERIOD:.4e} s "
+                           f"and before the first release at {releases.min():.4e} s")
     offset, late_seen = rtl_release.release_state(data, vdd)
-    return releases, first, offset, late_seen
+    return releases, first, offset, late_seen, pump_on
 
 
 def transient(ic, probes, t_stop, step, name, currents):
@@ -179,7 +187,7 @@ def settle_deck(presets, ic, ref_delay, fb_phase, judge_from, t_stop, name, prob
     lines = [
         *supplies(LOOP_SUPPLIES),
         *reference_and_releases(ref_delay, judge_from),
-        *static_controls(True),
+        *static_controls(),
         f".include {HERE / 'logic_load.spice'}",
         "* DEVICE UNDER TEST",
         instance("xloop", "ribspur_loop"),
@@ -230,9 +238,10 @@ def settling_run(sim, presets, offset, log):
     if data["time"][-1] < 0.99 * SETTLE_STOP:
         raise RuntimeError(f"settling run stopped at {data['time'][-1]:.3e} s")
     planned = ref_delay + rtl_release.compare_edge() * PERIOD
-    releases, compare, release_offset, late_seen = rtl_releases(data, sim.vdd, "", planned, "settling run")
-    print(f"settling run: RTL offset {release_offset}, releases {np.round(releases * 1e9, 3)} ns, first compare "
-          f"{compare * 1e9:.3f} ns, late seen {late_seen}", file=log, flush=True)
+    releases, compare, release_offset, late_seen, pump_on = rtl_releases(data, sim.vdd, "", planned, "settling run")
+    print(f"settling run: RTL offset {release_offset}, pump on {pump_on * 1e9:.3f} ns, releases "
+          f"{np.round(releases * 1e9, 3)} ns, first compare {compare * 1e9:.3f} ns, late seen {late_seen}",
+          file=log, flush=True)
     return data, releases, compare, late_seen, minutes
 
 
@@ -241,13 +250,13 @@ def rising(data, probe, vdd):
 
 
 # TEN CYCLES ON THE WHOLE DECK
-def whole_deck(presets, ic, ref_delay, judge_from, pump_on, t_stop, name, probes):
+def whole_deck(presets, ic, ref_delay, judge_from, t_stop, name, probes):
     """Sources, lane loads, presets and the transient of `ribspur_top`."""
     lines = [
         f".include {HERE / 'lane_load.spice'}",
         *supplies(LOOP_SUPPLIES + CLOCK_SUPPLIES + ("load",)),
         *reference_and_releases(ref_delay, judge_from),
-        *static_controls(pump_on, presets["band"]),
+        *static_controls(presets["band"]),
         f".include {HERE / 'logic_load.spice'}",
         "* DEVICE UNDER TEST, LANE AND LOGIC LOADS",
         "* The loads draw from a supply of their own, read apart from the IP's.",
@@ -279,7 +288,7 @@ def tank_mode(sim, presets, log):
     probes = ["v(xtop.xclock.outp)", "v(xtop.xclock.outn)"]
     sim.run("locked_cm", "ribspur whole deck, pump off, tank start",
             whole_deck(presets, whole_ic(sim, presets["vctrl"], 0.0, presets["vdl"]), PRE_REF_DELAY, None,
-                       False, CM_RUN, "locked_cm", probes), top=True)
+                       CM_RUN, "locked_cm", probes), top=True)
     data = read_wrdata(sim.path("locked_cm.txt"))
     if data["time"][-1] < 0.99 * CM_RUN:
         raise RuntimeError(f"locked_cm: stopped at {data['time'][-1]:.3e} s")
@@ -300,7 +309,7 @@ def place_reference(sim, presets, tank_cm, log):
     probes = ["v(ref)", "v(fb)", "v(lane_i)"]
     sim.run("locked_pre", "ribspur whole deck, pump off",
             whole_deck(presets, whole_ic(sim, presets["vctrl"], 0.0, presets["vdl"], tank_cm), PRE_REF_DELAY,
-                       None, False, PRE_RUN, "locked_pre", probes), top=True)
+                       None, PRE_RUN, "locked_pre", probes), top=True)
     pre = read_wrdata(sim.path("locked_pre.txt"))
     if pre["time"][-1] < 0.99 * PRE_RUN:
         raise RuntimeError(f"locked_pre: stopped at {pre['time'][-1]:.3e} s")
@@ -329,14 +338,14 @@ def locked_run(sim, presets, tank_cm, vctrl, ref_delay, ref_edge, log):
     start = time.time()
     sim.run("locked_main", "ribspur whole deck, ten cycles from lock",
             whole_deck(presets, whole_ic(sim, vctrl, 0.0, presets["vdl"], tank_cm), ref_delay,
-                       judge_time(ref_edge, ref_delay), True, t_stop, "locked_main", probes), top=True)
+                       judge_time(ref_edge, ref_delay), t_stop, "locked_main", probes), top=True)
     minutes = (time.time() - start) / 60
     data = read_wrdata(sim.path("locked_main.txt"))
     if data["time"][-1] < 0.99 * t_stop:
         raise RuntimeError(f"locked run stopped at {data['time'][-1]:.3e} s")
-    releases, _, release_offset, late_seen = rtl_releases(data, sim.vdd, "xtop.", ref_edge, "ten cycles")
-    print(f"ten cycles: RTL offset {release_offset}, releases {np.round(releases * 1e9, 3)} ns, late seen "
-          f"{late_seen}", file=log, flush=True)
+    releases, _, release_offset, late_seen, pump_on = rtl_releases(data, sim.vdd, "xtop.", ref_edge, "ten cycles")
+    print(f"ten cycles: RTL offset {release_offset}, pump on {pump_on * 1e9:.3f} ns, releases "
+          f"{np.round(releases * 1e9, 3)} ns, late seen {late_seen}", file=log, flush=True)
     return data, late_seen, minutes
 
 
@@ -479,6 +488,16 @@ def analyse(data, vdd, releases, late_seen, level="", pumps="xloop."):
             "end_skews_ps": [float(values[-1] * 1e12) for _, values in skews]}, skews
 
 
+def fitted_loop(run, held, damping=True):
+    """Figures of the loop fitted to a run: its bandwidth (MHz), its pump-current factor and,
+    where the fit takes damping, its series-resistor factor."""
+    gain, zero = held["run_fit"]
+    figures = {f"{run}_bw_mhz": held["run_bandwidth_hz"] / 1e6, f"{run}_icp_factor": gain}
+    if damping:
+        figures[f"{run}_r_factor"] = zero
+    return figures
+
+
 def report_agreement(log, run, start, held):
     gain, zero = held["run_fit"]
     print(f"{run}: model from {start}; fitted to the run: pump current x {gain:.3f}, series R x {zero:.3f}, "
@@ -563,6 +582,8 @@ def main():
     figure("settle_locked", result["locked"])
     for name in ("agreement", "bandwidth_gap", "damping_gap", "whole_gap"):
         figure(f"step_{name.replace('agreement', 'error')}_settle_pct", held[f"{name}_pct"])
+    for name, value in fitted_loop("settle", held).items():
+        figure(name, value)
     figure("settle_minutes", round(settle_minutes, 2))
     gaps = [held["agreement_pct"]]
     locked_ok = 1
@@ -598,6 +619,8 @@ def main():
         figure("cycles_late_seen", cycles_late_seen)
         for name in ("agreement", "bandwidth_gap", "whole_gap"):
             figure(f"step_{name.replace('agreement', 'error')}_cycles_pct", cycle_held[f"{name}_pct"])
+        for name, value in fitted_loop("cycles", cycle_held, damping=False).items():
+            figure(name, value)
         figure("cycles_minutes", round(minutes, 2))
         # the lane loads' and logic loads' own inverters are the samplers' and flops' inputs, outside the IP
         figure("power_mw", sum(watts for supply, watts in ten["power"].items() if supply != "load") * 1e3)

@@ -17,7 +17,8 @@ PHASES = 4
 
 # wrapper ports, in the order of its input and output vectors
 INPUTS = ("rst_n", "ref", "fb", "r1", "r2", "r3", "r4", "f1", "f2", "f3", "f4", "late", "judge")
-OUTPUTS = ("pfd_run1", "pfd_run2", "pfd_run3", "pfd_run4", "release_pfd", "offset1", "offset0", "late_seen")
+OUTPUTS = ("pfd_run1", "pfd_run2", "pfd_run3", "pfd_run4", "release_pfd", "offset1", "offset0", "late_seen",
+           "pump_en")
 
 # PFD RESET DRIVE
 # sky130_fd_sc_hd__inv_2 at tt, 1.8 V, 25 C (Liberty, input transition 53 ps): 12 to 18 ps
@@ -26,6 +27,8 @@ OUTPUTS = ("pfd_run1", "pfd_run2", "pfd_run3", "pfd_run4", "release_pfd", "offse
 # 1.5 kohm. The release is the falling edge; the rise, the cell's at 3.2 kohm, is not timed.
 EDGE = 30e-12
 DRIVE = 1.5e3
+# pump_en's timed edge is the rise, so it is driven through the cell's pull-up.
+PUMP_DRIVE = 3.2e3
 RESET_RELEASE = 50e-12          # bench reset pin, rises from t = 0
 
 
@@ -63,11 +66,12 @@ def compile_release(folder):
 
 
 def release_lines(nodes, judge_from, image=IMAGE):
-    """Deck lines of the RTL release: bridges at VDD/2, d_cosim, and the PFD reset drives.
+    """Deck lines of the RTL release: bridges at VDD/2, d_cosim, and the PFD reset and pump drives.
 
     `nodes` maps the wrapper's inputs (but rst_n and judge, which the lines drive) to bench
-    nodes; the outputs go to pfd_rst1..4 and, for the log, release_pfd, offset1, offset0 and
-    late_seen. judge rises at `judge_from` (s), which should fall between reference edges.
+    nodes; the outputs go to pfd_rst1..4, pump_en and, for the log, release_pfd, offset1,
+    offset0 and late_seen. judge rises at `judge_from` (s), which should fall between
+    reference edges.
     """
     missing = [name for name in INPUTS if name not in ("rst_n", "judge") and name not in nodes]
     if missing:
@@ -85,6 +89,7 @@ def release_lines(nodes, judge_from, image=IMAGE):
         ".model logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)",
         "* The resets leave the logic inverted, and the bridge stands for the output inverter.",
         f".model logic_out dac_bridge(out_low={{vdd}} out_high=0 out_undef={{vdd}} t_rise={EDGE:.3e} t_fall={EDGE:.3e})",
+        f".model logic_pump dac_bridge(out_low=0 out_high={{vdd}} out_undef=0 t_rise={EDGE:.3e} t_fall={EDGE:.3e})",
         ".model logic_seen dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=30p t_fall=30p)",
         f".model release_logic d_cosim(simulation=\"ivlng\" sim_args=[\"{image}\"] delay=1e-12)",
         f"a_logic_in [{analog}] [{digital_in}] logic_in",
@@ -92,12 +97,14 @@ def release_lines(nodes, judge_from, image=IMAGE):
         f"a_pfd_rst [{' '.join(f'd_pfd_run{k}' for k in range(1, PHASES + 1))}] "
         f"[{' '.join(f'pfd_drive{k}' for k in range(1, PHASES + 1))}] logic_out",
         *[f"r_pfd_rst{k} pfd_drive{k} pfd_rst{k} {DRIVE:g}" for k in range(1, PHASES + 1)],
+        "a_pump_en [d_pump_en] [pump_drive] logic_pump",
+        f"r_pump_en pump_drive pump_en {PUMP_DRIVE:g}",
         "a_seen [d_release_pfd d_offset1 d_offset0 d_late_seen] [release_pfd offset1 offset0 late_seen] logic_seen",
     ]
 
 
 PROBES = [f"v(pfd_rst{k})" for k in range(1, PHASES + 1)] + ["v(release_pfd)", "v(offset1)", "v(offset0)",
-                                                             "v(late_seen)"]
+                                                             "v(late_seen)", "v(pump_en)"]
 
 
 def read_releases(data, vdd):
@@ -115,6 +122,20 @@ def read_releases(data, vdd):
             raise RuntimeError(f"PFD {k} was never released")
         releases.append(float(edges[0]))
     return np.array(releases)
+
+
+def read_pump_on(data, vdd):
+    """The time (s) pump_en first rises through VDD/2; a pump on from the start, or never, fails."""
+    t = np.asarray(data["time"], dtype=float)
+    values = np.asarray(data["v(pump_en)"], dtype=float)
+    if values.shape != t.shape or not np.all(np.isfinite(values)):
+        raise ValueError("pump_en: garbled waveform")
+    if values[0] > 0.5 * vdd:
+        raise ValueError("pump_en: on at the start")
+    edges = measure.crossings(t, values, 0.5 * vdd, "rise")
+    if edges.size == 0:
+        raise RuntimeError("the pump was never enabled")
+    return float(edges[0])
 
 
 def release_state(data, vdd):

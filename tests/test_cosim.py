@@ -40,6 +40,7 @@ def _deck(lateness, late_from, judge_from):
              f"v_late late 0 pwl(0 0 {late_from:.6e} 0 {late_from + 50e-12:.6e} {VDD})",
              *rtl_release.release_lines(nodes, judge_from),
              *[f"c_pfd_rst{k} pfd_rst{k} 0 5f" for k in range(1, 5)],
+             "c_pump_en pump_en 0 5f",
              f".tran 1p {STOP:.4e} 0 20p",
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9", "run",
              f"wrdata release.txt {' '.join(rtl_release.PROBES)} " + " ".join(f"v(r{k})" for k in range(1, 5)),
@@ -91,6 +92,21 @@ def test_late_held_high_shows_in_the_output(tmp_path):
 def test_late_before_the_judged_window_is_not_seen(tmp_path):
     data = _run(tmp_path, 1.25e-9, late_from=95.5e-9, judge_from=1.0)
     assert rtl_release.release_state(data, VDD) == (2, 0)
+
+
+@needs_tools
+@pytest.mark.parametrize("lateness", [1.25e-9, 6.25e-9])
+def test_pump_enabled_at_release_pfds_edge_and_off_before(tmp_path, lateness):
+    data = _run(tmp_path, lateness)
+    # seq raises pump_en with release_pfd, at the reference edge before the first compare
+    edge = FIRST_REF + (rtl_release.compare_edge() - 1) * T
+    pump_on = rtl_release.read_pump_on(data, VDD)
+    assert pump_on == pytest.approx(edge, abs=60e-12)
+    assert _rising(data, "v(release_pfd)")[0] == pytest.approx(pump_on, abs=60e-12)
+    before = data["time"] < edge - 0.1e-9
+    assert np.max(data["v(pump_en)"][before]) < 0.05 * VDD
+    assert np.min(data["v(pump_en)"][data["time"] > edge + 0.5e-9]) > 0.95 * VDD
+    assert pump_on < rtl_release.read_releases(data, VDD).min()
 
 
 def test_missing_source_fails(tmp_path, monkeypatch):
@@ -160,6 +176,35 @@ def test_release_state_refuses_a_level_between():
     data = {"v(offset1)": np.array([VDD]), "v(offset0)": np.array([0.0]), "v(late_seen)": np.array([0.9])}
     with pytest.raises(ValueError):
         rtl_release.release_state(data, VDD)
+
+
+def _pump(on, t_end=60e-9, start=0.0):
+    t = np.linspace(0, t_end, 6001)
+    return {"time": t, "v(pump_en)": np.where(t < on, start, VDD)}
+
+
+def test_pump_on_read_from_the_waveform():
+    assert rtl_release.read_pump_on(_pump(21.5e-9), VDD) == pytest.approx(21.5e-9, abs=15e-12)
+    assert rtl_release.read_pump_on(_pump(41.5e-9), VDD) == pytest.approx(41.5e-9, abs=15e-12)
+
+
+def test_a_pump_never_enabled_fails():
+    with pytest.raises(RuntimeError):
+        rtl_release.read_pump_on(_pump(1.0), VDD)
+
+
+def test_a_pump_on_from_the_start_fails():
+    with pytest.raises(ValueError):
+        rtl_release.read_pump_on(_pump(20e-9, start=VDD), VDD)
+
+
+def test_a_garbled_or_missing_pump_en_fails():
+    data = _pump(20e-9)
+    data["v(pump_en)"][100] = np.nan
+    with pytest.raises(ValueError):
+        rtl_release.read_pump_on(data, VDD)
+    with pytest.raises(KeyError):
+        rtl_release.read_pump_on({"time": data["time"]}, VDD)
 
 
 def _taps(first_ref=2e-9, delay=0.3e-9, count=8):

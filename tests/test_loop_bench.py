@@ -22,15 +22,27 @@ def test_judge_rises_a_quarter_period_after_a_reference_edge(start, expected):
 def test_held_resets_in_the_pre_runs_and_the_rtl_in_the_main_runs():
     held = "\n".join(loop.reference_and_releases(2e-9))
     assert "d_cosim" not in held and all(f"r_pfd_rst{k} hi pfd_rst{k} 1k" in held for k in range(1, 5))
+    assert "r_pump_en lo pump_en 1k" in held
     rtl = "\n".join(loop.reference_and_releases(2e-9, 505e-9))
     assert "d_cosim" in rtl and "pwl" not in rtl.split("v_rst_n")[0]
+    # pump_en comes from the RTL's bridge alone
+    drives = [line for line in rtl.splitlines() if line.startswith("r_") and "pump_en" in line.split()[1:3]]
+    assert drives == [f"r_pump_en pump_drive pump_en {loop.rtl_release.PUMP_DRIVE:g}"]
     # the logic reads the tap buffers' outputs, as on the top level
     bridge = next(line for line in rtl.splitlines() if line.startswith("a_logic_in"))
     assert "tap_r1 tap_r2 tap_r3 tap_r4 tap_f1 tap_f2 tap_f3 tap_f4 late judge" in bridge
 
 
-def _released(first_ref=2e-9, edge=6, offset=(1.8, 0.0), seen=0.0):
-    """Resets, taps and the wrapper's outputs of a release at r_k + T/2 before reference edge `edge`."""
+def test_static_controls_leave_pump_en_to_the_release():
+    for band in (None, 8):
+        lines = loop.static_controls(band)
+        assert not any(line.split()[2] == "pump_en" for line in lines if line.startswith("r_"))
+        assert "r_force lo force 1k" in lines and "r_en hi en 1k" in lines
+
+
+def _released(first_ref=2e-9, edge=6, offset=(1.8, 0.0), seen=0.0, pump_edge=None):
+    """Resets, taps and the wrapper's outputs of a release at r_k + T/2 before reference edge
+    `edge`, with pump_en rising at reference edge `pump_edge` (by default the one before)."""
     t = np.arange(0, 120e-9, 5e-12)
     data = {"time": t}
     square = lambda delay: np.where(((t - delay) % T < T / 2) & (t >= delay), 1.8, 0.0)  # noqa: E731
@@ -41,14 +53,17 @@ def _released(first_ref=2e-9, edge=6, offset=(1.8, 0.0), seen=0.0):
         data[f"v(pfd_rst{k})"] = np.where(t < release, 1.8, 0.0)
     data["v(offset1)"], data["v(offset0)"] = np.full(t.size, offset[0]), np.full(t.size, offset[1])
     data["v(late_seen)"] = np.full(t.size, seen)
+    pump_on = first_ref + ((edge - 1) if pump_edge is None else pump_edge) * T + 30e-12
+    data["v(pump_en)"] = np.where(t < pump_on, 0.0, 1.8)
     return data
 
 
 def test_rtl_releases_read_from_the_run():
-    releases, first, offset, late_seen = loop.rtl_releases(_released(), 1.8, "", 62e-9, "test")
+    releases, first, offset, late_seen, pump_on = loop.rtl_releases(_released(), 1.8, "", 62e-9, "test")
     assert first == pytest.approx(62e-9, abs=10e-12)
     assert releases[0] == pytest.approx(59.83e-9, abs=10e-12)
     assert (offset, late_seen) == (2, 0)
+    assert pump_on == pytest.approx(52.03e-9, abs=10e-12)
     assert loop.rtl_releases(_released(seen=1.8), 1.8, "", 62e-9, "test")[3] == 1
 
 
@@ -56,6 +71,20 @@ def test_rtl_releases_read_from_the_run():
 def test_rtl_release_a_cycle_off_the_plan_fails(planned):
     with pytest.raises(RuntimeError):
         loop.rtl_releases(_released(), 1.8, "", planned, "test")
+
+
+@pytest.mark.parametrize("pump_edge", [4, 6])
+def test_a_pump_enabled_off_its_edge_fails(pump_edge):
+    # a cycle early, or at the first compare's edge after the PFDs have left reset
+    with pytest.raises(RuntimeError):
+        loop.rtl_releases(_released(pump_edge=pump_edge), 1.8, "", 62e-9, "test")
+
+
+def test_a_run_without_pump_en_fails():
+    data = _released()
+    del data["v(pump_en)"]
+    with pytest.raises(KeyError):
+        loop.rtl_releases(data, 1.8, "", 62e-9, "test")
 
 
 # FEEDBACK PHASE OF THE BEHAVIOURAL DIVIDER
@@ -199,6 +228,45 @@ def test_ten_cycles_late_high_time():
     start = first + 4 * T
     data["v(late)"] = VDD * ((t >= start) & (t < start + 2e-9)).astype(float)
     assert loop.ten_cycles(data, VDD, first, 0.9)["late_high"] == pytest.approx(2e-9, abs=10e-12)
+
+
+# FITTED TRANSISTOR LOOP
+def _held(gain, zero=1.0, damping=True):
+    from model.agreement import Start, agreement, errors_from, scaled
+    from model.loop import best_offset
+    params = loop.fit.loop_params(dict(PRESETS, vctrl=0.9), T, TAPS)
+    offset, _ = best_offset(params, 1.08e-9)
+    start = Start(1.08e-9, (0.0, -offset, 0.0))
+    run = errors_from(scaled(params, gain, zero), start, 40 if damping else 10)
+    return params, agreement(params, start, run, damping)
+
+
+@pytest.mark.parametrize("gain, zero", [(0.8, 1.1), (1.2, 0.9)])
+def test_fitted_loop_reads_the_runs_bandwidth_and_factors(gain, zero):
+    from model.agreement import scaled
+    from model.loop import bandwidth_hz
+    params, held = _held(gain, zero)
+    figures = loop.fitted_loop("settle", held)
+    assert set(figures) == {"settle_bw_mhz", "settle_icp_factor", "settle_r_factor"}
+    assert figures["settle_icp_factor"] == pytest.approx(gain, abs=0.01)
+    assert figures["settle_r_factor"] == pytest.approx(zero, abs=0.01)
+    assert figures["settle_bw_mhz"] == pytest.approx(bandwidth_hz(scaled(params, gain, zero)) / 1e6, rel=0.01)
+    # the run's loop, not the model's
+    assert abs(figures["settle_bw_mhz"] / (held["model_bandwidth_hz"] / 1e6) - 1) > 0.05
+
+
+def test_fitted_loop_without_damping_has_no_resistor_factor():
+    _, held = _held(0.85, damping=False)
+    figures = loop.fitted_loop("cycles", held, damping=False)
+    assert set(figures) == {"cycles_bw_mhz", "cycles_icp_factor"}
+    assert figures["cycles_icp_factor"] == pytest.approx(0.85, abs=0.02)
+
+
+def test_fitted_loop_needs_the_runs_fit():
+    _, held = _held(0.9)
+    del held["run_fit"]
+    with pytest.raises(KeyError):
+        loop.fitted_loop("settle", held)
 
 
 # MODEL FROM THE RUN'S STATE

@@ -5,20 +5,21 @@ module loop_release
   import ribspur_pkg::*;
 (
   input  logic [12:0] in,
-  output logic [7:0]  out
+  output logic [8:0]  out
 );
   // seq's P_HOLD count, which is local to seq
   localparam int HOLD_CYCLES = RELEASE_CYCLES + 2;
 
   logic rst_n, ref_clk, fb, r1, r2, r3, r4, f1, f2, f3, f4, late, judge;
   logic pfd_rst1, pfd_rst2, pfd_rst3, pfd_rst4;
-  logic release_pfd, late_seen;
+  logic release_pfd, pump_en, late_seen;
   logic [1:0] offset;
 
   assign {rst_n, ref_clk, fb, r1, r2, r3, r4, f1, f2, f3, f4, late, judge} = in;
   // An XSPICE output is low at the operating point, before the model has run. The resets go
-  // out inverted and the bridge inverts them back, so the PFDs are held from t = 0.
-  assign out = {~pfd_rst1, ~pfd_rst2, ~pfd_rst3, ~pfd_rst4, release_pfd, offset, late_seen};
+  // out inverted and the bridge inverts them back, so the PFDs are held from t = 0. pump_en
+  // goes out as it is, since low is the pump's off state.
+  assign out = {~pfd_rst1, ~pfd_rst2, ~pfd_rst3, ~pfd_rst4, release_pfd, offset, late_seen, pump_en};
 
   // RESETS
   logic ref_rst_n, fb_rst_n;
@@ -44,20 +45,23 @@ module loop_release
   );
 
   // HOLD AND RELEASE
-  // Stands for seq's P_HOLD: the PFDs stay in reset for HOLD_CYCLES reference edges, then
-  // leave it with the offset that `fine` gives at that edge.
+  // Stands for seq's P_HOLD: the PFDs stay in reset and the pump off for HOLD_CYCLES
+  // reference edges. At the last, the pump is enabled and the PFDs leave reset with the offset
+  // that `fine` gives there, as seq does.
   logic [15:0] timer;
 
   always_ff @(posedge ref_clk or negedge ref_rst_n)
     if (!ref_rst_n) begin
       timer       <= '0;
       release_pfd <= 1'b0;
+      pump_en     <= 1'b0;
       offset      <= 2'd2;
     end else if (!release_pfd) begin
       timer <= timer + 1'b1;
       if (timer >= 16'(HOLD_CYCLES - 1)) begin
         offset      <= release_offset(fine);
         release_pfd <= 1'b1;
+        pump_en     <= 1'b1;
       end
     end
 

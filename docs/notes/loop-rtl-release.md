@@ -1,7 +1,7 @@
 # Loop bench: the PFD release from the RTL
 
 Both transistor runs of `benches/loop.py loop`, the settling run and the ten cycles of the
-whole deck, now take the four PFD resets from `rtl/` itself. The logic runs in Icarus inside
+whole deck, now take the four PFD resets and the pump's `pump_en` from `rtl/` itself. The logic runs in Icarus inside
 ngspice through the `d_cosim` code model (`simulation="ivlng"`). Until now the resets were
 PWL sources timed from pre-runs (`loop-pfd-release.md`), so no logic acted during the run.
 
@@ -19,9 +19,9 @@ instantiates these modules of `rtl/` unchanged:
 
 `seq` does not run. Two pieces of bench logic in the wrapper stand for it:
 
-- seq's P_HOLD. The PFDs stay in reset for HOLD_CYCLES = RELEASE_CYCLES + 2 reference edges
-  after the reference-domain reset is released. At the last of them `release_pfd` rises
-  with `release_offset(fine)`, as seq does.
+- seq's P_HOLD. The PFDs stay in reset and the pump off for HOLD_CYCLES = RELEASE_CYCLES + 2
+  reference edges after the reference-domain reset is released. At the last of them
+  `release_pfd` and `pump_en` rise together, with `release_offset(fine)`, as seq does.
 - seq's P_RUN collection of `late`. `late` is taken by one flop on the reference edge, a copy
   of `ribspur_logic`'s input flop (`ribspur_logic` itself is not instantiated), and
   `late_seen` ORs it over the cycles in which the bench holds its `judge` input high.
@@ -37,6 +37,7 @@ instantiates these modules of `rtl/` unchanged:
 | judge | in | `judge`, a bench source | the window over which `late` is collected |
 | pfd_run1 .. 4 | out | `pfd_rst1` .. `pfd_rst4` | the resets, inverted (see below) |
 | release_pfd, offset, late_seen | out | nodes of the same names | read by the bench |
+| pump_en | out | `pump_en`, the top's pin to cp4's `en` | the pump's enable |
 
 The bench compiles the wrapper and its RTL with `iverilog -g2012` into the run folder at the
 start of every loop bench, so a clean clone builds it from source. A missing `iverilog`, a
@@ -52,6 +53,9 @@ missing source or a compile error fails the bench.
   These are the `sky130_fd_sc_hd__inv_2` output at tt from the kit's Liberty: 12 to 18 ps
   of 20-80 % transition unloaded, and 2.13 ns/pF of fall transition with load. The release
   is the falling edge. The rising edge, the cell's at 3.2 kohm, is not timed in these runs.
+- `pump_en` leaves through a `dac_bridge` of its own, not inverted, with the same 30 ps ramp.
+  Its timed edge is the rise, so it drives the pin through the cell's pull-up, 3.2 kohm.
+  Low at the operating point is the pump's off state, which is where seq holds it.
 - Both bridges swing between ground and the corner's VDD.
 - An XSPICE digital output is low at the operating point, before the logic has run. The
   wrapper therefore hands out the complements of `tapctl`'s resets and the bridge inverts
@@ -89,8 +93,14 @@ planned edge.
 - Ten cycles. The reference is placed from the 40 ns pre-run as before, and the first
   compare is at the planned edge, 20 ns later than before. `late_seen` is collected from
   there to the end of the run.
-- The pre-runs (`locked_cm`, `locked_pre`) hold the PFDs through 1 kohm from VDD, with the
-  pump off.
+- The pre-runs (`locked_cm`, `locked_pre`) hold the PFDs through 1 kohm from VDD and
+  `pump_en` through 1 kohm to ground.
+- In both main runs `pump_en` rises at the reference edge before the first compare. PFD 1
+  leaves reset half a period to a whole period later, by the offset, plus its tap's delay
+  (8.4 ns at tt with offset 2). The bench reads that edge
+  from the run and fails the run if it is not at the planned edge or comes after a release.
+  `force` stays low through 1 kohm in every run, since a force during the hold would pull the
+  preset filter toward vsearch.
 
 During the hold of the settling run the filter is no longer quite where the preset left it.
 The preset starts vctrl and the pump node at the lock point and the integrating capacitor
@@ -182,6 +192,40 @@ nanosecond cost no more than before (1.28 against 1.42 s in the settling run, 9.
 What the change adds is simulated time: 50 ns more of the settling run, less the 27 ns
 pre-run it no longer needs, and 20 ns more of the whole deck.
 
+## Settling run with pump_en stepped, at tt
+
+`SIGNOFF_CORNER=tt .venv/bin/python benches/loop.py loop --skip-locked`, on the working tree
+of branch wip-looprows with the bench code of commit 37ff0eb (schematic, no mismatch, the
+settling run only, 245 s of ngspice analysis). It did not lock.
+
+| figure | value |
+|---|---|
+| pump on (ns) | 52.07 |
+| releases of PFD 1 to 4 (ns) | 60.50, 62.97, 65.46, 67.98 |
+| first compare (ns), error there (ns) | 62.03, 1.150 |
+| settle_locked | 0 |
+| worst skew over the last 20 cycles (ps) | 1359 |
+| vctrl step over the window (mV) | -499.5 |
+| settle_bw_mhz | 0.561 (model 3.767) |
+| settle_icp_factor, settle_r_factor | 0.186, 0.135 |
+| step_error_settle_pct | 245.3 |
+
+The PFDs work as before. From the first compare they ask for up, 1.45 ns of up against the
+325 ps reset pulse of dn, and the up pulses widen every cycle. The pump gives nothing for
+them. The pump node held 0.844 V from 62 to 100 ns, then fell to 0.54 V by 300 ns while every
+PFD still asked for up. The feedback error grew from 1.17 to 2.79 ns, and vctrl swung from
+0.49 to 1.68 V and back by the end of the run.
+
+This is V10 of the review. On the present `cp4`, `en` low pulls nb to ground and pb and
+pcas to VDD, and on 25 uA through the decoupling MIMs they take 0.2 to 0.4 us to return.
+The net charge ran down while the PFDs asked for up, which suggests that the sinks came back
+ahead of the sources. The bias nodes were not probed in this run. The fix is in the pump,
+where `en` is to gate only the switches and leave the bias running. The bench is left as the
+RTL drives the pin, and no delay was added to the release to hide the recovery.
+
+The ten cycles were not run with `pump_en` stepped. They start in lock and end about 100 ns
+after the pump is enabled, so on the present pump they would get no correction.
+
 ## Test
 
 `tests/test_cosim.py` compiles the wrapper and runs it in a short ngspice deck on ideal test
@@ -189,5 +233,8 @@ taps (0.3 ns behind their quarter periods). For feedback 1.25, 3.75, 6.25 and 8.
 it gives offsets 2, 3, 1 and 2, and each PFD leaves reset that many quarter periods after its
 own tap's last edge, within 60 ps. The first compare is at the edge planned from the
 package. A `late` held high shows in `late_seen` one reference edge after the flop takes it,
-and not when the window has not opened. A missing source, a compile error or a missing
-`iverilog` fails.
+and not when the window has not opened. `pump_en` is low until the reference edge at which
+`release_pfd` rises, and high from there, ahead of every release. A missing source, a compile
+error or a missing `iverilog` fails, and so does a `pump_en` that is high from the start,
+never rises, is garbled or is missing. `tests/test_loop_bench.py` fails a run whose
+`pump_en` rises a cycle early or at the first compare's edge.
