@@ -442,3 +442,182 @@ and the pump's DC matching.
        2.026 degrees (budget 2, first attempt, ``quad_own_draws`` in
        ``signoff/pending``); tt 1.412 and ff 0.903. Lane skew sigma at ss 0.88 to 0.68 ps,
        not halved.
+
+Review of the repaired loop
+---------------------------
+
+Two reviewers read the RTL, the cold-lock model, the logic cases, the netlists and the benches
+of commit ea15ff8, ran a clean-clone ``.ci/run`` of it, read its loop bench's decks and made
+three short transistor runs (force settling, pump enable, pump ratio over 12 seeds); a third
+read plan rev 5 and worked its rules by hand (W1 to W4). Figures they marked as estimates come
+from device sizes and the kit's mismatch coefficients.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 23 8 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - state
+     - shown by
+   * - V1
+     - A band whose VCO runs a few MHz fast, vctrl pinned low, is declared locked: ``late``
+       flags a feedback edge more than T/4 late but an early one only past 3T/4. The cases
+       ``slow_wrong_band_timeout`` and ``two_timeouts`` lock with the mean PFD error at
+       -12.9 ns.
+     - high
+     - A vctrl window comparator read at every lock judgement and in LOCKED; ``lksamp``
+       two-sided.
+     - open
+     - Waits for the window comparator and the two-sided sampler; both cases stand as
+       listed misses (``logic_miss_slow_wrong_band_timeout``, ``logic_miss_two_timeouts``).
+   * - V2
+     - The timeout steps the band on one window's drift, so a band 5 MHz fast keeps its
+       band about half the time and ends in PLL_FAIL.
+     - high
+     - Step by the sign of the cumulative count since the pull-in.
+     - open
+     - Waits for the sequencer's repair; ``cold_lock_wrong_bands`` in ``signoff/pending``.
+   * - V3
+     - After a calibration hot, cooling to -40 degC at ss needs about 0.2 V of vctrl, below
+       the pump's swing (estimate).
+     - medium
+     - The window comparator of V1 raises a status bit in LOCKED; the model gives the span
+       held after a calibration at each end of the range.
+     - open
+     - Waits for the window comparator (V1).
+   * - V4
+     - ``force_vc`` reached the filter through about 1 kohm from a 5.7 kohm ladder tap, with
+       R = 6.6 kohm and 80 pF behind it: vctrl 1.18 V 80 ns after force from vz at 1.6 V,
+       against vsearch's 0.644 V (tt).
+     - high
+     - A follower in ``cp4`` copies vsearch and drives ``out`` and, through a second gate,
+       ``vz`` (new port of ``cp4`` and ``lpf``); its tail is off while force is low.
+       FORCE_SETTLE_CYCLES = 50 in the package, used on a retry and at a relock; the model's
+       cold lock and the plant count it.
+     - fixed
+     - Project row ``force_error`` (at most 5 mV): the model bench's forced-filter deck,
+       bias, ``cp4`` and ``lpf`` on transistors from 0 V and 1.6 V on every filter node,
+       read 1.097, 1.702 and 1.029 mV at tt, ss and ff (``signoff sim`` runs
+       ``build/signoff/model1_*`` of the commit that adds this section, schematic); settled
+       within 5 mV after 259, 404 and 160 ns against the 500 ns wait; ``cold_lock`` 19.64 us
+       at each corner. ``docs/notes/pump-force-buffer.md``.
+   * - V5
+     - The search's coarse probes are 12.5 MHz a count, half to nine tenths of a band step;
+       ``coldlock.py`` and the cases assume 5 MHz.
+     - medium
+     - The search ends on the band nearest below the target within the last window's
+       resolution; model and cases use each probe's own resolution.
+     - open
+     - Waits for the search's repair.
+   * - V6
+     - The monitor's comparator offset is not chopped: 5.2 mV sigma over seeds 301 to 316
+       at tt, 11 to 18 ps of skew.
+     - high
+     - A preamplifier ahead of the latch, auto-zeroed during ``mon_rst`` (W2).
+     - open
+     - Waits for the monitor deck (``monitor_deck``).
+   * - V7
+     - The monitor's gain moves -40 % and +52 % over corners.
+     - medium
+     - A switched-capacitor reference current, vmb brought out.
+     - open
+     - Waits for the monitor deck (``monitor_deck``).
+   * - V8
+     - The pump's up/down ratio rested on two tenth-size replicas: 3.0 % sigma at tt over
+       seeds 201 to 212, worst +5.3 %.
+     - high
+     - The NMOS bias leg, its copy and the PMOS replica are five whole branch fingers each
+       (125 uA a leg), ``bias`` gives 125 uA on ``ib_cp`` (W4).
+     - fixed
+     - ``make pump-draws CORNER=ss``, seeds 201 to 230, schematic: ratio sigma 1.53 %
+       (3.32 % with the old legs), worst +3.36 %; tt 1.68 %
+       (``docs/notes/pump-ratio-draws.md``, with the static error it implies: 7.8 ps sigma
+       at ss). The pump bench's static error under mismatch waits for that bench
+       (``ref_spur``).
+   * - V9
+     - ``_pump_deck`` read up and down from two dice; ``pump_charge.sp`` fed ib from an
+       ideal 25 uA; the model took the branches' DC current.
+     - high
+     - One bias and one ``cp4`` a deck, both sweeps in one run; the model's Icp is the
+       charge a cycle against a common skew through bias, four PFDs and ``cp4``
+       (``benches/pump_gain.py``), its DC curve scaled to it.
+     - fixed
+     - ``tests/test_cp_bench.py`` and ``tests/test_pump_gain.py``; the model bench prints
+       ``icp_ua`` and ``icp_dc_ua``: 1010 and 999.6, 807.8 and 794.3, 1262 and 1255 uA at
+       tt, ss and ff (``build/signoff/model1_*``). The two agree within 1.7 %, so the DC
+       current was not the cause of V13 (``docs/notes/model-pump-gain.md``).
+   * - V10
+     - ``en`` low collapsed the pump's bias; 20 and 100 ns after ``en`` rose the four up
+       branches gave 0.25 uA.
+     - high
+     - ``en`` holds only the switch gates (``SWITCH HOLD`` in ``cp4``); the bias runs. The
+       settling run takes ``pump_en`` from the RTL, the pump idle before it.
+     - fixed
+     - ``benches/cp.py`` at tt (hand run, schematic): 0.0006 uA before the edge, 1001 uA
+       20 ns and 100 ns after (``docs/notes/pump-enable.md``); the loop bench's settling run
+       with ``pump_en`` from ``benches/cosim/loop_release.sv`` locked at tt, ss and ff
+       (``docs/notes/loop-rtl-release.md``).
+   * - V11
+     - ``fit.Steps`` kept block fits in ``spec/shared_steps/`` and the loop bench took the
+       model bench's.
+     - high
+     - ``Steps`` keeps only its timing log; each bench measures its own blocks.
+     - fixed
+     - ``grep -rn shared_steps benches model tests`` finds nothing; CI time in
+       ``ci_cpu_time`` (``docs/notes/ci-cpu-time.md``).
+   * - V12
+     - ``benches/check_filter.py`` judged the filter fault with tt figures typed in.
+     - high
+     - The script is gone; the fault's ``fails = "spec:bandwidth_low"`` on the model bench.
+     - fixed
+     - The fault check of ``signoff run signoff/ribspur.toml --only faults`` (FAULT_RESULT).
+   * - V13
+     - The transistor loop's gain was 12 to 19 % under the model's.
+     - high
+     - Cause: the pump's small-skew charge in the loop is the model's (1021, 757 and
+       1305 uA against 1010, 808 and 1262 at tt, ss and ff, ``benches/loop_charge.py`` on
+       the settling runs); the runs read lower from the pump's start-up and pull-in (10 to
+       25 % less charge a ps at about 1 ns of skew, 0.77 in the ten cycles' first whole
+       cycle) and a whole-deck Kvco near 68.5 MHz/V against 71.85 (tt). The loop is centred
+       higher: R from 6.6 to 7.4 kohm. The loop bench prints the fitted bandwidth of both
+       runs as four project rows, 3 to 5 MHz.
+     - fixed
+     - The loop bench's rows ``loop_bandwidth_settle_low`` and ``_high`` and
+       ``loop_bandwidth_cycles_low`` and ``_high`` (``signoff sim`` runs
+       ``build/signoff/loop1_*`` of the commit that adds this section, schematic), with
+       R = 7.4 kohm: settling run 4.193, 3.784 and 4.408 MHz, ten cycles 3.784, 3.576 and
+       4.340 MHz at tt, ss and ff; lock met, model_agreement 13.40, 11.41 and 5.15 %. With
+       R = 6.6 kohm the same runs read 3.662, 3.422 and 3.824 MHz and 3.295, 3.138 and
+       3.783 MHz. The model bench's bandwidth 4.307, 3.992 and 4.487 MHz, peaking 0.81,
+       0.77 and 1.00 dB (``build/signoff/model1_*``). ``docs/notes/loop-transistor-gain.md``,
+       ``docs/notes/loop-bandwidth-rows.md``; tests in ``tests/test_loop_bench.py`` and
+       ``tests/test_loop_charge.py``.
+   * - W1
+     - A step after a window trip lands outside the window again (thresholds at 0.45 V).
+     - medium
+     - Thresholds near 0.35 V and VDD - 0.35 V; a second step on the same side spends no
+       retry.
+     - open
+     - Waits for the window comparator (V1).
+   * - W2
+     - Chopping the comparator with the caps can't cancel its offset.
+     - high
+     - A preamplifier auto-zeroed during ``mon_rst``.
+     - open
+     - Waits for the monitor deck (``monitor_deck``).
+   * - W3
+     - A careless +-1 band decision breaks 20 us (21.40 us by count).
+     - medium
+     - Probe band + 1 on the long window only after a coarse reject that read 0.
+     - open
+     - Waits for the search's repair (V5).
+   * - W4
+     - A 1 % ratio budget would cost about 1.8 mW, more than is left.
+     - medium
+     - 125 uA legs and a 2 % sigma budget.
+     - fixed
+     - As V8: 1.53 % sigma at ss on 30 own draws; the loop's power at tt 23.17 mW with R
+       = 6.6 kohm (``build/signoff/loop0_tt``), 23.17 mW with R = 7.4 kohm (``build/signoff/loop1_tt``).

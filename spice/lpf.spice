@@ -2,8 +2,8 @@
 
 * PROPORTIONAL PATH
 * Same width as the bias resistor, so Icp R follows VDD alone over process and temperature.
-xr1 in rz vss sky130_fd_pr__res_high_po_1p41 l=13.1 $ 3.3k, half of R
-xr2 rz vz vss sky130_fd_pr__res_high_po_1p41 l=13.1 $ 3.3k, R = 6.6k sets the crossover
+xr1 in rz vss sky130_fd_pr__res_high_po_1p41 l=14.8 $ 3.7k, half of R
+xr2 rz vz vss sky130_fd_pr__res_high_po_1p41 l=14.8 $ 3.7k, R = 7.4k sets the crossover (3.4 MHz or more on transistors)
 
 * INTEGRATING CAPACITOR, 80 pF
 * vz is the node the loop benches preset with .ic.

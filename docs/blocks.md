@@ -13,7 +13,7 @@ one ideal part.
 
 | block | ports | interface |
 |---|---|---|
-| `bias` | vdd vss en vsearch ib_cp ib_vco ib_cml ib_pb | each `ib_*` sources a current from vdd into the diode-connected NMOS of the block it feeds: ib_cp 25 uA, ib_vco 100 uA, ib_cml 100 uA, ib_pb 80 uA (eight phase buffers share the node, 10 uA each); the DLL detector and the monitor bias themselves; currents scale as VDD/R of a `res_high_po`, so Icp times the filter resistor holds over process; vsearch about 0.65 V |
+| `bias` | vdd vss en vsearch ib_cp ib_vco ib_cml ib_pb | each `ib_*` sources a current from vdd into the diode-connected NMOS of the block it feeds: ib_cp 125 uA (the pump's five-finger bias legs), ib_vco 100 uA, ib_cml 100 uA, ib_pb 80 uA (eight phase buffers share the node, 10 uA each); the DLL detector and the monitor bias themselves; currents scale as VDD/R of a `res_high_po`, so Icp times the filter resistor holds over process; vsearch about 0.65 V |
 | `ind_pi` | a b ct sub | 3 nH differential coil, Q = 10 at 3.2 GHz, centre tap ct, oxide capacitance to sub |
 | `vco` | vdd vss vctrl b0 b1 b2 b3 ib outp outn | b3..b0 is the band code, b3 the MSB, a higher code is a higher frequency (a bank capacitor is switched in while its bit is low); Kvco > 0 (a higher vctrl is a higher frequency); outputs common mode near VDD/2, DC-coupled into `cml_div2` |
 | `cml_div2` | vdd vss ckp ckn ib ip in qp qn | clock from the VCO; I and Q at 1.6 GHz, CML levels below vdd |
@@ -26,7 +26,7 @@ one ideal part.
 | `phase_buf` | vdd vss in ib t0 t1 t2 t3 t4 out | t4..t0 binary trim code, t4 the MSB, a higher code is a longer delay; master side code 16 |
 | `pfd` | vdd vss ref fb up upb dn dnb rst | up while ref leads, dn while fb leads; rst high clears both flops |
 | `lksamp` | vdd vss up1 up2 up3 up4 dn1 dn2 dn3 dn4 r1 r2 r3 r4 late | late_k = (up_k or dn_k) sampled on the rising edge of the next master tap (PFD 1 on r2, 2 on r3, 3 on r4, 4 on r1); late = OR of the four, retimed on the rising edge of r2 and static for the whole period; late_1 reaches late one cycle later than the others; equal load on all four PFDs and all four taps |
-| `cp4` | vdd vss upb1 upb2 upb3 upb4 dn1 dn2 dn3 dn4 ib en force vsearch out vz | upb active low, dn active high, 250 uA a branch; en high enables; force high drives out and vz to a buffered copy of vsearch, which loads vsearch with gates only |
+| `cp4` | vdd vss upb1 upb2 upb3 upb4 dn1 dn2 dn3 dn4 ib en force vsearch out vz | upb active low, dn active high, 250 uA a branch; en low holds every switch off while the bias keeps running (the PFDs are held in reset then), so the branches give full current as soon as the PFDs are released; the up/down ratio is set by bias legs of five whole branch fingers (1.53 % sigma at ss over own seeds 201 to 230, `docs/notes/pump-ratio-draws.md`); force high drives out and vz to a buffered copy of vsearch, which loads vsearch with gates only |
 | `lpf` | in out vz vss | in is the pump node (C1, and R in series with C); out is vctrl behind R2 and C2; vz is the integrating capacitor's node, brought out so the pump can force it |
 | `monitor` | vdd vss up1 up2 up3 up4 dn1 dn2 dn3 dn4 sel1 sel0 swap rst strobe sign vmon | equal load on all four PFDs |
 | `tap_buf` | vdd vss in out | two inverters, non-inverting; one on each of r1..r4 and f1..f4, driving the top level's `tap_r*`, `tap_f*` pins into the logic (about 40 fF of flop clock inputs and route); about 2 fF on the tap |
@@ -126,5 +126,8 @@ cycles. The budget column is the plan's split of the specification's 25 mW.
 The loop bench's power row (ten cycles of the whole deck, one supply source a group) counts
 every row of this table but the lane samplers, which draw from a bench supply of their own,
 plus the wire loads' charging. On these blocks it reads 22.64 mW at tt, and the samplers
-2.58 mW apart (`signoff sim signoff/ribspur.toml loop --corner tt`, schematic). Reasons and
+2.58 mW apart (`signoff sim signoff/ribspur.toml loop --corner tt`, schematic). With the
+pump's five-finger bias legs (125 uA from `bias` into `cp4`'s NMOS leg in place of 25, and
+125 uA through its NMOS copy and PMOS replica) the same run reads 23.17 mW (run folder `build/signoff/loop0_tt`, R = 6.6 kohm; bias
+0.92 mW, pump group 0.78 mW); the table above predates the legs. Reasons and
 history are in `docs/notes/power-budget.md`.

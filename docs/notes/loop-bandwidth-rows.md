@@ -26,6 +26,8 @@ least 3 and at most 5 MHz at every corner, one row for each bound as in the lock
 0.8 and 1.2 times the model's (series resistor 1.1 and 0.9), and checks that the figures read
 the run's loop and not the model's.
 
-The only transistor run of these figures so far is the settling run at tt with `pump_en`
-stepped on the present pump (`loop-rtl-release.md`), which did not lock. It read 0.561 MHz,
-with the pump current fitted at 0.186 of the model's.
+The first transistor run of these figures, the settling run at tt with `pump_en` stepped on
+the pump whose enable still collapsed its bias (`loop-rtl-release.md`), did not lock. It read
+0.561 MHz, with the pump current fitted at 0.186 of the model's. With the enable on the
+switches alone, all three corners lock and the rows read as in `loop-transistor-gain.md`,
+which also gives the cause of the gap to the model and the filter's R that centres it.
