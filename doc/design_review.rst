@@ -573,7 +573,9 @@ from device sizes and the kit's mismatch coefficients.
      - high
      - The script is gone; the fault's ``fails = "spec:bandwidth_low"`` on the model bench.
      - fixed
-     - The fault check of ``signoff run signoff/ribspur.toml --only faults`` (FAULT_RESULT).
+     - The fault check of ``signoff run signoff/ribspur.toml --only faults`` on the sources of commit d5a0816: with
+       the patch the model bench's bandwidth read 2.008 to 2.398 MHz over tt, ss and ff and
+       ``bandwidth_low`` failed; the clean copy met it (faults: 2 of 2 items passed).
    * - V13
      - The transistor loop's gain was 12 to 19 % under the model's.
      - high

@@ -31,13 +31,14 @@ logic as `tap_r1` to `tap_f4`, each through a `tap_buf`.
 ## Results
 
 Every figure below is from schematic simulation with the kit's models, or from the z-domain
-model fitted to schematic block runs; nothing is drawn or extracted yet. Each comes from the
-clean-clone sign-off run of commit 7936860 (`.ci/run`, CI=true, empty HOME, 38 minutes on
-the 8-core machine). Its verdict line was `SIGNOFF OPEN ribspur (not signed off): 2 passed;
-open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`: 18 of 23 rows
-met, and the five open are the pending rows ref_spur, jitter and the three flow rows. The
-clean-clone runs of commits 3094e30 and 51b1bcb printed the same verdict and the same
-figures.
+model fitted to schematic block runs; nothing is drawn or extracted yet. The VCO and divider
+rows come from the clean-clone sign-off run of commit 7936860 (`.ci/run`, CI=true,
+empty HOME, 38 minutes on the 8-core machine); the pump, filter and loop have changed since,
+so the model and loop rows come from `signoff sim signoff/ribspur.toml model` and `... loop`
+at tt, ss and ff on the sources of commit d5a0816 (run folders `build/signoff/model1_*` and
+`build/signoff/loop1_*`), and the logic row from `make logic` on commit 8283fb3, whose RTL
+and cases are this commit's. The verdict line of the latest clean-clone run is in the CI
+section below.
 
 | row (limit) | tt | ss | ff | run |
 |---|---|---|---|---|
@@ -47,13 +48,16 @@ figures.
 | vco_switch_oxide (project row, at most 1.95 V) | 1.816 | 1.726 | 1.906 | the same, bands 0 and 15 at both ends of vctrl (`docs/notes/vco-oxide-stress.md`) |
 | vco_varactor_oxide (project row, at most 2.071 V) | 1.858 | 1.755 | 1.951 | the same |
 | quad_error (at most 2 deg, 10 mismatch samples) | 1.12 worst of 10 | 1.452 worst of 10 | 0.765 worst of 10 | `benches/div.py` through `ribspur_clock`, from a settled start (`docs/notes/ci-cpu-time.md`); on 30 draws of our own seeds the ss mean + 3 sigma is 2.026 deg against the plan's 2 (`docs/notes/div-quad-own-seeds.md`, pending) |
-| bandwidth_low, bandwidth_high (3 to 5 MHz) | 3.713 | 3.494 | 3.893 | model, `benches/loop.py model`, the loads on the filter from the corner's own AC run |
-| peaking (at most 2 dB) | 0.9478 | 0.8439 | 1.169 | model, the same |
-| cold_lock (at most 20 us) | 19.22 | 19.22 | 19.22 | model, `model/coldlock.py`: the worst path that the RTL can take and that locks; wrong bands that end in PLL_FAIL or a false lock stand in `signoff/pending` (`docs/notes/logic-cold-lock-paths.md`) |
+| bandwidth_low, bandwidth_high (3 to 5 MHz) | 4.307 | 3.992 | 4.487 | model, `benches/loop.py model`, Icp from charge against skew through bias, PFDs and pump, the loads on the filter from the corner's own AC run |
+| peaking (at most 2 dB) | 0.8113 | 0.7739 | 1.001 | model, the same |
+| cold_lock (at most 20 us) | 19.64 | 19.64 | 19.64 | model, `model/coldlock.py`: the worst path that the RTL can take and that locks, with the 50-cycle forced filter on a retry; wrong bands that end in PLL_FAIL or a false lock stand in `signoff/pending` (`docs/notes/logic-cold-lock-paths.md`) |
 | dll_offset (project row, at most 20 ps) | 9.244 | 6.85 | 5.743 | schematic, the model bench's DLL lock run from rst, no mismatch (`docs/notes/dll-detector-offset.md`) |
-| lock_typical, lock (locked = 1) | 1 | 1 | 1 | `benches/loop.py loop`, both runs below, with the PFD release from the RTL |
-| model_agreement (at most 20 %) | 18.89 | 11.4 | 12.74 | the same, the larger of the two runs' figures (`docs/notes/model-agreement-measure.md`) |
-| power (at most 25 mW) | 22.8 | | | the same, ten cycles on the whole deck; the lane and logic loads' own inverters read apart |
+| force_error (project row, at most 5 mV) | 1.097 | 1.702 | 1.029 | schematic, the model bench's forced filter: bias, `cp4` and `lpf` from 0 V and 1.6 V on every filter node, read after FORCE_SETTLE_CYCLES (`docs/notes/pump-force-buffer.md`) |
+| lock_typical, lock (locked = 1) | 1 | 1 | 1 | `benches/loop.py loop`, both runs below, with the PFD release and `pump_en` from the RTL |
+| model_agreement (at most 20 %) | 13.4 | 11.41 | 5.145 | the same, the larger of the two runs' figures (`docs/notes/model-agreement-measure.md`) |
+| loop_bandwidth_settle_low, _high (project rows, 3 to 5 MHz) | 4.193 | 3.784 | 4.408 | the same, the loop fitted to the settling run (`docs/notes/loop-transistor-gain.md`) |
+| loop_bandwidth_cycles_low, _high (project rows, 3 to 5 MHz) | 3.784 | 3.576 | 4.34 | the same, the loop fitted to the ten cycles |
+| power (at most 25 mW) | 23.17 | | | the same, ten cycles on the whole deck; the lane and logic loads' own inverters read apart |
 | logic_cases, logic_bench, logic_reset | 23 cases, 0 failures, 0 unknowns | | | `benches/logic.py` (cocotb on Icarus, reset test); two cases are listed misses in `signoff/pending` |
 
 ### Closed loop
@@ -72,28 +76,36 @@ the same way (`docs/notes/loop-ten-cycles-in-lock.md`), and the feedback is plac
 In both runs the PFDs leave reset by the RTL itself: `tapctl`, `rstsync`, `fbcount` and the
 package's `release_offset` run in Icarus inside ngspice through `d_cosim`, clocked by the
 buffered taps, with bench logic standing for seq's hold and its collection of `late`
-(`docs/notes/loop-rtl-release.md`). `locked` needs `late` unseen by the RTL in both runs.
+(`docs/notes/loop-rtl-release.md`); `pump_en` rises with the RTL's release of the PFDs, the
+pump idle before it. `locked` needs `late` unseen by the RTL in both runs.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| settling run: feedback behind at the first compare (ns) | 1.149 | 1.145 | 1.174 |
-| settling run: skews within +-50 ps after the first compare (us) | 0.3275 | 0.1676 | 0.3775 |
-| settling run: worst skew over the last 20 cycles (ps) | -37.5 | -20.3 | -39.6 |
-| settling run: vctrl, second half minus first half of the window (mV) | 0.85 | 0.30 | 0.66 |
+| settling run: feedback behind at the first compare (ns) | 1.143 | 1.158 | 1.165 |
+| settling run: skews within +-50 ps after the first compare (us) | 0.2575 | 0.1576 | 0.2575 |
+| settling run: worst skew over the last 20 cycles (ps) | -26.07 | 9.208 | -28.96 |
+| settling run: vctrl, second half minus first half of the window (mV) | 0.24 | -0.52 | 0.97 |
 | settling run: `late` seen by the RTL | 0 | 0 | 0 |
-| settling run: model agreement, bandwidth / damping / whole-run gap (%) | 6.51, 3.21, 7.17 | 6.65, 3.07, 5.74 | 6.28, 0.83, 6.34 |
-| ten cycles: feedback period off 10 ns over the two periods before the first compare (ps) | 0.10 | -0.01 | 0.40 |
+| settling run: model agreement, bandwidth / damping / whole-run gap (%) | 4.05, 7.27, 6.44 | 6.25, 1.02, 5.29 | 3.37, 1.75, 5.15 |
+| settling run: fitted pump current, series R (x model), bandwidth (MHz) | 0.810, 1.192, 4.193 | 0.875, 1.080, 3.784 | 0.910, 1.067, 4.408 |
+| ten cycles: feedback period off 10 ns over the two periods before the first compare (ps) | 0.11 | 0.04 | 0.42 |
 | ten cycles: reference and divider edges | 10, 10 | 10, 10 | 10, 10 |
-| ten cycles: mean skew at the first and last compare (ps) | 133.0, 52.2 | 134.3, 60.3 | 139.6, 43.2 |
-| ten cycles: vctrl rise over the ten cycles (mV) | 48.6 | 44.0 | 52.7 |
+| ten cycles: mean skew at the first and last compare (ps) | 133.0, 41.1 | 134.3, 54.0 | 139.5, 30.5 |
+| ten cycles: vctrl rise over the ten cycles (mV) | 53.7 | 54.0 | 52.6 |
 | ten cycles: `late` seen by the RTL, time `late` is high (ns) | 0, 0 | 0, 0 | 0, 0 |
-| ten cycles from the second compare: model agreement, bandwidth / whole-run gap (%) | 18.89, 8.33 | 11.40, 5.84 | 12.74, 5.34 |
-| preset band, Kvco (MHz/V), pump current (uA) | 7, 71.85, 999.6 | 7, 70.29, 794.2 | 8, 71.59, 1255 |
-| settling run, ten cycles: ngspice minutes (wall) | 11.5, 18.8 | 11.2, 19.0 | 12.7, 19.5 |
+| ten cycles from the second compare: model agreement, bandwidth / whole-run gap (%) | 13.40, 5.56 | 11.41, 5.43 | 4.84, 2.56 |
+| ten cycles: fitted pump current (x model), bandwidth (MHz) | 0.885, 3.784 | 0.890, 3.576 | 0.959, 4.340 |
+| preset band, Kvco (MHz/V), pump gain (uA) | 7, 71.85, 1010 | 7, 70.29, 807.8 | 8, 71.59, 1262 |
+| settling run, ten cycles: ngspice minutes (wall, three corners at once) | 10.9, 16.3 | 10.9, 16.1 | 11.3, 16.6 |
 
 The model is held to both runs from their own state (`model/agreement.py`): a gain and a
 damping factor are fitted to the run and to the model, and the figure is the largest of the
-bandwidth gap, the damping gap and the whole-run gap. The ten cycles fit the gain alone and
+bandwidth gap, the damping gap and the whole-run gap. The loop so fitted is the transistor
+loop's own bandwidth, held to 3 to 5 MHz by project rows. Both runs read below the model
+because they begin with the pump's start-up and pull-in, while the pump's charge a cycle at
+small skews in the settling run is the model's within 1 % at tt (`benches/loop_charge.py`,
+`docs/notes/loop-transistor-gain.md`); the filter's R is set so that both stay above
+3.4 MHz. The ten cycles fit the gain alone and
 start at the second compare, after the idle pump's first events. Model against model, R x 0.7
 reads over 20 % (`tests/test_agreement.py`).
 
@@ -107,22 +119,25 @@ Ten cycles of the whole deck from lock, one supply source a block group (the tt 
 
 | block group (supply) | mW | plan (mW) |
 |---|---|---|
-| bias (`vdd_bias`) | 0.74 | 0.5 |
+| bias (`vdd_bias`) | 0.92 | 0.5 |
 | lines, DLL detector, phase buffers, tap buffers (`vdd_line`) | 2.37 | 1.5 |
-| PFDs, lock samplers, pump (`vdd_pump`) | 0.59 | 1.0 |
+| PFDs, lock samplers, pump (`vdd_pump`) | 0.78 | 1.0 |
 | monitor (`vdd_mon`) | 0.10 | 0.3 |
 | VCO (`vdd_vco`) | 2.97 | 3.0 |
 | CML divide-by-2 (`vdd_div`) | 5.47 | 4.5 |
 | four lane buffers with their 250 fF loads (`vdd_lane`) | 10.13 | 10.0 |
 | TSPC divide-by-16 and dummies (`vdd_tspc`) | 0.42 | 0.5 |
-| **IP total** | **22.80** | 21.3 |
+| **IP total** | **23.17** | 21.3 |
 | lane and logic loads' own inverters, apart (`vdd_load`) | 2.60 | |
 
 The plan column is the split of `docs/blocks.md` (Power). The lane loads
 (`benches/lane_load.spice`) model the lane samplers' clock inputs, and the logic loads
 (`benches/logic_load.spice`) the flops on each tap pin. The power that the IP's buffers
 deliver into them is counted in their groups; the loads' own inverters draw from a bench
-supply of their own and are shown apart, not summed into the IP's figure.
+supply of their own and are shown apart, not summed into the IP's figure. The pump's force
+buffer draws 0.94, 0.71 and 1.27 mW at tt, ss and ff while the filter is forced (search and
+retries) and nothing with force low, so it is not in this lock-time figure (the model bench's
+`force_power_mw`, `build/signoff/model1_*`).
 
 ### Logic and model
 
@@ -177,7 +192,9 @@ make test
 Both build a Python environment in `.venv` from `requirements.txt` (numpy, scipy, control,
 matplotlib, pytest, cocotb). `make vco`, `make div`, `make model` run those benches at
 `CORNER=tt|ss|ff`, `make logic` runs the logic bench (Icarus Verilog 13 on the PATH),
-`make div-draws` runs the divider on 30 own mismatch seeds, and
+`make div-draws` runs the divider on 30 own mismatch seeds, `make pump-draws` the pump's
+up/down ratio on 30 (seeds 201 to 230), `benches/loop_charge.py` reads the pump's charge a
+cycle against skew from a loop bench run folder, and
 `make cpu-report RUN=build/signoff/ribspur` prints the CPU minutes of each bench of a sign-off
 run.
 
