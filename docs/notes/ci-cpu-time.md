@@ -130,6 +130,10 @@ bandwidth rows' 3 to 5 MHz and takes under 2 s.
 
 The check sees the filter only. A fault in the pump or the VCO is left to the model bench.
 
+That check has since been taken out: it judged a row of the model with figures typed in. The
+fault again fails the model bench's `bandwidth_low` row, rerunning that bench at each corner
+(see the last section).
+
 ## Test suite
 
 `make test` (513 tests) takes 85 s wall and 110 s CPU. With `OPENBLAS_NUM_THREADS=1` it takes
