@@ -31,14 +31,12 @@ logic as `tap_r1` to `tap_f4`, each through a `tap_buf`.
 ## Results
 
 Every figure below is from schematic simulation with the kit's models, or from the z-domain
-model fitted to schematic block runs; nothing is drawn or extracted yet. The VCO and divider
-rows come from the clean-clone sign-off run of commit 7936860 (`.ci/run`, CI=true,
-empty HOME, 38 minutes on the 8-core machine); the pump, filter and loop have changed since,
-so the model and loop rows come from `signoff sim signoff/ribspur.toml model` and `... loop`
-at tt, ss and ff on the sources of commit d5a0816 (run folders `build/signoff/model1_*` and
-`build/signoff/loop1_*`), and the logic row from `make logic` on commit 8283fb3, whose RTL
-and cases are this commit's. The verdict line of the latest clean-clone run is in the CI
-section below.
+model fitted to schematic block runs; nothing is drawn or extracted yet. Each comes from the
+clean-clone sign-off run of commit 2b0dc21 (`.ci/run`, CI=true, empty HOME, 31.8 minutes on
+the 8-core machine; its verdict line is under CPU time), read from its run folders. The model
+and loop rows were first read in `signoff sim` runs at tt, ss and ff on the same sources,
+which gave the same figures. 23 of the 28 spec rows are met, and the five open are the
+pending rows ref_spur, jitter and the three flow rows.
 
 | row (limit) | tt | ss | ff | run |
 |---|---|---|---|---|
@@ -150,31 +148,28 @@ probe, a pairing re-release and a timeout step (`docs/notes/logic-cold-lock-path
 
 ### CPU time
 
-CPU minutes of each bench in the clean-clone CI run of commit 51b1bcb (03:51 to 04:32, 41
-minutes on the 8-core machine, SIGNOFF OPEN with the same figures as above), from
-`make cpu-report RUN=build/signoff/ribspur` (ngspice's own times where a run records them,
-else the run folder's span). In that commit the model and loop benches of one sign-off run
-shared their block fits. That sharing has since been taken out, and each bench measures its
-own blocks (`docs/notes/ci-cpu-time.md`):
+The clean-clone CI run of commit 2b0dc21 (`.ci/run`, CI=true, empty HOME, 8 cores) took 31.8
+minutes of wall against the specification's aim of 30, and printed `SIGNOFF OPEN ribspur (not
+signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt,
+goals`, with 23 of the 28 spec items met and the five open ones those of `signoff/pending`.
+CPU minutes of each bench, from `make cpu-report RUN=build/signoff/ribspur` (ngspice's own
+times where a run records them, else the run folder's span); each bench measures its own
+blocks (`docs/notes/ci-cpu-time.md`):
 
 | bench | runs | CPU min | wall min | runs timed by wall only |
 |---|---|---|---|---|
-| div | 30 | 28.5 | 28.8 | 0 |
-| logic | 1 | 1.7 | 1.7 | 1 |
-| loop | 3 | 127.7 | 92.5 | 0 |
-| model | 3 | 12.2 | 13.3 | 0 |
-| vco | 3 | 13.4 | 13.4 | 3 |
-| fault logic_release_offset | 1 | 1.8 | 1.8 | 1 |
-| fault lpf_series_r_halved | 1 | 0.2 | 0.2 | 1 |
-| fault checks on a clean copy | 1 | 0.2 | 0.2 | 1 |
-| all | 43 | 185.6 | 151.9 | 7 |
+| div | 30 | 16.0 | 16.2 | 0 |
+| logic | 1 | 1.2 | 1.2 | 1 |
+| loop | 3 | 86.1 | 63.3 | 0 |
+| model | 3 | 12.0 | 13.0 | 0 |
+| vco | 3 | 8.1 | 8.1 | 3 |
+| fault logic_release_offset | 1 | 1.4 | 1.4 | 1 |
+| fault lpf_series_r_halved | 3 | 15.2 | 15.9 | 0 |
+| all | 44 | 140.0 | 119.0 | 5 |
 
-With the test suite's 1 to 2 CPU minutes that is about 187 single-thread minutes, over the
-180 that keep CI inside 120 minutes on a 2-core machine (`ci_cpu_time` in `signoff/pending`).
-The same benches read 171.8 minutes in the run of commit 7936860 and 187.0 in that of
-3094e30, where each bench measured its own blocks as it does again now: the machine's own
-speed moves a run by about a tenth. In that table the lpf fault was still judged by a script
-of its own; it now reruns the model bench's bandwidth row at each corner.
+The spec checks took 25.2 minutes of wall, the loop bench's ten-cycle runs being the longest
+path, and the faults 5.5 after them; `ci_cpu_time` stands in `signoff/pending` while the aim is
+missed.
 
 Rows that are not met yet, and parts not built yet, are listed in `signoff/pending`.
 

@@ -234,5 +234,24 @@ clean-clone run of commit ea15ff8 (8 cores, empty HOME, block fits still shared)
 minutes of wall and 81.6 bench CPU minutes (`make cpu-report`), where the earlier machine
 read 185.6 for the same kind of run; the runs differ by the machine. Without the sharing the
 loop bench fits its own blocks again, about 7 of its CPU minutes at the earlier machine's
-speed. On those figures the aim is met, and `ci_cpu_time` left `signoff/pending`. The wall time and the CPU minutes of each bench of the
-latest clean-clone run are in the README (CPU time).
+speed. On those figures the aim looked met.
+
+The clean-clone run of commit 2b0dc21 (8 cores, empty HOME, 16:49 to 17:21 UTC, with other work
+on the machine reading code but running no simulation) took 31.8 minutes of wall: set-up
+and tests 1.1, the spec checks 25.2, the faults 5.5. `make cpu-report` gave 140.0 bench CPU
+minutes:
+
+| bench | runs | CPU min | wall min |
+|---|---|---|---|
+| loop | 3 | 86.1 | 63.3 |
+| div | 30 | 16.0 | 16.2 |
+| fault lpf_series_r_halved | 3 | 15.2 | 15.9 |
+| model | 3 | 12.0 | 13.0 |
+| vco | 3 | 8.1 | 8.1 |
+| fault logic_release_offset | 1 | 1.4 | 1.4 |
+| logic | 1 | 1.2 | 1.2 |
+
+The loop bench's three corners run side by side, and each corner's ten-cycle run (about 16
+minutes of wall) is the longest path of the spec checks. The faults run after them, and the
+filter fault reruns the model bench at every corner. The aim is missed by 1.8 minutes, and
+`ci_cpu_time` stays in `signoff/pending` with this run.
