@@ -47,17 +47,15 @@ def cycle_charges(data, vdd, c, c1, c2, c_pump, c_vco, cw_vctrl=CW_VCTRL):
         return sum(cap * np.interp(at, t, data[node]) for cap, node in zip(caps, NODES))
 
     period = float(np.median(np.diff(ref)))
+    pairs = [measure.pair_skews(r, f, period) for r, f in zip(r_edges, f_edges)]
     rows = []
     for a, b in zip(ref[:-1], ref[1:]):
         skew = 0.0
-        for r, f in zip(r_edges, f_edges):
-            mine = r[(r >= a) & (r < b)]
-            if mine.size != 1 or f.size == 0:
+        for r, (paired, skews) in zip(r_edges, pairs):
+            mine = skews[(paired >= a) & (paired < b)]
+            if np.count_nonzero((r >= a) & (r < b)) != 1 or mine.size != 1:
                 break
-            nearest = f[np.argmin(np.abs(f - mine[0]))]
-            if abs(nearest - mine[0]) > 0.5 * period:
-                break
-            skew += nearest - mine[0]
+            skew += mine[0]
         else:
             rows.append((a, skew, charge(b) - charge(a)))
     if not rows:
