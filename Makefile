@@ -4,7 +4,7 @@ CONFIG := signoff/ribspur.toml
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PIP_NO_CACHE_DIR := 1
 
-.PHONY: setup test cpu-report loop model vco div div-draws pump-draws logic signoff clean
+.PHONY: setup test cpu-report loop model vco div div-draws pump-draws monitor monitor-draws logic signoff clean
 
 setup: .venv/ready
 
@@ -37,6 +37,15 @@ div-draws: setup
 # summary in build/pump_draws.
 pump-draws: setup
 	$(PYTHON) benches/pump_draws.py --corner $(CORNER)
+
+# The monitor deck, +5 and -5 ps on slave phase 2 against phase 1, at one corner.
+monitor: setup
+	$(PYTHON) benches/monitor.py --corner $(CORNER)
+
+# The monitor deck over thirty mismatch draws on seeds 301 to 330, two runs at once, one
+# folder a draw; summary in build/monitor_draws. CORNER is ss here unless it is given.
+monitor-draws: setup
+	$(PYTHON) benches/monitor_draws.py --corner $(if $(filter command line environment,$(origin CORNER)),$(CORNER),ss)
 
 test: setup
 	$(PYTHON) -m pytest tests -q -p no:cacheprovider

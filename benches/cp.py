@@ -293,7 +293,7 @@ def pfd_run(sim, skew=0.0, cycles=3):
         cp4_line(sim, "xcp", {"vdd": "vdd", "vss": "vss", "upb1": "upb", "upb2": "vdd", "upb3": "vdd",
                               "upb4": "vdd", "dn1": "dn", "dn2": "vss", "dn3": "vss", "dn4": "vss", "ib": "ib",
                               "en": "vdd", "force": "vss", "vsearch": "vsearch", "out": "o", "vz": "o"}),
-        "xmon vdd vss up vss vss vss dn vss vss vss vss vss vss vdd vss sign vmon monitor",
+        "xmon vdd vss up vss vss vss dn vss vss vss vss vss vss vdd vss sign vmon vmb vss monitor",
         "xlk vdd vss up vss vss vss dn vss vss vss vss vss vss vss late lksamp",
         control(f"tran 2p {stop:.6g} 0 10p", f"wrdata {out.name} v(ref) v(fb) v(up) v(upb) v(dn) v(dnb)"),
     ])

@@ -117,10 +117,10 @@ def gain_deck(sim, vctrl, cycles, stop, out_file):
         "ib": "ibcp", "en": "vdd", "force": "vss", "vsearch": "vsearch", "out": "out"}))
     lines.append(instance("lk", "lksamp", netlist, {
         "vdd": "vdd", "vss": "vss", **pfd_outputs, **{f"r{k}": f"r{k}" for k in range(1, PHASES + 1)}}))
-    # the monitor held in reset, its inputs one gate each whatever it does
+    # the monitor held in reset with its clock stopped, its inputs one gate each whatever it does
     lines.append(instance("mon", "monitor", netlist, {
         "vdd": "vdd", "vss": "vss", **pfd_outputs, "sel1": "vss", "sel0": "vss", "swap": "vss", "rst": "vdd",
-        "strobe": "vss"}))
+        "strobe": "vss", "clk": "vss"}))
 
     lines.append("* WIRE LOADS")
     lines.append(wire_loads())

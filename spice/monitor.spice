@@ -1,4 +1,4 @@
-.subckt monitor vdd vss up1 up2 up3 up4 dn1 dn2 dn3 dn4 sel1 sel0 swap rst strobe sign vmon
+.subckt monitor vdd vss up1 up2 up3 up4 dn1 dn2 dn3 dn4 sel1 sel0 swap rst strobe sign vmon vmb clk
 
 * INPUT SWITCHES
 * Each PFD output drives one minimum gate and nothing else, so all four PFDs carry the
@@ -61,11 +61,73 @@ xwa pn swb vmon vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 xwb pn swap vmb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ to cap B
 
 * PUMP BIAS
-* About 15 uA from VDD over a kit resistor, so the gain moves with the corner.
-xrref vdd nbm vss sky130_fd_pr__res_xhigh_po_0p35 l=9 $ about 52k, 15 uA
-xnref nbm nbm vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reference diode
-xnpm pbm nbm vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ into the PMOS diode
-xppm pbm pbm vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ PMOS diode
+* The pump current is Cref Vref fref: a follower holds node x at vref while a switched MIM
+* takes Cref Vx from it every reference cycle. Cref is the same 10 x 10 um unit as caps A
+* and B, so the gain N I dt / C is a ratio of MIMs times Vref fref, with vref a fixed
+* fraction of VDD.
+
+* NON-OVERLAPPING PHASES
+* ph1 is high while clk is high, ph2 while it is low. Each NOR waits for the other phase to
+* fall, and the x-side switch needs its gate 0.6 V above x, which widens the gap further.
+xpck clkn clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ one minimum gate on the reference net
+xnck clkn clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one minimum gate on the reference net
+xpcb clkd clkn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum
+xncb clkd clkn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xpnor1a nor1 clkn vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ NOR, series PMOS twice as wide
+xpnor1b sph1 sph2 nor1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ NOR
+xnnor1a sph1 clkn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ NOR
+xnnor1b sph1 sph2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ NOR
+xpnor2a nor2 clkd vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ NOR
+xpnor2b sph2 sph1 nor2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ NOR
+xnnor2a sph2 clkd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ NOR
+xnnor2b sph2 sph1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ NOR
+
+* SWITCHED REFERENCE
+* Two crefs take turns: each charges to x for half a cycle and empties for the other half,
+* so x sees 1/(2 Cref fref) = 25k and a dip of about 30 mV every half cycle on cx.
+xsa1 scx sph1 sca vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ settles cref in 0.3 ns at ss
+xsa2 sca sph2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties cref
+xsb1 scx sph2 scb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xsa1
+xsb2 scb sph1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xsa2
+xcra sca vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ the unit of caps A and B
+xcrb scb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ the unit of caps A and B
+xcx scx vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=10 mult=10 $ 2 pF reservoir, over the devices
+
+* REFERENCE VOLTAGE
+* The PMOS diode above the follower takes 1.1 V at tt, so x sits low, at 0.2 VDD.
+xrv5 vdd scref vss sky130_fd_pr__res_xhigh_po_0p35 l=97 $ vref at 0.192 VDD, 2.6 uA
+xrv6 scref vss vss sky130_fd_pr__res_xhigh_po_0p35 l=23 $ same width, so the ratio holds over corners
+xcv scref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ holds vref against the pair's gate kicks
+
+* OTA
+* PMOS pair for inputs near 0.36 V, its output driving the follower's gate. At the operating
+* point the follower carries no current, so its gate starts 0.6 V low and the output must
+* slew: 100k of degeneration a side lets the 4 uA tail charge a smaller cg (0.4 pF) at the
+* same loop bandwidth, about 4 MHz against the 200 MHz sampling and the 30 MHz pole at x.
+* The pair sees x through rs and cs.
+xrot pbot vss vss sky130_fd_pr__res_xhigh_po_0p35 l=35 $ about 200k, 4 uA of tail
+xpobt pbot pbot vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail reference
+xpot otail pbot vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail
+xrda otail odega vss sky130_fd_pr__res_xhigh_po_0p35 l=17.5 $ about 100k, degeneration
+xrdb otail odegb vss sky130_fd_pr__res_xhigh_po_0p35 l=17.5 $ about 100k
+xpoa omir scref odega otail sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pair, well on the tail, long against the offset
+xpob fgate scxf odegb otail sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pair, x side
+xnoa omir omir vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load, long, since its drains sit 0.4 V apart
+xnob fgate omir vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load
+xcfg fgate vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=2 mult=2 $ 0.4 pF, dominant pole
+xrs scx scxf vss sky130_fd_pr__res_xhigh_po_0p35 l=17.5 $ about 100k
+xcs scxf vss sky130_fd_pr__cap_mim_m3_1 w=10 l=5 $ 10 ns with rs
+
+* FOLLOWER AND MIRRORS
+* The follower carries the reference current up into the PMOS diode d. Its current comes in
+* spikes after each ph1, so the mirror gates take d through rf and cf.
+xnf pdio fgate scx vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower, weak inversion for speed
+xppm pdio pdio vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.5 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ PMOS diode, the source and xpmr are 1.25 times
+xcd pdio vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=2 mult=2 $ 0.4 pF, first filter pole
+xrf pdio pbm vss sky130_fd_pr__res_xhigh_po_0p35 l=17.5 $ about 100k
+xcf pbm vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=2 mult=2 $ 40 ns with rf
+xpmr nbm pbm vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ into the NMOS diode
+xnref nbm nbm vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NMOS diode, as the sink
 
 * PUMP
 * Every switch between src and pn is an NMOS, so pn is held near 0.28 VDD; at VDD/2 the
@@ -90,14 +152,67 @@ xrv4 vgp vss vss sky130_fd_pr__res_xhigh_po_0p35 l=15.5 $ about 90k, PMOS clamp 
 xra vcm rst vmon vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ reset A
 xrb vcm rst vmb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice xra, see above
 
+* PREAMPLIFIER BIAS
+* The tails come from VDD - Vsg over a resistor of the loads' kind, so the loads' drop, the
+* output level and the gain hold over process and temperature.
+xpzd pz pz vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode, 2.4 uA
+xrz pz vss vss sky130_fd_pr__res_xhigh_po_0p35 l=40 $ about 300k
+
+* PREAMPLIFIER STAGE 1
+* Resistor-loaded low-Vt PMOS pair at the reset level. It stays on, so vmon and vmb carry
+* its gate load all the time, about 15 fF a side and equal on both caps.
+xpt1 t1 pz vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 10 uA
+xp1a d1a vmon t1 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ offset stored; L for output resistance
+xp1b d1b vmb t1 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ offset stored
+xrl1a d1a vss vss sky130_fd_pr__res_xhigh_po_0p35 l=13 $ about 96k, 0.5 V
+xrl1b d1b vss vss sky130_fd_pr__res_xhigh_po_0p35 l=13 $ about 96k
+xc1a d1a g2a sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 72 fF, 6 ns with the load while zeroing
+xc1b d1b g2b sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 72 fF
+
+* PREAMPLIFIER STAGE 2
+xpt2 t2 pz vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 10 uA
+xp2a d2a g2a t2 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as stage 1
+xp2b d2b g2b t2 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as stage 1
+xrl2a d2a vss vss sky130_fd_pr__res_xhigh_po_0p35 l=13 $ about 96k
+xrl2b d2b vss vss sky130_fd_pr__res_xhigh_po_0p35 l=13 $ about 96k
+xc2a d2a g3a sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 72 fF
+xc2b d2b g3b sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 72 fF
+
+* PREAMPLIFIER STAGE 3
+* Three inverting stages: the coupling caps cross, so that ga follows vmon.
+xpt3 t3 pz vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 10 uA
+xp3a d3a g3a t3 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as stage 1
+xp3b d3b g3b t3 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as stage 1
+xrl3a d3a vss vss sky130_fd_pr__res_xhigh_po_0p35 l=13 $ about 96k
+xrl3b d3b vss vss sky130_fd_pr__res_xhigh_po_0p35 l=13 $ about 96k
+xc3a d3a gb sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 72 fF, three times the latch's gate
+xc3b d3b ga sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 72 fF
+
+* AUTO-ZERO
+* While rst holds vmon and vmb at vcm, these switches hold each stage input behind its
+* coupling cap at vaz, so the cap stores that stage's output offset. They open on the same
+* edge as xra and xrb, and stage 1 takes nanoseconds to follow the step that the release
+* leaves on vmon - vmb, so that step stays in the result, as the swap needs.
+* vaz has its own divider: tied to vcm, the charge these nodes bring back from a strobe kept
+* vcm moving at the release, and xra and xrb, of unequal size, followed it unequally.
+xraz1 vdd vaz vss sky130_fd_pr__res_xhigh_po_0p35 l=100 $ about 740k
+xraz2 vaz vss vss sky130_fd_pr__res_xhigh_po_0p35 l=40 $ about 300k, vaz near vcm, 1.7 uA
+xz2a g2a rst vaz vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum charge, matched pair
+xz2b g2b rst vaz vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matched pair
+xz3a g3a rst vaz vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matched pair
+xz3b g3b rst vaz vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matched pair
+xzla ga rst vaz vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matched pair
+xzlb gb rst vaz vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matched pair
+
 * COMPARATOR
-* PMOS-input StrongARM latch, for inputs near 0.28 VDD; evaluates while strobe is high.
-* ob rises when vmon is above vmb, that is when PFD k saw more up than PFD k-1.
+* PMOS-input StrongARM latch on the preamplifier's stored outputs, which sit at vaz while
+* zeroing; evaluates while strobe is high. ga follows vmon, so ob rises when vmon is above
+* vmb, that is when PFD k saw more up than PFD k-1.
 xpsb stbb strobe vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ static control
 xnsb stbb strobe vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ static control
 xpt tl stbb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail
-xpia xa vmon tl vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ input pair, low offset
-xpib xb vmb tl vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ input pair
+xpia xa ga tl vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ input pair, offset divided by the preamplifier
+xpib xb gb tl vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ input pair
 xpla oa ob xa vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ latch
 xplb ob oa xb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ latch
 xnla oa ob vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ latch

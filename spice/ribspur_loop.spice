@@ -32,7 +32,7 @@ xpfd3 vdd_pump vss r3 f3 up3 upb3 dn3 dnb3 pfd_rst3 pfd
 xpfd4 vdd_pump vss r4 f4 up4 upb4 dn4 dnb4 pfd_rst4 pfd
 xlksamp vdd_pump vss up1 up2 up3 up4 dn1 dn2 dn3 dn4 r1 r2 r3 r4 late lksamp
 xmon vdd_mon vss up1 up2 up3 up4 dn1 dn2 dn3 dn4 mon_sel1 mon_sel0 mon_swap mon_rst mon_strobe
-+ mon_sign vmon monitor
++ mon_sign vmon mon_vmb ref monitor
 
 * PUMP AND FILTER
 xcp vdd_pump vss upb1 upb2 upb3 upb4 dn1 dn2 dn3 dn4 ib_cp pump_en force vsearch cp_out vz cp4
@@ -41,6 +41,7 @@ xlpf cp_out vctrl vz vss lpf
 * WIRE LOADS
 * Estimates from the floorplan at 0.2 fF/um; each goes once its block is drawn.
 cw_ref ref vss 40f $ 200 um, pad side to both line inputs
+cw_ref_mon ref vss 20f $ 100 um on to the monitor's clock, beside the PFDs
 cw_vdl vdl vss 60f $ 300 um, shared by both lines
 cw_cp_out cp_out vss 20f $ 100 um, pump to filter
 cw_r1 r1 vss 12f $ 60 um, phase buffer to PFD and lock sampler

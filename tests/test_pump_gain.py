@@ -17,7 +17,7 @@ CELLS = """\
 .ends cp4
 .subckt lksamp vdd vss up1 up2 up3 up4 dn1 dn2 dn3 dn4 r1 r2 r3 r4 late
 .ends lksamp
-.subckt monitor vdd vss up1 up2 up3 up4 dn1 dn2 dn3 dn4 sel1 sel0 swap rst strobe sign vmon
+.subckt monitor vdd vss up1 up2 up3 up4 dn1 dn2 dn3 dn4 sel1 sel0 swap rst strobe sign vmon vmb clk
 .ends monitor
 """
 
@@ -173,7 +173,7 @@ def test_deck_holds_out_at_the_lock_point_and_loads_every_pfd_output(tmp_path):
     assert "xcp vdd vss upb1 upb2 upb3 upb4 dn1 dn2 dn3 dn4 ibcp vdd vss vsearch out cp_vz cp4" in deck
     assert "xbias vdd vss vdd vsearch ibcp" in deck and "iib" not in deck
     assert "xlk vdd vss up1 up2 up3 up4 dn1 dn2 dn3 dn4 r1 r2 r3 r4 lk_late lksamp" in deck
-    assert "xmon vdd vss up1 up2 up3 up4 dn1 dn2 dn3 dn4 vss vss vss vdd vss mon_sign mon_vmon monitor" in deck
+    assert "xmon vdd vss up1 up2 up3 up4 dn1 dn2 dn3 dn4 vss vss vss vdd vss mon_sign mon_vmon mon_vmb vss monitor" in deck
     for net in ("r1", "f4", "upb2", "dn3", "up4"):
         assert re.search(rf"^cw_{net} {net} vss \d+f$", deck, re.MULTILINE), net
 

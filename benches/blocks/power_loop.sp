@@ -78,13 +78,14 @@ xpfd2 vdd_pfd 0 r2 f2 up2 upb2 dn2 dnb2 pfd_rst pfd
 xpfd3 vdd_pfd 0 r3 f3 up3 upb3 dn3 dnb3 pfd_rst pfd
 xpfd4 vdd_pfd 0 r4 f4 up4 upb4 dn4 dnb4 pfd_rst pfd
 xlksamp vdd_lksamp 0 up1 up2 up3 up4 dn1 dn2 dn3 dn4 r1 r2 r3 r4 late lksamp
-xmon vdd_mon 0 up1 up2 up3 up4 dn1 dn2 dn3 dn4 sel1 sel0 swap mon_rst strobe sign vmon monitor
+xmon vdd_mon 0 up1 up2 up3 up4 dn1 dn2 dn3 dn4 sel1 sel0 swap mon_rst strobe sign vmon vmb ref monitor
 xcp vdd_cp 0 upb1 upb2 upb3 upb4 dn1 dn2 dn3 dn4 ib_cp pump_en force vsearch vctrl vctrl cp4
 clate late 0 5f
 csign sign 0 5f
 
 * WIRE LOADS OF THE TOP LEVEL
 cw_ref ref 0 40f
+cw_ref_mon ref 0 20f
 cw_fb fb 0 40f
 cw_vdl vdl 0 60f
 cw_r1 r1 0 12f

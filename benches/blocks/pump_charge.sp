@@ -43,7 +43,7 @@ xpfd2 vdd vss r2 f2 up2 upb2 dn2 dnb2 prst pfd
 xpfd3 vdd vss r3 f3 up3 upb3 dn3 dnb3 prst pfd
 xpfd4 vdd vss r4 f4 up4 upb4 dn4 dnb4 prst pfd
 xcp vdd vss upb1 upb2 upb3 upb4 dn1 dn2 dn3 dn4 ib vdd vss vsearch o o cp4
-xmon vdd vss up1 up2 up3 up4 dn1 dn2 dn3 dn4 vss vss vss vdd vss sign vmon monitor
+xmon vdd vss up1 up2 up3 up4 dn1 dn2 dn3 dn4 vss vss vss vdd vss sign vmon vmb vss monitor
 xlk vdd vss up1 up2 up3 up4 dn1 dn2 dn3 dn4 r1 r2 r3 r4 late lksamp
 
 * WIRE LOADS

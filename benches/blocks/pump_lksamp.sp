@@ -58,7 +58,7 @@ clate late vss 5f
 
 * PFD LOADS
 xcp vdd vss upb1 upb2 upb3 upb4 dn1 dn2 dn3 dn4 ib vdd vss vss o o cp4
-xmon vdd vss up1 up2 up3 up4 dn1 dn2 dn3 dn4 vss vss vss vdd vss sign vmon monitor
+xmon vdd vss up1 up2 up3 up4 dn1 dn2 dn3 dn4 vss vss vss vdd vss sign vmon vmb vss monitor
 cwu1 upb1 vss 20f
 cwu2 upb2 vss 20f
 cwu3 upb3 vss 20f

@@ -1,0 +1,159 @@
+import random
+from pathlib import Path
+
+import pytest
+
+import monitor_offset
+from model import coldlock
+
+CASES = Path(__file__).resolve().parent / "cases"
+VDD = 1.8
+
+
+def bisect(offset_mv, span_mv=30.0, trials=14, high_when_above=True):
+    """Trials of a comparator that turns high above `offset_mv`, taken as the bench's bisection takes them."""
+    low, high, found = -span_mv, span_mv, []
+    for _ in range(trials):
+        mid = 0.5 * (low + high)
+        reads_high = (mid > offset_mv) == high_when_above
+        found.append((mid, reads_high))
+        if reads_high:
+            high = mid
+        else:
+            low = mid
+    return found
+
+
+def log_text(lines):
+    return "\n".join(["Circuit: monitor", "Doing analysis at TEMP = 27.000000", *lines, "ngspice-45 done"])
+
+
+# THRESHOLD
+def test_threshold_finds_a_known_offset():
+    middle, gap = monitor_offset.threshold(bisect(0.37))
+    assert middle == pytest.approx(0.37, abs=gap)
+    assert gap < 0.01
+
+
+def test_threshold_finds_a_negative_offset():
+    middle, gap = monitor_offset.threshold(bisect(-2.4))
+    assert middle == pytest.approx(-2.4, abs=gap) and gap < 0.01
+
+
+def test_threshold_does_not_depend_on_the_order_of_the_trials():
+    trials = bisect(1.25)
+    shuffled = trials[:]
+    random.Random(3).shuffle(shuffled)
+    assert monitor_offset.threshold(shuffled) == monitor_offset.threshold(trials)
+    assert monitor_offset.threshold(trials[::-1]) == monitor_offset.threshold(trials)
+
+
+def test_threshold_refuses_a_swapped_sign():
+    with pytest.raises(ValueError, match="monotone"):
+        monitor_offset.threshold([(-1.0, True), (1.0, False)])
+    with pytest.raises(ValueError):
+        monitor_offset.threshold(bisect(0.5, high_when_above=False))
+
+
+def test_threshold_needs_both_levels():
+    with pytest.raises(ValueError, match="bracket"):
+        monitor_offset.threshold([(0.1, True), (0.2, True)])
+    with pytest.raises(ValueError, match="bracket"):
+        monitor_offset.threshold([(-0.1, False)])
+    with pytest.raises(ValueError):
+        monitor_offset.threshold([])
+
+
+# LOG
+def test_parse_trials_reads_sides_signs_and_current():
+    text = log_text(["trial 1 -4.500000e-01 -1.2e+01 1.79e+00 -5.0e-05",
+                     "trial 1 4.500000e-01 1.2e+01 3.0e-03 -5.1e-05",
+                     "trial -1 0.0 0.31 1.8 -5.2e-05"])
+    sides, current = monitor_offset.parse_trials(text, VDD)
+    assert sides == {1: [(-12.0, True), (12.0, False)], -1: [(0.31, True)]}
+    assert current == pytest.approx(50e-6)
+
+
+def test_parse_trials_refuses_a_garbled_line():
+    with pytest.raises(ValueError, match="garbled"):
+        monitor_offset.parse_trials(log_text(["trial 1 0.1 nonsense 1.8 -5e-05"]), VDD)
+    with pytest.raises(ValueError, match="garbled"):
+        monitor_offset.parse_trials(log_text(["trial 1 0.1 0.2"]), VDD)
+
+
+def test_parse_trials_refuses_a_log_without_trials():
+    with pytest.raises(ValueError, match="no trial"):
+        monitor_offset.parse_trials(log_text([]), VDD)
+
+
+# FIGURES OF A DRAW
+def test_draw_figures_average_the_two_sides():
+    figures = monitor_offset.draw_figures({1: bisect(0.30), -1: bisect(0.10)}, 40e-6, VDD)
+    assert figures["offset_mv"] == pytest.approx(0.20, abs=0.005)
+    assert figures["side_mv"] == pytest.approx(0.20, abs=0.005)
+    assert figures["power_uw"] == pytest.approx(72.0)
+
+
+def test_draw_figures_keep_the_sign_of_the_side_difference():
+    figures = monitor_offset.draw_figures({1: bisect(0.10), -1: bisect(0.30)}, 40e-6, VDD)
+    assert figures["side_mv"] == pytest.approx(-0.20, abs=0.005)
+
+
+def test_draw_figures_need_both_sides():
+    with pytest.raises(ValueError, match="both latch sides"):
+        monitor_offset.draw_figures({1: bisect(0.3)}, 40e-6, VDD)
+
+
+# SUMMARY
+def draw(offset, side=0.0):
+    return {"offset_mv": offset, "side_mv": side, "gap_mv": 0.004, "power_uw": 180.0}
+
+
+def test_summary_of_known_draws():
+    totals = monitor_offset.summary({301: draw(0.1), 302: draw(-0.3), 303: draw(0.2)})
+    assert totals["offset_mean_mv"] == pytest.approx(0.0)
+    assert totals["offset_sigma_mv"] == pytest.approx(0.26457513, rel=1e-6)
+    assert totals["offset_worst_mv"] == pytest.approx(-0.3)
+
+
+def test_summary_worst_in_both_orders():
+    assert monitor_offset.summary({1: draw(-0.3), 2: draw(0.2)})["offset_worst_mv"] == pytest.approx(-0.3)
+    assert monitor_offset.summary({1: draw(0.2), 2: draw(-0.3)})["offset_worst_mv"] == pytest.approx(-0.3)
+    assert monitor_offset.summary({1: draw(0.3), 2: draw(-0.2)})["offset_worst_mv"] == pytest.approx(0.3)
+    assert monitor_offset.summary({1: draw(0, 0.05), 2: draw(0, -0.07)})["side_worst_mv"] == pytest.approx(-0.07)
+
+
+def test_summary_needs_two_draws():
+    with pytest.raises(ValueError):
+        monitor_offset.summary({301: draw(0.1)})
+
+
+# SCHEDULE
+def test_schedule_follows_the_logic():
+    times = monitor_offset.schedule(coldlock.read_package())
+    reset = (coldlock.SIGN_WAIT_CYCLES + coldlock.read_package()["TRIM_SETTLE_CYCLES"]) * 10e-9
+    assert times["release"] - times["pre_end"] == pytest.approx(reset)
+    assert times["strobe"] - times["release"] == pytest.approx(coldlock.read_package()["TRIM_INTEGRATE_CYCLES"] * 10e-9)
+    assert times["swap"] - times["release"] == pytest.approx(0.5 * (times["strobe"] - times["release"]))
+    assert times["release"] < times["preset"] < times["swap"] < times["sample"] < times["strobe"] < times["read"]
+
+
+def test_schedule_reads_other_counts():
+    counts = coldlock.read_package(CASES / "ribspur_pkg_made_up.sv")
+    times = monitor_offset.schedule(counts, reset_cycles=4)
+    assert times["release"] - times["pre_end"] == pytest.approx(40e-9)
+    assert times["strobe"] - times["release"] == pytest.approx(180e-9)
+
+
+def test_schedule_refuses_an_odd_integration():
+    with pytest.raises(ValueError, match="even"):
+        monitor_offset.schedule({"TRIM_SETTLE_CYCLES": 4, "TRIM_INTEGRATE_CYCLES": 15})
+    with pytest.raises(KeyError):
+        monitor_offset.schedule({"TRIM_SETTLE_CYCLES": 4})
+
+
+def test_step_points_toggle_from_the_first_level():
+    points = monitor_offset.step_points(True, [5e-9, 35e-9])
+    assert [value for _, value in points] == ["{vdd}", "{vdd}", "0", "0", "{vdd}"]
+    with pytest.raises(ValueError, match="order"):
+        monitor_offset.step_points(False, [35e-9, 5e-9])

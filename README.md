@@ -188,7 +188,9 @@ Both build a Python environment in `.venv` from `requirements.txt` (numpy, scipy
 matplotlib, pytest, cocotb). `make vco`, `make div`, `make model` run those benches at
 `CORNER=tt|ss|ff`, `make logic` runs the logic bench (Icarus Verilog 13 on the PATH),
 `make div-draws` runs the divider on 30 own mismatch seeds, `make pump-draws` the pump's
-up/down ratio on 30 (seeds 201 to 230), `benches/loop_charge.py` reads the pump's charge a
+up/down ratio on 30 (seeds 201 to 230), `make monitor` runs the monitor deck (+5 and -5 ps on
+slave phase 2) at `CORNER`, `make monitor-draws` runs it on 30 own seeds (301 to 330, ss unless
+`CORNER` is given), `benches/loop_charge.py` reads the pump's charge a
 cycle against skew from a loop bench run folder, and
 `make cpu-report RUN=build/signoff/ribspur` prints the CPU minutes of each bench of a sign-off
 run.

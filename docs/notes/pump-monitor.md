@@ -2,7 +2,8 @@
 
 The monitor compares the net pulse of PFD k (up width minus dn width) with that of PFD k-1
 and reports the sign. It sits in the loop deck so that all four PFDs carry its load, but the
-loop does not use its output yet. It has 68 MOSFETs.
+loop does not use its output yet. It had 68 MOSFETs; with the switched-capacitor reference it
+has 91.
 
 ## What it does
 
@@ -25,11 +26,14 @@ loop does not use its output yet. It has 68 MOSFETs.
 - `rst` high ties both caps to the 0.28 VDD tap of a resistor ladder. The reset switch on
   cap B is twice that on cap A, which offsets the charge the swap leaves on the caps
   (`pump-monitor-swap-charge.md`).
+- Three preamplifier stages, zeroed while `rst` is high, lie between the caps and the
+  comparator and divide its offset by about 100 (`monitor-comparator-autozero.md`).
 - `strobe` high fires a PMOS-input StrongARM comparator (vmon against vmb) whose outputs set
   a latch through one NMOS gate each; `sign` is high when vmon is above vmb, that is when PFD
   k saw more up than PFD k-1 (f_k late against f_(k-1)). `sign` holds after `strobe` falls.
-- The pump current is VDD over a `res_xhigh_po` into a diode, so the gain moves with the
-  corner; the switched-capacitor reference of the plan is not built.
+- The pump current comes from a switched-capacitor reference clocked by `clk`, so it is a
+  ratio of MIMs times Vref fref (`monitor-gain-reference.md`). It starts from zero and needs
+  about 0.8 us of clock. `vmb` is a port.
 
 ## Changes from the first cut
 
