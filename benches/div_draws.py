@@ -3,11 +3,11 @@ import argparse
 import math
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import draws as runner  # noqa: E402
 from spicerun import Sim  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -103,43 +103,26 @@ def run_one(corner, seed):
     command = [sys.executable, str(ROOT / "benches" / "div.py"), "--corner", corner, "--seed", str(seed)]
     proc = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if proc.returncode != 0:
-        raise RuntimeError(f"seed {seed}: {proc.stderr.strip()}")
+        raise RuntimeError(proc.stderr.strip())
     return parse_figures(proc.stdout)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="div bench over fixed mismatch seeds of our own")
-    parser.add_argument("--corner", default="tt", choices=("tt", "ss", "ff"))
-    parser.add_argument("--first", type=int, default=SEEDS.start)
-    parser.add_argument("--count", type=int, default=len(SEEDS))
-    parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at once, one thread each")
-    parser.add_argument("--out", default=str(ROOT / "build" / "div_draws"))
+    runner.seed_arguments(parser, SEEDS, ROOT / "build" / "div_draws", corner="tt", jobs=3)
     args = parser.parse_args(argv)
     seeds = list(range(args.first, args.first + args.count))
 
     # The header and the cell netlist are written here, before the runs start in parallel.
     Sim("div", args.corner)
-    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        futures = {seed: pool.submit(run_one, args.corner, seed) for seed in seeds}
-    draws, failed = {}, []
-    for seed, future in futures.items():
-        try:
-            draws[seed] = future.result()
-        except (RuntimeError, ValueError) as error:
-            failed.append(str(error))
+    draws, failed = runner.run(seeds, lambda seed: run_one(args.corner, seed), args.jobs, (RuntimeError, ValueError))
     if failed:
         print("div draws failed: " + "; ".join(failed), file=sys.stderr)
         return 1
-    try:
-        summary = summarize(draws)
-    except ValueError as error:
-        print(f"div draws failed: {error}", file=sys.stderr)
+    summary = runner.summarize("div draws", summarize, draws)
+    if summary is None:
         return 1
-    text = report(args.corner, draws, summary)
-    out = Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
-    (out / f"{args.corner}.txt").write_text(text)
-    print(text, end="")
+    runner.publish(args.out, args.corner, report(args.corner, draws, summary))
     return 0
 
 

@@ -1,8 +1,6 @@
 import argparse
 import json
-import math
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -10,6 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import corners  # noqa: E402
+import draws as runner  # noqa: E402
 import monitor  # noqa: E402
 from spicerun import Sim, SimulationError  # noqa: E402
 
@@ -104,11 +103,7 @@ def report(corner, draws, figures):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="monitor deck over mismatch draws of our own seeds")
-    parser.add_argument("--corner", default="ss", choices=("tt", "ss", "ff"))
-    parser.add_argument("--first", type=int, default=SEEDS.start)
-    parser.add_argument("--count", type=int, default=len(SEEDS))
-    parser.add_argument("--jobs", type=int, default=2, help="draws at once, one ngspice thread each")
-    parser.add_argument("--out", default=str(ROOT / "build" / "monitor_draws"))
+    runner.seed_arguments(parser, SEEDS, ROOT / "build" / "monitor_draws")
     parser.add_argument("--step", type=float, default=DRAW_STEP, help="largest time step (s)")
     args = parser.parse_args(argv)
     monitor.STEP = args.step
@@ -116,31 +111,18 @@ def main(argv=None):
 
     # The cell netlist is written here, before the runs start in parallel.
     Sim("monitor_draws", args.corner)
-    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        futures = {seed: pool.submit(run_one, args.corner, seed, args.out) for seed in seeds}
-    draws, failed = {}, []
-    for seed, future in futures.items():
-        try:
-            draws[seed] = future.result()
-        except (SimulationError, ValueError, FileNotFoundError) as error:
-            failed.append(f"seed {seed}: {error}")
+    results, failed = runner.run(seeds, lambda seed: run_one(args.corner, seed, args.out), args.jobs,
+                                (SimulationError, ValueError, FileNotFoundError))
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     (out / f"{args.corner}_failed.txt").unlink(missing_ok=True)
     if failed:
         (out / f"{args.corner}_failed.txt").write_text("\n".join(failed) + "\n")
         print("monitor draws failed: " + "; ".join(failed), file=sys.stderr)
-    try:
-        figures = summary(draws)
-    except ValueError as error:
-        print(f"monitor draws failed: {error}", file=sys.stderr)
+    figures = runner.summarize("monitor draws", summary, results)
+    if figures is None:
         return 1
-    if not all(math.isfinite(value) for value in figures.values()):
-        print("monitor draws failed: a summary figure is not finite", file=sys.stderr)
-        return 1
-    text = report(args.corner, draws, figures) + "".join(f"failed {line}\n" for line in failed)
-    (out / f"{args.corner}.txt").write_text(text)
-    print(text, end="")
+    runner.publish(out, args.corner, report(args.corner, results, figures) + "".join(f"failed {line}\n" for line in failed))
     if failed:
         return 1
     return 0

@@ -3,7 +3,6 @@ import argparse
 import math
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -13,6 +12,7 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent))
 
 import corners  # noqa: E402
+import draws as runner  # noqa: E402
 from model import coldlock  # noqa: E402
 from spicerun import Sim, SimulationError, control, instance_line  # noqa: E402
 
@@ -264,15 +264,11 @@ def report(corner, monitor, reset_cycles, draws, totals):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="monitor comparator offset over mismatch seeds of our own")
-    parser.add_argument("--corner", default="tt", choices=tuple(corners.CORNERS))
-    parser.add_argument("--first", type=int, default=SEEDS.start)
-    parser.add_argument("--count", type=int, default=len(SEEDS))
-    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once, one thread each")
+    runner.seed_arguments(parser, SEEDS, ROOT / "build" / "monitor_offset", corner="tt", corners=tuple(corners.CORNERS))
     parser.add_argument("--monitor", default=str(MONITOR), help="monitor netlist to measure")
     parser.add_argument("--reset-cycles", type=int, default=None, help="rst high after a strobe (the logic's by default)")
     parser.add_argument("--trials", type=int, default=TRIALS, help="bisection steps a latch side")
     parser.add_argument("--span", type=float, default=SPAN_VOLTS, help="preset source bisected over +-SPAN (V)")
-    parser.add_argument("--out", default=str(ROOT / "build" / "monitor_offset"))
     args = parser.parse_args(argv)
     seeds = list(range(args.first, args.first + args.count))
     out = Path(args.out).resolve()
@@ -280,27 +276,16 @@ def main(argv=None):
 
     # The cell netlist of the work folder is written here, before the runs start in parallel.
     Sim("monitor_offset", args.corner)
-    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        futures = {seed: pool.submit(run_one, args.corner, seed, out, args.monitor, reset_cycles, args.trials, args.span)
-                   for seed in seeds}
-    draws, failed = {}, []
-    for seed, future in futures.items():
-        try:
-            draws[seed] = future.result()
-        except (SimulationError, ValueError, KeyError, FileNotFoundError) as error:
-            failed.append(f"seed {seed}: {error}")
+    draws, failed = runner.run(
+        seeds, lambda seed: run_one(args.corner, seed, out, args.monitor, reset_cycles, args.trials, args.span),
+        args.jobs, (SimulationError, ValueError, KeyError, FileNotFoundError))
     if failed:
         print("monitor offset failed: " + "; ".join(failed), file=sys.stderr)
         return 1
-    try:
-        totals = summary(draws)
-    except ValueError as error:
-        print(f"monitor offset failed: {error}", file=sys.stderr)
+    totals = runner.summarize("monitor offset", summary, draws)
+    if totals is None:
         return 1
-    text = report(args.corner, args.monitor, reset_cycles, draws, totals)
-    out.mkdir(parents=True, exist_ok=True)
-    (out / f"{args.corner}.txt").write_text(text)
-    print(text, end="")
+    runner.publish(out, args.corner, report(args.corner, args.monitor, reset_cycles, draws, totals))
     return 0
 
 

@@ -1,14 +1,13 @@
 """Up/dn ratio of the pump under mismatch, on fixed seeds of our own, with a summary."""
 import argparse
-import math
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import corners  # noqa: E402
 import cp  # noqa: E402
+import draws as runner  # noqa: E402
 from spicerun import Sim, SimulationError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -42,40 +41,21 @@ def report(corner, draws, summary):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="pump up/dn ratio over fixed mismatch seeds of our own")
-    parser.add_argument("--corner", default="ss", choices=("tt", "ss", "ff"))
-    parser.add_argument("--first", type=int, default=SEEDS.start)
-    parser.add_argument("--count", type=int, default=len(SEEDS))
-    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once, one thread each")
-    parser.add_argument("--out", default=str(ROOT / "build" / "pump_draws"))
+    runner.seed_arguments(parser, SEEDS, ROOT / "build" / "pump_draws")
     args = parser.parse_args(argv)
     seeds = list(range(args.first, args.first + args.count))
 
     # The cell netlist is written here, before the runs start in parallel.
     Sim("pump_draws", args.corner)
-    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        futures = {seed: pool.submit(run_one, args.corner, seed) for seed in seeds}
-    draws, failed = {}, []
-    for seed, future in futures.items():
-        try:
-            draws[seed] = future.result()
-        except (SimulationError, ValueError, FileNotFoundError) as error:
-            failed.append(f"seed {seed}: {error}")
+    draws, failed = runner.run(seeds, lambda seed: run_one(args.corner, seed), args.jobs,
+                               (SimulationError, ValueError, FileNotFoundError))
     if failed:
         print("pump draws failed: " + "; ".join(failed), file=sys.stderr)
         return 1
-    try:
-        summary = cp.ratio_summary(draws)
-    except ValueError as error:
-        print(f"pump draws failed: {error}", file=sys.stderr)
+    summary = runner.summarize("pump draws", cp.ratio_summary, draws)
+    if summary is None:
         return 1
-    if not all(math.isfinite(value) for value in summary.values()):
-        print("pump draws failed: a summary figure is not finite", file=sys.stderr)
-        return 1
-    text = report(args.corner, draws, summary)
-    out = Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
-    (out / f"{args.corner}.txt").write_text(text)
-    print(text, end="")
+    runner.publish(args.out, args.corner, report(args.corner, draws, summary))
     return 0
 
 

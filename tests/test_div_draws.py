@@ -96,7 +96,7 @@ def test_report_lists_every_draw():
 
 def test_failed_run_fails_the_draws(monkeypatch, tmp_path, capsys):
     def fail(corner, seed):
-        raise RuntimeError(f"seed {seed}: div bench failed")
+        raise RuntimeError("div bench failed")
 
     monkeypatch.setattr(div_draws, "run_one", fail)
     monkeypatch.setattr(div_draws, "Sim", lambda bench, corner: None)
