@@ -116,10 +116,7 @@ def main(argv=None):
     # The header and the cell netlist are written here, before the runs start in parallel.
     Sim("div", args.corner)
     draws, failed = runner.run(seeds, lambda seed: run_one(args.corner, seed), args.jobs, (RuntimeError, ValueError))
-    if failed:
-        print("div draws failed: " + "; ".join(failed), file=sys.stderr)
-        return 1
-    summary = runner.summarize("div draws", summarize, draws)
+    summary = runner.summarize("div draws", summarize, draws, failed)
     if summary is None:
         return 1
     runner.publish(args.out, args.corner, report(args.corner, draws, summary))

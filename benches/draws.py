@@ -32,8 +32,11 @@ def run(seeds, one, jobs, errors):
     return results, failed
 
 
-def summarize(label, summary, results):
-    """summary(results), or None with the reason on stderr when it fails or gives a figure that is not finite."""
+def summarize(label, summary, results, failed=()):
+    """summary(results), or None with the reason on stderr when a seed failed, the summary fails or a figure is not finite."""
+    if failed:
+        print(f"{label} failed: " + "; ".join(failed), file=sys.stderr)
+        return None
     try:
         figures = summary(results)
     except ValueError as error:

@@ -279,10 +279,7 @@ def main(argv=None):
     draws, failed = runner.run(
         seeds, lambda seed: run_one(args.corner, seed, out, args.monitor, reset_cycles, args.trials, args.span),
         args.jobs, (SimulationError, ValueError, KeyError, FileNotFoundError))
-    if failed:
-        print("monitor offset failed: " + "; ".join(failed), file=sys.stderr)
-        return 1
-    totals = runner.summarize("monitor offset", summary, draws)
+    totals = runner.summarize("monitor offset", summary, draws, failed)
     if totals is None:
         return 1
     runner.publish(out, args.corner, report(args.corner, args.monitor, reset_cycles, draws, totals))

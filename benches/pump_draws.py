@@ -49,10 +49,7 @@ def main(argv=None):
     Sim("pump_draws", args.corner)
     draws, failed = runner.run(seeds, lambda seed: run_one(args.corner, seed), args.jobs,
                                (SimulationError, ValueError, FileNotFoundError))
-    if failed:
-        print("pump draws failed: " + "; ".join(failed), file=sys.stderr)
-        return 1
-    summary = runner.summarize("pump draws", cp.ratio_summary, draws)
+    summary = runner.summarize("pump draws", cp.ratio_summary, draws, failed)
     if summary is None:
         return 1
     runner.publish(args.out, args.corner, report(args.corner, draws, summary))

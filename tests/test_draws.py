@@ -72,3 +72,8 @@ def test_seed_arguments():
     assert (args.corner, args.first, args.count, args.jobs, args.out) == ("tt", 301, 30, 3, "out")
     with pytest.raises(SystemExit):
         parser.parse_args(["--corner", "nokit"])
+
+
+def test_summarize_fails_when_a_seed_failed(capsys):
+    assert draws.summarize("pump draws", lambda r: {"mean": 1.0}, {1: 0}, ["seed 2: no crossing"]) is None
+    assert "seed 2: no crossing" in capsys.readouterr().err
