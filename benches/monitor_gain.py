@@ -246,7 +246,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", choices=sorted(corners.CORNERS))
     parser.add_argument("--vdd", type=float, help="supply in place of the corner's (V)")
-    parser.add_argument("--reset-cycles", type=int, default=80, help="reference cycles in reset before the first half")
+    parser.add_argument("--reset-cycles", type=int, default=20,
+                        help="reference cycles in reset before the first half; the pump current settles in 15")
     parser.add_argument("--monitor", help="a monitor cell file in place of spice/monitor.spice")
     parser.add_argument("--out", required=True, help="run folder")
     parser.add_argument("--gain", type=float, help="gain (mV/ps) at which to read back the sizes of the skews")

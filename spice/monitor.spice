@@ -94,38 +94,45 @@ xcrb scb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ the unit of caps A and B
 xcx scx vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=10 mult=10 $ 2 pF reservoir, over the devices
 
 * REFERENCE VOLTAGE
-* The PMOS diode above the follower takes 1.1 V at tt, so x sits low, at 0.2 VDD.
-xrv5 vdd scref vss sky130_fd_pr__res_xhigh_po_0p35 l=97 $ vref at 0.192 VDD, 2.6 uA
-xrv6 scref vss vss sky130_fd_pr__res_xhigh_po_0p35 l=23 $ same width, so the ratio holds over corners
-xcv scref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ holds vref against the pair's gate kicks
+* The follower's gate must start below its final level, so vref must not overshoot: the
+* pair's gate kick at power-up is held small by the narrow pair and the 53k divider.
+xrv5 vdd scref vss sky130_fd_pr__res_xhigh_po_0p35 l=48.5 $ vref at 0.192 VDD, 5.2 uA
+xrv6 scref vss vss sky130_fd_pr__res_xhigh_po_0p35 l=11.5 $ same width, so the ratio holds over corners
+xcv scref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=5 $ 100 fF, 6 ns with the divider
 
 * OTA
-* PMOS pair for inputs near 0.36 V, its output driving the follower's gate. At the operating
-* point the follower carries no current, so its gate starts 0.6 V low and the output must
-* slew: 100k of degeneration a side lets the 4 uA tail charge a smaller cg (0.4 pF) at the
-* same loop bandwidth, about 4 MHz against the 200 MHz sampling and the 30 MHz pole at x.
-* The pair sees x through rs and cs.
-xrot pbot vss vss sky130_fd_pr__res_xhigh_po_0p35 l=35 $ about 200k, 4 uA of tail
-xpobt pbot pbot vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail reference
-xpot otail pbot vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail
-xrda otail odega vss sky130_fd_pr__res_xhigh_po_0p35 l=17.5 $ about 100k, degeneration
-xrdb otail odegb vss sky130_fd_pr__res_xhigh_po_0p35 l=17.5 $ about 100k
-xpoa omir scref odega otail sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pair, well on the tail, long against the offset
-xpob fgate scxf odegb otail sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pair, x side
-xnoa omir omir vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load, long, since its drains sit 0.4 V apart
-xnob fgate omir vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load
-xcfg fgate vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=2 mult=2 $ 0.4 pF, dominant pole
-xrs scx scxf vss sky130_fd_pr__res_xhigh_po_0p35 l=17.5 $ about 100k
-xcs scxf vss sky130_fd_pr__cap_mim_m3_1 w=10 l=5 $ 10 ns with rs
+* PMOS pair for inputs near 0.34 V, driving the follower's gate. 17k of degeneration a side
+* and the loads' own 34k keep the gain set by resistors and the mismatch of the loads near
+* that of the pair; about 15 MHz of loop bandwidth against the 30 MHz pole at x.
+xrot pbot vss vss sky130_fd_pr__res_xhigh_po_0p35 l=35 $ about 200k
+xpobt pbot pbot vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail reference
+xpot otail pbot vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ tail, three times, wide for 0.3 V of headroom
+xrda otail odega vss sky130_fd_pr__res_xhigh_po_0p35 l=3 $ about 17k
+xrdb otail odegb vss sky130_fd_pr__res_xhigh_po_0p35 l=3 $ about 17k
+xpoa omir scref odega otail sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pair, small gate on vref
+xpob fgate scx odegb otail sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pair, x side
+xnoa omir omir ndega vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load, small, so omir is up within 10 ns
+xnob fgate omir ndegb vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load
+xrna ndega vss vss sky130_fd_pr__res_xhigh_po_0p35 l=6 $ about 34k
+xrnb ndegb vss vss sky130_fd_pr__res_xhigh_po_0p35 l=6 $ about 34k
+
+* FOLLOWER PRESET
+* A follower carries no current until its gate is a threshold above x, and the OTA would
+* slew that up from 0 V for hundreds of ns. The gate's 0.2 pF is split between the rails
+* instead, so the supply ramp leaves it near 0.45 VDD, a little under its level in operation
+* at every corner, and x follows within ns. The split couples 0.45 of the supply's fast
+* steps onto x, which the loop removes within its bandwidth.
+xcfg fgate vss sky130_fd_pr__cap_mim_m3_1 w=10 l=5 $ 100 fF
+xcfu fgate vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=5 $ 100 fF
 
 * FOLLOWER AND MIRRORS
 * The follower carries the reference current up into the PMOS diode d. Its current comes in
-* spikes after each ph1, so the mirror gates take d through rf and cf.
-xnf pdio fgate scx vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower, weak inversion for speed
+* spikes after each phase, so the mirror gates take d through rf and cf.
+xnf pdio fgate scx vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ low Vt keeps fgate 0.2 V under the pair's sources
 xppm pdio pdio vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.5 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ PMOS diode, the source and xpmr are 1.25 times
 xcd pdio vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=2 mult=2 $ 0.4 pF, first filter pole
-xrf pdio pbm vss sky130_fd_pr__res_xhigh_po_0p35 l=17.5 $ about 100k
-xcf pbm vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=2 mult=2 $ 40 ns with rf
+xrf pdio pbm vss sky130_fd_pr__res_xhigh_po_0p35 l=8.75 $ about 50k
+xcf pbm vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=5 $ 8 ns with rf and the gates, 0.8 % ripple on the source
 xpmr nbm pbm vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ into the NMOS diode
 xnref nbm nbm vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NMOS diode, as the sink
 
