@@ -32,25 +32,71 @@ follower in triode; x now sits at 0.192 VDD, which needs the PMOS input pair.
 
 ## Start-up
 
-A switched capacitor carries no current at the operating point, so the reference starts from
-zero and the OTA must slew the follower's gate by about 0.6 V. The degeneration lets the tail
-do that on a smaller cg at the same bandwidth. At tt, with the monitor alone and clk running
-and vref still at 0.2 VDD, x reaches 0.354 V (1.7 % under vref, the OTA's systematic offset)
-in about 0.6 us. ss is slower: in the ss gain run below, the monitor's supply still rose 1 %
-from the first segment to the last after 0.8 us. These settling runs were scripts in the run
-folder, not benches. The logic keeps `mon_rst` high for microseconds before the first
-comparison, so the loop is unaffected, but every bench that uses the monitor's result must
-run the clock for 0.8 us or more first. `benches/blocks/pump_monitor.sp` now holds rst for 80
-cycles, as the runs of `benches/monitor_gain.py` below do.
+### What we saw
 
-The reference current at the end of 0.9 us (monitor alone, clk running, 850 to 900 ns):
+A switched capacitor carries no current at the operating point, so the reference started
+from zero and the OTA had to slew the follower's gate from 0 V to about 1.07 V. Its 4 uA
+tail sat with 0.15 V across it, and with 100 kohm of degeneration a side only about 1.3 uA
+reached the 0.4 pF on the gate: the gate took 300 ns to rise, x stayed near 0 V for the
+first 180 ns, and the loop's own settling and the 40 ns mirror filter added another 300 ns.
+With the monitor alone, clk running and a 10 ns supply ramp at tt, the pump source came
+within 3 % of its final 16.7 uA only after 650 ns (scratch run, `build/g/su0/tt`).
 
-| corner | x (V) | reference leg (uA) | per volt of x (uS) |
-|---|---|---|---|
-| tt | 0.339 | 14.6 | 43.1 |
-| ss | 0.319 | 15.5 | 48.6 |
+### What we built
 
-Per volt of x it moves with the MIM (cap high at ss, +11.5 %), so I/C holds.
+- **Follower preset.** The gate's capacitance is split, 100 fF to each rail. The supply
+  ramp leaves the gate near 0.45 VDD, a little under its level in operation at every corner
+  (0.96, 0.92 V at tt, ss), so x follows within a few ns and the OTA only trims the rest.
+  The gate must never start above its level in operation: the follower cannot pull x down,
+  and the crefs alone take 50 ns a time constant to do it.
+- **Follower of low Vt.** `nfet_01v8_lvt` keeps the gate 0.2 V under the pair's sources, so
+  the pair stays in saturation with the faster OTA.
+- **OTA.** Tail three times the 4 uA reference (12 x 1 um, wide for 0.3 V of headroom),
+  degeneration 17 kohm a side, loads of 1 x 2 um each on 34 kohm. The loads had 0.14 pF of
+  gate; they held the OTA's mirror off for 30 ns at power-up, while the pair pulled the gate
+  up past its final level. The x-side RC filter ahead of the pair is gone; about 15 MHz of
+  loop bandwidth against the 30 MHz pole at x, by estimate (no loop-gain run).
+- **vref.** Divider at half the resistance (5.2 uA), 100 fF on the tap, pair of 2 x 1 um.
+  The pair's gate kick at power-up had lifted vref to 0.44 V for 30 ns with the longer pair.
+- **Mirror filter.** rf 50 kohm and cf 100 fF, about 8 ns with the gates; the source's
+  ripple is 0.8 % peak to peak at tt and 0.4 % at ss.
+
+One step on the way failed: a pair of low Vt sat in triode under the follower's gate, and
+x settled 93 mV under vref with the standard follower and 39 mV under it with the low-Vt
+one. The standard pair with the low-Vt follower keeps x on vref at tt (0.3446 against
+0.3445 V, cycle means).
+
+### Start-up time
+
+`benches/monitor_startup.py` runs the monitor alone in reset, pair (2, 1), its supply
+ramped from 0 V to VDD in 10 ns through 1 ohm, clk from a 200 ohm source with 40 ps edges
+into 60 fF, every other input through 1 kohm. It averages the pump source's current and
+the current into the NMOS diode that the sink copies over each reference cycle, and reads
+the time, from the start of the ramp, after which every cycle stays within 3 % of the mean
+of the last five (400 ns run). The sink itself idles at 0.15 V against its clamp, so its
+own current follows the reset ladder for 200 ns and reads the clamp, not the bias.
+
+```
+.venv/bin/python benches/monitor_startup.py --corner CORNER --out build/g/startup
+```
+
+Schematic, commit ac541f2, run folders `build/g/startup/{tt,ss,ff}`:
+
+| corner | source (uA) | sink reference (uA) | start-up, source (ns) | start-up, sink reference (ns) | monitor supply in reset (uW) |
+|---|---|---|---|---|---|
+| tt | 16.93 | 17.67 | 70 | 70 | 213.5 |
+| ss | 18.41 | 19.10 | 90 | 80 | 200.3 |
+| ff | 15.40 | 16.14 | 50 | 80 | 230.7 |
+
+The limit is 150 ns. The current overshoots by up to 10 % at tt and 5 % at ss for a few
+cycles while the reservoir charges, then settles. Per unit of MIM the source holds within
+3 % (16.51, 16.93 and 17.40 uA at ss, tt and ff, divided by 1.115, 1 and 0.885). Only the
+10 ns ramp was run; a slower ramp leaves the preset behind the OTA, which then tracks the
+supply as before.
+
+The split gate capacitor couples 0.45 of a fast supply step onto x, and the loop removes it
+within its bandwidth; the gain over 16 cycles averages it. Not checked against a supply
+noise source.
 
 ## What was run
 
@@ -102,15 +148,47 @@ against -40 % and +52 % before: the current was the smaller part of the spread
 (-13 % and +14 %), of which 5 % is now Vref. Neither the plan's +-10 % nor the size within 30 % at ss and ff is met, and at tt the
 +1.7 ps offset alone puts +5 ps at -34 %.
 
+### With the faster start-up
+
+The same bench on this branch with the auto-zeroed preamplifier merged in. Before is the
+cell of commit 8cba582 (passed with `--monitor`, `--reset-cycles 80`), after is commit
+ac541f2 with `--reset-cycles 20`, now the bench's default. Run folders
+`build/g/before/{tt,ss,ff,tt_1v71,tt_1v89}` and `build/g/after/{tt,ss,ff,tt_1v71,tt_1v89}`,
+each with its `figures.txt` or the bench's printed figures beside it (`build/g/*.txt`).
+
+```
+.venv/bin/python benches/monitor_gain.py --corner CORNER [--vdd V] --reset-cycles N --gain 0.48 --out build/g/LABEL/CORNER [--monitor build/g/cells/monitor_before.spice]
+```
+
+| run | gain (mV/ps) | against tt | offset (ps) | vmon - vmb at -20, -5, +5, +20 ps (mV) | size of -5, +5 ps at 0.48 |
+|---|---|---|---|---|---|
+| before, tt | 0.4845 | | +1.22 | -10.36, -2.91, +1.88, +9.03 | +21 %, -22 % |
+| before, ss | 0.3022 | -38 % | +1.45 | -6.63, -1.71, +1.07, +5.52 | -29 %, -56 % |
+| before, ff | 0.6842 | +41 % | +1.49 | -14.83, -4.35, +2.57, +12.52 | +81 %, +7 % |
+| before, tt 1.71 V | B171G | B171R | B171O | B171V | B171S |
+| before, tt 1.89 V | B189G | B189R | B189O | B189V | B189S |
+| after, tt | 0.4861 | | +1.22 | -10.38, -2.95, +1.89, +9.07 | +23 %, -21 % |
+| after, ss | 0.3040 | -37 % | +1.64 | -6.66, -1.88, +1.02, +5.53 | -22 %, -57 % |
+| after, ff | 0.6866 | +41 % | +1.44 | -14.84, -4.33, +2.61, +12.60 | +80 %, +9 % |
+| after, tt 1.71 V | 0.4247 | -13 % | +1.31 | -9.12, -2.59, +1.60, +7.88 | +8 %, -33 % |
+| after, tt 1.89 V | A189G | A189R | A189O | A189V | A189S |
+
+The start-up leaves the gain where it was: 0.486, 0.304 and 0.687 mV/ps, -37 % and +41 %
+about tt. The sign is right at plus and minus 5 ps in every run. The cause of the spread
+and the pump changes we tried are in `monitor-gain-pump-delivery.md`.
+
 ## Power
 
 Supply current of the monitor's own source, averaged over the integrating halves of all
-four segments, at tt (schematic, the runs above): 134.6 uW after against 104.6 uW before, so
-the reference adds about 30 uW (the OTA's 4 uA tail and its 4 uA reference, the 2.6 uA vref
-divider, the phase generator, and 1.25 times the mirrored legs). In reset it is 133.9 uW.
-The budget is 0.3 mW. At ss, ff, 1.71 V and 1.89 V after: 128.6, 137.2, 117.9 and 151.7 uW.
+four segments, at tt (schematic, the runs above): 211.8 uW after against 198.1 uW before
+(both with the preamplifier), so the start-up adds 13.7 uW: about 4 uA more in the OTA's tail,
+now three times its reference, and 2.6 uA more in the vref divider. In reset 211.1
+against 197.5 uW. At ss, ff, 1.71 V and 1.89 V after: 199.6, 228.7, 182.0 and A189P uW. The
+budget is 0.3 mW. With the monitor alone in reset (`benches/monitor_startup.py`, tt) it is
+213.5 uW.
 
-`benches/blocks/power_loop.sp` at tt (`ngspice -b benches/blocks/power_loop.sp`, log in
+The first cell of this note, without the preamplifier, drew 134.6 uW after and 104.6 uW
+before. `benches/blocks/power_loop.sp` at tt (`ngspice -b benches/blocks/power_loop.sp`, log in
 `build/mon-gain/power_loop`) ran without errors and reads the monitor at 0.025 mW: it averages
 from 32 to 132 ns, while the reference is still starting from zero. The other groups read
 lines and buffers 2.24, PFDs, pump and samplers 0.76 and bias 0.92 mW.

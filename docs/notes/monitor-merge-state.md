@@ -26,7 +26,8 @@ or the reference needs a start-up path. This has not been run yet.
 
 ## Open after the merge
 
-- The reference's start-up in the deck, then the deck again at tt, ss and ff.
+- The deck again at tt, ss and ff. The reference now settles within 3 % in 90 ns of
+  power-up (`monitor-gain-reference.md`); the deck's pass still starts 4 cycles in.
 - The integrator's offset in the loop's wiring: the controls change inside PFD 3's reset
   pulse (`monitor-loop-offset.md`); a pair switch so that only the selected PFDs reach `pn`
   is the next step.

@@ -32,8 +32,8 @@ has 91.
   a latch through one NMOS gate each; `sign` is high when vmon is above vmb, that is when PFD
   k saw more up than PFD k-1 (f_k late against f_(k-1)). `sign` holds after `strobe` falls.
 - The pump current comes from a switched-capacitor reference clocked by `clk`, so it is a
-  ratio of MIMs times Vref fref (`monitor-gain-reference.md`). It starts from zero and needs
-  about 0.8 us of clock. `vmb` is a port.
+  ratio of MIMs times Vref fref (`monitor-gain-reference.md`). A preset of the follower's
+  gate brings it within 3 % of its final value in 90 ns of power-up. `vmb` is a port.
 
 ## Changes from the first cut
 
