@@ -42,6 +42,8 @@ VCTRL = 0.9                    # filter preset, inside every corner's lock range
 BUFFER_DELAY = 0.7e-9          # phase_buf at code 16, 0.67 to 0.84 ns over corners
 STEP = 10e-12
 SIGN_WAIT = 5e-9               # sign settles 1 to 2 ns after the strobe on its route
+# Reference edges of extra reset ahead of the pass, so the pump reference has started
+WARMUP_CYCLES = 0
 SETTLED_AHEAD = 0.6e-9         # before the control tap's PFD pulses, 0.3 to 0.45 ns ahead of the strobe
 
 # SKEW INJECTION
@@ -72,14 +74,19 @@ def other(k):
 
 
 # SEQUENCE
-def trim_events(package=None):
+def trim_events(package=None, warmup=None):
     """Reference edges, counted from the first, at which seq changes the monitor controls.
 
-    T_SETTLE holds rst for TRIM_SETTLE_CYCLES edges; rst falls at the last, swap rises half
-    way through TRIM_INTEGRATE_CYCLES, strobe rises at the end and falls an edge later.
+    T_SETTLE holds rst for TRIM_SETTLE_CYCLES edges, and `warmup` more (WARMUP_CYCLES unless
+    given); rst falls at the last, swap rises half way through TRIM_INTEGRATE_CYCLES, strobe
+    rises at the end and falls an edge later.
     """
+    warmup = WARMUP_CYCLES if warmup is None else warmup
+    if int(warmup) != warmup or warmup < 0:
+        raise ValueError(f"warm-up of {warmup!r} cycles: need a whole number, 0 or more")
     counts = read_package(package) if package else read_package()
-    settle, integrate = counts["TRIM_SETTLE_CYCLES"], counts["TRIM_INTEGRATE_CYCLES"]
+    settle = counts["TRIM_SETTLE_CYCLES"] + int(warmup)
+    integrate = counts["TRIM_INTEGRATE_CYCLES"]
     if integrate % 2:
         raise ValueError(f"TRIM_INTEGRATE_CYCLES = {integrate} is odd: the chopper halves differ")
     return {"rst_fall": settle, "swap_rise": settle + integrate // 2, "strobe_rise": settle + integrate,
@@ -524,7 +531,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="monitor deck: +5 and -5 ps on one slave phase")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"), choices=("tt", "ss", "ff"))
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once, one thread each")
+    parser.add_argument("--warmup-cycles", type=int, default=0,
+                        help="reference cycles of reset ahead of the pass, beyond TRIM_SETTLE_CYCLES")
     args = parser.parse_args(argv)
+    global WARMUP_CYCLES
+    WARMUP_CYCLES = args.warmup_cycles
     sim = Sim("monitor", args.corner)
     try:
         results = run_pair(sim, jobs=args.jobs)

@@ -21,12 +21,15 @@ WIDTH = 4.96e-9                # high time between the edges (s)
 SOURCE_OHMS = 200
 # ref rises one phase buffer ahead of r4, as the master line's input does at lock
 CLOCK_LEAD = 0.2e-9
+# tapctl's flops change the controls about 0.3 ns after r3, inside PFD 3's reset pulse
+CONTROL_DELAY = 0.3e-9
+SETTLED_AHEAD = 0.6e-9         # ahead of PFD 3's pulse, as the deck's settled reading
 PAIR = 2                       # pair (2, 1): slave phase 2 is moved, sel = 01
 HALF_CYCLES = 8
 SKEWS = (-5e-12, 5e-12, -20e-12, 20e-12)
 MAX_STEP = 5e-12
 RESULT = re.compile(r"^monitor_result((?:[ \t]+\w+[ \t]+\S+)+)[ \t]*$", re.MULTILINE)
-FIELDS = ("diff_mv", "half_a_mv", "half_b_mv", "sign", "supply_ua", "reset_supply_ua")
+FIELDS = ("diff_mv", "settled_mv", "half_a_mv", "half_b_mv", "sign", "supply_ua", "reset_supply_ua")
 
 
 # SCHEDULE
@@ -81,11 +84,16 @@ def monitor_line(netlist, nodes):
     return instance_line("xmon", netlist, "monitor", nets)
 
 
-def gain_deck(sim, skews, reset_cycles, between_cycles=2, probes=()):
-    """Four PFDs with their pump and the monitor, pair (2, 1), one segment a skew of f2 (s), one chop each way."""
+def gain_deck(sim, skews, reset_cycles, between_cycles=2, probes=(), control_delay=CONTROL_DELAY):
+    """Four PFDs with their pump and the monitor, pair (2, 1), one segment a skew of f2 (s), one chop each way.
+
+    The controls change `control_delay` (s) after r3's edges, as tapctl's flops move them.
+    """
     if not skews or not all(np.isfinite(skews)):
         raise ValueError(f"skews: need finite values, got {skews}")
-    times = schedule(len(skews), reset_cycles, between_cycles)
+    if not 0 <= control_delay < PERIOD / PHASES:
+        raise ValueError(f"control delay {control_delay!r} s is not within a quarter period")
+    times = [tuple(t + control_delay for t in events) for events in schedule(len(skews), reset_cycles, between_cycles)]
     stop = times[-1][2] + 3e-9
     cycles = int(np.ceil(stop / PERIOD)) + 1
     per_cycle = cycle_skews(list(skews), times, cycles)
@@ -143,15 +151,18 @@ def gain_deck(sim, skews, reset_cycles, between_cycles=2, probes=()):
             f"meas tran vb1 find {vmb} at={swap_time - before:.6g}",
             f"meas tran va2 find v(vmon) at={strobe_time - before:.6g}",
             f"meas tran vb2 find {vmb} at={strobe_time - before:.6g}",
+            f"meas tran va3 find v(vmon) at={strobe_time - SETTLED_AHEAD:.6g}",
+            f"meas tran vb3 find {vmb} at={strobe_time - SETTLED_AHEAD:.6g}",
             f"meas tran sgn find v(sign) at={strobe_time + 2.5e-9:.6g}",
             f"meas tran isup avg i(vsupply) from={release:.6g} to={strobe_time:.6g}",
             f"meas tran irst avg i(vsupply) from={release - PERIOD:.6g} to={release:.6g}",
             "let diff_mv = 1000*(va2-vb2)",
+            "let settled_mv = 1000*(va3-vb3)",
             "let half_a_mv = 1000*(va1-va0)",
             "let half_b_mv = 1000*(vb2-vb1)",
             "let supply_ua = -1e6*isup",
             "let reset_supply_ua = -1e6*irst",
-            f"echo monitor_result segment {index} diff_mv $&diff_mv half_a_mv $&half_a_mv half_b_mv $&half_b_mv "
+            f"echo monitor_result segment {index} diff_mv $&diff_mv settled_mv $&settled_mv half_a_mv $&half_a_mv half_b_mv $&half_b_mv "
             "sign $&sgn supply_ua $&supply_ua reset_supply_ua $&reset_supply_ua",
         ]
     if probes:
@@ -235,10 +246,10 @@ def prepare(corner, vdd, folder, monitor=None):
     return sim
 
 
-def run_segments(sim, skews, reset_cycles, probes=()):
+def run_segments(sim, skews, reset_cycles, probes=(), control_delay=CONTROL_DELAY):
     """One transient with a segment a skew, so that every skew sees the same settled bias."""
-    log = sim.run("monitor_gain", "monitor gain, f2 moved segment by segment", gain_deck(sim, skews, reset_cycles,
-                                                                                       probes=probes))
+    deck = gain_deck(sim, skews, reset_cycles, probes=probes, control_delay=control_delay)
+    log = sim.run("monitor_gain", "monitor gain, f2 moved segment by segment", deck)
     return dict(zip(skews, parse_results(log, len(skews))))
 
 
@@ -250,20 +261,25 @@ def main(argv=None):
     parser.add_argument("--monitor", help="a monitor cell file in place of spice/monitor.spice")
     parser.add_argument("--out", required=True, help="run folder")
     parser.add_argument("--gain", type=float, help="gain (mV/ps) at which to read back the sizes of the skews")
+    parser.add_argument("--control-delay", type=float, default=CONTROL_DELAY * 1e12,
+                        help="controls behind r3's edges (ps)")
     parser.add_argument("--skews", default=",".join(f"{s * 1e12:g}" for s in SKEWS), help="skews of f2 (ps)")
     args = parser.parse_args(argv)
 
     skews = [float(s) * 1e-12 for s in args.skews.split(",")]
     sim = prepare(args.corner, args.vdd, ROOT / args.out, args.monitor)
-    results = run_segments(sim, skews, args.reset_cycles)
+    results = run_segments(sim, skews, args.reset_cycles, control_delay=args.control_delay * 1e-12)
     for skew, result in results.items():
         tag = f"{skew * 1e12:+g}ps".replace("+", "p").replace("-", "m")
-        for name in ("diff_mv", "half_a_mv", "half_b_mv", "sign"):
+        for name in ("diff_mv", "settled_mv", "half_a_mv", "half_b_mv", "sign"):
             figure(f"{name}_{tag}", result[name])
     gain, offset = fit_gain([s * 1e12 for s in results], [r["diff_mv"] for r in results.values()])
+    settled_gain, settled_offset = fit_gain([s * 1e12 for s in results], [r["settled_mv"] for r in results.values()])
     figure("gain_mv_per_ps", gain)
+    figure("settled_gain_mv_per_ps", settled_gain)
+    figure("settled_offset_ps", settled_offset)
     if args.gain:
-        for skew, result in results.items():
+        for skew, result in ((skew, result) for skew, result in results.items() if skew != 0):
             tag = f"{skew * 1e12:+g}ps".replace("+", "p").replace("-", "m")
             figure(f"size_error_pct_{tag}", 100 * size_error(skew * 1e12, result["diff_mv"], args.gain))
     figure("offset_ps", offset)

@@ -2,22 +2,45 @@
 
 * INPUT SWITCHES
 * Each PFD output drives one minimum gate and nothing else, so all four PFDs carry the
-* same load. Each switch joins pn to its own node x, which the pair selection below
-* routes to bus c (up of PFD k, dn of PFD k-1) or bus d (dn of PFD k, up of PFD k-1).
-xnu1 pn up1 xu1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum load on the PFD
-xnu2 pn up2 xu2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum load on the PFD
-xnu3 pn up3 xu3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum load on the PFD
-xnu4 pn up4 xu4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum load on the PFD
-xnd1 pn dn1 xd1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum load on the PFD
-xnd2 pn dn2 xd2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum load on the PFD
-xnd3 pn dn3 xd3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum load on the PFD
-xnd4 pn dn4 xd4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum load on the PFD
+* same load. A PFD's two switches join at its own node p, which reaches pn only through
+* that PFD's pair switch, and each switch's other side is its own node x, which the pair
+* selection routes to bus c (up of PFD k, dn of PFD k-1) or bus d (dn of PFD k, up of PFD k-1).
+xnu1 p1 up1 xu1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum load on the PFD
+xnu2 p2 up2 xu2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum load on the PFD
+xnu3 p3 up3 xu3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum load on the PFD
+xnu4 p4 up4 xu4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum load on the PFD
+xnd1 p1 dn1 xd1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum load on the PFD
+xnd2 p2 dn2 xd2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum load on the PFD
+xnd3 p3 dn3 xd3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum load on the PFD
+xnd4 p4 dn4 xd4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum load on the PFD
 
 * SELECT INVERTERS
 xps1 s1b sel1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ static control
 xns1 s1b sel1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ static control
 xps0 s0b sel0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ static control
 xns0 s0b sel0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ static control
+
+* PFD ENABLES
+* PFD 1 takes part in pairs 1 and 2 (en1 = s1b) and PFD 3 in pairs 3 and 4 (en3 = sel1).
+* PFD 2 takes part in pairs 2 and 3 (sel1 xor sel0), PFD 4 in pairs 4 and 1 (xnor), each
+* from two transmission gates on sel1.
+xe2a en2 sel1 s0b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ sel1 high: s0b
+xe2b en2 s1b s0b vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ sel1 high: s0b
+xe2c en2 s1b sel0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ sel1 low: sel0
+xe2d en2 sel1 sel0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ sel1 low: sel0
+xe4a en4 sel1 sel0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ sel1 high: sel0
+xe4b en4 s1b sel0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ sel1 high: sel0
+xe4c en4 s1b s0b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ sel1 low: s0b
+xe4d en4 sel1 s0b vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ sel1 low: s0b
+
+* PAIR SWITCHES
+* Only the two PFDs of the selected pair reach pn. The others' pulses, which fall on the
+* controls' edges in the loop, move their own p and x nodes and nothing else. The four
+* switches are equal, so the pair's paths stay alike.
+xpp1 pn s1b p1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the input switch, half its drop
+xpp2 pn en2 p2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as xpp1
+xpp3 pn sel1 p3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as xpp1
+xpp4 pn en4 p4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as xpp1
 
 * PAIR SELECTION TO BUS C
 * sel1 sel0 = 00, 01, 10, 11 picks k = 1, 2, 3, 4 (PFD 4 is k-1 for k = 1).
@@ -51,14 +74,23 @@ xds10 db sel1 busd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 * every offset behind the buses cancel when the logic spends equal cycles in each state.
 xpsw swb swap vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ static control
 xnsw swb swap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ static control
+xpsd swd swb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ swap again, one gate later
+xnsd swd swb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ swap again, one gate later
 xwc1 busc swb src vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ c charges
 xwd1 busd swb snk vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ d discharges
 xwc2 busc swap snk vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ c discharges
 xwd2 busd swap src vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ d charges
 
 * CAP STEERING
-xwa pn swb vmon vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ to cap A, minimum charge at the swap
-xwb pn swap vmb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ to cap B
+* Break before make: swb opens cap A's switch before swd closes cap B's, so the caps never
+* share charge through pn. Each steering switch is two fingers, and each cap carries one
+* finger as a dummy, its drain and source on the cap, switched the other way: the dummy
+* takes back the half of the channel charge and the overlap that its cap's switch leaves
+* there. The dummy on A closes after A opens, and the one on B opens before B closes.
+xwa pn swb vmon vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=2 mult=2 $ to cap A, two dummy units
+xwb pn swd vmb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=2 mult=2 $ to cap B, as xwa
+xwad vmon swd vmon vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ dummy, one unit
+xwbd vmb swb vmb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ dummy, one unit
 
 * PUMP BIAS
 * The pump current is Cref Vref fref: a follower holds node x at vref while a switched MIM
@@ -147,10 +179,14 @@ xrv1 vdd vgn vss sky130_fd_pr__res_xhigh_po_0p35 l=53 $ about 310k, NMOS clamp g
 xrv2 vgn vcm vss sky130_fd_pr__res_xhigh_po_0p35 l=28 $ about 160k, reset level at 0.28 VDD
 xrv3 vcm vgp vss sky130_fd_pr__res_xhigh_po_0p35 l=15.5 $ about 90k
 xrv4 vgp vss vss sky130_fd_pr__res_xhigh_po_0p35 l=15.5 $ about 90k, PMOS clamp gate at 0.14 VDD
-* The swap from cap A to cap B leaves vmon - vmb 1.3 to 2.4 mV low (switch charge and
-* gate coupling). xrb is twice xra, so releasing rst leaves vmb lower by about as much.
-xra vcm rst vmon vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ reset A
-xrb vcm rst vmb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice xra, see above
+* Equal reset switches, each with a one-unit dummy on its cap closed by rstb, so the release
+* leaves the same small step on both caps and none on vmon - vmb.
+xprs rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ static control
+xnrs rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ static control
+xra vcm rst vmon vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=2 mult=2 $ reset A, two dummy units
+xrb vcm rst vmb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=2 mult=2 $ reset B, as xra
+xrad vmon rstb vmon vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ dummy, one unit
+xrbd vmb rstb vmb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ dummy, one unit
 
 * PREAMPLIFIER BIAS
 * The tails come from VDD - Vsg over a resistor of the loads' kind, so the loads' drop, the

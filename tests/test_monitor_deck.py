@@ -178,6 +178,17 @@ def test_trim_events_follow_the_package():
     assert events == {"rst_fall": 4, "swap_rise": 12, "strobe_rise": 20, "strobe_fall": 21, "integrate": 16}
 
 
+def test_trim_events_hold_reset_for_the_warm_up():
+    events = monitor.trim_events(warmup=70)
+    assert events == {"rst_fall": 74, "swap_rise": 82, "strobe_rise": 90, "strobe_fall": 91, "integrate": 16}
+
+
+@pytest.mark.parametrize("warmup", [-1, 2.5])
+def test_trim_events_refuse_a_garbled_warm_up(warmup):
+    with pytest.raises(ValueError):
+        monitor.trim_events(warmup=warmup)
+
+
 def test_trim_events_of_a_missing_package_fail(tmp_path):
     with pytest.raises(FileNotFoundError):
         monitor.trim_events(tmp_path / "none.sv")

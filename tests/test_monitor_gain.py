@@ -72,7 +72,7 @@ def test_size_error_refuses(skew, diff, gain):
 
 # LOG
 def line(index, diff=2.1):
-    return (f"monitor_result segment {index} diff_mv {diff} half_a_mv -4.5 half_b_mv -6.6 sign 1.79 "
+    return (f"monitor_result segment {index} diff_mv {diff} settled_mv 1.9 half_a_mv -4.5 half_b_mv -6.6 sign 1.79 "
             "supply_ua 60.5 reset_supply_ua 61\n")
 
 
@@ -142,8 +142,33 @@ def test_deck_moves_only_f2_and_clocks_the_monitor_from_ref(tmp_path):
     assert ref == pytest.approx(rises(deck, "r4")[0] - monitor_gain.CLOCK_LEAD)
     assert ("xmon vdd_mon vss up1 up2 up3 up4 dn1 dn2 dn3 dn4 sel1 sel0 swap rst strobe sign vmon vmb ref monitor"
             in deck)
-    assert deck.count("find v(vmb) at=") == 4 and "rf2 f2s f2 200" in deck
+    assert deck.count("find v(vmb) at=") == 6 and "rf2 f2s f2 200" in deck
     assert "echo monitor_result segment 1 " in deck
+
+
+def changes(deck, name, rising):
+    """Times at which a control's PWL leaves its old level."""
+    text = re.search(rf"^v{name} {name}s 0 pwl\((.*)\)$", deck, re.M).group(1).split()
+    times, low = np.array(text[0::2], dtype=float), [level == "0" for level in text[1::2]]
+    return np.array([times[i - 1] for i in range(1, len(times)) if low[i - 1] == rising and low[i] != rising])
+
+
+@pytest.mark.parametrize("delay", [0.0, 0.3e-9, 0.45e-9])
+def test_deck_moves_the_controls_behind_r3(tmp_path, delay):
+    deck = monitor_gain.gain_deck(FakeSim(tmp_path), [5e-12, -20e-12], 1, control_delay=delay)
+    r3 = rises(deck, "r3")
+    for (release, swap, strobe), rst_fall, swap_rise, strobe_rise in zip(
+            monitor_gain.schedule(2, 1), changes(deck, "rst", False), changes(deck, "swap", True),
+            changes(deck, "stb", True)):
+        for edge, control in ((release, rst_fall), (swap, swap_rise), (strobe, strobe_rise)):
+            assert np.min(np.abs(r3 - edge)) < 1e-15
+            assert control - edge == pytest.approx(delay, abs=1e-15)
+
+
+@pytest.mark.parametrize("delay", [-0.1e-9, 2.5e-9, np.nan])
+def test_deck_refuses_a_control_delay_off_the_quarter(tmp_path, delay):
+    with pytest.raises(ValueError):
+        monitor_gain.gain_deck(FakeSim(tmp_path), [5e-12], 1, control_delay=delay)
 
 
 def test_deck_of_the_earlier_monitor_reads_vmb_inside(tmp_path):
