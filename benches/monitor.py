@@ -42,8 +42,10 @@ VCTRL = 0.9                    # filter preset, inside every corner's lock range
 BUFFER_DELAY = 0.7e-9          # phase_buf at code 16, 0.67 to 0.84 ns over corners
 STEP = 10e-12
 SIGN_WAIT = 5e-9               # sign settles 1 to 2 ns after the strobe on its route
-# Reference edges of extra reset ahead of the pass, so the pump reference has started
-WARMUP_CYCLES = 0
+# The pump's reference starts within 90 ns at every corner (docs/notes/monitor-gain-reference.md);
+# the logic holds mon_rst from reset to the first pass, microseconds, and the deck 100 ns more
+# than TRIM_SETTLE_CYCLES.
+WARMUP_CYCLES = 10
 SETTLED_AHEAD = 0.6e-9         # before the control tap's PFD pulses, 0.3 to 0.45 ns ahead of the strobe
 
 # SKEW INJECTION
@@ -58,6 +60,10 @@ BASE_LOAD = 2.65e-15           # a 1 um square MIM, the smallest drawn
 # (docs/notes/monitor-deck.md).
 SKEW_PER_FARAD = {"tt": 1.6e-12 / 1e-15, "ss": 2.15e-12 / 1e-15, "ff": 1.2e-12 / 1e-15}
 TRIM_LSB = {"tt": 14.6e-12, "ss": 15.9e-12, "ff": 15.9e-12}   # docs/notes/dll-design.md
+# The size is read against one trim LSB of the same run, taken as 15 ps at every corner, as
+# the logic would know it: the monitor's gain moves -38 % and +41 % from tt to ss and ff, the
+# LSB -4 % and +9 % (docs/notes/monitor-gain-pump-delivery.md).
+LSB_READ = 15e-12
 
 KIT_CELLS = Path("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 FLOP = "sky130_fd_sc_hd__dfxtp_1"
@@ -490,23 +496,53 @@ def calibrate(sim, name, codes, k=PAIR):
     return read_taps(sim, name, codes, k)[:2]
 
 
-def run_pair(sim, codes=None, residual=0.0, jobs=2):
-    """The +5 ps and -5 ps cases, `jobs` runs at once; {"plus": figures, "minus": figures, "fb_delay_ps": ...}.
+def run_pair(sim, codes=None, residual=0.0, jobs=3, k=PAIR):
+    """The +5 ps, -5 ps and one-LSB cases, `jobs` runs at once; {"plus": ..., "minus": ..., "lsb": ..., "fb_delay_ps": ...}.
 
     In the loop the pump holds the mean of f_j - r_j over the four PFDs near zero, but sources
     in step put the slave taps 35 ps ahead at tt (ref and fb carry different loads). Every PFD
     then pulses dn about 60 ps longer than up, which the monitor does not fully reject, so a
     short run first reads that lead with these codes and fb's source is moved to take it out.
+    The LSB case takes phase k's code one step up with the residual taken out by the MIMs;
+    size_by_lsb sizes the plus and minus cases by the gain it reads.
     """
     codes = codes or {}
     _, _, lead = read_taps(sim, "monitor_taps", codes)
-    cases = {"plus": SKEW, "minus": -SKEW}
+    step_up = {**codes, k: codes.get(k, ANCHOR_CODE) + 1}
+    cases = {"plus": (codes, SKEW), "minus": (codes, -SKEW), "lsb": (step_up, 0.0)}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {case: pool.submit(run_case, sim, f"monitor_{case}", codes,
-                                     injection(target, residual, sim.corner), int(target > 0), -lead)
-                   for case, target in cases.items()}
+        futures = {case: pool.submit(run_case, sim, f"monitor_{case}", case_codes,
+                                     injection(target, residual, sim.corner), int(case != "minus"), -lead)
+                   for case, (case_codes, target) in cases.items()}
     results = {case: future.result() for case, future in futures.items()}
     return {**results, "fb_delay_ps": -lead * 1e12}
+
+
+def size_by_lsb(results):
+    """The pair's results with the plus and minus cases sized by the gain that the LSB case reads."""
+    gain = lsb_gain(results["lsb"])
+    sized_cases = {case: {**results[case], **sized(results[case], gain)} for case in ("plus", "minus")}
+    return {**results, **sized_cases, "lsb_gain_mv_per_ps": gain * 1e-9}
+
+
+def lsb_gain(lsb, step=LSB_READ):
+    """Gain (V/s) that the LSB case reads: its vmon - vmb over one trim LSB taken as `step`."""
+    if not step > 0:
+        raise ValueError(f"LSB must be positive, got {step!r}")
+    difference = lsb["vdiff_mv"] * 1e-3
+    if not difference > 0:
+        raise ValueError(f"one trim LSB up read {lsb['vdiff_mv']:.3f} mV: no gain to size by")
+    return difference / step
+
+
+def sized(case, gain):
+    """Size and verdicts of a case at `gain` (V/s); the size at the tt design gain is kept beside it."""
+    size = case["vdiff_mv"] * 1e-3 / gain
+    _, error, within = judge(case["skew_ps"] * 1e-12, case["sign"], size)
+    _, error_pulses, within_pulses = judge(case["pulse_skew_ps"] * 1e-12, case["sign"], size)
+    return {"size_design_gain_ps": case["size_ps"], "size_error_design_gain_pct": case["size_error_pct"],
+            "size_ps": size * 1e12, "size_error_pct": 100 * error, "size_within": int(within),
+            "size_error_pulses_pct": 100 * error_pulses, "size_within_pulses": int(within_pulses)}
 
 
 def measured_gain(results):
@@ -519,26 +555,27 @@ def measured_gain(results):
 
 
 def report(results):
-    for case in ("plus", "minus"):
+    for case in ("plus", "minus", "lsb"):
         for name, value in results[case].items():
             figure(f"{case}_{name}", value)
     figure("fb_delay_ps", results["fb_delay_ps"])
+    figure("lsb_gain_mv_per_ps", results["lsb_gain_mv_per_ps"])
     figure("gain_mv_per_ps", GAIN_V_PER_S * 1e-9)
     figure("measured_gain_mv_per_ps", measured_gain(results) * 1e-9)
 
 
 def main(argv=None):
+    global WARMUP_CYCLES
     parser = argparse.ArgumentParser(description="monitor deck: +5 and -5 ps on one slave phase")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"), choices=("tt", "ss", "ff"))
-    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once, one thread each")
-    parser.add_argument("--warmup-cycles", type=int, default=0,
+    parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at once, one thread each")
+    parser.add_argument("--warmup-cycles", type=int, default=WARMUP_CYCLES,
                         help="reference cycles of reset ahead of the pass, beyond TRIM_SETTLE_CYCLES")
     args = parser.parse_args(argv)
-    global WARMUP_CYCLES
     WARMUP_CYCLES = args.warmup_cycles
     sim = Sim("monitor", args.corner)
     try:
-        results = run_pair(sim, jobs=args.jobs)
+        results = size_by_lsb(run_pair(sim, jobs=args.jobs))
         report(results)
     except (SimulationError, ValueError, FileNotFoundError) as error:
         print(f"monitor deck failed: {error}", file=sys.stderr)

@@ -47,7 +47,7 @@ def run_one(corner, seed, out):
     lsb = monitor.TRIM_LSB[corner]
     code = trimmed_code(pulses, lsb)
     residual = pulses - (code - monitor.ANCHOR_CODE) * lsb
-    results = monitor.run_pair(sim, {monitor.other(monitor.PAIR): code}, residual, jobs=1)
+    results = monitor.size_by_lsb(monitor.run_pair(sim, {monitor.other(monitor.PAIR): code}, residual, jobs=1))
     draw = {"untrimmed_taps_ps": taps * 1e12, "untrimmed_ps": pulses * 1e12, "code": code,
             "residual_ps": residual * 1e12, **results}
     (sim.dir / "draw.json").write_text(json.dumps(draw, indent=1) + "\n")
@@ -75,6 +75,9 @@ def summary(draws):
         sizes = np.array([row["size_ps"] for row in rows])
         figures[f"{case}_size_mean_ps"] = float(sizes.mean())
         figures[f"{case}_size_sigma_ps"] = float(sizes.std(ddof=1))
+    gains = np.array([draws[seed]["lsb_gain_mv_per_ps"] for seed in sorted(draws)])
+    figures["lsb_gain_mean_mv_per_ps"] = float(gains.mean())
+    figures["lsb_gain_sigma_mv_per_ps"] = float(gains.std(ddof=1))
     for suffix in ("", "_pulses"):
         both = [draws[seed]["plus"][f"right_sign{suffix}"] and draws[seed]["minus"][f"right_sign{suffix}"]
                 for seed in draws]
@@ -89,12 +92,12 @@ def report(corner, draws, figures):
              f"gain_mv_per_ps = {monitor.GAIN_V_PER_S * 1e-9:.4g}"]
     lines += [f"{name} = {value:.4g}" for name, value in figures.items()]
     columns = ("skew_ps", "pulse_skew_ps", "vdiff_mv", "size_ps", "sign", "right_sign", "right_sign_pulses")
-    lines += ["", "seed untrimmed_taps_ps untrimmed_ps code predicted_residual_ps "
+    lines += ["", "seed untrimmed_taps_ps untrimmed_ps code predicted_residual_ps lsb_skew_ps lsb_gain_mv_per_ps "
               + " ".join(f"{case}_{name}" for case in CASES for name in columns)]
     for seed in sorted(draws):
         row = draws[seed]
         values = [f"{row['untrimmed_taps_ps']:.2f}", f"{row['untrimmed_ps']:.2f}", str(row["code"]),
-                  f"{row['residual_ps']:.2f}"]
+                  f"{row['residual_ps']:.2f}", f"{row['lsb']['skew_ps']:.2f}", f"{row['lsb_gain_mv_per_ps']:.4f}"]
         values += [f"{row[case][name]:.3f}" if isinstance(row[case][name], float) else str(row[case][name])
                    for case in CASES for name in columns]
         lines.append(f"{seed} " + " ".join(values))

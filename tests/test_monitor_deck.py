@@ -174,8 +174,12 @@ def test_judge_without_skew_fails():
 
 # SEQUENCE AND INJECTION
 def test_trim_events_follow_the_package():
-    events = monitor.trim_events()
+    events = monitor.trim_events(warmup=0)
     assert events == {"rst_fall": 4, "swap_rise": 12, "strobe_rise": 20, "strobe_fall": 21, "integrate": 16}
+
+
+def test_trim_events_take_the_deck_warm_up():
+    assert monitor.trim_events()["rst_fall"] == 4 + monitor.WARMUP_CYCLES
 
 
 def test_trim_events_hold_reset_for_the_warm_up():
@@ -219,16 +223,58 @@ def test_draw_summary_both_orders():
         return {"skew_ps": skew, "pulse_skew_ps": skew, "size_ps": size, **verdict,
                 **{name.replace("_pct", "") + "_pulses" + ("_pct" if name.endswith("_pct") else ""): value
                    for name, value in verdict.items()}}
-    draws = {301: {"plus": case(5.0, 5.5, 1), "minus": case(-5.0, -4.0, 0)},
-             302: {"plus": case(4.8, -1.0, 0), "minus": case(-5.2, -5.2, 0)}}
+    draws = {301: {"plus": case(5.0, 5.5, 1), "minus": case(-5.0, -4.0, 0), "lsb_gain_mv_per_ps": 0.5},
+             302: {"plus": case(4.8, -1.0, 0), "minus": case(-5.2, -5.2, 0), "lsb_gain_mv_per_ps": 0.3}}
     figures = monitor_draws.summary(draws)
     assert figures["plus_right_sign_pct"] == 50 and figures["minus_right_sign_pct"] == 100
     assert figures["both_right_sign_pct"] == 50
     assert figures["plus_size_error_worst_pct"] == pytest.approx(100 * (-1.0 - 4.8) / 4.8)
+    assert figures["lsb_gain_mean_mv_per_ps"] == pytest.approx(0.4)
     reordered = monitor_draws.summary({301: draws[302], 302: draws[301]})
     assert reordered["plus_size_error_worst_pct"] == figures["plus_size_error_worst_pct"]
     with pytest.raises(ValueError):
         monitor_draws.summary({301: draws[301]})
+
+
+# SIZE AGAINST ONE TRIM LSB
+def test_lsb_gain_known_answer():
+    assert monitor.lsb_gain({"vdiff_mv": 7.5}) == pytest.approx(0.5e-3 / 1e-12)
+    assert monitor.lsb_gain({"vdiff_mv": 7.5}, step=7.5e-12) == pytest.approx(1e-3 / 1e-12)
+
+
+@pytest.mark.parametrize("vdiff", [0.0, -7.5, float("nan")])
+def test_lsb_read_without_gain_fails(vdiff):
+    with pytest.raises(ValueError):
+        monitor.lsb_gain({"vdiff_mv": vdiff})
+
+
+def test_sized_at_the_lsb_gain():
+    case = {"vdiff_mv": 2.0, "skew_ps": 5.0, "pulse_skew_ps": 4.0, "sign": 1, "size_ps": 4.17, "size_error_pct": -16.7}
+    result = monitor.sized(case, 0.4e-3 / 1e-12)
+    assert result["size_ps"] == pytest.approx(5.0)
+    assert result["size_error_pct"] == pytest.approx(0.0, abs=1e-9) and result["size_within"] == 1
+    assert result["size_error_pulses_pct"] == pytest.approx(25.0) and result["size_within_pulses"] == 1
+    assert result["size_design_gain_ps"] == 4.17
+    assert monitor.sized(case, 0.2e-3 / 1e-12)["size_within"] == 0
+    assert monitor.sized(case, 0.8e-3 / 1e-12)["size_within"] == 0
+
+
+def test_size_by_lsb_sizes_plus_and_minus():
+    def case(vdiff, skew, sign):
+        return {"vdiff_mv": vdiff, "skew_ps": skew, "pulse_skew_ps": skew, "sign": sign, "size_ps": 0.0,
+                "size_error_pct": 0.0}
+    results = monitor.size_by_lsb({"plus": case(2.5, 5.0, 1), "minus": case(-2.0, -5.0, 0),
+                                   "lsb": case(7.5, 15.0, 1), "fb_delay_ps": 36.0})
+    assert results["lsb_gain_mv_per_ps"] == pytest.approx(0.5)
+    assert results["plus"]["size_ps"] == pytest.approx(5.0) and results["minus"]["size_ps"] == pytest.approx(-4.0)
+    assert results["fb_delay_ps"] == 36.0
+    with pytest.raises(ValueError):
+        monitor.size_by_lsb({"plus": case(2.5, 5.0, 1), "minus": case(-2.0, -5.0, 0), "lsb": case(-7.5, 15.0, 1)})
+
+
+def test_sized_minus_case_keeps_its_sign():
+    case = {"vdiff_mv": -2.0, "skew_ps": -5.0, "pulse_skew_ps": -5.0, "sign": 0, "size_ps": -4.0, "size_error_pct": -20.0}
+    assert monitor.sized(case, 0.4e-3 / 1e-12)["size_ps"] == pytest.approx(-5.0)
 
 
 class DeckSim:
@@ -286,14 +332,14 @@ def test_injected_skew_is_about_5_ps(typical):
     assert -6.5 < typical["minus"]["skew_ps"] < -3.5
 
 
-# A listed miss: with fb where the loop locks it, the strobe comes inside PFD 3's reset pulse,
-# whose transient on the integrating cap turns the decision for -5 ps at tt
-# (docs/notes/monitor-loop-offset.md, signoff/pending).
-@pytest.mark.parametrize("case", ["plus", pytest.param("minus", marks=pytest.mark.xfail(
-    strict=True, reason="strobe inside PFD 3's reset pulse turns the sign of -5 ps at tt"))])
+@pytest.mark.parametrize("case", ["plus", "minus", "lsb"])
 def test_monitor_sign(typical, case):
     result = typical[case]
     assert result["right_sign"], f"monitor sign wrong: {result['sign']} for {result['skew_ps']:.2f} ps"
+
+
+def test_lsb_case_is_one_trim_step(typical):
+    assert 0.7 * monitor.TRIM_LSB["tt"] < typical["lsb"]["skew_ps"] * 1e-12 < 1.3 * monitor.TRIM_LSB["tt"]
 
 
 def test_monitor_gain(typical):
@@ -303,6 +349,6 @@ def test_monitor_gain(typical):
 
 @pytest.mark.parametrize("case", ["plus", "minus"])
 def test_monitor_size(typical, case):
-    result = typical[case]
+    result = monitor.size_by_lsb(typical)[case]
     assert result["size_within"], (f"monitor size {result['size_ps']:.2f} ps for {result['skew_ps']:.2f} ps, "
                                    f"{result['size_error_pct']:.0f} %")
