@@ -34,38 +34,43 @@ xe4c en4 s1b s0b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=
 xe4d en4 sel1 s0b vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ sel1 low: s0b
 
 * PAIR SWITCHES
-* Only the two PFDs of the selected pair reach pn. The others' pulses, which fall on the
-* controls' edges in the loop, move their own p and x nodes and nothing else. The four
-* switches are equal, so the pair's paths stay alike.
+* Only the two PFDs of the selected pair reach pn. The other two reach pn_idle, an
+* integrator of the caps' size that nothing reads, so their pulses, which fall on the
+* controls' edges in the loop, stay off pn and the caps. They still draw on the pump, so
+* each source serves one pulse every quarter period whichever pair is selected: a source
+* that rested 7.5 ns before PFD k-1's pulse and 2.5 ns before PFD k's delivered 3 % less
+* to the first, which turned the PFDs' own up-dn lead of about 20 ps into an offset.
+* The enable of PFD k's idle switch is that of the PFD two phases on.
 xpp1 pn s1b p1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the input switch, half its drop
 xpp2 pn en2 p2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as xpp1
 xpp3 pn sel1 p3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as xpp1
 xpp4 pn en4 p4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as xpp1
+xpi1 pn_idle sel1 p1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as xpp1
+xpi2 pn_idle en4 p2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as xpp1
+xpi3 pn_idle s1b p3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as xpp1
+xpi4 pn_idle en2 p4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as xpp1
 
 * PAIR SELECTION TO BUS C
-* sel1 sel0 = 00, 01, 10, 11 picks k = 1, 2, 3, 4 (PFD 4 is k-1 for k = 1).
-xcs1 xu1 s0b ca vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ k = 1
-xcs2 xd4 s0b ca vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ k = 1
-xcs3 xu2 sel0 ca vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ k = 2
-xcs4 xd1 sel0 ca vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ k = 2
-xcs5 xu3 s0b cb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ k = 3
-xcs6 xd2 s0b cb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ k = 3
-xcs7 xu4 sel0 cb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ k = 4
-xcs8 xd3 sel0 cb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ k = 4
-xcs9 ca s1b busc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ k = 1, 2
-xcs10 cb sel1 busc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ k = 3, 4
+* sel0 alone routes every PFD's switches to the buses: sel0 = 1 (pairs 2 and 4) puts up2,
+* dn1, up4 and dn3 on bus c; sel0 = 0 (pairs 1 and 3) puts up1, dn4, up3 and dn2 there.
+xcs1 xu1 s0b busc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pair 1, and idle in pair 3
+xcs2 xd4 s0b busc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pair 1, and idle in pair 3
+xcs3 xu2 sel0 busc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pair 2, and idle in pair 4
+xcs4 xd1 sel0 busc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pair 2, and idle in pair 4
+xcs5 xu3 s0b busc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pair 3, and idle in pair 1
+xcs6 xd2 s0b busc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pair 3, and idle in pair 1
+xcs7 xu4 sel0 busc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pair 4, and idle in pair 2
+xcs8 xd3 sel0 busc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pair 4, and idle in pair 2
 
 * PAIR SELECTION TO BUS D
-xds1 xd1 s0b da vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ k = 1
-xds2 xu4 s0b da vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ k = 1
-xds3 xd2 sel0 da vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ k = 2
-xds4 xu1 sel0 da vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ k = 2
-xds5 xd3 s0b db vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ k = 3
-xds6 xu2 s0b db vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ k = 3
-xds7 xd4 sel0 db vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ k = 4
-xds8 xu3 sel0 db vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ k = 4
-xds9 da s1b busd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ k = 1, 2
-xds10 db sel1 busd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ k = 3, 4
+xds1 xd1 s0b busd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pair 1, and idle in pair 3
+xds2 xu4 s0b busd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pair 1, and idle in pair 3
+xds3 xd2 sel0 busd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pair 2, and idle in pair 4
+xds4 xu1 sel0 busd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pair 2, and idle in pair 4
+xds5 xd3 s0b busd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pair 3, and idle in pair 1
+xds6 xu2 s0b busd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pair 3, and idle in pair 1
+xds7 xd4 sel0 busd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pair 4, and idle in pair 2
+xds8 xu3 sel0 busd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pair 4, and idle in pair 2
 
 * CHOPPER
 * swap turns the pump around: bus c charges pn and bus d discharges it while swap is
@@ -173,6 +178,8 @@ xpcl vss vgp src vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xncl vdd vgn snk vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ idle clamp, as the PMOS one
 
 * INTEGRATORS AND RESET
+xci pn_idle vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ as A, so an idle pulse loads the pump as a counted one
+xri vcm rst pn_idle vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ reset idle
 xca vmon vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, 0.15 mV a cycle for 5 ps at tt
 xcb vmb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ matches A
 xrv1 vdd vgn vss sky130_fd_pr__res_xhigh_po_0p35 l=53 $ about 310k, NMOS clamp gate at 0.53 VDD

@@ -286,11 +286,7 @@ def test_injected_skew_is_about_5_ps(typical):
     assert -6.5 < typical["minus"]["skew_ps"] < -3.5
 
 
-# A listed miss: with fb where the loop locks it, the strobe comes inside PFD 3's reset pulse,
-# whose transient on the integrating cap turns the decision for -5 ps at tt
-# (docs/notes/monitor-loop-offset.md, signoff/pending).
-@pytest.mark.parametrize("case", ["plus", pytest.param("minus", marks=pytest.mark.xfail(
-    strict=True, reason="strobe inside PFD 3's reset pulse turns the sign of -5 ps at tt"))])
+@pytest.mark.parametrize("case", ["plus", "minus"])
 def test_monitor_sign(typical, case):
     result = typical[case]
     assert result["right_sign"], f"monitor sign wrong: {result['sign']} for {result['skew_ps']:.2f} ps"

@@ -28,7 +28,7 @@ one ideal part.
 | `lksamp` | vdd vss up1 up2 up3 up4 dn1 dn2 dn3 dn4 r1 r2 r3 r4 late | late_k = (up_k or dn_k) sampled on the rising edge of the next master tap (PFD 1 on r2, 2 on r3, 3 on r4, 4 on r1); late = OR of the four, retimed on the rising edge of r2 and static for the whole period; late_1 reaches late one cycle later than the others; equal load on all four PFDs and all four taps |
 | `cp4` | vdd vss upb1 upb2 upb3 upb4 dn1 dn2 dn3 dn4 ib en force vsearch out vz | upb active low, dn active high, 250 uA a branch; en low holds every switch off while the bias keeps running (the PFDs are held in reset then), so the branches give full current as soon as the PFDs are released; the up/down ratio is set by bias legs of five whole branch fingers (1.53 % sigma at ss over own seeds 201 to 230, `docs/notes/pump-ratio-draws.md`); force high drives out and vz to a buffered copy of vsearch, which loads vsearch with gates only |
 | `lpf` | in out vz vss | in is the pump node (C1, and R in series with C); out is vctrl behind R2 and C2; vz is the integrating capacitor's node, brought out so the pump can force it |
-| `monitor` | vdd vss up1 up2 up3 up4 dn1 dn2 dn3 dn4 sel1 sel0 swap rst strobe sign vmon vmb clk | equal load on all four PFDs; vmon and vmb are caps A and B; clk is the reference clock (`ref`, the master line's input), one minimum inverter, from which the pump's switched-capacitor reference takes its phases; the pump current is 2.5 Cref Vref fref with Vref = 0.192 VDD, and it starts from zero, so clk must run about 0.8 us before the first comparison (`monitor-gain-reference.md`) |
+| `monitor` | vdd vss up1 up2 up3 up4 dn1 dn2 dn3 dn4 sel1 sel0 swap rst strobe sign vmon vmb clk | equal load on all four PFDs; only the selected pair's PFDs reach the integrating node, and the other two pulse into an idle integrator so the pump sees a pulse every quarter period (`monitor-loop-offset.md`); vmon and vmb are caps A and B; clk is the reference clock (`ref`, the master line's input), one minimum inverter, from which the pump's switched-capacitor reference takes its phases; the pump current is 2.5 Cref Vref fref with Vref = 0.192 VDD, and it starts from zero, so clk must run about 0.8 us before the first comparison (`monitor-gain-reference.md`) |
 | `tap_buf` | vdd vss in out | two inverters, non-inverting; one on each of r1..r4 and f1..f4, driving the top level's `tap_r*`, `tap_f*` pins into the logic (about 40 fF of flop clock inputs and route); about 2 fF on the tap |
 
 The lane samplers are outside the IP: benches load each lane output with `lane_load`

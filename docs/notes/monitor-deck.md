@@ -29,6 +29,8 @@ monitor to the right sign and a size within 30 % there.
   inputs change a quarter period ahead, at the reference edges where seq changes them.
   The counts are read from `rtl/ribspur_pkg.sv`: `rst` falls after TRIM_SETTLE_CYCLES = 4
   edges, `swap` rises 8 cycles later, and `strobe` rises after TRIM_INTEGRATE_CYCLES = 16.
+  `--warmup-cycles N` holds `rst` N cycles longer, so that the pump's switched-capacitor
+  reference has started before the pass, as the logic's long `mon_rst` does in the product.
 - `sign` drives a kit flop, the synchroniser's first stage, and 30 fF of route. Its latch
   starts at the wrong answer (`.ic`), so a right sign at the end shows that the strobe
   decided it. The strobe must start low and rise once, and the integration must last 16
@@ -138,9 +140,10 @@ analysis a run in two runs of the suite, about 200 s of wall) and holds:
 - the gain between the cases within 30 % of 0.48 mV/ps;
 - the size within 30 % of the skew for both cases.
 
-With fb moved, the sign of -5 ps is wrong at tt, a listed miss (`xfail`, strict, and
-`monitor_sign_tt` in `signoff/pending`); see the table below. The size passes, but only
-because the reading falls on the transient of PFD 3's reset pulse.
+With fb moved, the old monitor read the sign of -5 ps wrong at tt (`monitor_sign_tt` in
+`signoff/pending`). The monitor of `monitor-loop-offset.md` reads both signs right in the
+deck with `--warmup-cycles 70`, so the sign test no longer expects a miss; without the
+warm-up the pump's reference has not started and the gain and size tests fail.
 
 The reading functions have their own tests on waveforms with a known answer, in both orders,
 and fail on a missing or garbled input.

@@ -28,8 +28,8 @@ or the reference needs a start-up path. This has not been run yet.
 
 - The reference's start-up in the deck, then the deck again at tt, ss and ff.
 - The integrator's offset in the loop's wiring: the controls change inside PFD 3's reset
-  pulse (`monitor-loop-offset.md`); a pair switch so that only the selected PFDs reach `pn`
-  is the next step.
+  pulse. Built since: pair switches so that only the selected PFDs reach `pn`, the idle
+  PFDs on an integrator of their own, and new steering and reset (`monitor-loop-offset.md`).
 - The gain still moves -38 % and +42 % over corners with the reference in place, because
   the charge a pump pulse delivers per ps falls at ss (`monitor-gain-pump-delivery.md`).
 - Under mismatch at ss, vmon - vmb at zero skew spread with 77 ps sigma on the old monitor
