@@ -98,7 +98,8 @@ reset; the pump, its reference, the preamplifier and the comparator are as they 
   one-finger dummy on its cap closed by `rstb`, in place of `xrb` = 2 `xra`.
 
 The monitor has 128 MOSFETs (107 before) and one more MIM. Its supply at tt in the gain
-bench below is 196.0 uW, against 198.1 uW before (integrating halves, 0 to 20 ps).
+bench below is 196.0 uW, against 198.1 uW before (averaged over the integrating halves of
+the five segments).
 
 ## What was run
 
@@ -116,6 +117,7 @@ monitor of commit 8cba582; the intermediate rows were cell files passed with `--
 `isol` has the pair switches with the old steering and reset, `steer` adds the steering and
 reset above (commit 26baf0d), and after is this branch's cell. Run folders
 `build/o/gain/{before,isol,bbm_d,fill,after}/C` (`bbm_d` is `steer`, `fill` is after at tt).
+The plot `monitor-loop-offset.png` shows vmon - vmb at -5, 0 and +5 ps of these runs.
 The offset is vmon - vmb at 0 ps, and in ps at the design's 0.48, 0.30 and 0.77 mV/ps; the
 sizes are vmon - vmb over 0.48 mV/ps.
 
@@ -130,15 +132,22 @@ sizes are vmon - vmb over 0.48 mV/ps.
 | after, tt | +0.12 | +0.11 | +0.25 | 0.525 | -2.55, +2.71 | -5.3, +5.7 | 0, 1 |
 | after, ss | +0.32 | +0.32 | +1.1 | 0.338 | -1.55, +1.80 | -3.2, +3.7 | 0, 1 |
 | after, ff | +0.06 | +0.05 | +0.07 | 0.725 | -3.62, +3.65 | -7.5, +7.6 | 0, 1 |
-SS_R120
+| after, ss, 120 cycles of reset | +0.10 | +0.11 | +0.33 | 0.339 | -1.61, +1.78 | -3.4, +3.7 | 0, 1 |
 
 Before, the settled +2.58 and +2.17 mV are the deck's +2.58 and +2.21 mV, so this bench
 shows the loop-wiring offset; -5 ps read the wrong sign at tt and ss, as in the deck. With
 the controls on r3's edge the same bench had read +1.67 ps (`monitor-gain-reference.md`).
 After, the reading at the strobe and the settled one agree within 0.02 mV: PFD 3's pulse no
 longer reaches the caps. The gain at tt rose from 0.482 to 0.525 mV/ps, since PFD k-1's
-pulses now also follow a pulse 2.5 ns earlier and deliver what PFD k's did. The half with swap low drifts -7.1 mV at 0 ps at tt, against -14.6
-mV with the old selection, since the sources now see the same history before every pulse.
+pulses now also follow a pulse 2.5 ns earlier and deliver what PFD k's did. The half with
+swap low drifts -7.1 mV at 0 ps at tt, against -14.6 mV with the old selection.
+
+At ss the 0 ps segment comes first, and after 80 cycles of reset the reference is still
+starting (the supply is 107.9 uA in that segment and 108.4 to 108.5 uA in the others). With
+120 cycles (`build/o/gain/after/ss_r120`) the 0 ps reading is +0.10 mV, +0.33 ps, and the
+other segments move by at most 0.06 mV. So the offset at zero skew is +0.25, +0.33 and +0.07
+ps at tt, ss and ff, within 0.5 ps; before it was +1.6 ps (tt, +5.4 ps settled) and +4.6 ps
+(ss, +7.2 ps settled).
 
 With the PFDs held in reset (no pulses, tt, `build/o/steps/tt/{orig,isol,bbm_d}`, a copy of
 the gain bench in the run folder), the control edges alone leave vmon - vmb at +0.27 mV
@@ -170,7 +179,14 @@ The gain between the cases is 0.534 mV/ps, and the line through them crosses zer
 +2.58 mV of settled offset and a wrong sign for -5 ps before (`monitor-deck.md`). The reading
 at the strobe and the settled one agree within 1 uV.
 
-DECK_SS
+The deck at ss was started with the same option and stopped unfinished for time; the deck
+was not run at ss or ff.
+
+`make test` on this branch (commit 55d5604's tree): 772 passed and 4 failed, all in
+`tests/test_monitor_deck.py`, whose tt deck has no warm-up: sign 0 for +5.29 ps, gain 0.003
+of the design's, sizes -8.60 and -8.63 ps for +5.29 and -4.84 ps. With the reference not
+started the pump delivers almost nothing, and vmon - vmb reads -4.1 mV in both cases. The
+strict `xfail` on the sign of -5 ps is gone, since its cause is.
 
 ## Not done
 
@@ -178,5 +194,8 @@ DECK_SS
   -36 % and +38 % about tt; the pump's delivery is the cause (`monitor-gain-pump-delivery.md`).
 - Mismatch: no draws were run on this monitor.
 - Pairs other than (2, 1) and controls on r1 (pairs 3 and 4); the crossed corners.
-- The steering's residual of the swap alone (-0.31 mV at tt with no pulses) was not
-  traced over corners; with pulses the whole offset stays within 0.5 ps at tt, ss and ff.
+- The steering's residual of the swap alone (-0.31 mV at tt with no pulses) was not run at
+  ss and ff on its own; with pulses the whole offset is within 0.5 ps at the three corners.
+- The deck at ss and ff with the warm-up, and the fault patch (regenerated against this
+  cell, checked to apply) in a faulted pytest run.
+- `power_loop.sp` was not rerun.
