@@ -94,8 +94,8 @@ xcrb scb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ the unit of caps A and B
 xcx scx vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=10 mult=10 $ 2 pF reservoir, over the devices
 
 * REFERENCE VOLTAGE
-* The follower's gate must start below its final level, so vref must not overshoot: the
-* pair's gate kick at power-up is held small by the narrow pair and the 53k divider.
+* x must not overshoot at power-up, since the follower cannot pull it down, so neither may
+* vref: the narrow pair and the 53k divider keep the pair's gate kick small.
 xrv5 vdd scref vss sky130_fd_pr__res_xhigh_po_0p35 l=48.5 $ vref at 0.192 VDD, 5.2 uA
 xrv6 scref vss vss sky130_fd_pr__res_xhigh_po_0p35 l=11.5 $ same width, so the ratio holds over corners
 xcv scref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=5 $ 100 fF, 6 ns with the divider
@@ -128,7 +128,7 @@ xcfu fgate vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=5 $ 100 fF
 * FOLLOWER AND MIRRORS
 * The follower carries the reference current up into the PMOS diode d. Its current comes in
 * spikes after each phase, so the mirror gates take d through rf and cf.
-xnf pdio fgate scx vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ low Vt keeps fgate 0.2 V under the pair's sources
+xnf pdio fgate scx vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ low Vt, so fgate sits near 0.96 V, about 0.5 V under the pair's sources
 xppm pdio pdio vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.5 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ PMOS diode, the source and xpmr are 1.25 times
 xcd pdio vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=2 mult=2 $ 0.4 pF, first filter pole
 xrf pdio pbm vss sky130_fd_pr__res_xhigh_po_0p35 l=8.75 $ about 50k

@@ -49,8 +49,8 @@ within 3 % of its final 16.7 uA only after 650 ns (scratch run, `build/g/su0/tt`
   (0.96, 0.92 V at tt, ss), so x follows within a few ns and the OTA only trims the rest.
   The gate must never start above its level in operation: the follower cannot pull x down,
   and the crefs alone take 50 ns a time constant to do it.
-- **Follower of low Vt.** `nfet_01v8_lvt` keeps the gate 0.2 V under the pair's sources, so
-  the pair stays in saturation with the faster OTA.
+- **Follower of low Vt.** `nfet_01v8_lvt` puts the gate near 0.96 V at tt in place of
+  1.07 V, nearer the preset and about 0.5 V under the pair's sources.
 - **OTA.** Tail three times the 4 uA reference (12 x 1 um, wide for 0.3 V of headroom),
   degeneration 17 kohm a side, loads of 1 x 2 um each on 34 kohm. The loads had 0.14 pF of
   gate; they held the OTA's mirror off for 30 ns at power-up, while the pair pulled the gate
@@ -165,16 +165,17 @@ each with its `figures.txt` or the bench's printed figures beside it (`build/g/*
 | before, tt | 0.4845 | | +1.22 | -10.36, -2.91, +1.88, +9.03 | +21 %, -22 % |
 | before, ss | 0.3022 | -38 % | +1.45 | -6.63, -1.71, +1.07, +5.52 | -29 %, -56 % |
 | before, ff | 0.6842 | +41 % | +1.49 | -14.83, -4.35, +2.57, +12.52 | +81 %, +7 % |
-| before, tt 1.71 V | B171G | B171R | B171O | B171V | B171S |
-| before, tt 1.89 V | B189G | B189R | B189O | B189V | B189S |
+| before, tt 1.71 V | 0.4233 | -13 % | +1.29 | -9.10, -2.53, +1.60, +7.85 | +6 %, -34 % |
+| before, tt 1.89 V | 0.5459 | +13 % | +1.17 | -11.63, -3.30, +2.16, +10.21 | +37 %, -10 % |
 | after, tt | 0.4861 | | +1.22 | -10.38, -2.95, +1.89, +9.07 | +23 %, -21 % |
 | after, ss | 0.3040 | -37 % | +1.64 | -6.66, -1.88, +1.02, +5.53 | -22 %, -57 % |
 | after, ff | 0.6866 | +41 % | +1.44 | -14.84, -4.33, +2.61, +12.60 | +80 %, +9 % |
 | after, tt 1.71 V | 0.4247 | -13 % | +1.31 | -9.12, -2.59, +1.60, +7.88 | +8 %, -33 % |
-| after, tt 1.89 V | A189G | A189R | A189O | A189V | A189S |
+| after, tt 1.89 V | 0.5478 | +13 % | +1.17 | -11.66, -3.32, +2.17, +10.25 | +38 %, -10 % |
 
 The start-up leaves the gain where it was: 0.486, 0.304 and 0.687 mV/ps, -37 % and +41 %
-about tt. The sign is right at plus and minus 5 ps in every run. The cause of the spread
+about tt, and -13 % and +13 % at 1.71 and 1.89 V, as before. The sign is right at plus and
+minus 5 ps in every run. Only 20 cycles of reset now precede the first half. The cause of the spread
 and the pump changes we tried are in `monitor-gain-pump-delivery.md`.
 
 ## Power
@@ -183,7 +184,7 @@ Supply current of the monitor's own source, averaged over the integrating halves
 four segments, at tt (schematic, the runs above): 211.8 uW after against 198.1 uW before
 (both with the preamplifier), so the start-up adds 13.7 uW: about 4 uA more in the OTA's tail,
 now three times its reference, and 2.6 uA more in the vref divider. In reset 211.1
-against 197.5 uW. At ss, ff, 1.71 V and 1.89 V after: 199.6, 228.7, 182.0 and A189P uW. The
+against 197.5 uW. At ss, ff, 1.71 V and 1.89 V after: 199.6, 228.7, 182.0 and 243.4 uW. The
 budget is 0.3 mW. With the monitor alone in reset (`benches/monitor_startup.py`, tt) it is
 213.5 uW.
 
