@@ -94,6 +94,21 @@ cycles while the reservoir charges, then settles. Per unit of MIM the source hol
 10 ns ramp was run; a slower ramp leaves the preset behind the OTA, which then tracks the
 supply as before.
 
+### The monitor deck
+
+`make test` at commit eb42d70 runs the monitor deck at tt (`tests/test_monitor_deck.py`,
+schematic, the deck's pass 4 cycles after the start): 779 passed, 1 listed xfail, 2 failed.
+The deck's gain is now 0.482 mV/ps, 1.00 of the design's 0.48 (it read 0.06 of it while the
+reference started from zero), and the sign of +5.29 ps is right. The sign of -4.84 ps is
+still wrong, the listed miss, and both size tests fail: vmon - vmb reads +8.47 and +3.58 mV,
+17.64 and 7.47 ps, so the deck carries about +12 ps of offset at zero skew. That is the
+integrator's offset in the loop's wiring (`monitor-loop-offset.md`) as far as we know, but
+not proven here: at tt the current is within 3 % only from the 8th cycle, 4 cycles into the
+first half, and up to 10 % high before that, so the halves do not see one current and the
+chopper does not fully cancel the source-sink mismatch. A deck that idles 15 cycles before
+its pass, as the chip does for microseconds before the trim, would separate the two; not
+run.
+
 The split gate capacitor couples 0.45 of a fast supply step onto x, and the loop removes it
 within its bandwidth; the gain over 16 cycles averages it. Not checked against a supply
 noise source.
