@@ -40,7 +40,7 @@ tail sat with 0.15 V across it, and with 100 kohm of degeneration a side only ab
 reached the 0.4 pF on the gate: the gate took 300 ns to rise, x stayed near 0 V for the
 first 180 ns, and the loop's own settling and the 40 ns mirror filter added another 300 ns.
 With the monitor alone, clk running and a 10 ns supply ramp at tt, the pump source came
-within 3 % of its final 16.7 uA only after 650 ns (scratch run, `build/g/su0/tt`).
+within 3 % of its final 16.7 uA only after about 660 ns (scratch run, `build/g/su0/tt`).
 
 ### What we built
 
@@ -57,7 +57,8 @@ within 3 % of its final 16.7 uA only after 650 ns (scratch run, `build/g/su0/tt`
   up past its final level. The x-side RC filter ahead of the pair is gone; about 15 MHz of
   loop bandwidth against the 30 MHz pole at x, by estimate (no loop-gain run).
 - **vref.** Divider at half the resistance (5.2 uA), 100 fF on the tap, pair of 2 x 1 um.
-  The pair's gate kick at power-up had lifted vref to 0.44 V for 30 ns with the longer pair.
+  The pair's gate kick at power-up had lifted vref to 0.44 V for 30 ns with a 4 x 2 um pair
+  and 50 fF.
 - **Mirror filter.** rf 50 kohm and cf 100 fF, about 8 ns with the gates; the source's
   ripple is 0.8 % peak to peak at tt and 0.4 % at ss.
 
@@ -91,8 +92,8 @@ Schematic, commit ac541f2, run folders `build/g/startup/{tt,ss,ff}`:
 The limit is 150 ns. The current overshoots by up to 10 % at tt and 5 % at ss for a few
 cycles while the reservoir charges, then settles. Per unit of MIM the source holds within
 3 % (16.51, 16.93 and 17.40 uA at ss, tt and ff, divided by 1.115, 1 and 0.885). Only the
-10 ns ramp was run; a slower ramp leaves the preset behind the OTA, which then tracks the
-supply as before.
+10 ns ramp was run; with a slower ramp the preset does less and the OTA follows the supply
+as it rises.
 
 ### The monitor deck
 
