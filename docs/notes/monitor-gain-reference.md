@@ -40,7 +40,7 @@ tail sat with 0.15 V across it, and with 100 kohm of degeneration a side only ab
 reached the 0.4 pF on the gate: the gate took 300 ns to rise, x stayed near 0 V for the
 first 180 ns, and the loop's own settling and the 40 ns mirror filter added another 300 ns.
 With the monitor alone, clk running and a 10 ns supply ramp at tt, the pump source came
-within 3 % of its final 16.7 uA only after 650 ns (scratch run, `build/g/su0/tt`).
+within 3 % of its final 16.7 uA only after about 660 ns (scratch run, `build/g/su0/tt`).
 
 ### What we built
 
@@ -49,15 +49,16 @@ within 3 % of its final 16.7 uA only after 650 ns (scratch run, `build/g/su0/tt`
   (0.96, 0.92 V at tt, ss), so x follows within a few ns and the OTA only trims the rest.
   The gate must never start above its level in operation: the follower cannot pull x down,
   and the crefs alone take 50 ns a time constant to do it.
-- **Follower of low Vt.** `nfet_01v8_lvt` keeps the gate 0.2 V under the pair's sources, so
-  the pair stays in saturation with the faster OTA.
+- **Follower of low Vt.** `nfet_01v8_lvt` puts the gate near 0.96 V at tt in place of
+  1.07 V, nearer the preset and about 0.5 V under the pair's sources.
 - **OTA.** Tail three times the 4 uA reference (12 x 1 um, wide for 0.3 V of headroom),
   degeneration 17 kohm a side, loads of 1 x 2 um each on 34 kohm. The loads had 0.14 pF of
   gate; they held the OTA's mirror off for 30 ns at power-up, while the pair pulled the gate
   up past its final level. The x-side RC filter ahead of the pair is gone; about 15 MHz of
   loop bandwidth against the 30 MHz pole at x, by estimate (no loop-gain run).
 - **vref.** Divider at half the resistance (5.2 uA), 100 fF on the tap, pair of 2 x 1 um.
-  The pair's gate kick at power-up had lifted vref to 0.44 V for 30 ns with the longer pair.
+  The pair's gate kick at power-up had lifted vref to 0.44 V for 30 ns with a 4 x 2 um pair
+  and 50 fF.
 - **Mirror filter.** rf 50 kohm and cf 100 fF, about 8 ns with the gates; the source's
   ripple is 0.8 % peak to peak at tt and 0.4 % at ss.
 
@@ -91,8 +92,23 @@ Schematic, commit ac541f2, run folders `build/g/startup/{tt,ss,ff}`:
 The limit is 150 ns. The current overshoots by up to 10 % at tt and 5 % at ss for a few
 cycles while the reservoir charges, then settles. Per unit of MIM the source holds within
 3 % (16.51, 16.93 and 17.40 uA at ss, tt and ff, divided by 1.115, 1 and 0.885). Only the
-10 ns ramp was run; a slower ramp leaves the preset behind the OTA, which then tracks the
-supply as before.
+10 ns ramp was run; with a slower ramp the preset does less and the OTA follows the supply
+as it rises.
+
+### The monitor deck
+
+`make test` at commit eb42d70 runs the monitor deck at tt (`tests/test_monitor_deck.py`,
+schematic, the deck's pass 4 cycles after the start): 779 passed, 1 listed xfail, 2 failed.
+The deck's gain is now 0.482 mV/ps, 1.00 of the design's 0.48 (it read 0.06 of it while the
+reference started from zero), and the sign of +5.29 ps is right. The sign of -4.84 ps is
+still wrong, the listed miss, and both size tests fail: vmon - vmb reads +8.47 and +3.58 mV,
+17.64 and 7.47 ps, so the deck carries about +12 ps of offset at zero skew. That is the
+integrator's offset in the loop's wiring (`monitor-loop-offset.md`) as far as we know, but
+not proven here: at tt the current is within 3 % only from the 8th cycle, 4 cycles into the
+first half, and up to 10 % high before that, so the halves do not see one current and the
+chopper does not fully cancel the source-sink mismatch. A deck that idles 15 cycles before
+its pass, as the chip does for microseconds before the trim, would separate the two; not
+run.
 
 The split gate capacitor couples 0.45 of a fast supply step onto x, and the loop removes it
 within its bandwidth; the gain over 16 cycles averages it. Not checked against a supply
@@ -165,16 +181,17 @@ each with its `figures.txt` or the bench's printed figures beside it (`build/g/*
 | before, tt | 0.4845 | | +1.22 | -10.36, -2.91, +1.88, +9.03 | +21 %, -22 % |
 | before, ss | 0.3022 | -38 % | +1.45 | -6.63, -1.71, +1.07, +5.52 | -29 %, -56 % |
 | before, ff | 0.6842 | +41 % | +1.49 | -14.83, -4.35, +2.57, +12.52 | +81 %, +7 % |
-| before, tt 1.71 V | B171G | B171R | B171O | B171V | B171S |
-| before, tt 1.89 V | B189G | B189R | B189O | B189V | B189S |
+| before, tt 1.71 V | 0.4233 | -13 % | +1.29 | -9.10, -2.53, +1.60, +7.85 | +6 %, -34 % |
+| before, tt 1.89 V | 0.5459 | +13 % | +1.17 | -11.63, -3.30, +2.16, +10.21 | +37 %, -10 % |
 | after, tt | 0.4861 | | +1.22 | -10.38, -2.95, +1.89, +9.07 | +23 %, -21 % |
 | after, ss | 0.3040 | -37 % | +1.64 | -6.66, -1.88, +1.02, +5.53 | -22 %, -57 % |
 | after, ff | 0.6866 | +41 % | +1.44 | -14.84, -4.33, +2.61, +12.60 | +80 %, +9 % |
 | after, tt 1.71 V | 0.4247 | -13 % | +1.31 | -9.12, -2.59, +1.60, +7.88 | +8 %, -33 % |
-| after, tt 1.89 V | A189G | A189R | A189O | A189V | A189S |
+| after, tt 1.89 V | 0.5478 | +13 % | +1.17 | -11.66, -3.32, +2.17, +10.25 | +38 %, -10 % |
 
 The start-up leaves the gain where it was: 0.486, 0.304 and 0.687 mV/ps, -37 % and +41 %
-about tt. The sign is right at plus and minus 5 ps in every run. The cause of the spread
+about tt, and -13 % and +13 % at 1.71 and 1.89 V, as before. The sign is right at plus and
+minus 5 ps in every run. Only 20 cycles of reset now precede the first half. The cause of the spread
 and the pump changes we tried are in `monitor-gain-pump-delivery.md`.
 
 ## Power
@@ -183,7 +200,7 @@ Supply current of the monitor's own source, averaged over the integrating halves
 four segments, at tt (schematic, the runs above): 211.8 uW after against 198.1 uW before
 (both with the preamplifier), so the start-up adds 13.7 uW: about 4 uA more in the OTA's tail,
 now three times its reference, and 2.6 uA more in the vref divider. In reset 211.1
-against 197.5 uW. At ss, ff, 1.71 V and 1.89 V after: 199.6, 228.7, 182.0 and A189P uW. The
+against 197.5 uW. At ss, ff, 1.71 V and 1.89 V after: 199.6, 228.7, 182.0 and 243.4 uW. The
 budget is 0.3 mW. With the monitor alone in reset (`benches/monitor_startup.py`, tt) it is
 213.5 uW.
 
