@@ -503,11 +503,15 @@ def run_pair(sim, codes=None, residual=0.0, jobs=3, k=PAIR):
     in step put the slave taps 35 ps ahead at tt (ref and fb carry different loads). Every PFD
     then pulses dn about 60 ps longer than up, which the monitor does not fully reject, so a
     short run first reads that lead with these codes and fb's source is moved to take it out.
-    The LSB case takes phase k's code one step up with the residual taken out by the MIMs;
+    `residual` (s) is the pair's skew with base loads, which the MIMs take out; None takes the
+    skew at the PFDs' outputs that the short run reads with these codes. The LSB case takes
+    phase k's code one step up with the residual taken out by the MIMs;
     size_by_lsb sizes the plus and minus cases by the gain it reads.
     """
     codes = codes or {}
-    _, _, lead = read_taps(sim, "monitor_taps", codes)
+    _, pulses, lead = read_taps(sim, "monitor_taps", codes)
+    if residual is None:
+        residual = pulses
     step_up = {**codes, k: codes.get(k, ANCHOR_CODE) + 1}
     cases = {"plus": (codes, SKEW), "minus": (codes, -SKEW), "lsb": (step_up, 0.0)}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -515,7 +519,7 @@ def run_pair(sim, codes=None, residual=0.0, jobs=3, k=PAIR):
                                      injection(target, residual, sim.corner), int(case != "minus"), -lead)
                    for case, (case_codes, target) in cases.items()}
     results = {case: future.result() for case, future in futures.items()}
-    return {**results, "fb_delay_ps": -lead * 1e12}
+    return {**results, "fb_delay_ps": -lead * 1e12, "residual_ps": residual * 1e12}
 
 
 def size_by_lsb(results):
@@ -559,6 +563,7 @@ def report(results):
         for name, value in results[case].items():
             figure(f"{case}_{name}", value)
     figure("fb_delay_ps", results["fb_delay_ps"])
+    figure("residual_ps", results["residual_ps"])
     figure("lsb_gain_mv_per_ps", results["lsb_gain_mv_per_ps"])
     figure("gain_mv_per_ps", GAIN_V_PER_S * 1e-9)
     figure("measured_gain_mv_per_ps", measured_gain(results) * 1e-9)

@@ -33,8 +33,8 @@ def run_one(corner, seed, out):
     """Both cases on one mismatch draw, after the draw's own skew is trimmed out.
 
     A short run reads the pair's skew at the PFDs' outputs at the anchor codes; the code of
-    phase k - 1 takes out whole LSBs of it, and the MIMs set what is left, by the corner's
-    LSB, to +5 and -5 ps. The PFDs' own mismatch is part of that skew, since the monitor and
+    phase k - 1 takes out whole LSBs of it, and the MIMs set what is left, as a second short
+    run at that code reads it, to +5 and -5 ps. The PFDs' own mismatch is part of that skew, since the monitor and
     the pump see only their pulses. Each case is judged against the skew its own run measures,
     at the taps and at the PFDs.
     """
@@ -47,9 +47,9 @@ def run_one(corner, seed, out):
     lsb = monitor.TRIM_LSB[corner]
     code = trimmed_code(pulses, lsb)
     residual = pulses - (code - monitor.ANCHOR_CODE) * lsb
-    results = monitor.size_by_lsb(monitor.run_pair(sim, {monitor.other(monitor.PAIR): code}, residual, jobs=1))
+    results = monitor.size_by_lsb(monitor.run_pair(sim, {monitor.other(monitor.PAIR): code}, None, jobs=1))
     draw = {"untrimmed_taps_ps": taps * 1e12, "untrimmed_ps": pulses * 1e12, "code": code,
-            "residual_ps": residual * 1e12, **results}
+            "predicted_residual_ps": residual * 1e12, **results}
     (sim.dir / "draw.json").write_text(json.dumps(draw, indent=1) + "\n")
     return draw
 
@@ -92,12 +92,12 @@ def report(corner, draws, figures):
              f"gain_mv_per_ps = {monitor.GAIN_V_PER_S * 1e-9:.4g}"]
     lines += [f"{name} = {value:.4g}" for name, value in figures.items()]
     columns = ("skew_ps", "pulse_skew_ps", "vdiff_mv", "size_ps", "sign", "right_sign", "right_sign_pulses")
-    lines += ["", "seed untrimmed_taps_ps untrimmed_ps code predicted_residual_ps lsb_skew_ps lsb_gain_mv_per_ps "
+    lines += ["", "seed untrimmed_taps_ps untrimmed_ps code predicted_residual_ps residual_ps lsb_skew_ps lsb_gain_mv_per_ps "
               + " ".join(f"{case}_{name}" for case in CASES for name in columns)]
     for seed in sorted(draws):
         row = draws[seed]
         values = [f"{row['untrimmed_taps_ps']:.2f}", f"{row['untrimmed_ps']:.2f}", str(row["code"]),
-                  f"{row['residual_ps']:.2f}", f"{row['lsb']['skew_ps']:.2f}", f"{row['lsb_gain_mv_per_ps']:.4f}"]
+                  f"{row['predicted_residual_ps']:.2f}", f"{row['residual_ps']:.2f}", f"{row['lsb']['skew_ps']:.2f}", f"{row['lsb_gain_mv_per_ps']:.4f}"]
         values += [f"{row[case][name]:.3f}" if isinstance(row[case][name], float) else str(row[case][name])
                    for case in CASES for name in columns]
         lines.append(f"{seed} " + " ".join(values))

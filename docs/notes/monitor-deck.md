@@ -29,8 +29,10 @@ monitor to the right sign and a size within 30 % there.
   inputs change a quarter period ahead, at the reference edges where seq changes them.
   The counts are read from `rtl/ribspur_pkg.sv`: `rst` falls after TRIM_SETTLE_CYCLES = 4
   edges, `swap` rises 8 cycles later, and `strobe` rises after TRIM_INTEGRATE_CYCLES = 16.
-  `--warmup-cycles N` holds `rst` N cycles longer, so that the pump's switched-capacitor
-  reference has started before the pass, as the logic's long `mon_rst` does in the product.
+  `rst` is held 10 cycles longer (`WARMUP_CYCLES`, `--warmup-cycles N`), so that the pump's
+  switched-capacitor reference, which settles within 3 % in 90 ns of power-up
+  (`monitor-gain-reference.md`), has started before the pass. In the product the logic holds
+  `mon_rst` from reset to the first pass, microseconds.
 - `sign` drives a kit flop, the synchroniser's first stage, and 30 fF of route. Its latch
   starts at the wrong answer (`.ic`), so a right sign at the end shows that the strobe
   decided it. The strobe must start low and rise once, and the integration must last 16
@@ -58,12 +60,25 @@ agrees within 0.6 ps (table below).
 | `pulse_skew_ps` | (up2 - dn2) - (up1 - dn1) high time a cycle over the same window, what the monitor and the pump see; the second judge (`*_pulses`) |
 | `vdiff_mv` | vmon - vmb where strobe rises through 10 % of VDD |
 | `vdiff_settled_mv` | vmon - vmb 0.6 ns before that point, ahead of the reset pulse of PFD 3, inside which the controls change |
-| `size_ps` | vdiff over the design's gain, 0.48 mV/ps (tt, `pump-monitor.md`) |
+| `size_ps` | vdiff over the gain that the LSB case of the same run reads (below); the judged size |
+| `size_design_gain_ps` | vdiff over the design's gain, 0.48 mV/ps (tt, `pump-monitor.md`), printed beside it |
+| `lsb_gain_mv_per_ps` | the LSB case's vdiff over one trim LSB, taken as 15 ps |
 | `sign` | the sign output 5 ns after the strobe; a level within 10 % of neither rail fails |
 | `measured_gain_mv_per_ps` | difference of vdiff over difference of skew between the two cases |
 
 The sign is right when it is 1 for a positive skew and 0 for a negative one, and the size is
 within 30 % of the skew measured in the same run.
+
+### Size against one trim LSB
+
+The monitor's gain moves -37 % and +41 % from tt to ss and ff (`monitor-gain-pump-delivery.md`),
+so no fixed gain turns vmon - vmb into a size within 30 % at every corner. The deck runs a
+third case with the same fb and codes as the other two and phase 2's code one step up (17),
+its MIMs taking out the draw's residual, and takes the gain from it: vmon - vmb over one trim
+LSB, read as 15 ps at every corner as the logic would know it. The phase buffer's LSB is 14.6,
+15.9 and 15.9 ps at tt, ss and ff (`dll-design.md`), so that reading is within 6 % of the
+corner's own LSB. A case that reads one LSB up as zero or negative fails the run. The LSB case
+is judged on its sign too.
 
 ## Nominal runs with ref and fb in step (first deck)
 
@@ -130,20 +145,55 @@ comparator, deciding on PFD 3's transient, gives 1 for -5 ps at tt and ss. The s
 is 0.30 mV/ps against the 0.48 the size is read with (review finding V7). The causes and the changes they call for are in
 `monitor-loop-offset.md`.
 
+## The repaired monitor
+
+`.venv/bin/python benches/monitor.py --corner C --jobs 3` (`--jobs 2` at ss), schematic, no
+mismatch, steps of at most 10 ps, 10 cycles of warm-up, on the monitor of commit dfba6ae
+(branch wip-i20: the auto-zeroed preamplifier, the reference's start-up and the offset
+repairs of `monitor-loop-offset.md`), run folders `build/work/monitor/C`. Sizes against the
+gain of the LSB case; the size at the fixed tt gain of 0.48 mV/ps beside them.
+
+| figure | tt, +5 | tt, -5 | ss, +5 | ss, -5 | ff, +5 | ff, -5 |
+|---|---|---|---|---|---|---|
+| skew at the taps (ps) | 5.29 | -4.86 | 4.97 | -5.07 | 6.04 | -4.11 |
+| vmon - vmb at the strobe (mV) | +2.871 | -2.565 | +1.693 | -1.778 | +4.419 | -3.034 |
+| sign | 1 | 0 | 1 | 0 | 1 | 0 |
+| size against one LSB (ps) | 5.03 | -4.50 | 4.21 | -4.42 | 5.11 | -3.51 |
+| its error (%) | -4.9 | -7.4 | -15.4 | -12.9 | -15.3 | -14.7 |
+| size at 0.48 mV/ps (ps) | 5.98 | -5.34 | 3.53 | -3.71 | 9.21 | -6.32 |
+| its error (%) | +13.1 | +10.1 | -29.1 | -26.9 | +52.5 | +53.7 |
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| fb moved (ps) | 40.65 | 45.91 | 42.52 |
+| LSB case: skew at the taps (ps) | 15.13 | 16.48 | 17.17 |
+| LSB case: vmon - vmb (mV), sign | +8.559, 1 | +6.038, 1 | +12.97, 1 |
+| gain read against one LSB (mV/ps) | 0.571 | 0.403 | 0.865 |
+| gain between the +5 and -5 ps cases (mV/ps) | 0.536 | 0.346 | 0.734 |
+| vmon - vmb at 0 ps on that line (mV), in ps | +0.037, +0.07 | -0.026, -0.07 | -0.014, -0.02 |
+
+Every sign is right and every size against one LSB is within 30 % at the three corners. At
+the fixed tt gain the ss sizes sit just inside 30 % and the ff sizes 52 to 54 % over, as the
+gain's spread predicts (`monitor-gain-pump-delivery.md`). The LSB case reads 6 to 18 % more
+gain than the +5 and -5 ps pair, partly because its skew at the taps (15.1 to 17.2 ps) is
+above the 15 ps it is read as, and partly the pump's larger delivery per ps at 15 ps; so the
+sizes read low by 5 to 15 %. The line through the two cases crosses zero within 0.07 ps of
+skew at every corner, so the whole monitor's offset in the loop's wiring, comparator
+included, is inside the plan's 0.5 ps there (no mismatch).
+
 ## Pytest
 
-`tests/test_monitor_deck.py` runs the tt pair in `make test` (two ngspice runs at once, 142 to 181 s of
-analysis a run in two runs of the suite, about 200 s of wall) and holds:
+`tests/test_monitor_deck.py` runs the tt deck in `make test` (the short taps run, then the
+three cases three at once) and holds:
 
-- the injected skew at the taps between 3.5 and 6.5 ps either way;
-- the right sign for both cases;
-- the gain between the cases within 30 % of 0.48 mV/ps;
-- the size within 30 % of the skew for both cases.
+- the injected skew at the taps between 3.5 and 6.5 ps either way, and the LSB case's within
+  30 % of the tt LSB;
+- the right sign for the +5 ps, -5 ps and LSB cases;
+- the gain between the +5 and -5 ps cases within 30 % of 0.48 mV/ps;
+- the size against one LSB within 30 % of the skew for both cases.
 
-With fb moved, the old monitor read the sign of -5 ps wrong at tt (`monitor_sign_tt` in
-`signoff/pending`). The monitor of `monitor-loop-offset.md` reads both signs right in the
-deck with `--warmup-cycles 70`, so the sign test no longer expects a miss; without the
-warm-up the pump's reference has not started and the gain and size tests fail.
+With fb moved, the old monitor read the sign of -5 ps wrong at tt; the repaired monitor reads
+every sign right, and `monitor_sign_tt` left `signoff/pending`.
 
 The reading functions have their own tests on waveforms with a known answer, in both orders,
 and fail on a missing or garbled input.

@@ -162,7 +162,7 @@ channel charge lands on vmon. Make before break with the same dummies left +2.32
 nominal, this branch, run folder `build/work/monitor/tt` (its figures kept in
 `build/o/deck/tt.txt`; `make test` later ran the deck without warm-up in that folder). The new option holds `rst` 70
 reference cycles longer, so that the pump's reference has started before the pass (without
-it the deck reads 0.06 of the gain, `monitor-merge-state.md`). fb's source moved 40.65 ps.
+it the deck reads 0.06 of the gain, `monitor-deck-startup.md`). fb's source moved 40.65 ps.
 
 | figure | +5 ps | -5 ps |
 |---|---|---|
