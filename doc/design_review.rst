@@ -79,8 +79,17 @@ detector takes the right edge first).
      - The monitor takes all four PFDs with equal loads and selects inside. Its chopper
        sits after the selection and its current comes from a resistor
        (``docs/notes/pump-monitor.md``). ``benches/blocks/pump_monitor.sp`` gives the right
-       sign for +-5 ps at tt, ss and ff, with offsets up to 1.7 ps. Still to show: the
-       monitor deck read by pytest (``monitor_deck``).
+       sign for +-5 ps at tt, ss and ff, with offsets up to 1.7 ps. The monitor deck
+       (``benches/monitor.py``: both lines, phase buffers, PFDs, lock samplers, pump, filter
+       and monitor on transistors, controls from kit flops on ``tap_r3``) is read by
+       ``tests/test_monitor_deck.py`` at tt in ``make test``: +5.29 and -4.86 ps read 5.03 and
+       -4.50 ps against one trim LSB, signs right; at ss and ff (runs outside CI) sizes within
+       15.4 % and every sign right, schematic, no mismatch (``docs/notes/monitor-deck.md``).
+       The fault ``monitor_swap_inverted`` is caught by that pytest (six tests fail on a
+       patched copy). Still open: the chopper acts after the selection, and under mismatch
+       at ss both signs are right on 30 % of own draws 301 to 330, the offset spreading
+       70.6 ps sigma from the bus paths' switches (``monitor_draws_ss``,
+       ``docs/notes/monitor-deck.md``).
    * - R6
      - The feedback tap and three dummy buffers put about 0.3 pF on each divider node
        (pole near 1.3 GHz), and the re-summed power is about 28 mW.
@@ -517,14 +526,34 @@ from device sizes and the kit's mismatch coefficients.
        at tt, 11 to 18 ps of skew.
      - high
      - A preamplifier ahead of the latch, auto-zeroed during ``mon_rst`` (W2).
-     - open
-     - Waits for the monitor deck (``monitor_deck``).
+     - fixed
+     - Three resistor-loaded low-Vt PMOS stages with coupling MIMs, zeroed at the reset level
+       while ``rst`` is high; 96, 92 and 106 of gain to the latch. ``benches/monitor_offset.py``
+       (whole monitor, inputs held, schematic) over own seeds 301 to 316: 0.14 to 0.16 mV
+       sigma at tt, ss and ff, against 5.2 mV for the latch alone; 0.158 mV over 301 to 330 at
+       ss (``docs/notes/monitor-comparator-autozero.md``). In the loop's wiring, with the offset
+       repairs of ``docs/notes/monitor-loop-offset.md`` (only the selected pair's PFDs on the
+       integrating node, the idle pair on an integrator of its own, break-before-make steering
+       with dummies, equal reset switches), the monitor deck reads the line through its +5 and
+       -5 ps cases crossing zero at +0.07, -0.07 and -0.02 ps at tt, ss and ff, no mismatch
+       (``docs/notes/monitor-deck.md``). Under mismatch the comparator is no longer the
+       limit, but the pump's bus paths are: over own seeds 301 to 330 at ss the monitor deck's
+       offset spreads 70.6 ps sigma (``monitor_draws_ss``, open).
    * - V7
      - The monitor's gain moves -40 % and +52 % over corners.
      - medium
-     - A switched-capacitor reference current, vmb brought out.
-     - open
-     - Waits for the monitor deck (``monitor_deck``).
+     - A switched-capacitor reference current, vmb brought out; the size read against one
+       trim LSB of the same run.
+     - fixed
+     - ``vmb`` and ``clk`` are ports; the pump current is 2.5 Cref Vref fref and starts within
+       3 % in 70 to 90 ns (``benches/monitor_startup.py``, tt, ss, ff,
+       ``docs/notes/monitor-gain-reference.md``). The gain still moves -35 % and +37 % (the
+       pump's delivery per ps, ``docs/notes/monitor-gain-pump-delivery.md``;
+       ``monitor_gain_spread`` in ``signoff/pending`` with three attempts), so the deck reads
+       the size against a third case with phase 2 one trim code up, taken as 15 ps: +5 and
+       -5 ps read -4.9 and -7.4 % off at tt, -15.4 and -12.9 % at ss, -15.3 and -14.7 % at ff,
+       every sign right (``benches/monitor.py``, schematic, ``docs/notes/monitor-deck.md``);
+       at the fixed tt gain ff would read 52 to 54 % over.
    * - V8
      - The pump's up/down ratio rested on two tenth-size replicas: 3.0 % sigma at tt over
        seeds 201 to 212, worst +5.3 %.
@@ -608,8 +637,10 @@ from device sizes and the kit's mismatch coefficients.
      - Chopping the comparator with the caps can't cancel its offset.
      - high
      - A preamplifier auto-zeroed during ``mon_rst``.
-     - open
-     - Waits for the monitor deck (``monitor_deck``).
+     - fixed
+     - As V6: the latch's offset counts about a hundredth behind the preamplifier; the
+       monitor's offset is 0.14 to 0.16 mV sigma over own seeds at tt, ss and ff, 0.3 to
+       0.5 ps at the deck's gains.
    * - W3
      - A careless +-1 band decision breaks 20 us (21.40 us by count).
      - medium

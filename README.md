@@ -120,13 +120,18 @@ Ten cycles of the whole deck from lock, one supply source a block group (the tt 
 | bias (`vdd_bias`) | 0.92 | 0.5 |
 | lines, DLL detector, phase buffers, tap buffers (`vdd_line`) | 2.37 | 1.5 |
 | PFDs, lock samplers, pump (`vdd_pump`) | 0.78 | 1.0 |
-| monitor (`vdd_mon`) | 0.10 | 0.3 |
+| monitor (`vdd_mon`), before its repair | 0.10 | 0.3 |
 | VCO (`vdd_vco`) | 2.97 | 3.0 |
 | CML divide-by-2 (`vdd_div`) | 5.47 | 4.5 |
 | four lane buffers with their 250 fF loads (`vdd_lane`) | 10.13 | 10.0 |
 | TSPC divide-by-16 and dummies (`vdd_tspc`) | 0.42 | 0.5 |
 | **IP total** | **23.17** | 21.3 |
 | lane and logic loads' own inverters, apart (`vdd_load`) | 2.60 | |
+
+The monitor has since taken an auto-zeroed preamplifier and a switched-capacitor pump
+reference: its own benches read 0.21 mW at tt (schematic, `benches/monitor_startup.py` and
+`benches/monitor_gain.py`, `docs/notes/monitor-gain-reference.md`); the loop bench of the next
+clean-clone run gives the whole deck's figure.
 
 The plan column is the split of `docs/blocks.md` (Power). The lane loads
 (`benches/lane_load.spice`) model the lane samplers' clock inputs, and the logic loads
@@ -188,8 +193,8 @@ Both build a Python environment in `.venv` from `requirements.txt` (numpy, scipy
 matplotlib, pytest, cocotb). `make vco`, `make div`, `make model` run those benches at
 `CORNER=tt|ss|ff`, `make logic` runs the logic bench (Icarus Verilog 13 on the PATH),
 `make div-draws` runs the divider on 30 own mismatch seeds, `make pump-draws` the pump's
-up/down ratio on 30 (seeds 201 to 230), `make monitor` runs the monitor deck (+5 and -5 ps on
-slave phase 2) at `CORNER`, `make monitor-draws` runs it on 30 own seeds (301 to 330, ss unless
+up/down ratio on 30 (seeds 201 to 230), `make monitor` runs the monitor deck (+5 ps, -5 ps and
+one trim LSB on slave phase 2) at `CORNER`, `make monitor-draws` runs it on 30 own seeds (301 to 330, ss unless
 `CORNER` is given), `benches/loop_charge.py` reads the pump's charge a
 cycle against skew from a loop bench run folder, and
 `make cpu-report RUN=build/signoff/ribspur` prints the CPU minutes of each bench of a sign-off

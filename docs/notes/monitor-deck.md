@@ -199,8 +199,12 @@ The reading functions have their own tests on waveforms with a known answer, in 
 and fail on a missing or garbled input.
 
 The circuit fault `tests/faults/monitor_swap_inverted.patch` swaps the gates of the chopper's
-bus switches, so the pump turns round in both halves and the reading changes sign. The gain
-test fails on it (`[[fault]]` in `signoff/ribspur.toml`, which runs this pytest alone).
+bus switches, so the pump turns round in both halves and the reading changes sign
+(`[[fault]]` in `signoff/ribspur.toml`, which runs this pytest alone). `signoff run
+signoff/ribspur.toml --only faults` on a scratch clone of commit 763c77c, with the other two
+faults taken out of its copy of the configuration: the clean copy passed all 46 tests, and
+the patched one failed six (the three signs, the gain, and both sizes, its LSB case reading
+-9.14 mV); faults 1 of 1 caught, 1290 s of wall with the draws running beside it.
 
 ## Draws
 
@@ -220,41 +224,65 @@ The first attempt trimmed the skew at the taps. On seeds 301 and 302 at ss the t
 differ by about 27 ps under mismatch there, against the plan's 3 ps for up and dn within
 one PFD. The monitor and the pump see only the pulses, so the draws trim on them.
 
-### Run at ss on today's monitor
+### Run at ss on the repaired monitor
 
-`make monitor-draws` at ss on commit 474fbeb, schematic, steps of 20 ps, stopped after seeds
-301 to 320 had finished (about 1.9 minutes of wall a draw, two at once); seeds 321 to 330 were
-not run. The summary was written from the twenty draws' `draw.json` with the script's own
-`summary` and `report` into `build/monitor_draws/ss.txt`.
+`.venv/bin/python benches/monitor_draws.py --corner ss --jobs 8` on commit 763c77c (the
+monitor of `The repaired monitor` above), schematic, steps of 20 ps, seeds 301 to 330, each
+draw's residual read in a second short run at its code. It was stopped for time after about
+45 minutes: every draw had run its +5 and -5 ps cases, 24 had run the LSB case, and the
+runner had written `draw.json` for the 13 whose LSB case read a positive gain. The other 11
+read one LSB up as -1.35 to -26.1 mV, and `size_by_lsb` failed them, as it must. The figures
+below were read from the 30 draws' case files with the deck's own `read_case` (a script in
+the run folder, not kept); run folders `build/monitor_draws/ss/seedN`.
 
 | figure | +5 ps | -5 ps |
 |---|---|---|
-| right sign against the taps (%) | 65 | 60 |
-| right sign against the PFDs' pulses (%) | 65 | 45 |
-| size within 30 % of the taps' skew (%) | 25 | 15 |
-| size within 30 % of the pulses' skew (%) | 15 | 0 |
-| skew at the taps, min to max (ps) | -32.1 to +34.5 | -41.9 to +24.6 |
-| skew at the PFDs, min to max (ps) | -20.1 to +33.2 | -30.4 to +22.5 |
-| reported size, mean and sigma (ps) | 15.6, 40.9 | 9.7, 41.0 |
+| right sign against the taps (%) | 60 | 50 |
+| right sign against the PFDs' pulses (%) | 46.7 | 70 |
+| skew at the PFDs' pulses, min to max (ps) | -7.6 to +16.5 | -17.6 to +6.3 |
 
-Both signs were right on 45 % of the draws against the taps and 40 % against the pulses. The
-trim by whole LSBs did not land the pulses at +5 and -5 ps: the code moved the pulses' skew
-by more than its LSB on several draws, so the cases lie between -30 and +33 ps and the shares
-above are not those of a clean +5 and -5 ps. What the draws do show is the monitor's own
-error. Between the two cases of each draw vmon - vmb moves by 0.24 to 0.30 mV a ps of pulse
-skew (median 0.28), the gain of the nominal run, while vmon - vmb at zero pulse skew,
-extrapolated on that gain, lies between -123 and +246 ps (mean +23.5, sigma 77 ps). That
-offset is on the caps before the comparator, so it is more than the comparator's offset of
-the review (V6, W2).
+| figure | value |
+|---|---|
+| both signs right, against the taps (%) | 43.3 |
+| both signs right, against the pulses (%) | 30 (the plan asks 90) |
+| gain between the two cases, against the pulses, mean and sigma (mV/ps) | 0.320, 0.014 (0.291 to 0.352) |
+| vmon - vmb at zero pulse skew on that line, mean and sigma (ps) | +7.1, 70.6 (-109.5 to +207.2) |
+| draws within 5 ps of zero offset | 4 of 30 |
+
+The gain holds within 4 % sigma from draw to draw, but the offset under mismatch spreads
+70.6 ps sigma, as on the monitor before its repairs (77 ps over seeds 301 to 320). The offset
+repairs took out the nominal offset of the loop's wiring and left the mismatch one, so the
+size is not judged here: against one LSB it reads the offset, and 11 draws read one LSB up
+with the wrong sign. The trim's landing is loose as well: the second short run's skew at the
+pulses missed the cases' by up to 11 ps, so the cases lie between -17.6 and +16.5 ps, and the
+shares above are not those of a clean +5 and -5 ps; the offset figure does not depend on it.
+
+### Where the mismatch offset comes from
+
+Not proven; what the waveforms show and what we take from it. On seed 302 (+207 ps) vmon
+fell 15 mV over the half with swap low and vmb 84 mV over the half with swap high; on seed
+303 (+0.7 ps) they fell 31 and 33 mV. So the pump's net charge a cycle differs between the
+chopper's states by far more than any skew. The chopper cancels a mismatch behind it (source
+against sink), but not one between the paths of bus c and bus d, and the pump's charge a
+pulse is set by those paths: it delivers about half the ideal charge per ps
+(`monitor-gain-pump-delivery.md`), because src and snk dump into the minimum switches of each
+bus, so the charge follows the switches' resistance. A Vt mismatch of about 20 mV on a
+minimum switch at 0.5 V of overdrive is about 4 % of its resistance, and 4 % of the 300 fC or
+so that each bus carries over the 16 cycles is 12 fC, 60 mV on 200 fF, the size seen. The
+repair is a pump whose charge is set by its current: switches that settle well inside a
+pulse, sources steered between pn and a node held at pn's level, or the chopper ahead of the
+selection (review finding R5). This is the same cause as the gain's spread over corners.
+
+### Earlier run at ss, monitor before its repairs
+
+`make monitor-draws` at ss on commit 474fbeb, schematic, steps of 20 ps, seeds 301 to 320
+(the rest not run), cases trimmed by whole LSBs from the predicted residual: both signs right
+on 45 % of draws against the taps and 40 % against the pulses; vmon - vmb at zero skew,
+extrapolated on each draw's gain, between -123 and +246 ps (mean +23.5, sigma 77 ps).
 
 ## Not run
 
-- Seeds 321 to 330 of the draws, and the draws at tt and ff.
-- A trim of each draw that lands the pulses at +5 and -5 ps (for example a second short run
-  at the chosen code).
-- The fault on a copy: the patch was made and checked to apply, and the gain test is expected
-  to fail on it, but the faulted pytest was not run.
+- Draws with the monitor's pump repaired for mismatch; the draws at tt and ff.
 - Pairs other than (2, 1), and controls retimed on r1 (pairs 3 and 4).
 - The crossed corners.
-- The size against a gain measured in the same run, and the monitor in the loop while it
-  trims.
+- The monitor in the loop while it trims.

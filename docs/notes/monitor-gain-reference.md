@@ -106,9 +106,10 @@ still wrong, the listed miss, and both size tests fail: vmon - vmb reads +8.47 a
 integrator's offset in the loop's wiring (`monitor-loop-offset.md`) as far as we know, but
 not proven here: at tt the current is within 3 % only from the 8th cycle, 4 cycles into the
 first half, and up to 10 % high before that, so the halves do not see one current and the
-chopper does not fully cancel the source-sink mismatch. A deck that idles 15 cycles before
-its pass, as the chip does for microseconds before the trim, would separate the two; not
-run.
+chopper does not fully cancel the source-sink mismatch. The deck now holds `rst` 10 cycles
+longer before its pass, as the chip does for microseconds before the trim; with that and the
+offset repairs of `monitor-loop-offset.md` it reads every sign right at tt, ss and ff and the
+line through its cases crosses zero within 0.07 ps (`monitor-deck.md`).
 
 The split gate capacitor couples 0.45 of a fast supply step onto x, and the loop removes it
 within its bandwidth; the gain over 16 cycles averages it. Not checked against a supply

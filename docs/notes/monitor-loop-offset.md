@@ -179,23 +179,17 @@ The gain between the cases is 0.534 mV/ps, and the line through them crosses zer
 +2.58 mV of settled offset and a wrong sign for -5 ps before (`monitor-deck.md`). The reading
 at the strobe and the settled one agree within 1 uV.
 
-The deck at ss was started with the same option and stopped unfinished for time; the deck
-was not run at ss or ff.
-
-`make test` on this branch (commit 55d5604's tree): 772 passed and 4 failed, all in
-`tests/test_monitor_deck.py`, whose tt deck has no warm-up: sign 0 for +5.29 ps, gain 0.003
-of the design's, sizes -8.60 and -8.63 ps for +5.29 and -4.84 ps. With the reference not
-started the pump delivers almost nothing, and vmon - vmb reads -4.1 mV in both cases. The
-strict `xfail` on the sign of -5 ps is gone, since its cause is.
+With the pump reference's faster start-up merged (`monitor-gain-reference.md`) the deck now
+holds `rst` 10 cycles longer by default and sizes against one trim LSB of the same run; on
+that cell the line through the +5 and -5 ps cases crosses zero at +0.07, -0.07 and -0.02 ps
+at tt, ss and ff, every sign right (`monitor-deck.md`, The repaired monitor).
 
 ## Not done
 
-- The gain still moves with the corner: 0.525, 0.338 and 0.725 mV/ps at tt, ss and ff after,
-  -36 % and +38 % about tt; the pump's delivery is the cause (`monitor-gain-pump-delivery.md`).
-- Mismatch: no draws were run on this monitor.
+- The gain still moves with the corner (-35 % and +37 % in the deck); the pump's delivery is
+  the cause (`monitor-gain-pump-delivery.md`), and the deck reads the size against one trim
+  LSB of the same run.
 - Pairs other than (2, 1) and controls on r1 (pairs 3 and 4); the crossed corners.
 - The steering's residual of the swap alone (-0.31 mV at tt with no pulses) was not run at
   ss and ff on its own; with pulses the whole offset is within 0.5 ps at the three corners.
-- The deck at ss and ff with the warm-up, and the fault patch (regenerated against this
-  cell, checked to apply) in a faulted pytest run.
 - `power_loop.sp` was not rerun.
