@@ -221,9 +221,9 @@ def size_error(skew, diff, gain):
 
 
 # RUNS
-def prepare(corner, vdd, folder, monitor=None):
-    """A Sim whose run folder, header (the corner at `vdd`) and cells are its own; `monitor` replaces the cell."""
-    sim = Sim("monitor_gain", corner)
+def own_sim(bench, corner, vdd, folder):
+    """A Sim of `bench` whose run folder and header (the corner, at `vdd` where given) are its own."""
+    sim = Sim(bench, corner)
     sim.dir = Path(folder).resolve()
     sim.dir.mkdir(parents=True, exist_ok=True)
     header = corners.header(corner)
@@ -234,6 +234,12 @@ def prepare(corner, vdd, folder, monitor=None):
         sim.vdd = float(vdd)
     sim.header = sim.dir / "header.spice"
     sim.header.write_text(header)
+    return sim
+
+
+def prepare(corner, vdd, folder, monitor=None):
+    """A Sim whose run folder, header (the corner at `vdd`) and cells are its own; `monitor` replaces the cell."""
+    sim = own_sim("monitor_gain", corner, vdd, folder)
     text = Path(sim.netlist).read_text()
     if monitor:
         own = Path(monitor).read_text()

@@ -1,6 +1,5 @@
 """Monitor start-up: the pump current, cycle by cycle, from a supply ramp with the reference clock running."""
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -11,7 +10,8 @@ sys.path.insert(0, str(HERE))
 
 import corners  # noqa: E402
 import measure  # noqa: E402
-from spicerun import ROOT, Sim, control, figure, instance_line, read_wrdata  # noqa: E402
+import monitor_gain  # noqa: E402
+from spicerun import ROOT, control, figure, instance_line, read_wrdata  # noqa: E402
 
 PERIOD = 10e-9
 RAMP = 10e-9                   # supply from 0 V to VDD (s); time zero is the start of the ramp
@@ -104,18 +104,7 @@ def startup_deck(sim, stop=STOP):
 
 
 def prepare(corner, vdd, folder):
-    sim = Sim("monitor_startup", corner)
-    sim.dir = Path(folder).resolve()
-    sim.dir.mkdir(parents=True, exist_ok=True)
-    header = corners.header(corner)
-    if vdd is not None:
-        header, count = re.subn(r"^\.param vdd=\S+$", f".param vdd={vdd}", header, flags=re.MULTILINE)
-        if count != 1:
-            raise RuntimeError("header: no .param vdd line to set")
-        sim.vdd = float(vdd)
-    sim.header = sim.dir / "header.spice"
-    sim.header.write_text(header)
-    return sim
+    return monitor_gain.own_sim("monitor_startup", corner, vdd, folder)
 
 
 def main(argv=None):
