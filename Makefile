@@ -4,7 +4,7 @@ CONFIG := signoff/ribspur.toml
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PIP_NO_CACHE_DIR := 1
 
-.PHONY: setup test cpu-report loop model vco div div-draws pump-draws monitor monitor-draws logic signoff clean
+.PHONY: setup test cpu-report loop model vco div div-draws pump pump-floor pump-draws monitor monitor-draws logic signoff clean
 
 setup: .venv/ready
 
@@ -32,6 +32,16 @@ div: setup
 # Thirty mismatch draws on seeds 101 to 130, three runs at once; summary in build/div_draws.
 div-draws: setup
 	$(PYTHON) benches/div_draws.py --corner $(CORNER)
+
+# The pump bench at one corner (ss unless given), on a mismatch seed of our own when SEED is
+# given; writes vctrl's spur parts before and after trim. pump-floor: equal codes, no mismatch,
+# default and tightened tolerances.
+PUMP_CORNER = $(if $(filter command line environment,$(origin CORNER)),$(CORNER),ss)
+pump: setup
+	$(PYTHON) benches/pump.py --corner $(PUMP_CORNER) $(if $(SEED),--seed $(SEED)) --plot docs/plots/pump_spur.png
+
+pump-floor: setup
+	$(PYTHON) benches/pump.py --corner $(PUMP_CORNER) --floor
 
 # The pump's up/dn ratio over thirty mismatch draws on seeds 201 to 230, two runs at once;
 # summary in build/pump_draws.

@@ -173,9 +173,16 @@ def loop_ic(prefix, vctrl, offset, vdl, vdd):
     return ic
 
 
-# SETTLING RUN
-def settle_deck(presets, ic, ref_delay, fb_phase, judge_from, t_stop, name, probes):
-    """`ribspur_loop` on transistors, closed by a behavioural VCO and divide-by-32.
+def tap_buffers():
+    """The tap buffers and the logic's flops on their pins, as on the top level."""
+    return [f".include {HERE / 'logic_load.spice'}",
+            "* TAP BUFFERS AND THE LOGIC, AS ON THE TOP LEVEL",
+            *[f"xtap_{pin[4:]} vdd_line 0 {pin[4:]} {pin} tap_buf" for pin in TAP_PINS],
+            *[f"xload_{pin} vdd_line 0 {pin} logic_load" for pin in TAP_PINS]]
+
+
+def behavioural_closing(presets, fb_phase):
+    """The clock side's loads on the reference side, and the behavioural VCO and divide-by-32.
 
     The VCO is the corner's own fit from the vco bench (band, vctrl at 3.2 GHz and Kvco
     there); its phase in VCO cycles against 3.2 GHz is xe, and fb is its 32nd part.
@@ -184,16 +191,7 @@ def settle_deck(presets, ic, ref_delay, fb_phase, judge_from, t_stop, name, prob
     slope = 2.2 / (2 * np.pi * FB_EDGE / PERIOD)
     # the corner's fitted load on vctrl holds the top level's wire, which the deck has apart
     wells = presets["c_vco"] - CW_VCTRL
-    lines = [
-        *supplies(LOOP_SUPPLIES),
-        *reference_and_releases(ref_delay, judge_from),
-        *static_controls(),
-        f".include {HERE / 'logic_load.spice'}",
-        "* DEVICE UNDER TEST",
-        instance("xloop", "ribspur_loop"),
-        "* TAP BUFFERS AND THE LOGIC, AS ON THE TOP LEVEL",
-        *[f"xtap_{pin[4:]} vdd_line 0 {pin[4:]} {pin} tap_buf" for pin in TAP_PINS],
-        *[f"xload_{pin} vdd_line 0 {pin} logic_load" for pin in TAP_PINS],
+    return [
         "* LOADS OF THE CLOCK SIDE",
         "* Bias mirror inputs as the VCO and divider have them, and the VCO's varactor wells.",
         "xmb_vco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58",
@@ -206,6 +204,20 @@ def settle_deck(presets, ic, ref_delay, fb_phase, judge_from, t_stop, name, prob
         f"bxe 0 xe i=1n*{presets['kvco']:.6e}*(v(vctrl)-{presets['vctrl']:.6f})",
         f"bfb fb_src 0 v={vdd}/2*(1+tanh({slope:.4f}*sin(2*pi*({1 / PERIOD:.6e}*time+{fb_phase:.9f}+v(xe)/{N}))))",
         f"rfb fb_src fb {FB_SOURCE:g}",
+    ]
+
+
+# SETTLING RUN
+def settle_deck(presets, ic, ref_delay, fb_phase, judge_from, t_stop, name, probes):
+    """`ribspur_loop` on transistors, closed by a behavioural VCO and divide-by-32."""
+    lines = [
+        *supplies(LOOP_SUPPLIES),
+        *reference_and_releases(ref_delay, judge_from),
+        *static_controls(),
+        "* DEVICE UNDER TEST",
+        instance("xloop", "ribspur_loop"),
+        *tap_buffers(),
+        *behavioural_closing(presets, fb_phase),
     ]
     ic = dict(ic, xe=0.0)
     currents = [f"i(v_{supply})" for supply in LOOP_SUPPLIES]
