@@ -39,6 +39,7 @@ TRIMMED = {2: 1, 3: 3, 4: 4}
 KEEP_SIGN = {2: 1, 3: 0, 4: 0}
 PAIRS = tuple(TRIMMED)
 
+
 # PASSES
 def schedule(warmup=None, package=None):
     """Reference edges of two trim passes, as seq spaces them: rst held TRIM_SETTLE_CYCLES
@@ -216,8 +217,9 @@ def read_window(data, vdd, kvco, first_edge, cycles):
     if pins.size == 0:
         raise ValueError("no feedback edge near a reference edge in the read window")
     return {"spur_dbc": spur.spur_dbc(kvco, parts["v100"], 1 / PERIOD), "v100": parts["v100"],
-            "v400": parts["v400"], "amplitudes": parts["amplitudes"], "tones": parts["tones"], "t0": t0, "skews": skews, "static_error": float(np.mean(skews)),
-            "pins_error": float(pins.mean()), "residuals": pair_residuals(data, vdd, t0, t1)}
+            "v400": parts["v400"], "amplitudes": parts["amplitudes"], "tones": parts["tones"], "skews": skews,
+            "static_error": float(np.mean(skews)), "pins_error": float(pins.mean()),
+            "residuals": pair_residuals(data, vdd, t0, t1)}
 
 
 def run(sim, presets, pair, first_codes, second_codes, passes, name, step=STEP, tight=False):
@@ -233,8 +235,7 @@ def run(sim, presets, pair, first_codes, second_codes, passes, name, step=STEP, 
     # the controls change at the control tap's edges, up to a period after the reference's
     first, second = split(data, monitor.tap_time(monitor.control_tap(pair), passes[0]["strobe_fall"]) + PERIOD / 2)
     window = read_window(data, sim.vdd, presets["kvco"], passes[0]["rst_fall"], cycles)
-    return {"window": window, "passes": [read_pass(part, sim.vdd, pair, cycles) for part in (first, second)],
-            "data": data}
+    return {"window": window, "passes": [read_pass(part, sim.vdd, pair, cycles) for part in (first, second)]}
 
 
 # TRIM
@@ -397,17 +398,16 @@ def floor(sim, presets, passes, log, tight, step=STEP):
 
 
 # PLOT
-def plot(result, png, corner):
+def plot(result, png, corner, seed):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     fig, (wave, bars) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=100)
     for label, key, style in (("before trim", "before", "-"), ("after trim", "after", "--")):
-        data, window = result[key]["data"], result[key]["window"]
+        window = result[key]["window"]
         amplitudes = window["amplitudes"]
         one = np.linspace(0, PERIOD, 200)
-        t0 = window["t0"]
         cycle = sum(window["tones"][n - 1][0] * np.cos(2 * np.pi * n * one / PERIOD)
                     + window["tones"][n - 1][1] * np.sin(2 * np.pi * n * one / PERIOD) for n in (1, 4))
         wave.plot(one * 1e9, cycle * 1e3, style, label=label)
@@ -419,7 +419,8 @@ def plot(result, png, corner):
     bars.set_xlabel("frequency (MHz)")
     bars.set_ylabel("vctrl amplitude (mV)")
     bars.grid(alpha=0.3, which="both")
-    fig.suptitle(f"vctrl before and after trim at {corner} (schematic, benches/pump.py)", fontsize=9)
+    fig.suptitle(f"vctrl before and after trim at {corner}, mismatch seed {seed} (schematic, benches/pump.py)",
+                 fontsize=9)
     fig.tight_layout()
     fig.savefig(png)
     plt.close(fig)
@@ -468,8 +469,8 @@ def main(argv=None):
             result = trim_and_read(sim, presets, passes, log, args.jobs, step)
             report(result, presets)
             if args.plot:
-                plot(result, args.plot, sim.corner)
-    except (SimulationError, ValueError, FileNotFoundError, RuntimeError) as error:
+                plot(result, args.plot, sim.corner, sim.seed)
+    except (SimulationError, ValueError, KeyError, FileNotFoundError, RuntimeError) as error:
         print(f"pump bench failed: {error}", file=sys.stderr)
         return 1
     return 0

@@ -139,3 +139,39 @@ def test_split_keeps_both_sides():
     assert list(early["time"]) == [0, 1, 2, 3, 4] and list(late["v(x)"]) == [10, 12, 14, 16, 18]
     with pytest.raises(ValueError):
         pump.split(data, 12.0)
+
+
+def loop_record(skews, tone, t):
+    """Taps, PFD pulses, ref and fb, and vctrl carrying `tone` (V) at 100 MHz under a 400 MHz ripple."""
+    data = taps(skews, t)
+    rises = np.arange(1e-9, t[-1] - T, T)
+    data["v(ref)"] = pulses(rises, T / 2, t)
+    data["v(fb)"] = pulses(rises + 7e-12, T / 2, t)
+    for k, skew in enumerate(skews, start=1):
+        starts = np.arange(1e-9 + k * T / 4, t[-1] - T, T)
+        # up is early by the skew when f_k is late; both pulses share the reset
+        data[f"v(xloop.up{k})"] = pulses(starts, 300e-12 + skew, t)
+        data[f"v(xloop.dn{k})"] = pulses(starts + skew, 300e-12, t)
+    data["v(vctrl)"] = 0.9 + tone * np.cos(2 * np.pi * t / T) + 1e-3 * np.sin(2 * np.pi * 4 * t / T)
+    return data
+
+
+def test_window_reads_spur_skews_and_residuals():
+    t = np.arange(0.0, 200e-9, 2e-12)
+    skews = [20e-12, 5e-12, -10e-12, 1e-12]
+    read = pump.read_window(loop_record(skews, 1.57e-3, t), VDD, 70e6, 4, 12)
+    assert read["spur_dbc"] == pytest.approx(-65.17, abs=0.1)
+    assert read["v400"] == pytest.approx(1e-3, rel=0.02)
+    assert read["skews"] == pytest.approx(skews, abs=0.2e-12)
+    assert read["static_error"] == pytest.approx(4e-12, abs=0.2e-12)
+    assert read["pins_error"] == pytest.approx(7e-12, abs=0.2e-12)
+    # pair k reads (up_k - dn_k) - (up_k-1 - dn_k-1): 5 - 20, -10 - 5, 1 + 10 ps
+    assert read["residuals"][2] == pytest.approx(-15e-12, abs=0.3e-12)
+    assert read["residuals"][3] == pytest.approx(-15e-12, abs=0.3e-12)
+    assert read["residuals"][4] == pytest.approx(11e-12, abs=0.3e-12)
+
+
+def test_window_past_the_record_fails():
+    t = np.arange(0.0, 100e-9, 2e-12)
+    with pytest.raises(ValueError):
+        pump.read_window(loop_record([0, 0, 0, 0], 1e-3, t), VDD, 70e6, 4, 12)

@@ -1,0 +1,96 @@
+# Pump bench: the 100 MHz spur before and after trim
+
+The pump bench (`benches/pump.py`, bench `pump` in `signoff/ribspur.toml`) holds the
+specification's spur row: the 100 MHz reference spur after trim, under mismatch, at ss, with
+the VCO's gain. It runs `ribspur_loop` on transistors (bias, both lines, the DLL detector, the
+eight phase buffers, the four PFDs with the lock sampler, the monitor, `cp4`, `lpf` and the
+loop's `cw_*` wire loads), the tap buffers with the logic's flops on their pins, and the clock
+side's mirror inputs and varactor wells as loads. A behavioural VCO and divide-by-32, a bench
+aid that the loop bench's settling run uses too, close the loop. Its Kvco and its vctrl at
+3.2 GHz come from a short VCO run of the same corner and sample (`fit.vco_bands`), so the
+spur is read with the sample's own gain.
+
+## How a sample runs
+
+Every transistor run of a sample is one deck. Only its sources differ: the monitor's pair
+select, the trim codes and the monitor's controls. The kit draws mismatch in instance order,
+so all runs hold one die, and the trim and the spur are taken on it.
+
+- Each run starts near lock: vctrl and the filter at the VCO's 3.2 GHz point, vdl at the
+  DLL's lock point, fb in step with ref. The PFDs leave reset half a period after their first
+  master edge.
+- The monitor is held in reset for TRIM_SETTLE_CYCLES and ten warm-up cycles, then makes two
+  trim passes as seq makes them (16 cycles of integration, swap half way, the strobe), the
+  controls retimed by kit flops on the control tap. The second pass's codes are set as the
+  first strobe falls, and rst is held for TRIM_SETTLE_CYCLES before it.
+- Round one: one run for each of pairs 2, 3 and 4, the three at once, with every code at 16
+  in the first pass and the pair's own phase (1, 3 or 4) one code up in the second. Each
+  pair's vmon - vmb at the strobe gives a line in the code, and the code is where seq's
+  successive approximation ends on that line. Phase 4's pair also moves with phase 3's
+  code, by the inverse of what a code of phase 3 reads on pair 3.
+- Round two: one run a pair with the codes found, and the pair's phase one code up (one
+  down at code 31) in the second pass. The code is confirmed when the monitor's sign turns
+  between the two passes, the end point that the SAR reaches on a monotonic monitor. A code
+  at 31, or at 0 with the wrong sign, is reported as railed.
+- The spur before trim is read over the first pass of round one's pair-2 run (all codes 16),
+  and after trim over the first pass of round two's pair-2 run, 16 whole reference cycles
+  each. V100 is fitted on vctrl by least squares together with a quadratic trend and the
+  first 20 harmonics (`benches/spur.py`), and the spur is 20 log10(Kvco V100 / (2 fref)).
+
+The RTL's SAR itself stays in the logic bench: its 15 passes would cost 50 to 70 minutes of
+CPU a sample.
+
+The bench prints the spur after trim (`spur100_dbc`) and before (`spur100_before_dbc`), V100
+and V400, the static error after and before trim (the mean of the four PFDs' f_k - r_k at the
+taps), the four codes and their steps from 16, each pair's skew at the PFDs' outputs before
+and after trim, the monitor's readings, whether every pair was confirmed and whether a code
+railed, and `die_skew_spread_ps`, the largest spread of a PFD's skew over the three runs of
+round one, which hold one die in one state through their first pass.
+
+## Own seed 401 at ss
+
+`benches/pump.py --corner ss --seed 401` (schematic, commit 90c7ba3 with the sign read fixed,
+20 ps steps):
+
+| figure | before trim | after trim |
+|---|---|---|
+| spur (dBc) | -63.34 | -68.51 |
+| V100, V400 (mV) | 1.906, 1.104 | 1.051, 1.101 |
+| static error (ps) | 35.36 | 37.78 |
+| pair skews at the PFDs, pairs 2, 3, 4 (ps) | -21.5, -65.8, -20.0 | 52.1, -84.9, 36.5 |
+| codes 1, 2, 3, 4 | 16, 16, 16, 16 | 12, 16, 15, 18 |
+
+All three codes were confirmed. The spur fell by 5.2 dB, but two of the three pair skews at
+the PFDs grew: the monitor read -19.3 mV on pair 2 at code 16, about 71 ps at its gain of
+0.27 mV/ps, where the PFDs' pulses read -21.5 ps. This is the monitor's offset under mismatch
+(70.6 ps sigma on its own draws at ss, `docs/notes/monitor-deck.md`), which the trim converges
+on. The round's three runs read the same PFD skews within 0.09 ps.
+
+A run of round one at ss takes 212 s of ngspice CPU alone on this machine (519 ns, 27,074
+steps), the VCO fit 42 s, so a sample costs about 23 CPU-minutes, over the 20 that the plan
+gives it.
+
+## Step and warm-up
+
+- 40 ps steps (seed 401, the same commit): 141 s a run in place of 212, but the static error
+  moved by 1.5 ps, the monitor's readings by up to 0.9 mV and code 1 from 12 to 13. We kept
+  20 ps.
+- Six warm-up cycles in place of ten: the first pass read 1.4 to 1.9 mV off the ten-cycle
+  run's on every pair while the second passes agreed within 0.05 mV, so the monitor's
+  reference had not settled by the first pass. We kept ten, as the monitor deck has them.
+
+## Floor
+
+`benches/pump.py --corner ss --floor` runs pair 2 with every code at 16 and no mismatch, at the
+bench's tolerances and again at a tenth of ngspice's default tolerances (reltol, abstol,
+vntol, chgtol) and half the step (schematic):
+
+| run | spur (dBc) | V100 (uV) | PFD skews at the taps (ps) |
+|---|---|---|---|
+| 20 ps, default tolerances | -85.29 | 154.7 | 10.03, 9.60, 8.89, 8.50 |
+| 10 ps, a tenth of the tolerances | -85.26 | 155.3 | 10.38, 10.07, 9.33, 8.91 |
+
+The two agree within 0.03 dB, so the floor is the circuit's, not the solver's. It stands
+about 5 dB above the plan's -90 dBc. The tap skews' 1.5 ps slope over the four phases would
+give about -97.6 dBc, so most of the 155 uV comes from elsewhere in the nominal circuit; we
+have not found where. It lies 20 dB or more below every figure that the samples report.
