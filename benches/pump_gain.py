@@ -19,11 +19,11 @@ SOURCE_OHMS = 200              # as the PFD bench drives its inputs
 # The skews in an order whose sum of skew times place is zero, so that a drift of the charge
 # that is linear in time leaves the slope alone.
 SKEWS = (-5e-12, 20e-12, -20e-12, 0.0, 5e-12)
-# The operating point leaves cp4's decoupled bias gates where no event has kicked them, and
-# they reach their running levels with a time constant of three (tt) to six (ss) cycles. The
-# first 16 cycles run at zero skew and are dropped, which leaves the gain 0.35 % low at ss
-# against 30; after a change of skew one cycle is dropped.
-WARMUP_CYCLES = 16
+# The operating point leaves cp4's decoupled bias gates where no event has kicked them. The
+# first 8 cycles run at zero skew and are dropped; with the skews in the order above, the gain
+# then reads within 0.1 % of a 40-cycle warm-up at tt, ss and ff (docs/notes/ci-cpu-time.md).
+# After a change of skew one cycle is dropped.
+WARMUP_CYCLES = 8
 SETTLE_CYCLES = 1
 MEASURE_CYCLES = 1
 # windows open between tap 4's event and tap 1's

@@ -212,6 +212,15 @@ def test_measure_gain_of_a_known_pump(tmp_path):
     assert len(result["charges"]) == len(pump_gain.SKEWS)
 
 
+def test_measure_gain_runs_eight_cycles_of_warm_up_and_two_a_skew(tmp_path):
+    sim = FakeSim(tmp_path, answer_with(0.9e-3, -4e-15))
+    pump_gain.measure_gain(sim, 0.95)
+    stop = float(re.search(r"^tran 2p (\S+) 0 ", sim.decks["pump_gain"], re.MULTILINE).group(1))
+    assert stop == pytest.approx(180.6e-9, abs=1e-15)
+    _, windows = pump_gain.schedule()
+    assert windows[0][1] == pytest.approx(9 * pump_gain.PERIOD + pump_gain.WINDOW_START)
+
+
 def test_measure_gain_without_output_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         pump_gain.measure_gain(FakeSim(tmp_path), 0.95)
