@@ -255,3 +255,94 @@ The loop bench's three corners run side by side, and each corner's ten-cycle run
 minutes of wall) is the longest path of the spec checks. The faults run after them, and the
 filter fault reruns the model bench at every corner. The aim is missed by 1.8 minutes, and
 `ci_cpu_time` stays in `signoff/pending` with this run.
+
+## Monitor fault on the gain bench, pump gain in 8 cycles of warm-up
+
+### Monitor fault
+
+The monitor fault (`tests/faults/monitor_swap_inverted.patch`) ran the monitor deck's pytest on
+a clean copy and on the patched one, three cases of the whole reference side each. It now runs
+`.venv/bin/python -m pytest tests/faults/monitor_gain_check.py -q -p no:cacheprovider`, and still
+says "monitor gain". The file is not named `test_*.py`, so `make test` does not collect it; the
+monitor deck's pytest stays in `make test` as it was.
+
+The check builds the deck of `benches/monitor_gain.py` at tt: four PFDs, `cp4` through `bias`,
+the monitor clocked from the reference, pair (2, 1). f2 runs at -20 ps and then at +20 ps, one
+chopped integration each. The gain, the difference of vmon - vmb over the difference of skew,
+must lie within 30 % of the design's 0.48 mV/ps (`monitor.GAIN_V_PER_S`, `SIZE_TOLERANCE`), so
+a factor of 2 or a swapped sign fails; the sign output must be 1 at +20 ps and 0 at -20 ps.
+
+We chose the reset and the step limit on hand runs of the same deck at tt (schematic, commit
+ecfeb1d, without the sign-off's `.spiceinit`, run folders `build/x3/mg_clean_20`, `mgA`, `mgB`,
+`mgC`):
+
+| reset cycles | cycles between | step limit | vmon - vmb at -20, +20 ps (mV) | gain (mV/ps) | ngspice CPU (s) |
+|---|---|---|---|---|---|
+| 20 | 2 | 5 ps | -10.54, +10.54 | 0.527 | about 330 |
+| 20 | 1 | 10 ps | -10.538, +10.536 | 0.527 | 174 |
+| 8 | 1 | 5 ps | -11.653, +10.534 | 0.555 | 251 |
+| 8 | 1 | 10 ps | -11.652, +10.533 | 0.555 | 133 |
+
+The step limit moves nothing; 8 cycles of reset leave the pump reference short of its current
+in the first segment. The check takes 12 cycles of reset, one between and 10 ps. Both outcomes,
+each in a clone of commit ecfeb1d with the check of commit 987c88f, the patch applied by
+`git apply` in the second, run with and without the sign-off's `.spiceinit` as HOME
+(`build/x3/clean`, `build/x3/patched`); both ways gave the same figures:
+
+| tree | vmon - vmb at -20, +20 ps (mV) | gain (mV/ps) | sign at -20, +20 ps | result | wall (min) |
+|---|---|---|---|---|---|
+| clean | -10.551, +10.535 | 0.527, 1.10 of the design's | 0, 1 | 6 passed | 2.3, 2.9 on a loaded machine |
+| patched | +9.859, -11.231 | -0.527, -1.10 of the design's | 1, 0 | 3 failed, "monitor gain -0.527 mV/ps, -1.10 of the design's 0.48" | 2.3, 2.9 |
+
+### Pump gain
+
+`pump_gain.measure_gain` ran 16 cycles at zero skew before its ten measured cycles. With the
+skews in their drift-cancelling order, 8 cycles read the gain within 0.04 % of a 40-cycle
+warm-up at every corner. We hold the gain to 0.1 % and the model's bandwidth and peaking to
+their printed digits.
+
+`signoff sim signoff/ribspur.toml model --corner C`, schematic, one corner at a time; before at
+commit ecfeb1d (ss at 987c88f, the same benches), after at commit f318a95. Run folders
+`build/x3/base_model_C` and `build/x3/after_model_C`. The 40-cycle runs are the same deck by
+hand with the sign-off's `.spiceinit` (`build/x3/pgh_C_w40`).
+
+| figure | tt before, after, 40 cycles | ss before, after, 40 cycles | ff before, after, 40 cycles |
+|---|---|---|---|
+| pump gain (uA) | 1010.19, 1010.28, 1010.18 | 807.79, 808.08, 807.76 | 1261.85, 1261.81, 1261.85 |
+| after against before (%) | +0.009 | +0.036 | -0.003 |
+| charge at zero skew (fC) | -0.222, -0.197, -0.224 | -3.927, -3.850, -3.938 | -0.426, -0.423, -0.426 |
+| bw_mhz | 4.307, 4.307 | 3.992, 3.993 | 4.487, 4.487 |
+| peaking_db | 0.8113, 0.8113 | 0.7739, 0.774 | 1.001, 1.001 |
+| time points of the run | 26988, 18796 | 26988, 18796 | 26988, 18796 |
+| ngspice CPU of the step (s) | 111.1, 79.7 | 101.5, 73.7 | 113.1, 79.5 |
+| model bench, `make cpu-report` (CPU min) | 3.7, 3.3 | 3.5, 2.9 | 3.8, 3.4 |
+
+Every other figure of the model bench is unchanged. The charge at zero skew is printed only
+and feeds no row. The machine ran 6 to 20 other ngspice processes during these runs, so the
+time points are the fairer measure: 30 % fewer. A
+4-cycle warm-up at ss read the gain 0.25 % high (hand run without the `.spiceinit`,
+`build/x3/pg_ss_w4`), so 8 stays.
+
+The pump gain runs in the model bench, in the loop bench's presets and in the filter fault's
+model reruns, nine times a CI run; at about 30 s each that is about 4.5 CPU minutes, an
+estimate not yet read in a whole run. The loop bench was not run with the shorter warm-up.
+
+### Not shortened
+
+- **VCO bands** (`fit.vco_bands`, `vco.sweep`). With a 3 ns start in place of 4 ns at tt, vctrl
+  at 3.2 GHz read 1.0042 V against 0.9769 and Kvco 71.13 against 71.85 MHz/V, for 39 s of
+  CPU against 47 (hand run with the sign-off's `.spiceinit`, `build/x3/vcoh_tt_s3`). Both feed the model's bandwidth and the
+  loop's presets, so the start stays.
+- **DLL lock run** (`fit.dll_lock`). At a 40 ps step limit in place of 20 ps at tt, the
+  settled offset read 9.474 ps against 9.244 and the lock time one cycle earlier, for 30 s of
+  CPU against 43 (hand run with the sign-off's `.spiceinit`, `build/x3/dllh_tt_40p`). The offset is the `dll_offset` row's
+  figure, so the limit stays. The run's length is set by the ss lock at 0.64 us and its 20-cycle
+  flat tail.
+
+### Hand runs and sign-off runs
+
+`signoff` runs ngspice with a `.spiceinit` that sets `ngbehavior=hsa`; a bench run by hand,
+and `make test`, read none. At ff the pump gain deck with the same cells and header read
+1261.27 uA and -1.736 fC by hand against 1261.85 uA and -0.426 fC under sign-off; at tt the
+two agree to the printed digits. Every before and after figure above is from a sign-off run or
+from a hand run with the sign-off's `.spiceinit` as HOME.
