@@ -19,15 +19,20 @@ within 0.04 fC of where it settled.
 
 ## Fix
 
-- The first 16 cycles run at zero skew and are dropped, then each skew gets one cycle to
+- The first cycles run at zero skew and are dropped, then each skew gets one cycle to
   settle and one to read.
 - The skews run in the order -5, +20, -20, 0, +5 ps. The sum of skew times place is zero, so
   a linear drift leaves the slope alone.
 
 At ss (out at 0.999 V) the gain read 796.8 uA after 12 cycles, 800.6 after 16, 802.3 after 20
 and 803.4 after 30. With 30 cycles the four slopes between neighbouring skews lie within
-0.80 and 0.805 fC/ps. At tt, 12 and 24 cycles gave 1003.4 and 1005.2 uA. We take 16, about
+0.80 and 0.805 fC/ps. At tt, 12 and 24 cycles gave 1003.4 and 1005.2 uA. We took 16, about
 0.35 % low at ss, to keep the run near 80 s of CPU.
+
+The pump's bias legs and force buffer have changed since. On today's pump 8 cycles of warm-up
+read the gain within 0.04 % of 40 at tt, ss and ff (1010.28, 808.08 and 1261.81 uA against
+1010.18, 807.76 and 1261.85, `signoff sim` model runs, `docs/notes/ci-cpu-time.md`), so the
+run now warms up for 8.
 
 ## Time step
 
