@@ -1,4 +1,5 @@
 import argparse
+import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -427,6 +428,12 @@ def plot(result, png, corner, seed):
 
 
 # MAIN
+def children_cpu():
+    """CPU seconds of every ngspice run this bench has waited for."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="pump bench: the 100 MHz spur before and after trim")
     parser.add_argument("--corner", default=None, choices=("tt", "ss", "ff"))
@@ -468,6 +475,7 @@ def main(argv=None):
                 return 0
             result = trim_and_read(sim, presets, passes, log, args.jobs, step)
             report(result, presets)
+            figure("cpu_minutes", round(children_cpu() / 60, 2))
             if args.plot:
                 plot(result, args.plot, sim.corner, sim.seed)
     except (SimulationError, ValueError, KeyError, FileNotFoundError, RuntimeError) as error:

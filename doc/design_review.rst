@@ -66,9 +66,11 @@ detector takes the right edge first).
      - high
      - Close the pump bench with a behavioural VCO and divide-by-32 fitted to the VCO
        bench at the corner.
-     - open
-     - The pump bench, printing static_error and the spur with vctrl inside its range
-       (``ref_spur``).
+     - fixed
+     - ``benches/pump.py`` closes ``ribspur_loop`` with the behavioural VCO fitted to a VCO
+       run of the same corner and sample; at ss over sign-off's five draws it prints the
+       spur after trim, -65.58 to -60.26 dBc, and static_error, -28.73 to 33.63 ps
+       (``signoff sim`` of commit 90c7ba3, schematic, ``docs/notes/pump-bench.md``).
    * - R5
      - A pair multiplexer outside the chopper leaves 1 to 2 ps of path mismatch. With 1 ps
        of offset and 20 % of gain error, the size read on 5 ps can be 44 % off.
@@ -654,3 +656,121 @@ from device sizes and the kit's mismatch coefficients.
      - fixed
      - As V8: 1.53 % sigma at ss on 30 own draws; the loop's power at tt 23.17 mW with R
        = 6.6 kohm (``build/signoff/loop0_tt``), 23.17 mW with R = 7.4 kohm (``build/signoff/loop1_tt``).
+
+Review of the monitor and the pump bench
+----------------------------------------
+
+One reviewer read the changes to ``cp4``, ``lpf``, ``bias`` and ``monitor``, the RTL's force
+wait and the monitor's benches and notes after the pump and monitor repairs, ran a
+clean-clone ``.ci/run`` of commit ecfeb1d and the loop-gain calculation on its model fits, and
+tried the monitor with its chopper ahead of the selection over own seeds 301 to 306 at ss. The
+spur sensitivity of X4 is a calculation from the filter's fitted values. A second reviewer read
+plan rev 6 and worked its changes by hand (Y1 to Y4), with Avt of 5 mV um (nfet) and 6 mV um
+(pfet) for the mismatch figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 23 8 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - state
+     - shown by
+   * - X1
+     - The monitor's offset under mismatch is as wide as the skew it trims: at ss over own
+       seeds 301 to 330 vmon - vmb at zero pulse skew spreads 70.6 ps sigma, both signs right
+       on 30 % of draws; the gain holds. With the chopper ahead of the selection seeds 301 to
+       306 still read 78 ps sigma.
+     - high
+     - Find where the offset lives on a short bench, then make the charge a pulse the
+       current times the pulse width, with the chopper ahead of the selection where it helps.
+     - open
+     - Waits for the monitor's repair. The pump bench shows the cost: on sign-off's five
+       draws at ss the trim leaves pair skews at the PFDs of up to 148 ps and moves the spur
+       by -3.7 to +4.3 dB (``docs/notes/pump-bench.md``; ``monitor_draws_ss``).
+   * - X2
+     - The trim must take out the PFDs' own mismatch as well as the lines': on seed 301 at
+       ss the PFDs of pair (2, 1) differ by about 27 ps, against 3 ps in the nominal budget.
+     - medium
+     - None to the circuit; the pump bench prints each pair's skew at the PFDs' outputs and
+       the codes, so a code near a rail shows.
+     - fixed
+     - The pump bench prints ``code1`` to ``code4``, each pair's skew at the PFDs before and
+       after trim and ``trim_railed``; sign-off's five draws at ss: codes from 0 to 28, pair
+       skews before trim up to 154 ps (``signoff sim`` of commit 90c7ba3).
+   * - X3
+     - CI reached 47 minutes before the pump bench, and 90 minutes on a crowded machine of
+       the same kind.
+     - high
+     - Aim the monitor fault at the shortest bench it moves; run the block fits at the length
+       their figures need; keep CI within 60 minutes with the pump bench in it.
+     - partly fixed
+     - The monitor fault runs ``tests/faults/monitor_gain_check.py`` (the gain bench at tt,
+       2.3 minutes of wall, against 8.4 and 7.7 for the deck's pytest); the pump-gain run warms
+       up for 8 cycles in place of 16 (74 to 80 s of CPU against 102 to 113, the gain within
+       0.04 %; ``docs/notes/ci-cpu-time.md``). The pump bench costs 21.4 CPU-minutes a
+       sample (own seed 401); the CI figures stand in ``ci_cpu_time``.
+   * - X4
+     - The spur row is loose for this loop (one phase 1 ps off gives about -100.6 dBc, -45
+       dBc is about 600 ps), so the bench must show its own floor.
+     - medium
+     - Report the spur before and after trim and each pair's residual, and show the floor
+       with no mismatch and equal codes, again at a tenth of the tolerances and half the step.
+     - fixed
+     - ``benches/pump.py --corner ss --floor`` (sources of commit 90c7ba3, schematic): -85.29
+       dBc at 20 ps steps, -85.26 dBc at 10 ps and a tenth of the tolerances, -85.28 dBc at
+       20 ps and a tenth of the tolerances; at 40 ps steps -82.67 dBc, 2.6 dB off, so the
+       bench keeps 20 ps. The floor stands about 5 dB above the plan's -90 dBc
+       (``pump_floor``).
+   * - X5
+     - The idle integrator ``pn_idle`` is reset only with ``rst`` and its level under
+       mismatch is unchecked.
+     - medium
+     - Show its level at the end of a pass on the draws, or reset or clamp it.
+     - open
+     - Waits for the monitor's repair.
+   * - X6
+     - ``benches/monitor_offset.py`` fails on every seed on the committed monitor ("ports
+       without a net ['vmb', 'clk']").
+     - medium
+     - Mend the bench for the committed monitor and give the figure with its run.
+     - fixed
+     - MONITOR_OFFSET_FIGURES
+   * - Y1
+     - An offset of 5 ps sigma fails the plan's own sign test (68 % of draws right for
+       +-5 ps); minimum input switches alone give 3.3 to 4.2 ps sigma (estimate).
+     - high
+     - Offset budget 2.5 ps sigma, input switches of about four times the area, the PFDs'
+       output stages refitted.
+     - open
+     - Waits for the monitor's repair (``monitor_draws_ss``).
+   * - Y2
+     - The pump bench with the RTL's whole trim sequence costs 50 to 70 minutes a sample.
+     - high
+     - Read each pair's vmon - vmb at the anchor code and one code up, take the code where
+       seq's search ends on the line through them, and confirm it by the sign's turn between
+       that code and its neighbour; then read the spur with the codes found.
+     - fixed
+     - ``benches/pump.py``: two rounds of three runs, 519 ns each; a run takes 212 s of
+       ngspice time at ss, a sample 21.4 CPU-minutes with the VCO fit (own seed 401), over
+       the plan's 20 (``pump_cpu``). On sign-off's five draws 7 of 15 codes were confirmed; the
+       others are reported as such, since the monitor's reading bends away from the line
+       through codes 16 and 17.
+   * - Y3
+     - The bench's floor was set a thousand times too low (-75 dBc is 0.51 mV of V100).
+     - low
+     - A floor near -90 dBc, run at the default tolerances and again at a tenth of them and
+       half the step, agreeing within 1 dB.
+     - fixed
+     - As X4: the two floor runs agree within 0.03 dB at -85.3 dBc.
+   * - Y4
+     - Codes trimmed on a smaller deck belong to another die.
+     - high
+     - One deck for trim and spur, or a closed bench whose kit devices are a prefix of the
+       trim deck's.
+     - fixed
+     - Every run of a sample is one deck with other sources only; the three runs of round one
+       read the same PFD skews within 0.02 to 0.09 ps at the anchor codes
+       (``die_skew_spread_ps``, sign-off's five draws and own seed 401).

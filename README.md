@@ -33,10 +33,10 @@ logic as `tap_r1` to `tap_f4`, each through a `tap_buf`.
 Every figure below is from schematic simulation with the kit's models, or from the z-domain
 model fitted to schematic block runs; nothing is drawn or extracted yet. Each comes from the
 clean-clone sign-off run of commit 2b0dc21 (`.ci/run`, CI=true, empty HOME, 31.8 minutes on
-the 8-core machine; its verdict line is under CPU time), read from its run folders. The model
-and loop rows were first read in `signoff sim` runs at tt, ss and ff on the same sources,
-which gave the same figures. 23 of the 28 spec rows are met, and the five open are the
-pending rows ref_spur, jitter and the three flow rows.
+the 8-core machine), read from its run folders, except the pump bench's, which name their own
+run. The model and loop rows were first read in `signoff sim` runs at tt, ss and ff on the
+same sources, which gave the same figures. Every spec row is met but four, the pending rows
+jitter and the three flow rows.
 
 | row (limit) | tt | ss | ff | run |
 |---|---|---|---|---|
@@ -56,6 +56,8 @@ pending rows ref_spur, jitter and the three flow rows.
 | loop_bandwidth_settle_low, _high (project rows, 3 to 5 MHz) | 4.193 | 3.784 | 4.408 | the same, the loop fitted to the settling run (`docs/notes/loop-transistor-gain.md`) |
 | loop_bandwidth_cycles_low, _high (project rows, 3 to 5 MHz) | 3.784 | 3.576 | 4.34 | the same, the loop fitted to the ten cycles |
 | power (at most 25 mW) | 23.17 | | | the same, ten cycles on the whole deck; the lane and logic loads' own inverters read apart |
+| ref_spur (at most -45 dBc after trim, ss, 5 mismatch samples) | | -60.26 worst of 5 | | `benches/pump.py`, the spur after trim on the schematic pump (`signoff sim ... pump --corner ss --samples 5`, commit 90c7ba3); the stretch row (-50 dBc) is met by the same figures |
+| static_error (ss, 5 samples, printed) | | -28.73 to 33.63 ps | | the same run |
 | logic_cases, logic_bench, logic_reset | 23 cases, 0 failures, 0 unknowns | | | `benches/logic.py` (cocotb on Icarus, reset test); two cases are listed misses in `signoff/pending` |
 
 ### Closed loop
@@ -110,6 +112,32 @@ reads over 20 % (`tests/test_agreement.py`).
 The lock transient at tt, `docs/plots/lock_transient.png`, is an earlier tt settling run
 drawn by the bench's own plot function (clean-clone CI run of commit 6e72dc4, PWL release);
 `make loop` draws the same from its own run.
+
+### Pump bench
+
+The pump bench takes the spur row: the reference side on transistors, closed by the
+behavioural VCO and divide-by-32 fitted to a VCO run of the same corner and sample, trims the
+slave phase buffers from the monitor's own readings and reads the 100 MHz part of vctrl before
+and after trim on one die (`docs/notes/pump-bench.md`). Every run of a sample is one deck with
+other sources, so the trim and the spur share the kit's mismatch draw. The figures below are
+sign-off's five draws at ss (`signoff sim signoff/ribspur.toml pump --corner ss --samples 5` on
+commit 90c7ba3, schematic).
+
+| sample | spur before trim (dBc) | after trim (dBc) | codes 1, 3, 4 | pairs confirmed | pair skews at the PFDs after trim, pairs 2, 3, 4 (ps) | static error after trim (ps) |
+|---|---|---|---|---|---|---|
+| 1 | -64.59 | -65.58 | 11, 9, 13 | 2 of 3 | -56.4, -27.8, 68.1 | 33.63 |
+| 2 | -58.35 | -62.07 | 24, 20, 28 | 3 of 3 | -20.2, 89.1, 4.1 | -28.73 |
+| 3 | -64.53 | -60.26 | 10, 0, 10 | 0 of 3 | -17.1, -147.8, 132.0 | 18.35 |
+| 4 | -58.31 | -61.71 | 17, 6, 5 | 0 of 3 | -59.2, -77.9, 40.0 | 19.55 |
+| 5 | -61.20 | -63.15 | 18, 9, 6 | 2 of 3 | -16.9, -14.0, -107.6 | 26.22 |
+
+The row is met with 15 dB to spare, but the trim is not yet worth its name: it moves the spur
+by -3.7 to +4.3 dB and leaves pair skews of up to 148 ps, because it converges on the
+monitor's offset under mismatch (70.6 ps sigma at ss, `monitor_draws_ss` in
+`signoff/pending`). The monitor's readings also bend away from the line through code 16 and
+17, so 8 of the 15 codes are not confirmed by a sign change; each sample says so
+(`trim_confirmed`). With no mismatch and equal codes the bench reads -85.29 dBc, and -85.26
+with a tenth of the tolerances and half the step (its floor).
 
 ### Power by block at tt
 
@@ -174,7 +202,9 @@ blocks (`docs/notes/ci-cpu-time.md`):
 
 The spec checks took 25.2 minutes of wall, the loop bench's ten-cycle runs being the longest
 path, and the faults 5.5 after them; `ci_cpu_time` stands in `signoff/pending` while the aim is
-missed.
+missed. Since that run the monitor deck runs at tt in `make test`, the monitor's fault is
+judged by its gain bench at tt (2.3 minutes of wall), and the pump bench adds five samples at
+ss, each 21.4 CPU-minutes on own seed 401 on a near-idle machine (`docs/notes/pump-bench.md`).
 
 Rows that are not met yet, and parts not built yet, are listed in `signoff/pending`.
 
@@ -192,6 +222,7 @@ make test
 Both build a Python environment in `.venv` from `requirements.txt` (numpy, scipy, control,
 matplotlib, pytest, cocotb). `make vco`, `make div`, `make model` run those benches at
 `CORNER=tt|ss|ff`, `make logic` runs the logic bench (Icarus Verilog 13 on the PATH),
+`make pump` runs the pump bench at ss (on an own mismatch seed with `SEED=N`) and `make pump-floor` its floor,
 `make div-draws` runs the divider on 30 own mismatch seeds, `make pump-draws` the pump's
 up/down ratio on 30 (seeds 201 to 230), `make monitor` runs the monitor deck (+5 ps, -5 ps and
 one trim LSB on slave phase 2) at `CORNER`, `make monitor-draws` runs it on 30 own seeds (301 to 330, ss unless
@@ -211,7 +242,7 @@ failed is on the pending list.
 | folder | contents |
 |---|---|
 | `spice/` | the blocks, one subcircuit a file, and `ribspur_top` |
-| `benches/` | command benches (`vco.py`, `div.py`, `loop.py` for the model and loop benches, `logic.py`), measurement code, block decks, behavioural bench aids, the RTL release wrapper of the loop runs (`cosim/`) |
+| `benches/` | command benches (`vco.py`, `div.py`, `pump.py`, `loop.py` for the model and loop benches, `logic.py`), measurement code, block decks, behavioural bench aids, the RTL release wrapper of the loop runs (`cosim/`) |
 | `model/` | the sampled z-domain loop on python-control, the model's agreement with a transistor run, the cold-lock bound, the plant of the logic bench |
 | `rtl/` | the start-up sequencer, lock detector and registers in SystemVerilog |
 | `tests/` | pytest tests of the measurement code, bench helpers and model; the cocotb cases (`tests/logic/`); planted faults (`tests/faults/`) |

@@ -66,9 +66,10 @@ the PFDs grew: the monitor read -19.3 mV on pair 2 at code 16, about 71 ps at it
 (70.6 ps sigma on its own draws at ss, `docs/notes/monitor-deck.md`), which the trim converges
 on. The round's three runs read the same PFD skews within 0.09 ps.
 
-A run of round one at ss takes 212 s of ngspice CPU alone on this machine (519 ns, 27,074
-steps), the VCO fit 42 s, so a sample costs about 23 CPU-minutes, over the 20 that the plan
-gives it.
+A run of round one at ss takes 212 s of ngspice's analysis time on this machine (519 ns,
+27,074 steps), the VCO fit 42 s. The bench prints the CPU of all its ngspice runs
+(`cpu_minutes`): 21.41 minutes for seed 401 on a near-idle machine (`make pump SEED=401`,
+which also drew `docs/plots/pump_spur.png`), over the 20 that the plan gives a sample.
 
 ## Step and warm-up
 
@@ -89,8 +90,38 @@ vntol, chgtol) and half the step (schematic):
 |---|---|---|---|
 | 20 ps, default tolerances | -85.29 | 154.7 | 10.03, 9.60, 8.89, 8.50 |
 | 10 ps, a tenth of the tolerances | -85.26 | 155.3 | 10.38, 10.07, 9.33, 8.91 |
+| 40 ps, default tolerances | -82.67 | 209.2 | 11.66, 12.02, 11.02, 10.19 |
+| 20 ps, a tenth of the tolerances | -85.28 | 154.8 | 10.30, 10.01, 9.25, 8.84 |
 
-The two agree within 0.03 dB, so the floor is the circuit's, not the solver's. It stands
+At 20 ps the two agree within 0.03 dB, so the floor is the circuit's, not the solver's; at
+40 ps the gap is 2.6 dB, one more reason to keep 20 ps. It stands
 about 5 dB above the plan's -90 dBc. The tap skews' 1.5 ps slope over the four phases would
 give about -97.6 dBc, so most of the 155 uV comes from elsewhere in the nominal circuit; we
 have not found where. It lies 20 dB or more below every figure that the samples report.
+
+## Sign-off's five draws at ss
+
+`signoff sim signoff/ribspur.toml pump --corner ss --samples 5` on commit 90c7ba3 (schematic,
+five samples at once beside two other ngspice runs; a round took 24 and 17 minutes of wall
+there):
+
+| sample | Kvco (MHz/V) | spur before, after (dBc) | codes 1, 3, 4 | confirmed | pair skews at the PFDs before trim (ps) | after trim (ps) | static error before, after (ps) |
+|---|---|---|---|---|---|---|---|
+| 1 | 67.02 | -64.59, -65.58 | 11, 9, 13 | 2 of 3 | -147.7, 99.2, -2.5 | -56.4, -27.8, 68.1 | 23.18, 33.63 |
+| 2 | 71.29 | -58.35, -62.07 | 24, 20, 28 | 3 of 3 | 121.5, 14.4, -137.1 | -20.2, 89.1, 4.1 | -11.24, -28.73 |
+| 3 | 68.16 | -64.53, -60.26 | 10, 0, 10 | 0 of 3 | -130.0, 153.5, -56.2 | -17.1, -147.8, 132.0 | -1.81, 18.35 |
+| 4 | 76.34 | -58.31, -61.71 | 17, 6, 5 | 0 of 3 | -40.7, 112.6, 61.8 | -59.2, -77.9, 40.0 | 3.07, 19.55 |
+| 5 | 72.38 | -61.20, -63.15 | 18, 9, 6 | 2 of 3 | 21.2, 117.5, -45.7 | -16.9, -14.0, -107.6 | 14.75, 26.22 |
+
+- ref_spur is met on every sample, the worst -60.26 dBc against -45, and so is the stretch
+  row (-50). No code railed.
+- The trim moves the spur by -3.7 to +4.3 dB. The pair skews before trim span 154 ps, as the
+  plan expects of the lines and PFDs untrimmed, and after trim they still span 148 ps, since
+  the codes follow the monitor's offset (X1).
+- 7 of the 15 codes are confirmed by the sign's turn. Where one is not, the monitor's reading
+  has bent away from the line through codes 16 and 17: on sample 3 pair 3 read 81.4 mV at 16
+  and 4.5 mV more at 17, but -16.0 mV at code 0, about 6.1 mV a code on average. The others
+  miss by one to three codes. A wider second reading, or a third round for the pairs not
+  confirmed, would cost about 11 CPU-minutes a sample; we leave that to the monitor's repair,
+  which should straighten the reading.
+- The three runs of round one read the same PFD skews within 0.02 to 0.06 ps.
