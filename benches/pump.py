@@ -1,4 +1,5 @@
 import argparse
+import importlib.util
 import resource
 import sys
 import time
@@ -13,12 +14,17 @@ sys.path.insert(0, str(HERE.parent))
 
 import corners  # noqa: E402
 import fit  # noqa: E402
-import loop  # noqa: E402
 import measure  # noqa: E402
 import monitor  # noqa: E402
 import spur  # noqa: E402
 from model.coldlock import read_package  # noqa: E402
 from spicerun import Sim, SimulationError, figure, read_wrdata  # noqa: E402
+
+# The loop bench's deck pieces, under a name of their own: model/loop.py is the module "loop"
+# that the model's plant imports.
+_spec = importlib.util.spec_from_file_location("loop_bench", HERE / "loop.py")
+loop = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(loop)
 
 PERIOD = 10e-9
 PHASES = 4
