@@ -13,8 +13,9 @@ sys.path.insert(0, str(HERE.parent))
 
 import corners  # noqa: E402
 import draws as runner  # noqa: E402
+import monitor as monitor_deck  # noqa: E402
 from model import coldlock  # noqa: E402
-from spicerun import Sim, SimulationError, control, instance_line  # noqa: E402
+from spicerun import Sim, SimulationError, control, instance_line, subckt_ports  # noqa: E402
 
 ROOT = HERE.parent
 MONITOR = ROOT / "spice" / "monitor.spice"
@@ -38,6 +39,15 @@ SETTLE_AFTER_RELEASE = 2e-9    # preset after rst has fallen
 SAMPLE_BEFORE_STROBE = 0.2e-9
 SIGN_AFTER_STROBE = 9.5e-9
 MAX_STEP = 100e-12
+
+# REFERENCE CLOCK
+# 100 MHz from a 200 ohm source with 40 ps edges into the ref net's 60 fF of wire, as the other
+# monitor benches drive clk. In the loop tapctl moves the controls on r3, about 8.5 ns after
+# a ref edge, so ref rises 1.5 ns after each control change here.
+CLOCK_FIRST = 6.5e-9
+CLOCK_EDGE = 40e-12
+CLOCK_OHMS = 200
+CLOCK_WIRE = 60e-15
 TRIAL_LINE = re.compile(r"^trial\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 
 
@@ -88,15 +98,31 @@ def step_points(start_high, edges):
 
 
 # DECK
+def monitor_nets(monitor):
+    """The monitor's ports on the deck's nets of the same names, clk on ref, and the probe of vmb.
+
+    A cell without vmb or clk, as the monitor before its pump reference, leaves them out and
+    is read at its inner vmb.
+    """
+    ports = subckt_ports(monitor, "monitor")
+    nets = {name: name for name in ("vdd", "vss", "sel1", "sel0", "swap", "rst", "strobe", "sign", "vmon")}
+    nets.update({f"{kind}{k}": f"{kind}{k}" for kind in ("up", "dn") for k in range(1, 5)})
+    if "clk" in ports:
+        nets["clk"] = "ref"
+    if "vmb" not in ports:
+        return nets, "v(xmon.vmb)"
+    nets["vmb"] = "vmb"
+    return nets, "v(vmb)"
+
+
 def deck_body(times, vdd, monitor=MONITOR, trials=TRIALS, span=SPAN_VOLTS):
-    """The monitor alone, its PFD inputs low, controls and preset behind real impedances,
-    and a bisection over the preset for each latch side in the control block."""
+    """The monitor alone, its PFD inputs low, its clock running, controls and preset behind real
+    impedances, and a bisection over the preset for each latch side in the control block."""
     ramp = RAMP
     preset = [(0.0, "0"), (times["pre_preset"], "0"), (times["pre_preset"] + ramp, "{vpre}"),
               (times["preset_back"], "{vpre}"), (times["preset_back"] + ramp, "0"),
               (times["preset"], "0"), (times["preset"] + ramp, "{vtrial}")]
-    nets = {name: name for name in ("vdd", "vss", "sel1", "sel0", "swap", "rst", "strobe", "sign", "vmon")}
-    nets.update({f"{kind}{k}": f"{kind}{k}" for kind in ("up", "dn") for k in range(1, 5)})
+    nets, vmb = monitor_nets(monitor)
     lines = [
         ".param vtrial=0 vpre=0",
         ".option reltol=1e-4",
@@ -121,14 +147,24 @@ def deck_body(times, vdd, monitor=MONITOR, trials=TRIALS, span=SPAN_VOLTS):
         f"rswap swaps swap {SOURCE_OHMS:g}",
         f"rstb stbs strobe {SOURCE_OHMS:g}",
         "",
+        "* REFERENCE CLOCK",
+        f"vref refs 0 pulse(0 {{vdd}} {CLOCK_FIRST:.6g} {CLOCK_EDGE:.6g} {CLOCK_EDGE:.6g} "
+        f"{PERIOD / 2 - CLOCK_EDGE:.6g} {PERIOD:.6g})",
+        f"rref refs ref {CLOCK_OHMS:g}",
+        f"cw_ref ref vss {CLOCK_WIRE * 1e15:g}f",
+        "",
         "* PRESET ONTO VMON",
         "vpre pres 0 " + pwl(preset),
         f"rpre pres pre {SOURCE_OHMS:g}",
         f"xcpre pre vmon sky130_fd_pr__cap_mim_m3_1 w={PRESET_CAP[0]} l={PRESET_CAP[1]}",
         "",
-        "* MONITOR AND ITS LOAD",
+        "* MONITOR",
         instance_line("xmon", monitor, "monitor", nets),
-        "csign sign vss 5f",
+        "",
+        "* SIGN INTO THE LOGIC'S SYNCHRONISER, over 150 um of route, clocked by ref in place of tap_r1",
+        monitor_deck.flop_subckt(),
+        f"xsync ref sign vss vss vdd vdd sync1 {monitor_deck.FLOP}",
+        "cw_sign sign vss 30f",
         "",
     ]
     sweep = [
@@ -145,7 +181,7 @@ def deck_body(times, vdd, monitor=MONITOR, trials=TRIALS, span=SPAN_VOLTS):
         "    reset",
         f"    tran 20p {times['stop']:.6g} 0 {MAX_STEP:.6g}",
         f"    meas tran va find v(vmon) at={times['sample']:.6g}",
-        f"    meas tran vb find v(xmon.vmb) at={times['sample']:.6g}",
+        f"    meas tran vb find {vmb} at={times['sample']:.6g}",
         f"    meas tran sg find v(sign) at={times['read']:.6g}",
         f"    meas tran idd avg i(vdd) from={times['preset'] + 1e-9:.6g} to={times['swap']:.6g}",
         "    let dmv = 1000 * (va - vb)",

@@ -1,10 +1,12 @@
 import random
+import re
 from pathlib import Path
 
 import pytest
 
 import monitor_offset
 from model import coldlock
+from spicerun import subckt_ports
 
 CASES = Path(__file__).resolve().parent / "cases"
 VDD = 1.8
@@ -157,3 +159,56 @@ def test_step_points_toggle_from_the_first_level():
     assert [value for _, value in points] == ["{vdd}", "{vdd}", "0", "0", "{vdd}"]
     with pytest.raises(ValueError, match="order"):
         monitor_offset.step_points(False, [35e-9, 5e-9])
+
+
+# DECK AGAINST THE CELLS
+def deck_text(monitor=monitor_offset.MONITOR):
+    return monitor_offset.deck_body(monitor_offset.schedule(coldlock.read_package()), VDD, monitor)
+
+
+def earlier_cell(tmp_path, ports):
+    text = monitor_offset.MONITOR.read_text()
+    path = tmp_path / "monitor.spice"
+    path.write_text(text.replace(text.splitlines()[0], ".subckt monitor " + ports, 1))
+    return path
+
+
+def test_deck_wires_every_port_of_the_committed_monitor():
+    deck = deck_text()
+    ports = subckt_ports(monitor_offset.MONITOR, "monitor")
+    line = next(line for line in deck.splitlines() if line.startswith("xmon "))
+    nets = dict(zip(ports, line.split()[1:-1]))
+    assert len(line.split()) == len(ports) + 2 and line.split()[-1] == "monitor"
+    assert nets["clk"] == "ref" and nets["vmb"] == "vmb" and nets["vmon"] == "vmon"
+    assert "find v(vmb) at=" in deck and "xmon.vmb" not in deck
+
+
+def test_deck_clocks_the_monitor_at_100_mhz_through_a_source():
+    deck = deck_text()
+    source = re.search(r"^vref refs 0 pulse\(0 \{vdd\} (\S+) (\S+) (\S+) (\S+) (\S+)\)$", deck, re.M)
+    first, rise, fall, width, period = (float(value) for value in source.groups())
+    assert period == pytest.approx(10e-9) and rise == fall == pytest.approx(40e-12)
+    assert width + rise == pytest.approx(5e-9)
+    assert re.search(r"^rref refs ref 200$", deck, re.M) and re.search(r"^cw_ref ref vss 60f$", deck, re.M)
+    times = monitor_offset.schedule(coldlock.read_package())
+    for name in ("release", "swap", "strobe"):
+        assert (first - times[name]) % period == pytest.approx(1.5e-9, abs=1e-15)
+
+
+def test_deck_loads_sign_with_the_synchroniser():
+    deck = deck_text()
+    assert re.search(r"^xsync ref sign vss vss vdd vdd sync1 sky130_fd_sc_hd__dfxtp_1$", deck, re.M)
+    assert ".subckt sky130_fd_sc_hd__dfxtp_1 " in deck and "cw_sign sign vss 30f" in deck
+
+
+def test_deck_of_the_earlier_monitor_reads_vmb_inside(tmp_path):
+    deck = deck_text(earlier_cell(tmp_path, "vdd vss up1 up2 up3 up4 dn1 dn2 dn3 dn4 sel1 sel0 swap rst strobe "
+                                            "sign vmon"))
+    assert "xmon vdd vss up1 up2 up3 up4 dn1 dn2 dn3 dn4 sel1 sel0 swap rst strobe sign vmon monitor" in deck
+    assert "find v(xmon.vmb) at=" in deck
+
+
+def test_deck_with_an_unknown_port_fails(tmp_path):
+    with pytest.raises(ValueError, match="trim"):
+        deck_text(earlier_cell(tmp_path, "vdd vss up1 up2 up3 up4 dn1 dn2 dn3 dn4 sel1 sel0 swap rst strobe "
+                                         "sign vmon vmb clk trim"))
