@@ -162,8 +162,10 @@ def deck_body(times, vdd, monitor=MONITOR, trials=TRIALS, span=SPAN_VOLTS):
         instance_line("xmon", monitor, "monitor", nets),
         "",
         "* SIGN INTO THE LOGIC'S SYNCHRONISER, over 150 um of route, clocked by ref in place of tap_r1",
+        "* Its own supply, so that the power read is the monitor's alone.",
+        "vlogic logic 0 {vdd}",
         monitor_deck.flop_subckt(),
-        f"xsync ref sign vss vss vdd vdd sync1 {monitor_deck.FLOP}",
+        f"xsync ref sign vss vss logic logic sync1 {monitor_deck.FLOP}",
         "cw_sign sign vss 30f",
         "",
     ]

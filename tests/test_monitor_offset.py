@@ -197,8 +197,9 @@ def test_deck_clocks_the_monitor_at_100_mhz_through_a_source():
 
 def test_deck_loads_sign_with_the_synchroniser():
     deck = deck_text()
-    assert re.search(r"^xsync ref sign vss vss vdd vdd sync1 sky130_fd_sc_hd__dfxtp_1$", deck, re.M)
+    assert re.search(r"^xsync ref sign vss vss logic logic sync1 sky130_fd_sc_hd__dfxtp_1$", deck, re.M)
     assert ".subckt sky130_fd_sc_hd__dfxtp_1 " in deck and "cw_sign sign vss 30f" in deck
+    assert re.search(r"^vlogic logic 0 \{vdd\}$", deck, re.M) and "avg i(vdd) " in deck
 
 
 def test_deck_of_the_earlier_monitor_reads_vmb_inside(tmp_path):
