@@ -7,10 +7,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-import corners  # noqa: E402
 import draws as runner  # noqa: E402
 import monitor  # noqa: E402
-from spicerun import Sim, SimulationError  # noqa: E402
+from spicerun import Sim, SimulationError, own_sim  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 SEEDS = range(301, 331)
@@ -38,11 +37,7 @@ def run_one(corner, seed, out):
     the pump see only their pulses. Each case is judged against the skew its own run measures,
     at the taps and at the PFDs.
     """
-    sim = Sim("monitor_draws", corner)
-    sim.dir = Path(out) / corner / f"seed{seed}"
-    sim.dir.mkdir(parents=True, exist_ok=True)
-    sim.header = sim.dir / "header.spice"
-    sim.header.write_text(corners.header(corner, seed=seed))
+    sim = own_sim("monitor_draws", corner, Path(out) / corner / f"seed{seed}", seed=seed)
     taps, pulses = monitor.calibrate(sim, "taps_anchor", {})
     lsb = monitor.TRIM_LSB[corner]
     code = trimmed_code(pulses, lsb)

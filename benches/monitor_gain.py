@@ -11,7 +11,7 @@ sys.path.insert(0, str(HERE))
 
 import corners  # noqa: E402
 import cp  # noqa: E402
-from spicerun import ROOT, Sim, control, figure, instance_line, subckt_ports  # noqa: E402
+from spicerun import ROOT, control, figure, instance_line, own_sim, subckt_ports  # noqa: E402
 
 PERIOD = 10e-9
 PHASES = 4
@@ -221,25 +221,9 @@ def size_error(skew, diff, gain):
 
 
 # RUNS
-def own_sim(bench, corner, vdd, folder):
-    """A Sim of `bench` whose run folder and header (the corner, at `vdd` where given) are its own."""
-    sim = Sim(bench, corner)
-    sim.dir = Path(folder).resolve()
-    sim.dir.mkdir(parents=True, exist_ok=True)
-    header = corners.header(corner)
-    if vdd is not None:
-        header, count = re.subn(r"^\.param vdd=\S+$", f".param vdd={vdd}", header, flags=re.MULTILINE)
-        if count != 1:
-            raise RuntimeError("header: no .param vdd line to set")
-        sim.vdd = float(vdd)
-    sim.header = sim.dir / "header.spice"
-    sim.header.write_text(header)
-    return sim
-
-
 def prepare(corner, vdd, folder, monitor=None):
     """A Sim whose run folder, header (the corner at `vdd`) and cells are its own; `monitor` replaces the cell."""
-    sim = own_sim("monitor_gain", corner, vdd, folder)
+    sim = own_sim("monitor_gain", corner, folder, vdd=vdd)
     text = Path(sim.netlist).read_text()
     if monitor:
         own = Path(monitor).read_text()

@@ -15,7 +15,7 @@ import corners  # noqa: E402
 import draws as runner  # noqa: E402
 import monitor as monitor_deck  # noqa: E402
 from model import coldlock  # noqa: E402
-from spicerun import Sim, SimulationError, control, instance_line, subckt_ports  # noqa: E402
+from spicerun import Sim, SimulationError, control, instance_line, own_sim, subckt_ports  # noqa: E402
 
 ROOT = HERE.parent
 MONITOR = ROOT / "spice" / "monitor.spice"
@@ -271,11 +271,7 @@ def summary(draws):
 
 # ONE DRAW
 def run_one(corner, seed, out, monitor, reset_cycles, trials, span):
-    sim = Sim("monitor_offset", corner)
-    sim.dir = out / corner / f"seed{seed}"
-    sim.dir.mkdir(parents=True, exist_ok=True)
-    sim.header = sim.dir / "header.spice"
-    sim.header.write_text(corners.header(corner, seed=seed))
+    sim = own_sim("monitor_offset", corner, out / corner / f"seed{seed}", seed=seed)
     sim.netlist = Path(monitor).resolve()
     times = schedule(coldlock.read_package(), reset_cycles)
     text = sim.run("offset", f"monitor comparator offset, {corner}, seed {seed}",

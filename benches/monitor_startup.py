@@ -10,8 +10,7 @@ sys.path.insert(0, str(HERE))
 
 import corners  # noqa: E402
 import measure  # noqa: E402
-import monitor_gain  # noqa: E402
-from spicerun import ROOT, control, figure, instance_line, read_wrdata  # noqa: E402
+from spicerun import ROOT, control, figure, instance_line, own_sim, read_wrdata  # noqa: E402
 
 PERIOD = 10e-9
 RAMP = 10e-9                   # supply from 0 V to VDD (s); time zero is the start of the ramp
@@ -103,10 +102,6 @@ def startup_deck(sim, stop=STOP):
     return "\n".join(lines) + "\n" + control(*commands)
 
 
-def prepare(corner, vdd, folder):
-    return monitor_gain.own_sim("monitor_startup", corner, vdd, folder)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", choices=sorted(corners.CORNERS))
@@ -114,7 +109,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build/monitor_startup", help="run folder, under the worktree")
     args = parser.parse_args(argv)
 
-    sim = prepare(args.corner, args.vdd, ROOT / args.out / args.corner)
+    sim = own_sim("monitor_startup", args.corner, ROOT / args.out / args.corner, vdd=args.vdd)
     sim.run("monitor_startup", "monitor start-up from a supply ramp", startup_deck(sim))
     data = read_wrdata(sim.path("startup.txt"))
     times = {}

@@ -5,23 +5,18 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-import corners  # noqa: E402
 import cp  # noqa: E402
 import draws as runner  # noqa: E402
-from spicerun import Sim, SimulationError  # noqa: E402
+from spicerun import Sim, SimulationError, own_sim  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 SEEDS = range(201, 231)
 
 
 # ONE DRAW
-def run_one(corner, seed):
+def run_one(corner, seed, out):
     """Ratio figures of one bias and one cp4 on mismatch seed `seed`, in a folder of its own."""
-    sim = Sim("pump_draws", corner)
-    sim.dir = sim.dir / f"seed{seed}"
-    sim.dir.mkdir(parents=True, exist_ok=True)
-    sim.header = sim.dir / "header.spice"
-    sim.header.write_text(corners.header(corner, seed=seed))
+    sim = own_sim("pump_draws", corner, Path(out) / corner / f"seed{seed}", seed=seed)
     v, i_up, i_dn = cp.pump_sweep(sim)
     return cp.ratio_figures(v, i_up, i_dn, sim.vdd)
 
@@ -47,7 +42,7 @@ def main(argv=None):
 
     # The cell netlist is written here, before the runs start in parallel.
     Sim("pump_draws", args.corner)
-    draws, failed = runner.run(seeds, lambda seed: run_one(args.corner, seed), args.jobs,
+    draws, failed = runner.run(seeds, lambda seed: run_one(args.corner, seed, args.out), args.jobs,
                                (SimulationError, ValueError, FileNotFoundError))
     summary = runner.summarize("pump draws", cp.ratio_summary, draws, failed)
     if summary is None:

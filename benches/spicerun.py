@@ -13,6 +13,8 @@ from pathlib import Path
 
 import numpy as np
 
+import corners
+
 ROOT = Path(__file__).resolve().parent.parent
 TOP_LEVELS = ("ribspur_loop", "ribspur_clock", "ribspur_top")
 
@@ -72,6 +74,19 @@ class Sim:
 
     def path(self, name):
         return self.dir / name
+
+
+def own_sim(bench, corner, folder, seed=None, vdd=None):
+    """A Sim of `bench` whose run folder and header are its own: the corner, with mismatch on
+    `seed` and the supply at `vdd` (V) where they are given."""
+    sim = Sim(bench, corner)
+    sim.dir = Path(folder).resolve()
+    sim.dir.mkdir(parents=True, exist_ok=True)
+    sim.vdd = corners.supply(corner, vdd)
+    sim.seed = seed
+    sim.header = sim.dir / "header.spice"
+    sim.header.write_text(corners.header(corner, seed=seed, vdd=vdd))
+    return sim
 
 
 ERROR = re.compile(r"^\s*(error|fatal)\b|\berror:|simulation interrupted|timestep too small|"

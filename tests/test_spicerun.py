@@ -124,3 +124,52 @@ def test_instance_line_refuses_a_missing_or_unknown_port(tmp_path, nets):
     path.write_text(".subckt blk a b c vss\n.ends blk\n")
     with pytest.raises(ValueError, match="blk"):
         spicerun.instance_line("x1", path, "blk", nets)
+
+
+# A RUN FOLDER AND HEADER OF ITS OWN
+@pytest.fixture
+def signoff_run(tmp_path, monkeypatch):
+    """Sign-off's header, cells and run folder, so that no Sim writes into the project's build folder."""
+    paths = {name: tmp_path / "signoff" / name for name in ("header.spice", "cells.spice", "run")}
+    paths["run"].mkdir(parents=True)
+    paths["header.spice"].write_text("* sign-off header\n")
+    paths["cells.spice"].write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(paths["header.spice"]))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(paths["cells.spice"]))
+    monkeypatch.setenv("SIGNOFF_DIR", str(paths["run"]))
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    return paths
+
+
+def header_lines(sim, start):
+    return [line for line in sim.header.read_text().splitlines() if line.startswith(start)]
+
+
+def test_own_sim_takes_its_folder_and_header(tmp_path, signoff_run):
+    folder = tmp_path / "draws" / "ss" / "seed305"
+    sim = spicerun.own_sim("monitor_offset", "ss", folder, seed=305)
+    assert sim.dir == folder.resolve() and folder.is_dir()
+    assert sim.header == folder.resolve() / "header.spice"
+    assert header_lines(sim, ".option seed") == [".option seed=305"]
+    assert header_lines(sim, ".param vdd") == [".param vdd=1.71"] and sim.vdd == 1.71
+    assert sim.seed == 305 and sim.corner == "ss"
+    assert sim.netlist == signoff_run["cells.spice"].resolve()
+    assert signoff_run["header.spice"].read_text() == "* sign-off header\n"
+
+
+def test_own_sim_at_a_supply_of_its_own(tmp_path, signoff_run):
+    sim = spicerun.own_sim("monitor_gain", "tt", tmp_path / "low", vdd=1.71)
+    assert header_lines(sim, ".param vdd") == [".param vdd=1.71"] and sim.vdd == 1.71
+    assert header_lines(sim, ".param MC_MM_SWITCH") == [".param MC_MM_SWITCH=0"] and sim.seed is None
+
+
+def test_own_sim_reads_the_supply_of_its_header(tmp_path, signoff_run, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.62")
+    sim = spicerun.own_sim("monitor_startup", "ff", tmp_path / "ff")
+    assert sim.vdd == 1.89 and header_lines(sim, ".param vdd") == [".param vdd=1.89"]
+
+
+def test_own_sim_refuses_a_garbled_supply(tmp_path, signoff_run):
+    with pytest.raises(ValueError):
+        spicerun.own_sim("monitor_gain", "tt", tmp_path / "bad", vdd="1.8V")
