@@ -169,12 +169,13 @@ def probes(k, vmb):
             f"v(dn{j})", "v(vmon)", vmb, "v(mon_rst)", "v(mon_swap)", "v(mon_strobe)", "v(sign)", "v(vdl)"]
 
 
-def deck(sim, codes, loads, sign_preset, t_stop, out_name, k=PAIR, fb_delay=0.0):
+def deck(sim, codes, loads, sign_preset, t_stop, out_name, k=PAIR, fb_delay=0.0, warmup=None):
     """The monitor in the loop's wiring, started in lock, driven through one trim pass.
 
     codes maps each slave phase to its trim code (16 where absent); loads maps "master" and
     "slave" to the MIM (F) on phase k's tap of that line; sign_preset is where the sign latch
-    starts; fb_delay (s) moves fb's source against ref's.
+    starts; fb_delay (s) moves fb's source against ref's; warmup is the cycles of reset ahead
+    of the pass beyond TRIM_SETTLE_CYCLES (WARMUP_CYCLES unless given).
     """
     vdd = sim.vdd
     netlist = sim.netlist
@@ -182,7 +183,7 @@ def deck(sim, codes, loads, sign_preset, t_stop, out_name, k=PAIR, fb_delay=0.0)
         raise ValueError(f"fb delay {fb_delay:.3g} s is not within half of the first edge's time")
     if set(loads) != {"master", "slave"} or min(loads.values()) < BASE_LOAD * 0.99:
         raise ValueError(f"loads on the master and slave taps, each at least {BASE_LOAD:.3g} F, got {loads}")
-    events = trim_events()
+    events = trim_events(warmup=warmup)
     tap = control_tap(k)
     sel = k - 1
     line = {"vdd": "vdd", "vss": "0"}
@@ -299,9 +300,9 @@ def start_presets(vdl, vdd):
             "xdllpd.yd": 0.0, "xdllpd.xd": vdd, "xdllpd.dn": vdd}
 
 
-def strobe_time(events=None):
+def strobe_time(events=None, warmup=None):
     """Expected strobe edge (s) at the monitor, for the run's stop time."""
-    events = events or trim_events()
+    events = events or trim_events(warmup=warmup)
     return tap_time(control_tap(PAIR), events["strobe_rise"])
 
 
@@ -457,23 +458,23 @@ def injection(target, residual, corner):
     return {"master": BASE_LOAD + max(-extra, 0.0), "slave": BASE_LOAD + max(extra, 0.0)}
 
 
-def run_case(sim, name, codes, loads, expected_sign, fb_delay=0.0):
+def run_case(sim, name, codes, loads, expected_sign, fb_delay=0.0, warmup=None):
     """One trim pass with these codes and loads; the sign latch starts opposite the expected sign."""
     out = sim.path(f"{name}.txt")
     out.unlink(missing_ok=True)
-    t_stop = strobe_time() + SIGN_WAIT
-    body, vmb = deck(sim, codes, loads, 1 - expected_sign, t_stop, out.name, fb_delay=fb_delay)
+    t_stop = strobe_time(warmup=warmup) + SIGN_WAIT
+    body, vmb = deck(sim, codes, loads, 1 - expected_sign, t_stop, out.name, fb_delay=fb_delay, warmup=warmup)
     sim.run(name, "monitor in the loop's wiring, one trim pass", body)
     return read_case(read_wrdata(out), sim.vdd, vmb)
 
 
-def read_taps(sim, name, codes, k=PAIR):
+def read_taps(sim, name, codes, k=PAIR, warmup=None):
     """(pair skew at the taps, at the PFDs' outputs, slave lead) in s with base loads on both taps,
     ref and fb in step and the monitor held in reset, over cycles 2 to 4."""
     out = sim.path(f"{name}.txt")
     out.unlink(missing_ok=True)
     t_stop = tap_time(k, 4) + 1e-9
-    body, vmb = deck(sim, codes, {"master": BASE_LOAD, "slave": BASE_LOAD}, 0, t_stop, out.name)
+    body, vmb = deck(sim, codes, {"master": BASE_LOAD, "slave": BASE_LOAD}, 0, t_stop, out.name, warmup=warmup)
     taps = [f"v({side}{n})" for n in range(1, PHASES + 1) for side in ("r", "f")
             if f"v({side}{n})" not in probes(k, vmb)]
     body = body.replace(f"wrdata {out.name} ", f"wrdata {out.name} {' '.join(taps)} ")
@@ -491,12 +492,12 @@ def read_taps(sim, name, codes, k=PAIR):
     return pair_skew(t, taps, sim.vdd, start, t_stop), pulse_skew(t, pulses, sim.vdd, start, t_stop), lead
 
 
-def calibrate(sim, name, codes, k=PAIR):
+def calibrate(sim, name, codes, k=PAIR, warmup=None):
     """Pair skew (s) at the taps and at the PFDs' outputs, base loads on both taps, monitor in reset."""
-    return read_taps(sim, name, codes, k)[:2]
+    return read_taps(sim, name, codes, k, warmup)[:2]
 
 
-def run_pair(sim, codes=None, residual=0.0, jobs=3, k=PAIR):
+def run_pair(sim, codes=None, residual=0.0, jobs=3, k=PAIR, warmup=None):
     """The +5 ps, -5 ps and one-LSB cases, `jobs` runs at once; {"plus": ..., "minus": ..., "lsb": ..., "fb_delay_ps": ...}.
 
     In the loop the pump holds the mean of f_j - r_j over the four PFDs near zero, but sources
@@ -509,14 +510,14 @@ def run_pair(sim, codes=None, residual=0.0, jobs=3, k=PAIR):
     size_by_lsb sizes the plus and minus cases by the gain it reads.
     """
     codes = codes or {}
-    _, pulses, lead = read_taps(sim, "monitor_taps", codes)
+    _, pulses, lead = read_taps(sim, "monitor_taps", codes, warmup=warmup)
     if residual is None:
         residual = pulses
     step_up = {**codes, k: codes.get(k, ANCHOR_CODE) + 1}
     cases = {"plus": (codes, SKEW), "minus": (codes, -SKEW), "lsb": (step_up, 0.0)}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {case: pool.submit(run_case, sim, f"monitor_{case}", case_codes,
-                                     injection(target, residual, sim.corner), int(case != "minus"), -lead)
+                                     injection(target, residual, sim.corner), int(case != "minus"), -lead, warmup=warmup)
                    for case, (case_codes, target) in cases.items()}
     results = {case: future.result() for case, future in futures.items()}
     return {**results, "fb_delay_ps": -lead * 1e12, "residual_ps": residual * 1e12}
@@ -570,17 +571,15 @@ def report(results):
 
 
 def main(argv=None):
-    global WARMUP_CYCLES
     parser = argparse.ArgumentParser(description="monitor deck: +5 and -5 ps on one slave phase")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"), choices=("tt", "ss", "ff"))
     parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at once, one thread each")
     parser.add_argument("--warmup-cycles", type=int, default=WARMUP_CYCLES,
                         help="reference cycles of reset ahead of the pass, beyond TRIM_SETTLE_CYCLES")
     args = parser.parse_args(argv)
-    WARMUP_CYCLES = args.warmup_cycles
     sim = Sim("monitor", args.corner)
     try:
-        results = size_by_lsb(run_pair(sim, jobs=args.jobs))
+        results = size_by_lsb(run_pair(sim, jobs=args.jobs, warmup=args.warmup_cycles))
         report(results)
     except (SimulationError, ValueError, FileNotFoundError) as error:
         print(f"monitor deck failed: {error}", file=sys.stderr)

@@ -264,15 +264,13 @@ def main(argv=None):
         tag = f"{skew * 1e12:+g}ps".replace("+", "p").replace("-", "m")
         for name in ("diff_mv", "settled_mv", "half_a_mv", "half_b_mv", "sign"):
             figure(f"{name}_{tag}", result[name])
+        if args.gain and skew != 0:
+            figure(f"size_error_pct_{tag}", 100 * size_error(skew * 1e12, result["diff_mv"], args.gain))
     gain, offset = fit_gain([s * 1e12 for s in results], [r["diff_mv"] for r in results.values()])
     settled_gain, settled_offset = fit_gain([s * 1e12 for s in results], [r["settled_mv"] for r in results.values()])
     figure("gain_mv_per_ps", gain)
     figure("settled_gain_mv_per_ps", settled_gain)
     figure("settled_offset_ps", settled_offset)
-    if args.gain:
-        for skew, result in ((skew, result) for skew, result in results.items() if skew != 0):
-            tag = f"{skew * 1e12:+g}ps".replace("+", "p").replace("-", "m")
-            figure(f"size_error_pct_{tag}", 100 * size_error(skew * 1e12, result["diff_mv"], args.gain))
     figure("offset_ps", offset)
     figure("supply_uw", float(np.mean([r["supply_ua"] for r in results.values()])) * sim.vdd)
     figure("reset_supply_uw", float(np.mean([r["reset_supply_ua"] for r in results.values()])) * sim.vdd)

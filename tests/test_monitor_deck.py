@@ -321,6 +321,85 @@ def test_deck_with_an_unknown_monitor_port_fails(tmp_path):
         monitor.deck(DeckSim(netlist), {}, monitor.injection(5e-12, 0.0, "tt"), 0, 50e-9, "out.txt")
 
 
+# WARM-UP
+def control_changes(body, pin):
+    """Times (s) at which a monitor control's PWL source starts each change."""
+    values = re.search(rf"^v{pin}_d {pin}_src 0 pwl\((.*)\)$", body, re.M).group(1).split()
+    return [float(when) for when in values[2::4]]
+
+
+def test_deck_holds_reset_for_the_warm_up_it_is_given(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(cells())
+    loads = monitor.injection(5e-12, 0.0, "tt")
+    bodies = {warmup: monitor.deck(DeckSim(netlist), {}, loads, 0, 50e-9, "out.txt", warmup=warmup)[0]
+              for warmup in (0, 70, None)}
+    for pin in ("mon_rst", "mon_swap", "mon_strobe"):
+        early, late = control_changes(bodies[0], pin), control_changes(bodies[70], pin)
+        assert np.subtract(late, early) == pytest.approx([70 * T] * len(early), abs=1e-15)
+    assert bodies[None] == monitor.deck(DeckSim(netlist), {}, loads, 0, 50e-9, "out.txt",
+                                        warmup=monitor.WARMUP_CYCLES)[0]
+
+
+def test_strobe_time_takes_the_warm_up():
+    assert monitor.strobe_time(warmup=70) - monitor.strobe_time(warmup=0) == pytest.approx(70 * T, abs=1e-15)
+    assert monitor.strobe_time() == monitor.strobe_time(warmup=monitor.WARMUP_CYCLES)
+    assert monitor.strobe_time(monitor.trim_events(warmup=3), warmup=70) == monitor.strobe_time(warmup=3)
+
+
+class DeckBuilt(Exception):
+    pass
+
+
+class RunSim(DeckSim):
+    def __init__(self, folder):
+        super().__init__(folder / "cells.spice")
+        self.dir = folder
+
+    def path(self, name):
+        return self.dir / name
+
+
+def test_runs_build_their_deck_with_the_warm_up(tmp_path, monkeypatch):
+    seen = []
+
+    def built(*args, **keywords):
+        seen.append((args[4], keywords.get("warmup")))
+        raise DeckBuilt
+
+    monkeypatch.setattr(monitor, "deck", built)
+    sim = RunSim(tmp_path)
+    with pytest.raises(DeckBuilt):
+        monitor.read_taps(sim, "taps", {}, warmup=70)
+    with pytest.raises(DeckBuilt):
+        monitor.run_case(sim, "plus", {}, monitor.injection(5e-12, 0.0, "tt"), 1, warmup=70)
+    with pytest.raises(DeckBuilt):
+        monitor.calibrate(sim, "taps", {}, warmup=0)
+    assert [warmup for _, warmup in seen] == [70, 70, 0]
+    assert seen[1][0] == pytest.approx(monitor.strobe_time(warmup=70) + monitor.SIGN_WAIT)
+
+
+def test_run_pair_passes_the_warm_up_to_every_run(tmp_path, monkeypatch):
+    seen = []
+
+    def taps(sim, name, codes, k=monitor.PAIR, warmup=None):
+        seen.append((name, warmup))
+        return 0.0, 0.0, -30e-12
+
+    def case(sim, name, codes, loads, expected_sign, fb_delay=0.0, warmup=None):
+        seen.append((name, warmup))
+        return {"fb_delay": fb_delay}
+
+    monkeypatch.setattr(monitor, "read_taps", taps)
+    monkeypatch.setattr(monitor, "run_case", case)
+    results = monitor.run_pair(RunSim(tmp_path), jobs=1, warmup=70)
+    assert sorted(seen) == [("monitor_lsb", 70), ("monitor_minus", 70), ("monitor_plus", 70), ("monitor_taps", 70)]
+    assert results["plus"]["fb_delay"] == pytest.approx(30e-12)
+    seen.clear()
+    monitor.run_pair(RunSim(tmp_path), jobs=1)
+    assert {warmup for _, warmup in seen} == {None}
+
+
 # THE DECK AT TT
 @pytest.fixture(scope="module")
 def typical():
