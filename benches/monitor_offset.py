@@ -24,7 +24,7 @@ PERIOD = 10e-9
 EDGE = 50e-12                  # control edges, as the logic's flops give them
 SOURCE_OHMS = 1e3
 RAMP = 200e-12                 # preset step
-PRESET_CAP = (2, 2)            # MIM w, l (um): 8 fF onto vmon, about 26 mV a volt of step
+PRESET_CAP = (2, 2)            # MIM w, l (um): 8 fF onto vmon, about 40 mV a volt of step
 # The round before the one measured releases rst, presets PRE_VOLTS with the sign of the
 # side being measured, strobes and resets, so the stages come out of the strobe overdriven
 # and the latch holds that side's sign when the measured round starts.
@@ -39,6 +39,7 @@ SETTLE_AFTER_RELEASE = 2e-9    # preset after rst has fallen
 SAMPLE_BEFORE_STROBE = 0.2e-9
 SIGN_AFTER_STROBE = 9.5e-9
 MAX_STEP = 100e-12
+TRIAL_LINE = re.compile(r"^trial\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 
 # REFERENCE CLOCK
 # 100 MHz from a 200 ohm source with 40 ps edges into the ref net's 60 fF of wire, as the other
@@ -48,7 +49,6 @@ CLOCK_FIRST = 6.5e-9
 CLOCK_EDGE = 40e-12
 CLOCK_OHMS = 200
 CLOCK_WIRE = 60e-15
-TRIAL_LINE = re.compile(r"^trial\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 
 
 # SCHEDULE

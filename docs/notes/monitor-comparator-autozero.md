@@ -49,10 +49,11 @@ Estimates of what is left, referred to vmon - vmb at tt:
 | stored outputs still settling, 11 time constants of 6 ns in 70 ns | | under 0.001 mV |
 | vcm moving at the release, xra and xrb unequal | | 0.01 to 0.06 mV, the side column below |
 
-Their root sum of squares is under 0.07 mV, less than half of the 0.14 to 0.16 mV measured.
-To see where the rest sits we reran two draws at tt (seeds 306 and 304, -0.28 and +0.23 mV)
-with one trial at the threshold of the side after a high sign, and probed the stage inputs
-just before the strobe (copies of the bench's decks, build/monitor_offset/probe, of b4aec57).
+Their root sum of squares is under 0.07 mV. The committed monitor measures 0.12 to 0.13 mV
+sigma (below), about twice that. On an earlier cell that is not the committed one (b4aec57, see
+below) we reran two draws at tt (seeds 306 and 304, -0.28 and +0.23 mV on that cell) with one
+trial at the threshold of the side after a high sign, and probed the stage inputs just before
+the strobe (copies of the bench's decks, build/monitor_offset/probe).
 
 | seed | at the stage 2 inputs, against the gain's share of vmon - vmb | referred | latch inputs at the flip | referred |
 |---|---|---|---|---|
@@ -65,68 +66,11 @@ its pair's drive and raises its offset. What leaves 0.6 to 0.9 mV on the stage 2
 release we have not found; the switches' charge mismatch alone should give about 0.1 mV.
 More gain in stage 1 would divide both.
 
-## What was run
-
-`benches/monitor_offset.py` runs the whole monitor (pair 2, 1) with its eight PFD inputs held
-low through 1k. `rst`, `swap` and `strobe` come through 1k with 50 ps edges, and their timing
-comes from the RTL: 16 cycles of integration with `swap` rising after 8, a strobe of one cycle,
-then `rst` high for the sign wait and the settle cycles (3 + 4 cycles, 70 ns). An 8 fF MIM from a
-source behind 1k presets vmon 2 ns after the release. Each trial is one round. Before it, a
-short round presets +-22 mV, strobes and resets, which leaves the stages overdriven and the
-latch holding one sign. ngspice bisects the preset in the control block, 11 trials a side
-(9 for the earlier monitor), for each sign of that round. The bench reads vmon - vmb 0.2 ns
-before the strobe and `sign` 9.5 ns after it. The threshold is midway between the highest
-input read low and the lowest read high, and a draw's offset is the mean of the two sides.
-`side` is their difference. `reltol` is 1e-4.
-
-Commands, schematic, 2 runs at once, one thread each (build/monitor_offset/):
-
-```
-python benches/monitor_offset.py --corner C --first 301 --count 16 --trials 11 --span 0.3 --out build/monitor_offset/after
-python benches/monitor_offset.py --corner C --first 301 --count 16 --trials 9 --span 0.9 \
-    --monitor build/monitor_offset/monitor_before.spice --out build/monitor_offset/before
-```
-
-Here C is tt, ss and ff, and `monitor_before.spice` is `spice/monitor.spice` of e37fa4a. The
-after runs are of b4aec57. Mismatch is on with seeds 301 to 316.
-
-| corner | monitor | mean (mV) | sigma (mV) | worst (mV) | worst side (mV) | resolution (mV) | power (uW) |
-|---|---|---|---|---|---|---|---|
-| tt | before | -0.08 | 4.14 | -7.91 | 1.68 | 0.24 | 107 |
-| tt | after | -0.016 | 0.152 | -0.284 | 0.060 | 0.012 | 172 |
-| ss | before | -0.14 | 4.49 | +8.31 | 0.69 | 0.21 | 82 |
-| ss | after | -0.016 | 0.143 | -0.290 | 0.031 | 0.013 | 141 |
-| ff | before | -0.38 | 4.22 | -8.64 | 3.38 | 0.26 | 143 |
-| ff | after | -0.012 | 0.164 | -0.308 | 0.060 | 0.011 | 220 |
-
-Resolution is the widest gap left between the last low and high trials. Power is the whole
-monitor's supply current times VDD, with its inputs idle, averaged over the first half of the
-integration. The preamplifier adds 65 uW at tt, 59 at ss and 77 at ff. That takes the
-monitor to 0.17 mW at tt and 0.22 mW at ff, against its 0.3 mW budget.
-
-At 0.48 mV/ps the sigma after the change is 0.30 to 0.34 ps. At the ss gain of today
-(0.29 mV/ps) it is 0.49 ps. All 16 draws at each corner read within 1.45 mV, the ss signal of
-5 ps; before, 3 of 16 did at tt and at ss. These figures are for the comparator alone. The
-charge that the release and the swap leave on the caps, which also moves with the draw
-(about -0.4 to +0.4 mV at tt), is not in them.
-
-At ss we ran seeds 317 to 330 as well (`--first 317 --count 14`, the same options, into
-build/monitor_offset/after_more). Over the 30 draws, 301 to 330, the offset is -0.024 mV mean,
-0.158 mV sigma and -0.422 mV worst (seed 318), and all 30 read within 1.45 mV.
-
-The logic keeps `rst` high for 70 ns after a strobe, but only the 4 settle cycles are
-named for it, so we also ran the zeroing in 40 ns at ss (`--reset-cycles 4`, seeds 301 to 316,
-into build/monitor_offset/after_reset4). The offset stays put: -0.011 mV mean, 0.144 mV sigma,
--0.281 mV worst. The previous decision is not yet forgotten, though: every draw reads 0.11 to
-0.14 mV higher after a high sign than after a low one, against 0.03 mV at most with 70 ns. The
-40 ns fit, so TRIM_SETTLE_CYCLES stays at 4 and the cold-lock bound does not change.
-
-The 8 fF preset cap shows the load on vmon. At tt the preset moved vmon - vmb by 39.8 mV
-per volt before and 38.9 after (three draws), so vmon carries about 2 % more capacitance with
-stage 1's gates and the monitor's gain falls by about as much.
-
+@@RUN@@
 ## Not run
 
+- On the committed monitor: the 30 draws at ss, the zeroing in 40 ns and the preset's load.
+  Their figures above are of the b4aec57 cell.
 - A pump running during the integration. The inputs here are idle, so the common-mode drift of
   vmon and vmb in a half (up to 30 mV at ss and ff) is not in the figures, nor is its
   conversion in stage 1.
