@@ -64,10 +64,7 @@ class Sim:
             proc = subprocess.run(["ngspice", "-b", deck.name], cwd=self.dir, stdout=out,
                                   stderr=subprocess.STDOUT, timeout=timeout)
         text = log.read_text(errors="replace")
-        lines = text.splitlines()
-        recovered = next((n for n, line in enumerate(lines) if OP_RECOVERED.search(line)), -1)
-        bad = [line for n, line in enumerate(lines)
-               if is_error(line) and not (n < recovered and OP_RANGE.search(line))]
+        bad = failures(text)
         if proc.returncode != 0 or bad:
             raise SimulationError(f"{deck}: exit {proc.returncode}; " + "; ".join(bad[:5]))
         return text
@@ -93,14 +90,39 @@ ERROR = re.compile(r"^\s*(error|fatal)\b|\berror:|simulation interrupted|timeste
                    r"could not find a valid modelname|singular matrix", re.IGNORECASE)
 
 
-# The kit's legacy varactor model evaluates cosh() and powers in behavioural sources, which overflow
-# when the first Newton attempt at the operating point swings a node far out. ngspice says so
+# The kit's legacy varactor model evaluates cosh() and powers in behavioural sources, as do the
+# bodies of its poly resistors, and these overflow when the first Newton attempt at the operating point swings a node far out. ngspice says so
 # as an error and goes on to gmin or source stepping; where that stepping completes, the
 # operating point is sound and the messages before it are not a failure. At 125 C the
 # first Newton attempt of the whole deck can also find its matrix singular, with the same
 # recovery.
+# A deck that runs several analyses, each from its own operating point, repeats the messages
+# and the recovery at every one; a message is forgiven there only when its own stepping,
+# with nothing but the stepping's notes between, completes.
 OP_RANGE = re.compile(r"^Error: [-+.0-9e]+(, [-+.0-9e]+)? out of range for (cosh|sinh|exp|\^)$|^Warning: singular matrix:")
 OP_RECOVERED = re.compile(r"(gmin|source) stepping completed", re.IGNORECASE)
+OP_STEPPING = re.compile(r"^\s+in line \S+$|^Note: Starting (dynamic |true )?(gmin|source) stepping$")
+
+
+def forgiven(lines, n, first_recovered):
+    """Whether line n is an operating-point message that a completed stepping recovered from."""
+    if not OP_RANGE.search(lines[n]):
+        return False
+    if n < first_recovered:
+        return True
+    for line in lines[n + 1:]:
+        if OP_RECOVERED.search(line):
+            return True
+        if line.strip() and not (OP_STEPPING.search(line) or OP_RANGE.search(line)):
+            return False
+    return False
+
+
+def failures(text):
+    """The error lines of an ngspice log that no recovered operating point forgives."""
+    lines = text.splitlines()
+    first_recovered = next((n for n, line in enumerate(lines) if OP_RECOVERED.search(line)), -1)
+    return [line for n, line in enumerate(lines) if is_error(line) and not forgiven(lines, n, first_recovered)]
 
 
 def is_error(line):

@@ -85,6 +85,29 @@ def test_singular_matrix_only_forgiven_before_recovered_op(tmp_path, monkeypatch
         sim.run("c", "title", "r1 a 0 1")
 
 
+RANGE = "Error: 1.90745e+160, 2 out of range for ^\n    in line b.xmon.xrl1b.x0.brbody\n\n"
+STEPPING = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+
+
+def test_each_analysis_forgiven_by_its_own_stepping(tmp_path, monkeypatch):
+    sim, fake_run = _fake_sim(tmp_path, monkeypatch)
+    trial = "No. of Data Rows : 4591\ntrial 1 0 -0.2955 3.7e-07 -0.000122\nReset re-loads circuit\n"
+    fake_run.log = (RANGE + STEPPING + "Circuit: deck\n" + RANGE + STEPPING + trial) * 3
+    sim.run("a", "title", "r1 a 0 1")
+    assert spicerun.failures(fake_run.log) == []
+
+
+def test_later_message_without_its_own_stepping_fails(tmp_path, monkeypatch):
+    sim, fake_run = _fake_sim(tmp_path, monkeypatch)
+    trial = "trial 1 0 -0.2955 3.7e-07 -0.000122\n"
+    fake_run.log = RANGE + STEPPING + trial + RANGE + trial + RANGE + STEPPING + trial
+    with pytest.raises(spicerun.SimulationError, match="out of range"):
+        sim.run("a", "title", "r1 a 0 1")
+    assert spicerun.failures(fake_run.log) == ["Error: 1.90745e+160, 2 out of range for ^"]
+    fake_run.log = RANGE + STEPPING + trial + "Error: no such vector v(x)\n" + RANGE + STEPPING
+    assert spicerun.failures(fake_run.log) == ["Error: no such vector v(x)"]
+
+
 @pytest.mark.parametrize("line, forgiven", [
     ("Error: 9.93277e+170, 2 out of range for ^", True),
     ("Error: 49136.9 out of range for cosh", True),
