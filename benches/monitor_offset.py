@@ -39,6 +39,9 @@ SETTLE_AFTER_RELEASE = 2e-9    # preset after rst has fallen
 SAMPLE_BEFORE_STROBE = 0.2e-9
 SIGN_AFTER_STROBE = 9.5e-9
 MAX_STEP = 100e-12
+# At 1e-4 the caps' charge followed the time steps: at ff, trials whose presets differed by
+# 4 uV on vmon read vmon - vmb up to 0.4 mV apart, and a draw's threshold moved by 0.07 mV.
+RELTOL = 1e-5
 TRIAL_LINE = re.compile(r"^trial\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 
 # REFERENCE CLOCK
@@ -115,7 +118,7 @@ def monitor_nets(monitor):
     return nets, "v(vmb)"
 
 
-def deck_body(times, vdd, monitor=MONITOR, trials=TRIALS, span=SPAN_VOLTS):
+def deck_body(times, vdd, monitor=MONITOR, trials=TRIALS, span=SPAN_VOLTS, reltol=RELTOL):
     """The monitor alone, its PFD inputs low, its clock running, controls and preset behind real
     impedances, and a bisection over the preset for each latch side in the control block."""
     ramp = RAMP
@@ -125,7 +128,7 @@ def deck_body(times, vdd, monitor=MONITOR, trials=TRIALS, span=SPAN_VOLTS):
     nets, vmb = monitor_nets(monitor)
     lines = [
         ".param vtrial=0 vpre=0",
-        ".option reltol=1e-4",
+        f".option reltol={reltol:g}",
         "",
         "* SUPPLY",
         "vdd vdd 0 {vdd}",
@@ -270,12 +273,12 @@ def summary(draws):
 
 
 # ONE DRAW
-def run_one(corner, seed, out, monitor, reset_cycles, trials, span):
+def run_one(corner, seed, out, monitor, reset_cycles, trials, span, reltol=RELTOL):
     sim = own_sim("monitor_offset", corner, out / corner / f"seed{seed}", seed=seed)
     sim.netlist = Path(monitor).resolve()
     times = schedule(coldlock.read_package(), reset_cycles)
     text = sim.run("offset", f"monitor comparator offset, {corner}, seed {seed}",
-                   deck_body(times, sim.vdd, sim.netlist, trials, span))
+                   deck_body(times, sim.vdd, sim.netlist, trials, span, reltol))
     sides, current = parse_trials(text, sim.vdd)
     for side, found in sides.items():
         if len(found) != trials:
@@ -284,8 +287,8 @@ def run_one(corner, seed, out, monitor, reset_cycles, trials, span):
 
 
 # REPORT
-def report(corner, monitor, reset_cycles, draws, totals):
-    lines = [f"corner = {corner}", f"monitor = {monitor}", f"reset_cycles = {reset_cycles}",
+def report(corner, monitor, reset_cycles, reltol, draws, totals):
+    lines = [f"corner = {corner}", f"monitor = {monitor}", f"reset_cycles = {reset_cycles}", f"reltol = {reltol:g}",
              f"seeds = {min(draws)} to {max(draws)}"]
     lines += [f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}"
               for name, value in totals.items()]
@@ -303,6 +306,7 @@ def main(argv=None):
     parser.add_argument("--reset-cycles", type=int, default=None, help="rst high after a strobe (the logic's by default)")
     parser.add_argument("--trials", type=int, default=TRIALS, help="bisection steps a latch side")
     parser.add_argument("--span", type=float, default=SPAN_VOLTS, help="preset source bisected over +-SPAN (V)")
+    parser.add_argument("--reltol", type=float, default=RELTOL, help="ngspice's relative tolerance")
     args = parser.parse_args(argv)
     seeds = list(range(args.first, args.first + args.count))
     out = Path(args.out).resolve()
@@ -311,12 +315,13 @@ def main(argv=None):
     # The cell netlist of the work folder is written here, before the runs start in parallel.
     Sim("monitor_offset", args.corner)
     draws, failed = runner.run(
-        seeds, lambda seed: run_one(args.corner, seed, out, args.monitor, reset_cycles, args.trials, args.span),
+        seeds, lambda seed: run_one(args.corner, seed, out, args.monitor, reset_cycles, args.trials, args.span,
+                                    args.reltol),
         args.jobs, (SimulationError, ValueError, KeyError, FileNotFoundError))
     totals = runner.summarize("monitor offset", summary, draws, failed)
     if totals is None:
         return 1
-    runner.publish(out, args.corner, report(args.corner, args.monitor, reset_cycles, draws, totals))
+    runner.publish(out, args.corner, report(args.corner, args.monitor, reset_cycles, args.reltol, draws, totals))
     return 0
 
 

@@ -195,6 +195,12 @@ def test_deck_clocks_the_monitor_at_100_mhz_through_a_source():
         assert (first - times[name]) % period == pytest.approx(1.5e-9, abs=1e-15)
 
 
+def test_deck_takes_its_tolerance():
+    assert re.search(r"^\.option reltol=1e-05$", deck_text(), re.M)
+    deck = monitor_offset.deck_body(monitor_offset.schedule(coldlock.read_package()), VDD, reltol=1e-4)
+    assert re.search(r"^\.option reltol=0\.0001$", deck, re.M) and deck.count("reltol") == 1
+
+
 def test_deck_loads_sign_with_the_synchroniser():
     deck = deck_text()
     assert re.search(r"^xsync ref sign vss vss logic logic sync1 sky130_fd_sc_hd__dfxtp_1$", deck, re.M)
