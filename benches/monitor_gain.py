@@ -11,7 +11,7 @@ sys.path.insert(0, str(HERE))
 
 import corners  # noqa: E402
 import cp  # noqa: E402
-from spicerun import ROOT, Sim, control, figure, instance_line, subckt_ports  # noqa: E402
+from spicerun import ROOT, control, figure, instance_line, own_sim, subckt_ports  # noqa: E402
 
 PERIOD = 10e-9
 PHASES = 4
@@ -221,25 +221,9 @@ def size_error(skew, diff, gain):
 
 
 # RUNS
-def own_sim(bench, corner, vdd, folder):
-    """A Sim of `bench` whose run folder and header (the corner, at `vdd` where given) are its own."""
-    sim = Sim(bench, corner)
-    sim.dir = Path(folder).resolve()
-    sim.dir.mkdir(parents=True, exist_ok=True)
-    header = corners.header(corner)
-    if vdd is not None:
-        header, count = re.subn(r"^\.param vdd=\S+$", f".param vdd={vdd}", header, flags=re.MULTILINE)
-        if count != 1:
-            raise RuntimeError("header: no .param vdd line to set")
-        sim.vdd = float(vdd)
-    sim.header = sim.dir / "header.spice"
-    sim.header.write_text(header)
-    return sim
-
-
 def prepare(corner, vdd, folder, monitor=None):
     """A Sim whose run folder, header (the corner at `vdd`) and cells are its own; `monitor` replaces the cell."""
-    sim = own_sim("monitor_gain", corner, vdd, folder)
+    sim = own_sim("monitor_gain", corner, folder, vdd=vdd)
     text = Path(sim.netlist).read_text()
     if monitor:
         own = Path(monitor).read_text()
@@ -280,15 +264,13 @@ def main(argv=None):
         tag = f"{skew * 1e12:+g}ps".replace("+", "p").replace("-", "m")
         for name in ("diff_mv", "settled_mv", "half_a_mv", "half_b_mv", "sign"):
             figure(f"{name}_{tag}", result[name])
+        if args.gain and skew != 0:
+            figure(f"size_error_pct_{tag}", 100 * size_error(skew * 1e12, result["diff_mv"], args.gain))
     gain, offset = fit_gain([s * 1e12 for s in results], [r["diff_mv"] for r in results.values()])
     settled_gain, settled_offset = fit_gain([s * 1e12 for s in results], [r["settled_mv"] for r in results.values()])
     figure("gain_mv_per_ps", gain)
     figure("settled_gain_mv_per_ps", settled_gain)
     figure("settled_offset_ps", settled_offset)
-    if args.gain:
-        for skew, result in ((skew, result) for skew, result in results.items() if skew != 0):
-            tag = f"{skew * 1e12:+g}ps".replace("+", "p").replace("-", "m")
-            figure(f"size_error_pct_{tag}", 100 * size_error(skew * 1e12, result["diff_mv"], args.gain))
     figure("offset_ps", offset)
     figure("supply_uw", float(np.mean([r["supply_ua"] for r in results.values()])) * sim.vdd)
     figure("reset_supply_uw", float(np.mean([r["reset_supply_ua"] for r in results.values()])) * sim.vdd)

@@ -13,8 +13,9 @@ sys.path.insert(0, str(HERE.parent))
 
 import corners  # noqa: E402
 import draws as runner  # noqa: E402
+import monitor as monitor_deck  # noqa: E402
 from model import coldlock  # noqa: E402
-from spicerun import Sim, SimulationError, control, instance_line  # noqa: E402
+from spicerun import Sim, SimulationError, control, instance_line, own_sim, subckt_ports  # noqa: E402
 
 ROOT = HERE.parent
 MONITOR = ROOT / "spice" / "monitor.spice"
@@ -23,7 +24,7 @@ PERIOD = 10e-9
 EDGE = 50e-12                  # control edges, as the logic's flops give them
 SOURCE_OHMS = 1e3
 RAMP = 200e-12                 # preset step
-PRESET_CAP = (2, 2)            # MIM w, l (um): 8 fF onto vmon, about 26 mV a volt of step
+PRESET_CAP = (2, 2)            # MIM w, l (um): 8 fF onto vmon, about 40 mV a volt of step
 # The round before the one measured releases rst, presets PRE_VOLTS with the sign of the
 # side being measured, strobes and resets, so the stages come out of the strobe overdriven
 # and the latch holds that side's sign when the measured round starts.
@@ -38,7 +39,19 @@ SETTLE_AFTER_RELEASE = 2e-9    # preset after rst has fallen
 SAMPLE_BEFORE_STROBE = 0.2e-9
 SIGN_AFTER_STROBE = 9.5e-9
 MAX_STEP = 100e-12
+# At 1e-4 the caps' charge followed the time steps: at ff, trials whose presets differed by
+# 4 uV on vmon read vmon - vmb up to 0.4 mV apart, and a draw's threshold moved by 0.07 mV.
+RELTOL = 1e-5
 TRIAL_LINE = re.compile(r"^trial\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+
+# REFERENCE CLOCK
+# 100 MHz from a 200 ohm source with 40 ps edges into the ref net's 60 fF of wire, as the other
+# monitor benches drive clk. In the loop tapctl moves the controls on r3, about 8.5 ns after
+# a ref edge, so ref rises 1.5 ns after each control change here.
+CLOCK_FIRST = 6.5e-9
+CLOCK_EDGE = 40e-12
+CLOCK_OHMS = 200
+CLOCK_WIRE = 60e-15
 
 
 # SCHEDULE
@@ -88,18 +101,34 @@ def step_points(start_high, edges):
 
 
 # DECK
-def deck_body(times, vdd, monitor=MONITOR, trials=TRIALS, span=SPAN_VOLTS):
-    """The monitor alone, its PFD inputs low, controls and preset behind real impedances,
-    and a bisection over the preset for each latch side in the control block."""
+def monitor_nets(monitor):
+    """The monitor's ports on the deck's nets of the same names, clk on ref, and the probe of vmb.
+
+    A cell without vmb or clk, as the monitor before its pump reference, leaves them out and
+    is read at its inner vmb.
+    """
+    ports = subckt_ports(monitor, "monitor")
+    nets = {name: name for name in ("vdd", "vss", "sel1", "sel0", "swap", "rst", "strobe", "sign", "vmon")}
+    nets.update({f"{kind}{k}": f"{kind}{k}" for kind in ("up", "dn") for k in range(1, 5)})
+    if "clk" in ports:
+        nets["clk"] = "ref"
+    if "vmb" not in ports:
+        return nets, "v(xmon.vmb)"
+    nets["vmb"] = "vmb"
+    return nets, "v(vmb)"
+
+
+def deck_body(times, vdd, monitor=MONITOR, trials=TRIALS, span=SPAN_VOLTS, reltol=RELTOL):
+    """The monitor alone, its PFD inputs low, its clock running, controls and preset behind real
+    impedances, and a bisection over the preset for each latch side in the control block."""
     ramp = RAMP
     preset = [(0.0, "0"), (times["pre_preset"], "0"), (times["pre_preset"] + ramp, "{vpre}"),
               (times["preset_back"], "{vpre}"), (times["preset_back"] + ramp, "0"),
               (times["preset"], "0"), (times["preset"] + ramp, "{vtrial}")]
-    nets = {name: name for name in ("vdd", "vss", "sel1", "sel0", "swap", "rst", "strobe", "sign", "vmon")}
-    nets.update({f"{kind}{k}": f"{kind}{k}" for kind in ("up", "dn") for k in range(1, 5)})
+    nets, vmb = monitor_nets(monitor)
     lines = [
         ".param vtrial=0 vpre=0",
-        ".option reltol=1e-4",
+        f".option reltol={reltol:g}",
         "",
         "* SUPPLY",
         "vdd vdd 0 {vdd}",
@@ -121,14 +150,26 @@ def deck_body(times, vdd, monitor=MONITOR, trials=TRIALS, span=SPAN_VOLTS):
         f"rswap swaps swap {SOURCE_OHMS:g}",
         f"rstb stbs strobe {SOURCE_OHMS:g}",
         "",
+        "* REFERENCE CLOCK",
+        f"vref refs 0 pulse(0 {{vdd}} {CLOCK_FIRST:.6g} {CLOCK_EDGE:.6g} {CLOCK_EDGE:.6g} "
+        f"{PERIOD / 2 - CLOCK_EDGE:.6g} {PERIOD:.6g})",
+        f"rref refs ref {CLOCK_OHMS:g}",
+        f"cw_ref ref vss {CLOCK_WIRE * 1e15:g}f",
+        "",
         "* PRESET ONTO VMON",
         "vpre pres 0 " + pwl(preset),
         f"rpre pres pre {SOURCE_OHMS:g}",
         f"xcpre pre vmon sky130_fd_pr__cap_mim_m3_1 w={PRESET_CAP[0]} l={PRESET_CAP[1]}",
         "",
-        "* MONITOR AND ITS LOAD",
+        "* MONITOR",
         instance_line("xmon", monitor, "monitor", nets),
-        "csign sign vss 5f",
+        "",
+        "* SIGN INTO THE LOGIC'S SYNCHRONISER, over 150 um of route, clocked by ref in place of tap_r1",
+        "* Its own supply, so that the power read is the monitor's alone.",
+        "vlogic logic 0 {vdd}",
+        monitor_deck.flop_subckt(),
+        f"xsync ref sign vss vss logic logic sync1 {monitor_deck.FLOP}",
+        "cw_sign sign vss 30f",
         "",
     ]
     sweep = [
@@ -145,7 +186,7 @@ def deck_body(times, vdd, monitor=MONITOR, trials=TRIALS, span=SPAN_VOLTS):
         "    reset",
         f"    tran 20p {times['stop']:.6g} 0 {MAX_STEP:.6g}",
         f"    meas tran va find v(vmon) at={times['sample']:.6g}",
-        f"    meas tran vb find v(xmon.vmb) at={times['sample']:.6g}",
+        f"    meas tran vb find {vmb} at={times['sample']:.6g}",
         f"    meas tran sg find v(sign) at={times['read']:.6g}",
         f"    meas tran idd avg i(vdd) from={times['preset'] + 1e-9:.6g} to={times['swap']:.6g}",
         "    let dmv = 1000 * (va - vb)",
@@ -232,16 +273,12 @@ def summary(draws):
 
 
 # ONE DRAW
-def run_one(corner, seed, out, monitor, reset_cycles, trials, span):
-    sim = Sim("monitor_offset", corner)
-    sim.dir = out / corner / f"seed{seed}"
-    sim.dir.mkdir(parents=True, exist_ok=True)
-    sim.header = sim.dir / "header.spice"
-    sim.header.write_text(corners.header(corner, seed=seed))
+def run_one(corner, seed, out, monitor, reset_cycles, trials, span, reltol=RELTOL):
+    sim = own_sim("monitor_offset", corner, out / corner / f"seed{seed}", seed=seed)
     sim.netlist = Path(monitor).resolve()
     times = schedule(coldlock.read_package(), reset_cycles)
     text = sim.run("offset", f"monitor comparator offset, {corner}, seed {seed}",
-                   deck_body(times, sim.vdd, sim.netlist, trials, span))
+                   deck_body(times, sim.vdd, sim.netlist, trials, span, reltol))
     sides, current = parse_trials(text, sim.vdd)
     for side, found in sides.items():
         if len(found) != trials:
@@ -250,8 +287,8 @@ def run_one(corner, seed, out, monitor, reset_cycles, trials, span):
 
 
 # REPORT
-def report(corner, monitor, reset_cycles, draws, totals):
-    lines = [f"corner = {corner}", f"monitor = {monitor}", f"reset_cycles = {reset_cycles}",
+def report(corner, monitor, reset_cycles, reltol, draws, totals):
+    lines = [f"corner = {corner}", f"monitor = {monitor}", f"reset_cycles = {reset_cycles}", f"reltol = {reltol:g}",
              f"seeds = {min(draws)} to {max(draws)}"]
     lines += [f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}"
               for name, value in totals.items()]
@@ -269,6 +306,7 @@ def main(argv=None):
     parser.add_argument("--reset-cycles", type=int, default=None, help="rst high after a strobe (the logic's by default)")
     parser.add_argument("--trials", type=int, default=TRIALS, help="bisection steps a latch side")
     parser.add_argument("--span", type=float, default=SPAN_VOLTS, help="preset source bisected over +-SPAN (V)")
+    parser.add_argument("--reltol", type=float, default=RELTOL, help="ngspice's relative tolerance")
     args = parser.parse_args(argv)
     seeds = list(range(args.first, args.first + args.count))
     out = Path(args.out).resolve()
@@ -277,12 +315,13 @@ def main(argv=None):
     # The cell netlist of the work folder is written here, before the runs start in parallel.
     Sim("monitor_offset", args.corner)
     draws, failed = runner.run(
-        seeds, lambda seed: run_one(args.corner, seed, out, args.monitor, reset_cycles, args.trials, args.span),
+        seeds, lambda seed: run_one(args.corner, seed, out, args.monitor, reset_cycles, args.trials, args.span,
+                                    args.reltol),
         args.jobs, (SimulationError, ValueError, KeyError, FileNotFoundError))
     totals = runner.summarize("monitor offset", summary, draws, failed)
     if totals is None:
         return 1
-    runner.publish(out, args.corner, report(args.corner, args.monitor, reset_cycles, draws, totals))
+    runner.publish(out, args.corner, report(args.corner, args.monitor, reset_cycles, args.reltol, draws, totals))
     return 0
 
 
