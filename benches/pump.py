@@ -12,13 +12,12 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent))
 
-import corners  # noqa: E402
 import fit  # noqa: E402
 import measure  # noqa: E402
 import monitor  # noqa: E402
 import spur  # noqa: E402
 from model.coldlock import read_package  # noqa: E402
-from spicerun import Sim, SimulationError, figure, read_wrdata  # noqa: E402
+from spicerun import Sim, SimulationError, figure, own_sim, read_wrdata  # noqa: E402
 
 # The loop bench's deck pieces, under a name of their own: model/loop.py is the module "loop"
 # that the model's plant imports.
@@ -453,18 +452,18 @@ def main(argv=None):
     parser.add_argument("--plot", help="write vctrl's 100 and 400 MHz parts before and after trim to this PNG")
     args = parser.parse_args(argv)
     step = STEP if args.step is None else args.step * 1e-12
-    sim = Sim("pump_floor" if args.floor else "pump", args.corner)
+    bench = "pump_floor" if args.floor else "pump"
+    sim = Sim(bench, args.corner)
+    folder = sim.dir
     if args.step is not None:
-        sim.dir = sim.dir / f"step{args.step:g}"
+        folder = folder / f"step{args.step:g}"
     if args.warmup != WARMUP_CYCLES:
-        sim.dir = sim.dir / f"warmup{args.warmup}"
-    if args.seed is not None:
-        sim.dir = sim.dir / f"seed{args.seed}"
-    sim.dir.mkdir(parents=True, exist_ok=True)
-    if args.seed is not None:
-        sim.header = sim.dir / "header.spice"
-        sim.header.write_text(corners.header(sim.corner, seed=args.seed))
-        sim.seed = str(args.seed)
+        folder = folder / f"warmup{args.warmup}"
+    if args.seed is None:
+        sim.dir = folder
+        sim.dir.mkdir(parents=True, exist_ok=True)
+    else:
+        sim = own_sim(bench, sim.corner, folder / f"seed{args.seed}", seed=args.seed)
     try:
         with open(sim.path("pump_bench.log"), "w") as log:
             print(f"corner {sim.corner}, vdd {sim.vdd} V, {sim.temp} C, seed {sim.seed}", file=log, flush=True)
