@@ -84,7 +84,8 @@ def monitor_line(netlist, nodes):
     return instance_line("xmon", netlist, "monitor", nets)
 
 
-def gain_deck(sim, skews, reset_cycles, between_cycles=2, probes=(), control_delay=CONTROL_DELAY):
+def gain_deck(sim, skews, reset_cycles, between_cycles=2, probes=(), control_delay=CONTROL_DELAY,
+              max_step=MAX_STEP):
     """Four PFDs with their pump and the monitor, pair (2, 1), one segment a skew of f2 (s), one chop each way.
 
     The controls change `control_delay` (s) after r3's edges, as tapctl's flops move them.
@@ -143,7 +144,7 @@ def gain_deck(sim, skews, reset_cycles, between_cycles=2, probes=(), control_del
         lines += [f"cw_upb{k} upb{k} vss 20f", f"cw_dn{k} dn{k} vss 20f", f"cw_up{k} up{k} vss 16f"]
 
     before = 0.1e-9
-    commands = [f"tran 5p {stop:.6g} 0 {MAX_STEP:.6g}"]
+    commands = [f"tran 5p {stop:.6g} 0 {max_step:.6g}"]
     for index, (release, swap_time, strobe_time) in enumerate(times):
         commands += [
             f"meas tran va0 find v(vmon) at={release - before:.6g}",

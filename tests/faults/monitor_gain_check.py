@@ -25,9 +25,7 @@ def cases(results):
 @pytest.fixture(scope="module")
 def typical():
     sim = monitor_gain.prepare("tt", None, ROOT / "build" / "work" / "monitor_gain_check" / "tt")
-    with pytest.MonkeyPatch.context() as patch:
-        patch.setattr(monitor_gain, "MAX_STEP", MAX_STEP)
-        deck = monitor_gain.gain_deck(sim, SKEWS, RESET_CYCLES, BETWEEN_CYCLES)
+    deck = monitor_gain.gain_deck(sim, SKEWS, RESET_CYCLES, BETWEEN_CYCLES, max_step=MAX_STEP)
     log = sim.run("monitor_gain", "monitor gain, f2 at -20 and +20 ps", deck)
     return sim, cases(dict(zip(SKEWS, monitor_gain.parse_results(log, len(SKEWS)))))
 
