@@ -71,6 +71,13 @@ A run of round one at ss takes 212 s of ngspice's analysis time on this machine 
 (`cpu_minutes`): 21.41 minutes for seed 401 on a near-idle machine (`make pump SEED=401`,
 which also drew `docs/plots/pump_spur.png`), over the 20 that the plan gives a sample.
 
+Own seed 402 (the same command with `--seed 402` on commit f757276, schematic) read
+-61.77 dBc before trim and -76.90 dBc after, codes 4, 16, 12 and 22, with one code of three
+confirmed (the other two miss by a code or two), in 22.5 CPU-minutes beside two other ngspice
+runs. Its pair skews at the PFDs grew from -125.0, 3.0 and -65.4 ps to 97.5, -69.3 and
+112.4 ps while the spur fell by 15 dB: the spur follows the four phases' 100 MHz pattern, not
+the pairs' sizes.
+
 ## Step and warm-up
 
 - 40 ps steps (seed 401, the same commit): 141 s a run in place of 212, but the static error
