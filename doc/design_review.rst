@@ -87,8 +87,9 @@ detector takes the right edge first).
        ``tests/test_monitor_deck.py`` at tt in ``make test``: +5.29 and -4.86 ps read 5.03 and
        -4.50 ps against one trim LSB, signs right; at ss and ff (runs outside CI) sizes within
        15.4 % and every sign right, schematic, no mismatch (``docs/notes/monitor-deck.md``).
-       The fault ``monitor_swap_inverted`` is caught by that pytest (six tests fail on a
-       patched copy). Still open: the chopper acts after the selection, and under mismatch
+       The fault ``monitor_swap_inverted`` is caught by the gain bench at tt
+       (``tests/faults/monitor_gain_check.py``: on a patched copy the gain reads -0.527 mV/ps,
+       against 0.527 on the clean one). Still open: the chopper acts after the selection, and under mismatch
        at ss both signs are right on 30 % of own draws 301 to 330, the offset spreading
        70.6 ps sigma from the bus paths' switches (``monitor_draws_ss``,
        ``docs/notes/monitor-deck.md``).
