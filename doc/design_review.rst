@@ -532,9 +532,9 @@ from device sizes and the kit's mismatch coefficients.
      - fixed
      - Three resistor-loaded low-Vt PMOS stages with coupling MIMs, zeroed at the reset level
        while ``rst`` is high; 96, 92 and 106 of gain to the latch. ``benches/monitor_offset.py``
-       (whole monitor, inputs held, schematic) over own seeds 301 to 316: 0.14 to 0.16 mV
-       sigma at tt, ss and ff, against 5.2 mV for the latch alone; 0.158 mV over 301 to 330 at
-       ss (``docs/notes/monitor-comparator-autozero.md``). In the loop's wiring, with the offset
+       (whole monitor, inputs held, schematic) over own seeds 301 to 316 on the committed
+       monitor: 0.144, 0.123 and 0.160 mV sigma at tt, ss and ff, against 5.2 mV for the latch
+       alone (X6; ``docs/notes/monitor-comparator-autozero.md``). In the loop's wiring, with the offset
        repairs of ``docs/notes/monitor-loop-offset.md`` (only the selected pair's PFDs on the
        integrating node, the idle pair on an integrator of its own, break-before-make steering
        with dummies, equal reset switches), the monitor deck reads the line through its +5 and
@@ -641,9 +641,9 @@ from device sizes and the kit's mismatch coefficients.
      - high
      - A preamplifier auto-zeroed during ``mon_rst``.
      - fixed
-     - As V6: the latch's offset counts about a hundredth behind the preamplifier; the
-       monitor's offset is 0.14 to 0.16 mV sigma over own seeds at tt, ss and ff, 0.3 to
-       0.5 ps at the deck's gains.
+     - As V6: the latch's offset counts about a hundredth behind the preamplifier; on the
+       committed monitor the offset is 0.144, 0.123 and 0.160 mV sigma over own seeds 301 to
+       316 at tt, ss and ff (X6), 0.18 to 0.31 ps at the deck's gains.
    * - W3
      - A careless +-1 band decision breaks 20 us (21.40 us by count).
      - medium
@@ -738,7 +738,13 @@ plan rev 6 and worked its changes by hand (Y1 to Y4), with Avt of 5 mV um (nfet)
      - medium
      - Mend the bench for the committed monitor and give the figure with its run.
      - fixed
-     - MONITOR_OFFSET_FIGURES
+     - ``benches/monitor_offset.py`` drives ``clk`` from a 100 MHz source behind 200 ohm and
+       gives ``vmb`` its own net; on the committed monitor over own seeds 301 to 316
+       (schematic, reltol 1e-4, commits 7ccf289 to 7025e7f) the comparator's offset is 0.144,
+       0.123 and 0.160 mV sigma at tt, ss and ff, worst 0.32 mV; the earlier 0.14 to 0.16 mV
+       were of a cell that is not the committed one
+       (``docs/notes/monitor-comparator-autozero.md``). ``tests/test_monitor_offset.py``
+       builds the deck against the committed cell.
    * - Y1
      - An offset of 5 ps sigma fails the plan's own sign test (68 % of draws right for
        +-5 ps); minimum input switches alone give 3.3 to 4.2 ps sigma (estimate).

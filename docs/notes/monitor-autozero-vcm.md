@@ -21,3 +21,9 @@ The stored nodes are tied to `vaz`, a divider of their own at about the same lev
 carries only the caps, as before. The bench's preset steps back at the start of the reset, as
 the caps' own charge does. The difference between the two sides fell to 0.005 mV at tt on the
 same two seeds, and to 0.06 mV at worst over 16 seeds at every corner.
+
+The bench could not then run on a committed monitor, so those runs were of a cell that is not
+the committed one (the 16 seeds are the b4aec57 rows of `monitor-comparator-autozero.md`).
+On the committed monitor, which has the `vaz` divider, the worst difference between the sides
+over our seeds 301 to 316 is 0.037, 0.021 and 0.053 mV at tt, ss and ff (schematic, the runs of
+that note).

@@ -49,7 +49,7 @@ Estimates of what is left, referred to vmon - vmb at tt:
 | stored outputs still settling, 11 time constants of 6 ns in 70 ns | | under 0.001 mV |
 | vcm moving at the release, xra and xrb unequal | | 0.01 to 0.06 mV, the side column below |
 
-Their root sum of squares is under 0.07 mV. The committed monitor measures 0.12 to 0.13 mV
+Their root sum of squares is under 0.07 mV. The committed monitor measures 0.12 to 0.16 mV
 sigma (below), about twice that. On an earlier cell that is not the committed one (b4aec57, see
 below) we reran two draws at tt (seeds 306 and 304, -0.28 and +0.23 mV on that cell) with one
 trial at the threshold of the side after a high sign, and probed the stage inputs just before
@@ -66,7 +66,107 @@ its pair's drive and raises its offset. What leaves 0.6 to 0.9 mV on the stage 2
 release we have not found; the switches' charge mismatch alone should give about 0.1 mV.
 More gain in stage 1 would divide both.
 
-@@RUN@@
+## What was run
+
+`benches/monitor_offset.py` runs the whole monitor (pair 2, 1) with its eight PFD inputs held
+low through 1k. `rst`, `swap` and `strobe` come through 1k with 50 ps edges, and their timing
+comes from the RTL: 16 cycles of integration with `swap` rising after 8, a strobe of one cycle,
+then `rst` high for the sign wait and the settle cycles (3 + 4 cycles, 70 ns). `clk` runs from
+a 100 MHz source behind 200 ohm with 40 ps edges into 60 fF of wire, and rises 1.5 ns after
+each control change, as ref does after tapctl's retiming in the loop. `vmb` is a net of its
+own with nothing else on it, as `mon_vmb` in `ribspur_loop`. `sign` drives the kit's
+`dfxtp_1`, as the logic's synchroniser, clocked by ref, over 30 fF of route; the flop has a
+supply of its own, so the power below is the monitor's. An 8 fF MIM from a source behind 1k
+presets vmon 2 ns after the release, about 40 mV of vmon - vmb a volt of source. Each trial is
+one round. Before it, a short round presets about 24 mV, strobes and resets, which leaves the
+stages overdriven and the latch holding one sign. ngspice bisects the preset in the control
+block, 14 trials a side over +-0.9 V of source (+-36 mV), for each sign of that round. The
+bench reads vmon - vmb 0.2 ns before the strobe and `sign` 9.5 ns after it. The threshold is
+midway between the highest input read low and the lowest read high, and a draw's offset is the
+mean of the two sides. `side` is their difference. The runs below used `reltol` 1e-4. The
+bench's default is now 1e-5 (`--reltol` sets it), since two ff draws moved with the tolerance;
+a rerun of ss at 1e-5 had not finished when these figures were written.
+
+### On the committed monitor
+
+Command, schematic, mismatch on our seeds 301 to 316, 2 runs at once, one thread each, on
+`spice/monitor.spice` as committed (last changed in dfba6ae), reports in
+build/monitor_offset/committed/C.txt:
+
+```
+.venv/bin/python benches/monitor_offset.py --corner C --first 301 --count 16 --jobs 2 --out build/monitor_offset/committed
+```
+
+ss ran at commit 7ccf289, ff at ff23909 and tt at 7025e7f. The deck and header are the same
+text at the three commits; the later ones change how the bench writes its header and, at
+7025e7f, how the runner reads the log. At tt seed 301 had stopped at 0b1a187 on an error that
+is not one (see below), so tt was run again whole.
+
+| corner | mean (mV) | sigma (mV) | worst (mV) | worst side (mV) | resolution (mV) | power (uW) |
+|---|---|---|---|---|---|---|
+| tt | +0.042 | 0.144 | +0.287 (seed 307) | +0.037 | 0.019 | 215 |
+| ss | +0.060 | 0.123 | +0.323 (seed 307) | +0.021 | 0.019 | 205 |
+| ff | +0.037 | 0.160 | +0.282 (seed 307) | -0.053 | 0.325 | 230 |
+
+Resolution is the widest gap left between the last low and high trials of a side. The
+bisection's own step is 0.004 mV, but vmon - vmb read at the strobe does not follow the preset
+that finely: between trials whose presets differ by 4 uV on vmon it moved by up to 0.019 mV at
+tt and ss and 0.41 mV at ff (seed 310). The threshold of such a side is known only to within that gap, so at ff the
+sigma carries part of it. Power is the whole monitor's supply current times VDD, with its
+inputs idle and clk running, averaged from 1 ns after the preset to the swap.
+
+At the gain read against one trim LSB on the same cell (0.571, 0.403 and 0.865 mV/ps at tt,
+ss and ff, no mismatch, `monitor-deck.md`) the sigma is 0.25 ps at tt, 0.31 ps at ss and
+0.18 ps at ff. The worst draw, 0.32 mV at ss, is a fifth of the 1.69 mV that +5 ps gives there in the
+monitor deck.
+These figures are for the comparator alone: the charge that the release and the swap leave on
+the caps, which also moves with the draw, is not in them.
+
+The runner used to forgive a range message at the operating point only before the first
+completed stepping of the log. This deck runs 28 transients, each from its own operating
+point, and at tt seed 301 the body of `xrl1b` overflows at every one, each time followed by
+its own completed gmin stepping; the runner stopped at the second. It now forgives such a
+message where its own stepping follows it with nothing else between (`benches/spicerun.py`).
+
+### Earlier figures, of a cell that is not the committed one
+
+This note gave 0.14 to 0.16 mV sigma over seeds 301 to 316 at tt, ss and ff, and 0.158 mV over
+301 to 330 at ss. Those figures are not of the committed monitor. They came from the monitor
+of b4aec57, a commit that is not in the project's history, whose cell had neither `vmb` nor
+`clk` as a port. Every committed monitor since the preamplifier went in (8cba582) has both,
+and the bench left them without a net, so it could not run on any committed cell: it stopped
+at the deck with "ports without a net ['vmb', 'clk']". The figures above replace them.
+
+We keep that cell's figures below as a record. The before rows are of the committed monitor of
+e37fa4a, ahead of the preamplifier, and still stand. Commands, schematic, 2 runs at once:
+
+```
+python benches/monitor_offset.py --corner C --first 301 --count 16 --trials 11 --span 0.3 --out build/monitor_offset/after
+python benches/monitor_offset.py --corner C --first 301 --count 16 --trials 9 --span 0.9 \
+    --monitor build/monitor_offset/monitor_before.spice --out build/monitor_offset/before
+```
+
+Here `monitor_before.spice` is `spice/monitor.spice` of e37fa4a; the b4aec57 rows were run on
+that commit's cell.
+
+| corner | monitor | mean (mV) | sigma (mV) | worst (mV) | worst side (mV) | resolution (mV) | power (uW) |
+|---|---|---|---|---|---|---|---|
+| tt | before | -0.08 | 4.14 | -7.91 | 1.68 | 0.24 | 107 |
+| tt | b4aec57 cell | -0.016 | 0.152 | -0.284 | 0.060 | 0.012 | 172 |
+| ss | before | -0.14 | 4.49 | +8.31 | 0.69 | 0.21 | 82 |
+| ss | b4aec57 cell | -0.016 | 0.143 | -0.290 | 0.031 | 0.013 | 141 |
+| ff | before | -0.38 | 4.22 | -8.64 | 3.38 | 0.26 | 143 |
+| ff | b4aec57 cell | -0.012 | 0.164 | -0.308 | 0.060 | 0.011 | 220 |
+
+On that cell the preamplifier added 65 uW at tt, 59 at ss and 77 at ff. Seeds 317 to 330 at ss
+(`--first 317 --count 14`, build/monitor_offset/after_more) took the 30 draws to -0.024 mV
+mean, 0.158 mV sigma and -0.422 mV worst (seed 318). With the zeroing in 40 ns at ss
+(`--reset-cycles 4`, build/monitor_offset/after_reset4) the offset stayed put, 0.144 mV sigma,
+but every draw read 0.11 to 0.14 mV higher after a high sign than after a low one, against
+0.03 mV at most with 70 ns; TRIM_SETTLE_CYCLES stayed at 4 on that run. The 8 fF preset moved
+vmon - vmb by 39.8 mV a volt on the monitor before the preamplifier and 38.9 on that cell at
+tt (three draws), about 2 % more capacitance on vmon with stage 1's gates.
+
 ## Not run
 
 - On the committed monitor: the 30 draws at ss, the zeroing in 40 ns and the preset's load.
