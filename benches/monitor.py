@@ -134,6 +134,28 @@ def flop_subckt():
 
 
 # DECK
+def pfd_releases():
+    """Each PFD's reset, released half a period after its first master edge behind an inverter's pull-down."""
+    lines = ["* PFD RESETS, released half a period after each PFD's first master edge"]
+    for phase in range(1, PHASES + 1):
+        release = tap_time(phase, 0) + PERIOD / 2
+        lines += [f"vpfd_rst{phase} pfd_rst{phase}_drive 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} "
+                  f"{release + RESET_EDGE:.6e} 0)", f"r_pfd_rst{phase} pfd_rst{phase}_drive pfd_rst{phase} {RESET_OHMS:g}"]
+    return lines
+
+
+def control_flops(tap, changes, vdd, supply):
+    """The monitor's controls through kit flops on tap_r`tap`; changes maps each pin to [(edge, level)]."""
+    lines = ["* MONITOR CONTROLS",
+             f"* seq's outputs reach the last tapctl stage a quarter period ahead of tap_r{tap}, which",
+             "* clocks them into the monitor through kit flops.", flop_subckt()]
+    for pin, steps in changes.items():
+        points = [(0, steps[0][1])] + [(tap_time(tap, edge) - PERIOD / PHASES, level) for edge, level in steps[1:]]
+        lines += [f"v{pin}_d {pin}_src 0 {pwl(points, vdd)}", f"r{pin}_d {pin}_src {pin}_d {STATIC_OHMS:g}",
+                  f"x{pin} tap_r{tap} {pin}_d 0 0 {supply} {supply} {pin} {FLOP}"]
+    return lines
+
+
 def wire_loads(nets):
     """The cw_* lines of ribspur_loop, on the deck's nets of the same names."""
     lines = []
@@ -208,22 +230,11 @@ def deck(sim, codes, loads, sign_preset, t_stop, out_name, k=PAIR, fb_delay=0.0,
         static.update({f"t{phase}_{bit}": (code >> bit) & 1 for bit in range(CODE_BITS)})
     body += [f"r_{node} {'hi' if value else 'lo'} {node} {STATIC_OHMS:g}" for node, value in static.items()]
 
-    body += ["* PFD RESETS, released half a period after each PFD's first master edge"]
-    for phase in range(1, PHASES + 1):
-        release = tap_time(phase, 0) + PERIOD / 2
-        body += [f"vpfd_rst{phase} pfd_rst{phase}_drive 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} "
-                 f"{release + RESET_EDGE:.6e} 0)", f"r_pfd_rst{phase} pfd_rst{phase}_drive pfd_rst{phase} {RESET_OHMS:g}"]
-
-    body += ["* MONITOR CONTROLS",
-             f"* seq's outputs reach the last tapctl stage a quarter period ahead of tap_r{tap}, which",
-             "* clocks them into the monitor through kit flops.", flop_subckt()]
+    body += pfd_releases()
     changes = {"mon_rst": [(0, 1), (events["rst_fall"], 0), (events["strobe_fall"], 1)],
                "mon_swap": [(0, 0), (events["swap_rise"], 1), (events["strobe_fall"], 0)],
                "mon_strobe": [(0, 0), (events["strobe_rise"], 1), (events["strobe_fall"], 0)]}
-    for pin, steps in changes.items():
-        points = [(0, steps[0][1])] + [(tap_time(tap, edge) - PERIOD / PHASES, level) for edge, level in steps[1:]]
-        body += [f"v{pin}_d {pin}_src 0 {pwl(points, vdd)}", f"r{pin}_d {pin}_src {pin}_d {STATIC_OHMS:g}",
-                 f"x{pin} tap_r{tap} {pin}_d 0 0 vdd vdd {pin} {FLOP}"]
+    body += control_flops(tap, changes, vdd, "vdd")
 
     body += ["* BIAS, with the clock side's mirror inputs as loads",
              block("xbias", "bias", {"en": "en", "vsearch": "vsearch", "ib_cp": "ib_cp", "ib_vco": "ib_vco",

@@ -16,7 +16,6 @@ import fit  # noqa: E402
 import measure  # noqa: E402
 import monitor  # noqa: E402
 import spur  # noqa: E402
-from model.coldlock import read_package  # noqa: E402
 from spicerun import Sim, SimulationError, figure, own_sim, read_wrdata  # noqa: E402
 
 # The loop bench's deck pieces, under a name of their own: model/loop.py is the module "loop"
@@ -25,18 +24,11 @@ _spec = importlib.util.spec_from_file_location("loop_bench", HERE / "loop.py")
 loop = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(loop)
 
-PERIOD = 10e-9
-PHASES = 4
-ANCHOR_CODE = 16
-CODE_BITS = 5
+from monitor import ANCHOR_CODE, CODE_BITS, PERIOD, PHASES, SIGN_WAIT, STATIC_OHMS, WARMUP_CYCLES  # noqa: E402
+
 TOP_CODE = 2 ** CODE_BITS - 1
 STEP = 20e-12
-SIGN_WAIT = 5e-9               # sign settles 1 to 2 ns after the strobe on its route
 STROBE_LATE = 2e-9
-RESET_OHMS = 1.5e3             # sky130_fd_sc_hd__inv_2 pull-down, as the loop bench's PFD resets
-RESET_EDGE = 30e-12
-CONTROL_OHMS = 1e3
-WARMUP_CYCLES = 10
 
 # The phase that the logic trims on each pair, and the sign that keeps a trial bit there
 # (seq: phase 2 is the anchor; 1 against 2 keeps on sign, 3 against 2 and 4 against 3 on
@@ -48,23 +40,15 @@ PAIRS = tuple(TRIMMED)
 
 # PASSES
 def schedule(warmup=None, package=None):
-    """Reference edges of two trim passes, as seq spaces them: rst held TRIM_SETTLE_CYCLES
-    (and `warmup` more before the first), TRIM_INTEGRATE_CYCLES of integration with the swap
-    half way, the strobe for one edge; the second pass's code is set as the first strobe falls.
-    """
+    """Reference edges of two trim passes, as seq spaces them: the first as the monitor deck's
+    (monitor.trim_events), the second TRIM_SETTLE_CYCLES of rst after the first strobe falls,
+    when its codes are set."""
     warmup = WARMUP_CYCLES if warmup is None else warmup
-    if int(warmup) != warmup or warmup < 0:
-        raise ValueError(f"warm-up of {warmup!r} cycles: need a whole number, 0 or more")
-    counts = read_package(package) if package else read_package()
-    settle, integrate = counts["TRIM_SETTLE_CYCLES"], counts["TRIM_INTEGRATE_CYCLES"]
-    if integrate % 2:
-        raise ValueError(f"TRIM_INTEGRATE_CYCLES = {integrate} is odd: the chopper halves differ")
-    passes, start = [], settle + int(warmup)
-    for _ in range(2):
-        passes.append({"rst_fall": start, "swap_rise": start + integrate // 2,
-                       "strobe_rise": start + integrate, "strobe_fall": start + integrate + 1})
-        start += integrate + 1 + settle
-    return passes
+    first = monitor.trim_events(package, warmup)
+    settle = first["rst_fall"] - int(warmup)
+    shift = first["strobe_fall"] + settle - first["rst_fall"]
+    first = {name: edge for name, edge in first.items() if name != "integrate"}
+    return [first, {name: edge + shift for name, edge in first.items()}]
 
 
 def control_steps(passes):
@@ -111,14 +95,8 @@ def deck(sim, presets, pair, first_codes, second_codes, passes, name, probes, st
              "rref ref_src ref 50",
              "* STATIC CONTROLS THROUGH 1k"]
     static = {"en": 1, "pump_en": 1, "force": 0, "dll_rst": 0, "mon_sel1": sel >> 1, "mon_sel0": sel & 1}
-    lines += [f"r_{port} {'hi' if value else 'lo'} {port} {CONTROL_OHMS:g}" for port, value in static.items()]
-
-    lines += ["* PFD RESETS, released half a period after each PFD's first master edge"]
-    for phase in range(1, PHASES + 1):
-        release = monitor.tap_time(phase, 0) + PERIOD / 2
-        lines += [f"vpfd_rst{phase} pfd_rst{phase}_drive 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} "
-                  f"{release + RESET_EDGE:.6e} 0)",
-                  f"r_pfd_rst{phase} pfd_rst{phase}_drive pfd_rst{phase} {RESET_OHMS:g}"]
+    lines += [f"r_{port} {'hi' if value else 'lo'} {port} {STATIC_OHMS:g}" for port, value in static.items()]
+    lines += monitor.pfd_releases()
 
     lines += ["* TRIM CODES FROM THE REGISTERS, changed as the first strobe falls"]
     for phase in range(1, PHASES + 1):
@@ -126,17 +104,8 @@ def deck(sim, presets, pair, first_codes, second_codes, passes, name, probes, st
             before, after = (first[phase] >> bit) & 1, (second[phase] >> bit) & 1
             points = [(0, before)] + ([(change, after)] if after != before else [])
             lines += [f"vt{phase}_{bit} t{phase}_{bit}_src 0 {monitor.pwl(points, vdd)}",
-                      f"r_t{phase}_{bit} t{phase}_{bit}_src t{phase}_{bit} {CONTROL_OHMS:g}"]
-
-    lines += ["* MONITOR CONTROLS",
-              f"* seq's outputs reach the last tapctl stage a quarter period ahead of tap_r{tap}, which",
-              "* clocks them into the monitor through kit flops.", monitor.flop_subckt()]
-    for pin, steps in control_steps(passes).items():
-        points = [(0, steps[0][1])] + [(monitor.tap_time(tap, edge) - PERIOD / PHASES, level)
-                                       for edge, level in steps[1:]]
-        lines += [f"v{pin}_d {pin}_src 0 {monitor.pwl(points, vdd)}",
-                  f"r{pin}_d {pin}_src {pin}_d {CONTROL_OHMS:g}",
-                  f"x{pin} tap_r{tap} {pin}_d 0 0 hi hi {pin} {monitor.FLOP}"]
+                      f"r_t{phase}_{bit} t{phase}_{bit}_src t{phase}_{bit} {STATIC_OHMS:g}"]
+    lines += monitor.control_flops(tap, control_steps(passes), vdd, "hi")
 
     lines += ["* DEVICE UNDER TEST",
               loop.instance("xloop", "ribspur_loop"),
