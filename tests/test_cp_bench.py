@@ -80,6 +80,34 @@ def test_mismatch_rejects_bad_input(case):
         cp.mismatch_pct(v, up, dn, 0.4, 1.4)
 
 
+
+def test_mismatch_up_twice_dn():
+    v = np.linspace(0.2, 1.6, 141)
+    got = cp.mismatch_pct(v, np.full_like(v, 2e-3), np.full_like(v, 1e-3), 0.4, 1.4)
+    assert got == pytest.approx(100 * 1.0 / 1.5, rel=1e-9)
+
+
+def test_mismatch_swapping_up_and_dn_flips_the_sign():
+    v = np.linspace(0.2, 1.6, 141)
+    up = 1e-3 * (1 + 0.01 * (v - 0.9))
+    dn = np.full_like(v, 1e-3)
+    forward = cp.mismatch_pct(v, up, dn, 0.4, 1.4)
+    assert forward == pytest.approx(100 * -0.005 / 0.9975, rel=1e-6)
+    assert cp.mismatch_pct(v, dn, up, 0.4, 1.4) == pytest.approx(-forward, rel=1e-12)
+
+
+def test_mismatch_accepts_a_sweep_of_exactly_the_range():
+    v = 0.4 + 0.01 * np.arange(101)
+    assert cp.mismatch_pct(v, np.full_like(v, 1e-3), np.full_like(v, 1e-3), 0.4, 1.4) == 0.0
+
+
+@pytest.mark.parametrize("low, high", [(0.43, 1.6), (0.2, 1.37), (0.43, 1.37)])
+def test_mismatch_rejects_a_sweep_short_of_either_end(low, high):
+    v = np.linspace(low, high, 141)
+    with pytest.raises(ValueError):
+        cp.mismatch_pct(v, np.full_like(v, 1e-3), np.full_like(v, 1e-3), 0.4, 1.4)
+
+
 # PFD TIMING
 def test_pfd_timing_known_edges():
     r = cp.pfd_timing(*pfd_waves(), VDD, t_from=5e-9)
@@ -312,3 +340,4 @@ def test_enable_deck_drives_en_and_holds_upb(tmp_path):
     assert pump[pump.index("xcp") + 12] == "en"
     assert "vup ups 0 pwl(0 1.8 1e-06 1.8 1.00005e-06 0)" in deck.splitlines()
     assert "vup ups 0 pwl(0 0)" in cp._enable_deck(FakeSim(tmp_path, PORTS), "en.txt", held=False).splitlines()
+
