@@ -1,4 +1,5 @@
 """Charge pump and PFD figures: pump currents and mismatch, PFD skew and reset pulse."""
+import argparse
 import sys
 from pathlib import Path
 
@@ -301,13 +302,29 @@ def pfd_run(sim, skew=0.0, cycles=3):
     return read_wrdata(out)
 
 
-def main():
-    sim = Sim("pump")
+# FIGURES
+def pump_figures(sim):
+    """Print the up and dn currents at VDD/2 and the worst mismatch over the out range."""
     v, i_up, i_dn = pump_sweep(sim)
     mid = np.argmin(np.abs(v - sim.vdd / 2))
     figure("icp_up_ua", float(i_up[mid] * 1e6))
     figure("icp_dn_ua", float(i_dn[mid] * 1e6))
     figure("mismatch_pct", mismatch_pct(v, i_up, i_dn, HEADROOM, sim.vdd - HEADROOM))
+
+
+def parse_args(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__, allow_abbrev=False)
+    parser.add_argument("--pump-only", action="store_true",
+                        help="only the sweep of out on cp4 and its bias block; no enable or PFD deck")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    args = parse_args(argv)
+    sim = Sim("pump")
+    pump_figures(sim)
+    if args.pump_only:
+        return
     enable = pump_enable(sim)
     figure("enable_off_ua", enable["before"] * 1e6)
     figure("enable_20ns_ua", enable[ENABLE_PROBES[0]] * 1e6)

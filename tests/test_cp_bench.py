@@ -341,3 +341,109 @@ def test_enable_deck_drives_en_and_holds_upb(tmp_path):
     assert "vup ups 0 pwl(0 1.8 1e-06 1.8 1.00005e-06 0)" in deck.splitlines()
     assert "vup ups 0 pwl(0 0)" in cp._enable_deck(FakeSim(tmp_path, PORTS), "en.txt", held=False).splitlines()
 
+
+
+# PUMP-ONLY MODE
+def sweep_range(body):
+    """Start, stop and step of the deck's sweeps of vo, which must all be one."""
+    (sweep,) = {tuple(line.split()[2:5]) for line in body.splitlines() if line.startswith("dc vo ")}
+    return sweep
+
+
+class SweepSim:
+    """Answers the sweep deck with dn 2 % a volt steeper than up, around VDD/2."""
+
+    def __init__(self, tmp_path, vdd=VDD):
+        self.vdd = vdd
+        self.dir = tmp_path
+        self.runs = []
+        self.netlist = tmp_path / "cells.spice"
+        self.netlist.write_text(f".subckt cp4 {PORTS}\n.ends cp4\n"
+                                ".subckt bias vdd vss en vsearch ib_cp ib_vco ib_cml ib_pb\n.ends bias\n")
+
+    def path(self, name):
+        return self.dir / name
+
+    def run(self, name, title, body):
+        self.runs.append((name, body))
+        start, stop, step = sweep_range(body)
+        v = np.arange(float(start), float(stop) + float(step) / 2, float(step))
+        up = np.full_like(v, 100e-6)
+        dn = 100e-6 * (1 + 0.02 * (v - self.vdd / 2))
+        out = [line.split()[1] for line in body.splitlines() if line.startswith("wrdata ")][0]
+        np.savetxt(self.path(out), np.column_stack([v, up, dn]), header="v-sweep iup idn", comments="")
+
+
+@pytest.mark.parametrize("argv, pump_only", [([], False), (["--pump-only"], True)])
+def test_arguments(argv, pump_only):
+    assert cp.parse_args(argv).pump_only is pump_only
+
+
+@pytest.mark.parametrize("argv", [["--pump"], ["--pump-only", "tt"], ["--corner", "ss"]])
+def test_unknown_arguments_are_refused(argv):
+    with pytest.raises(SystemExit):
+        cp.parse_args(argv)
+
+
+def test_signoff_command_parses():
+    import shlex
+    import tomllib
+    from pathlib import Path
+
+    config = Path(__file__).resolve().parent.parent / "signoff" / "chargepump.toml"
+    (bench,) = [b for b in tomllib.loads(config.read_text())["bench"] if b["name"] == "cp"]
+    words = shlex.split(bench["command"])
+    assert words[1] == "benches/cp.py"
+    assert cp.parse_args(words[2:]).pump_only
+
+
+def printed(text):
+    return [line.split(" = ") for line in text.splitlines()]
+
+
+@pytest.mark.parametrize("vdd", [1.71, 1.8, 1.89])
+def test_pump_figures_known_answer(tmp_path, capsys, vdd):
+    sim = SweepSim(tmp_path, vdd)
+    cp.pump_figures(sim)
+    names = [name for name, _ in printed(capsys.readouterr().out)]
+    assert names == ["icp_up_ua", "icp_dn_ua", "mismatch_pct"]
+
+    # one run, sweeping at least HEADROOM to VDD - HEADROOM
+    ((name, body),) = sim.runs
+    start, stop, _ = sweep_range(body)
+    assert float(start) <= cp.HEADROOM and float(stop) >= vdd - cp.HEADROOM
+
+    # worst at out = HEADROOM, where dn is 2 % a volt below up
+    cp.pump_figures(sim)
+    figures = {name: float(value) for name, value in printed(capsys.readouterr().out)}
+    drop = 0.02 * (vdd / 2 - cp.HEADROOM)
+    assert figures["mismatch_pct"] == pytest.approx(100 * drop / (1 - drop / 2), rel=1e-3)
+    assert figures["icp_up_ua"] == pytest.approx(100, rel=1e-3)
+    assert figures["icp_dn_ua"] == pytest.approx(100, rel=2e-4)
+
+
+def stub_main(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(cp, "Sim", lambda bench: SweepSim(tmp_path))
+    monkeypatch.setattr(cp, "pump_enable", lambda sim: calls.append("enable") or
+                        {"before": 0.0, **{probe: 1e-4 for probe in cp.ENABLE_PROBES}})
+    monkeypatch.setattr(cp, "pfd_run", lambda sim: calls.append("pfd") or {
+        name: None for name in ("time", "v(ref)", "v(fb)", "v(up)", "v(upb)", "v(dn)", "v(dnb)")})
+    monkeypatch.setattr(cp, "pfd_timing", lambda *args, **kwargs: {"skew": 1e-12, "reset": 200e-12})
+    return calls
+
+
+def test_pump_only_prints_exactly_the_pump_figures(monkeypatch, tmp_path, capsys):
+    calls = stub_main(monkeypatch, tmp_path)
+    cp.main(["--pump-only"])
+    assert [name for name, _ in printed(capsys.readouterr().out)] == ["icp_up_ua", "icp_dn_ua", "mismatch_pct"]
+    assert calls == []
+
+
+def test_full_main_prints_every_figure(monkeypatch, tmp_path, capsys):
+    calls = stub_main(monkeypatch, tmp_path)
+    cp.main([])
+    assert [name for name, _ in printed(capsys.readouterr().out)] == [
+        "icp_up_ua", "icp_dn_ua", "mismatch_pct", "enable_off_ua", "enable_20ns_ua", "enable_100ns_ua",
+        "pfd_delay_mismatch_ps", "pfd_reset_ps"]
+    assert calls == ["enable", "pfd"]
