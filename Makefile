@@ -4,7 +4,7 @@ CONFIG := signoff/ribspur.toml
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PIP_NO_CACHE_DIR := 1
 
-.PHONY: setup test cpu-report loop model vco div div-draws pump pump-floor pump-draws monitor monitor-draws logic signoff clean
+.PHONY: setup layout layout-plot test cpu-report loop model vco div div-draws pump pump-floor pump-draws monitor monitor-draws logic signoff clean
 
 setup: .venv/ready
 
@@ -56,6 +56,13 @@ monitor: setup
 # folder a draw; summary in build/monitor_draws. CORNER is ss here unless it is given.
 monitor-draws: setup
 	$(PYTHON) benches/monitor_draws.py --corner $(if $(filter command line environment,$(origin CORNER)),$(CORNER),ss)
+
+# The drawn charge pump; signoff reads build/gds/cp4.gds. layout-plot redraws its PNG.
+layout: setup
+	$(PYTHON) layout/cp4.py
+
+layout-plot: setup
+	$(PYTHON) layout/cp4.py --png docs/plots/cp4_layout.png
 
 test: setup
 	$(PYTHON) -m pytest tests -q -p no:cacheprovider

@@ -305,7 +305,8 @@ def pfd_run(sim, skew=0.0, cycles=3):
 # FIGURES
 def pump_figures(sim):
     """Print the up and dn currents at VDD/2 and the worst mismatch over the out range."""
-    v, i_up, i_dn = pump_sweep(sim)
+    # The extracted pump takes gmin stepping at every point at ff, so only the judged range is swept
+    v, i_up, i_dn = pump_sweep(sim, margin=HEADROOM)
     mid = np.argmin(np.abs(v - sim.vdd / 2))
     figure("icp_up_ua", float(i_up[mid] * 1e6))
     figure("icp_dn_ua", float(i_dn[mid] * 1e6))
