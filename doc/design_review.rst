@@ -781,3 +781,56 @@ plan rev 6 and worked its changes by hand (Y1 to Y4), with Avt of 5 mV um (nfet)
      - Every run of a sample is one deck with other sources only; the three runs of round one
        read the same PFD skews within 0.02 to 0.09 ps at the anchor codes
        (``die_skew_spread_ps``, sign-off's five draws and own seed 401).
+
+The drawn charge pump
+---------------------
+
+``cp4`` was drawn with ``layout/cp4.py`` and run through ``signoff run
+signoff/chargepump.toml`` and a clean-clone ``.ci/run`` of commit 26241ba with the extracted
+pump in every loop bench. The findings below come from those runs
+(``docs/notes/pump-layout.md``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 23 8 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - state
+     - shown by
+   * - Z1
+     - The pump was not drawn, so no row held a layout.
+     - high
+     - A klayout.db script from the schematic's sizes, common-centroid branch rows, guard
+       rings, tap columns, MIMs over the devices; a layout fault.
+     - fixed
+     - ``signoff run signoff/chargepump.toml`` (commits d9d3072 and 26241ba): DRC clean in
+       the KLayout deck and Magic's full rules, LVS 74 devices and 16 ports, 3,773 fF of
+       wiring; ``tests/faults/cp4_cascode_gate_open.patch`` caught by LVS.
+   * - Z2
+     - Tracks ordered by name put the PFD lines side by side: 23.2 fF from ``dn1`` to
+       ``dn2``, more than the whole 20 fF PFD-to-pump wire.
+     - medium
+     - A quiet net between two PFD lines wherever a channel has one.
+     - fixed
+     - ``signoff extract``: largest pair coupling 5.8 fF (``dn1`` to ``dn2``).
+   * - Z3
+     - With the extracted pump the ten-cycle run loses 16 to 29 % of its gain: model
+       agreement 32.57, 37.82 and 20.76 % at tt, ss and ff, ten-cycle bandwidth 2.556 MHz at
+       ss; the model bench at ff passes its 20 minutes.
+     - high
+     - Find where the charge goes on short pulses (the internal branch nodes are the first
+       suspect), then put the extracted pump back into the loop benches.
+     - open
+     - Clean-clone CI of commit 26241ba; the loop benches simulate the schematic pump until
+       then (``pump_extracted_in_loop``).
+   * - Z4
+     - The pump's own row takes ``ib`` from the bias block, which is not drawn, so sign-off
+       does not count it as measured on extracted netlists.
+     - medium
+     - Draw the bias block.
+     - open
+     - The row reads -0.9234, -1.08 and -0.935 % at tt, ss and ff with cp4 extracted
+       (``chargepump:spec:pump_mismatch``).

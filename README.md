@@ -60,6 +60,18 @@ jitter and the three flow rows.
 | static_error (ss, 5 samples, printed) | | -28.73 to 33.63 ps | | the same run |
 | logic_cases, logic_bench, logic_reset | 23 cases, 0 failures, 0 unknowns | | | `benches/logic.py` (cocotb on Icarus, reset test); two cases are listed misses in `signoff/pending` |
 
+### Charge pump layout
+
+`cp4` is drawn by `layout/cp4.py` (`make layout`, `build/gds/cp4.gds`, 108.0 by 195.1 um) and
+signed off alone by `signoff/chargepump.toml`: DRC clean in the kit's KLayout deck and Magic's
+full rules, LVS matched, 3,773 fF of wiring, the layout fault caught. Its row pump_mismatch
+reads -0.9234, -1.08 and -0.935 % at tt, ss and ff on the extracted pump with the bias block's
+schematic, and stays open while bias is not drawn. The loop's benches above still simulate the
+schematic pump: with the extracted pump the ten-cycle run lost gain
+(`docs/notes/pump-layout.md`, `pump_extracted_in_loop` in `signoff/pending`).
+
+![cp4 layout](docs/plots/cp4_layout.png)
+
 ### Closed loop
 
 The whole transistor deck takes about an hour a corner to settle, so the loop bench makes the
@@ -220,7 +232,8 @@ make test
 ```
 
 Both build a Python environment in `.venv` from `requirements.txt` (numpy, scipy, control,
-matplotlib, pytest, cocotb). `make vco`, `make div`, `make model` run those benches at
+matplotlib, pytest, cocotb, klayout). `make layout` draws the charge pump into
+`build/gds/cp4.gds` and `make layout-plot` its PNG. `make vco`, `make div`, `make model` run those benches at
 `CORNER=tt|ss|ff`, `make logic` runs the logic bench (Icarus Verilog 13 on the PATH),
 `make pump` runs the pump bench at ss (on an own mismatch seed with `SEED=N`) and `make pump-floor` its floor,
 `make div-draws` runs the divider on 30 own mismatch seeds, `make pump-draws` the pump's
@@ -233,7 +246,8 @@ run.
 
 The project needs `ngspice` (45, with its `d_cosim` code model and Icarus shim `ivlng`),
 Icarus Verilog (13), the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off
-tool. `make signoff` runs `signoff run signoff/ribspur.toml`. Its last line
+tool. `make signoff` runs `signoff run signoff/ribspur.toml`, and `signoff run
+signoff/chargepump.toml` signs off the drawn pump after `make layout`. Its last line
 is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
 failed is on the pending list.
 
@@ -242,6 +256,7 @@ failed is on the pending list.
 | folder | contents |
 |---|---|
 | `spice/` | the blocks, one subcircuit a file, and `ribspur_top` |
+| `layout/` | the charge pump's layout script (`cp4.py`, klayout.db) |
 | `benches/` | command benches (`vco.py`, `div.py`, `pump.py`, `loop.py` for the model and loop benches, `logic.py`), measurement code, block decks, behavioural bench aids, the RTL release wrapper of the loop runs (`cosim/`) |
 | `model/` | the sampled z-domain loop on python-control, the model's agreement with a transistor run, the cold-lock bound, the plant of the logic bench |
 | `rtl/` | the start-up sequencer, lock detector and registers in SystemVerilog |
