@@ -31,7 +31,8 @@ logic as `tap_r1` to `tap_f4`, each through a `tap_buf`.
 ## Results
 
 Every figure below is from schematic simulation with the kit's models, or from the z-domain
-model fitted to schematic block runs; nothing is drawn or extracted yet. Each comes from the
+model fitted to schematic block runs; the charge pump is drawn and extracted (below), but the
+loop's benches still simulate its schematic. Each comes from the
 clean-clone sign-off run of commit 2b0dc21 (`.ci/run`, CI=true, empty HOME, 31.8 minutes on
 the 8-core machine), read from its run folders, except the pump bench's, which name their own
 run. The model and loop rows were first read in `signoff sim` runs at tt, ss and ff on the
