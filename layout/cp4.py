@@ -388,15 +388,15 @@ def build(schematic):
     # dry run for the terminals
     place_x(rows, 0.0)
     draw_units(Canvas(), rows, [0.0] * len(rows))
-    subs = {(c, s): {} for c in range(channels) for s in ("lower", "upper")}
+    subs = {(c, s): set() for c in range(channels) for s in ("lower", "upper")}
     for r, row in enumerate(rows):
         for u in row["units"]:
             for x, net, side, _ in u.terminals:
-                subs[landing(r, row, side)].setdefault(net, [])
+                subs[landing(r, row, side)].add(net)
     for (c, side), nets in subs.items():
         served = c - 1 if side == "lower" else c
         if 0 <= served < len(rows):
-            nets.setdefault("vss" if rows[served]["kind"] == "n" else "vdd", [])
+            nets.add("vss" if rows[served]["kind"] == "n" else "vdd")
     mim_nets = {devices[name]["nets"][0] for name, _, _ in MIMS}
     spread = {}
     for (c, _), nets in subs.items():
@@ -505,7 +505,7 @@ def build(schematic):
 
     # guard rings
     for kind, (y0, y1) in region.items():
-        tap_layer, implant = ("psdm", "nsdm") if kind == "n" else ("nsdm", "psdm")
+        tap_layer = "psdm" if kind == "n" else "nsdm"
         pieces = [(ring_x[0], y0, ring_x1[1], y0 + TAP_WIDTH), (ring_x[0], y1 - TAP_WIDTH, ring_x1[1], y1),
                   (ring_x[0], y0, ring_x[1], y1), (ring_x1[0], y0, ring_x1[1], y1)]
         for x0, b0, x1, b1 in pieces:
