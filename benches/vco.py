@@ -214,11 +214,11 @@ def figures(rows):
 
 
 def oxide_figures(rows):
-    """Largest voltage (V) across a bank switch's oxide and across a varactor, at bands 0 and 15 at both ends of vctrl."""
+    """Largest voltage (V) across a bank switch's oxide and across a varactor, at bands 0 and 15 at vctrl 0.4 V and VDD - 0.4 V."""
     probed = [row for row in rows if "oxide_switch" in row]
     where = sorted((row["code"], round(row["vctrl"], 6)) for row in probed)
     if len(where) != 2 * len(OXIDE_BANDS) or sorted({code for code, _ in where}) != sorted(OXIDE_BANDS):
-        raise ValueError(f"oxide probes expected at bands {OXIDE_BANDS} at both ends of vctrl, got {where}")
+        raise ValueError(f"oxide probes expected at bands {OXIDE_BANDS} at vctrl 0.4 V and VDD - 0.4 V, got {where}")
     return {"oxide_switch_v": max(row["oxide_switch"] for row in probed),
             "oxide_varactor_v": max(row["oxide_varactor"] for row in probed)}
 

@@ -834,3 +834,10 @@ pump in every loop bench. The findings below come from those runs
      - open
      - The row reads -0.9234, -1.08 and -0.935 % at tt, ss and ff with cp4 extracted
        (``chargepump:spec:pump_mismatch``).
+   * - Z6
+     - The VCO's oxide rows were probed only at vctrl 0.4 V and VDD - 0.4 V; at ff the
+       varactor passes its bound as vctrl falls toward the pump's low end.
+     - medium
+     - Rows and README narrowed to the probed points.
+     - open
+     - README, ``vco_varactor_oxide``.

@@ -44,8 +44,8 @@ jitter and the three flow rows.
 | vco_low_edge (at most 3.12 GHz) | 3.043 | 3.018 | 3.055 | `benches/vco.py --points 3`, 16 bands |
 | vco_high_edge (at least 3.28 GHz) | 3.389 | 3.416 | 3.356 | the same |
 | band_overlap (at least 20 %) | 74.21 | 65.14 | 79.9 | the same |
-| vco_switch_oxide (project row, at most 1.95 V) | 1.816 | 1.726 | 1.906 | the same, bands 0 and 15 at both ends of vctrl (`docs/notes/vco-oxide-stress.md`) |
-| vco_varactor_oxide (project row, at most 2.071 V) | 1.858 | 1.755 | 1.951 | the same |
+| vco_switch_oxide (project row, at most 1.95 V) | 1.816 | 1.726 | 1.906 | the same, bands 0 and 15 at vctrl 0.4 V and VDD - 0.4 V (`docs/notes/vco-oxide-stress.md`) |
+| vco_varactor_oxide (project row, at most 2.071 V) | 1.858 | 1.755 | 1.951 | the same, bands 0 and 15 at vctrl 0.4 V and VDD - 0.4 V; at ff the varactor exceeds its bound as vctrl falls toward the pump's low end, which the bench does not probe (failing) |
 | quad_error (at most 2 deg, 10 mismatch samples) | 1.12 worst of 10 | 1.452 worst of 10 | 0.765 worst of 10 | `benches/div.py` through `ribspur_clock`, from a settled start (`docs/notes/ci-cpu-time.md`); on 30 draws of our own seeds the ss mean + 3 sigma is 2.026 deg against the plan's 2 (`docs/notes/div-quad-own-seeds.md`, pending) |
 | bandwidth_low, bandwidth_high (3 to 5 MHz) | 4.307 | 3.992 | 4.487 | model, `benches/loop.py model`, Icp from charge against skew through bias, PFDs and pump, the loads on the filter from the corner's own AC run |
 | peaking (at most 2 dB) | 0.8113 | 0.7739 | 1.001 | model, the same |

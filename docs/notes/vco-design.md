@@ -65,7 +65,7 @@ VCO fed by `bias` and loaded by `cml_div2` and by the `cw_*` wire loads that the
 from `spice/ribspur_clock.spice`). Power counts the VCO's supply and the 100 uA from `bias`.
 Swing is the differential amplitude (zero to peak of outp - outn). The oxide figures are
 the largest voltage across a bank switch's gate (to either plate or vss) and across a
-varactor (plate to well) at bands 0 and 15 at both ends of vctrl, see `vco-oxide-stress.md`.
+varactor (plate to well) at bands 0 and 15 at vctrl 0.4 V and VDD - 0.4 V, see `vco-oxide-stress.md`.
 
 The rows come from `signoff sim signoff/ribspur.toml vco --corner tt` (ss, ff), which runs
 3 points a band. The 5-point runs by hand (SIGNOFF_CORNER = tt, ss, ff) gave the same

@@ -3,7 +3,7 @@
 ## What we saw
 
 The VCO bench now records every bank switch's gate against its plates and vss, and every
-varactor's plate against its well, at bands 0 and 15 at both ends of vctrl (see the design
+varactor's plate against its well, at bands 0 and 15 at vctrl 0.4 V and VDD - 0.4 V (see the design
 note for the figures). With the VCO as it was after the varactors moved to `vm=` counting
 (schematic, `benches/vco.py`'s sweep at those four points, wire loads in, no mismatch), the
 largest voltages were:
