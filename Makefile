@@ -4,7 +4,7 @@ CONFIG := signoff/ribspur.toml
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PIP_NO_CACHE_DIR := 1
 
-.PHONY: setup layout layout-plot test cpu-report loop model vco div div-draws pump pump-floor pump-draws monitor monitor-draws logic signoff clean
+.PHONY: setup layout layout-plot extract test cpu-report loop model vco div div-draws pump pump-floor pump-draws monitor monitor-loop monitor-draws logic signoff clean
 
 setup: .venv/ready
 
@@ -52,6 +52,11 @@ pump-draws: setup
 monitor: setup
 	$(PYTHON) benches/monitor.py --corner $(CORNER)
 
+# The monitor in the closed loop with cp4 extracted from its layout, +5 and -5 ps on slave
+# phase 2 and one trim LSB, at tt, ss and ff (one corner when CORNER is given).
+monitor-loop: setup extract
+	$(PYTHON) benches/monitor_loop.py $(if $(filter command line environment,$(origin CORNER)),--corner $(CORNER))
+
 # The monitor deck over thirty mismatch draws on seeds 301 to 330, two runs at once, one
 # folder a draw; summary in build/monitor_draws. CORNER is ss here unless it is given.
 monitor-draws: setup
@@ -64,7 +69,11 @@ layout: setup
 layout-plot: setup
 	$(PYTHON) layout/cp4.py --png docs/plots/cp4_layout.png
 
-test: setup
+# cp4's netlist extracted from build/gds/cp4.gds by sign-off, build/extracted/cp4.spice
+extract: layout
+	signoff extract signoff/chargepump.toml cp4
+
+test: setup extract
 	$(PYTHON) -m pytest tests -q -p no:cacheprovider
 
 # CPU minutes of each bench in a sign-off run folder.

@@ -153,18 +153,18 @@ def run_reset(folder):
 
 
 # LISTED MISSES
-def listed_misses(path=PENDING):
-    """Cases that signoff/pending lists as known misses ({case: reason})."""
+def listed_misses(path=PENDING, prefix=MISS):
+    """Cases that signoff/pending lists as known misses under `prefix` ({case: reason})."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"{path}: no pending list")
     misses = {}
     for line in path.read_text().splitlines():
         words = line.split(None, 1)
-        if words and words[0].startswith(MISS):
+        if words and words[0].startswith(prefix):
             if len(words) < 2:
                 raise BenchError(f"{path}: {words[0]} gives no reason")
-            misses[words[0][len(MISS):]] = words[1].strip()
+            misses[words[0][len(prefix):]] = words[1].strip()
     return misses
 
 

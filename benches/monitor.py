@@ -286,10 +286,7 @@ def deck(sim, codes, loads, sign_preset, t_stop, out_name, k=PAIR, fb_delay=0.0,
     loop_nets = {"ref", "vdl", "cp_out", *[f"{side}{n}" for side in ("r", "f", "upb", "dn", "up") for n in range(1, 5)]}
     body += ["* WIRE LOADS OF THE LOOP", *wire_loads(loop_nets)]
 
-    body += ["* SKEW INJECTION, the deck's last devices"]
-    for line, tap in (("master", f"m{k}"), ("slave", f"s{k}")):
-        side = mim_side(loads[line])
-        body.append(f"xinj_{line} {tap} 0 sky130_fd_pr__cap_mim_m3_1 w={side:.3f} l={side:.3f}")
+    body += injection_lines(loads, k)
 
     ic = start_presets(VDL_LOCK[sim.corner], vdd)
     ic.update({"mon_rst": vdd, "mon_swap": 0.0, "mon_strobe": 0.0, "sign": vdd * sign_preset})
@@ -441,8 +438,11 @@ def judge(skew, sign, size, tolerance=SIZE_TOLERANCE):
     return (sign == 1) == (skew > 0), float(error), bool(abs(error) <= tolerance)
 
 
-def read_case(data, vdd, vmb, k=PAIR, cycles=None):
-    """Skew from the taps and the PFDs, the monitor's difference, size and sign, and the verdicts."""
+def read_case(data, vdd, vmb, k=PAIR, cycles=None, sign="v(sign)", pfd=""):
+    """Skew from the taps and the PFDs, the monitor's difference, size and sign, and the verdicts.
+
+    vmb and sign name their probes; pfd is the instance prefix of the PFD outputs' probes.
+    """
     cycles = cycles or trim_events()["integrate"]
     j = other(k)
     t = _waveform(data, "time")
@@ -450,10 +450,11 @@ def read_case(data, vdd, vmb, k=PAIR, cycles=None):
     start, stop = integration_window(t, get("v(mon_rst)"), get("v(mon_strobe)"), vdd, cycles)
     taps = [get(f"v({name})") for name in (f"r{k}", f"f{k}", f"r{j}", f"f{j}")]
     skew = pair_skew(t, taps, vdd, start, stop)
-    pulses = pulse_skew(t, [get(f"v({name})") for name in (f"up{k}", f"dn{k}", f"up{j}", f"dn{j}")], vdd, start, stop)
+    pulses = pulse_skew(t, [get(f"v({pfd}{name})") for name in (f"up{k}", f"dn{k}", f"up{j}", f"dn{j}")],
+                        vdd, start, stop)
     difference, size = monitor_reading(t, get("v(vmon)"), get(vmb), get("v(mon_strobe)"), vdd)
     settled = settled_difference(t, get("v(vmon)"), get(vmb), get("v(mon_strobe)"), vdd)
-    sign = sign_level(t, get("v(sign)"), vdd, t[-1])
+    sign = sign_level(t, get(sign), vdd, t[-1])
     right, error, within = judge(skew, sign, size)
     right_pulses, error_pulses, within_pulses = judge(pulses, sign, size)
     return {"skew_ps": skew * 1e12, "pulse_skew_ps": pulses * 1e12, "vdiff_mv": difference * 1e3,
@@ -467,6 +468,15 @@ def injection(target, residual, corner):
     """MIMs (F) on phase k's master and slave taps that move a pair skew of `residual` (s) to `target` (s)."""
     extra = (target - residual) / SKEW_PER_FARAD[corner]
     return {"master": BASE_LOAD + max(-extra, 0.0), "slave": BASE_LOAD + max(extra, 0.0)}
+
+
+def injection_lines(loads, k=PAIR, prefix=""):
+    """The MIMs of `loads` on phase k's master and slave line taps, below instance `prefix`."""
+    lines = ["* SKEW INJECTION, the deck's last devices"]
+    for line, tap in (("master", f"m{k}"), ("slave", f"s{k}")):
+        side = mim_side(loads[line])
+        lines.append(f"xinj_{line} {prefix}{tap} 0 sky130_fd_pr__cap_mim_m3_1 w={side:.3f} l={side:.3f}")
+    return lines
 
 
 def run_case(sim, name, codes, loads, expected_sign, fb_delay=0.0, warmup=None):

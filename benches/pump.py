@@ -76,13 +76,15 @@ def code_bits(codes):
 
 
 # DECK
-def deck(sim, presets, pair, first_codes, second_codes, passes, name, probes, step=STEP, tight=False):
+def deck(sim, presets, pair, first_codes, second_codes, passes, name, probes, step=STEP, tight=False, extra=(),
+         sign_preset=0):
     """`ribspur_loop` on transistors closed by the behavioural VCO, with the monitor on `pair`
     through two trim passes: first_codes until the first strobe falls, then second_codes.
 
     Every run of a sample is this deck with other sources only, so all of them draw one die.
     step is the largest time step; tight takes every tolerance to a tenth of ngspice's default
-    and the step to half.
+    and the step to half. extra holds lines placed after every other device; sign_preset is
+    where the monitor's sign starts.
     """
     vdd = sim.vdd
     first, second = code_bits(first_codes), code_bits(second_codes)
@@ -112,10 +114,10 @@ def deck(sim, presets, pair, first_codes, second_codes, passes, name, probes, st
               *loop.tap_buffers(),
               "* sign into the logic's synchroniser, its first flop on a tap pin, over 150 um of route",
               f"xsync tap_r1 mon_sign 0 0 hi hi sync1 {monitor.FLOP}", "cw_sign mon_sign 0 30f",
-              *loop.behavioural_closing(presets, loop.fb_phase_for(monitor.FIRST_REF))]
+              *loop.behavioural_closing(presets, loop.fb_phase_for(monitor.FIRST_REF)), *extra]
 
     ic = loop.loop_ic("xloop.", presets["vctrl"], 0.0, presets["vdl"], vdd)
-    ic.update({"xe": 0.0, "mon_rst": vdd, "mon_swap": 0.0, "mon_strobe": 0.0, "mon_sign": 0.0})
+    ic.update({"xe": 0.0, "mon_rst": vdd, "mon_swap": 0.0, "mon_strobe": 0.0, "mon_sign": vdd * sign_preset})
     # the strobe reaches the monitor a buffer and a flop later than the nominal tap time
     t_stop = monitor.tap_time(tap, passes[-1]["strobe_rise"]) + SIGN_WAIT + STROBE_LATE
     if tight:

@@ -834,6 +834,14 @@ pump in every loop bench. The findings below come from those runs
      - open
      - The row reads -0.9234, -1.08 and -0.935 % at tt, ss and ff with cp4 extracted
        (``chargepump:spec:pump_mismatch``).
+   * - Z5
+     - In the closed loop with the extracted pump, -5 ps on pair 2 read the wrong sign at tt,
+       ss and ff: PFD lines kicked their neighbours, and the monitor rejects a common lead
+       only in part.
+     - high
+     - Supply shields on every PFD line; the common lead is open.
+     - open
+     - ``tests/test_monitor_loop.py``; ``monitor_loop_miss_*``.
    * - Z6
      - The VCO's oxide rows were probed only at vctrl 0.4 V and VDD - 0.4 V; at ff the
        varactor passes its bound as vctrl falls toward the pump's low end.

@@ -39,9 +39,13 @@ SPINE = 0.4
 POWER_SPINE = 2.0
 SPINE_SPACE = 0.4
 JUMPER_PITCH = 0.7
+LINE_SPACE = 0.6   # either side of a PFD line, on the spine and in the channels
 POWER = ("vdd", "vss")
 WIDE = ("vdd", "vss", "out")
 PULSED = ("upb1", "upb2", "upb3", "upb4", "dn1", "dn2", "dn3", "dn4")
+SHIELD = "shield"
+SHIELD_SPINE = 1.0  # met3 between two PFD lines; 0.4 um let 3.5 to 5 fF through from one to the next
+SHIELD_TRACK = 0.6
 
 # PLACEMENT
 # Rows from the bottom up. An "up" row has its sources below and drains and gates above; a
@@ -69,17 +73,17 @@ ROWS = [
      "order": ["xtfn"] + centroid("xnw", ["xnwa", "xnwb"]) + ["tap", "xnwc"] + centroid("xnw", ["xnwb", "xnwa"])},
     # sources, and the force gate to vz
     {"name": "n_source", "kind": "n", "dir": "up", "unit": 5,
-     "order": ["xhd1", "xhd2", "xtzn"] + centroid("xns", ["xnsa", "tap", "xnsc", "xnsb"]) + ["xhd3", "xhd4"]},
+     "order": ["xhd1", "xhd2", "xhd3", "xhd4", "xtzn"] + centroid("xns", ["xnsa", "tap", "xnsc", "xnsb"])},
     # cascodes
     {"name": "n_cascode", "kind": "n", "dir": "up", "unit": 5,
-     "order": ["xienn", "xifn", "xdu1", "xdu2"] + centroid("xnc", ["xnca", "tap", "xncc", "xncb"]) + ["xdu3", "xdu4"]},
+     "order": ["xienn", "xifn", "xdu1", "xdu2", "xdu3", "xdu4"] + centroid("xnc", ["xnca", "tap", "xncc", "xncb"])},
     {"name": "p_cascode", "kind": "p", "dir": "down", "unit": 5,
      "order": centroid("xpc", ["xpcb", "tap", "xpk"])},
     {"name": "p_source", "kind": "p", "dir": "down", "unit": 5,
      "order": ["xfst", "xfst"] + centroid("xps", ["xpsb", "tap"]) + ["xfst", "xfst"]},
     {"name": "p_switch", "kind": "p", "dir": "down", "unit": 5,
-     "order": ["xienp", "xifp", "xhu1", "xhu2", "xdd1", "xdd2", "xfsw", "xfsw"] + centroid("xpw", ["xpwb", "tap"])
-     + ["xfsw", "xfsw", "xhu3", "xhu4", "xdd3", "xdd4", "xtfp", "xtzp"]},
+     "order": ["xienp", "xifp", "xhu1", "xhu2", "xhu3", "xhu4", "xdd1", "xdd2", "xdd3", "xdd4", "xfsw", "xfsw"]
+     + centroid("xpw", ["xpwb", "tap"]) + ["xfsw", "xfsw", "xtfp", "xtzp"]},
     # force pair, low-Vt, ABBA ABBA
     {"name": "force_p", "kind": "p", "dir": "down", "unit": 6,
      "order": ["xfia", "xfib", "xfib", "xfia", "tap", "xfib", "xfia", "xfia", "xfib"]},
@@ -363,20 +367,32 @@ def landing(row_index, row, side):
 
 # BLOCK
 def shielded(nets):
-    """Supplies first, then every PFD line between two quiet nets where there are enough.
+    """Supplies, the other nets, then every PFD line between two shields.
 
-    Neighbouring PFD lines pulse 2.5 ns apart, and each edge kicks its neighbour's switch gate.
+    A shield is a supply track of its own, named shield1, shield2 and so on, tied to a supply
+    where it is drawn. With signal nets as neighbours, a line's edges kicked the bias gates,
+    the branches' switched nodes and the other lines, and the monitor read 8 ps at zero skew in
+    the closed loop.
     """
     power = [n for n in POWER if n in nets]
     pulsed = sorted(n for n in nets if n in PULSED)
-    quiet = sorted((n for n in nets if n not in POWER and n not in PULSED), key=lambda n: (n not in WIDE, n))
-    order = []
-    while pulsed or quiet:
-        if quiet:
-            order.append(quiet.pop(0))
-        if pulsed:
-            order.append(pulsed.pop(0))
-    return power + order
+    rest = sorted((n for n in nets if n not in POWER + PULSED), key=lambda n: (n not in WIDE, n))
+    order = power + rest
+    for k, line in enumerate(pulsed, start=1):
+        order += [f"{SHIELD}{k}", line]
+    if pulsed:
+        order.append(f"{SHIELD}{len(pulsed) + 1}")
+    return order
+
+
+def gap(order, index, space):
+    """Space after order[index]: LINE_SPACE beside a PFD line, else `space`."""
+    pair = order[index:index + 2]
+    return LINE_SPACE if any(net in PULSED for net in pair) else space
+
+
+def is_shield(net):
+    return net.startswith(SHIELD)
 
 
 def build(schematic):
@@ -406,10 +422,10 @@ def build(schematic):
 
     # x: spine, jumpers, ring, rows
     spine_x, x = {}, 0.0
-    for net in spine_nets:
-        width = POWER_SPINE if net in POWER else SPINE
+    for index, net in enumerate(spine_nets):
+        width = POWER_SPINE if net in POWER else SHIELD_SPINE if is_shield(net) else SPINE
         spine_x[net] = (x, x + width)
-        x += width + SPINE_SPACE
+        x += width + gap(spine_nets, index, SPINE_SPACE)
     jumpers = {}
     for c in range(channels):
         both = [n for n in subs[(c, "lower")] if n in subs[(c, "upper")] and n not in spine_x]
@@ -431,10 +447,11 @@ def build(schematic):
     y = TAP_WIDTH + 0.6
     for c in range(channels):
         for side in ("lower", "upper"):
-            for net in tracks_of((c, side)):
-                height = POWER_TRACK if net in WIDE else TRACK
+            order = tracks_of((c, side))
+            for index, net in enumerate(order):
+                height = POWER_TRACK if net in WIDE else SHIELD_TRACK if is_shield(net) else TRACK
                 track_y[(c, side, net)] = (y, y + height)
-                y += height + TRACK_SPACE
+                y += height + gap(order, index, TRACK_SPACE)
             if side == "lower" and c == middle:
                 ring_y["n_top"] = (y + 0.2, y + 0.2 + TAP_WIDTH)
                 ring_y["well"] = y + 0.2 + TAP_WIDTH + 0.6
@@ -472,6 +489,14 @@ def build(schematic):
                 reach.setdefault((c, sub, net), []).append(x)
     canvas.at(0.0, False)
     for (c, sub, net), (t0, t1) in track_y.items():
+        if is_shield(net):
+            served = c - 1 if sub == "lower" else c
+            supply = "vdd" if 0 <= served < len(rows) and rows[served]["kind"] == "p" else "vss"
+            s0, s1 = spine_x[supply]
+            canvas.box("met2", s0, t0, ring_x1[1] + 0.3, t1, local=False)
+            canvas.label("met2_label", supply, ring_x1[1], (t0 + t1) / 2)
+            canvas.contacts("via2", s0 + 0.1, t0 + 0.1, s1 - 0.1, t1 - 0.1, 0.2, 0.2, local=False)
+            continue
         xs = reach.get((c, sub, net), [])
         if net in spine_x:
             x0 = spine_x[net][0]
@@ -497,11 +522,30 @@ def build(schematic):
 
     # spine
     for net, (s0, s1) in spine_x.items():
+        if is_shield(net):
+            continue
         ys = [v for (c, sub, n), v in track_y.items() if n == net]
         lo = min(v[0] for v in ys) - 0.3
         hi = max(v[1] for v in ys) + 0.3
         spine_x[net] = (s0, s1, lo, hi)
         canvas.box("met3", s0, lo, s1, hi, local=False)
+
+    # spine shields, as long as the lines beside them, tied to the supply tracks they cross
+    for index, net in enumerate(spine_nets):
+        if not is_shield(net):
+            continue
+        s0, s1 = spine_x[net]
+        beside = [spine_x[n] for n in spine_nets[max(index - 1, 0):index + 2] if not is_shield(n)]
+        lo, hi = min(b[2] for b in beside), max(b[3] for b in beside)
+        spine_x[net] = (s0, s1, lo, hi)
+        canvas.box("met3", s0, lo, s1, hi, local=False)
+        crossing = {supply: [v for (c, sub, n), v in track_y.items() if n == supply and lo < v[0] and v[1] < hi]
+                    for supply in POWER}
+        supply = "vss" if crossing["vss"] else "vdd"
+        if not crossing[supply]:
+            raise ValueError(f"{net}: no supply track crosses the spine shield")
+        for t0, t1 in crossing[supply]:
+            canvas.contacts("via2", s0 + 0.1, t0 + 0.1, s1 - 0.1, t1 - 0.1, 0.2, 0.2, local=False)
 
     # guard rings
     for kind, (y0, y1) in region.items():

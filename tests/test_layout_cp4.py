@@ -48,12 +48,25 @@ def test_no_subckt_line_fails(tmp_path):
         cp4.read_schematic(path)
 
 
-def test_pfd_lines_sit_between_quiet_nets():
-    order = cp4.shielded({"dn1", "dn2", "upb1", "nb", "pb", "ib", "vss"})
+def test_pfd_lines_sit_between_shields():
+    nets = {"dn1", "dn2", "upb1", "nb", "pb", "en", "nu1", "vss"}
+    order = cp4.shielded(nets)
     assert order[0] == "vss"
-    for first, second in zip(order, order[1:]):
-        assert not (first in cp4.PULSED and second in cp4.PULSED), order
-    assert set(order) == {"dn1", "dn2", "upb1", "nb", "pb", "ib", "vss"}
+    for index, net in enumerate(order):
+        if net in cp4.PULSED:
+            assert cp4.is_shield(order[index - 1]) and cp4.is_shield(order[index + 1]), order
+    assert {net for net in order if not cp4.is_shield(net)} == nets
+    assert len(set(order)) == len(order)
+
+
+def test_nets_without_pfd_lines_take_no_shield():
+    order = cp4.shielded({"nb", "pb", "vdd"})
+    assert order == ["vdd", "nb", "pb"]
+
+
+def test_pfd_lines_get_the_wider_gap():
+    order = ["vss", "shield1", "dn1", "shield2", "nb"]
+    assert [cp4.gap(order, k, 0.3) for k in range(4)] == [0.3, cp4.LINE_SPACE, cp4.LINE_SPACE, 0.3]
 
 
 def test_block_is_drawn_with_ports_on_the_spine(tmp_path):

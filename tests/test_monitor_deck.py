@@ -6,7 +6,6 @@ import pytest
 
 import monitor
 import monitor_draws
-from spicerun import Sim
 
 VDD = 1.8
 T = 10e-9
@@ -398,36 +397,3 @@ def test_run_pair_passes_the_warm_up_to_every_run(tmp_path, monkeypatch):
     seen.clear()
     monitor.run_pair(RunSim(tmp_path), jobs=1)
     assert {warmup for _, warmup in seen} == {None}
-
-
-# THE DECK AT TT
-@pytest.fixture(scope="module")
-def typical():
-    return monitor.run_pair(Sim("monitor", "tt"))
-
-
-def test_injected_skew_is_about_5_ps(typical):
-    assert 3.5 < typical["plus"]["skew_ps"] < 6.5
-    assert -6.5 < typical["minus"]["skew_ps"] < -3.5
-
-
-@pytest.mark.parametrize("case", ["plus", "minus", "lsb"])
-def test_monitor_sign(typical, case):
-    result = typical[case]
-    assert result["right_sign"], f"monitor sign wrong: {result['sign']} for {result['skew_ps']:.2f} ps"
-
-
-def test_lsb_case_is_one_trim_step(typical):
-    assert 0.7 * monitor.TRIM_LSB["tt"] < typical["lsb"]["skew_ps"] * 1e-12 < 1.3 * monitor.TRIM_LSB["tt"]
-
-
-def test_monitor_gain(typical):
-    gain = monitor.measured_gain(typical) / monitor.GAIN_V_PER_S
-    assert abs(gain - 1) <= monitor.SIZE_TOLERANCE, f"monitor gain {gain:.2f} of the design's figure"
-
-
-@pytest.mark.parametrize("case", ["plus", "minus"])
-def test_monitor_size(typical, case):
-    result = monitor.size_by_lsb(typical)[case]
-    assert result["size_within"], (f"monitor size {result['size_ps']:.2f} ps for {result['skew_ps']:.2f} ps, "
-                                   f"{result['size_error_pct']:.0f} %")

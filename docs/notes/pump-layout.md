@@ -9,18 +9,18 @@ schematic, so a resize there reaches the layout without an edit. `make layout-pl
 
 ## Floor plan
 
-The block is 108.0 by 195.1 um (21,075 um²). Nine device rows are stacked, the NMOS ones in
+The block is 123.8 by 228.7 um (28,318 um²). Nine device rows are stacked, the NMOS ones in
 the substrate below and the PMOS ones in one n-well above:
 
 | row | devices | unit |
 |---|---|---|
 | force loads, two rows | `xfna`, `xfnb` in ABBA and BAAB order, `xrn` beside them | 6 fingers |
 | NMOS switches | `xnw1` to `xnw4` as 1 2 3 4 a b 4 3 2 1 twice, `xnwa`, `xnwb`, `xnwc`, `xtfn` | 5 fingers |
-| NMOS sources | `xns1` to `xns4` around `xnsa`, `xnsc`, `xnsb`; `xtzn`; the dn holds | 5 fingers |
-| NMOS cascodes | `xnc1` to `xnc4` around `xnca`, `xncc`, `xncb`; enable and force inverters, up dummies | 5 fingers |
+| NMOS sources | the four dn holds and `xtzn` at the left; `xns1` to `xns4` around `xnsa`, `xnsc`, `xnsb` | 5 fingers |
+| NMOS cascodes | enable and force inverters and the four up dummies at the left; `xnc1` to `xnc4` around `xnca`, `xncc`, `xncb` | 5 fingers |
 | PMOS cascodes | `xpc1` to `xpc4` around `xpcb`, `xpk` | 5 fingers |
 | PMOS sources | `xps1` to `xps4` around `xpsb`, `xfst` at both ends | 5 fingers |
-| PMOS switches | `xpw1` to `xpw4` around `xpwb`, `xfsw` at both ends; up holds, dn dummies, `xtfp`, `xtzp` | 5 fingers |
+| PMOS switches | the four up holds and dn dummies at the left; `xpw1` to `xpw4` around `xpwb`, `xfsw` at both ends; `xtfp`, `xtzp` | 5 fingers |
 | force pair, low-Vt | `xfia`, `xfib` as ABBA ABBA | 6 fingers |
 
 Each unit is one island of diffusion whose gates are tied by a poly bar on one side. Sources
@@ -42,29 +42,39 @@ tap (Magic's LU.2 and LU.3).
 
 ## Checks
 
-`signoff run signoff/chargepump.toml` at commit d9d3072: no violation in the kit's KLayout
-deck or in Magic's full rules, LVS 74 devices (parallel fingers merged) and 16 ports matched,
-3,773 fF of wiring capacitance. The extracted netlist holds every finger as its own device
+`signoff run signoff/chargepump.toml` on this layout: no violation in the kit's KLayout deck or
+in Magic's full rules, LVS 88 devices (parallel fingers merged) and 16 ports matched, 4,285 fF
+of wiring capacitance. The extracted netlist holds every finger as its own device
 (513 transistors), so each finger draws its own mismatch. The layout fault
 `tests/faults/cp4_cascode_gate_open.patch` removes the contact between branch 3's PMOS
 cascode gate bars and their stub; LVS catches it (30 against 31 PMOS groups, `pcas` split).
 
-## PFD lines side by side
+## PFD lines
 
-The first draw ordered spine and channel tracks by name, so `dn1` to `dn4` and `upb1` to
-`upb4` ran next to each other. The extraction gave 23.2 fF from `dn1` to `dn2`, more than the
-20 fF `cw_dn1` that stands for the whole PFD-to-pump wire. Neighbouring PFDs fire 2.5 ns
-apart, so each edge would kick the gate of a switch that is on. The tracks are now ordered
-with a quiet net (a bias, a supply or an internal node) between two PFD lines wherever the
-channel has one. The largest pair coupling is now 5.8 fF (`dn1` to `dn2`) and 5.0 fF
-(`upb3` to `upb4`).
+The eight PFD lines (`upb1` to `upb4`, `dn1` to `dn4`) each run between two supply shields,
+on the spine and in every channel: a 1.0 um met3 shield between two spines and a 0.6 um met2
+shield between two tracks, with 0.6 um of space either side of a line. A shield is tied to the
+supply of the row it serves (in a channel) or to the vss tracks it crosses (on the spine). The
+holds and dummies of all four branches sit together at the left end of their rows, so every
+line of a kind has the same length.
+
+In the first draw the lines sat between signal nets (`out`, `en`, `enb`, the bias gates, the
+branches' switched nodes and the other lines), and their edges kicked those nets. Every
+`dn` line also ran past the holds of branches 3 and 4 at the far end of two rows, so `dn3`
+and `dn4` carried 20 fF more than `dn1` and `dn2`. The closed loop with that pump read the
+monitor 8 ps off at zero skew (`monitor-loop-extracted.md`). Extraction of the present layout
+(`signoff extract`): 71.1 to 71.6 fF on each `dn` line and 37.1 to 43.4 fF on each `upb` line,
+of which at most 3.1 fF goes to a signal net (a line's own branch's switched node) and at most
+1.3 fF to another line.
 
 ## DC sweep at ff
 
-With the extracted pump the `cp` bench's DC sweep takes gmin stepping at every point at ff
-under sign-off's `ngbehavior=hsa`, about 0.5 s a point, and ran past its first 2-minute
-limit (the schematic takes the same stepping at a seventh of the cost). The sweep now covers
-only the judged range, 0.4 V to VDD - 0.4 V, and the bench has 6 minutes.
+With the extracted pump the `cp` bench's DC sweep takes gmin stepping at every point under
+sign-off's `ngbehavior=hsa` (the schematic takes the same stepping at a seventh of the cost).
+The sweep covers only the judged range, 0.4 V to VDD - 0.4 V. On the shielded layout every
+one of its 202 points stepped at tt too, and the bench took 4.9 CPU-minutes there (`signoff
+sim signoff/chargepump.toml cp --corner tt`, beside seven other ngspice runs), so it has 15
+minutes in place of 6.
 
 ## Extracted pump in the loop
 
