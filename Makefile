@@ -38,7 +38,7 @@ div-draws: setup
 # default and tightened tolerances.
 PUMP_CORNER = $(if $(filter command line environment,$(origin CORNER)),$(CORNER),ss)
 pump: setup
-	$(PYTHON) benches/pump.py --corner $(PUMP_CORNER) $(if $(SEED),--seed $(SEED)) --plot docs/plots/pump_spur.png
+	$(PYTHON) benches/pump.py --corner $(PUMP_CORNER) $(if $(SEED),--seed $(SEED)) --confirm-all --plot docs/plots/pump_spur.png
 
 pump-floor: setup
 	$(PYTHON) benches/pump.py --corner $(PUMP_CORNER) --floor
@@ -73,8 +73,15 @@ layout-plot: setup
 extract: layout
 	signoff extract signoff/chargepump.toml cp4
 
+# The monitor's closed-loop runs (tests/test_monitor_loop.py) take most of the suite's time
+# and run beside the other tests, in a pytest of their own whose report follows theirs.
 test: setup extract
-	$(PYTHON) -m pytest tests -q -p no:cacheprovider
+	@mkdir -p build
+	$(PYTHON) -m pytest tests/test_monitor_loop.py -q -p no:cacheprovider --basetemp=build/pytest_loop \
+		> build/test_monitor_loop.log 2>&1 & loop=$$!; \
+	$(PYTHON) -m pytest tests -q -p no:cacheprovider --ignore=tests/test_monitor_loop.py; rest=$$?; \
+	wait $$loop; status=$$?; echo "tests/test_monitor_loop.py:"; cat build/test_monitor_loop.log; \
+	test $$rest -eq 0 && test $$status -eq 0
 
 # CPU minutes of each bench in a sign-off run folder.
 RUN ?= build/signoff/ribspur

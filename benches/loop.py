@@ -153,9 +153,11 @@ def transient(ic, probes, t_stop, step, name, currents):
 
     ngspice cuts trtol from 7 to 1 in a deck with XSPICE devices, which shortens every step;
     xtrtol keeps the truncation-error control of the decks without them. With xtrtol=3 the
-    ten cycles started out of lock at tt and ff (docs/notes/loop-rtl-release.md)."""
+    ten cycles started out of lock at tt and ff (docs/notes/loop-rtl-release.md).
+    KLU factors the matrix in place of ngspice's default sparse solver (docs/notes/ci-cpu-time.md)."""
     return [".ic " + " ".join(f"v({node})={value:.6f}" for node, value in ic.items()),
             f".save {' '.join(probes)} {' '.join(currents)}",
+            ".options klu",
             f".tran 1p {t_stop:.6e} 0 {step:.4e}",
             control("set xtrtol=7", "run", f"wrdata {name}.txt {' '.join(probes)} {' '.join(currents)}",
                     "rusage all")]

@@ -24,8 +24,9 @@ CASES = {"plus": SKEW, "minus": -SKEW, "lsb": 0.0}
 # rst falls 200 ns after the first reference edge, so that the loop has settled on its own
 # static error from the preset before the monitor counts
 WARMUP = 16
-# KLU read the same figures as the default solver on the zero-skew deck at tt, in 0.79 of its time
-SOLVER = ".options klu"
+# The pump bench's largest time step before it went to 40 ps; the figures of this bench and its
+# listed misses are of 20 ps
+STEP = 20e-12
 
 
 # NETLIST
@@ -60,7 +61,7 @@ def case_codes(case):
     return {PAIR: ANCHOR_CODE + 1} if case == "lsb" else {}
 
 
-def run_case(sim, presets, case, step=pump.STEP):
+def run_case(sim, presets, case, step=STEP):
     """One trim pass of the monitor on pair 2 in the closed loop, with the case's skew on phase 2's taps."""
     name = f"monitor_loop_{case}"
     out = sim.path(f"{name}.txt")
@@ -70,7 +71,7 @@ def run_case(sim, presets, case, step=pump.STEP):
     expected = int(case != "minus")
     injected = monitor.injection_lines(monitor.injection(CASES[case], 0.0, sim.corner), PAIR, "xloop.")
     text, t_stop = pump.deck(sim, presets, PAIR, codes, codes, passes, name, pump.probes(), step,
-                             extra=[*injected, SOLVER], sign_preset=1 - expected)
+                             extra=injected, sign_preset=1 - expected)
     sim.run(name, f"ribspur reference side closed by a behavioural VCO, {case} case on pair {PAIR}", text, top=True)
     data = read_wrdata(out)
     if data["time"][-1] < t_stop - 1e-12:
@@ -90,7 +91,7 @@ def offset_ps(results):
             - (plus["skew_ps"] + minus["skew_ps"]) / 2 * 1e-12) * 1e12
 
 
-def run_corner(corner, folder, jobs=len(CASES), extracted=EXTRACTED, step=pump.STEP):
+def run_corner(corner, folder, jobs=len(CASES), extracted=EXTRACTED, step=STEP):
     """Presets from the corner's VCO, then the three cases at once, sized by the LSB case's gain."""
     sim = loop_sim(corner, folder, extracted)
     start = time.time()

@@ -36,6 +36,10 @@ STROBE_LATE = 2e-9
 TRIMMED = {2: 1, 3: 3, 4: 4}
 KEEP_SIGN = {2: 1, 3: 0, 4: 0}
 PAIRS = tuple(TRIMMED)
+# Pairs whose code the second round confirms unless told otherwise. Pair 2's run also gives
+# the spur after trim; pairs 3 and 4 take a run each, a third of a sample's CPU between them,
+# so sign-off confirms pair 2 alone and design runs take --confirm-all.
+CONFIRMED = (2,)
 
 
 # PASSES
@@ -281,11 +285,11 @@ def bench_presets(sim, log):
     return {"band": band, "vctrl": vctrl, "kvco": kvco, "c_vco": c_vco, "vdl": monitor.VDL_LOCK[sim.corner]}
 
 
-def trim_round(sim, presets, passes, first, second, name, jobs, step=STEP):
+def trim_round(sim, presets, passes, first, second, name, jobs, step=STEP, pairs=PAIRS):
     """One closed run a pair, `jobs` at once: first codes through the first pass, second(pair) after."""
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {pair: pool.submit(run, sim, presets, pair, first, second(pair), passes, f"{name}_pair{pair}", step)
-                   for pair in PAIRS}
+                   for pair in pairs}
     return {pair: future.result() for pair, future in futures.items()}
 
 
@@ -295,8 +299,11 @@ def die_spread(windows):
     return float(np.max(skews.max(axis=0) - skews.min(axis=0)))
 
 
-def trim_and_read(sim, presets, passes, log, jobs=3, step=STEP):
-    """Readings at the anchor code and one code up, the codes, their confirmation and the spur before and after."""
+def trim_and_read(sim, presets, passes, log, jobs=3, step=STEP, confirmed=CONFIRMED):
+    """Readings at the anchor code and one code up, the codes, their confirmation on the pairs
+    `confirmed` (which must hold pair 2, whose run gives the spur after trim) and the spur before and after."""
+    if 2 not in confirmed or not set(confirmed) <= set(PAIRS):
+        raise ValueError(f"pairs to confirm {confirmed}: need pair 2 and pairs of {PAIRS} only")
     start = time.time()
     anchor_runs = trim_round(sim, presets, passes, {}, lambda pair: {TRIMMED[pair]: ANCHOR_CODE + 1},
                              "pump_anchor", jobs, step)
@@ -308,7 +315,7 @@ def trim_and_read(sim, presets, passes, log, jobs=3, step=STEP):
 
     trimmed_runs = trim_round(sim, presets, passes, codes,
                               lambda pair: {**codes, TRIMMED[pair]: neighbour(codes[TRIMMED[pair]])},
-                              "pump_trimmed", jobs, step)
+                              "pump_trimmed", jobs, step, tuple(confirmed))
     checks = {}
     for pair, result in trimmed_runs.items():
         signs = tuple(one["sign"] for one in result["passes"])
@@ -353,6 +360,7 @@ def report(result, presets):
     checks = result["checks"]
     figure("trim_confirmed", int(all(confirmed for confirmed, _ in checks.values())))
     figure("trim_confirmed_pairs", sum(int(confirmed) for confirmed, _ in checks.values()))
+    figure("trim_checked_pairs", len(checks))
     figure("trim_railed", int(any(railed for _, railed in checks.values())))
     figure("die_skew_spread_ps", result["die_spread"] * 1e12)
     figure("kvco_mhz_per_v", presets["kvco"] / 1e6)
@@ -421,6 +429,8 @@ def main(argv=None):
     parser.add_argument("--step", type=float, help="largest time step (ps), for design runs; STEP unless given")
     parser.add_argument("--seed", type=int, help="a mismatch seed of our own, for design runs outside sign-off")
     parser.add_argument("--plot", help="write vctrl's 100 and 400 MHz parts before and after trim to this PNG")
+    parser.add_argument("--confirm-all", action="store_true",
+                        help="confirm the codes of pairs 3 and 4 as well as pair 2's, a run each")
     args = parser.parse_args(argv)
     step = STEP if args.step is None else args.step * 1e-12
     bench = "pump_floor" if args.floor else "pump"
@@ -449,7 +459,7 @@ def main(argv=None):
                 figure("floor_tight_dbc", tight["spur_dbc"])
                 figure("floor_gap_db", abs(default["spur_dbc"] - tight["spur_dbc"]))
                 return 0
-            result = trim_and_read(sim, presets, passes, log, args.jobs, step)
+            result = trim_and_read(sim, presets, passes, log, args.jobs, step, PAIRS if args.confirm_all else CONFIRMED)
             report(result, presets)
             figure("cpu_minutes", round(children_cpu() / 60, 2))
             if args.plot:

@@ -175,3 +175,24 @@ def test_window_past_the_record_fails():
     t = np.arange(0.0, 100e-9, 2e-12)
     with pytest.raises(ValueError):
         pump.read_window(loop_record([0, 0, 0, 0], 1e-3, t), VDD, 70e6, 4, 12)
+
+
+# CONFIRMATION ROUND
+def test_trim_round_runs_only_the_pairs_asked(monkeypatch):
+    calls = []
+
+    def fake_run(sim, presets, pair, first, second, passes, name, step):
+        calls.append((pair, name))
+        return {"pair": pair}
+
+    monkeypatch.setattr(pump, "run", fake_run)
+    result = pump.trim_round(None, {}, [], {}, lambda pair: {}, "pump_trimmed", 1, pairs=(2,))
+    assert list(result) == [2] and calls == [(2, "pump_trimmed_pair2")]
+    result = pump.trim_round(None, {}, [], {}, lambda pair: {}, "pump_trimmed", 1)
+    assert list(result) == [2, 3, 4]
+
+
+@pytest.mark.parametrize("confirmed", [(), (3,), (3, 4), (2, 5)])
+def test_confirmation_needs_pair_2_and_known_pairs(confirmed):
+    with pytest.raises(ValueError, match="pairs to confirm"):
+        pump.trim_and_read(None, {}, [], None, confirmed=confirmed)
