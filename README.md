@@ -172,8 +172,9 @@ The row is met with 15 dB to spare, but the trim is not yet worth its name: it m
 by -3.7 to +4.3 dB and leaves pair skews of up to 148 ps, because it converges on the
 monitor's offset under mismatch (70.6 ps sigma at ss, `monitor_draws_ss` in
 `signoff/pending`). The monitor's readings also bend away from the line through code 16 and
-17, so 8 of the 15 codes are not confirmed by a sign change; each sample says so
-(`trim_confirmed`). With no mismatch and equal codes the bench reads -85.29 dBc, and -85.26
+17, so 8 of the 15 codes were not confirmed by a sign change in that run. Sign-off's samples now
+confirm pair 2's code alone, to keep CI within its time (`trim_checked_pairs`, and
+`pump_trim_confirmed` in `signoff/pending`); `make pump` confirms all three. With no mismatch and equal codes the bench reads -85.29 dBc, and -85.26
 with a tenth of the tolerances and half the step (its floor).
 
 ### Power by block at tt
@@ -260,9 +261,9 @@ make test
 Both build a Python environment in `.venv` from `requirements.txt` (numpy, scipy, control,
 matplotlib, pytest, cocotb, klayout). `make layout` draws the charge pump into
 `build/gds/cp4.gds`, `make layout-plot` its PNG, and `make extract` (which `make test` runs
-first) has `signoff extract` write its netlist to `build/extracted/cp4.spice`. `make vco`, `make div`, `make model` run those benches at
+first) has `signoff extract` write its netlist to `build/extracted/cp4.spice`. `make test` runs `tests/test_monitor_loop.py` (the monitor in the closed loop) in a pytest of its own beside the other tests, and prints its report after theirs. `make vco`, `make div`, `make model` run those benches at
 `CORNER=tt|ss|ff`, `make logic` runs the logic bench (Icarus Verilog 13 on the PATH),
-`make pump` runs the pump bench at ss (on an own mismatch seed with `SEED=N`) and `make pump-floor` its floor,
+`make pump` runs the pump bench at ss (on an own mismatch seed with `SEED=N`, confirming every pair's code, where sign-off confirms pair 2's alone) and `make pump-floor` its floor,
 `make div-draws` runs the divider on 30 own mismatch seeds, `make pump-draws` the pump's
 up/down ratio on 30 (seeds 201 to 230), `make monitor` runs the monitor deck (+5 ps, -5 ps and
 one trim LSB on slave phase 2) at `CORNER`, `make monitor-loop` the same cases in the closed

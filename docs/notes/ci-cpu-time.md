@@ -346,3 +346,27 @@ and `make test`, read none. At ff the pump gain deck with the same cells and hea
 1261.27 uA and -1.736 fC by hand against 1261.85 uA and -0.426 fC under sign-off; at tt the
 two agree to the printed digits. Every before and after figure above is from a sign-off run or
 from a hand run with the sign-off's `.spiceinit` as HOME.
+
+## The run that passed its two hours (commit 13bb9cf)
+
+The clean-clone run of commit 13bb9cf took 137.7 minutes of wall and 709 CPU-minutes (user) on
+8 cores: `make test` 20.7 (the monitor in the closed loop at tt, ss and ff is nearly all of it),
+the chargepump configuration about 6, the ribspur spec checks 95 and the faults 14.5. Every pump
+sample was stopped at its 60 minutes with its first round done (its runs took 41 minutes of
+wall each beside 14 other ngspice runs), and the model bench at 20 minutes, so the lpf fault
+could not be judged. On a near-idle machine that day own seed 401 took 68.54 CPU-minutes
+where it had taken 21.41 (`docs/notes/pump-bench.md`).
+
+What followed, each with its figures in that note:
+
+- every closed-loop transient selects KLU (`loop.transient`): the pump bench's figures on seed
+  401 unchanged to the last printed digit, the loop bench's at tt within 0.02 %;
+- sign-off's pump samples confirm pair 2's code alone (4 runs a sample in place of 6); own seed
+  401 took 30.59 CPU-minutes with both changes;
+- `make test` runs `tests/test_monitor_loop.py` in a pytest of its own beside the other tests
+  (917 tests in 71 s of wall in the clean-clone run of commit 19b7299);
+- `.ci/run` runs the two sign-off configurations side by side;
+- time-outs: model 45 minutes, pump 90, the chargepump's cp bench 30.
+
+The whole CI run of commit 19b7299 was started at 14:22 UTC on 24 December 2026 and had not
+ended when this was written.

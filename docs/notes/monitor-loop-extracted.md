@@ -17,7 +17,8 @@ The size is vmon - vmb over the LSB run's vmon - vmb per 15 ps, and each of +5 a
 read the right sign and a size within 30 % of the skew at the taps. `make test` runs it at tt,
 ss and ff (`tests/test_monitor_loop.py`); a corner took 38.7 to 42.3 CPU-minutes and 15 to 17
 minutes of wall in our runs, two or three corners at once. KLU gave the same figures as the
-default solver on the zero-skew deck at tt in 0.79 of its time, so the deck selects it.
+default solver on the zero-skew deck at tt in 0.79 of its time; every closed-loop transient
+selects it (`loop.transient`).
 
 ## What we saw
 

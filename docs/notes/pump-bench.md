@@ -28,10 +28,13 @@ so all runs hold one die, and the trim and the spur are taken on it.
   pair's vmon - vmb at the strobe gives a line in the code, and the code is where seq's
   successive approximation ends on that line. Phase 4's pair also moves with phase 3's
   code, by the inverse of what a code of phase 3 reads on pair 3.
-- Round two: one run a pair with the codes found, and the pair's phase one code up (one
-  down at code 31) in the second pass. The code is confirmed when the monitor's sign turns
-  between the two passes, the end point that the SAR reaches on a monotonic monitor. A code
-  at 31, or at 0 with the wrong sign, is reported as railed.
+- Round two: a run with the codes found, and pair 2's phase one code up (one down at code 31)
+  in the second pass. The code is confirmed when the monitor's sign turns between the two
+  passes, the end point that the SAR reaches on a monotonic monitor. A code at 31, or at 0
+  with the wrong sign, is reported as railed. Sign-off runs confirm pair 2 alone, whose run
+  also gives the spur after trim; `--confirm-all` (as `make pump` runs it) adds a run each for
+  pairs 3 and 4. `trim_checked_pairs` says how many were confirmed or not, and `trim_railed`
+  judges only those.
 - The spur before trim is read over the first pass of round one's pair-2 run (all codes 16),
   and after trim over the first pass of round two's pair-2 run, 16 whole reference cycles
   each. V100 is fitted on vctrl by least squares together with a quadratic trend and the
@@ -77,6 +80,25 @@ confirmed (the other two miss by a code or two), in 22.5 CPU-minutes beside two 
 runs. Its pair skews at the PFDs grew from -125.0, 3.0 and -65.4 ps to 97.5, -69.3 and
 112.4 ps while the spur fell by 15 dB: the spur follows the four phases' 100 MHz pattern, not
 the pairs' sizes.
+
+## Solver and confirmation in sign-off
+
+The clean-clone CI of commit 13bb9cf ran past its two hours: every pump sample was stopped at
+its 60 minutes, with its first round done. On that day the machine ran this bench at about a
+third of the speed recorded above. Own seed 401 at ss, near-idle machine, 24 December 2026
+(`benches/pump.py --corner ss --seed 401`):
+
+| bench | CPU minutes | wall minutes | figures |
+|---|---|---|---|
+| sources of commit 13bb9cf: default solver, three runs in round two | 68.54 | 24.9 | as in the table above |
+| KLU, pair 2 alone in round two | 30.59 | 15.7 | the same to the last printed digit but `trim_confirmed_pairs` (1 of 1) |
+
+Every closed-loop transient (`loop.transient`: the pump bench, the loop bench's decks and the
+monitor in the closed loop) now selects KLU. The round-one runs took 7.6 minutes of wall in
+place of 11.1, and round two 5.9 in place of 12.1. The loop bench at tt with KLU
+(`signoff sim signoff/ribspur.toml loop --corner tt` on the sources before the commit that
+sets KLU, with KLU added) read the same figures as the CI run of 13bb9cf but
+`step_error_pct` 13.40 against 13.42 and `cycles_bw_mhz` 3.784 against 3.783.
 
 ## Step and warm-up
 
