@@ -24,9 +24,6 @@ CASES = {"plus": SKEW, "minus": -SKEW, "lsb": 0.0}
 # rst falls 200 ns after the first reference edge, so that the loop has settled on its own
 # static error from the preset before the monitor counts
 WARMUP = 16
-# The pump bench's largest time step before it went to 40 ps; the figures of this bench and its
-# listed misses are of 20 ps
-STEP = 20e-12
 
 
 # NETLIST
@@ -61,7 +58,7 @@ def case_codes(case):
     return {PAIR: ANCHOR_CODE + 1} if case == "lsb" else {}
 
 
-def run_case(sim, presets, case, step=STEP):
+def run_case(sim, presets, case, step=pump.STEP):
     """One trim pass of the monitor on pair 2 in the closed loop, with the case's skew on phase 2's taps."""
     name = f"monitor_loop_{case}"
     out = sim.path(f"{name}.txt")
@@ -91,7 +88,7 @@ def offset_ps(results):
             - (plus["skew_ps"] + minus["skew_ps"]) / 2 * 1e-12) * 1e12
 
 
-def run_corner(corner, folder, jobs=len(CASES), extracted=EXTRACTED, step=STEP):
+def run_corner(corner, folder, jobs=len(CASES), extracted=EXTRACTED, step=pump.STEP):
     """Presets from the corner's VCO, then the three cases at once, sized by the LSB case's gain."""
     sim = loop_sim(corner, folder, extracted)
     start = time.time()
