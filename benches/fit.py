@@ -6,9 +6,9 @@ import os
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 os.environ.setdefault("OMP_NUM_THREADS", "1")
 
-import resource  # noqa: E402
 import sys  # noqa: E402
 import time  # noqa: E402
+from concurrent.futures import ThreadPoolExecutor  # noqa: E402
 from pathlib import Path  # noqa: E402
 
 import numpy as np  # noqa: E402
@@ -25,6 +25,7 @@ import vco  # noqa: E402
 from model.coldlock import LOCK_LIMIT, PACKAGE, Bands, cold_lock, read_package  # noqa: E402
 from model.loop import LoopParams, bandwidth_hz, peaking_db  # noqa: E402
 from blocks import cap_side  # noqa: E402
+import spicerun  # noqa: E402
 from spicerun import control, instance_line, read_wrdata, spice_value  # noqa: E402
 
 PERIOD = 10e-9
@@ -44,7 +45,8 @@ DLL_RUN = 1.0e-6
 class Steps:
     """Each step's ngspice CPU time and wall time, one line a step in the run folder's log.
 
-    The steps run one after another, so the children's CPU time over a step is that step's own.
+    A group of steps run at once logs one line under its steps' names joined by " + ". The CPU
+    time is that of the ngspice runs made inside the step or group, in whatever thread.
     """
 
     def __init__(self, log=None):
@@ -52,15 +54,34 @@ class Steps:
         self.cpu = {}
 
     def run(self, name, function, *args):
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return self.run_all({name: (function, *args)})[name]
+
+    def run_all(self, jobs):
+        """Independent steps {name: (function, *args)} at once, a thread each; their results by name.
+
+        The CPU logged is that of the ngspice runs made in the steps (spicerun's tally), so
+        other work of the bench going on beside them is not counted here.
+        """
+        if not jobs:
+            raise ValueError("steps: nothing to run")
+        tag = object()
         start = time.time()
-        result = function(*args)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        try:
+            if len(jobs) == 1:
+                (name, (function, *args)), = jobs.items()
+                results = {name: spicerun.in_step(tag, function, *args)}
+            else:
+                with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+                    futures = {name: pool.submit(spicerun.in_step, tag, function, *args)
+                               for name, (function, *args) in jobs.items()}
+                    results = {name: future.result() for name, future in futures.items()}
+        finally:
+            cpu = spicerun.take_tally(tag)
+        name = " + ".join(jobs)
         self.cpu[name] = cpu
         if self.log:
             print(f"{name}: {cpu:.1f} s ngspice CPU, {time.time() - start:.1f} s wall", file=self.log, flush=True)
-        return result
+        return results
 
 
 # FILTER VALUES
@@ -151,7 +172,11 @@ def filter_loads(sim, band, vctrl):
 def vco_bands(sim):
     """The bands either side of the target: (chosen band, its vctrl and Kvco, codes, curves).
 
-    The same runs as vco.preset, kept so that the band step can be read from them.
+    Both end bands at mid-range in one run, then the three codes nearest the target in one
+    more; every code's curve is kept so that the band step can be read from them. The three
+    codes stay in one session: a point's frequency moves by up to 0.03 % with the point run
+    before it in the session (docs/notes/ci-cpu-time.md), and split a session a code, the fit's
+    Kvco at tt moved from 71.85 to 71.42 MHz/V.
     """
     mid = 0.5 * sim.vdd
     ends = vco.sweep(sim, [(0, mid), (vco.BANDS - 1, mid)], "vco_preset_ends")
@@ -218,19 +243,40 @@ def scaled_curve(curve, v_lock, icp):
     return tuple(v.tolist()), tuple((up * factor).tolist()), tuple((dn * factor).tolist())
 
 
-def model_blocks(sim, steps):
+def model_blocks(sim, steps, also=None):
     """Band, vctrl, Kvco, pump gain and filter values, the search voltage and the band step there.
 
     The model's Icp is the pump's charge a cycle per second of skew (pump_gain), and the DC
     curve is scaled to it at the lock point; the DC current of the four branches is kept beside it.
+    The steps run in two groups, each at once: those that need no lock point, with the steps
+    in `also` ({name: (function, *args)}, results under "also"), then those at the VCO's lock point.
     """
-    band, vctrl, kvco, codes, curves = steps.run("vco bands", vco_bands, sim)
-    lpf = steps.run("lpf fit", filter_values, sim)
-    i_up, i_dn = steps.run("pump current", cp.pump_current, sim, vctrl)
-    sweep = pump_curve(*steps.run("pump curve", cp.pump_sweep, sim, PUMP_CURVE_STEP, PUMP_CURVE_MARGIN))
-    pump = steps.run("pump gain", pump_gain.measure_gain, sim, vctrl)
-    vsearch = steps.run("vsearch", search_voltage, sim)
-    c_pump, c_vco = steps.run("filter loads", filter_loads, sim, band, vctrl)
+    return lock_point_blocks(sim, steps, free_blocks(sim, steps, also))
+
+
+def free_blocks(sim, steps, also=None):
+    """The first group of model_blocks, whose steps need no lock point, with those in `also`.
+
+    Results by step name, and "also" naming the extra steps."""
+    also = dict(also or {})
+    first = steps.run_all({"vco bands": (vco_bands, sim), "lpf fit": (filter_values, sim),
+                           "pump curve": (cp.pump_sweep, sim, PUMP_CURVE_STEP, PUMP_CURVE_MARGIN),
+                           "vsearch": (search_voltage, sim), **also})
+    return {**first, "also": tuple(also)}
+
+
+def lock_point_blocks(sim, steps, first):
+    """The second group of model_blocks, at the VCO's lock point, and the blocks of both."""
+    band, vctrl, kvco, codes, curves = first["vco bands"]
+    lpf = first["lpf fit"]
+    sweep = pump_curve(*first["pump curve"])
+    vsearch = first["vsearch"]
+    second = steps.run_all({"pump current": (cp.pump_current, sim, vctrl),
+                            "pump gain": (pump_gain.measure_gain, sim, vctrl),
+                            "filter loads": (filter_loads, sim, band, vctrl)})
+    i_up, i_dn = second["pump current"]
+    pump = second["pump gain"]
+    c_pump, c_vco = second["filter loads"]
     icp_dc = 0.5 * (abs(i_up) + abs(i_dn))
     if steps.log:
         charges = ", ".join(f"{skew * 1e12:+.0f} ps {charge * 1e15:.3f} fC" for skew, charge in pump["charges"])
@@ -240,18 +286,34 @@ def model_blocks(sim, steps):
     return {"band": band, "vctrl": vctrl, "kvco": kvco, "icp": pump["gain"], "icp_dc": icp_dc,
             "pump_offset": pump["offset"], **lpf, "c_pump": c_pump, "c_vco": c_vco,
             "pump_curve": scaled_curve(sweep, vctrl, pump["gain"]),
-            "vsearch": vsearch, "band_step": band_step(codes, curves, vsearch), "vco_bands": (codes, curves)}
+            "vsearch": vsearch, "band_step": band_step(codes, curves, vsearch), "vco_bands": (codes, curves),
+            **({"also": {name: first[name] for name in first["also"]}} if first["also"] else {})}
 
 
-def block_presets(sim, log=None, steps=None):
-    """Band, vctrl, Kvco, DLL control, pump current and filter values at this corner.
+def whole_deck_presets(first):
+    """From free_blocks run with the DLL's lock point: what the whole deck's runs preset (band,
+    vctrl and Kvco at 3.2 GHz, vdl), which needs no step at the lock point."""
+    band, vctrl, kvco, _, _ = first["vco bands"]
+    return {"band": band, "vctrl": vctrl, "kvco": kvco, "vdl": first[DLL_LOCK_POINT]}
+
+
+def block_presets(sim, steps, first):
+    """Band, vctrl, Kvco, DLL control, pump current and filter values at this corner, from
+    free_blocks run with the DLL's lock point (`first`) and the steps at the lock point.
 
     Also the search voltage and the largest band step there, from the same VCO runs.
     """
-    steps = steps or Steps(log)
-    presets = model_blocks(sim, steps)
-    presets["vdl"] = steps.run("dll lock point", dll.locked_vdl, sim)
+    presets = lock_point_blocks(sim, steps, first)
+    presets["vdl"] = presets.pop("also")[DLL_LOCK_POINT]
     return presets
+
+
+DLL_LOCK_POINT = "dll lock point"
+
+
+def dll_lock_point(sim):
+    """The step that finds the DLL's lock point, for free_blocks' `also`."""
+    return {DLL_LOCK_POINT: (dll.locked_vdl, sim)}
 
 
 # DELAY LINES
@@ -270,6 +332,12 @@ def dll_lock(sim):
     if settled is None:
         raise RuntimeError(f"DLL not locked {(lock['starts'][-1] - lock['release']) * 1e6:.2f} us after rst")
     return settled, final, float(np.mean(lock["vdl"][-dll.LOCK_FLAT:]))
+
+
+def dll_figures(sim):
+    """The DLL's lock run, then the line gain at its settled vdl: (lock time s, delay s, vdl V, gain s/V)."""
+    lock_time, delay, vdl = dll_lock(sim)
+    return lock_time, delay, vdl, line_gain(sim, vdl)
 
 
 def line_gain(sim, vdl):
@@ -391,7 +459,9 @@ def force_run(sim, start, c_vco, wait):
 
 def force_figures(sim, c_vco, wait):
     """The forced filter from every start: the worst of each figure, and each start's own."""
-    runs = {start: force_run(sim, start, c_vco, wait) for start in FORCE_STARTS}
+    with ThreadPoolExecutor(max_workers=len(FORCE_STARTS)) as pool:
+        jobs = {start: spicerun.submit(pool, force_run, sim, start, c_vco, wait) for start in FORCE_STARTS}
+        runs = {start: job.result() for start, job in jobs.items()}
     worst = {name: max(run[name] for run in runs.values()) for name in ("error", "settle", "power", "kick")}
     return {**worst, "wait": wait, "runs": runs}
 
@@ -458,10 +528,12 @@ def model_figures(sim, log=None, package=PACKAGE, presets=None):
     """
     counts = read_package(package)
     steps = Steps(log)
-    blocks = presets if presets is not None else model_blocks(sim, steps)
-    lock_time, delay, vdl = steps.run("dll lock run", dll_lock, sim)
-    gain = steps.run("line gain", line_gain, sim, vdl)
-    force = steps.run("forced filter", force_figures, sim, blocks["c_vco"], counts["FORCE_SETTLE_CYCLES"] * PERIOD)
+    # the delay lines need nothing from the other blocks, so they run beside all of them
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        lines = spicerun.submit(pool, steps.run, "dll lock run, line gain", dll_figures, sim)
+        blocks = presets if presets is not None else model_blocks(sim, steps)
+        force = steps.run("forced filter", force_figures, sim, blocks["c_vco"], counts["FORCE_SETTLE_CYCLES"] * PERIOD)
+        lock_time, delay, vdl, gain = lines.result()
     params = loop_params(blocks, delay)
 
     start = time.process_time()

@@ -341,7 +341,7 @@ def place_reference(sim, presets, tank_cm, log):
     ref_edge = ref_delay + rtl_release.compare_edge() * PERIOD
     print(f"locked pre-run: VCO {f_vco / 1e9:.5f} GHz at vctrl {presets['vctrl']:.4f} V, preset vctrl "
           f"{vctrl:.4f} V, first compare planned at {ref_edge * 1e9:.3f} ns", file=log, flush=True)
-    return vctrl, ref_delay, ref_edge
+    return vctrl, ref_delay, ref_edge, tank_cm
 
 
 def locked_run(sim, presets, tank_cm, vctrl, ref_delay, ref_edge, log):
@@ -561,21 +561,27 @@ def main():
             figure(name, value)
         return
 
-    presets = fit.block_presets(sim, log)
-    offset, predicted = best_offset(fit.loop_params(presets, PERIOD), INITIAL_ERROR, SKEW_LIMIT)
-    shown = {name: value for name, value in presets.items() if name not in ("pump_curve", "vco_bands")}
-    print(f"presets {shown}\nfilter offset {offset * 1e3:.1f} mV, predicted settling {predicted} cycles",
-          file=log, flush=True)
-
-    tank_cm = tank_mode(sim, presets, log)
+    # The whole deck's runs need only the VCO's fit and the DLL's lock point, so they start as
+    # soon as those are in, and the steps at the lock point run beside them; the settling run
+    # waits for both.
+    steps = fit.Steps(log)
+    first = fit.free_blocks(sim, steps, fit.dll_lock_point(sim))
+    whole = fit.whole_deck_presets(first)
     rtl_release.compile_release(sim.dir)
-    vctrl, ref_delay, ref_edge = place_reference(sim, presets, tank_cm, log)
-    # the behavioural VCO keeps the corner's Kvco and meets 3.2 GHz where the whole deck does
-    settle_presets = dict(presets, vctrl=vctrl)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        settle_job = pool.submit(settling_run, sim, settle_presets, offset, log)
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        blocks_job = spicerun.submit(pool, fit.block_presets, sim, steps, first)
+        placed = place_reference(sim, whole, tank_mode(sim, whole, log), log)
+        vctrl, ref_delay, ref_edge, tank_cm = placed
         locked_job = None if args.skip_locked else pool.submit(
-            locked_run, sim, presets, tank_cm, vctrl, ref_delay, ref_edge, log)
+            locked_run, sim, whole, tank_cm, vctrl, ref_delay, ref_edge, log)
+        presets = blocks_job.result()
+        offset, predicted = best_offset(fit.loop_params(presets, PERIOD), INITIAL_ERROR, SKEW_LIMIT)
+        shown = {name: value for name, value in presets.items() if name not in ("pump_curve", "vco_bands")}
+        print(f"presets {shown}\nfilter offset {offset * 1e3:.1f} mV, predicted settling {predicted} cycles",
+              file=log, flush=True)
+        # the behavioural VCO keeps the corner's Kvco and meets 3.2 GHz where the whole deck does
+        settle_presets = dict(presets, vctrl=vctrl)
+        settle_job = pool.submit(settling_run, sim, settle_presets, offset, log)
         data, settle_releases, first_ref, settle_late_seen, settle_minutes = settle_job.result()
         locked = locked_job.result() if locked_job else None
 

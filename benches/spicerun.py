@@ -5,10 +5,13 @@ cells in $SIGNOFF_NETLIST and the run folder in $SIGNOFF_DIR. By hand, the heade
 from build/corners (see corners.py), the cells are every spice/*.spice but the top level, and
 the run folder is build/work/BENCH/CORNER.
 """
+import contextvars
 import os
 import re
 import subprocess
 import sys
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
@@ -21,6 +24,59 @@ TOP_LEVELS = ("ribspur_loop", "ribspur_clock", "ribspur_top")
 
 class SimulationError(RuntimeError):
     """ngspice failed, or printed an error."""
+
+
+# CPU OF THE RUNS
+# Each ngspice run's own CPU seconds, read when it is reaped, are added to the tally of the
+# step that its thread's context names, so that steps run at once count only their own runs.
+STEP = contextvars.ContextVar("spicerun_step", default=None)
+_TALLY = {}
+_TALLY_LOCK = threading.Lock()
+
+
+def count_cpu(seconds):
+    """Add one run's CPU seconds to the tally of the step that the context names, if any."""
+    tag = STEP.get()
+    if tag is not None:
+        with _TALLY_LOCK:
+            _TALLY[tag] = _TALLY.get(tag, 0.0) + seconds
+
+
+def take_tally(tag):
+    """CPU seconds of every run counted under `tag` so far, and the tally closed."""
+    with _TALLY_LOCK:
+        return _TALLY.pop(tag, 0.0)
+
+
+def in_step(tag, function, *args):
+    """function(*args) in a copy of the caller's context whose runs count under `tag`."""
+    def tagged():
+        STEP.set(tag)
+        return function(*args)
+    return contextvars.copy_context().run(tagged)
+
+
+def submit(pool, function, *args):
+    """pool.submit in a copy of the caller's context, so that runs in the worker count where the caller's do."""
+    return pool.submit(contextvars.copy_context().run, function, *args)
+
+
+def wait_cpu(proc, timeout=None):
+    """Reap `proc`: (exit code, its CPU seconds, user and system). Past `timeout` (s) it is killed and
+    subprocess.TimeoutExpired raised."""
+    deadline = None if timeout is None else time.monotonic() + timeout
+    while True:
+        pid, status, usage = os.wait4(proc.pid, 0 if deadline is None else os.WNOHANG)
+        if pid:
+            break
+        if time.monotonic() > deadline:
+            proc.kill()
+            os.wait4(proc.pid, 0)
+            proc.returncode = -9
+            raise subprocess.TimeoutExpired(proc.args, timeout)
+        time.sleep(0.1)
+    proc.returncode = os.waitstatus_to_exitcode(status)
+    return proc.returncode, usage.ru_utime + usage.ru_stime
 
 
 class Sim:
@@ -61,12 +117,13 @@ class Sim:
         log = self.dir / f"{name}.log"
         deck.write_text(self.deck(title, body, top))
         with open(log, "w") as out:
-            proc = subprocess.run(["ngspice", "-b", deck.name], cwd=self.dir, stdout=out,
-                                  stderr=subprocess.STDOUT, timeout=timeout)
+            proc = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.dir, stdout=out, stderr=subprocess.STDOUT)
+            code, cpu = wait_cpu(proc, timeout)
+        count_cpu(cpu)
         text = log.read_text(errors="replace")
         bad = failures(text)
-        if proc.returncode != 0 or bad:
-            raise SimulationError(f"{deck}: exit {proc.returncode}; " + "; ".join(bad[:5]))
+        if code != 0 or bad:
+            raise SimulationError(f"{deck}: exit {code}; " + "; ".join(bad[:5]))
         return text
 
     def path(self, name):

@@ -2,8 +2,10 @@ import argparse
 import csv
 import os
 import re
+import resource
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -11,6 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import measure  # noqa: E402
+import spicerun  # noqa: E402
 from spicerun import Sim, SimulationError, control, figure, read_wrdata  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,6 +27,7 @@ SETTLE = 4e-9                  # start-up and amplitude settling before the wind
 WINDOW = 1.5e-9                # about five cycles measured
 KICK = 0.1                     # initial differential offset (V) that starts the oscillation
 OXIDE_BANDS = (0, BANDS - 1)   # bands whose end points also record the oxide probes
+SESSIONS = 4                   # the bench's ngspice sessions at once, four bands each
 BITS = 4
 SLICES = ("xs1", "xs2", "xs3", "xs4", "xs5", "xs6", "xs7", "xs8", "xf")
 
@@ -170,6 +174,27 @@ def sweep(sim, points, name="vco_sweep"):
     return rows
 
 
+def sweep_codes(sim, codes, vctrls, name, jobs=None):
+    """Each band code's points at every vctrl, in `jobs` ngspice sessions at once (one a code
+    unless given), each on a run of neighbouring codes; rows as sweep gives them, in the codes'
+    order.
+
+    Every session parses the same cells under the same header, so a mismatch sample draws one
+    die in all of them, as in one session."""
+    codes = list(codes)
+    if not codes:
+        raise ValueError("sweep_codes: no band code")
+    jobs = len(codes) if jobs is None else int(jobs)
+    if not 1 <= jobs <= len(codes):
+        raise ValueError(f"sweep_codes: {jobs} sessions for {len(codes)} codes")
+    groups = [list(group) for group in np.array_split(codes, jobs)]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        runs = [spicerun.submit(pool, sweep, sim, [(int(code), v) for code in group for v in vctrls],
+                                f"{name}_code{group[0]}" if len(group) == 1 else f"{name}_codes{group[0]}to{group[-1]}")
+                for group in groups]
+        return [row for run in runs for row in run.result()]
+
+
 def vctrl_points(vdd, count=POINTS):
     return np.linspace(MARGIN, vdd - MARGIN, count)
 
@@ -244,15 +269,6 @@ def choose_band(codes, bands, mid, f_target=F_TARGET):
     if best is None:
         raise ValueError(f"none of bands {codes} reaches {f_target / 1e9:g} GHz")
     return best
-
-
-def preset(sim, f_target=F_TARGET):
-    """Band code whose curve meets f_target nearest mid-range, that vctrl (V) and Kvco (Hz/V) there."""
-    mid = 0.5 * sim.vdd
-    ends = sweep(sim, [(0, mid), (BANDS - 1, mid)], "vco_preset_ends")
-    near = nearest_codes(ends[0]["f"], ends[1]["f"], f_target)
-    rows = sweep(sim, [(code, v) for code in near for v in vctrl_points(sim.vdd)], "vco_preset")
-    return choose_band(*curves(rows), mid, f_target)
 
 
 # TABLE AND PLOT
@@ -344,15 +360,18 @@ def main():
         sys.exit("vco bench: --points must be at least 2, the ends of each band")
     points = [(code, v) for code in range(BANDS) for v in vctrl_points(sim.vdd, args.points)]
     try:
-        rows = sweep(sim, points)
+        rows = sweep_codes(sim, range(BANDS), vctrl_points(sim.vdd, args.points), "vco_sweep", SESSIONS)
         write_csv(rows, sim.path("band_curves.csv"))
         values = figures(rows)
         values.update(oxide_figures(rows))
     except (SimulationError, ValueError, FileNotFoundError, RuntimeError) as error:
         print(f"vco bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(sim.path("vco_bench.log"), "w") as log:
-        log.write(f"corner {sim.corner}, {len(points)} points, {time.time() - start:.0f} s\n")
+        log.write(f"corner {sim.corner}, {len(points)} points in {SESSIONS} ngspice sessions at once\n")
+        # in the form of fit.Steps' lines, which benches/cpu_report.py reads
+        log.write(f"vco sweep: {usage.ru_utime + usage.ru_stime:.1f} s ngspice CPU, {time.time() - start:.1f} s wall\n")
         for row in rows:
             if "oxide_switch" in row:
                 log.write(f"band {row['code']} vctrl {row['vctrl']:.3f} V: switch {row['oxide_switch']:.3f} V, "

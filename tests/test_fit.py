@@ -156,9 +156,12 @@ def test_dll_short_run_fails(monkeypatch):
 
 
 # WHOLE FIT
-def fake_blocks(sim, steps=None):
-    return {"band": 7, "vctrl": 0.9, "kvco": 70e6, "icp": 1e-3, "icp_dc": 1.06e-3, "pump_offset": -3e-15, **PARTS,
-            "c_pump": 0.56e-12, "c_vco": 0.59e-12, "vsearch": 0.65, "band_step": 26e6}
+def fake_blocks(sim, steps=None, also=None):
+    blocks = {"band": 7, "vctrl": 0.9, "kvco": 70e6, "icp": 1e-3, "icp_dc": 1.06e-3, "pump_offset": -3e-15, **PARTS,
+              "c_pump": 0.56e-12, "c_vco": 0.59e-12, "vsearch": 0.65, "band_step": 26e6}
+    if also is not None:
+        blocks["also"] = {name: function(*args) for name, (function, *args) in also.items()}
+    return blocks
 
 
 def fake_force(sim, c_vco, wait):
@@ -291,7 +294,8 @@ def test_model_blocks_take_the_gain_and_keep_the_dc_current(monkeypatch, tmp_pat
     monkeypatch.setattr(fit, "search_voltage", lambda sim: 0.65)
     monkeypatch.setattr(fit, "filter_loads", lambda sim, band, v: (0.5e-12, 0.6e-12))
     with open(tmp_path / "fit.log", "w") as log:
-        blocks = fit.model_blocks(FakeSim(tmp_path), fit.Steps(log))
+        blocks = fit.model_blocks(FakeSim(tmp_path), fit.Steps(log), {"dll lock point": (lambda: 0.94,)})
+    assert blocks["also"] == {"dll lock point": 0.94}
     assert blocks["icp"] == pytest.approx(0.95e-3) and blocks["icp_dc"] == pytest.approx(1e-3)
     assert blocks["pump_offset"] == pytest.approx(-2e-15)
     params = fit.loop_params(blocks, 9.84e-9)
@@ -492,3 +496,59 @@ def test_a_failed_step_raises_and_logs_nothing(tmp_path):
     with pytest.raises(RuntimeError, match="ngspice stopped"):
         fit.Steps(log).run("vco bands", fails, None)
     assert log.getvalue() == ""
+
+
+def test_steps_in_a_group_run_at_once_and_log_one_line(tmp_path):
+    import io
+    import threading
+    import cpu_report
+
+    # each step waits for the other: run one after the other, they would time out
+    meet = threading.Barrier(2, timeout=5)
+
+    def step(x):
+        meet.wait()
+        return 3 * x
+
+    log = io.StringIO()
+    steps = fit.Steps(log)
+    assert steps.run_all({"vco bands": (step, 1), "pump curve": (step, 2)}) == {"vco bands": 3, "pump curve": 6}
+    lines = log.getvalue().splitlines()
+    assert len(lines) == 1
+    match = cpu_report.STEP.match(lines[0])
+    assert match and match["name"] == "vco bands + pump curve"
+    assert "vco bands + pump curve" in steps.cpu
+
+
+def test_a_failed_step_in_a_group_raises_and_logs_nothing():
+    import io
+
+    log = io.StringIO()
+
+    def fails():
+        raise RuntimeError("ngspice stopped")
+
+    with pytest.raises(RuntimeError, match="ngspice stopped"):
+        fit.Steps(log).run_all({"vsearch": (lambda: 0.65,), "vco bands": (fails,)})
+    assert log.getvalue() == ""
+
+
+def test_an_empty_group_fails():
+    with pytest.raises(ValueError):
+        fit.Steps(None).run_all({})
+
+
+def test_a_group_logs_only_its_own_runs_cpu():
+    import io
+    import cpu_report
+    import spicerun
+
+    def step(seconds):
+        spicerun.count_cpu(seconds)
+        return seconds
+
+    log = io.StringIO()
+    fit.Steps(log).run_all({"pump gain": (step, 2.0), "vsearch": (step, 0.5)})
+    fit.Steps(log).run("vco bands", step, 4.0)
+    first, second = (cpu_report.STEP.match(line) for line in log.getvalue().splitlines())
+    assert float(first["cpu"]) == pytest.approx(2.5) and float(second["cpu"]) == pytest.approx(4.0)

@@ -49,14 +49,12 @@ def _fake_sim(tmp_path, monkeypatch):
     sim.header = tmp_path / "h.spice"
     sim.netlist = tmp_path / "n.spice"
 
-    def fake_run(args, cwd, stdout, stderr, timeout):
+    def fake_run(args, cwd, stdout, stderr):
         stdout.write(fake_run.log)
+        return "proc"
 
-        class Done:
-            returncode = 0
-        return Done()
-
-    monkeypatch.setattr(spicerun.subprocess, "run", fake_run)
+    monkeypatch.setattr(spicerun.subprocess, "Popen", fake_run)
+    monkeypatch.setattr(spicerun, "wait_cpu", lambda proc, timeout=None: (0, 0.0))
     return sim, fake_run
 
 
@@ -196,3 +194,43 @@ def test_own_sim_reads_the_supply_of_its_header(tmp_path, signoff_run, monkeypat
 def test_own_sim_refuses_a_garbled_supply(tmp_path, signoff_run):
     with pytest.raises(ValueError):
         spicerun.own_sim("monitor_gain", "tt", tmp_path / "bad", vdd="1.8V")
+
+
+# CPU OF THE RUNS
+BURN = "import time\nend = time.process_time() + 0.4\nwhile time.process_time() < end: pass\n"
+
+
+def test_wait_cpu_reads_the_childs_own_cpu():
+    import subprocess
+    import sys
+    proc = subprocess.Popen([sys.executable, "-c", BURN + "raise SystemExit(3)"])
+    code, cpu = spicerun.wait_cpu(proc)
+    assert code == 3
+    assert 0.35 < cpu < 2.0
+
+
+def test_wait_cpu_kills_a_run_past_its_time():
+    import subprocess
+    proc = subprocess.Popen(["sleep", "20"])
+    with pytest.raises(subprocess.TimeoutExpired):
+        spicerun.wait_cpu(proc, timeout=0.3)
+    assert proc.returncode == -9
+
+
+def test_runs_count_toward_their_own_step_in_any_thread():
+    from concurrent.futures import ThreadPoolExecutor
+    first, second = object(), object()
+
+    def step(seconds):
+        spicerun.count_cpu(seconds)
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            jobs = [spicerun.submit(pool, spicerun.count_cpu, seconds) for _ in range(2)]
+            [job.result() for job in jobs]
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = [pool.submit(spicerun.in_step, first, step, 1.0), pool.submit(spicerun.in_step, second, step, 0.25)]
+        [job.result() for job in jobs]
+    spicerun.count_cpu(100.0)  # outside any step: counted nowhere
+    assert spicerun.take_tally(first) == pytest.approx(3.0)
+    assert spicerun.take_tally(second) == pytest.approx(0.75)
+    assert spicerun.take_tally(first) == 0.0

@@ -276,3 +276,55 @@ def test_wire_loads_missing(tmp_path):
     path.write_text("cw_outp outp vss 10f $ wire\ncw_ip ip vss 16f\n")
     with pytest.raises(ValueError):
         vco.wire_loads(path)
+
+
+# SWEEP A RUN A CODE
+
+def test_sweep_codes_keeps_the_codes_order_and_names_a_run_a_code(monkeypatch):
+    calls = []
+
+    def fake_sweep(sim, points, name):
+        calls.append((name, points))
+        return [{"code": code, "vctrl": v, "f": 3e9 + code} for code, v in points]
+
+    monkeypatch.setattr(vco, "sweep", fake_sweep)
+    rows = vco.sweep_codes(None, [9, 7, 8], [0.4, 1.4], "p")
+    assert [(row["code"], row["vctrl"]) for row in rows] == [(9, 0.4), (9, 1.4), (7, 0.4), (7, 1.4), (8, 0.4), (8, 1.4)]
+    assert sorted(name for name, _ in calls) == ["p_code7", "p_code8", "p_code9"]
+    assert all(len({code for code, _ in points}) == 1 for _, points in calls)
+
+
+def test_sweep_codes_fails_when_one_run_fails(monkeypatch):
+    def fake_sweep(sim, points, name):
+        if points[0][0] == 8:
+            raise vco.SimulationError("p_code8: exit 1")
+        return [{"code": code, "vctrl": v, "f": 3e9} for code, v in points]
+
+    monkeypatch.setattr(vco, "sweep", fake_sweep)
+    with pytest.raises(vco.SimulationError):
+        vco.sweep_codes(None, [7, 8, 9], [0.4, 1.4], "p")
+
+
+def test_sweep_codes_needs_a_code():
+    with pytest.raises(ValueError):
+        vco.sweep_codes(None, [], [0.4, 1.4], "p")
+
+
+def test_sweep_codes_in_fewer_sessions_keeps_neighbours_together(monkeypatch):
+    calls = []
+
+    def fake_sweep(sim, points, name):
+        calls.append((name, sorted({code for code, _ in points})))
+        return [{"code": code, "vctrl": v, "f": 3e9 + code} for code, v in points]
+
+    monkeypatch.setattr(vco, "sweep", fake_sweep)
+    rows = vco.sweep_codes(None, range(16), [0.4, 0.9, 1.4], "s", 4)
+    assert [row["code"] for row in rows] == [code for code in range(16) for _ in range(3)]
+    assert sorted(calls) == [("s_codes0to3", [0, 1, 2, 3]), ("s_codes12to15", [12, 13, 14, 15]),
+                             ("s_codes4to7", [4, 5, 6, 7]), ("s_codes8to11", [8, 9, 10, 11])]
+
+
+@pytest.mark.parametrize("jobs", [0, 4])
+def test_sweep_codes_refuses_more_sessions_than_codes_or_none(jobs):
+    with pytest.raises(ValueError):
+        vco.sweep_codes(None, [7, 8, 9], [0.4, 1.4], "p", jobs)

@@ -85,7 +85,7 @@ the run folder.
 
 | figure | run | function |
 |---|---|---|
-| band, lock vctrl, Kvco | VCO with bias and divider load, band ends and three bands by 5 vctrl points | `vco_bands` (the runs of `vco.preset`) |
+| band, lock vctrl, Kvco | VCO with bias and divider load, band ends and three bands by 5 vctrl points | `vco_bands` (`vco.sweep` on the band ends, then on the three bands) |
 | band step at vsearch | the same curves, largest step between neighbours | `band_step` |
 | vsearch | `bias` operating point | `search_voltage` |
 | Icp | one `bias` feeding one `cp4` behind four PFDs with their loads, out held at the lock vctrl; charge a cycle against a common skew of the slave taps | `pump_gain.measure_gain` |

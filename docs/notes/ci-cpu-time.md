@@ -368,5 +368,61 @@ What followed, each with its figures in that note:
 - `.ci/run` runs the two sign-off configurations side by side;
 - time-outs: model 45 minutes, pump 90, the chargepump's cp bench 30.
 
-The whole CI run of commit 19b7299 was started at 14:22 UTC on 24 December 2026 and had not
-ended when this was written.
+The clean-clone run of commit 19b7299 passed `make test` (the monitor's closed-loop tests in
+16:01) and printed the chargepump's verdict, but was stopped with the session before ribspur's
+spec checks ended. The project's CI of the next commit, bb26d83 (docs and one constant's source
+only), again ran past its 7200 s: it printed `make test` (16:05) and the chargepump's verdict,
+and no ribspur verdict.
+
+## The loop bench's path, and sign-off's order
+
+Sign-off starts the bench runs in its rows' order, eight at a time. In the clean-clone run of
+19b7299 it started the three vco runs and the five pump samples at once (14:39), each pump
+sample three ngspice runs; div's thirty samples can then only use the places the vco runs free,
+and the loop bench, the longest, starts after them. On this machine that day a div sample took
+74 s of CPU alone (`signoff sim signoff/ribspur.toml div --corner tt`: 83.6 to 96.6 s each,
+ten samples, eight at once; 40.9 s on seed 103 when the divider note above was written).
+
+`signoff sim signoff/ribspur.toml loop --corner tt` on the sources of bb26d83 (schematic, two
+other benches running), from its log:
+
+| step | wall |
+|---|---|
+| vco bands, lpf fit, pump current, pump curve, pump gain, vsearch, filter loads, dll lock point, one after another | 11.3 min (vco bands 168.7 s, pump gain 366.1 s, dll lock point 84.5 s, pump curve 39.9 s) |
+| tank pre-run (12 ns, whole deck) | 2.5 min (150 s of analysis) |
+| placing pre-run (40 ns, whole deck) | 5.8 min |
+| ten cycles (156 ns, first compare at 60.9 ns), the settling run (700 ns) beside them | 27.7 min (settling run 21.8) |
+| the bench, start to end | 47.4 min |
+
+None of the first three needed to wait as it did. The whole deck's runs need only the VCO's fit
+and the DLL's lock point; the pump's gain, current and loads feed the settling run alone. So:
+
+- `fit.Steps.run_all` runs independent steps at once and logs one line for the group.
+  `fit.free_blocks` runs the steps that need no lock point (the VCO fit, lpf fit, pump curve,
+  vsearch, and the DLL's lock point for the loop bench), and `fit.lock_point_blocks` those at the
+  lock point (pump current, pump gain, filter loads).
+- The loop bench starts the tank and placing pre-runs, then the ten cycles, as soon as the first
+  group is in; the second group runs beside them, and the settling run starts when both are in.
+- The model bench runs its DLL lock run and line gain beside all the other blocks, and the
+  forced filter's two starts at once.
+- `vco.sweep_codes` runs the vco bench's sixteen bands in four sessions at once, four
+  neighbouring bands each (220 s of wall at tt in place of 741, hand runs with the sign-off's
+  header and `.spiceinit`, 24 December 2026). Its printed figures at tt were the same to the
+  last digit, but three points of `band_curves.csv` were not: the first point of each session
+  after the first (bands 4, 8 and 12 at 0.4 V) read 0.8 to 1.0 MHz higher (3.107782 against
+  3.106941 GHz for band 4) and its swing 3 mV lower. A point's run starts from its own
+  operating point, yet its frequency moves by up to 0.03 % with the point run before it in the
+  session, the measure's own spread. The loop, model and pump benches' VCO fit ran its three
+  bands a session each in a first try, which moved the fit's Kvco at tt from 71.85 to 71.42
+  MHz/V (the first point of a band enters its slope), and so would have moved every figure fed
+  by it; the fit keeps its one session.
+- The pump samples run at nice 10 (`signoff/ribspur.toml`), so that div and then the loop
+  bench take the cores first; their time-out is 110 minutes.
+
+The decks are the same, so every figure should be too. Since steps now run at once, and beside
+other runs, a step's CPU is no longer the process's children's time over the step:
+`spicerun.Sim.run` reaps each ngspice run with `os.wait4` and adds its own CPU to the tally of
+the step whose context started it (`spicerun.in_step`, `spicerun.submit` for the workers that
+a step starts). The vco bench logs its sessions' CPU in the same form, so `make cpu-report` no
+longer counts it by wall time.
+
