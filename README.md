@@ -174,7 +174,10 @@ monitor's offset under mismatch (70.6 ps sigma at ss, `monitor_draws_ss` in
 `signoff/pending`). The monitor's readings also bend away from the line through code 16 and
 17, so 8 of the 15 codes were not confirmed by a sign change in that run. Sign-off's samples now
 confirm pair 2's code alone, to keep CI within its time (`trim_checked_pairs`, and
-`pump_trim_confirmed` in `signoff/pending`); `make pump` confirms all three. With no mismatch and equal codes the bench reads -85.29 dBc, and -85.26
+`pump_trim_confirmed` in `signoff/pending`); `make pump` confirms all three. The clean-clone
+CI run of commit 5a183a3, with pair 2 alone confirmed, printed the same spurs before and after
+trim and the same codes on all five samples as the table, and confirmed pair 2's code on
+samples 2 and 5. With no mismatch and equal codes the bench reads -85.29 dBc, and -85.26
 with a tenth of the tolerances and half the step (its floor).
 
 ### Power by block at tt
@@ -244,6 +247,15 @@ missed. Since that run the monitor's fault is judged by its gain bench at tt (2.
 wall), the pump bench adds five samples at ss, each 21.4 CPU-minutes on own seed 401 on a
 near-idle machine (`docs/notes/pump-bench.md`), and `make test` runs the monitor in the closed
 loop at tt, ss and ff, 38.7 to 42.3 CPU-minutes a corner, in place of the monitor deck at tt.
+
+The latest clean-clone CI run, of commit 5a183a3 (24 December 2026, same set-up), exited 0 with
+both configurations `SIGNOFF OPEN` on the pending rows alone, but took 120.8 minutes of wall
+and 822 user CPU-minutes on a machine that ran the benches about half as fast as in the run
+above: `make test` 26.2 minutes, ribspur's spec checks 81.4 (the five pump samples, 57.5 to
+58.5 CPU-minutes each, ending last) and its faults 13.1. The loop bench now starts its
+whole-deck runs as soon as the VCO fit and the DLL's lock point are in (36 minutes a corner in
+that run, against 47.4 for the same figures before); stages, causes and what is left to try
+are in `docs/notes/ci-cpu-time.md`.
 
 Rows that are not met yet, and parts not built yet, are listed in `signoff/pending`.
 

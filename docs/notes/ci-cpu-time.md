@@ -426,3 +426,59 @@ the step whose context started it (`spicerun.in_step`, `spicerun.submit` for the
 a step starts). The vco bench logs its sessions' CPU in the same form, so `make cpu-report` no
 longer counts it by wall time.
 
+### Clean-clone run of commit 5a183a3
+
+`.ci/run` in a clean clone of commit 5a183a3 (`env -i`, empty HOME, CI=true, 8 cores, nothing
+else simulating), 18:09 to 20:10 UTC on 24 December 2026: exit 0, both
+configurations `SIGNOFF OPEN` with only the rows of `signoff/pending` open (ribspur's spec 24 of
+28 items; chargepump's pump_mismatch), and the lock check N/A there because the clone had no
+`../shared` beside it (`signoff lock` in the project reads `LOCK PASS`). It took **120.8 minutes
+of wall**, 822 user CPU-minutes (`/usr/bin/time -v`), so it would have run past the project
+CI's 7200 s by about a minute.
+
+| stage | from, to (UTC) | wall |
+|---|---|---|
+| set-up, extraction and `make test` (930 tests in 1:55; the monitor's closed-loop tests 24:55) | 18:09, 18:35 | 26.2 min |
+| vco, three corners, four sessions each | 18:36, 18:40 | 4.6 min |
+| div, thirty samples through the places the vco runs freed | 18:40, 18:53 | 13 min |
+| model, three corners | 18:52, 19:05 | 12.2 min |
+| loop, three corners (tt 36.0, ss 34.3, ff 36.3) | 19:04, 19:42 | 38 min |
+| pump, five samples at nice 10: presets about 7, round one 60.2 to 60.5, round two 12.0 to 12.6 minutes | 18:36, 19:57 | 80.5 min |
+| faults: lpf (model at three corners) 12.9, logic 2.2, monitor on a clean copy then patched 6 + 6 | 19:57, 20:10 | 13.1 min |
+
+Every figure of the loop bench at tt is the one that `signoff sim` printed on the sources of
+bb26d83 (above), and so is every figure of the model bench at tt; only the minutes differ. The
+loop bench took 36.0 minutes in place of 47.4 (the settling run 16.8 and the ten cycles 21.4
+minutes, beside the pump samples).
+
+What the run shows:
+
+- **The pump samples set the end of the spec checks**, 14 minutes after the loop bench: at nice
+  10 their first round got little of the machine while div, model and loop ran (60 minutes for
+  three runs at once), and their second round ran alone on five cores after 19:44.
+- **A sample's CPU nearly doubles in a crowded machine.** Each sample printed 57.5 to 58.5
+  CPU-minutes (`cpu_minutes`, the bench's own count of its ngspice runs), where own seed 401
+  took 30.59 on a near-idle machine the same morning with the same sources. For most of the
+  run 20 to 25 ngspice runs shared the eight cores (load average 18 to 21).
+- **The model bench gates the loop bench's start**: sign-off started the loop bench only as the
+  model runs ended, 29 minutes after the spec checks began.
+- `make test` took 26.2 minutes where it took about 18 in the run of 19b7299, with the same
+  monitor decks: the machine's speed moved by that much between runs.
+
+`make cpu-report` on this run reads pump 978.6 CPU-minutes, which is wrong: the pump runs
+record `rusage all` without a CPU line, so the report takes ngspice's elapsed time, and a run at
+nice 10 among twenty others spends most of its elapsed time waiting. The same holds, less, for
+every run timed by its elapsed line. The other rows (minutes): div 35.6, loop 180.1, model 49.1,
+vco 27.7, logic 1.6, lpf fault 26.5, monitor fault 6.2 and its clean copy 6.8, logic fault 2.1.
+`Sim.run` now reads each run's own CPU when it reaps it, which the report could take in place
+of the elapsed line; that is not done yet (`signoff/pending`, cpu_report_elapsed).
+
+Not tried yet, and where the next minutes are:
+
+- fewer ngspice runs at once, to win back the crowded machine's CPU: the pump samples' three
+  round-one runs one after another (`--jobs 1`) would hold 5 runs in place of 15;
+- the pump samples at normal priority, or a lower nice, so that they do not end last;
+- the model bench's path: its VCO fit (one session of 17 points, about 4 minutes) comes before
+  its pump gain run (about 6), and neither can start the other's work early without moving
+  the fit's figures (see the split sessions above).
+

@@ -154,3 +154,9 @@ there):
   confirmed, would cost about 11 CPU-minutes a sample; we leave that to the monitor's repair,
   which should straighten the reading.
 - The three runs of round one read the same PFD skews within 0.02 to 0.06 ps.
+
+The clean-clone CI run of commit 5a183a3 (KLU, pair 2 alone confirmed, samples at nice 10,
+schematic) printed the same spur before and after trim and the same codes on all five samples
+as this table. Pair 2's code was confirmed on samples 2 and 5 (`trim_confirmed_pairs` 1 of
+`trim_checked_pairs` 1) and not on samples 1, 3 and 4. Each sample took 57.5 to 58.5
+CPU-minutes there, among 20 to 25 other ngspice runs on eight cores (`docs/notes/ci-cpu-time.md`).
