@@ -456,10 +456,11 @@ What the run shows:
 - **The pump samples set the end of the spec checks**, 14 minutes after the loop bench: at nice
   10 their first round got little of the machine while div, model and loop ran (60 minutes for
   three runs at once), and their second round ran alone on five cores after 19:44.
-- **A sample's CPU nearly doubles in a crowded machine.** Each sample printed 57.5 to 58.5
+- **A sample's CPU nearly doubles in a full machine.** Each sample printed 57.5 to 58.5
   CPU-minutes (`cpu_minutes`, the bench's own count of its ngspice runs), where own seed 401
   took 30.59 on a near-idle machine the same morning with the same sources. For most of the
-  run 20 to 25 ngspice runs shared the eight cores (load average 18 to 21).
+  run 20 to 25 ngspice runs shared the eight cores (load average 18 to 21); the measurement
+  below puts most of the cost on the eight cores being busy, not on the runs past eight.
 - **The model bench gates the loop bench's start**: sign-off started the loop bench only as the
   model runs ended, 29 minutes after the spec checks began.
 - `make test` took 26.2 minutes where it took about 18 in the run of 19b7299, with the same
@@ -475,8 +476,13 @@ of the elapsed line; that is not done yet (`signoff/pending`, cpu_report_elapsed
 
 Not tried yet, and where the next minutes are:
 
-- fewer ngspice runs at once, to win back the crowded machine's CPU: the pump samples' three
-  round-one runs one after another (`--jobs 1`) would hold 5 runs in place of 15;
+- fewer ngspice runs at once would win back little. The first 120 ns of sample 1's round-one
+  deck for pair 2 (the run's own header and cells, the sign-off's `.spiceinit`, `/usr/bin/time`,
+  20:33 to 20:44 UTC, nothing else running) took 100.6 s of user CPU alone, 148 to 166 s
+  (mean 157) as eight copies at once, and a mean of 166 s as sixteen at once. A full machine
+  costs each run about half again; crowding it past its eight cores costs another 5 %. So
+  the samples' doubled CPU comes mostly from sharing the machine at all, and the lever is the
+  work itself;
 - the pump samples at normal priority, or a lower nice, so that they do not end last;
 - the model bench's path: its VCO fit (one session of 17 points, about 4 minutes) comes before
   its pump gain run (about 6), and neither can start the other's work early without moving
