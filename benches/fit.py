@@ -243,26 +243,23 @@ def scaled_curve(curve, v_lock, icp):
     return tuple(v.tolist()), tuple((up * factor).tolist()), tuple((dn * factor).tolist())
 
 
-def model_blocks(sim, steps, also=None):
+def model_blocks(sim, steps):
     """Band, vctrl, Kvco, pump gain and filter values, the search voltage and the band step there.
 
     The model's Icp is the pump's charge a cycle per second of skew (pump_gain), and the DC
     curve is scaled to it at the lock point; the DC current of the four branches is kept beside it.
-    The steps run in two groups, each at once: those that need no lock point, with the steps
-    in `also` ({name: (function, *args)}, results under "also"), then those at the VCO's lock point.
+    The steps run in two groups, each at once: those that need no lock point, then those at the
+    VCO's lock point.
     """
-    return lock_point_blocks(sim, steps, free_blocks(sim, steps, also))
+    return lock_point_blocks(sim, steps, free_blocks(sim, steps))
 
 
 def free_blocks(sim, steps, also=None):
-    """The first group of model_blocks, whose steps need no lock point, with those in `also`.
-
-    Results by step name, and "also" naming the extra steps."""
-    also = dict(also or {})
-    first = steps.run_all({"vco bands": (vco_bands, sim), "lpf fit": (filter_values, sim),
-                           "pump curve": (cp.pump_sweep, sim, PUMP_CURVE_STEP, PUMP_CURVE_MARGIN),
-                           "vsearch": (search_voltage, sim), **also})
-    return {**first, "also": tuple(also)}
+    """The first group of model_blocks, whose steps need no lock point, with the steps in `also`
+    ({name: (function, *args)}) beside them; every result by its step's name."""
+    return steps.run_all({"vco bands": (vco_bands, sim), "lpf fit": (filter_values, sim),
+                          "pump curve": (cp.pump_sweep, sim, PUMP_CURVE_STEP, PUMP_CURVE_MARGIN),
+                          "vsearch": (search_voltage, sim), **(also or {})})
 
 
 def lock_point_blocks(sim, steps, first):
@@ -286,8 +283,7 @@ def lock_point_blocks(sim, steps, first):
     return {"band": band, "vctrl": vctrl, "kvco": kvco, "icp": pump["gain"], "icp_dc": icp_dc,
             "pump_offset": pump["offset"], **lpf, "c_pump": c_pump, "c_vco": c_vco,
             "pump_curve": scaled_curve(sweep, vctrl, pump["gain"]),
-            "vsearch": vsearch, "band_step": band_step(codes, curves, vsearch), "vco_bands": (codes, curves),
-            **({"also": {name: first[name] for name in first["also"]}} if first["also"] else {})}
+            "vsearch": vsearch, "band_step": band_step(codes, curves, vsearch), "vco_bands": (codes, curves)}
 
 
 def whole_deck_presets(first):
@@ -304,7 +300,7 @@ def block_presets(sim, steps, first):
     Also the search voltage and the largest band step there, from the same VCO runs.
     """
     presets = lock_point_blocks(sim, steps, first)
-    presets["vdl"] = presets.pop("also")[DLL_LOCK_POINT]
+    presets["vdl"] = first[DLL_LOCK_POINT]
     return presets
 
 

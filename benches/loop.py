@@ -341,7 +341,7 @@ def place_reference(sim, presets, tank_cm, log):
     ref_edge = ref_delay + rtl_release.compare_edge() * PERIOD
     print(f"locked pre-run: VCO {f_vco / 1e9:.5f} GHz at vctrl {presets['vctrl']:.4f} V, preset vctrl "
           f"{vctrl:.4f} V, first compare planned at {ref_edge * 1e9:.3f} ns", file=log, flush=True)
-    return vctrl, ref_delay, ref_edge, tank_cm
+    return vctrl, ref_delay, ref_edge
 
 
 def locked_run(sim, presets, tank_cm, vctrl, ref_delay, ref_edge, log):
@@ -570,8 +570,8 @@ def main():
     rtl_release.compile_release(sim.dir)
     with ThreadPoolExecutor(max_workers=3) as pool:
         blocks_job = spicerun.submit(pool, fit.block_presets, sim, steps, first)
-        placed = place_reference(sim, whole, tank_mode(sim, whole, log), log)
-        vctrl, ref_delay, ref_edge, tank_cm = placed
+        tank_cm = tank_mode(sim, whole, log)
+        vctrl, ref_delay, ref_edge = place_reference(sim, whole, tank_cm, log)
         locked_job = None if args.skip_locked else pool.submit(
             locked_run, sim, whole, tank_cm, vctrl, ref_delay, ref_edge, log)
         presets = blocks_job.result()

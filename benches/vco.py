@@ -174,17 +174,16 @@ def sweep(sim, points, name="vco_sweep"):
     return rows
 
 
-def sweep_codes(sim, codes, vctrls, name, jobs=None):
-    """Each band code's points at every vctrl, in `jobs` ngspice sessions at once (one a code
-    unless given), each on a run of neighbouring codes; rows as sweep gives them, in the codes'
-    order.
+def sweep_codes(sim, codes, vctrls, name, jobs):
+    """Each band code's points at every vctrl, in `jobs` ngspice sessions at once, each on a run
+    of neighbouring codes; rows as sweep gives them, in the codes' order.
 
     Every session parses the same cells under the same header, so a mismatch sample draws one
     die in all of them, as in one session."""
     codes = list(codes)
     if not codes:
         raise ValueError("sweep_codes: no band code")
-    jobs = len(codes) if jobs is None else int(jobs)
+    jobs = int(jobs)
     if not 1 <= jobs <= len(codes):
         raise ValueError(f"sweep_codes: {jobs} sessions for {len(codes)} codes")
     groups = [list(group) for group in np.array_split(codes, jobs)]
@@ -358,9 +357,9 @@ def main():
     start = time.time()
     if args.points < 2:
         sys.exit("vco bench: --points must be at least 2, the ends of each band")
-    points = [(code, v) for code in range(BANDS) for v in vctrl_points(sim.vdd, args.points)]
+    vctrls = vctrl_points(sim.vdd, args.points)
     try:
-        rows = sweep_codes(sim, range(BANDS), vctrl_points(sim.vdd, args.points), "vco_sweep", SESSIONS)
+        rows = sweep_codes(sim, range(BANDS), vctrls, "vco_sweep", SESSIONS)
         write_csv(rows, sim.path("band_curves.csv"))
         values = figures(rows)
         values.update(oxide_figures(rows))
@@ -369,7 +368,7 @@ def main():
         sys.exit(1)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(sim.path("vco_bench.log"), "w") as log:
-        log.write(f"corner {sim.corner}, {len(points)} points in {SESSIONS} ngspice sessions at once\n")
+        log.write(f"corner {sim.corner}, {BANDS * len(vctrls)} points in {SESSIONS} ngspice sessions at once\n")
         # in the form of fit.Steps' lines, which benches/cpu_report.py reads
         log.write(f"vco sweep: {usage.ru_utime + usage.ru_stime:.1f} s ngspice CPU, {time.time() - start:.1f} s wall\n")
         for row in rows:

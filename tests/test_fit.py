@@ -156,12 +156,9 @@ def test_dll_short_run_fails(monkeypatch):
 
 
 # WHOLE FIT
-def fake_blocks(sim, steps=None, also=None):
-    blocks = {"band": 7, "vctrl": 0.9, "kvco": 70e6, "icp": 1e-3, "icp_dc": 1.06e-3, "pump_offset": -3e-15, **PARTS,
-              "c_pump": 0.56e-12, "c_vco": 0.59e-12, "vsearch": 0.65, "band_step": 26e6}
-    if also is not None:
-        blocks["also"] = {name: function(*args) for name, (function, *args) in also.items()}
-    return blocks
+def fake_blocks(sim, steps=None):
+    return {"band": 7, "vctrl": 0.9, "kvco": 70e6, "icp": 1e-3, "icp_dc": 1.06e-3, "pump_offset": -3e-15, **PARTS,
+            "c_pump": 0.56e-12, "c_vco": 0.59e-12, "vsearch": 0.65, "band_step": 26e6}
 
 
 def fake_force(sim, c_vco, wait):
@@ -294,8 +291,10 @@ def test_model_blocks_take_the_gain_and_keep_the_dc_current(monkeypatch, tmp_pat
     monkeypatch.setattr(fit, "search_voltage", lambda sim: 0.65)
     monkeypatch.setattr(fit, "filter_loads", lambda sim, band, v: (0.5e-12, 0.6e-12))
     with open(tmp_path / "fit.log", "w") as log:
-        blocks = fit.model_blocks(FakeSim(tmp_path), fit.Steps(log), {"dll lock point": (lambda: 0.94,)})
-    assert blocks["also"] == {"dll lock point": 0.94}
+        steps = fit.Steps(log)
+        first = fit.free_blocks(FakeSim(tmp_path), steps, {"dll lock point": (lambda: 0.94,)})
+        blocks = fit.block_presets(FakeSim(tmp_path), steps, first)
+    assert first["dll lock point"] == 0.94 and blocks["vdl"] == 0.94
     assert blocks["icp"] == pytest.approx(0.95e-3) and blocks["icp_dc"] == pytest.approx(1e-3)
     assert blocks["pump_offset"] == pytest.approx(-2e-15)
     params = fit.loop_params(blocks, 9.84e-9)

@@ -288,7 +288,7 @@ def test_sweep_codes_keeps_the_codes_order_and_names_a_run_a_code(monkeypatch):
         return [{"code": code, "vctrl": v, "f": 3e9 + code} for code, v in points]
 
     monkeypatch.setattr(vco, "sweep", fake_sweep)
-    rows = vco.sweep_codes(None, [9, 7, 8], [0.4, 1.4], "p")
+    rows = vco.sweep_codes(None, [9, 7, 8], [0.4, 1.4], "p", 3)
     assert [(row["code"], row["vctrl"]) for row in rows] == [(9, 0.4), (9, 1.4), (7, 0.4), (7, 1.4), (8, 0.4), (8, 1.4)]
     assert sorted(name for name, _ in calls) == ["p_code7", "p_code8", "p_code9"]
     assert all(len({code for code, _ in points}) == 1 for _, points in calls)
@@ -302,12 +302,12 @@ def test_sweep_codes_fails_when_one_run_fails(monkeypatch):
 
     monkeypatch.setattr(vco, "sweep", fake_sweep)
     with pytest.raises(vco.SimulationError):
-        vco.sweep_codes(None, [7, 8, 9], [0.4, 1.4], "p")
+        vco.sweep_codes(None, [7, 8, 9], [0.4, 1.4], "p", 3)
 
 
 def test_sweep_codes_needs_a_code():
     with pytest.raises(ValueError):
-        vco.sweep_codes(None, [], [0.4, 1.4], "p")
+        vco.sweep_codes(None, [], [0.4, 1.4], "p", 1)
 
 
 def test_sweep_codes_in_fewer_sessions_keeps_neighbours_together(monkeypatch):
