@@ -11,7 +11,7 @@ sys.path.insert(0, str(HERE))
 
 import corners  # noqa: E402
 import cp  # noqa: E402
-from spicerun import ROOT, control, figure, instance_line, own_sim, subckt_ports  # noqa: E402
+from spicerun import ROOT, control, figure, instance_line, own_sim, subckt_ports, with_extracted  # noqa: E402
 
 PERIOD = 10e-9
 PHASES = 4
@@ -19,6 +19,7 @@ FIRST_EDGE = 1e-9              # r1's first rising edge (s)
 EDGE = 40e-12                  # tap and clock edges (s)
 WIDTH = 4.96e-9                # high time between the edges (s)
 SOURCE_OHMS = 200
+EXTRACTED = ROOT / "build" / "extracted" / "cp4.spice"
 # ref rises one phase buffer ahead of r4, as the master line's input does at lock
 CLOCK_LEAD = 0.2e-9
 # tapctl's flops change the controls about 0.3 ns after r3, inside PFD 3's reset pulse
@@ -85,13 +86,16 @@ def monitor_line(netlist, nodes):
 
 
 def gain_deck(sim, skews, reset_cycles, between_cycles=2, probes=(), control_delay=CONTROL_DELAY,
-              max_step=MAX_STEP):
+              max_step=MAX_STEP, lead=0.0):
     """Four PFDs with their pump and the monitor, pair (2, 1), one segment a skew of f2 (s), one chop each way.
 
-    The controls change `control_delay` (s) after r3's edges, as tapctl's flops move them.
+    The controls change `control_delay` (s) after r3's edges, as tapctl's flops move them. Every
+    fb tap comes `lead` (s) after its ref tap, as a static phase error of the loop would place it.
     """
     if not skews or not all(np.isfinite(skews)):
         raise ValueError(f"skews: need finite values, got {skews}")
+    if not np.isfinite(lead) or abs(lead) >= PERIOD / PHASES / 2:
+        raise ValueError(f"lead {lead!r} s is not within an eighth of the period")
     if not 0 <= control_delay < PERIOD / PHASES:
         raise ValueError(f"control delay {control_delay!r} s is not within a quarter period")
     times = [tuple(t + control_delay for t in events) for events in schedule(len(skews), reset_cycles, between_cycles)]
@@ -108,7 +112,7 @@ def gain_deck(sim, skews, reset_cycles, between_cycles=2, probes=(), control_del
     for k in range(1, PHASES + 1):
         first = FIRST_EDGE + (k - 1) * PERIOD / PHASES
         lines.append(tap_source(f"r{k}", first, [0.0] * cycles))
-        lines.append(tap_source(f"f{k}", first, per_cycle if k == PAIR else [0.0] * cycles))
+        lines.append(tap_source(f"f{k}", first + lead, per_cycle if k == PAIR else [0.0] * cycles))
     ref = FIRST_EDGE + 3 * PERIOD / PHASES - CLOCK_LEAD
     lines.append(f"vref refs 0 pulse(0 {high} {ref:.6g} {EDGE:.6g} {EDGE:.6g} {WIDTH:.6g} {PERIOD:.6g})")
     lines.append(f"rref refs ref {SOURCE_OHMS}")
@@ -222,8 +226,9 @@ def size_error(skew, diff, gain):
 
 
 # RUNS
-def prepare(corner, vdd, folder, monitor=None):
-    """A Sim whose run folder, header (the corner at `vdd`) and cells are its own; `monitor` replaces the cell."""
+def prepare(corner, vdd, folder, monitor=None, extracted=None):
+    """A Sim whose run folder, header (the corner at `vdd`) and cells are its own; `monitor` replaces the cell,
+    and `extracted`, a netlist extracted from cp4's layout, replaces cp4."""
     sim = own_sim("monitor_gain", corner, folder, vdd=vdd)
     text = Path(sim.netlist).read_text()
     if monitor:
@@ -232,14 +237,18 @@ def prepare(corner, vdd, folder, monitor=None):
                       count=1, flags=re.MULTILINE | re.DOTALL)
         if own.strip() not in text:
             raise RuntimeError(f"{monitor}: the cells have no monitor to replace")
+    if extracted:
+        if not Path(extracted).is_file():
+            raise FileNotFoundError(f"{extracted}: no extracted cp4 (make extract)")
+        text = with_extracted(text, "cp4", Path(extracted).read_text())
     sim.netlist = sim.dir / "cells.spice"
     sim.netlist.write_text(text)
     return sim
 
 
-def run_segments(sim, skews, reset_cycles, probes=(), control_delay=CONTROL_DELAY):
+def run_segments(sim, skews, reset_cycles, probes=(), control_delay=CONTROL_DELAY, lead=0.0):
     """One transient with a segment a skew, so that every skew sees the same settled bias."""
-    deck = gain_deck(sim, skews, reset_cycles, probes=probes, control_delay=control_delay)
+    deck = gain_deck(sim, skews, reset_cycles, probes=probes, control_delay=control_delay, lead=lead)
     log = sim.run("monitor_gain", "monitor gain, f2 moved segment by segment", deck)
     return dict(zip(skews, parse_results(log, len(skews))))
 
@@ -256,17 +265,24 @@ def main(argv=None):
     parser.add_argument("--control-delay", type=float, default=CONTROL_DELAY * 1e12,
                         help="controls behind r3's edges (ps)")
     parser.add_argument("--skews", default=",".join(f"{s * 1e12:g}" for s in SKEWS), help="skews of f2 (ps)")
+    parser.add_argument("--lead", type=float, default=0.0, help="every fb tap this late on its ref tap (ps)")
+    parser.add_argument("--extracted", nargs="?", const=str(EXTRACTED),
+                        help=f"cp4 from its extracted netlist (default {EXTRACTED.relative_to(ROOT)})")
     args = parser.parse_args(argv)
 
     skews = [float(s) * 1e-12 for s in args.skews.split(",")]
-    sim = prepare(args.corner, args.vdd, ROOT / args.out, args.monitor)
-    results = run_segments(sim, skews, args.reset_cycles, control_delay=args.control_delay * 1e-12)
+    sim = prepare(args.corner, args.vdd, ROOT / args.out, args.monitor, args.extracted)
+    results = run_segments(sim, skews, args.reset_cycles, control_delay=args.control_delay * 1e-12,
+                           lead=args.lead * 1e-12)
     for skew, result in results.items():
         tag = f"{skew * 1e12:+g}ps".replace("+", "p").replace("-", "m")
         for name in ("diff_mv", "settled_mv", "half_a_mv", "half_b_mv", "sign"):
             figure(f"{name}_{tag}", result[name])
         if args.gain and skew != 0:
             figure(f"size_error_pct_{tag}", 100 * size_error(skew * 1e12, result["diff_mv"], args.gain))
+    if min(sum(s < 0 for s in skews), sum(s > 0 for s in skews)) < 2:
+        print("gain and offset not fitted: they need two skews either side of zero")
+        return
     gain, offset = fit_gain([s * 1e12 for s in results], [r["diff_mv"] for r in results.values()])
     settled_gain, settled_offset = fit_gain([s * 1e12 for s in results], [r["settled_mv"] for r in results.values()])
     figure("gain_mv_per_ps", gain)

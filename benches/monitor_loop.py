@@ -15,7 +15,7 @@ sys.path.insert(0, str(HERE.parent))
 import monitor  # noqa: E402
 import pump  # noqa: E402
 from monitor import ANCHOR_CODE, PAIR, PERIOD, SKEW  # noqa: E402
-from spicerun import SimulationError, figure, own_sim, read_wrdata  # noqa: E402
+from spicerun import SimulationError, figure, own_sim, read_wrdata, with_extracted  # noqa: E402
 
 ROOT = HERE.parent
 EXTRACTED = ROOT / "build" / "extracted" / "cp4.spice"
@@ -27,17 +27,6 @@ WARMUP = 16
 
 
 # NETLIST
-def with_extracted(cells, cell, extracted):
-    """The cells' text with subcircuit `cell` taken from the text `extracted`; each must hold it once."""
-    block = re.compile(rf"^\.subckt {re.escape(cell)}\s.*?^\.ends\b[^\n]*$", re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    ours, theirs = block.findall(cells), block.findall(extracted)
-    if len(ours) != 1 or len(theirs) != 1:
-        raise ValueError(f"{cell}: {len(ours)} subcircuits in the cells and {len(theirs)} in the extraction, need one each")
-    if ours[0].split("\n")[0].split() != theirs[0].split("\n")[0].split():
-        raise ValueError(f"{cell}: the extraction's ports differ from the schematic's")
-    return block.sub(lambda _: theirs[0], cells)
-
-
 def loop_sim(corner, folder, extracted=EXTRACTED):
     """A run folder of its own at `corner` whose cells hold cp4 as extracted from its layout."""
     extracted = Path(extracted)

@@ -235,6 +235,17 @@ def figure(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
 
 
+def with_extracted(cells, cell, extracted):
+    """The cells' text with subcircuit `cell` taken from the text `extracted`; each must hold it once."""
+    block = re.compile(rf"^\.subckt {re.escape(cell)}\s.*?^\.ends\b[^\n]*$", re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    ours, theirs = block.findall(cells), block.findall(extracted)
+    if len(ours) != 1 or len(theirs) != 1:
+        raise ValueError(f"{cell}: {len(ours)} subcircuits in the cells and {len(theirs)} in the extraction, need one each")
+    if ours[0].split("\n")[0].split() != theirs[0].split("\n")[0].split():
+        raise ValueError(f"{cell}: the extraction's ports differ from the schematic's")
+    return block.sub(lambda _: theirs[0], cells)
+
+
 def instance_line(label, path, cell, nets):
     """An instance of `cell` with each port on the net that `nets` names for it, in the .subckt's order.
 

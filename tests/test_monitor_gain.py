@@ -180,3 +180,49 @@ def test_deck_of_the_earlier_monitor_reads_vmb_inside(tmp_path):
 def test_deck_without_a_monitor_fails(tmp_path):
     with pytest.raises(ValueError):
         monitor_gain.gain_deck(FakeSim(tmp_path, CELLS.replace(".subckt monitor", ".subckt monitor_old")), [0.0], 1)
+
+
+# A LEAD COMMON TO EVERY PFD
+@pytest.mark.parametrize("lead", [10e-12, -4e-12])
+def test_deck_lead_moves_every_fb_tap_and_keeps_the_skew(tmp_path, lead):
+    deck = monitor_gain.gain_deck(FakeSim(tmp_path), [5e-12, -20e-12], 1, lead=lead)
+    plain = monitor_gain.gain_deck(FakeSim(tmp_path), [5e-12, -20e-12], 1)
+    for k in (1, 3, 4):
+        assert rises(deck, f"f{k}") - rises(deck, f"r{k}") == pytest.approx(lead, abs=1e-15)
+    assert rises(deck, "f2") - rises(plain, "f2") == pytest.approx(lead, abs=1e-15)
+    for k in range(1, 5):
+        assert rises(deck, f"r{k}") == pytest.approx(rises(plain, f"r{k}"), abs=1e-15)
+
+
+@pytest.mark.parametrize("lead", [np.nan, 1.25e-9, -2e-9])
+def test_deck_refuses_a_lead_off_the_eighth(tmp_path, lead):
+    with pytest.raises(ValueError):
+        monitor_gain.gain_deck(FakeSim(tmp_path), [5e-12], 1, lead=lead)
+
+
+# cp4 FROM ITS LAYOUT
+def cp4_header():
+    cells = (monitor_gain.ROOT / "spice" / "cp4.spice").read_text()
+    return re.search(r"^\.subckt cp4 .*$", cells, re.M).group(0)
+
+
+def test_prepare_takes_cp4_from_the_extraction(tmp_path):
+    extracted = tmp_path / "cp4.spice"
+    extracted.write_text(f"* cp4, extracted by Magic\n{cp4_header()}\nCw0 out vss 1.5e-15\n.ends\n")
+    sim = monitor_gain.prepare("tt", None, tmp_path / "run", extracted=extracted)
+    text = sim.netlist.read_text()
+    assert "Cw0 out vss 1.5e-15" in text and text.count(".subckt cp4 ") == 1
+    plain = monitor_gain.prepare("tt", None, tmp_path / "plain").netlist.read_text()
+    assert "Cw0 out vss" not in plain and plain.count(".subckt cp4 ") == 1
+
+
+def test_prepare_without_the_extraction_fails(tmp_path):
+    with pytest.raises(FileNotFoundError, match="make extract"):
+        monitor_gain.prepare("tt", None, tmp_path / "run", extracted=tmp_path / "none.spice")
+
+
+def test_prepare_refuses_an_extraction_of_other_ports(tmp_path):
+    extracted = tmp_path / "cp4.spice"
+    extracted.write_text(f"{cp4_header()} extra\nCw0 out vss 1.5e-15\n.ends\n")
+    with pytest.raises(ValueError, match="ports"):
+        monitor_gain.prepare("tt", None, tmp_path / "run", extracted=extracted)

@@ -104,11 +104,61 @@ Every sign is now right, but four sizes of six miss 30 %; they stand in `signoff
   monitor read +10.3 ps at zero skew at tt, with -5 ps the wrong sign. We went back to the
   PFD and switches as they were.
 
+## Third attempt: the gain bench with the extracted pump
+
+`benches/monitor_gain.py` (four PFDs, `cp4`, the monitor, pair 2, taps from sources behind 200
+ohm, out held at VDD/2) now takes `--extracted` (cp4 from `build/extracted/cp4.spice`) and
+`--lead` (every fb tap that much late on its ref tap, as a static error places it). Runs at tt,
+nominal, 20 cycles of reset, on the sources of this commit; one segment at 0 ps unless a gain
+is given (a three-segment run at 0, +5 and -5 ps). They were made by a scratch script before
+the two options were committed; the decks that the options write for the extracted row and
+the +10 ps row are identical to the ones run, line for line:
+
+```
+.venv/bin/python benches/monitor_gain.py --corner tt --skews 0 [--extracted] [--lead 10] --out RUN
+```
+
+The rows marked "copy" ran a copy of that deck with the change named; `dn` wiring is the bench's
+lumped capacitor on each `dn` line (20 fF as committed). Half A and half B are the drift of
+each cap over its eight cycles; the rest of vmon - vmb is the control steps (0.88 to 1.07 mV).
+
+| cp4 | dn wiring | lead (ps) | monitor | vmon - vmb at 0 ps (mV) | in ps | half A, half B (mV) |
+|---|---|---|---|---|---|---|
+| schematic | 20 fF | 0 | as built (gain 0.528 mV/ps) | +0.083 | +0.16 | -8.99, -8.19 |
+| schematic | 20 fF | +10 | as built (gain 0.520 mV/ps) | +0.667 | +1.26 | -8.88, -8.62 |
+| extracted | 20 fF | 0 | as built | +2.055 | +3.89 | -11.03, -12.01 |
+| schematic, copy | 75 fF | 0 | as built | +1.483 | +2.81 | -10.58, -11.03 |
+| schematic, copy | 75 fF | +10 | as built | +2.086 | +3.95 | -10.42, -11.43 |
+| schematic, copy | 75 fF | 0 | `pn_idle` held at vcm (`xri` on vdd, `--monitor`) | +1.638 | +3.10 | -15.44, -16.34 |
+| schematic, copy | 75 fF | 0 | dn switches driven from `dnb` by a minimum inverter each | +2.418 | +4.58 | -10.07, -11.46 |
+| schematic, copy | 75 fF | +10 | as the row above | +3.022 | +5.72 | -9.90, -11.86 |
+
+"In ps" is over 0.528 mV/ps. What the runs show:
+
+- The bench reproduces the loop's offset without the DLL and without any static error: +3.89 ps
+  with the extracted pump, against +3.52 ps in the closed loop at tt. So the offset comes with
+  the layout, not with the loop's lead.
+- A lead common to every PFD moves the reading 0.058 to 0.060 mV a ps (0.11 ps a ps) whatever
+  the `dn` load; the loop's 6 ps of static error at tt accounts for about 0.7 ps of the 3.5.
+- 55 fF more on each `dn` line, schematic, brings +1.40 mV (2.6 ps), most of the extracted
+  pump's +1.97 mV.
+- Neither monitor variant helps: holding the idle integrator at vcm (the design review's X5)
+  reads 0.16 mV more, and taking the monitor's `dn` gates off the pump's lines through an
+  inverter from `dnb` reads 0.94 mV more. No waveforms were saved, so how the `dn` load reaches
+  the reading was not traced.
+- In every run each half drifts 8 to 16 mV over its eight cycles, and the reading is the
+  difference of the two drifts (0.3 to 1.4 mV) plus the control steps. The offset is a few
+  per cent of asymmetry between two large drifts, and the layout moves that asymmetry.
+
+The run folders were scratch and are not kept.
+With this third attempt the five size rows stay listed misses.
+
 ## Open
 
 The monitor's reading follows the difference of the up and dn pulse widths that all PFDs
-share, at about 0.12 ps a ps with ideal PFD inputs and about 0.2 ps a ps across our layout
-variants in the loop. The size row needs that within about 0.6 ps of reading, so the next step
-lies in the monitor: either a rejection of the common difference, or `dn` inputs that do not
-ride on the pump's lines. The loop benches still simulate the schematic pump
-(`pump_extracted_in_loop`).
+share, at about 0.12 ps a ps with ideal PFD inputs, and the load on the `dn` lines moves it
+more. The size row needs the zero-skew reading within about 0.6 ps. The next step is the
+drift that each half carries: if the pump delivered no net charge at zero skew (sources that
+never stop, or no conduction while up and dn overlap), an asymmetry of a few per cent between
+the halves would act on a small drift instead of 8 to 16 mV. The loop benches still simulate
+the schematic pump (`pump_extracted_in_loop`).
