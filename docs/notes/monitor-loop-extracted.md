@@ -132,6 +132,8 @@ each cap over its eight cycles; the rest of vmon - vmb is the control steps (0.8
 | schematic, copy | 75 fF | 0 | `pn_idle` held at vcm (`xri` on vdd, `--monitor`) | +1.638 | +3.10 | -15.44, -16.34 |
 | schematic, copy | 75 fF | 0 | dn switches driven from `dnb` by a minimum inverter each | +2.418 | +4.58 | -10.07, -11.46 |
 | schematic, copy | 75 fF | +10 | as the row above | +3.022 | +5.72 | -9.90, -11.86 |
+| schematic, copy | 20 fF | 0 | up switches driven from `upb` by a minimum inverter each | +2.942 | +5.57 | -5.64, -7.92 |
+| schematic, copy | 75 fF | 0 | as the row above | +4.342 | +8.22 | -6.66, -10.21 |
 
 "In ps" is over 0.528 mV/ps. What the runs show:
 
@@ -142,23 +144,51 @@ each cap over its eight cycles; the rest of vmon - vmb is the control steps (0.8
   the `dn` load; the loop's 6 ps of static error at tt accounts for about 0.7 ps of the 3.5.
 - 55 fF more on each `dn` line, schematic, brings +1.40 mV (2.6 ps), most of the extracted
   pump's +1.97 mV.
-- Neither monitor variant helps: holding the idle integrator at vcm (the design review's X5)
-  reads 0.16 mV more, and taking the monitor's `dn` gates off the pump's lines through an
-  inverter from `dnb` reads 0.94 mV more. No waveforms were saved, so how the `dn` load reaches
-  the reading was not traced.
+- No monitor variant helps: holding the idle integrator at vcm (the design review's X5) reads
+  0.16 mV more, taking the monitor's `dn` gates off the pump's lines through an inverter from
+  `dnb` reads 0.94 mV more, and taking its up gates from `upb` through an inverter, which the
+  PFD aligns with `dn` at the pump, reads 2.9 mV more.
 - In every run each half drifts 8 to 16 mV over its eight cycles, and the reading is the
   difference of the two drifts (0.3 to 1.4 mV) plus the control steps. The offset is a few
   per cent of asymmetry between two large drifts, and the layout moves that asymmetry.
+
+Four of these runs saved the caps and the PFD outputs. Split by event, each cycle of a half
+holds two counted PFD events of two kinds: X, up on the source and dn on the sink (PFD 2 in
+half A, PFD 1 in half B), and Y, the reverse (PFD 1 in half A, PFD 2 in half B). The table sums
+each over the eight cycles of its half (mV on its cap); the reading's share of them is
+(Y in slot 1 - Y in slot 2) - (X in slot 1 - X in slot 2). Edges are where `up1` and `dn1` (or
+the up gate's own input) cross 1.05 V, near the input switches' threshold.
+
+| run | up before dn at the rise, at the fall (ps) | X slot 1, slot 2 | Y slot 1, slot 2 | vmon - vmb (mV) |
+|---|---|---|---|---|
+| 20 fF, as built | 37.6, 51.4 | -0.77, -0.13 | -7.39, -6.87 | +0.083 |
+| 20 fF, lead +10 ps, as built | 47.6, 51.2 | +3.88, +4.82 | -12.19, -11.94 | +0.667 |
+| 75 fF, as built | 63.6, 72.6 | +9.80, +11.18 | -20.05, -20.09 | +1.483 |
+| 20 fF, up from `upb` | -16.9, -32.4 | +22.83, +24.86 | -29.41, -30.37 | +2.942 |
+| 75 fF, up from `upb` | 9.1, -11.2 | +33.62, +36.39 | -41.77, -43.31 | +4.342 |
+
+- At zero skew each event still leaves charge: the stretch where only up or only dn is on
+  comes at the leading edge for one and at the trailing edge for the other, and the two are not
+  worth the same charge a ps. That points to the nodes that the source and the sink dump at a
+  pulse's start; it was not traced further. As built, with the committed wiring, the two nearly
+  cancel in X (-0.1 mV an event).
+- The same kind of event reads 0.04 to 2.8 mV apart in slots 1 and 2 over eight cycles (up to
+  20 %), and the offset is that difference acting on what X and Y leave. Two causes are likely
+  and were not tested apart: the pulse 2.5 ns before slot 1 is an idle one and before slot 2 a
+  counted one, and the reference clock's falling edge comes 0.2 ns before slot 2. Anything that
+  moves up against dn at the monitor's gates (the `dn` lines' load, a lead, another up source)
+  moves the offset with it.
 
 The run folders were scratch and are not kept.
 With this third attempt the five size rows stay listed misses.
 
 ## Open
 
-The monitor's reading follows the difference of the up and dn pulse widths that all PFDs
-share, at about 0.12 ps a ps with ideal PFD inputs, and the load on the `dn` lines moves it
-more. The size row needs the zero-skew reading within about 0.6 ps. The next step is the
-drift that each half carries: if the pump delivered no net charge at zero skew (sources that
-never stop, or no conduction while up and dn overlap), an asymmetry of a few per cent between
-the halves would act on a small drift instead of 8 to 16 mV. The loop benches still simulate
+The size row needs the zero-skew reading within about 0.6 ps. The runs above put the cause in
+the monitor's pump: the charge of a pulse depends on where in it the source or the sink runs
+alone and on the pulse before it, so the chopper cancels only what every slot shares. The next
+step is the plan's own pump (design review X1): sources that never stop, steered between the
+bus and a node held at pn's level, so that every pulse's charge is its current times its width
+whatever came before; then the up and dn gates aligned at the monitor, and the three runs above
+repeated with the extracted pump at tt, ss and ff. The loop benches still simulate
 the schematic pump (`pump_extracted_in_loop`).
