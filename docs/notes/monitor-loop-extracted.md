@@ -134,6 +134,8 @@ each cap over its eight cycles; the rest of vmon - vmb is the control steps (0.8
 | schematic, copy | 75 fF | +10 | as the row above | +3.022 | +5.72 | -9.90, -11.86 |
 | schematic, copy | 20 fF | 0 | up switches driven from `upb` by a minimum inverter each | +2.942 | +5.57 | -5.64, -7.92 |
 | schematic, copy | 75 fF | 0 | as the row above | +4.342 | +8.22 | -6.66, -10.21 |
+| schematic, copy | 20 fF | 0 | source's idle clamp a low-Vt PMOS (w 1, l 0.35 um), `--monitor` | +0.040 | +0.08 | -9.85, -8.98 |
+| schematic, copy | 75 fF | 0 | as the row above | +1.375 | +2.60 | -11.27, -11.61 |
 
 "In ps" is over 0.528 mV/ps. What the runs show:
 
@@ -147,7 +149,8 @@ each cap over its eight cycles; the rest of vmon - vmb is the control steps (0.8
 - No monitor variant helps: holding the idle integrator at vcm (the design review's X5) reads
   0.16 mV more, taking the monitor's `dn` gates off the pump's lines through an inverter from
   `dnb` reads 0.94 mV more, and taking its up gates from `upb` through an inverter, which the
-  PFD aligns with `dn` at the pump, reads 2.9 mV more.
+  PFD aligns with `dn` at the pump, reads 2.9 mV more. A low-Vt clamp on the source, which
+  idles it nearer pn's level, takes off 0.04 to 0.11 mV.
 - In every run each half drifts 8 to 16 mV over its eight cycles, and the reading is the
   difference of the two drifts (0.3 to 1.4 mV) plus the control steps. The offset is a few
   per cent of asymmetry between two large drifts, and the layout moves that asymmetry.
