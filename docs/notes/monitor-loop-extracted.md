@@ -149,8 +149,8 @@ each cap over its eight cycles; the rest of vmon - vmb is the control steps (0.8
 - No monitor variant helps: holding the idle integrator at vcm (the design review's X5) reads
   0.16 mV more, taking the monitor's `dn` gates off the pump's lines through an inverter from
   `dnb` reads 0.94 mV more, and taking its up gates from `upb` through an inverter, which the
-  PFD aligns with `dn` at the pump, reads 2.9 mV more. A low-Vt clamp on the source, which
-  idles it nearer pn's level, takes off 0.04 to 0.11 mV.
+  PFD aligns with `dn` at the pump, reads 2.9 mV more. A low-Vt PMOS as the source's idle
+  clamp takes off 0.04 to 0.11 mV.
 - In every run each half drifts 8 to 16 mV over its eight cycles, and the reading is the
   difference of the two drifts (0.3 to 1.4 mV) plus the control steps. The offset is a few
   per cent of asymmetry between two large drifts, and the layout moves that asymmetry.
