@@ -488,3 +488,15 @@ Not tried yet, and where the next minutes are:
   its pump gain run (about 6), and neither can start the other's work early without moving
   the fit's figures (see the split sessions above).
 
+
+## Clean-clone run of commit ccd01d3
+
+`.ci/run` on a clean clone (env -i, empty HOME, CI=true, 8 cores, 00:13 to 01:56 UTC on
+25 December 2026, nothing else simulating), with the same benches as 5a183a3: exit 0, both
+configurations OPEN on pending rows only, 102.6 minutes of wall and 697 user CPU-minutes.
+`make test` passed 938 tests, and the monitor's closed-loop tests passed 22 with 5 listed
+misses in 17.6 minutes. `make cpu-report` read div 33.7, loop 152.3, model 35.5, vco 24.8 and
+logic 2.0 CPU-minutes; lpf fault 27.8, monitor fault 6.2 and 7.7, logic fault 2.8. The pump
+samples counted 50.0 to 50.7 CPU-minutes each (252 in all); the report's 823.3 for them is
+the known miscount (`cpu_report_elapsed`). The machine ran the benches faster than in the
+run of 5a183a3, so the 18 minutes less are mostly the machine's.
