@@ -496,7 +496,7 @@ Not tried yet, and where the next minutes are:
 configurations OPEN on pending rows only, 102.6 minutes of wall and 697 user CPU-minutes.
 `make test` passed 938 tests, and the monitor's closed-loop tests passed 22 with 5 listed
 misses in 17.6 minutes. `make cpu-report` read div 33.7, loop 152.3, model 35.5, vco 24.8 and
-logic 2.0 CPU-minutes; lpf fault 27.8, monitor fault 6.2 and 7.7, logic fault 2.8. The pump
+logic 2.0 CPU-minutes; lpf fault 27.8, monitor fault 6.2, logic fault 2.8, fault checks on a clean copy 7.7. The pump
 samples counted 50.0 to 50.7 CPU-minutes each (252 in all); the report's 823.3 for them is
 the known miscount (`cpu_report_elapsed`). The machine ran the benches faster than in the
 run of 5a183a3, so the 18 minutes less are mostly the machine's.
