@@ -11,7 +11,7 @@ sys.path.insert(0, str(HERE))
 
 import corners  # noqa: E402
 import cp  # noqa: E402
-from spicerun import ROOT, control, figure, instance_line, own_sim, subckt_ports, with_extracted  # noqa: E402
+from spicerun import EXTRACTED_CP4, ROOT, control, figure, instance_line, own_sim, subckt_ports, with_extracted_file  # noqa: E402
 
 PERIOD = 10e-9
 PHASES = 4
@@ -19,7 +19,6 @@ FIRST_EDGE = 1e-9              # r1's first rising edge (s)
 EDGE = 40e-12                  # tap and clock edges (s)
 WIDTH = 4.96e-9                # high time between the edges (s)
 SOURCE_OHMS = 200
-EXTRACTED = ROOT / "build" / "extracted" / "cp4.spice"
 # ref rises one phase buffer ahead of r4, as the master line's input does at lock
 CLOCK_LEAD = 0.2e-9
 # tapctl's flops change the controls about 0.3 ns after r3, inside PFD 3's reset pulse
@@ -199,6 +198,12 @@ def parse_results(log, segments):
     return results
 
 
+def two_each_side(skews):
+    """Whether `skews` hold two distinct values or more on either side of zero, as a line fit needs."""
+    skews = np.asarray(skews, dtype=float)
+    return min(np.unique(skews[skews < 0]).size, np.unique(skews[skews > 0]).size) >= 2
+
+
 def fit_gain(skews, diffs):
     """(gain mV/ps, offset ps) of a line through vmon - vmb (mV) against the skew of f2 (ps).
 
@@ -210,7 +215,7 @@ def fit_gain(skews, diffs):
         raise ValueError("monitor gain: skews and results must be 1-D arrays of one length")
     if not (np.all(np.isfinite(skews)) and np.all(np.isfinite(diffs))):
         raise ValueError("monitor gain: NaN or infinite value")
-    if min(np.unique(skews[skews < 0]).size, np.unique(skews[skews > 0]).size) < 2:
+    if not two_each_side(skews):
         raise ValueError(f"monitor gain: need two skews either side of zero, got {np.unique(skews)}")
     slope, intercept = np.polyfit(skews, diffs, 1)
     if not slope > 0:
@@ -238,9 +243,7 @@ def prepare(corner, vdd, folder, monitor=None, extracted=None):
         if own.strip() not in text:
             raise RuntimeError(f"{monitor}: the cells have no monitor to replace")
     if extracted:
-        if not Path(extracted).is_file():
-            raise FileNotFoundError(f"{extracted}: no extracted cp4 (make extract)")
-        text = with_extracted(text, "cp4", Path(extracted).read_text())
+        text = with_extracted_file(text, "cp4", extracted)
     sim.netlist = sim.dir / "cells.spice"
     sim.netlist.write_text(text)
     return sim
@@ -266,8 +269,8 @@ def main(argv=None):
                         help="controls behind r3's edges (ps)")
     parser.add_argument("--skews", default=",".join(f"{s * 1e12:g}" for s in SKEWS), help="skews of f2 (ps)")
     parser.add_argument("--lead", type=float, default=0.0, help="every fb tap this late on its ref tap (ps)")
-    parser.add_argument("--extracted", nargs="?", const=str(EXTRACTED),
-                        help=f"cp4 from its extracted netlist (default {EXTRACTED.relative_to(ROOT)})")
+    parser.add_argument("--extracted", nargs="?", const=str(EXTRACTED_CP4),
+                        help=f"cp4 from its extracted netlist (default {EXTRACTED_CP4.relative_to(ROOT)})")
     args = parser.parse_args(argv)
 
     skews = [float(s) * 1e-12 for s in args.skews.split(",")]
@@ -280,7 +283,7 @@ def main(argv=None):
             figure(f"{name}_{tag}", result[name])
         if args.gain and skew != 0:
             figure(f"size_error_pct_{tag}", 100 * size_error(skew * 1e12, result["diff_mv"], args.gain))
-    if min(sum(s < 0 for s in skews), sum(s > 0 for s in skews)) < 2:
+    if not two_each_side(skews):
         print("gain and offset not fitted: they need two skews either side of zero")
         return
     gain, offset = fit_gain([s * 1e12 for s in results], [r["diff_mv"] for r in results.values()])

@@ -1,5 +1,4 @@
 import argparse
-import re
 import resource
 import sys
 import time
@@ -15,10 +14,10 @@ sys.path.insert(0, str(HERE.parent))
 import monitor  # noqa: E402
 import pump  # noqa: E402
 from monitor import ANCHOR_CODE, PAIR, PERIOD, SKEW  # noqa: E402
-from spicerun import SimulationError, figure, own_sim, read_wrdata, with_extracted  # noqa: E402
+from spicerun import EXTRACTED_CP4, SimulationError, figure, own_sim, read_wrdata, with_extracted_file  # noqa: E402
 
 ROOT = HERE.parent
-EXTRACTED = ROOT / "build" / "extracted" / "cp4.spice"
+EXTRACTED = EXTRACTED_CP4
 CORNERS = ("tt", "ss", "ff")
 CASES = {"plus": SKEW, "minus": -SKEW, "lsb": 0.0}
 # rst falls 200 ns after the first reference edge, so that the loop has settled on its own
@@ -29,12 +28,9 @@ WARMUP = 16
 # NETLIST
 def loop_sim(corner, folder, extracted=EXTRACTED):
     """A run folder of its own at `corner` whose cells hold cp4 as extracted from its layout."""
-    extracted = Path(extracted)
-    if not extracted.is_file():
-        raise FileNotFoundError(f"{extracted}: no extracted cp4 (make extract)")
     sim = own_sim("monitor_loop", corner, folder)
     cells = sim.dir / "cells.spice"
-    cells.write_text(with_extracted(Path(sim.netlist).read_text(), "cp4", extracted.read_text()))
+    cells.write_text(with_extracted_file(Path(sim.netlist).read_text(), "cp4", extracted))
     sim.netlist = cells
     return sim
 

@@ -235,6 +235,9 @@ def figure(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
 
 
+EXTRACTED_CP4 = ROOT / "build" / "extracted" / "cp4.spice"   # written by make extract
+
+
 def with_extracted(cells, cell, extracted):
     """The cells' text with subcircuit `cell` taken from the text `extracted`; each must hold it once."""
     block = re.compile(rf"^\.subckt {re.escape(cell)}\s.*?^\.ends\b[^\n]*$", re.MULTILINE | re.DOTALL | re.IGNORECASE)
@@ -244,6 +247,13 @@ def with_extracted(cells, cell, extracted):
     if ours[0].split("\n")[0].split() != theirs[0].split("\n")[0].split():
         raise ValueError(f"{cell}: the extraction's ports differ from the schematic's")
     return block.sub(lambda _: theirs[0], cells)
+
+
+def with_extracted_file(cells, cell, path):
+    """with_extracted on the netlist file at `path`, which `make extract` writes; a missing one fails."""
+    if not Path(path).is_file():
+        raise FileNotFoundError(f"{path}: no extracted {cell} (make extract)")
+    return with_extracted(cells, cell, Path(path).read_text())
 
 
 def instance_line(label, path, cell, nets):

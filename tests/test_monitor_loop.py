@@ -7,6 +7,7 @@ import pytest
 import logic
 import monitor
 import monitor_loop
+from spicerun import with_extracted
 
 ROOT = Path(__file__).resolve().parent.parent
 MISS = "monitor_loop_miss_"
@@ -31,7 +32,7 @@ Cw0 out vss 1.5e-15
 
 # NETLIST
 def test_extracted_cell_replaces_the_schematic():
-    text = monitor_loop.with_extracted(CELLS, "cp4", EXTRACTED)
+    text = with_extracted(CELLS, "cp4", EXTRACTED)
     assert "Cw0 out vss 1.5e-15" in text and "xa out vss" not in text
     assert text.count(".subckt cp4 ") == 1
     assert ".subckt inv a y" in text and "r1 in out 1k" in text
@@ -45,7 +46,7 @@ def test_extracted_cell_replaces_the_schematic():
 ])
 def test_extracted_cell_must_match_once(cells, extracted):
     with pytest.raises(ValueError):
-        monitor_loop.with_extracted(cells, "cp4", extracted)
+        with_extracted(cells, "cp4", extracted)
 
 
 def test_missing_extraction_fails(tmp_path):
